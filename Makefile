@@ -23,7 +23,7 @@ loop: meas
 loop-behav: meas
 	mkdir -p build/loop_behav && cd build/loop_behav && \
 	  ngspice -b ../../bench/loop_behav.sp > loop_behav.log 2>&1 && \
-	  ../../meas/build/keelo_meas behav loop_behav.dat
+	  ../../meas/build/keelo_meas phase loop_behav.dat --vdd 1.2 --traj loop_behav_traj.csv
 
 signoff: meas
 	@rc=0; for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -211,6 +211,26 @@ Figures meas_loop(const std::string& file, const LoopOptions& o) {
     return f;
 }
 
+Figures meas_phase(const std::string& file, size_t ncyc, double vdd, const std::string& traj) {
+    if (!(vdd > 0)) throw MeasError("phase: VDD must be positive");
+    const Table tab = read_wrdata(file);
+    if (tab.cols.size() < 3) throw MeasError("phase: " + file + " needs the columns time, ref, fb");
+    const auto ref = crossings(tab.time(), tab.cols[1], vdd / 2, Edge::Rise);
+    const auto fb = crossings(tab.time(), tab.cols[2], vdd / 2, Edge::Rise);
+    const LoopLock lk = loop_lock(ref, fb, ref, ncyc);  // REF stands in for the oscillator: no ratio here
+    Figures f;
+    f.add("lock_err_ps", lk.lock_err * 1e12);
+    f.add("spe_ps", lk.spe * 1e12);
+    if (!traj.empty()) {
+        FILE* fp = std::fopen(traj.c_str(), "w");
+        if (!fp) throw MeasError(traj + ": cannot write");
+        std::fprintf(fp, "t_ref_s,ref_minus_fb_ps\n");
+        for (double r : ref) std::fprintf(fp, "%.12e,%.6f\n", r, (r - fb[nearest_index(fb, r)]) * 1e12);
+        if (std::fclose(fp) != 0) throw MeasError(traj + ": write failed");
+    }
+    return f;
+}
+
 std::vector<double> meas_edges(const std::string& file, size_t col, double vth) {
     const Table tab = read_wrdata(file);
     if (col < 1 || col >= tab.cols.size()) throw MeasError("edges: " + file + " has no column " + std::to_string(col));

@@ -48,6 +48,10 @@ struct LoopOptions {
 };
 Figures meas_loop(const std::string& file, const LoopOptions& o);
 
+// phase: FILE columns time, ref, fb (more columns are ignored): lock_err_ps and spe_ps over the file's
+// last ncyc reference cycles, for decks with no oscillator waveform (the behavioural loop).
+Figures meas_phase(const std::string& file, size_t ncyc, double vdd, const std::string& traj);
+
 // edges: rising crossing times (s) of one column at a threshold, one a line (the loop bench lays REF on them).
 std::vector<double> meas_edges(const std::string& file, size_t col, double vth);
 

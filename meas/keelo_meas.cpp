@@ -34,6 +34,7 @@ const char* kUsage =
     "       keelo_meas loop FILE [--ncyc 16] [--vdd V] [--tstep T (--lead|--lag)] [--traj OUT.csv]\n"
     "                            [--pdth V] [--hyst V]\n"
     "       keelo_meas duty FILE [--ncyc 8] [--hyst V]\n"
+    "       keelo_meas phase FILE [--ncyc 16] [--vdd V] [--traj OUT.csv]   (REF and FB only)\n"
     "       keelo_meas edges FILE --col N --vth V      (rising crossing times, one a line)\n";
 
 // Command line: positionals and --options; every option but the flags takes a value.
@@ -119,6 +120,11 @@ Figures run(const std::string& sub, int argc, char** argv) {
         o.lead = lead;
         if (a.has("--traj")) o.traj = a.opt.at("--traj");
         return meas_loop(file, o);
+    }
+    if (sub == "phase") {
+        const Args a(argc, argv, {"--ncyc", "--vdd", "--traj"}, {});
+        const std::string file = a.file();
+        return meas_phase(file, a.count("--ncyc", 16), a.vdd(), a.has("--traj") ? a.opt.at("--traj") : "");
     }
     if (sub == "duty") {
         const Args a(argc, argv, {"--ncyc", "--hyst"}, {});

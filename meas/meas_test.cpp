@@ -622,6 +622,13 @@ void t_edges_column() {
     check(e.size() == 5, "five rising edges");
     for (size_t k = 0; k < e.size(); ++k) check_near(e[k], (k + 0.25) * 1e-9, 1e-15, "edge time interpolated");
     check_throws([&] { meas_edges(path, 2, 0.6); }, "no column 2");
+    // phase reads REF and FB alone: the loop fixture's 7 ps offset.
+    const std::string lp = scratch_dir() + "/phase.dat";
+    LoopFixture fx;
+    fx.write(lp);
+    const Figures f = meas_phase(lp, 16, 1.2, "");
+    check_near(f.at("lock_err_ps"), 7.0, 1e-3, "phase: lock error 7 ps");
+    check_near(f.at("spe_ps"), 7.0, 1e-3, "phase: spe 7 ps");
 }
 
 int main() {
@@ -642,7 +649,7 @@ int main() {
         {"vco command on 32 band files", t_vco_command},
         {"oscillator cycles with fractions", t_cycles_fractional},
         {"lock window at the end in the one-run form", t_lock_at_end},
-        {"rising edges of one column", t_edges_column},
+        {"rising edges of one column, and phase on REF and FB", t_edges_column},
     };
     int passed = 0, failed = 0;
     for (const auto& c : cases) {
