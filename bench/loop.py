@@ -132,7 +132,7 @@ def calibrate():
     print(f"cal_kvco_mhzv = {kvco / 1e6:.2f}")
     print(f"cal_vlock_v = {vlock:.4f}")
     print(f"cal_trim = {trim}")
-    return band, vlock, trim
+    return band, vlock, trim, kvco
 
 
 def pll_deck(band, vlock, trim, tstop, ref_edges, pump_on):
@@ -155,7 +155,7 @@ def pll_deck(band, vlock, trim, tstop, ref_edges, pump_on):
     lines += [
         "xpll ref fb pd vcoen pumpen clamp csel0 csel1 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 ck4p ck4n vdd 0 keelo_pll",
         "xload ck4p ck4n link_load",
-        f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlpf.nc1)={vlock:.5f} v(xpll.vcop)={{vdd/2+0.1}} v(xpll.vcon)={{vdd/2-0.1}}",
+        f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlpf.vz)={vlock:.5f} v(xpll.vcop)={{vdd/2+0.1}} v(xpll.vcon)={{vdd/2-0.1}}",
         f".tran 2p {tstop:.4e}",
     ]
     return lines
@@ -164,15 +164,27 @@ def pll_deck(band, vlock, trim, tstop, ref_edges, pump_on):
 def main():
     if not MEAS.exists():
         sys.exit(f"loop bench: {MEAS} is missing; run make meas first")
-    band, vlock, trim = calibrate()
+    band, vlock, trim, kvco = calibrate()
 
-    # pre: where the divider's edges fall with the pump off
-    lines = pll_deck(band, vlock, trim, T_PRE, [], None)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
-    ngspice("pre", "\n".join(lines))
-    fb_edges = run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)])
-    fb_edges = [float(x) for x in fb_edges.split()]
+    # pre: the whole PLL with the pump off. The first run measures the oscillator in its real surroundings
+    # and moves the preset VCTRL onto 8.0 GHz by the measured Kvco; the second gives the divider's edges.
+    vpre = vlock
+    for k in (1, 2):
+        lines = pll_deck(band, vpre, trim, T_PRE, [], None)
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+                  f"wrdata pre{k}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
+        ngspice(f"pre{k}", "\n".join(lines))
+        vco_edges = [float(x) for x in run_meas(["edges", str(DIR / f"pre{k}.dat"), "--col", "3", "--vth", "0"]).split()]
+        late = [e for e in vco_edges if e > T_PRE / 2]
+        if len(late) < 10:
+            sys.exit(f"loop bench: the oscillator gave {len(late)} cycles in the second half of pre{k}")
+        fpre = (len(late) - 1) / (late[-1] - late[0])
+        print(f"pre{k}_f_ghz = {fpre / 1e9:.5f}")
+        if k == 1:
+            vpre += (F_TARGET - fpre) / kvco
+            print(f"pre_vlock_v = {vpre:.5f}")
+    vlock = vpre
+    fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre2.dat"), "--col", "2", "--vth", str(VMID)]).split()]
     if len(fb_edges) < 3:
         sys.exit(f"loop bench: the divider gave {len(fb_edges)} edges in {T_PRE * 1e9:.0f} ns with the pump off")
     period = 1 / FREF
@@ -190,7 +202,7 @@ def main():
               "wrdata loop.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon) v(xpll.up) v(xpll.dn) i(vdd)", ".endc"]
     ngspice("main", "\n".join(lines))
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
-                    "--tstep", str(T_STEP), "--lead", "--traj", str(DIR / "loop_traj.csv")])
+                    "--tstep", str(T_STEP), "--lead", "--lock-at-end", "--traj", str(DIR / "loop_traj.csv")])
     print(out.strip())
 
 

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Generator of the datasheet's plots (docs/*.png). Reads the waveforms that a bench run left behind and
+writes small PNGs; the plots are committed with this script, the waveforms never are.
+
+    python3 docs/plots.py tuning DIR      DIR holds vco_bNN_lo.dat / _hi.dat of one vco bench run
+    python3 docs/plots.py lock DIR        DIR holds loop_traj.csv (and loop.dat) of one loop bench run
+    python3 docs/plots.py behav DIR       DIR holds loop_behav_traj.csv of make loop-behav
+
+Each figure's title names the run it came from (the argument --run "...").
+"""
+
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+OUT = Path(__file__).resolve().parent
+
+
+def read_freqs(log):
+    """f_bNN_lo_ghz / f_bNN_hi_ghz lines as keelo_meas vco prints them."""
+    table = {}
+    for line in Path(log).read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("f_b"):
+            name = parts[0].strip()
+            band, end = int(name[3:5]), name[6:8]
+            table.setdefault(band, {})[end] = float(parts[1])
+    return table
+
+
+def tuning(args):
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for log, corner in zip(args.logs, args.corners):
+        table = read_freqs(log)
+        for band, f in sorted(table.items()):
+            ax.plot([0.30, args.vdd[corner] - 0.30], [f["lo"], f["hi"]], color={"tt": "C0", "ss": "C3", "ff": "C2"}[corner],
+                    lw=1, label=corner if band == 0 else None)
+    ax.axhspan(7.8, 8.2, color="0.9", zorder=0, label="7.8 to 8.2 GHz")
+    ax.set_xlabel("VCTRL (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title(f"Tuning, bands 0..15 ({args.run})", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "tuning.png")
+
+
+def lock(args):
+    rows = list(csv.reader(open(Path(args.dir) / args.traj)))[1:]
+    t = [float(r[0]) * 1e6 for r in rows]
+    e = [float(r[1]) for r in rows]
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    ax.plot(t, e, ".-", ms=2, lw=0.8)
+    ax.axhspan(-25, 25, color="0.9", zorder=0, label="+-25 ps")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("REF - FB at the PFD (ps)")
+    ax.set_title(f"Phase step of 200 ps ({args.run})", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / args.png)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", choices=["tuning", "lock", "behav"])
+    parser.add_argument("dir", nargs="?", default=".")
+    parser.add_argument("--run", required=True, help="the run that made the data, for the title")
+    parser.add_argument("--logs", nargs="*", default=[], help="tuning: keelo_meas vco outputs, one a corner")
+    parser.add_argument("--corners", nargs="*", default=[])
+    args = parser.parse_args()
+    args.vdd = {"tt": 1.2, "ss": 1.14, "ff": 1.26}
+    if args.what == "tuning":
+        tuning(args)
+    elif args.what == "lock":
+        args.traj, args.png = "loop_traj.csv", "lock.png"
+        lock(args)
+    else:
+        args.traj, args.png = "loop_behav_traj.csv", "lock_behav.png"
+        lock(args)
+
+
+if __name__ == "__main__":
+    main()
