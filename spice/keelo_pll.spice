@@ -13,7 +13,7 @@ xvco vcop vcon vctrl B0 B1 B2 B3 ibvco VCOEN VDD VSS vco
 xcoil vcop vcon VSS coil
 xdiva vcop vcon ck4p ck4n ibda VDD VSS cmldiv2
 xdrv ck4p ck4n CK4P CK4N ibdrv VDD VSS clkdrv
-xdivb ck4p ck4n ck2p ck2n ibdb VDD VSS cmldiv2
+xdivb ck4p ck4n ck2p ck2n ibdb VDD VSS cmldiv2 rl=6u wref=0.8u
 xc2c ck2p ck2n ck2 VDD VSS cml2cmos
 xdiv ck2 P0 P1 P2 P3 FB VDD VSS divider
 .ends keelo_pll

@@ -18,3 +18,28 @@ the run that showed them; runs/ holds the sweeps.
 - **Bench slips, found in scratch runs:** the deck gave cmldiv2 one port too many; ngspice's
   `if $side eq lo` is always false (the VCTRL list is now indexed); per-point check names clashed with
   keelo_meas's (now `fq_`).
+
+## pfd (phase-frequency detector)
+
+- **Gain error from the reset NAND (kit-flop PFD).** With the NAND on Q, the gain error at +-200 ps was
+  10 ps. Cause: the NAND's Miller kick slowed Q only when both flops switched together. Fix (then): the
+  reset from Q_N through a NOR, 0.3 ps.
+- **Kit flip-flop mismatch.** UP/DN width sigma 14.3 ps at ss (43 ps at 3 sigma against the 10 ps of
+  DR-4), in a 16-sample scratch run with the kit's mismatch models. Cause: minimum devices over about
+  11 stages. Fix: the plan's fallback, hand-drawn edge-set latches of larger devices, one stage from REF
+  to the latch node and two more to UP; 2.0 ps sigma at ss in 48 scratch samples.
+- **Mismatch that wider devices did not fix.** The hand-drawn PFD stayed at 2.8 ps sigma however wide.
+  Cause: the reset PMOS alone, since the kit's 2 nm length mismatch does not scale with area. Fix: reset
+  PMOS at 24u/0.26u.
+- **Bench slips.** The power line failed silently (`vdd` is not a vector inside .control: read v(vdda));
+  16 latch PFDs in one deck did not converge at DC (too many bistable nodes: the supply ramps over
+  0.5 ns and the measures start after it).
+
+## bias
+
+- **Amplifier offset.** X sat 10 to 15 mV off VDD/2. Cause: the amplifier's load PMOS ran at another
+  current density than the mirror units. Fix: the load sized to the unit's density, under 2 mV.
+- **Start-up device half on at ff.** SU sat at 0.32 V. Cause: the sense NMOS was too weak against its
+  pull-up. Fix: a 4u sense device and a 0.15u/20u pull-up; SU at 0.019 V at ff, -40 C.
+- **Gate filter tried and dropped.** A 50 kohm / 2 pF filter on the output gates halved the IBVCO noise at
+  10 MHz but raised it at 100 kHz from 15 to 21 pA/rtHz (its resistor's noise), so it was left out.
