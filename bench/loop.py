@@ -2,23 +2,30 @@
 """Keelo loop bench: the whole PLL on transistors at one corner (a command bench of signoff).
 
 signoff runs this once a corner with SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST (every
-block's schematic), SIGNOFF_VDD and SIGNOFF_DIR set. It writes its own decks in SIGNOFF_DIR and runs:
+block's schematic), SIGNOFF_VDD and SIGNOFF_DIR set. It writes its own decks in SIGNOFF_DIR.
 
-  1. cal: bias + vco + coil + cmldiv2 A (the tank's load) in one ngspice run. Every band code at
-     VCTRL = VMID, then the chosen band at VMID -+ 0.15 V: the band nearest 8.0 GHz, the lock voltage
-     by interpolation and Kvco, and from Kvco the pump trim T that gives the loop's Icp x Kvco
-     (52 uA x 350 MHz/V, architecture "Loop design"). This stands in for the logic's calibration,
-     which comes with the logic.
-  2. pre: the whole keelo_pll with the pump off, VCTRL preset to the lock voltage, for 40 ns, to learn
-     where the divider's first edges fall (it has no reset, so its phase is its power-up state's).
-  3. main: the same deck from the same start; REF's edges are laid on the divider's, the pump comes on at
-     40 ns, and at TSTEP REF advances by 200 ps (the phase step). The run lasts until the step has settled.
-     keelo_meas (C++, meas/) computes from its waveforms: lock_err_ps and ratio over the last 16
-     reference cycles, power_mw over the same window, and sign from the first pump pulse after the step.
+The whole transistor loop needs about 8 s of simulation a nanosecond on one core (measured by the
+bench's first runs: about 600 transistors at 3 to 4 ps a step), so a run that settles a 200 ps step
+(about 1 us) would take about 2 hours a corner. Past 30 minutes a corner the architecture's two-run form
+serves (DR-7), and this bench is that form:
 
-Every figure printed here comes from the main run, a transistor deck with every block of the list
-(bias, pfd, cp, lpf, coil, vco, cmldiv2 twice, cml2cmos, divider, clkdrv) and no behavioural block.
-The run time of each step is printed too (runs/loop-*.md records them).
+  cal     bias + vco + coil + cmldiv2 A (the tank's load): every band code at VCTRL = VMID, then the
+          chosen band at VMID -+ 0.15 V. The band nearest 8.0 GHz, its lock voltage, Kvco, and from Kvco
+          the pump trim T that gives the loop's Icp x Kvco (52 uA x 350 MHz/V, architecture "Loop
+          design"). It stands in for the logic's calibration, which comes with the logic.
+  probe   the whole keelo_pll with the pump off at two preset VCTRL values: the oscillator in its real
+          surroundings; the secant moves the preset onto 8.0 GHz.
+  settle  run 1, the settling run: bias, PFD, pump and filter on transistors, oscillator and dividers
+          behavioural and fitted at this corner (cal's three points, shifted by probe's offset); a
+          200 ps phase step on REF and 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps.
+  pre     the whole keelo_pll, pump off, from the preset: where the divider's edges fall (it has no
+          reset, so its phase is its power-up state's).
+  main    run 2, the transistor run: the same start, REF laid on the divider's edges, the pump on at
+          10 ns, 16 reference cycles in lock (lock_err_ps, ratio, power_mw), then the 200 ps step, whose
+          first pump pulse gives sign. Every block on transistors, no behavioural block.
+
+keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time is printed
+(run_NAME_s); runs/ records them.
 """
 
 import os
@@ -37,12 +44,17 @@ F_TARGET = 8.0e9       # oscillator in lock
 ICP_KVCO = 52e-6 * 350e6   # the plan's loop gain product, A x Hz/V (architecture, "Loop design")
 IUNIT = 4e-6           # pump unit current (Icp = IUNIT x (8 + T))
 P_WORD = 8             # divider word
-T_PRE = 40e-9          # pump off until here; REF laid on FB's edges
-T_STEP = 80e-9         # phase step on REF
-ADV = 200e-12          # REF advanced by this at T_STEP
-T_SETTLE = float(os.environ.get("KEELO_LOOP_SETTLE", "0.9e-6"))   # run on after the step
+T_PRE = 10e-9          # transistor run: pump off until here; REF laid on FB's edges
+T_PROBE = 8e-9         # length of each oscillator probe in the real surroundings
 NCYC = 16              # cycles judged (locked limits: last 16 reference cycles)
+T_LOCK0 = T_PRE + 2 / FREF              # the 16-cycle window starts two cycles after the pump comes on
+T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF edges
+T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
+ADV = 200e-12          # REF advanced by this at the step
 EDGE = 40e-12          # REF edge time
+TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more (ngspice takes about 40)
+S_STEP = 0.3e-6        # settling run: step time
+S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
 
 
 def env(name):
@@ -85,7 +97,7 @@ def bits(code, n=4):
 
 def calibrate():
     """Band, lock voltage, Kvco and trim from the oscillator at this corner."""
-    runs, ncycles = [], 40
+    runs, ncycles = [], 32
     lines = [
         "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", "vctl vctrl 0 {vdd/2}",
         *(f"vb{i} b{i} 0 0" for i in range(4)),
@@ -100,8 +112,8 @@ def calibrate():
     points = [(band, VMID) for band in range(16)]
     for k, (band, v) in enumerate(points):
         lines += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
-        lines += [f"alter vctl dc = {v}", "tran 2p 6n", f"meas tran calt{k}a when v(vcop)=v(vcon) rise=10",
-                  f"meas tran calt{k}b when v(vcop)=v(vcon) rise={10 + ncycles}",
+        lines += [f"alter vctl dc = {v}", "tran 2p 7n", f"meas tran calt{k}a when v(vcop)=v(vcon) rise=8",
+                  f"meas tran calt{k}b when v(vcop)=v(vcon) rise={8 + ncycles}",
                   f"let calf{k} = {ncycles}/(calt{k}b-calt{k}a)", f"print calf{k}", "destroy all"]
     lines += [".endc"]
     log = ngspice("cal_bands", "\n".join(lines))
@@ -116,8 +128,8 @@ def calibrate():
     lines2 = [line for line in lines[:lines.index(".control") + 2]]
     for k, v in enumerate((VMID - 0.15, VMID + 0.15)):
         lines2 += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
-        lines2 += [f"alter vctl dc = {v}", "tran 2p 6n", f"meas tran kvt{k}a when v(vcop)=v(vcon) rise=10",
-                   f"meas tran kvt{k}b when v(vcop)=v(vcon) rise={10 + ncycles}",
+        lines2 += [f"alter vctl dc = {v}", "tran 2p 7n", f"meas tran kvt{k}a when v(vcop)=v(vcon) rise=8",
+                   f"meas tran kvt{k}b when v(vcop)=v(vcon) rise={8 + ncycles}",
                    f"let kvf{k} = {ncycles}/(kvt{k}b-kvt{k}a)", f"print kvf{k}", "destroy all"]
     lines2 += [".endc"]
     log = ngspice("cal_kvco", "\n".join(lines2))
@@ -132,78 +144,147 @@ def calibrate():
     print(f"cal_kvco_mhzv = {kvco / 1e6:.2f}")
     print(f"cal_vlock_v = {vlock:.4f}")
     print(f"cal_trim = {trim}")
-    return band, vlock, trim, kvco
+    return band, vlock, trim, kvco, (fk["kvf0"], fmid[band], fk["kvf1"])
 
 
-def pll_deck(band, vlock, trim, tstop, ref_edges, pump_on):
-    """The whole PLL on transistors: keelo_pll with its link load, controls held, REF from a PWL."""
+
+
+def controls(band, trim, pump):
+    """Sources for the control pins (CMOS levels), pump enable from a PWL or held."""
     ctl = {"PD": 0, "VCOEN": 1, "CLAMP": 0, "CSEL0": 0, "CSEL1": 0}
     ctl.update({f"B{i}": b for i, b in enumerate(bits(band))})
     ctl.update({f"T{i}": b for i, b in enumerate(bits(trim))})
     ctl.update({f"P{i}": b for i, b in enumerate(bits(P_WORD))})
-    lines = [f".include \"{TOP}\"", f".include \"{ROOT / 'bench' / 'link_load.spice'}\"", "vdd vdd 0 {vdd}"]
-    lines += [f"v{name.lower()} {name.lower()} 0 {value * VDD}" for name, value in ctl.items()]
-    if pump_on is None:
-        lines.append("vpumpen pumpen 0 0")
-    else:
-        lines.append(f"vpumpen pumpen 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12} {VDD})")
+    lines = ["vdd vdd 0 {vdd}"] + [f"v{name.lower()} {name.lower()} 0 {value * VDD}" for name, value in ctl.items()]
+    lines.append(f"vpumpen pumpen 0 pwl(0 0 {pump:.6e} 0 {pump + 20e-12:.6e} {VDD})" if pump else "vpumpen pumpen 0 0")
+    return lines
+
+
+def ref_source(edges):
+    """REF as a PWL: a 50 % clock with an edge at each given time."""
     pwl = ["0 0"]
-    for t in ref_edges:
+    for t in edges:
         pwl += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {VDD}",
-                f"{t + 2e-9 - EDGE / 2:.6e} {VDD}", f"{t + 2e-9 + EDGE / 2:.6e} 0"]
-    lines.append("vref ref 0 pwl(" + " ".join(pwl) + ")")
+                f"{t + 0.5 / FREF - EDGE / 2:.6e} {VDD}", f"{t + 0.5 / FREF + EDGE / 2:.6e} 0"]
+    return "vref ref 0 pwl(" + " ".join(pwl) + ")"
+
+
+def pll_deck(band, vlock, trim, pump, ref_edges):
+    """The whole PLL on transistors: keelo_pll with the link load, controls held, REF from a PWL. The
+    start (VCTRL and C1 at vlock, a kick on the tank) is the same in every run, so the divider's edges
+    fall at the same times until the pump comes on."""
+    lines = [f".include \"{TOP}\"", f".include \"{ROOT / 'bench' / 'link_load.spice'}\""]
+    lines += controls(band, trim, pump)
+    lines.append(ref_source(ref_edges) if ref_edges else "vref ref 0 0")
     lines += [
         "xpll ref fb pd vcoen pumpen clamp csel0 csel1 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 ck4p ck4n vdd 0 keelo_pll",
         "xload ck4p ck4n link_load",
-        f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xlpf.vz)={vlock:.5f} v(xpll.vcop)={{vdd/2+0.1}} v(xpll.vcon)={{vdd/2-0.1}}",
-        f".tran 2p {tstop:.4e}",
+        ".param vpre=" + f"{vlock:.6f}",
+        "* start: VCTRL and C1 at the preset; a kick on the tank, and the CML dividers' outputs unbalanced (a",
+        "* symmetric CML divider can sit balanced and never toggle)",
+        ".ic v(xpll.vctrl)={vpre} v(xpll.xlpf.vz)={vpre} v(xpll.vcop)={vdd/2+0.1} v(xpll.vcon)={vdd/2-0.1}",
+        ".ic v(xpll.ck4p)={vdd-0.15} v(xpll.ck4n)={vdd-0.45} v(xpll.ck2p)={vdd-0.15} v(xpll.ck2n)={vdd-0.45}",
     ]
     return lines
+
+
+def probe(band, trim, volts, name):
+    """The whole PLL, pump off, at each preset VCTRL: the oscillator's frequency in its real surroundings.
+    One ngspice run a point, each from its own operating point."""
+    freqs = []
+    for k, v in enumerate(volts):
+        lines = pll_deck(band, v, trim, 0, [])
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PROBE:.4e} 0 {TSTEP_MAX}",
+                  f"wrdata {name}{k}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
+        ngspice(f"{name}{k}", "\n".join(lines))
+        edges = [float(x) for x in run_meas(["edges", str(DIR / f"{name}{k}.dat"), "--col", "3", "--vth", "0"]).split()]
+        late = [e for e in edges if e > T_PROBE / 3]
+        if len(late) < 20:
+            sys.exit(f"loop bench: the oscillator gave {len(late)} cycles in {name}{k} at VCTRL = {v:.4f} V")
+        freqs.append((len(late) - 1) / (late[-1] - late[0]))
+    return freqs
+
+
+def settle(band, trim, fit, vlock):
+    """Run 1 of the two-run form (DR-7): the settling run. Bias, PFD, pump and filter on transistors; the
+    oscillator and the dividers behavioural, fitted at this corner: f(VCTRL) is the parabola through the
+    three points that this corner's oscillator gave (calibration, shifted by the offset measured in the
+    whole PLL), and the dividers are the excess phase of FB, d(phex)/dt = f(VCTRL)/N - fref."""
+    (v0, f0), (v1, f1), (v2, f2) = fit
+    a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
+    b = (f1 - f0) / (v1 - v0) - a * (v1 + v0)
+    c = f0 - a * v0 * v0 - b * v0
+    lines = controls(band, trim, 1e-12)
+    lines += [
+        "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
+        "rl1 ibvco 0 8k", "rl2 ibda 0 8k", "rl3 ibdb 0 8k", "rl4 ibdrv 0 4k",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 pumpen clamp csel0 csel1 vdd 0 cp",
+        "xlpf vctrl 0 lpf",
+        "* behavioural oscillator and dividers, fitted at this corner",
+        f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
+        "cph phex 0 1",
+        f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/0.1))",
+        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/0.1))",
+        f".ic v(vctrl)={vlock:.5f} v(xlpf.vz)={vlock:.5f} v(phex)=0",
+        f".tran 10p {S_END:.4e} 0 50p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc",
+    ]
+    ngspice("settle", "\n".join(lines))
+    out = run_meas(["phase", str(DIR / "settle.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
+                    "--traj", str(DIR / "settle_traj.csv")])
+    for line in out.splitlines():
+        name, _, value = line.partition("=")
+        print(f"settle_{name.strip()} = {value.strip()}")
 
 
 def main():
     if not MEAS.exists():
         sys.exit(f"loop bench: {MEAS} is missing; run make meas first")
-    band, vlock, trim, kvco = calibrate()
+    band, vlock, trim, kvco, fcal = calibrate()
 
-    # pre: the whole PLL with the pump off. The first run measures the oscillator in its real surroundings
-    # and moves the preset VCTRL onto 8.0 GHz by the measured Kvco; the second gives the divider's edges.
-    vpre = vlock
-    for k in (1, 2):
-        lines = pll_deck(band, vpre, trim, T_PRE, [], None)
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
-                  f"wrdata pre{k}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
-        ngspice(f"pre{k}", "\n".join(lines))
-        vco_edges = [float(x) for x in run_meas(["edges", str(DIR / f"pre{k}.dat"), "--col", "3", "--vth", "0"]).split()]
-        late = [e for e in vco_edges if e > T_PRE / 2]
-        if len(late) < 10:
-            sys.exit(f"loop bench: the oscillator gave {len(late)} cycles in the second half of pre{k}")
-        fpre = (len(late) - 1) / (late[-1] - late[0])
-        print(f"pre{k}_f_ghz = {fpre / 1e9:.5f}")
-        if k == 1:
-            vpre += (F_TARGET - fpre) / kvco
-            print(f"pre_vlock_v = {vpre:.5f}")
-    vlock = vpre
-    fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre2.dat"), "--col", "2", "--vth", str(VMID)]).split()]
-    if len(fb_edges) < 3:
-        sys.exit(f"loop bench: the divider gave {len(fb_edges)} edges in {T_PRE * 1e9:.0f} ns with the pump off")
-    period = 1 / FREF
-    last = fb_edges[-1]
-    first = last - period * int((last - 2e-9) / period)
-    tstop = T_STEP + T_SETTLE
-    ref_edges, t = [], first
-    while t < tstop:
+    # The oscillator in the whole PLL, pump off, at the calibration's lock voltage and 50 mV above: the
+    # secant moves the preset onto 8.0 GHz, and a third probe checks it.
+    f_a, f_b = probe(band, trim, [vlock, vlock + 0.05], "probe")
+    k_real = (f_b - f_a) / 0.05
+    if k_real <= 0:
+        sys.exit(f"loop bench: Kvco in the whole PLL is {k_real / 1e6:.1f} MHz/V, not positive")
+    vset = vlock + (F_TARGET - f_a) / k_real
+    print(f"probe_offset_mhz = {(f_a - F_TARGET) / 1e6:.3f}")
+    print(f"probe_kvco_mhzv = {k_real / 1e6:.2f}")
+    print(f"preset_vctrl_v = {vset:.5f}")
+
+    # Run 1: settling with the behavioural oscillator and dividers fitted at this corner.
+    shift = f_a - (fcal[1] + (vlock - VMID) * kvco)
+    fit = [(VMID - 0.15, fcal[0] + shift), (VMID, fcal[1] + shift), (VMID + 0.15, fcal[2] + shift)]
+    settle(band, trim, fit, vset)
+
+    # Run 2: the whole loop on transistors, started in lock. The pump off to T_PRE (this pre-run gives the
+    # divider's edges), REF laid on them, the pump on, 16 cycles judged, then the step.
+    lines = pll_deck(band, vset, trim, 0, [])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
+              "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
+    ngspice("pre", "\n".join(lines))
+    fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)]).split()]
+    if not fb_edges:
+        sys.exit(f"loop bench: the divider gave no edge in {T_PRE * 1e9:.0f} ns with the pump off")
+    t = fb_edges[-1]
+    while t - 1 / FREF > 1e-9:
+        t -= 1 / FREF
+    ref_edges = []
+    while t < T_END:
         ref_edges.append(t - ADV if t > T_STEP else t)
-        t += period
-
-    # main: the whole loop on transistors with the phase step
-    lines = pll_deck(band, vlock, trim, tstop, ref_edges, T_PRE)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+        t += 1 / FREF
+    lines = pll_deck(band, vset, trim, T_PRE, ref_edges)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END:.4e} 0 {TSTEP_MAX}",
               "wrdata loop.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon) v(xpll.up) v(xpll.dn) i(vdd)", ".endc"]
     ngspice("main", "\n".join(lines))
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
-                    "--tstep", str(T_STEP), "--lead", "--lock-at-end", "--traj", str(DIR / "loop_traj.csv")])
+                    "--tstep", f"{T_STEP:.6e}", "--lead", "--traj", str(DIR / "loop_traj.csv")])
     print(out.strip())
+    print("note: lock_err_ps, ratio and power_mw: the transistor run, 16 cycles in lock before the step; "
+          "sign: its first pump pulse after the 200 ps step; settle_*: the settling run (DR-7 two-run form)")
 
 
 def run_meas(args):

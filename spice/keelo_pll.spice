@@ -4,6 +4,8 @@
 *   tank -> cmldiv2 A (4 GHz) -> clkdrv -> CK4P/CK4N (link load outside)
 *                             -> cmldiv2 B (2 GHz) -> cml2cmos -> divider /P -> FB -> pfd
 * FB is a port so that benches can watch the divided clock at the PFD.
+* cmldiv2 B takes its instance settings (half the current of A, larger loads): it is an injection-locked
+* divider whose band sits near twice its free-running frequency, and 4 GHz must lie in B's band at ss.
 .subckt keelo_pll REF FB PD VCOEN PUMPEN CLAMP CSEL0 CSEL1 B0 B1 B2 B3 T0 T1 T2 T3 P0 P1 P2 P3 CK4P CK4N VDD VSS
 xbias VDD VSS PD ibcp ibvco ibda ibdb ibdrv bias
 xpfd REF FB up upb dn dnb VDD VSS pfd
@@ -13,7 +15,7 @@ xvco vcop vcon vctrl B0 B1 B2 B3 ibvco VCOEN VDD VSS vco
 xcoil vcop vcon VSS coil
 xdiva vcop vcon ck4p ck4n ibda VDD VSS cmldiv2
 xdrv ck4p ck4n CK4P CK4N ibdrv VDD VSS clkdrv
-xdivb ck4p ck4n ck2p ck2n ibdb VDD VSS cmldiv2 rl=6u wref=0.8u
+xdivb ck4p ck4n ck2p ck2n ibdb VDD VSS cmldiv2 rl=7u wref=1u
 xc2c ck2p ck2n ck2 VDD VSS cml2cmos
 xdiv ck2 P0 P1 P2 P3 FB VDD VSS divider
 .ends keelo_pll

@@ -43,3 +43,21 @@ the run that showed them; runs/ holds the sweeps.
   pull-up. Fix: a 4u sense device and a 0.15u/20u pull-up; SU at 0.019 V at ff, -40 C.
 - **Gate filter tried and dropped.** A 50 kohm / 2 pF filter on the output gates halved the IBVCO noise at
   10 MHz but raised it at 100 kHz from 15 to 21 pA/rtHz (its resistor's noise), so it was left out.
+
+## CML chain (cmldiv2, clkdrv, cml2cmos)
+
+- **No division.** A perfectly symmetric deck left cmldiv2 balanced with zero swing. Cause: a symmetric
+  circuit under a symmetric drive stays at its metastable point. Fix: the benches kick each divider at
+  t = 0 (a short current pulse in the `cml` bench, unbalanced initial outputs in the loop decks).
+- **No latch gain.** The first latch (267 ohm loads, 8 um devices) had a loop gain of about 0.8. Cause:
+  weak 0.13 um devices at that current. Fix: 488 ohm loads and an 11 to 12 um latch pair.
+- **Driver swing of 226 to 260 mVppd** when A drove the output stage directly. Cause: a crushed tail, and A
+  cannot drive about 150 fF a side at 4 GHz. Fix: two DC-coupled pre-driver stages with wide tail units.
+- **B did not divide 4 GHz to 2 GHz at ss with A's settings** (it ran free at 3 to 4.7 GHz). Cause: the
+  injection-locked cell's band sits near twice its free-running frequency, about 9 GHz. Fix: B's own
+  instance settings (rl=7u wref=1u: 1.0 mA, 943 ohm loads), set in spice/keelo_pll.spice.
+- **Driver duty of 48.1 to 51.5 % under mismatch** (sigma about 1.2 %, 16 samples a corner). Cause: A's
+  own duty error and the first stage's offset, up to 0.8 % and 0.6 %. Fix: stage 1 AC-coupled, its DC fed
+  back from stage 2's outputs; sigma 0.35 to 0.43 %.
+- **A CMOS pre-driver for clkdrv** did not switch at ss: self-biased inverters at 1.14 V and 125 C have
+  too little gain at 4 GHz. Dropped for the CML pre-drivers.
