@@ -183,7 +183,7 @@ def pll_deck(band, vlock, trim, pump, ref_edges):
         "* start: VCTRL and C1 at the preset; a kick on the tank, and the CML dividers' outputs unbalanced (a",
         "* symmetric CML divider can sit balanced and never toggle)",
         ".ic v(xpll.vctrl)={vpre} v(xpll.xlpf.vz)={vpre} v(xpll.vcop)={vdd/2+0.1} v(xpll.vcon)={vdd/2-0.1}",
-        ".ic v(xpll.ck4p)={vdd-0.15} v(xpll.ck4n)={vdd-0.45} v(xpll.ck2p)={vdd-0.15} v(xpll.ck2n)={vdd-0.45}",
+        ".ic v(xpll.a4p)={vdd-0.15} v(xpll.a4n)={vdd-0.45} v(xpll.b2p)={vdd-0.15} v(xpll.b2n)={vdd-0.45}",
     ]
     return lines
 

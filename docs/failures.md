@@ -61,3 +61,17 @@ the run that showed them; runs/ holds the sweeps.
   back from stage 2's outputs; sigma 0.35 to 0.43 %.
 - **A CMOS pre-driver for clkdrv** did not switch at ss: self-biased inverters at 1.14 V and 125 C have
   too little gain at 4 GHz. Dropped for the CML pre-drivers.
+
+## keelo_pll (top) and the loop bench
+
+- **The driver's outputs shorted to its inputs.** The top named cmldiv2 A's outputs ck4p/ck4n and the
+  forwarded clock's ports CK4P/CK4N; SPICE names are case-blind, so both were one net. Found when the loop
+  deck's .ic on xpll.ck4p was refused (no such inner node). Fix: inner nets a4p/a4n and b2p/b2n, and a
+  rule in the top's header.
+- **The whole transistor loop is too slow to settle a step in one run.** About 600 transistors at 3 to
+  4 ps a step cost about 8 to 13 s of simulation a nanosecond on one core (runs at tt, recorded in
+  runs/loop-timing.md), so settling a 200 ps step (about 1 us) would take 2 to 4 hours a corner. Fix:
+  the architecture's two-run form (DR-7), and the bench says so beside each figure.
+- **Operating point lost after alterparam.** Two probe points run in one ngspice session with
+  alterparam and reset: the second operating point failed (timestep too small at a pump node). Fix: one
+  ngspice run a probe point, each from its own operating point.
