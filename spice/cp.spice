@@ -1,0 +1,264 @@
+* cp: Keelo charge pump. Current-steering UP/DN pump with a 4-bit trim, enable, a bootstrapped dummy
+* branch (follower A1), a current-matching replica loop (amplifier A2, DR-3) and a clamp to VMID or
+* VMID -+ 0.15 V (buffer A3 from an rppd ladder). Icp = 4 uA x (8 + T), T = T3..T0.
+* Unit current 4 uA, from IBIAS = 20 uA (sourced into the port by the bias block, V/R, DR-2).
+* UP source = 80 % fixed (gate VBPF, a mirror) + 20 % adjusted by A2 (gate VBPA): with VCTRL at a rail
+* and A2 railed, UP still gives >= 80 % of Icp (second review, case 2). DN sinks are plain mirrors.
+* Sizes for matching: an 8-unit NMOS sink is 512 um2 and an 8-unit PMOS source 128 um2, so main against
+* replica is <= 1 % (UP and DN together) at 3 sigma with the kit's Pelgrom figures (3.9 / 2.2 mV um).
+.subckt cp UP UPB DN DNB VCTRL IBIAS T0 T1 T2 T3 EN CLAMP CSEL0 CSEL1 VDD VSS
+
+*** Bias: VBN (NMOS unit gate), VBPF (PMOS unit gate) -------------------------------------------------
+* IBIAS diode: 5 units of the DN sink device, so each unit sink carries 20 uA / 5 = 4 uA
+xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=5 $ same unit as the DN sinks (mirror ratio exact)
+* 8 uA into a PMOS diode made of two units of the UP source (fixed + adjust parts in parallel)
+xmb1 VBPF IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=2 $ 2 units = 8 uA
+xmb2 VBPF VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part of 2 UP units
+xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part of 2 UP units: VBPA = VBPF is nominal
+xcbpf VBPF VDD cap_cmim w=12u l=12u $ 0.2 pF: holds VBPF against gate kick from the switching drains
+
+*** Logic: enable gating of the steering switches, trim and clamp decoding ------------------------------
+xienb ENB EN VDD VSS sg13g2_inv_1
+* AUP = UP & EN and NAUP = its complement, each a two-gate path of equal depth (NAND or NOR, then an inv_4):
+* the inv_4 drives the steering gates (about 0.1 pF each) with sharp edges, so a 0.45 ns pulse keeps its width
+xgaup AUPN UP EN VDD VSS sg13g2_nand2_1
+xbaup AUP AUPN VDD VSS sg13g2_inv_4
+xgnaup NAUPN UPB ENB VDD VSS sg13g2_nor2_1
+xbnaup NAUP NAUPN VDD VSS sg13g2_inv_4
+xgadn ADNN DN EN VDD VSS sg13g2_nand2_1
+xbadn ADN ADNN VDD VSS sg13g2_inv_4
+xgnadn NADNN DNB ENB VDD VSS sg13g2_nor2_1
+xbnadn NADN NADNN VDD VSS sg13g2_inv_4
+xit0 T0B T0 VDD VSS sg13g2_inv_1
+xit1 T1B T1 VDD VSS sg13g2_inv_1
+xit2 T2B T2 VDD VSS sg13g2_inv_1
+xit3 T3B T3 VDD VSS sg13g2_inv_1
+xicl CLB CLAMP VDD VSS sg13g2_inv_1
+* level select: LO = CSEL0 & !CSEL1, HI = CSEL1 & !CSEL0, MID otherwise (00 and 11)
+xslo SLO CSEL1 CSEL0 VDD VSS sg13g2_nor2b_1
+xshi SHI CSEL0 CSEL1 VDD VSS sg13g2_nor2b_1
+xsmid SMID CSEL0 CSEL1 VDD VSS sg13g2_xnor2_1
+xislo SLOB SLO VDD VSS sg13g2_inv_1
+xishi SHIB SHI VDD VSS sg13g2_inv_1
+xismid SMIDB SMID VDD VSS sg13g2_inv_1
+
+*** Pump legs. Each leg: UP source = fixed part (VBPF, 3.2 uA a unit) + adjust part (VBPA, 0.8 uA a unit),
+* DN sink (4 uA a unit), and its own pair of steering gates to VCTRL and to the dummy VDUM, sized in
+* proportion to the leg (0.15u/0.3u a unit, the kit's minimum width), so every leg and the replica have the
+* same switch drop at any trim code. Minimum width, because every leg's gates switch at any trim code and
+* their channel charge lands on VCTRL unevenly between turn-on and turn-off (0.4u/0.8u a unit gave
+* -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u -1.9 fC). Trim legs are switched at their gates
+* (static): on, the gates take VBPF, VBPA and the IBIAS
+* diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
+* at either end of the window; minimum length for the least channel charge.
+* always-on 8-unit leg
+xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part
+xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2, sigma(I)/I 0.15 %
+xuo8n PU8 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo8p PU8 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xud8n PU8 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud8p PU8 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo8n ND8 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
+xdo8p ND8 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd8n ND8 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
+xdd8p ND8 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+* T0 leg, 1 unit
+xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
+xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
+xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=1 $ DN sink, 4 uA
+xuo0n PU0 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
+xuo0p PU0 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xud0n PU0 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to the dummy otherwise
+xud0p PU0 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdo0n ND0 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from VCTRL when DN & EN
+xdo0p ND0 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdd0n ND0 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from the dummy otherwise
+xdd0p ND0 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xgf0n VBPF T0 GF0 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
+xgf0p VBPF T0B GF0 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgf0o GF0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xga0n VBPA T0 GA0 VSS sg13_lv_nmos w=0.5u l=0.13u
+xga0p VBPA T0B GA0 VDD sg13_lv_pmos w=0.5u l=0.13u
+xga0o GA0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xgn0n IBIAS T0 GN0 VSS sg13_lv_nmos w=0.5u l=0.13u
+xgn0p IBIAS T0B GN0 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
+* T1 leg, 2 units
+xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
+xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
+xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=2 $ DN sink, 8 uA
+xuo1n PU1 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
+xuo1p PU1 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xud1n PU1 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to the dummy otherwise
+xud1p PU1 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdo1n ND1 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from VCTRL when DN & EN
+xdo1p ND1 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdd1n ND1 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from the dummy otherwise
+xdd1p ND1 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xgf1n VBPF T1 GF1 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
+xgf1p VBPF T1B GF1 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgf1o GF1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xga1n VBPA T1 GA1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xga1p VBPA T1B GA1 VDD sg13_lv_pmos w=0.5u l=0.13u
+xga1o GA1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xgn1n IBIAS T1 GN1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xgn1p IBIAS T1B GN1 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
+* T2 leg, 4 units
+xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
+xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
+xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=4 $ DN sink, 16 uA
+xuo2n PU2 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
+xuo2p PU2 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xud2n PU2 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to the dummy otherwise
+xud2p PU2 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdo2n ND2 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from VCTRL when DN & EN
+xdo2p ND2 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdd2n ND2 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from the dummy otherwise
+xdd2p ND2 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xgf2n VBPF T2 GF2 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
+xgf2p VBPF T2B GF2 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgf2o GF2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xga2n VBPA T2 GA2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xga2p VBPA T2B GA2 VDD sg13_lv_pmos w=0.5u l=0.13u
+xga2o GA2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xgn2n IBIAS T2 GN2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xgn2p IBIAS T2B GN2 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
+* T3 leg, 8 units
+xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
+xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA
+xuo3n PU3 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo3p PU3 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xud3n PU3 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud3p PU3 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo3n ND3 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
+xdo3p ND3 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd3n ND3 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
+xdd3p ND3 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xgf3n VBPF T3 GF3 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
+xgf3p VBPF T3B GF3 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgf3o GF3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xga3n VBPA T3 GA3 VSS sg13_lv_nmos w=0.5u l=0.13u
+xga3p VBPA T3B GA3 VDD sg13_lv_pmos w=0.5u l=0.13u
+xga3o GA3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
+xgn3n IBIAS T3 GN3 VSS sg13_lv_nmos w=0.5u l=0.13u
+xgn3p IBIAS T3B GN3 VDD sg13_lv_pmos w=0.5u l=0.13u
+xgn3o GN3 T3B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
+xcdum VDUM VSS cap_cmim w=25.8u l=25.8u $ 1 pF: holds VDUM through a 1 ns pulse of unbalanced current
+
+*** Replica branch: a copy of the always-on leg, UP into DN through always-on gates of the same size, so it
+* sees the same switch drops; A2 holds its node VREP at VCTRL by VBPA, and the main legs share VBPA.
+xrpf RP VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ copy of the always-on UP leg
+xrpa RP VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8
+xrsp_n RP VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ same gates as the leg's steering gates
+xrsp_p RP VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xrsn_n RN VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8
+xrsn_p RN VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xrnd RN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ copy of the always-on DN leg
+
+*** Amplifiers. Each input stage is a symmetric rail-to-rail OTA: an NMOS and a PMOS pair, each pair's drain
+* currents into diodes and mirrored onto one output branch (i(+) and j(-) source it, j(+) and i(-) sink it), so
+* the input works from 0.3 V to VDD - 0.3 V (either pair) and the output swings to within 0.2 V of either rail.
+* A2: current-matching amplifier, VREP (+) against VCTRL (-), drives VBPA; single stage, Miller-compensated across
+* the adjust devices (VBPA to VREP): the replica is the second stage
+xa2tn A2TN IBIAS VSS VSS sg13_lv_nmos w=2u l=16u m=1 $ NMOS tail, 2 uA (half unit): low gm keeps Cc small
+xa2tp A2TP VBPF VDD VDD sg13_lv_pmos w=2u l=4u m=1 $ PMOS tail, 2 uA
+xa2na A2PA VCTRL A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, - input (small: its gate is on VCTRL; 2 mV of offset moves the match by < 0.1 %)
+xa2nb A2PB VREP A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, + input
+xa2pa A2NA VCTRL A2TP VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, - input
+xa2pb A2NB VREP A2TP VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, + input
+xa2da A2PA A2PA VDD VDD sg13_lv_pmos w=4u l=1u $ PMOS diode: i(-)
+xa2db A2PB A2PB VDD VDD sg13_lv_pmos w=4u l=1u $ PMOS diode: i(+)
+xa2ma A2NC A2PA VDD VDD sg13_lv_pmos w=4u l=1u $ i(-) over to an NMOS diode
+xa2ec A2NC A2NC VSS VSS sg13_lv_nmos w=2u l=2u $ NMOS diode: i(-)
+xa2ea A2NA A2NA VSS VSS sg13_lv_nmos w=2u l=2u $ NMOS diode: j(-)
+xa2eb A2NB A2NB VSS VSS sg13_lv_nmos w=2u l=2u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
+xa2mb A2PC A2NA VSS VSS sg13_lv_nmos w=2u l=2u $ j(-) over to a PMOS diode
+xa2dc A2PC A2PC VDD VDD sg13_lv_pmos w=4u l=1u $ PMOS diode: j(-)
+xa2op VBPA A2PB VDD VDD sg13_lv_pmos w=4u l=1u $ output sources: i(+) and j(-)
+xa2oq VBPA A2PC VDD VDD sg13_lv_pmos w=4u l=1u
+xa2on VBPA A2NB VSS VSS sg13_lv_nmos w=2u l=2u $ output sinks: j(+) and i(-)
+xa2oo VBPA A2NC VSS VSS sg13_lv_nmos w=2u l=2u
+xa2cc VBPA A2Z cap_cmim w=51.6u l=51.6u $ Cc = 4 pF: crossover about 1.5 MHz, below the replica node's pole (6 MHz)
+xa2rz A2Z VREP VSS rppd w=1u l=115u b=0 $ 30 kohm nulls the right-half-plane zero (1/gm of the adjust devices)
+
+* A1: dummy follower, VCTRL to VDUM. Its offset is charge shared onto VCTRL at each switching, (C(PU) + C(ND))
+* x Vos, about 3.5 ps of phase error a mV at T = 0: large input pair and long mirrors for sigma(Vos) < 0.5 mV.
+* Two stages: the OTA (VDUM +, VCTRL -) into an NMOS common source whose gate level matches the NMOS diode of
+* the OTA (no systematic offset), with a 32 uA PMOS source load: it sinks or sources the dummy's current
+* (1/4 of Icp on average far from lock, nearly nothing in lock).
+xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=1 $ NMOS tail, 4 uA
+xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=1 $ PMOS tail, 4 uA
+xa1na A1PA VCTRL A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) 0.7 mV; larger would load VCTRL, where its gates sit)
+xa1nb A1PB VDUM A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
+xa1pa A1NA VCTRL A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
+xa1pb A1NB VDUM A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, + input
+xa1da A1PA A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(-)
+xa1db A1PB A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(+)
+xa1ma A1NC A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ i(-) over to an NMOS diode
+xa1ec A1NC A1NC VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: i(-)
+xa1ea A1NA A1NA VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(-)
+xa1eb A1NB A1NB VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
+xa1mb A1PC A1NA VSS VSS sg13_lv_nmos w=4u l=4u $ j(-) over to a PMOS diode
+xa1dc A1PC A1PC VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: j(-)
+xa1op A1X A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ output sources: i(+) and j(-)
+xa1oq A1X A1PC VDD VDD sg13_lv_pmos w=8u l=2u
+xa1on A1X A1NB VSS VSS sg13_lv_nmos w=4u l=4u $ output sinks: j(+) and i(-)
+xa1oo A1X A1NC VSS VSS sg13_lv_nmos w=4u l=4u
+xa1cs VDUM A1X VSS VSS sg13_lv_nmos w=4u l=4u m=2 $ output sink, 32 uA, its gate 0.1 V above the OTA's NMOS diodes: the first stage's PMOS and NMOS output devices then err equally and oppositely by channel-length modulation (|offset| < 2 mV)
+xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=8 $ output source, 32 uA
+xa1cc A1X A1Z cap_cmim w=51.6u l=51.6u $ Cc = 4 pF Miller: crossover near 1 MHz, a tenth of the mirror poles
+xa1rz A1Z VDUM VSS rppd w=1u l=12u b=0 $ 3 kohm, about 1/gm of the output device
+
+*** Clamp: rppd ladder VDD..VSS in 8 equal steps, taps 3/8, 4/8, 5/8 (VMID -+ 0.15 V at 1.2 V) -----------------
+xl1 VSS L1 VSS rppd w=1u l=77u b=0 $ 20 kohm a step, 160 kohm, 7.5 uA; 77 um2 each for matching
+xl2 L1 L2 VSS rppd w=1u l=77u b=0
+xl3 L2 L3 VSS rppd w=1u l=77u b=0
+xl4 L3 L4 VSS rppd w=1u l=77u b=0
+xl5 L4 L5 VSS rppd w=1u l=77u b=0
+xl6 L5 L6 VSS rppd w=1u l=77u b=0
+xl7 L6 L7 VSS rppd w=1u l=77u b=0
+xl8 L7 VDD VSS rppd w=1u l=77u b=0
+xtlo_n L3 SLO VREF VSS sg13_lv_nmos w=1u l=0.13u $ tap select; no DC current, so any size passes the level
+xtlo_p L3 SLOB VREF VDD sg13_lv_pmos w=1u l=0.13u
+xtmi_n L4 SMID VREF VSS sg13_lv_nmos w=1u l=0.13u
+xtmi_p L4 SMIDB VREF VDD sg13_lv_pmos w=1u l=0.13u
+xthi_n L5 SHI VREF VSS sg13_lv_nmos w=1u l=0.13u
+xthi_p L5 SHIB VREF VDD sg13_lv_pmos w=1u l=0.13u
+xcref VREF VSS cap_cmim w=8u l=8u $ 0.1 pF against kick-back from the buffer input
+
+* A3: clamp buffer, VREF to VCTRL; two stages as A1, the OTA (VCTRL +, VREF -) into an NMOS common source with a
+* 40 uA PMOS source: 40 uA either way into R1/C1 (0.65 V over 26 kohm is 25 uA). Miller Cc through a gate that
+* closes with the clamp, so that Cc is not on VCTRL in lock. Off (CLAMP = 0): tails cut, output gate to VSS,
+* source cut; what is left on VCTRL is the off devices' leakage.
+xa3tn A3TNS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=1 $ NMOS tail, 4 uA
+xa3tp A3TPS VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=1 $ PMOS tail, 4 uA
+xa3na A3PA VREF A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) < 0.7 mV, for the +-5 mV level)
+xa3nb A3PB VCTRL A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
+xa3pa A3NA VREF A3TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
+xa3pb A3NB VCTRL A3TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, + input
+xa3da A3PA A3PA VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(-)
+xa3db A3PB A3PB VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(+)
+xa3ma A3NC A3PA VDD VDD sg13_lv_pmos w=8u l=2u $ i(-) over to an NMOS diode
+xa3ec A3NC A3NC VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: i(-)
+xa3ea A3NA A3NA VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(-)
+xa3eb A3NB A3NB VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
+xa3mb A3PC A3NA VSS VSS sg13_lv_nmos w=4u l=4u $ j(-) over to a PMOS diode
+xa3dc A3PC A3PC VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: j(-)
+xa3op A3X A3PB VDD VDD sg13_lv_pmos w=8u l=2u $ output sources: i(+) and j(-)
+xa3oq A3X A3PC VDD VDD sg13_lv_pmos w=8u l=2u
+xa3on A3X A3NB VSS VSS sg13_lv_nmos w=4u l=4u $ output sinks: j(+) and i(-)
+xa3oo A3X A3NC VSS VSS sg13_lv_nmos w=4u l=4u
+xa3sn A3TN CLAMP A3TNS VSS sg13_lv_nmos w=2u l=0.13u $ tail switch
+xa3sp A3TP CLB A3TPS VDD sg13_lv_pmos w=4u l=0.13u $ tail switch
+xa3cs VCTRL A3X VSS VSS sg13_lv_nmos w=4u l=4u m=2 $ output sink: its gate 0.1 V above the OTA's NMOS diodes, so that the first stage's PMOS and NMOS output devices err equally and oppositely (as A1)
+xa3ld A3K VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=10 $ output source, 40 uA
+xa3ss VCTRL CLB A3K VDD sg13_lv_pmos w=4u l=0.13u $ source switch
+xa3off A3X CLB VSS VSS sg13_lv_nmos w=1u l=0.13u $ off: output gate to VSS
+xa3cc A3X A3Z cap_cmim w=36.5u l=36.5u $ Cc = 2 pF Miller: crossover about 3 MHz, a fifth of the mirror poles
+xa3gn A3Z CLAMP VCTRL VSS sg13_lv_nmos w=1u l=0.13u $ Cc gate, also its zero-nulling resistance
+xa3gp A3Z CLB VCTRL VDD sg13_lv_pmos w=2u l=0.13u
+.ends cp

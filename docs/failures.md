@@ -75,3 +75,31 @@ the run that showed them; runs/ holds the sweeps.
 - **Operating point lost after alterparam.** Two probe points run in one ngspice session with
   alterparam and reset: the second operating point failed (timestep too small at a pump node). Fix: one
   ngspice run a probe point, each from its own operating point.
+
+## cp (charge pump) and lpf
+
+- **Trim mismatch from one shared steering gate.** One steering gate for all legs dropped 0.13 V at
+  92 uA against the replica's drop at 32 uA: -2.0 % / +1.1 % mismatch at T = 15. Fix: each leg its own
+  steering gates sized per unit; trim legs switched at their gates.
+- **The matching amplifier could not reach its range.** Outputs tied to the input pair's drains could not
+  pull VBPA below VCTRL - VGS: -4.2 % mismatch at 0.9 V. Fix: an amplifier whose pairs are mirrored onto
+  one output branch.
+- **Clamp buffer oscillated.** The one-stage buffer swung VCTRL from 0.28 to 0.72 V; the two-stage one
+  rang at 500 kHz against C1. Fix: two stages, a 2 pF Miller capacitor switched in with the clamp, a
+  short-channel output device.
+- **Icp 30.1 uA in place of 32.** Two-finger pump devices against one-finger mirror diodes. Fix: the same
+  finger count on the diodes.
+- **Amplifier phase margins of 0 to 26 degrees** with bulky mirrors. Fix: smaller mirrors, larger Miller
+  capacitors.
+- **1.2 pF on VCTRL from the follower's input pair.** Fix: 16u/2u inputs (A2 4u/1u), and C2 of the filter
+  cut to 0.05 pF, so that the pump's own 0.4 to 0.45 pF makes up the plan's 0.5 pF.
+- **Follower offset of 48 mV at ss near the top of the window** (input pair in triode). Fix: wider mirror
+  diodes.
+- **1x gates cut the 0.45 ns pulses** (+2.2 fC a cycle). Fix: inv_4 drivers on the steering gates.
+- **Bench slip.** Recovery timed on VCTRL read early (the I x R1 jump). Fix: timed on C1, each run with its
+  own measure name.
+- **Open: charge in lock at the window's edge.** With UP and DN on together for 0.45 ns and VCTRL held, the
+  net charge a cycle is -1.90 fC at VCTRL = 0.30 V at tt (-59 ps of static phase error) and +0.35 fC at
+  0.60 V (+11 ps); about -30 ps at both edges at ss (scratch runs). Cause: the steering gates' channel
+  charge lands on VCTRL unevenly between turn-on and turn-off. Not fixed in this issue; the spe rows wait
+  for the pfdcp bench (pending) and this is the first thing it must show.
