@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 all: meas
 
 include mk/meas.mk
--include mk/div.mk
+include mk/div.mk
 
 check: meas test
 

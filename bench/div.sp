@@ -1,0 +1,95 @@
+Keelo div bench: divider count for each word P = 5..15 from two power-up states
+* The divider (xdiv) is fed a rail-to-rail clock at fin with 40 ps edges; OUT is loaded like the PFD's
+* clock input (5 fF with its wire). For each word and each power-up state the transient runs 4 + 8
+* output periods after the first OUT edge, and wrdata writes div_p<PP>_s<S>.dat (time, v(clk), v(out))
+* into the run's folder; meas/build/keelo_meas div counts CLK rising edges between OUT rising edges.
+* The deck also prints each run's own count as a check of the files: cnt_pPP_sS is the mean period of
+* the 8 checked output cycles in CLK periods and cntmin/cntmax its extremes; pwr_pPP_sS_mw is the supply
+* power over those cycles (the divider and its 5 fF load).
+* Parameters: pword = 0 runs all words 5..15, pword = 5..15 one word; fin is the clock frequency.
+* Power-up states (.ic, released after the initial operating point): s0 = every state node of the
+* divider low (S, the chain bits' outputs Z0..Z2 (Q = 1), flop L1's output node (L1 = 1), the swallow
+* latch (a swallow pending), the load memories), s1 = every one of them high.
+.param pword=0 fin=2.3e9
+.param tedge=40p
+.param pw=15 b0=1 b1=1 b2=1 b3=1 st=0
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vp0 p0 0 {vdd*b0}
+vp1 p1 0 {vdd*b1}
+vp2 p2 0 {vdd*b2}
+vp3 p3 0 {vdd*b3}
+xdiv clk p0 p1 p2 p3 out vdd 0 divider
+* PFD clock input (a kit flip-flop's CLK pin, about 3 fF) and its wire
+cload out 0 5f
+.ic v(xdiv.s)={vdd*st} v(xdiv.z0)={vdd*st} v(xdiv.z1)={vdd*st} v(xdiv.z2)={vdd*st}
++ v(xdiv.l1b)={vdd*st} v(xdiv.swb)={vdd*st} v(xdiv.lm0)={vdd*st} v(xdiv.lm1)={vdd*st}
+.save v(clk) v(out) i(vdd)
+.csparam pword_cs={pword}
+.csparam fin_cs={fin}
+.csparam vdd_cs={vdd}
+.tran {0.02/fin} {(14*pw+4)/fin}
+.control
+set wr_singlescale
+set wr_vecnames
+let tck = 1/fin_cs
+let vh = vdd_cs/2
+let p = 5
+let plast = 15
+if pword_cs > 0
+  let p = pword_cs
+  let plast = pword_cs
+end
+while p <= plast
+  let pb0 = p - 2*floor(p/2)
+  let pb1 = floor(p/2) - 2*floor(p/4)
+  let pb2 = floor(p/4) - 2*floor(p/8)
+  let pb3 = floor(p/8)
+  let s = 0
+  while s <= 1
+    alterparam pw = $&p
+    alterparam b0 = $&pb0
+    alterparam b1 = $&pb1
+    alterparam b2 = $&pb2
+    alterparam b3 = $&pb3
+    alterparam st = $&s
+    reset
+    run
+    if p < 10
+      set pp = "0$&p"
+    else
+      set pp = $&p
+    end
+    set ss = $&s
+    wrdata div_p{$pp}_s{$ss}.dat v(clk) v(out)
+    meas tran tfirst when v(out)=$&vh rise=5
+    meas tran tlast when v(out)=$&vh rise=13
+    let cnt = (tlast - tfirst)/(8*tck)
+    let cntmin = 1e9
+    let cntmax = 0
+    let k = 5
+    while k <= 12
+      meas tran ta when v(out)=$&vh rise=$&k
+      let k = k + 1
+      meas tran tb when v(out)=$&vh rise=$&k
+      let c = (tb - ta)/tck
+      if c < cntmin
+        let cntmin = c
+      end
+      if c > cntmax
+        let cntmax = c
+      end
+    end
+    meas tran iavg avg i(vdd) from=$&tfirst to=$&tlast
+    let pwr = -1000*vdd_cs*iavg
+    echo "cnt_p{$pp}_s{$ss} = $&cnt"
+    echo "cntmin_p{$pp}_s{$ss} = $&cntmin"
+    echo "cntmax_p{$pp}_s{$ss} = $&cntmax"
+    echo "pwr_p{$pp}_s{$ss}_mw = $&pwr"
+    destroy all
+    let s = s + 1
+  end
+  let p = p + 1
+end
+.endc
+.end

@@ -103,3 +103,26 @@ the run that showed them; runs/ holds the sweeps.
   0.60 V (+11 ps); about -30 ps at both edges at ss (scratch runs). Cause: the steering gates' channel
   charge lands on VCTRL unevenly between turn-on and turn-off. Not fixed in this issue; the spe rows wait
   for the pfdcp bench (pending) and this is the first thing it must show.
+
+## divider (Larsson divide-by-P)
+
+- **Bit 1 stuck.** Keepers on the first-stage node of bits 1 and 2 fought the series PMOS and left the node
+  at 0.5 V. Fix: keepers removed there.
+- **Detection one edge late.** L1 first sampled Q0 & E & S one edge after the all-ones state began; the
+  clock-to-Q0 path took 390 ps at tt and missed setup. Fix: it samples ~Q0 & E & ~S on the entering edge,
+  with inputs settled one to two periods earlier.
+- **Endless detection from some power-up states (logic level, odd P).** A swallowed edge left S unchanged
+  and the same detection repeated. Fix: ~SW added to L1's input (NOR(S, SW)); every word counts from all
+  256 starting states at logic level.
+- **Late swallow at ss.** The clock -> NAND+INV -> /2 -> S path made L1's input late; the swallow gate is
+  now merged into the /2's clocked devices. The swallow path then left SW at mid-rail at ss: replaced by
+  one clocked-NAND latch giving SWB directly, and L1's last stage upsized.
+- **Bit-0 load too slow at ss.** The load stack (3 x 0.5 um) did not finish while S was low. Fix: 3 x 1.6 um.
+- **P = 10 and 11 counted 14 and 15 at ss** (W = 4: bit 0 then bit 1 load in one period; bit 2, which
+  gates bit 1's handshake, was too slow). Fix: bit 2 and the stacks sped up, load taken off Z1.
+- **Bit 0 loaded twice for W = 4.** Load memory 0 cleared on "Q0 high, Q1 low", and bit 1 reloads at once.
+  Fix: it clears on Q0 high and D low.
+- **A second load path for bit 1 tried and dropped:** it raced bit 0's handshake.
+- **Open: margin at ss.** Every word counts at 2.45 GHz at ss (the design target was 2.8 GHz); P = 8
+  fails first at 2.55 GHz (periods 8, 5, 3), probably because E must fall through bits 0 and 1 within two
+  clock periods after the wrap (not yet confirmed by probing). runs/div-fmax-ss.md.
