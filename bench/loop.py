@@ -234,9 +234,12 @@ def settle(band, trim, fit, vlock):
     ngspice("settle", "\n".join(lines))
     out = run_meas(["phase", str(DIR / "settle.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
                     "--traj", str(DIR / "settle_traj.csv")])
+    figures = {}
     for line in out.splitlines():
         name, _, value = line.partition("=")
+        figures[name.strip()] = float(value)
         print(f"settle_{name.strip()} = {value.strip()}")
+    return figures["spe_ps"] * 1e-12
 
 
 def main():
@@ -244,24 +247,36 @@ def main():
         sys.exit(f"loop bench: {MEAS} is missing; run make meas first")
     band, vlock, trim, kvco, fcal = calibrate()
 
-    # The oscillator in the whole PLL, pump off, at the calibration's lock voltage and 50 mV above: the
-    # secant moves the preset onto 8.0 GHz, and a third probe checks it.
-    f_a, f_b = probe(band, trim, [vlock, vlock + 0.05], "probe")
-    k_real = (f_b - f_a) / 0.05
+    # The oscillator in the whole PLL, pump off: at the calibration's lock voltage and 70 mV above (the
+    # whole PLL runs about 20 MHz slower than the calibration deck), then at the secant's estimate; the
+    # secant of the two probes nearest 8.0 GHz gives the preset.
+    volts = [vlock, vlock + 0.07]
+    freqs = probe(band, trim, volts, "probe")
+    k_real = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
     if k_real <= 0:
         sys.exit(f"loop bench: Kvco in the whole PLL is {k_real / 1e6:.1f} MHz/V, not positive")
-    vset = vlock + (F_TARGET - f_a) / k_real
-    print(f"probe_offset_mhz = {(f_a - F_TARGET) / 1e6:.3f}")
+    volts.append(volts[0] + (F_TARGET - freqs[0]) / k_real)
+    freqs += probe(band, trim, volts[2:], "probe_b")
+    near = sorted(range(3), key=lambda k: abs(freqs[k] - F_TARGET))[:2]
+    (va, fa), (vb, fb) = [(volts[k], freqs[k]) for k in near]
+    if fb == fa:
+        sys.exit("loop bench: two probes gave the same frequency")
+    vset = va + (F_TARGET - fa) * (vb - va) / (fb - fa)
+    f_a = freqs[0]
+    print(f"probe_offset_mhz = {(f_a - (fcal[1] + (vlock - VMID) * kvco)) / 1e6:.3f}")
     print(f"probe_kvco_mhzv = {k_real / 1e6:.2f}")
+    print(f"probe_err_mhz = {(freqs[2] - F_TARGET) / 1e6:.3f}")
     print(f"preset_vctrl_v = {vset:.5f}")
 
     # Run 1: settling with the behavioural oscillator and dividers fitted at this corner.
     shift = f_a - (fcal[1] + (vlock - VMID) * kvco)
     fit = [(VMID - 0.15, fcal[0] + shift), (VMID, fcal[1] + shift), (VMID + 0.15, fcal[2] + shift)]
-    settle(band, trim, fit, vset)
+    spe = settle(band, trim, fit, vset)
 
     # Run 2: the whole loop on transistors, started in lock. The pump off to T_PRE (this pre-run gives the
-    # divider's edges), REF laid on them, the pump on, 16 cycles judged, then the step.
+    # divider's edges); REF laid on them, offset by the settling run's static phase error (REF - FB in
+    # lock), so that the pump's net charge a cycle is the locked one; the pump on, 16 cycles judged, then
+    # the step.
     lines = pll_deck(band, vset, trim, 0, [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
               "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
@@ -269,7 +284,7 @@ def main():
     fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)]).split()]
     if not fb_edges:
         sys.exit(f"loop bench: the divider gave no edge in {T_PRE * 1e9:.0f} ns with the pump off")
-    t = fb_edges[-1]
+    t = fb_edges[-1] + spe
     while t - 1 / FREF > 1e-9:
         t -= 1 / FREF
     ref_edges = []

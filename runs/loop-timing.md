@@ -1,0 +1,35 @@
+# Loop bench: run times and the choice of the two-run form
+
+Date: 2026-12-21. Scratch runs of bench/loop.py at tt, outside signoff (SIGNOFF_HEADER with the tt
+models, SIGNOFF_NETLIST the concatenated spice/ blocks), on the 8-core machine while other benches ran.
+
+## Cost of the whole transistor deck
+
+- keelo_pll with every block (about 600 transistors with the kit cells' own), 3 ns from the operating
+  point: 1521 time points at a 2 ps step limit, 4938 Newton iterations, 39 s of transient time
+  (8 ms an iteration, matrix load 85 % of it): 13 s a nanosecond.
+- The same with a 6 ps step limit: 942 points (3.2 ps average, the truncation-error control's own step),
+  23 s: 7.7 s a nanosecond.
+- A 200 ps step settles in about 1 us (behavioural loop, make loop-behav), so the one-run form would need
+  2 to 4 hours a corner. The two-run form of the architecture (DR-7) is used; see bench/loop.py.
+
+## Two-run form, tt (trial 5, blocks as committed at 19:25)
+
+| step | what | run time |
+|---|---|---|
+| cal_bands | bias + vco + coil + cmldiv2 A, 16 bands at VMID, 7 ns each | 105 s |
+| cal_kvco | the chosen band at VMID -+ 0.15 V | 13 s |
+| probe0, probe1 | whole PLL, pump off, 8 ns at two presets | 77 s, 82 s |
+| settle | transistor bias, PFD, pump, filter; fitted behavioural oscillator and dividers; 1.5 us | 311 s |
+| pre | whole PLL, pump off, 10 ns | 80 s |
+| main | whole PLL, 92 ns (pump on at 10 ns, 16 cycles, the step) | see below |
+
+Calibration: band 7 (8.0018 GHz at VMID), Kvco 291.7 MHz/V, trim T = 8; the whole PLL ran 21.8 MHz
+slower than the calibration deck at the same VCTRL, Kvco there 304 MHz/V, preset VCTRL 0.6655 V.
+Settling run: the step's undershoot reached +56 ps (28 % of the step; the plan's loop gives 12 %) and the
+error settled to +22 ps (settle_spe_ps 22.3, settle_lock_err_ps 23.8 over the last 16 cycles): the
+pump's charge in lock at VCTRL = 0.67 V (docs/failures.md, cp).
+
+Earlier trials that failed: trial 2 ran twice at once in one folder (a shell slip) and its figures are
+void; trial 3 lost the second probe's operating point after alterparam (one run a point since); trial 4
+stopped on the top's case-blind short (docs/failures.md, keelo_pll).
