@@ -179,6 +179,9 @@ def pll_deck(band, vlock, trim, pump, ref_edges):
     lines += [
         "xpll ref fb pd vcoen pumpen clamp csel0 csel1 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 ck4p ck4n vdd 0 keelo_pll",
         "xload ck4p ck4n link_load",
+        "* 1 Tohm from every node to ground (1 pA a volt): the whole PLL's operating point with its preset",
+        "* found no solution at ss and ff without it (gmin and source stepping failed)",
+        ".options rshunt=1e12",
         ".param vpre=" + f"{vlock:.6f}",
         "* start: VCTRL and C1 at the preset; a kick on the tank, and the CML dividers' outputs unbalanced (a",
         "* symmetric CML divider can sit balanced and never toggle)",
@@ -227,6 +230,7 @@ def settle(band, trim, fit, vlock):
         f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/0.1))",
         f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/0.1))",
         f".ic v(vctrl)={vlock:.5f} v(xlpf.vz)={vlock:.5f} v(phex)=0",
+        ".options rshunt=1e12",
         f".tran 10p {S_END:.4e} 0 50p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc",

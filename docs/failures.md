@@ -126,3 +126,12 @@ the run that showed them; runs/ holds the sweeps.
 - **Open: margin at ss.** Every word counts at 2.45 GHz at ss (the design target was 2.8 GHz); P = 8
   fails first at 2.55 GHz (periods 8, 5, 3), probably because E must fall through bits 0 and 1 within two
   clock periods after the wrap (not yet confirmed by probing). runs/div-fmax-ss.md.
+- **No operating point at ss and ff.** The whole PLL's operating point with its preset (.ic on VCTRL, C1,
+  the tank and the CML outputs) failed at ss (bias mirror gate) and ff (IBDB) after gmin and source
+  stepping. Fix: `.options rshunt=1e12` in the loop decks (1 pA a volt from each node to ground, far
+  below any current in the loop); the same operating point then converged at ss.
+- **The transistor run drifted off lock in its 16 cycles** (trial at tt: lock_err 29.6 ps, ratio 32.017).
+  Cause: REF was laid exactly on FB, but in lock REF - FB is the pump's static phase error (about +22 ps at
+  tt); from 0 ps the pump's net charge moved VCTRL and the loop began to slew. A 2 MHz error of the
+  two-point preset added to it. Fix: REF laid at the settling run's static phase error, and a third probe
+  so that the preset is the secant of the two probes nearest 8.0 GHz.
