@@ -51,7 +51,7 @@ T_LOCK0 = T_PRE + 2 / FREF              # the 16-cycle window starts two cycles 
 T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF edges
 T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
 ADV = 200e-12          # REF advanced by this at the step
-EDGE = 40e-12          # REF edge time
+EDGE = 40e-12          # REF edge time (0 to 100 %), replaced by FB's own before the transistor run
 TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more (ngspice takes about 40)
 S_STEP = 0.3e-6        # settling run: step time
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
@@ -288,6 +288,17 @@ def main():
     fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)]).split()]
     if not fb_edges:
         sys.exit(f"loop bench: the divider gave no edge in {T_PRE * 1e9:.0f} ns with the pump off")
+    # REF gets FB's own edge: the divider's output rises in about 200 ps, and a PFD input that crosses its
+    # switching point sooner than the other shifts the locked phase at VDD/2 by tens of ps.
+    lo = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(0.1 * VDD)]).split()]
+    hi = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(0.9 * VDD)]).split()]
+    rises = [h - max(l for l in lo if l < h) for h in hi if any(l < h for l in lo)]
+    rises = [r for r in rises if r < 1e-9]
+    if not rises:
+        sys.exit("loop bench: no whole FB edge in the pre-run to take REF's edge from")
+    global EDGE
+    EDGE = sorted(rises)[len(rises) // 2] / 0.8
+    print(f"fb_rise_ps = {EDGE * 0.8 * 1e12:.1f}")
     t = fb_edges[-1] + spe
     while t - 1 / FREF > 1e-9:
         t -= 1 / FREF

@@ -23,7 +23,20 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
 
 ## Results
 
-RESULTS-TABLE
+Figures of the locked rows (signoff/keelo.limits.toml) and the project's own rows (signoff/keelo.toml), as
+CI's `signoff run signoff/keelo.toml` printed them (run named below the table). "pending" rows are on
+signoff/pending with their reason; a row whose bench is not built has no figure yet. The sign-off's verdict
+is **SIGNOFF OPEN**: not signed off.
+
+RESULTS-ROWS
+
+The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md):
+lock_err_ps, ratio and power_mw from the transistor run, every block on transistors, started in lock and
+judged over 16 reference cycles; sign from that run's first pump pulse after a 200 ps step on REF; the
+settling after the step from the settling run (transistor bias, PFD, pump and filter with the oscillator
+and dividers behavioural, fitted at the corner), printed as settle_lock_err_ps and settle_spe_ps. The whole
+transistor loop costs about 8 s of simulation a nanosecond, so a one-run settle of the step (about 1 us)
+would take 2 to 4 hours a corner.
 
 ## Set up and run
 

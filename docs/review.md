@@ -14,7 +14,7 @@ says what was run; a test that is not built yet says so.
 | 4 | The static-phase-error budget took a 300 ps on-time | `pfd` bench prints the on-time of UP and DN and their skew at each corner; row spe_3sigma at ss through `pfdcp` | on-time measured by the `pfd` bench; spe_3sigma pending with pfdcp |
 | 5 | Band choice and cal_fail were decided at the count's resolution | logic bench cases at band edges, mid-band, between bands and beyond reach; model calibration at 7.8 and 8.2 GHz at ss and ff | not built yet: the logic and the model come in a later issue (pending) |
 | 6 | The lock detector accepted +-1 count a window and lost lock only at 3 | logic bench: override to an unreachable neighbour while locked | not built yet (pending with the logic) |
-| 7 | The fallback ten-cycle run took the step, so its ratio measured the correction | `loop` bench: ratio and lock error over the last 16 reference cycles, after the step has settled, sign from the first pump pulse after the step; in the two-run form the transistor run starts in lock, takes 16 cycles, then the step | built in this issue in the one-run form (see the README for the run time of each corner) |
+| 7 | The fallback ten-cycle run took the step, so its ratio measured the correction | `loop` bench (bench/loop.py): ratio and lock error over 16 reference cycles in lock before the step, sign from the first pump pulse after it | built in this issue in the two-run form, since the whole transistor deck costs about 8 s a nanosecond (runs/loop-timing.md): the transistor run starts in lock with REF at the settled static phase error, gives ratio and lock error over 16 cycles, then takes the step for the sign; the settling run (behavioural oscillator and dividers fitted at the corner) prints settle_* figures |
 | 8 | model_err_pct used a 10 % band that the undershoot sits on | row model_match: peak undershoot, its time, and the time to stay within 5 % | not built yet (the model; pending) |
 | 9 | The bias could not supply the driver, and CML tails followed the beta multiplier | IBDRV 100 uA x 80 from the V/R reference (spice/bias.spice, spice/clkdrv.spice); `cml` bench prints the driver's swing at each corner; row clk_swing through the `duty` mismatch bench | driver and bias built, swing measured by the `cml` bench without mismatch; the duty bench is pending |
 | 10 | Planted fault 2 was on a leg the calibrated codes never turn on | the fault entry on the always-on 8-unit leg must fail bandwidth | not built yet: faults come with the model (pending) |
