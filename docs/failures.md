@@ -135,3 +135,13 @@ the run that showed them; runs/ holds the sweeps.
   tt); from 0 ps the pump's net charge moved VCTRL and the loop began to slew. A 2 MHz error of the
   two-point preset added to it. Fix: REF laid at the settling run's static phase error, and a third probe
   so that the preset is the secant of the two probes nearest 8.0 GHz.
+- **REF laid at the settled phase still drifted** (trial at tt: lock_err 42.4 ps, UP wider than DN by about
+  30 ps each cycle while REF - FB was +17 to +20 ps). Cause: the divider's output rises in 160 to 200 ps
+  (10 to 90 %) and REF's source in 32 ps; the PFD's inputs cross their switching point at different
+  shares of the edge, so the phase at VDD/2 that balances the pump differs from the settling run's (whose
+  REF and FB have the same edges). Fix: REF takes FB's own edge time, measured in the pre-run. A trial of
+  the fix was void (a scratch driver that never applied it), so CI's run is its first.
+- **Operating point at ff still fails at some presets.** With rshunt the probe at the calibration's lock
+  voltage converged at ff, the one 70 mV above did not (10 minutes, then timestep too small); a kick on a
+  varactor gate in place of the tank's .ic did not help. Open; the loop rows at ff are on
+  signoff/pending.

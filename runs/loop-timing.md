@@ -33,3 +33,16 @@ pump's charge in lock at VCTRL = 0.67 V (docs/failures.md, cp).
 Earlier trials that failed: trial 2 ran twice at once in one folder (a shell slip) and its figures are
 void; trial 3 lost the second probe's operating point after alterparam (one run a point since); trial 4
 stopped on the top's case-blind short (docs/failures.md, keelo_pll).
+
+## Later trials (blocks as committed at 19:40)
+
+| trial | corner | change | lock_err_ps | spe_ps | ratio | power_mw | sign | total |
+|---|---|---|---|---|---|---|---|---|
+| 5 | tt | REF laid on FB | 29.6 | 8.9 | 32.0171 | 23.59 | 1 | 20 min (main 535 s) |
+| 6 | tt | REF at the settled phase (+17.7 ps), third probe | 42.4 | 24.6 | 32.0143 | 23.59 | 1 | 23 min (main 557 s) |
+| 7 | ss | as 6, rshunt | 32.6 | 25.4 | 32.0049 | 18.12 | 1 | 18 min (main 353 s) |
+| 7 | ff | as 6, rshunt | no figure: the second probe's operating point failed | | | | | 15 min |
+
+Settling runs: tt settle_spe_ps 17.7 (trial 6), ss 23.5 (trial 7). In trials 5 and 6 the transistor run's
+frequency rose from 7.998 to 8.009 GHz over the 16 cycles: the pump's net charge at the laid phase
+(docs/failures.md). The figures of record are CI's.
