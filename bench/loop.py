@@ -52,6 +52,10 @@ T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF e
 T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
 ADV = 200e-12          # REF advanced by this at the step
 EDGE = 40e-12          # REF edge time (0 to 100 %), replaced by FB's own before the transistor run
+# The whole PLL's operating point: when gmin and source stepping fail, ngspice's fallback is a transient
+# from the sources (by default 10 us in 100 ns steps, hours for this circuit: a run hung there in CI).
+# Bounded by simulated time: 20 ns in 1 ns steps, then the run fails.
+OPTRAN = "optran 1 1 1 1n 20n 0"
 TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more (ngspice takes about 40)
 S_STEP = 0.3e-6        # settling run: step time
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
@@ -197,7 +201,7 @@ def probe(band, trim, volts, name):
     freqs = []
     for k, v in enumerate(volts):
         lines = pll_deck(band, v, trim, 0, [])
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PROBE:.4e} 0 {TSTEP_MAX}",
+        lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PROBE:.4e} 0 {TSTEP_MAX}",
                   f"wrdata {name}{k}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
         ngspice(f"{name}{k}", "\n".join(lines))
         edges = [float(x) for x in run_meas(["edges", str(DIR / f"{name}{k}.dat"), "--col", "3", "--vth", "0"]).split()]
@@ -282,7 +286,7 @@ def main():
     # lock), so that the pump's net charge a cycle is the locked one; the pump on, 16 cycles judged, then
     # the step.
     lines = pll_deck(band, vset, trim, 0, [])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
               "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
     ngspice("pre", "\n".join(lines))
     fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)]).split()]
@@ -307,7 +311,7 @@ def main():
         ref_edges.append(t - ADV if t > T_STEP else t)
         t += 1 / FREF
     lines = pll_deck(band, vset, trim, T_PRE, ref_edges)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END:.4e} 0 {TSTEP_MAX}",
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END:.4e} 0 {TSTEP_MAX}",
               "wrdata loop.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon) v(xpll.up) v(xpll.dn) i(vdd)", ".endc"]
     ngspice("main", "\n".join(lines))
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),

@@ -145,3 +145,9 @@ the run that showed them; runs/ holds the sweeps.
   voltage converged at ff, the one 70 mV above did not (10 minutes, then timestep too small); a kick on a
   varactor gate in place of the tank's .ic did not help. Open; the loop rows at ff are on
   signoff/pending.
+- **The loop bench hung in CI at tt.** The second probe's operating point (VCTRL preset 0.664 V) failed
+  gmin and source stepping, and ngspice's fallback, a transient operating point of 10 us in 100 ns steps
+  by default, ran for more than 19 CPU minutes until the run was stopped (CI run of 2026-12-21, 20:39).
+  Fix: `optran 1 1 1 1n 20n 0` in the loop decks' control sections, a bound in simulated time; the same
+  deck then found its operating point in about 2 minutes (8.016 GHz). At ff the bounded fallback fails
+  too, quickly: open, the ff rows stay pending.
