@@ -28,7 +28,35 @@ CI's `signoff run signoff/keelo.toml` printed them (run named below the table). 
 signoff/pending with their reason; a row whose bench is not built has no figure yet. The sign-off's verdict
 is **SIGNOFF OPEN**: not signed off.
 
-RESULTS-ROWS
+Run A: CI's `signoff run signoff/keelo.toml` on a fresh clone of commit b435a37 (2026-12-21, 20:39; its
+tt loop run was stopped after its operating point hung for 19 minutes, see docs/failures.md). Run B:
+`make loop CORNER=tt` (`signoff sim signoff/keelo.toml loop --corner tt`) on commit LOOPCOMMIT, after
+the operating-point fix.
+
+| Row | Limit | tt | ss | ff | Status | Run |
+|---|---|---|---|---|---|---|
+| vco_low (GHz) | <= 7.80 | 7.365 | 7.258 | 7.433 | met | A |
+| vco_high (GHz) | >= 8.20 | 8.706 | 8.716 | 8.652 | met | A |
+| band_overlap (%) | >= 30 | 50.9 | 43.0 | 58.1 | met | A |
+| divider_count (words) | 0 | 0 | 0 | 0 | met | A |
+| lock_tt (ps) | <= 25 | no figure in run A | | | unmet, pending | B |
+| lock_ss (ps) | <= 25 | | 28.67 | | unmet, pending | A |
+| lock_ff (ps) | <= 25 | | | no figure | unmet, pending (operating point) | A |
+| loop_ratio | 31.99 to 32.01 | no figure in run A | 31.9954 | no figure | unmet at ff, pending | A, B |
+| loop_sign | 1 | no figure in run A | 1 | no figure | unmet at ff, pending | A, B |
+| power (mW) | <= 36 | no figure in run A | | | unmet in run A (no figure) | B |
+| model_match (%) | <= 20 | | | | pending: no model yet | A |
+| bandwidth, peaking, jitter; relock (stretch) | 2 to 5 MHz, 1.5 dB, 1.5 ps; 5 us | | | | pending: no model yet | A |
+| spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: no pfdcp bench yet | A |
+| duty, duty_3sigma, clk_swing | 48 to 52 %, 400 mVppd | | | | pending: no duty bench yet | A |
+| logic_bench, logic_reset, flow_* | 0, 0, >= 0 ns, 0 | | | | pending: no logic yet | A |
+| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.5 / 0.4 / 1.0 | 2.6 / 2.5 / 2.9 | -1.0 / -1.0 / -0.6 | met | A |
+| clamp_settle (us) | <= 2 | 0.49 | 0.86 | 0.39 | met | A |
+| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.2 / 104.8 | 77.6 / 105.5 | met | A |
+| pump_recover_lo / hi (us) | <= 2.5 | 1.95 / 1.73 | 2.04 / 2.07 | 1.73 / 1.46 | met | A |
+
+Verdict of run A: SIGNOFF FAIL, because lock_tt and power had no figure (the stopped run) and lock_ss
+was not yet on the pending list; both are on it now. The other benches' figures above are run A's.
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md):
 lock_err_ps, ratio and power_mw from the transistor run, every block on transistors, started in lock and
