@@ -21,10 +21,11 @@ says what was run; a test that is not built yet says so.
 
 ## Second review of the plan (cases 1 to 3)
 
-Read from the plan and the specification, as filed; each case below held for the plan as written.
+Read from the plan and the specification, as filed; each case below held for the plan as written. (The
+cases were asked for in a separate review file; they stand here, in the project's one review table.)
 
 | Case | In short | What was done | Test or run | Status |
 |---|---|---|---|---|
-| 1 | The clamp's CSEL codes were never agreed and the clamp never simulated; a swapped decode makes the trim difference negative and calibration fail on every chip | CSEL fixed as 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V (11 VMID) in the pump (spice/cp.spice) and in the logic's rules (rtl/README.md); the clamp is a buffered rppd ladder that drives the filter | `cpclamp` bench: cp with lpf, each code from far-off starts, level error and settling at tt, ss, ff (project rows clamp_*) | fixed in the pump; the logic's encode and the model's use of the measured levels come with them (pending) |
-| 2 | The current-matching loop can cut the UP current off with VCTRL at ground (or DN at VDD), so the loop never relocks from a rail | most of each controlled source is fixed; the amplifier trims only the share that matching needs | `cprecover` bench: VCTRL and C1 from 0 V and from VDD with the pump pulsing, recovery time and the current at the rail (project rows recover_*) | fixed in the pump; the model's use of the rail currents comes with the model (pending) |
+| 1 | The clamp's CSEL codes were never agreed and the clamp never simulated; a swapped decode makes the trim difference negative and calibration fail on every chip | CSEL fixed as 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V (11 VMID) in the pump (spice/cp.spice) and in the logic's rules (rtl/README.md); the clamp is a buffered rppd ladder that drives the filter | `cpclamp` bench: cp with lpf, each code from far-off starts, level error and settling at tt, ss, ff (project rows clamp_*) | fixed in the pump: clamp_mid, clamp_lo, clamp_hi and clamp_settle met at tt, ss and ff in CI's signoff run (README, run A); the logic's encode and the model's use of the measured levels come with them (pending) |
+| 2 | The current-matching loop can cut the UP current off with VCTRL at ground (or DN at VDD), so the loop never relocks from a rail | most of each controlled source is fixed; the amplifier trims only the share that matching needs | `cprecover` bench: VCTRL and C1 from 0 V and from VDD with the pump pulsing, recovery time and the current at the rail (project rows recover_*) | fixed in the pump: pump_rail_up, pump_rail_dn, pump_recover_lo and pump_recover_hi met at tt, ss and ff in CI's signoff run (README, run A); the model's use of the rail currents comes with the model (pending) |
 | 3 | The core clock is not a port, so a one-ref_clk-cycle register write is taken or lost by the internal divider's phase | the rule is written into the logic's description (rtl/README.md): clk_out is a port and the bus is synchronous to it; the logic bench writes at both phases | logic bench (not built yet) | not built yet, on signoff/pending |
