@@ -21,7 +21,8 @@ serves (DR-7), and this bench is that form:
   pre     the whole keelo_pll, pump off, from the preset: where the divider's edges fall (it has no
           reset, so its phase is its power-up state's).
   main    run 2, the transistor run: the same start, REF laid on the divider's edges, the pump on at
-          10 ns, 16 reference cycles in lock (lock_err_ps, ratio, power_mw), then the 200 ps step, whose
+          10 ns, 16 reference cycles in lock from 8 cycles after that (lock_err_ps, ratio, power_mw), then
+          the 200 ps step, whose
           first pump pulse gives sign. Every block on transistors, no behavioural block.
 
 keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time is printed
@@ -47,7 +48,8 @@ P_WORD = 8             # divider word
 T_PRE = 10e-9          # transistor run: pump off until here; REF laid on FB's edges
 T_PROBE = 8e-9         # length of each oscillator probe in the real surroundings
 NCYC = 16              # cycles judged (locked limits: last 16 reference cycles)
-T_LOCK0 = T_PRE + 2 / FREF              # the 16-cycle window starts two cycles after the pump comes on
+T_LOCK0 = T_PRE + 8 / FREF              # the 16-cycle window starts eight cycles after the pump comes on
+                                        # (the pump's own amplifiers and the phase settle from the laid start)
 T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF edges
 T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
 ADV = 200e-12          # REF advanced by this at the step
@@ -183,9 +185,9 @@ def pll_deck(band, vlock, trim, pump, ref_edges):
     lines += [
         "xpll ref fb pd vcoen pumpen clamp csel0 csel1 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 ck4p ck4n vdd 0 keelo_pll",
         "xload ck4p ck4n link_load",
-        "* 1 Tohm from every node to ground (1 pA a volt): the whole PLL's operating point with its preset",
-        "* found no solution at ss and ff without it (gmin and source stepping failed)",
-        ".options rshunt=1e12",
+        "* 1 Gohm from every node to ground (1 nA a volt): the whole PLL's operating point with its preset",
+        "* found no solution at ss and ff without it (gmin and source stepping failed; 1 Tohm still failed at ff)",
+        ".options rshunt=1e9",
         ".param vpre=" + f"{vlock:.6f}",
         "* start: VCTRL and C1 at the preset; a kick on the tank, and the CML dividers' outputs unbalanced (a",
         "* symmetric CML divider can sit balanced and never toggle)",
@@ -212,7 +214,7 @@ def probe(band, trim, volts, name):
     return freqs
 
 
-def settle(band, trim, fit, vlock):
+def settle(band, trim, fit, vlock, rise):
     """Run 1 of the two-run form (DR-7): the settling run. Bias, PFD, pump and filter on transistors; the
     oscillator and the dividers behavioural, fitted at this corner: f(VCTRL) is the parabola through the
     three points that this corner's oscillator gave (calibration, shifted by the offset measured in the
@@ -221,6 +223,8 @@ def settle(band, trim, fit, vlock):
     a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
     b = (f1 - f0) / (v1 - v0) - a * (v1 + v0)
     c = f0 - a * v0 * v0 - b * v0
+    # REF's and FB's edges: tanh(sin(x) / k) with its 10 to 90 % time equal to the divider's own rise
+    k = rise * 3.14159265 * FREF / 1.0986
     lines = controls(band, trim, 1e-12)
     lines += [
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
@@ -231,10 +235,10 @@ def settle(band, trim, fit, vlock):
         "* behavioural oscillator and dividers, fitted at this corner",
         f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
         "cph phex 0 1",
-        f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/0.1))",
-        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/0.1))",
+        f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k:.4f}))",
+        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/{k:.4f}))",
         f".ic v(vctrl)={vlock:.5f} v(xlpf.vz)={vlock:.5f} v(phex)=0",
-        ".options rshunt=1e12",
+        ".options rshunt=1e9",
         f".tran 10p {S_END:.4e} 0 50p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc",
@@ -276,15 +280,8 @@ def main():
     print(f"probe_err_mhz = {(freqs[2] - F_TARGET) / 1e6:.3f}")
     print(f"preset_vctrl_v = {vset:.5f}")
 
-    # Run 1: settling with the behavioural oscillator and dividers fitted at this corner.
-    shift = f_a - (fcal[1] + (vlock - VMID) * kvco)
-    fit = [(VMID - 0.15, fcal[0] + shift), (VMID, fcal[1] + shift), (VMID + 0.15, fcal[2] + shift)]
-    spe = settle(band, trim, fit, vset)
-
-    # Run 2: the whole loop on transistors, started in lock. The pump off to T_PRE (this pre-run gives the
-    # divider's edges); REF laid on them, offset by the settling run's static phase error (REF - FB in
-    # lock), so that the pump's net charge a cycle is the locked one; the pump on, 16 cycles judged, then
-    # the step.
+    # pre: the whole PLL from the preset with the pump off to T_PRE: where the divider's edges fall, and
+    # how fast they rise.
     lines = pll_deck(band, vset, trim, 0, [])
     lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
               "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
@@ -303,6 +300,14 @@ def main():
     global EDGE
     EDGE = sorted(rises)[len(rises) // 2] / 0.8
     print(f"fb_rise_ps = {EDGE * 0.8 * 1e12:.1f}")
+    # Run 1: settling with the behavioural oscillator and dividers fitted at this corner.
+    shift = f_a - (fcal[1] + (vlock - VMID) * kvco)
+    fit = [(VMID - 0.15, fcal[0] + shift), (VMID, fcal[1] + shift), (VMID + 0.15, fcal[2] + shift)]
+    spe = settle(band, trim, fit, vset, EDGE * 0.8)
+
+    # Run 2: the whole loop on transistors, started in lock: the same start as pre, REF laid on the
+    # divider's edges offset by the settling run's static phase error (REF - FB in lock), the pump on at
+    # T_PRE, 16 cycles judged from T_LOCK0, then the step.
     t = fb_edges[-1] + spe
     while t - 1 / FREF > 1e-9:
         t -= 1 / FREF
