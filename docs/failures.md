@@ -151,3 +151,12 @@ the run that showed them; runs/ holds the sweeps.
   Fix: `optran 1 1 1 1n 20n 0` in the loop decks' control sections, a bound in simulated time; the same
   deck then found its operating point in about 2 minutes (8.016 GHz). At ff the bounded fallback fails
   too, quickly: open, the ff rows stay pending.
+- **ff's operating point, again.** With the bounded fallback the ff probe still failed; with 1 Gohm from
+  each node to ground (1 nA a volt, `rshunt=1e9`) source stepping completed at ff (probe at the
+  calibration's lock voltage: 7.980 GHz). Skipping gmin and source stepping for the transient fallback
+  alone gave no oscillation, and dropping the tank's .ic did not help the operating point.
+- **The laid phase was the settling run's, not the transistor run's.** In CI's run at ss REF was laid at
+  +28 ps (the settling run, REF and FB with 140 ps tanh edges) and the transistor loop moved to about
+  +17.5 ps within ten cycles; the largest error in the window was its first sample (28.7 ps). Fix: the
+  settling run's REF and FB take the divider's own 10 to 90 % time (measured in the pre-run, now run
+  first), and the 16-cycle window starts eight cycles after the pump comes on.
