@@ -3,7 +3,7 @@
 writes small PNGs; the plots are committed with this script, the waveforms never are.
 
     python3 docs/plots.py tuning DIR      DIR holds vco_bNN_lo.dat / _hi.dat of one vco bench run
-    python3 docs/plots.py lock DIR        DIR holds loop_traj.csv (and loop.dat) of one loop bench run
+    python3 docs/plots.py lock DIR [--traj settle_traj.csv]   a trajectory of one loop bench run
     python3 docs/plots.py behav DIR       DIR holds loop_behav_traj.csv of make loop-behav
 
 Each figure's title names the run it came from (the argument --run "...").
@@ -71,12 +71,13 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the data, for the title")
     parser.add_argument("--logs", nargs="*", default=[], help="tuning: keelo_meas vco outputs, one a corner")
     parser.add_argument("--corners", nargs="*", default=[])
+    parser.add_argument("--traj", default="", help="lock: the trajectory file in DIR (default loop_traj.csv)")
     args = parser.parse_args()
     args.vdd = {"tt": 1.2, "ss": 1.14, "ff": 1.26}
     if args.what == "tuning":
         tuning(args)
     elif args.what == "lock":
-        args.traj, args.png = "loop_traj.csv", "lock.png"
+        args.traj, args.png = args.traj or "loop_traj.csv", "lock.png"
         lock(args)
     else:
         args.traj, args.png = "loop_behav_traj.csv", "lock_behav.png"

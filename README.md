@@ -25,13 +25,14 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
 
 Figures of the locked rows (signoff/keelo.limits.toml) and the project's own rows (signoff/keelo.toml), as
 CI's `signoff run signoff/keelo.toml` printed them (run named below the table). "pending" rows are on
-signoff/pending with their reason; a row whose bench is not built has no figure yet. The sign-off's verdict
-is **SIGNOFF OPEN**: not signed off.
+signoff/pending with their reason; a row whose bench is not built has no figure yet. Nothing here is signed
+off: with every failing item on the pending list the verdict is SIGNOFF OPEN, and run A's was SIGNOFF FAIL.
 
-Run A: CI's `signoff run signoff/keelo.toml` on a fresh clone of commit b435a37 (2026-12-21, 20:39; its
-tt loop run was stopped after its operating point hung for 19 minutes, see docs/failures.md). Run B:
-`make loop CORNER=tt` (`signoff sim signoff/keelo.toml loop --corner tt`) on commit LOOPCOMMIT, after
-the operating-point fix.
+Run A: CI's `signoff run signoff/keelo.toml` on a fresh clone of commit b435a37 (2026-12-21, 20:39). Its
+loop bench was later changed (its tt run hung in the operating point and was stopped; docs/failures.md), so
+the loop rows come from run B: `make loop CORNER=tt`, `CORNER=ss` and `CORNER=ff` (that is
+`signoff sim signoff/keelo.toml loop --corner C`) on commit 16ac3b6, 2026-12-21, 21:08, the loop bench as
+it stands; 12 to 13 minutes a corner on an unloaded machine (runs/loop-timing.md).
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
@@ -39,12 +40,12 @@ the operating-point fix.
 | vco_high (GHz) | >= 8.20 | 8.706 | 8.716 | 8.652 | met | A |
 | band_overlap (%) | >= 30 | 50.9 | 43.0 | 58.1 | met | A |
 | divider_count (words) | 0 | 0 | 0 | 0 | met | A |
-| lock_tt (ps) | <= 25 | no figure in run A | | | unmet, pending | B |
-| lock_ss (ps) | <= 25 | | 28.67 | | unmet, pending | A |
-| lock_ff (ps) | <= 25 | | | no figure | unmet, pending (operating point) | A |
-| loop_ratio | 31.99 to 32.01 | no figure in run A | 31.9954 | no figure | unmet at ff, pending | A, B |
-| loop_sign | 1 | no figure in run A | 1 | no figure | unmet at ff, pending | A, B |
-| power (mW) | <= 36 | no figure in run A | | | unmet in run A (no figure) | B |
+| lock_tt (ps) | <= 25 | 35.0 | | | unmet, pending | B |
+| lock_ss (ps) | <= 25 | | 15.9 | | met | B |
+| lock_ff (ps) | <= 25 | | | 68.2 | unmet, pending | B |
+| loop_ratio | 31.99 to 32.01 | 32.0144 | 32.0005 | 32.0323 | unmet at tt and ff, pending | B |
+| loop_sign | 1 | 1 | 1 | 1 | met | B |
+| power (mW) | <= 36 | 23.5 | | | met | B |
 | model_match (%) | <= 20 | | | | pending: no model yet | A |
 | bandwidth, peaking, jitter; relock (stretch) | 2 to 5 MHz, 1.5 dB, 1.5 ps; 5 us | | | | pending: no model yet | A |
 | spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: no pfdcp bench yet | A |
@@ -55,8 +56,8 @@ the operating-point fix.
 | pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.2 / 104.8 | 77.6 / 105.5 | met | A |
 | pump_recover_lo / hi (us) | <= 2.5 | 1.95 / 1.73 | 2.04 / 2.07 | 1.73 / 1.46 | met | A |
 
-Verdict of run A: SIGNOFF FAIL, because lock_tt and power had no figure (the stopped run) and lock_ss
-was not yet on the pending list; both are on it now. The other benches' figures above are run A's.
+Verdict of run A: SIGNOFF FAIL (lock_tt and power had no figure in the stopped run, lock_ss missed). The
+pending list now follows run B's loop figures; the next CI run is the check of that.
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md):
 lock_err_ps, ratio and power_mw from the transistor run, every block on transistors, started in lock and

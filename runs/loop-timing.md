@@ -46,3 +46,19 @@ stopped on the top's case-blind short (docs/failures.md, keelo_pll).
 Settling runs: tt settle_spe_ps 17.7 (trial 6), ss 23.5 (trial 7). In trials 5 and 6 the transistor run's
 frequency rose from 7.998 to 8.009 GHz over the 16 cycles: the pump's net charge at the laid phase
 (docs/failures.md). The figures of record are CI's.
+
+## Run of record: make loop CORNER=tt, ss, ff on commit 16ac3b6 (2026-12-21, 21:08, three in parallel)
+
+Settling run REF and FB with the divider's own edge (10 to 90 %: 201 ps tt, 262 ps ss, 145 ps ff),
+rshunt 1 Gohm, bounded transient operating point, window from 8 cycles after the pump comes on.
+
+| corner | band / trim | preset VCTRL | settle_spe_ps | lock_err_ps | spe_ps | ratio | power_mw | sign | main run | bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 / 8 | 0.6679 V | 17.8 | 35.0 | 18.1 | 32.0144 | 23.53 | 1 | 369 s | 12.9 min |
+| ss | 7 / 6 | 0.6428 V | 24.2 | 15.9 | 12.4 | 32.0005 | 18.10 | 1 | 330 s | 12.0 min |
+| ff | 6 / 8 | 0.7088 V | 8.1 | 68.2 | 34.6 | 32.0323 | 30.18 | 1 | 404 s | 14.4 min |
+
+At ff the second probe gave a Kvco of 37,867 MHz/V (a failed probe read as a frequency), so the preset
+was 19.9 MHz off and the phase ramped from 9 to 74 ps over the run. At tt the phase dipped from 20 to
+10 ps and ramped to 38 ps: the transistor run had not settled from its laid start. Both are on
+signoff/pending.
