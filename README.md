@@ -26,7 +26,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
 Figures of the locked rows (signoff/keelo.limits.toml) and the project's own rows (signoff/keelo.toml), as
 CI's `signoff run signoff/keelo.toml` printed them (run named below the table). "pending" rows are on
 signoff/pending with their reason; a row whose bench is not built has no figure yet. Nothing here is signed
-off: with every failing item on the pending list the verdict is SIGNOFF OPEN, and run A's was SIGNOFF FAIL.
+off: run C's verdict is SIGNOFF OPEN (every failing item on the pending list), run A's was SIGNOFF FAIL.
 
 Run A: CI's `signoff run signoff/keelo.toml` on a fresh clone of commit b435a37 (2026-12-21, 20:39). Its
 loop bench was later changed (its tt run hung in the operating point and was stopped; docs/failures.md), so
@@ -56,8 +56,10 @@ it stands; 12 to 13 minutes a corner on an unloaded machine (runs/loop-timing.md
 | pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.2 / 104.8 | 77.6 / 105.5 | met | A |
 | pump_recover_lo / hi (us) | <= 2.5 | 1.95 / 1.73 | 2.04 / 2.07 | 1.73 / 1.46 | met | A |
 
-Verdict of run A: SIGNOFF FAIL (lock_tt and power had no figure in the stopped run, lock_ss missed). The
-pending list now follows run B's loop figures; the next CI run is the check of that.
+Verdict of run A: SIGNOFF FAIL (lock_tt and power had no figure in the stopped run, lock_ss missed). Run C,
+CI's `.ci/run` on a fresh clone of commit b9305cb (2026-12-21, 21:27, 17 minutes), printed the same figures
+for every row above (the loop's equal to run B's) and ended **SIGNOFF OPEN**: every failing item is on the
+pending list; not signed off.
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md):
 lock_err_ps, ratio and power_mw from the transistor run, every block on transistors, started in lock and
