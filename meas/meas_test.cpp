@@ -455,12 +455,10 @@ void t_power_known_current() {
     check_rel(meas_loop(path, o).at("power_mw"), 12.0, 1e-5, "power_mw 12");
 }
 
-// 10. The sign on a synthetic UP-wider case (REF advanced 200 ps at tstep).
-void t_sign_up_wider() {
-    const std::string path = scratch_dir() + "/loop_step.dat";
-    LoopFixture fx;
-    fx.ncyc_total = 26;
-    fx.tstep = 20.1e-9 * 4;  // between REF edges 20 and 21
+// A loop file whose REF advances 200 ps between REF edges k and k + 1, and options reading it as a lead.
+LoopOptions write_step_case(const std::string& path, int ncyc_total, int k, LoopFixture& fx) {
+    fx.ncyc_total = ncyc_total;
+    fx.tstep = (k + 0.1) * 1e-9 * 4;
     fx.adv = 200e-12;
     fx.write(path);
     LoopOptions o;
@@ -468,6 +466,14 @@ void t_sign_up_wider() {
     o.step = true;
     o.tstep = fx.tstep;
     o.lead = true;
+    return o;
+}
+
+// 10. The sign on a synthetic UP-wider case (REF advanced 200 ps at tstep).
+void t_sign_up_wider() {
+    const std::string path = scratch_dir() + "/loop_step.dat";
+    LoopFixture fx;
+    LoopOptions o = write_step_case(path, 26, 20, fx);
     const Figures f = meas_loop(path, o);
     check_near(f.at("sign"), 1, 0, "sign 1 for UP wider after a lead");
     check_near(f.at("first_corr_ps"), 200, 1e-3, "first_corr_ps 200");
@@ -591,15 +597,7 @@ void t_cycles_fractional() {
 void t_lock_at_end() {
     const std::string path = scratch_dir() + "/loop_end.dat";
     LoopFixture fx;
-    fx.ncyc_total = 40;
-    fx.tstep = 10.1e-9 * 4;  // between REF edges 10 and 11
-    fx.adv = 200e-12;
-    fx.write(path);
-    LoopOptions o;
-    o.vdd = 1.2;
-    o.step = true;
-    o.tstep = fx.tstep;
-    o.lead = true;
+    LoopOptions o = write_step_case(path, 40, 10, fx);
     o.lock_at_end = true;
     const Figures f = meas_loop(path, o);
     check_near(f.at("sign"), 1, 0, "sign 1 in the one-run form");
