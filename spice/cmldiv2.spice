@@ -10,14 +10,19 @@
 .subckt cmldiv2 CKP CKN QP QN IBIAS VDD VSS rl=3.5u wref=0.4u
 * Two instance settings of the same cell (instance parameters, defaults = A):
 *   A, 8 GHz tank in, 4 GHz out:  rl=3.5u wref=0.4u   (488 ohm loads, 2.5 mA from 50 uA)
-*   B, 4 GHz in, 2 GHz out:       rl=7u   wref=1u     (943 ohm loads, 1.0 mA from 50 uA)
+*   B, 4 GHz in, 2 GHz out:       rl=8.4u wref=1.2u   (1.13 kohm loads, 0.83 mA from 50 uA)
 * The cell is an injection-locked (dynamic) divider: the AC-coupled clock only part-steers the current,
 * so it divides in a band about twice its free-running frequency. A's band covers 6.5 to 10.0 GHz at ss
-* with its full load (runs/cml-corners.md); with A's settings B's 4 GHz lies below its band at ss. B's 0.4x current and 1.9x load keep
-* about the same swing and halve the free-running frequency, which centres 4 GHz in B's band.
+* with its full load (runs/cml-corners.md); with A's settings B's 4 GHz lies below its band at ss.
+* B: a third of A's current with 2.3x the load keeps about A's swing and lowers the free-running
+* frequency. Its clock devices (A's size) run at 4.2 x 50 uA each, a lower overdrive than A's 12.5 x,
+* which likely lets A's small swing at ss (about 0.43 Vppd on the real bias) steer more of B's current.
+* On the real bias, driven by A, B divides 3.30 to 4.75 GHz at ss and 3.30 to 5.00 GHz at tt and ff
+* (cml bench; 3.30 and 5.00 are the list's ends). 5 x 50 uA with 943 ohm divided only 3.80 to 4.55 GHz
+* at ss, short of the band search's 3.63 GHz (runs/cml-corners.md).
 * --- bias and clock coupling ---
 * mirror reference: 1/12.5 of one clock device at equal L, so 50 uA -> 625 uA per clock device at
-* balance (A); wref=1u gives 5 x 50 uA per clock device for B
+* balance (A); wref=1.2u gives 4.2 x 50 uA per clock device for B
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w={wref} l=0.13u ng=1
 * holds the clock-bias node against the clock's second-harmonic common-mode ripple
 XCB IBIAS VSS cap_cmim w=10u l=10u
@@ -38,7 +43,8 @@ XMD2 MN QN SMT VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * A's output too small to drive B at ss
 XML1 MP MN SMH VSS sg13_lv_nmos w=11u l=0.13u ng=2
 XML2 MN MP SMH VSS sg13_lv_nmos w=11u l=0.13u ng=2
-* 488 ohm loads (A): about 0.35 V a side at 1.25 mA, the swing the next latch and the driver need
+* 488 ohm loads (A): about 0.35 V a side at 1.25 mA, the swing the next latch and the driver need;
+* B's 1.13 kohm (rl=8.4u) gives cml2cmos about 0.6 to 0.9 Vppd
 XRM1 VDD MP VSS rppd w=2u l={rl}
 XRM2 VDD MN VSS rppd w=2u l={rl}
 * --- slave latch: tracks while CIN is high, output QP/QN; same sizes as the master (symmetry, duty) ---
