@@ -59,18 +59,44 @@ std::string two(int n) {
 }
 
 constexpr double kVctrlMargin = 0.30;  // V: lo = 0.30 V, hi = VDD - 0.30 V
-constexpr size_t kVcoMinEdges = 5;     // rising zero crossings in a file's second half: 4 periods
+constexpr size_t kVcoMinEdges = 5;     // rising zero crossings in each half of a file: 4 periods
+constexpr double kVcoMinPeak = 0.30;   // V: least differential peak in the second half
+constexpr double kVcoMaxStepHz = 0.5e6;  // Hz: most that the two halves' frequencies may differ
 
+// Frequency of the file's second half, once the oscillator is shown running and settled: its
+// differential peak (max |v|) in the second half at least kVcoMinPeak, and the first half's frequency
+// within kVcoMaxStepHz of the second's (an oscillator still drifting is refused, not measured).
 double vco_file_freq(const std::string& path, double hyst) {
     const Table tab = read_wrdata(path, 2);
     const auto& t = tab.time();
+    const auto& v = tab.cols[1];
     const double tmid = 0.5 * (t.front() + t.back());
-    const auto edges = crossings(t, tab.cols[1], 0.0, Edge::Rise, hyst, tmid);
+    double f1 = 0, f2 = 0;
     try {
-        return frequency(edges, kVcoMinEdges);
+        f2 = frequency(crossings(t, v, 0.0, Edge::Rise, hyst, tmid), kVcoMinEdges);
     } catch (const MeasError& e) {
         throw MeasError(path + ": second half: " + e.what());
     }
+    try {
+        f1 = frequency(crossings(t, v, 0.0, Edge::Rise, hyst, -1e300, tmid), kVcoMinEdges);
+    } catch (const MeasError& e) {
+        throw MeasError(path + ": first half: " + e.what());
+    }
+    double peak = 0;
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] >= tmid) peak = std::max(peak, std::fabs(v[i]));
+    char b[160];
+    if (peak < kVcoMinPeak) {
+        std::snprintf(b, sizeof b, ": differential peak %.1f mV in the second half, under %.0f mV",
+                      peak * 1e3, kVcoMinPeak * 1e3);
+        throw MeasError(path + b);
+    }
+    if (std::fabs(f2 - f1) > kVcoMaxStepHz) {
+        std::snprintf(b, sizeof b, ": not settled, the halves differ by %.3f MHz (at most %.1f)",
+                      (f2 - f1) * 1e-6, kVcoMaxStepHz * 1e-6);
+        throw MeasError(path + b);
+    }
+    return f2;
 }
 
 }  // namespace

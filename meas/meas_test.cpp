@@ -554,7 +554,7 @@ void t_vco_command() {
             const double f0 = s ? fhi(b) : flo(b);
             const auto t = uneven_axis(0, 40e-9 / 8, 1 / (50 * f0), 100 + 2 * b + s);
             std::vector<double> v;
-            for (double x : t) v.push_back(0.3 * std::sin(2 * kPi * f0 * x + 0.1 * b));
+            for (double x : t) v.push_back(0.5 * std::sin(2 * kPi * f0 * x + 0.1 * b));
             char name[64];
             std::snprintf(name, sizeof name, "/vco_b%02d_%s.dat", b, s ? "hi" : "lo");
             write_wrdata(dir + name, {"time", "v(outp,outn)"}, {t, v});
@@ -578,6 +578,24 @@ void t_vco_command() {
     for (double x : t) v.push_back(1e-3 * std::sin(2 * kPi * 8e9 * x));
     write_wrdata(dir + "/vco_b04_lo.dat", {"time", "v(outp,outn)"}, {t, v});
     check_throws([&] { meas_vco(dir, 1.2); }, "a dead oscillator");
+    // Swing: 280 mV of differential peak is refused, 320 mV is measured.
+    for (double a : {0.28, 0.32}) {
+        v.clear();
+        for (double x : t) v.push_back(a * std::sin(2 * kPi * 8e9 * x));
+        write_wrdata(dir + "/vco_b04_lo.dat", {"time", "v(outp,outn)"}, {t, v});
+        if (a < 0.3) check_throws([&] { meas_vco(dir, 1.2); }, "280 mV of differential peak");
+        else check_rel(meas_vco(dir, 1.2).at("f_b04_lo_ghz"), 8.0, 1e-4, "320 mV of peak is measured");
+    }
+    // Settling: the frequency ramps linearly by D over 5 ns, so the halves' means differ by D / 2;
+    // D = 1.2 MHz (0.6 MHz between halves) is refused, D = 0.8 MHz (0.4 MHz) is measured.
+    for (double dfull : {1.2e6, 0.8e6}) {
+        v.clear();
+        const double k = dfull / 5e-9;  // Hz/s
+        for (double x : t) v.push_back(0.5 * std::sin(2 * kPi * (8e9 * x + 0.5 * k * x * x)));
+        write_wrdata(dir + "/vco_b04_lo.dat", {"time", "v(outp,outn)"}, {t, v});
+        if (dfull > 1e6) check_throws([&] { meas_vco(dir, 1.2); }, "halves 0.6 MHz apart: not settled");
+        else check(meas_vco(dir, 1.2).has("f_b04_lo_ghz"), "halves 0.4 MHz apart: measured");
+    }
 }
 
 // 14. Oscillator cycles between two times, fractions interpolated.

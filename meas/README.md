@@ -33,7 +33,9 @@ and `div` need none). Numbers take SPICE suffixes (`--tstep 200n`).
 - vco: `f_bNN_lo_ghz`, `f_bNN_hi_ghz`, `kvco_bNN_mhzv` for NN = 00..15, then `fmin_ghz`, `fmax_ghz`,
   `overlap_pct`. Frequency = (count - 1) / (last - first) of the rising zero crossings in the file's second
   half (5 crossings at least; 20 mV differential hysteresis, so a dead oscillator is an error, not a
-  frequency). Kvco = (hi - lo) / ((VDD - 0.30) - 0.30). Overlap of codes k, k+1: (min of tops - max of
+  frequency). A file is refused (an error, no figures) when its second half's differential peak (max
+  |v|) is under 300 mV, or when its first half's frequency differs from its second half's by more than
+  0.5 MHz (not settled): the bench writes two consecutive windows of a settled oscillator. Kvco = (hi - lo) / ((VDD - 0.30) - 0.30). Overlap of codes k, k+1: (min of tops - max of
   bottoms) / the wider range x 100, the worst pair (negative when bands do not meet).
 - div: `div_pPP_sS_bad` for each file: the clk rising edges in [out_k, out_k+1) for consecutive out
   rising edges, first 4 output periods skipped, the next 8 judged against PP; 8 when fewer than 8 exist.
