@@ -6,11 +6,13 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * The deck also prints each run's own count as a check of the files: cnt_pPP_sS is the mean period of
 * the 8 checked output cycles in CLK periods and cntmin/cntmax its extremes; pwr_pPP_sS_mw is the supply
 * power over those cycles (the divider and its 5 fF load).
-* Parameters: pword = 0 runs all words 5..15, pword = 5..15 one word; fin is the clock frequency.
+* Parameters: pword = 0 runs all words 5..15, pword = 5..15 one word; fin is the clock frequency; wlf
+* multiplies every wire load (cparasitic) inside the divider (1: the schematic's; 2: the speed-margin check
+* of the design review, finding L-5, run as --at fin=2.8G --at wlf=2 at ss).
 * Power-up states (.ic, released after the initial operating point): s0 = every state node of the
 * divider low (S, the chain bits' outputs Z0..Z2 (Q = 1), flop L1's output node (L1 = 1), the swallow
 * latch (a swallow pending), the load memories), s1 = every one of them high.
-.param pword=0 fin=2.3e9
+.param pword=0 fin=2.3e9 wlf=1
 .param tedge=40p
 .param pw=15 b0=1 b1=1 b2=1 b3=1 st=0
 vdd vdd 0 {vdd}
@@ -19,7 +21,7 @@ vp0 p0 0 {vdd*b0}
 vp1 p1 0 {vdd*b1}
 vp2 p2 0 {vdd*b2}
 vp3 p3 0 {vdd*b3}
-xdiv clk p0 p1 p2 p3 out vdd 0 divider
+xdiv clk p0 p1 p2 p3 out vdd 0 divider wlf={wlf}
 * PFD clock input (a kit flip-flop's CLK pin, about 3 fF) and its wire
 cload out 0 5f
 .ic v(xdiv.s)={vdd*st} v(xdiv.z0)={vdd*st} v(xdiv.z1)={vdd*st} v(xdiv.z2)={vdd*st}
