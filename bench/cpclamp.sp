@@ -6,7 +6,14 @@
 xcp up upb dn dnb vctrl ib t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp
 xf vctrl 0 lpf
 vdd vdd 0 {vdd}
-iib vdd ib 20u
+* IBIAS from the bias block's IBCP (design review, L-6), as in the loop; the block's other outputs each into
+* its block's own input diode (the oscillator's 4u/1u x2, divider A's 0.4u/0.13u, divider B's 1u/0.13u, the
+* driver's 24u/0.5u x4), so that the bias block sits at the loop's operating point
+xbias vdd 0 0 ib ibv iba ibb ibd bias
+xdv ibv ibv 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ vco input diode
+xda iba iba 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 $ cmldiv2 A input diode
+xdb ibb ibb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 $ cmldiv2 B input diode
+xdd ibd ibd 0 0 sg13_lv_nmos w=24u l=0.5u ng=4 $ clkdrv input diode
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0

@@ -18,17 +18,123 @@ xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part of 2 UP u
 xcbpf VBPF VDD cap_cmim w=12u l=12u $ 0.2 pF: holds VBPF against gate kick from the switching drains
 
 *** Logic: enable gating of the steering switches, trim and clamp decoding ------------------------------
-xienb ENB EN VDD VSS sg13g2_inv_1
-* AUP = UP & EN and NAUP = its complement, each a two-gate path of equal depth (NAND or NOR, then an inv_4):
-* the inv_4 drives the steering gates (about 0.1 pF each) with sharp edges, so a 0.45 ns pulse keeps its width
-xgaup AUPN UP EN VDD VSS sg13g2_nand2_1
-xbaup AUP AUPN VDD VSS sg13g2_inv_4
-xgnaup NAUPN UPB ENB VDD VSS sg13g2_nor2_1
-xbnaup NAUP NAUPN VDD VSS sg13g2_inv_4
-xgadn ADNN DN EN VDD VSS sg13g2_nand2_1
-xbadn ADN ADNN VDD VSS sg13g2_inv_4
-xgnadn NADNN DNB ENB VDD VSS sg13g2_nor2_1
-xbnadn NADN NADNN VDD VSS sg13g2_inv_4
+* Each leg k (8: the always-on leg, 0..3: the trim legs) has its own steering drive (design review, L-1).
+* XUk = NAND3(UP, EN, Tk); AUPk = XUk through an always-on pass gate and an inverter, NAUPk = XUk through two
+* inverters: a pass gate is about an inverter's delay with no inversion, so AUPk and NAUPk cross close together
+* (the PFD's own output scheme); the pass gate's width places the crossing (below). ADNk and NADNk likewise
+* from DN. An off leg's gates sit still (its source and sink to
+* the dummy, the VCTRL switches off): before, every leg's gates toggled every cycle whether its current was
+* on or off, and the off legs' channel charge landed on VCTRL with no current behind it (worst at T = 0).
+* A first version took NAUPk from UPB through a NOR3: its PMOS stack made NAUPk 50 ps late against AUPk, so
+* at turn-on both of a leg's paths conducted together, VCTRL and VDUM were tied through PU and ND, and the
+* nodes' recovery after it took charge from VCTRL (-1.3 fC a cycle at 0.3 V, T = 0, tt).
+* The pass gate's width sets the crossing: with the crossings aligned (pass gate at half the final inverter),
+* the sink node ND dipped at turn-on at VCTRL = 0.30 V (only the NMOS halves conduct there) and took
+* -0.39 fC a cycle from VCTRL (tt, T = 0); at a quarter of the final inverter, +0.61 fC; at three eighths
+* (so NAUP leads AUP by a few ps), -0.03 fC. Measured in scratch (runs/cp-spe.md).
+* The always-on leg takes its third input from the rail, so its path is the same gate. Driver widths scale
+* with the leg (factor s: 1 for 8 units, 0.5 for 4, 0.3 for 2 and 1), so each leg's gates see similar edges.
+* UPB and DNB now only load the PFD (a NAND3 input a leg each), so that its UP/UPB outputs keep equal loads.
+xgu8 XU8 UP EN VDD VDD VSS sg13g2_nand3_1 $ leg 8: X = !(UP & EN & VDD)
+xtu8n XU8 VDD XU8T VSS sg13_lv_nmos w=0.375u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtu8p XU8 VSS XU8T VDD sg13_lv_pmos w=0.75u l=0.13u
+xou8n AUP8 XU8T VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ AUP8 = !X, drives the leg's gates
+xou8p AUP8 XU8T VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xiu8n XU8A XU8 VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ first inverter of the complement; width aligns the crossings
+xiu8p XU8A XU8 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xcu8n NAUP8 XU8A VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ NAUP8 = X
+xcu8p NAUP8 XU8A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xlu8 XU8L UPB EN VDD VDD VSS sg13g2_nand3_1 $ load on UPB only, as on UP
+xgd8 XD8 DN EN VDD VDD VSS sg13g2_nand3_1 $ leg 8: X = !(DN & EN & VDD)
+xtd8n XD8 VDD XD8T VSS sg13_lv_nmos w=0.375u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtd8p XD8 VSS XD8T VDD sg13_lv_pmos w=0.75u l=0.13u
+xod8n ADN8 XD8T VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ ADN8 = !X, drives the leg's gates
+xod8p ADN8 XD8T VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xid8n XD8A XD8 VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ first inverter of the complement; width aligns the crossings
+xid8p XD8A XD8 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xcd8n NADN8 XD8A VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ NADN8 = X
+xcd8p NADN8 XD8A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xld8 XD8L DNB EN VDD VDD VSS sg13g2_nand3_1 $ load on DNB only, as on DN
+xgu0 XU0 UP EN T0 VDD VSS sg13g2_nand3_1 $ leg 0: X = !(UP & EN & T0)
+xtu0n XU0 VDD XU0T VSS sg13_lv_nmos w=0.15u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtu0p XU0 VSS XU0T VDD sg13_lv_pmos w=0.225u l=0.13u
+xou0n AUP0 XU0T VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ AUP0 = !X, drives the leg's gates
+xou0p AUP0 XU0T VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xiu0n XU0A XU0 VSS VSS sg13_lv_nmos w=0.22u l=0.13u $ first inverter of the complement; width aligns the crossings
+xiu0p XU0A XU0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+xcu0n NAUP0 XU0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NAUP0 = X
+xcu0p NAUP0 XU0A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xlu0 XU0L UPB EN T0 VDD VSS sg13g2_nand3_1 $ load on UPB only, as on UP
+xgd0 XD0 DN EN T0 VDD VSS sg13g2_nand3_1 $ leg 0: X = !(DN & EN & T0)
+xtd0n XD0 VDD XD0T VSS sg13_lv_nmos w=0.15u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtd0p XD0 VSS XD0T VDD sg13_lv_pmos w=0.225u l=0.13u
+xod0n ADN0 XD0T VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ ADN0 = !X, drives the leg's gates
+xod0p ADN0 XD0T VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xid0n XD0A XD0 VSS VSS sg13_lv_nmos w=0.22u l=0.13u $ first inverter of the complement; width aligns the crossings
+xid0p XD0A XD0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+xcd0n NADN0 XD0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NADN0 = X
+xcd0p NADN0 XD0A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xld0 XD0L DNB EN T0 VDD VSS sg13g2_nand3_1 $ load on DNB only, as on DN
+xgu1 XU1 UP EN T1 VDD VSS sg13g2_nand3_1 $ leg 1: X = !(UP & EN & T1)
+xtu1n XU1 VDD XU1T VSS sg13_lv_nmos w=0.15u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtu1p XU1 VSS XU1T VDD sg13_lv_pmos w=0.225u l=0.13u
+xou1n AUP1 XU1T VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ AUP1 = !X, drives the leg's gates
+xou1p AUP1 XU1T VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xiu1n XU1A XU1 VSS VSS sg13_lv_nmos w=0.22u l=0.13u $ first inverter of the complement; width aligns the crossings
+xiu1p XU1A XU1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+xcu1n NAUP1 XU1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NAUP1 = X
+xcu1p NAUP1 XU1A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xlu1 XU1L UPB EN T1 VDD VSS sg13g2_nand3_1 $ load on UPB only, as on UP
+xgd1 XD1 DN EN T1 VDD VSS sg13g2_nand3_1 $ leg 1: X = !(DN & EN & T1)
+xtd1n XD1 VDD XD1T VSS sg13_lv_nmos w=0.15u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtd1p XD1 VSS XD1T VDD sg13_lv_pmos w=0.225u l=0.13u
+xod1n ADN1 XD1T VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ ADN1 = !X, drives the leg's gates
+xod1p ADN1 XD1T VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xid1n XD1A XD1 VSS VSS sg13_lv_nmos w=0.22u l=0.13u $ first inverter of the complement; width aligns the crossings
+xid1p XD1A XD1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+xcd1n NADN1 XD1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NADN1 = X
+xcd1p NADN1 XD1A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xld1 XD1L DNB EN T1 VDD VSS sg13g2_nand3_1 $ load on DNB only, as on DN
+xgu2 XU2 UP EN T2 VDD VSS sg13g2_nand3_1 $ leg 2: X = !(UP & EN & T2)
+xtu2n XU2 VDD XU2T VSS sg13_lv_nmos w=0.19u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtu2p XU2 VSS XU2T VDD sg13_lv_pmos w=0.375u l=0.13u
+xou2n AUP2 XU2T VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ AUP2 = !X, drives the leg's gates
+xou2p AUP2 XU2T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xiu2n XU2A XU2 VSS VSS sg13_lv_nmos w=0.38u l=0.13u $ first inverter of the complement; width aligns the crossings
+xiu2p XU2A XU2 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+xcu2n NAUP2 XU2A VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NAUP2 = X
+xcu2p NAUP2 XU2A VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xlu2 XU2L UPB EN T2 VDD VSS sg13g2_nand3_1 $ load on UPB only, as on UP
+xgd2 XD2 DN EN T2 VDD VSS sg13g2_nand3_1 $ leg 2: X = !(DN & EN & T2)
+xtd2n XD2 VDD XD2T VSS sg13_lv_nmos w=0.19u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtd2p XD2 VSS XD2T VDD sg13_lv_pmos w=0.375u l=0.13u
+xod2n ADN2 XD2T VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ ADN2 = !X, drives the leg's gates
+xod2p ADN2 XD2T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xid2n XD2A XD2 VSS VSS sg13_lv_nmos w=0.38u l=0.13u $ first inverter of the complement; width aligns the crossings
+xid2p XD2A XD2 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+xcd2n NADN2 XD2A VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NADN2 = X
+xcd2p NADN2 XD2A VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xld2 XD2L DNB EN T2 VDD VSS sg13g2_nand3_1 $ load on DNB only, as on DN
+xgu3 XU3 UP EN T3 VDD VSS sg13g2_nand3_1 $ leg 3: X = !(UP & EN & T3)
+xtu3n XU3 VDD XU3T VSS sg13_lv_nmos w=0.375u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtu3p XU3 VSS XU3T VDD sg13_lv_pmos w=0.75u l=0.13u
+xou3n AUP3 XU3T VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ AUP3 = !X, drives the leg's gates
+xou3p AUP3 XU3T VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xiu3n XU3A XU3 VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ first inverter of the complement; width aligns the crossings
+xiu3p XU3A XU3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xcu3n NAUP3 XU3A VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ NAUP3 = X
+xcu3p NAUP3 XU3A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xlu3 XU3L UPB EN T3 VDD VSS sg13g2_nand3_1 $ load on UPB only, as on UP
+xgd3 XD3 DN EN T3 VDD VSS sg13g2_nand3_1 $ leg 3: X = !(DN & EN & T3)
+xtd3n XD3 VDD XD3T VSS sg13_lv_nmos w=0.375u l=0.13u $ always-on pass gate, 3/8 of the final inverter: NAUP leads AUP by a few ps (see the logic note)
+xtd3p XD3 VSS XD3T VDD sg13_lv_pmos w=0.75u l=0.13u
+xod3n ADN3 XD3T VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ ADN3 = !X, drives the leg's gates
+xod3p ADN3 XD3T VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xid3n XD3A XD3 VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ first inverter of the complement; width aligns the crossings
+xid3p XD3A XD3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xcd3n NADN3 XD3A VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ NADN3 = X
+xcd3p NADN3 XD3A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xld3 XD3L DNB EN T3 VDD VSS sg13g2_nand3_1 $ load on DNB only, as on DN
 xit0 T0B T0 VDD VSS sg13g2_inv_1
 xit1 T1B T1 VDD VSS sg13g2_inv_1
 xit2 T2B T2 VDD VSS sg13g2_inv_1
@@ -45,9 +151,8 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 *** Pump legs. Each leg: UP source = fixed part (VBPF, 3.2 uA a unit) + adjust part (VBPA, 0.8 uA a unit),
 * DN sink (4 uA a unit), and its own pair of steering gates to VCTRL and to the dummy VDUM, sized in
 * proportion to the leg (0.15u/0.3u a unit, the kit's minimum width), so every leg and the replica have the
-* same switch drop at any trim code. Minimum width, because every leg's gates switch at any trim code and
-* their channel charge lands on VCTRL unevenly between turn-on and turn-off (0.4u/0.8u a unit gave
-* -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u -1.9 fC). Trim legs are switched at their gates
+* same switch drop at any trim code. Minimum width, for the least channel charge on VCTRL (0.4u/0.8u a unit
+* gave -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u -1.9 fC, both with every leg's gates toggling). Trim legs are switched at their gates
 * (static): on, the gates take VBPF, VBPA and the IBIAS
 * diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
 * at either end of the window; minimum length for the least channel charge.
@@ -55,26 +160,26 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part
 xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2, sigma(I)/I 0.15 %
-xuo8n PU8 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
-xuo8p PU8 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud8n PU8 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
-xud8p PU8 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xdo8n ND8 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo8p ND8 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xdd8n ND8 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd8p ND8 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo8p PU8 NAUP8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud8p PU8 AUP8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo8n ND8 ADN8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
+xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
+xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 * T0 leg, 1 unit
 xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
 xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
 xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=1 $ DN sink, 4 uA
-xuo0n PU0 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
-xuo0p PU0 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
-xud0n PU0 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to the dummy otherwise
-xud0p PU0 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
-xdo0n ND0 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from VCTRL when DN & EN
-xdo0p ND0 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
-xdd0n ND0 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from the dummy otherwise
-xdd0p ND0 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
+xuo0p PU0 NAUP0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to the dummy otherwise
+xud0p PU0 AUP0 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdo0n ND0 ADN0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from VCTRL when DN & EN
+xdo0p ND0 NADN0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdd0n ND0 NADN0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from the dummy otherwise
+xdd0p ND0 ADN0 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
 xgf0n VBPF T0 GF0 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf0p VBPF T0B GF0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf0o GF0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -88,14 +193,14 @@ xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
 xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
 xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=2 $ DN sink, 8 uA
-xuo1n PU1 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
-xuo1p PU1 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
-xud1n PU1 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to the dummy otherwise
-xud1p PU1 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
-xdo1n ND1 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from VCTRL when DN & EN
-xdo1p ND1 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
-xdd1n ND1 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from the dummy otherwise
-xdd1p ND1 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
+xuo1p PU1 NAUP1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to the dummy otherwise
+xud1p PU1 AUP1 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdo1n ND1 ADN1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from VCTRL when DN & EN
+xdo1p ND1 NADN1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdd1n ND1 NADN1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from the dummy otherwise
+xdd1p ND1 ADN1 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
 xgf1n VBPF T1 GF1 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf1p VBPF T1B GF1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf1o GF1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -109,14 +214,14 @@ xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
 xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
 xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=4 $ DN sink, 16 uA
-xuo2n PU2 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
-xuo2p PU2 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
-xud2n PU2 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to the dummy otherwise
-xud2p PU2 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
-xdo2n ND2 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from VCTRL when DN & EN
-xdo2p ND2 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
-xdd2n ND2 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from the dummy otherwise
-xdd2p ND2 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
+xuo2p PU2 NAUP2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to the dummy otherwise
+xud2p PU2 AUP2 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdo2n ND2 ADN2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from VCTRL when DN & EN
+xdo2p ND2 NADN2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdd2n ND2 NADN2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from the dummy otherwise
+xdd2p ND2 ADN2 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
 xgf2n VBPF T2 GF2 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf2p VBPF T2B GF2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf2o GF2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -130,14 +235,14 @@ xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
 xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA
-xuo3n PU3 AUP VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
-xuo3p PU3 NAUP VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud3n PU3 NAUP VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
-xud3p PU3 AUP VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xdo3n ND3 ADN VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo3p ND3 NADN VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xdd3n ND3 NADN VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd3p ND3 ADN VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo3p PU3 NAUP3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud3p PU3 AUP3 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo3n ND3 ADN3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
+xdo3p ND3 NADN3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd3n ND3 NADN3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
+xdd3p ND3 ADN3 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xgf3n VBPF T3 GF3 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf3p VBPF T3B GF3 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf3o GF3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD

@@ -12,12 +12,36 @@
 * Timing-critical devices are wide and, for the reset PMOS, 2x long: the kit's length mismatch
 * (2 nm, not scaled with area) sets the timing spread of short devices.
 * Every device on the UP side has a twin on the DN side with the same load.
+* Input buffers (design review, L-2): REF and FB each pass through the same four-inverter taper before the
+* latches, so that REF's receiver and FB's divider inverter (0.6u/1.0u) drive about 5 fF, not the latches'
+* 25 to 30 fF, and both latches see sharp edges of the same shape. A CMOS stage fed by a slow edge trips
+* late (its current grows only as the input climbs past threshold), so the first stage is skewed to a low
+* threshold (NMOS 4u against PMOS 0.3u) and loaded by a minimum second stage. Measured by the pfd bench,
+* the balance still moves with the input edge (bal_shift_ps): the lag grows with the stage's time constant,
+* which moves over corners, and a threshold skew cannot follow it at every corner.
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
+* --- input buffers, REF and FB alike (REFI, FBI drive the latches)
+XIR1 RB1 REF VSS VSS sg13_lv_nmos w=4u l=0.13u $ first stage: low threshold, so a slow rising edge trips it near its 50 % point
+XIR2 RB1 REF VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak pull-up: RB1 only has to rise before the next edge
+XIR3 RB2 RB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum load on RB1: the first stage's lag is its load over its current
+XIR4 RB2 RB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 4:1, its falling input is the fast edge of RB1
+XIR5 RB3 RB2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ taper, about x4 a stage
+XIR6 RB3 RB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 2:1
+XIR7 REFI RB3 VSS VSS sg13_lv_nmos w=2u l=0.13u $ drives the latch's REF gates (about 20 fF)
+XIR8 REFI RB3 VDD VDD sg13_lv_pmos w=4u l=0.13u $ 2:1
+XIF1 FB1 FB VSS VSS sg13_lv_nmos w=4u l=0.13u $ FB's buffer: a copy of REF's
+XIF2 FB1 FB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XIF3 FB2 FB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XIF4 FB2 FB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XIF5 FB3 FB2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XIF6 FB3 FB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XIF7 FBI FB3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XIF8 FBI FB3 VDD VDD sg13_lv_pmos w=4u l=0.13u
 * --- UP side (REF)
-XUA1 XMU REF VDD VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up while REF is low
+XUA1 XMU REFI VDD VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up while REF is low
 XUA2 XU RST XMU VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up only out of reset
 XUA3 XU RST VSS VSS sg13_lv_nmos w=4u l=0.13u $ disarm on RST; wide so X falls before RSTB acts
-XUY1 YU REF YMU VSS sg13_lv_nmos w=8u l=0.13u $ set: REF rising, on top of the stack (the late input)
+XUY1 YU REFI YMU VSS sg13_lv_nmos w=8u l=0.13u $ set: REF rising, on top of the stack (the late input)
 XUY2 YMU XU VSS VSS sg13_lv_nmos w=8u l=0.13u $ set: armed; 8u for timing match
 XUY3 YU RSTB VDD VDD sg13_lv_pmos w=24u l=0.26u $ reset pull-up; 2x length halves the length-mismatch spread
 XUL1 UI YU VSS VSS sg13_lv_nmos w=2u l=0.13u $ latch forward inverter: UI for the reset NAND and keeper
@@ -37,10 +61,10 @@ XUK2 UPB UP VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ weak, a fortieth of the driver
 XUK3 UP UPB VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ weak, other half of the pair
 XUK4 UP UPB VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ weak, other half of the pair
 * --- DN side (FB)
-XDA1 XMD FB VDD VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up while FB is low
+XDA1 XMD FBI VDD VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up while FB is low
 XDA2 XD RST XMD VDD sg13_lv_pmos w=2u l=0.13u $ arm pull-up only out of reset
 XDA3 XD RST VSS VSS sg13_lv_nmos w=4u l=0.13u $ disarm on RST; wide so X falls before RSTB acts
-XDY1 YD FB YMD VSS sg13_lv_nmos w=8u l=0.13u $ set: FB rising, on top of the stack (the late input)
+XDY1 YD FBI YMD VSS sg13_lv_nmos w=8u l=0.13u $ set: FB rising, on top of the stack (the late input)
 XDY2 YMD XD VSS VSS sg13_lv_nmos w=8u l=0.13u $ set: armed; 8u for timing match
 XDY3 YD RSTB VDD VDD sg13_lv_pmos w=24u l=0.26u $ reset pull-up; 2x length halves the length-mismatch spread
 XDL1 DI YD VSS VSS sg13_lv_nmos w=2u l=0.13u $ latch forward inverter: DI for the reset NAND and keeper

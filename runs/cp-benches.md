@@ -38,3 +38,37 @@ cprecover tt / ss / ff: mm_hi_pct 0.200 / -0.196 / 0.175, mm_mid_pct 0.014 / -0.
 Before that, with one shared steering gate for all legs (3u/6u), cprecover tt gave mm_hi_pct -2.0 and
 mm_lo_pct 1.1 at T = 15 (switch drop 0.13 V at 92 uA against the replica's at 32 uA), and an earlier
 single-ended amplifier output could not swing VBPA low enough at VCTRL = 0.9 V (mm_hi_pct -4.2 at T = 15).
+
+## 2026-12-22: the pump benches on the real bias (design review, L-6), after the L-1 changes
+
+bench/cpclamp.sp and bench/cprecover.sp now take IBIAS from the `bias` block's IBCP output; the block's other
+outputs each drive its block's own input diode (vco 4u/1u x2, cmldiv2 A 0.4u/0.13u, cmldiv2 B 1u/0.13u,
+clkdrv 24u/0.5u x4), so the bias block sits at the loop's operating point. spice/cp.spice as of this date
+(per-leg steering drive, off legs static; runs/cp-spe.md). Command, from the project root:
+`signoff sim signoff/keelo.toml BENCH --corner C --out build/pump/BENCH_C` (C = tt, ss, ff). Nominal devices.
+The V/R reference gives IBCP = (VDD/2)/RR: about 20 uA at tt, 16.7 uA at ss and 23.8 uA at ff (Icp at T = 0
+below), where the earlier table fed 20 uA at every corner.
+
+Netlists: the tt and ff runs of both benches were made on the 2026-12-22 cp with its drive chains' pass gates
+at half the final inverter's width ("v2" in runs/cp-spe.md); the ss runs on the final netlist (pass gates at
+three eighths). The change is in the steering drive alone: with EN = 0 (cpclamp) and in the .op figures of
+cprecover every drive gate is static, so those figures do not depend on it; the recovery runs' 1 ns pulses
+move by a few ps of drive delay. Not rerun at tt and ff on the final netlist.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clamp_mid_lad_mv / lo / hi (row +-5) | 0.48 / 0.42 / 0.98 | 1.98 / 1.91 / 2.41 | -0.67 / -0.67 / -0.23 |
+| clamp_settle_us (row <= 2) | 0.49 | 0.96 | 0.34 |
+| iup_t0_ua / idn_t0_ua | 31.92 / 31.92 | 26.73 / 26.77 | 38.13 / 38.12 |
+| iup_t15_ua / idn_t15_ua | 91.75 / 91.75 | 76.87 / 76.92 | 109.59 / 109.58 |
+| mm_lo_pct / mm_mid_pct / mm_hi_pct | 0.029 / 0.011 / 0.287 | 0.111 / -0.076 / 0.170 | 0.039 / 0.029 / 0.263 |
+| iup_rail_pct / idn_rail_pct (rows >= 50) | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 |
+| recover_lo_us / recover_hi_us (rows <= 2.5) | 1.55 / 1.48 | 2.06 / 2.08 | 1.20 / 1.13 |
+| recover_lo_t15_us / recover_hi_t15_us | 0.82 / 0.73 | 1.10 / 1.04 | 0.62 / 0.55 |
+
+The first cprecover run at ss (on v2) was stopped by signoff after 30 minutes with its .op figures printed
+(those in the table: the .op part does not depend on the drive) and its four recovery runs unfinished, on a
+machine running about eleven simulations on eight cores; the ss recovery figures come from a second run on
+the final netlist, `--out build/pump/cprecover_ss2`.
+The recovery is faster than in the table above (tt recover_lo 1.55 against 1.95 us) with the same Icp at tt;
+the cause was not looked for.
