@@ -4,31 +4,43 @@
 signoff runs this once a corner with SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST (every
 block's schematic), SIGNOFF_VDD and SIGNOFF_DIR set. It writes its own decks in SIGNOFF_DIR.
 
-The whole transistor loop needs about 8 s of simulation a nanosecond on one core (measured by the
-bench's first runs: about 600 transistors at 3 to 4 ps a step), so a run that settles a 200 ps step
-(about 1 us) would take about 2 hours a corner. Past 30 minutes a corner the architecture's two-run form
-serves (DR-7), and this bench is that form:
+The whole transistor loop costs several seconds of simulation a nanosecond on one core
+(runs/loop-timing.md), so settling a 200 ps step in one run would take hours a corner. Past 30 minutes a
+corner the architecture's two-run form serves (DR-7), and this bench is that form. Every run starts from
+a true operating point: a log that shows ngspice's transient fallback ("Transient op started"), a probe
+with under 300 mV of tank swing or no oscillation, a frequency outside the bands, a frequency still
+drifting, or a whole-PLL Kvco outside x0.5 to x2 of the calibration's fails the bench (design review of
+the first landing, L-3).
 
-  cal     bias + vco + coil + cmldiv2 A (the tank's load): every band code at VCTRL = VMID, then the
-          chosen band at VMID -+ 0.15 V. The band nearest 8.0 GHz, its lock voltage, Kvco, and from Kvco
-          the pump trim T that gives the loop's Icp x Kvco (52 uA x 350 MHz/V, architecture "Loop
-          design"). It stands in for the logic's calibration, which comes with the logic.
-  probe   the whole keelo_pll with the pump off at two preset VCTRL values: the oscillator in its real
-          surroundings; the secant moves the preset onto 8.0 GHz.
-  settle  run 1, the settling run: bias, PFD, pump and filter on transistors, oscillator and dividers
-          behavioural and fitted at this corner (cal's three points, shifted by probe's offset); a
-          200 ps phase step on REF and 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps.
-  pre     the whole keelo_pll, pump off, from the preset: where the divider's edges fall (it has no
-          reset, so its phase is its power-up state's).
-  main    run 2, the transistor run: the same start, REF laid on the divider's edges, the pump on at
-          10 ns, 16 reference cycles in lock from 8 cycles after that (lock_err_ps, ratio, power_mw), then
-          the 200 ps step, whose
-          first pump pulse gives sign. Every block on transistors, no behavioural block.
+  cal_bands  bias + vco + coil + cmldiv2 A (the tank's load), every band code at VCTRL = VMID, short runs
+             that only choose the band (the band nearest 8.0 GHz; bands are about 90 MHz apart).
+  osc        the chosen band at VMID, long enough for the oscillator's slow nodes to settle (L-4): its
+             frequency from the last two windows (they must agree within 0.5 MHz), the tank's running
+             common mode and swing, and the settled value of the oscillator's slow nodes (those on an rppd
+             resistor: varactor taps and gates, bank plates; and the tail node).
+  cal_kvco   VMID -+ 0.15 V, each settled as osc is (started from osc's state): Kvco, the lock voltage
+             (parabola through the three settled points) and the pump trim T that gives the loop's
+             Icp x Kvco (52 uA x 350 MHz/V, architecture "Loop design"). It stands in for the logic's
+             calibration. The slow nodes' presets at any VCTRL lie on the parabola through the three states.
+  pre        the whole keelo_pll, pump off, from those presets: the oscillator's frequency in its real
+             surroundings, VCTRL's jump off C1 as the swing builds, the divider's edges and their rise time.
+             C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
+             and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
+  settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
+             dividers behavioural and fitted at this corner (locking at the preset); a 200 ps phase step on
+             REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
+             balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
+  pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
+  main       run 2, the transistor run: pre_main's start, REF (its own 40 ps edge) laid at the balance
+             after the divider's edges, the pump on at 10 ns, 16 reference cycles in lock from 8 cycles
+             after that (lock_err_ps, ratio, power_mw), then the 200 ps step, whose first pump pulse gives
+             sign. Every block on transistors, no behavioural block.
 
 keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time is printed
 (run_NAME_s); runs/ records them.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -42,23 +54,30 @@ MEAS = ROOT / "meas" / "build" / "keelo_meas"
 FREF = 250e6           # reference (specification)
 NDIV = 32              # N = 4P, P = 8
 F_TARGET = 8.0e9       # oscillator in lock
+F_BANDS = (7.0e9, 9.0e9)   # any frequency outside this is a failed probe, not a figure
 ICP_KVCO = 52e-6 * 350e6   # the plan's loop gain product, A x Hz/V (architecture, "Loop design")
 IUNIT = 4e-6           # pump unit current (Icp = IUNIT x (8 + T))
 P_WORD = 8             # divider word
-T_PRE = 10e-9          # transistor run: pump off until here; REF laid on FB's edges
-T_PROBE = 8e-9         # length of each oscillator probe in the real surroundings
+EDGE = 40e-12          # REF's own edge (0 to 100 %), stated: the PFD's input buffers square it
+T_PRE = 10e-9          # whole-PLL runs: pump off until here
+T_SWING = 4e-9         # whole-PLL runs: frequency and swing read from here to T_PRE
+W1 = (1.5e-9, 3.5e-9)  # and VCTRL's early jump off VZ read here
+DV_TOL = 0.5e-3        # VCTRL within this of VZ over [T_SWING, T_PRE]: no jump left (0.2 MHz at most)
 NCYC = 16              # cycles judged (locked limits: last 16 reference cycles)
 T_LOCK0 = T_PRE + 8 / FREF              # the 16-cycle window starts eight cycles after the pump comes on
-                                        # (the pump's own amplifiers and the phase settle from the laid start)
 T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF edges
 T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
 ADV = 200e-12          # REF advanced by this at the step
-EDGE = 40e-12          # REF edge time (0 to 100 %), replaced by FB's own before the transistor run
-# The whole PLL's operating point: when gmin and source stepping fail, ngspice's fallback is a transient
-# from the sources (by default 10 us in 100 ns steps, hours for this circuit: a run hung there in CI).
-# Bounded by simulated time: 20 ns in 1 ns steps, then the run fails.
+F_TOL = 0.3e6          # the whole PLL's preset frequency error allowed before the transistor run
+PRE_RUNS = 5           # at most this many whole-PLL preset runs
+T_OSC = float(os.environ.get("KEELO_OSC_NS", "150")) * 1e-9   # oscillator settling run
+OSC_WIN = 10e-9        # its two last windows must agree within OSC_DRIFT
+OSC_DRIFT = 0.5e6
+KICK = "pulse(0 4m 0 10p 10p 100p 1)"   # 0.4 pC across the tank, near its running amplitude
+# When gmin and source stepping fail, ngspice falls back to a transient operating point; such a run is
+# void (toolnotes), so the fallback is bounded in simulated time and its use fails the bench.
 OPTRAN = "optran 1 1 1 1n 20n 0"
-TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more (ngspice takes about 40)
+TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more
 S_STEP = 0.3e-6        # settling run: step time
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
 
@@ -78,8 +97,13 @@ VMID = VDD / 2
 TOP = ROOT / "spice" / "keelo_pll.spice"
 
 
+def fail(msg):
+    sys.exit(f"loop bench: {msg}")
+
+
 def ngspice(name, body):
-    """Run one deck in SIGNOFF_DIR; return its log text. Any ngspice error fails the bench."""
+    """Run one deck in SIGNOFF_DIR; return its log text. Any ngspice error, and an operating point that
+    fell back to the transient, fail the bench."""
     deck = DIR / f"{name}.sp"
     deck.write_text(f"* keelo loop bench: {name}\n.include \"{HEADER}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
     start = time.time()
@@ -87,10 +111,18 @@ def ngspice(name, body):
     log = done.stdout + done.stderr
     (DIR / f"{name}.log").write_text(log)
     print(f"run_{name}_s = {time.time() - start:.1f}")
-    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Transient op started", line)]
     if done.returncode != 0 or bad:
-        sys.exit(f"loop bench: ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        fail(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log
+
+
+def run_meas(args):
+    done = subprocess.run([str(MEAS), *args], capture_output=True, text=True)
+    if done.returncode != 0:
+        fail(f"keelo_meas {args[0]} failed: {done.stderr.strip()[:300]}")
+    return done.stdout
 
 
 def values(log, pattern):
@@ -101,59 +133,189 @@ def bits(code, n=4):
     return [(code >> i) & 1 for i in range(n)]
 
 
-def calibrate():
-    """Band, lock voltage, Kvco and trim from the oscillator at this corner."""
-    runs, ncycles = [], 32
+def subckt_nodes(cell, kinds):
+    """Internal nodes of a block that sit on a device of the given kinds (rppd, cap_cmim: the block's slow
+    RC nodes), read from its schematic in spice/: the nodes to preset from a settled run."""
+    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text)
+    ports = {p.lower() for p in body[1].split() if "=" not in p}
+    nodes = []
+    for line in body[2].splitlines():
+        tok = line.split("$")[0].split()
+        if len(tok) >= 4 and tok[0][0] in "xX" and any(k in [t.lower() for t in tok] for k in kinds):
+            for n in tok[1:3]:
+                n = n.lower()
+                if n not in ports and n not in nodes and n != "0":
+                    nodes.append(n)
+    if not nodes:
+        fail(f"no {' or '.join(kinds)} node found in spice/{cell}.spice")
+    return nodes
+
+
+VCO_SLOW = subckt_nodes("vco", ("rppd",)) + ["t"]   # t: the tail node, which falls as the swing builds
+# The pump's slow state that the switching moves: the dummy follower's loop (VDUM on 1 pF, its Miller
+# nodes). The current-matching loop (VBPA) compares a replica at DC with VCTRL, so its settled point is its
+# operating point: forcing its nodes made the whole PLL's operating point fail (gmin and source stepping,
+# tt and ss), so it is left to the operating point, and the settling run checks that assumption.
+PUMP_SLOW = ["vdum", "a1x", "a1z"]
+PUMP_CHECK = "vbpa"
+for _n in PUMP_SLOW + [PUMP_CHECK]:
+    if _n not in subckt_nodes("cp", ("rppd", "cap_cmim")):
+        sys.exit(f"loop bench: the pump has no slow node {_n} (spice/cp.spice)")
+
+
+def freq_window(datafile, col, t0, t1):
+    """Frequency (count - 1) / (last - first) of the rising zero crossings of a column in [t0, t1)."""
+    edges = [float(x) for x in run_meas(["edges", str(datafile), "--col", str(col), "--vth", "0"]).split()]
+    edges = [e for e in edges if t0 <= e < t1]
+    if len(edges) < 20:
+        return None
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def check_freq(f, where):
+    if f is None:
+        fail(f"no oscillation in {where}")
+    if not F_BANDS[0] < f < F_BANDS[1]:
+        fail(f"{where}: {f / 1e9:.4f} GHz is outside the bands' range, not a frequency of this oscillator")
+    return f
+
+
+# --- the oscillator alone: bias + vco + coil + cmldiv2 A (the tank's only load) -----------------------
+
+def osc_lines(band, vctrl, ic):
     lines = [
-        "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", "vctl vctrl 0 {vdd/2}",
-        *(f"vb{i} b{i} 0 0" for i in range(4)),
+        "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}",
+        *(f"vb{i} b{i} 0 {b * VDD}" for i, b in enumerate(bits(band))),
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
         "rl1 ibcp 0 20k", "rl2 ibdb 0 8k", "rl3 ibdrv 0 4k",
         "xvco vcop vcon vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
         "xcoil vcop vcon 0 coil",
         "xdiva vcop vcon q4p q4n ibda vdd 0 cmldiv2",
-        ".ic v(vcop)={vdd/2+0.1} v(vcon)={vdd/2-0.1}",
-        ".control", "set noaskquit",
+        f"ikick vcop vcon {KICK}",
     ]
-    points = [(band, VMID) for band in range(16)]
-    for k, (band, v) in enumerate(points):
-        lines += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
-        lines += [f"alter vctl dc = {v}", "tran 2p 7n", f"meas tran calt{k}a when v(vcop)=v(vcon) rise=8",
-                  f"meas tran calt{k}b when v(vcop)=v(vcon) rise={8 + ncycles}",
-                  f"let calf{k} = {ncycles}/(calt{k}b-calt{k}a)", f"print calf{k}", "destroy all"]
-    lines += [".endc"]
-    log = ngspice("cal_bands", "\n".join(lines))
-    freq = values(log, r"calf\d+")
-    if len(freq) != len(points):
-        sys.exit("loop bench: the oscillator did not oscillate in every band at VMID (see cal_bands.log)")
-    fmid = [freq[f"calf{k}"] for k in range(16)]
-    band = min(range(16), key=lambda b: abs(fmid[b] - F_TARGET))
-    print(f"cal_band = {band}")
-    print(f"cal_fmid_ghz = {fmid[band] / 1e9:.5f}")
+    lines += [f".ic v({node})={value:.6f}" for node, value in ic.items()]
+    return lines
 
-    lines2 = [line for line in lines[:lines.index(".control") + 2]]
+
+def osc_run(name, band, vctrl, ic, tstop):
+    """One oscillator run; returns (frequency over the last window, frequency over the one before,
+    differential peak, {slow node: mean over the last window})."""
+    t0 = tstop - 2 * OSC_WIN
+    lines = osc_lines(band, vctrl, ic) + [
+        ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
+        f"tran 2p {tstop:.4e} {t0:.4e} 2.5p",
+        f"wrdata {name}.dat v(vcop)-v(vcon)",
+        "let o_vd = v(vcop) - v(vcon)", "let o_vs = v(vcop) + v(vcon)",
+        f"meas tran o_pk max o_vd from={tstop - OSC_WIN:.4e}",
+        f"meas tran o_cm avg o_vs from={tstop - OSC_WIN:.4e}",
+        *(f"meas tran o_n{k} avg v(xvco.{n}) from={tstop - OSC_WIN:.4e}" for k, n in enumerate(VCO_SLOW)),
+        ".endc",
+    ]
+    log = ngspice(name, "\n".join(lines))
+    got = values(log, r"o_\w+")
+    need = ["o_pk", "o_cm"] + [f"o_n{k}" for k in range(len(VCO_SLOW))]
+    if any(k not in got for k in need):
+        fail(f"{name}: a measure failed (see {name}.log)")
+    f_last = check_freq(freq_window(DIR / f"{name}.dat", 1, tstop - OSC_WIN, tstop), name)
+    f_prev = check_freq(freq_window(DIR / f"{name}.dat", 1, t0, tstop - OSC_WIN), name)
+    if 2 * got["o_pk"] < 0.3:
+        fail(f"{name}: tank swing {2 * got['o_pk'] * 1e3:.0f} mVppd, under 300 mV")
+    slow = {n: got[f"o_n{k}"] for k, n in enumerate(VCO_SLOW)}
+    slow["__cm"] = got["o_cm"] / 2
+    return f_last, f_prev, 2 * got["o_pk"], slow
+
+
+def calibrate():
+    """Band, settled oscillator state, Kvco, lock voltage and trim from the oscillator at this corner."""
+    # band choice: every band at VMID, 7 ns each from the kick (the band only; no figure uses these)
+    cm0 = 0.36 * VDD       # the tank's running common mode, about (runs/vco-*.md); the osc run measures it
+    lines = osc_lines(0, VMID, {"vcop": cm0, "vcon": cm0}) + [".control", OPTRAN]
+    for band in range(16):
+        lines += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
+        lines += ["tran 2p 7n", f"meas tran cbt{band}a when v(vcop)=v(vcon) rise=8",
+                  f"meas tran cbt{band}b when v(vcop)=v(vcon) rise=40",
+                  f"let cbf{band} = 32/(cbt{band}b-cbt{band}a)", f"print cbf{band}", "destroy all"]
+    lines += [".endc"]
+    freq = values(ngspice("cal_bands", "\n".join(lines)), r"cbf\d+")
+    if len(freq) != 16:
+        fail("the oscillator did not oscillate in every band at VMID (see cal_bands.log)")
+    for band in range(16):
+        check_freq(freq[f"cbf{band}"], f"cal_bands band {band}")
+    band = min(range(16), key=lambda b: abs(freq[f"cbf{b}"] - F_TARGET))
+    print(f"cal_band = {band}")
+
+    # the settled oscillator at VMID: from the tank's running common mode, long enough for the slow nodes
+    f1, f0, swing, slow = osc_run("osc", band, VMID, {"vcop": cm0, "vcon": cm0}, T_OSC)
+    drift = f1 - f0
+    print(f"osc_f_ghz = {f1 / 1e9:.5f}")
+    print(f"osc_drift_mhz = {drift / 1e6:.3f}")
+    print(f"osc_swing_mvppd = {swing * 1e3:.0f}")
+    print(f"osc_cm_v = {slow['__cm']:.4f}")
+    if abs(drift) > OSC_DRIFT:
+        fail(f"the oscillator has not settled in {T_OSC * 1e9:.0f} ns: {drift / 1e6:.2f} MHz between its last two "
+             f"{OSC_WIN * 1e9:.0f} ns windows")
+
+    # Kvco and the lock voltage from the settled state
+    pts, states = [(VMID, f1)], {VMID: slow}
     for k, v in enumerate((VMID - 0.15, VMID + 0.15)):
-        lines2 += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
-        lines2 += [f"alter vctl dc = {v}", "tran 2p 7n", f"meas tran kvt{k}a when v(vcop)=v(vcon) rise=8",
-                   f"meas tran kvt{k}b when v(vcop)=v(vcon) rise={8 + ncycles}",
-                   f"let kvf{k} = {ncycles}/(kvt{k}b-kvt{k}a)", f"print kvf{k}", "destroy all"]
-    lines2 += [".endc"]
-    log = ngspice("cal_kvco", "\n".join(lines2))
-    fk = values(log, r"kvf\d")
-    if len(fk) != 2:
-        sys.exit("loop bench: the Kvco points failed (see cal_kvco.log)")
-    kvco = (fk["kvf1"] - fk["kvf0"]) / 0.30
+        # the slow nodes' settled values move with VCTRL (the varactor gates' bias): a whole settling run
+        # for each point, started from the VMID state
+        fk, fk0, _, state = osc_run(f"cal_kvco{k}", band, v, preset(slow), T_OSC)
+        if abs(fk - fk0) > OSC_DRIFT:
+            fail(f"cal_kvco{k}: {(fk - fk0) / 1e6:.2f} MHz between its last two windows: not settled")
+        pts.append((v, fk))
+        states[v] = state
+    kvco = (pts[2][1] - pts[1][1]) / 0.30
     if kvco <= 0:
-        sys.exit(f"loop bench: Kvco is {kvco / 1e6:.1f} MHz/V, not positive")
-    vlock = VMID + (F_TARGET - fmid[band]) / kvco
+        fail(f"Kvco is {kvco / 1e6:.1f} MHz/V, not positive")
+    fit = parabola(pts)
+    vlock = solve_fit(fit, F_TARGET, VMID + (F_TARGET - f1) / kvco)
     trim = max(0, min(15, round(ICP_KVCO / kvco / IUNIT) - 8))
     print(f"cal_kvco_mhzv = {kvco / 1e6:.2f}")
     print(f"cal_vlock_v = {vlock:.4f}")
     print(f"cal_trim = {trim}")
-    return band, vlock, trim, kvco, (fk["kvf0"], fmid[band], fk["kvf1"])
+    if not 0.30 <= vlock <= VDD - 0.30:
+        fail(f"the lock voltage {vlock:.3f} V lies outside the control window")
+    return band, vlock, trim, kvco, fit, states
 
 
+def preset(slow):
+    """.ic presets of the oscillator deck from a settled state: its slow nodes, and the tank at its running
+    common mode (the kick starts the swing)."""
+    ic = {f"xvco.{n}": v for n, v in slow.items() if not n.startswith("__")}
+    ic.update({"vcop": slow["__cm"], "vcon": slow["__cm"]})
+    return ic
 
+
+def state_at(states, v):
+    """The settled state at VCTRL = v: each node's value on the parabola through the three settled runs."""
+    (v0, s0), (v1, s1), (v2, s2) = sorted(states.items())
+    out = {}
+    for n in s0:
+        a, b, c = parabola([(v0, s0[n]), (v1, s1[n]), (v2, s2[n])])
+        out[n] = a * v * v + b * v + c
+    return out
+
+
+def parabola(points):
+    (v0, f0), (v1, f1), (v2, f2) = sorted(points)
+    a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
+    b = (f1 - f0) / (v1 - v0) - a * (v1 + v0)
+    c = f0 - a * v0 * v0 - b * v0
+    return a, b, c
+
+
+def solve_fit(fit, f, guess):
+    """VCTRL at which the parabola gives f: Newton from the linear guess, a few steps."""
+    a, b, c = fit
+    v = guess
+    for _ in range(8):
+        v -= (a * v * v + b * v + c - f) / (2 * a * v + b)
+    return v
+
+
+# --- the whole PLL ----------------------------------------------------------------------------------
 
 def controls(band, trim, pump):
     """Sources for the control pins (CMOS levels), pump enable from a PWL or held."""
@@ -167,7 +329,7 @@ def controls(band, trim, pump):
 
 
 def ref_source(edges):
-    """REF as a PWL: a 50 % clock with an edge at each given time."""
+    """REF as a PWL: a 50 % clock with a 40 ps edge (0 to 100 %) centred on each given time."""
     pwl = ["0 0"]
     for t in edges:
         pwl += [f"{t - EDGE / 2:.6e} 0", f"{t + EDGE / 2:.6e} {VDD}",
@@ -175,56 +337,91 @@ def ref_source(edges):
     return "vref ref 0 pwl(" + " ".join(pwl) + ")"
 
 
-def pll_deck(band, vlock, trim, pump, ref_edges):
+def pll_deck(band, vset, trim, pump, ref_edges, ic, dvc):
     """The whole PLL on transistors: keelo_pll with the link load, controls held, REF from a PWL. The
-    start (VCTRL and C1 at vlock, a kick on the tank) is the same in every run, so the divider's edges
-    fall at the same times until the pump comes on."""
+    start is the settled state: VCTRL and C1 at the preset, the oscillator's slow nodes and the pump's at
+    their settled values, the tank at its running common mode and kicked by a current pulse (a
+    differential .ic would force a current through the coil in the operating point: at ff that made the
+    operating point fail). VCTRL starts dvc off C1's VZ: as the swing builds, the varactors' channels take
+    or give charge on VCTRL's own 0.5 pF within a nanosecond, which then relaxes through R1 (about 13 ns);
+    dvc, measured in the pre runs, is that jump's opposite, so that VCTRL lands on VZ. The CML dividers'
+    outputs start unbalanced (a symmetric CML divider can sit balanced and never toggle)."""
     lines = [f".include \"{TOP}\"", f".include \"{ROOT / 'bench' / 'link_load.spice'}\""]
     lines += controls(band, trim, pump)
     lines.append(ref_source(ref_edges) if ref_edges else "vref ref 0 0")
     lines += [
         "xpll ref fb pd vcoen pumpen clamp csel0 csel1 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 p3 ck4p ck4n vdd 0 keelo_pll",
         "xload ck4p ck4n link_load",
-        "* 1 Gohm from every node to ground (1 nA a volt): the whole PLL's operating point with its preset",
-        "* found no solution at ss and ff without it (gmin and source stepping failed; 1 Tohm still failed at ff)",
-        ".options rshunt=1e9",
-        ".param vpre=" + f"{vlock:.6f}",
-        "* start: VCTRL and C1 at the preset; a kick on the tank, and the CML dividers' outputs unbalanced (a",
-        "* symmetric CML divider can sit balanced and never toggle)",
-        ".ic v(xpll.vctrl)={vpre} v(xpll.xlpf.vz)={vpre} v(xpll.vcop)={vdd/2+0.1} v(xpll.vcon)={vdd/2-0.1}",
+        f"ikick xpll.vcop xpll.vcon {KICK}",
+        f".ic v(xpll.vctrl)={vset + dvc:.6f} v(xpll.xlpf.vz)={vset:.6f}",
         ".ic v(xpll.a4p)={vdd-0.15} v(xpll.a4n)={vdd-0.45} v(xpll.b2p)={vdd-0.15} v(xpll.b2n)={vdd-0.45}",
     ]
+    lines += [f".ic v(xpll.{node})={value:.6f}" for node, value in ic.items()]
     return lines
 
 
-def probe(band, trim, volts, name):
-    """The whole PLL, pump off, at each preset VCTRL: the oscillator's frequency in its real surroundings.
-    One ngspice run a point, each from its own operating point."""
-    freqs = []
-    for k, v in enumerate(volts):
-        lines = pll_deck(band, v, trim, 0, [])
-        lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PROBE:.4e} 0 {TSTEP_MAX}",
-                  f"wrdata {name}{k}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
-        ngspice(f"{name}{k}", "\n".join(lines))
-        edges = [float(x) for x in run_meas(["edges", str(DIR / f"{name}{k}.dat"), "--col", "3", "--vth", "0"]).split()]
-        late = [e for e in edges if e > T_PROBE / 3]
-        if len(late) < 20:
-            sys.exit(f"loop bench: the oscillator gave {len(late)} cycles in {name}{k} at VCTRL = {v:.4f} V")
-        freqs.append((len(late) - 1) / (late[-1] - late[0]))
-    return freqs
+def pre_run(name, band, vset, trim, ic, dvc):
+    """The whole PLL, pump off, T_PRE from the preset: frequency and swing from T_SWING, FB's edges, and
+    VCTRL - VZ averaged over two windows (W1 early, W2 = [T_SWING, T_PRE])."""
+    lines = pll_deck(band, vset, trim, 0, [], ic, dvc)
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
+              f"wrdata {name}.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)",
+              "let p_vd = v(xpll.vcop) - v(xpll.vcon)", "let p_dv = v(xpll.vctrl) - v(xpll.xlpf.vz)",
+              f"meas tran p_pk max p_vd from={T_SWING:.4e}",
+              f"meas tran p_d1 avg p_dv from={W1[0]:.4e} to={W1[1]:.4e}",
+              f"meas tran p_d2 avg p_dv from={T_SWING:.4e} to={T_PRE:.4e}",
+              f"meas tran p_chk avg v(xpll.xcp.{PUMP_CHECK}) from={T_SWING:.4e} to={T_PRE:.4e}", ".endc"]
+    log = ngspice(name, "\n".join(lines))
+    got = values(log, r"p_\w+")
+    if any(k not in got for k in ("p_pk", "p_d1", "p_d2", "p_chk")):
+        fail(f"{name}: a measure failed (see {name}.log)")
+    pk = got["p_pk"]
+    if 2 * pk < 0.3:
+        fail(f"{name}: tank swing {2 * pk * 1e3:.0f} mVppd, under 300 mV")
+    f = check_freq(freq_window(DIR / f"{name}.dat", 3, T_SWING, T_PRE), name)
+    fb = [float(x) for x in run_meas(["edges", str(DIR / f"{name}.dat"), "--col", "2", "--vth", str(VMID)]).split()]
+    if not fb:
+        fail(f"{name}: the divider gave no edge in {T_PRE * 1e9:.0f} ns with the pump off")
+    # FB's own rise (10 to 90 %) at the PFD's input, for the settling run's FB
+    lo = [float(x) for x in run_meas(["edges", str(DIR / f"{name}.dat"), "--col", "2", "--vth", str(0.1 * VDD)]).split()]
+    hi = [float(x) for x in run_meas(["edges", str(DIR / f"{name}.dat"), "--col", "2", "--vth", str(0.9 * VDD)]).split()]
+    rises = sorted(h - max(x for x in lo if x < h) for h in hi if any(x < h for x in lo))
+    rises = [r for r in rises if r < 1e-9]
+    if not rises:
+        fail(f"{name}: no whole FB edge")
+    PRE_CHECK[name] = got["p_chk"]
+    return f, fb, got["p_d1"], got["p_d2"], rises[len(rises) // 2]
 
 
-def settle(band, trim, fit, vlock, rise):
+PRE_CHECK = {}     # the pump's PUMP_CHECK node in each pre run, for the settling run's check
+
+
+def vctrl_jump(d1, d2):
+    """VCTRL's jump off VZ at the start, from its mean in W1 and W2 on an exponential decay."""
+    t1, t2 = sum(W1) / 2, (T_SWING + T_PRE) / 2
+    tau = 13e-9
+    if d1 * d2 > 0 and abs(d1) > abs(d2):
+        tau = min(50e-9, max(2e-9, (t2 - t1) / math.log(d1 / d2)))
+    return d1 * math.exp(t1 / tau)
+
+
+def settle(band, trim, fit, vset, shift, fb_rise):
     """Run 1 of the two-run form (DR-7): the settling run. Bias, PFD, pump and filter on transistors; the
     oscillator and the dividers behavioural, fitted at this corner: f(VCTRL) is the parabola through the
-    three points that this corner's oscillator gave (calibration, shifted by the offset measured in the
-    whole PLL), and the dividers are the excess phase of FB, d(phex)/dt = f(VCTRL)/N - fref."""
-    (v0, f0), (v1, f1), (v2, f2) = fit
-    a = ((f2 - f1) / (v2 - v1) - (f1 - f0) / (v1 - v0)) / (v2 - v0)
-    b = (f1 - f0) / (v1 - v0) - a * (v1 + v0)
-    c = f0 - a * v0 * v0 - b * v0
-    # REF's and FB's edges: tanh(sin(x) / k) with its 10 to 90 % time equal to the divider's own rise
-    k = rise * 3.14159265 * FREF / 1.0986
+    three settled points of this corner's oscillator, shifted by the offset measured in the whole PLL (so
+    that it locks at vset), and the dividers are the excess phase of FB, d(phex)/dt = f(VCTRL)/N - fref.
+    REF is a clock with its stated 40 ps edge, FB one with the divider's own rise measured in the pre runs,
+    as in the transistor run (the PFD's balance moves with the input edge: design review, L-2). A 200 ps
+    step on REF at S_STEP, then S_END - S_STEP to settle. Its last NCYC cycles
+    give the transistor run's start: the balance REF - FB (spe_ps) and the settled value of every slow
+    node of the pump (mean over those cycles)."""
+    a, b, c = fit
+    c += shift
+    # tanh(sin(x) / k) rises 10 to 90 % in k x 1.0986 / (pi fref): REF in 0.8 EDGE (its linear edge's
+    # 10 to 90 %), FB in fb_rise
+    k_ref = EDGE * 0.8 * 3.14159265 * FREF / 1.0986
+    k_fb = fb_rise * 3.14159265 * FREF / 1.0986
+    t0 = S_END - NCYC / FREF
     lines = controls(band, trim, 1e-12)
     lines += [
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
@@ -235,15 +432,21 @@ def settle(band, trim, fit, vlock, rise):
         "* behavioural oscillator and dividers, fitted at this corner",
         f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
         "cph phex 0 1",
-        f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k:.4f}))",
-        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/{k:.4f}))",
-        f".ic v(vctrl)={vlock:.5f} v(xlpf.vz)={vlock:.5f} v(phex)=0",
-        ".options rshunt=1e9",
+        f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k_fb:.4f}))",
+        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/{k_ref:.4f}))",
+        f".ic v(vctrl)={vset:.5f} v(xlpf.vz)={vset:.5f} v(phex)=0",
         f".tran 10p {S_END:.4e} 0 50p",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc",
+        ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata settle.dat v(ref) v(fb) v(vctrl)",
+        f"meas tran s_vz avg v(xlpf.vz) from={t0:.4e}",
+        *(f"meas tran s_n{j} avg v(xcp.{n}) from={t0:.4e}" for j, n in enumerate(PUMP_SLOW)),
+        f"meas tran s_chk avg v(xcp.{PUMP_CHECK}) from={t0:.4e}",
+        ".endc",
     ]
-    ngspice("settle", "\n".join(lines))
+    log = ngspice("settle", "\n".join(lines))
+    got = values(log, r"s_\w+")
+    if "s_vz" not in got or "s_chk" not in got or any(f"s_n{j}" not in got for j in range(len(PUMP_SLOW))):
+        fail("settle: a measure failed (see settle.log)")
     out = run_meas(["phase", str(DIR / "settle.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
                     "--traj", str(DIR / "settle_traj.csv")])
     figures = {}
@@ -251,63 +454,83 @@ def settle(band, trim, fit, vlock, rise):
         name, _, value = line.partition("=")
         figures[name.strip()] = float(value)
         print(f"settle_{name.strip()} = {value.strip()}")
-    return figures["spe_ps"] * 1e-12
+    print(f"settle_vz_v = {got['s_vz']:.5f}")
+    print(f"settle_{PUMP_CHECK}_v = {got['s_chk']:.5f}")
+    pre = list(PRE_CHECK.values())[-1]
+    print(f"pre_{PUMP_CHECK}_v = {pre:.5f}")
+    if abs(got["s_chk"] - pre) > 0.005:
+        fail(f"settle: the pump's {PUMP_CHECK} settled at {got['s_chk']:.4f} V in lock against {pre:.4f} V at the "
+             f"whole PLL's operating point: it is a slow node to preset")
+    if abs(got["s_vz"] - vset) > 0.005:
+        fail(f"settle: C1 settled at {got['s_vz']:.4f} V, not at the preset {vset:.4f} V: the run is not in lock there")
+    return figures["spe_ps"] * 1e-12, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)    # each figure reaches the log as it is made
     if not MEAS.exists():
-        sys.exit(f"loop bench: {MEAS} is missing; run make meas first")
-    band, vlock, trim, kvco, fcal = calibrate()
+        fail(f"{MEAS} is missing; run make meas first")
+    band, vlock, trim, kvco, fit, states = calibrate()
 
-    # The oscillator in the whole PLL, pump off: at the calibration's lock voltage and 70 mV above (the
-    # whole PLL runs about 20 MHz slower than the calibration deck), then at the secant's estimate; the
-    # secant of the two probes nearest 8.0 GHz gives the preset.
-    volts = [vlock, vlock + 0.07]
-    freqs = probe(band, trim, volts, "probe")
-    k_real = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
-    if k_real <= 0:
-        sys.exit(f"loop bench: Kvco in the whole PLL is {k_real / 1e6:.1f} MHz/V, not positive")
-    volts.append(volts[0] + (F_TARGET - freqs[0]) / k_real)
-    freqs += probe(band, trim, volts[2:], "probe_b")
-    near = sorted(range(3), key=lambda k: abs(freqs[k] - F_TARGET))[:2]
-    (va, fa), (vb, fb) = [(volts[k], freqs[k]) for k in near]
-    if fb == fa:
-        sys.exit("loop bench: two probes gave the same frequency")
-    vset = va + (F_TARGET - fa) * (vb - va) / (fb - fa)
-    f_a = freqs[0]
-    print(f"probe_offset_mhz = {(f_a - (fcal[1] + (vlock - VMID) * kvco)) / 1e6:.3f}")
-    print(f"probe_kvco_mhzv = {k_real / 1e6:.2f}")
-    print(f"probe_err_mhz = {(freqs[2] - F_TARGET) / 1e6:.3f}")
+    # The whole PLL, pump off, from the oscillator's settled presets at the preset VCTRL. Between runs C1
+    # (VZ) moves by the calibration's Kvco until the whole PLL runs within F_TOL of 8.0 GHz, and VCTRL's
+    # start moves by the measured jump until it stays within DV_TOL of VZ.
+    vset, dvc, runs = vlock, 0.0, []
+
+    def presets(pump_state):
+        state = state_at(states, vset)
+        ic = {f"xvco.{n}": v for n, v in state.items() if not n.startswith("__")}
+        ic.update({"vcop": state["__cm"], "vcon": state["__cm"]})
+        ic.update({f"xcp.{n}": v for n, v in pump_state.items()})
+        return ic
+
+    for k in range(PRE_RUNS):
+        f, fb_edges, d1, d2, fb_rise = pre_run(f"pre{k}", band, vset, trim, presets({}), dvc)
+        f_eff = f - kvco * d2          # the frequency with VCTRL on VZ
+        print(f"pre{k}_vz_v = {vset:.5f}")
+        print(f"pre{k}_dvc_mv = {dvc * 1e3:.2f}")
+        print(f"pre{k}_f_ghz = {f / 1e9:.5f}")
+        print(f"pre{k}_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")
+        if runs and abs(vset - runs[-1][0]) > 0.002:
+            k_pll = (f_eff - runs[-1][1]) / (vset - runs[-1][0])
+            print(f"pre{k}_kvco_mhzv = {k_pll / 1e6:.2f}")
+            if not 0.5 * kvco <= k_pll <= 2 * kvco:
+                fail(f"Kvco in the whole PLL {k_pll / 1e6:.1f} MHz/V, outside x0.5 to x2 of the calibration's "
+                     f"{kvco / 1e6:.1f} MHz/V")
+        runs.append((vset, f_eff))
+        settled, on_target = abs(d2) <= DV_TOL, abs(f - F_TARGET) <= F_TOL
+        if settled and on_target:
+            break
+        if not settled:
+            dvc -= vctrl_jump(d1, d2)
+        if not on_target:
+            vset += (F_TARGET - f_eff) / kvco
+        if not 0.30 <= vset <= VDD - 0.30:
+            fail(f"the preset {vset:.3f} V left the control window")
+    else:
+        fail(f"the whole PLL did not start settled within {F_TOL / 1e6:.1f} MHz of 8.0 GHz in {PRE_RUNS} runs "
+             f"(last: {(f - F_TARGET) / 1e6:.2f} MHz off, VCTRL {d2 * 1e3:.2f} mV off VZ)")
+    shift = f_eff - (fit[0] * vset * vset + fit[1] * vset + fit[2])
     print(f"preset_vctrl_v = {vset:.5f}")
+    print(f"pll_offset_mhz = {shift / 1e6:.3f}")
 
-    # pre: the whole PLL from the preset with the pump off to T_PRE: where the divider's edges fall, and
-    # how fast they rise.
-    lines = pll_deck(band, vset, trim, 0, [])
-    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_PRE:.4e} 0 {TSTEP_MAX}",
-              "wrdata pre.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon)", ".endc"]
-    ngspice("pre", "\n".join(lines))
-    fb_edges = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(VMID)]).split()]
-    if not fb_edges:
-        sys.exit(f"loop bench: the divider gave no edge in {T_PRE * 1e9:.0f} ns with the pump off")
-    # REF gets FB's own edge: the divider's output rises in about 200 ps, and a PFD input that crosses its
-    # switching point sooner than the other shifts the locked phase at VDD/2 by tens of ps.
-    lo = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(0.1 * VDD)]).split()]
-    hi = [float(x) for x in run_meas(["edges", str(DIR / "pre.dat"), "--col", "2", "--vth", str(0.9 * VDD)]).split()]
-    rises = [h - max(l for l in lo if l < h) for h in hi if any(l < h for l in lo)]
-    rises = [r for r in rises if r < 1e-9]
-    if not rises:
-        sys.exit("loop bench: no whole FB edge in the pre-run to take REF's edge from")
-    global EDGE
-    EDGE = sorted(rises)[len(rises) // 2] / 0.8
-    print(f"fb_rise_ps = {EDGE * 0.8 * 1e12:.1f}")
-    # Run 1: settling with the behavioural oscillator and dividers fitted at this corner.
-    shift = f_a - (fcal[1] + (vlock - VMID) * kvco)
-    fit = [(VMID - 0.15, fcal[0] + shift), (VMID, fcal[1] + shift), (VMID + 0.15, fcal[2] + shift)]
-    spe = settle(band, trim, fit, vset, EDGE * 0.8)
+    # Run 1: settling with the behavioural oscillator and dividers fitted at this corner; in lock at vset
+    # it gives the transistor PFD and pump's balance and the pump's settled state.
+    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
+    spe, pump_state = settle(band, trim, fit, vset, shift, fb_rise)
 
-    # Run 2: the whole loop on transistors, started in lock: the same start as pre, REF laid on the
-    # divider's edges offset by the settling run's static phase error (REF - FB in lock), the pump on at
-    # T_PRE, 16 cycles judged from T_LOCK0, then the step.
+    # The transistor run's own start: the last pre run's presets with the pump's settled state added.
+    ic = presets(pump_state)
+    f, fb_edges, d1, d2, _ = pre_run("pre_main", band, vset, trim, ic, dvc)
+    print(f"pre_main_f_ghz = {f / 1e9:.5f}")
+    print(f"pre_main_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")
+    if abs(f - F_TARGET) > F_TOL or abs(d2) > DV_TOL:
+        fail(f"with the pump's settled state the whole PLL started {(f - F_TARGET) / 1e6:.2f} MHz off 8.0 GHz, "
+             f"VCTRL {d2 * 1e3:.2f} mV off VZ")
+
+    # Run 2: the whole loop on transistors, started in lock: the last pre run's start, REF laid at the
+    # balance offset after the divider's edges, the pump on at T_PRE, 16 cycles judged from T_LOCK0,
+    # then the step.
     t = fb_edges[-1] + spe
     while t - 1 / FREF > 1e-9:
         t -= 1 / FREF
@@ -315,7 +538,7 @@ def main():
     while t < T_END:
         ref_edges.append(t - ADV if t > T_STEP else t)
         t += 1 / FREF
-    lines = pll_deck(band, vset, trim, T_PRE, ref_edges)
+    lines = pll_deck(band, vset, trim, T_PRE, ref_edges, ic, dvc)
     lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END:.4e} 0 {TSTEP_MAX}",
               "wrdata loop.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon) v(xpll.up) v(xpll.dn) i(vdd)", ".endc"]
     ngspice("main", "\n".join(lines))
@@ -324,13 +547,6 @@ def main():
     print(out.strip())
     print("note: lock_err_ps, ratio and power_mw: the transistor run, 16 cycles in lock before the step; "
           "sign: its first pump pulse after the 200 ps step; settle_*: the settling run (DR-7 two-run form)")
-
-
-def run_meas(args):
-    done = subprocess.run([str(MEAS), *args], capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"loop bench: keelo_meas {args[0]} failed: {done.stderr.strip()[:300]}")
-    return done.stdout
 
 
 if __name__ == "__main__":

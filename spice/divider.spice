@@ -223,15 +223,25 @@ XMf2n2 fb CLK VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1   $ series pair
 XMf3p L1B FY VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=1 m=1    $ stage 3: L1B settles within CLK high;
 XMf3n1 L1B CLK fc VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1   $ series pair: L1B falling starts the
 XMf3n2 fc FY VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1    $ swallow, within half a period
-XMon OUT L1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1    $ OUT: 5 fF PFD input and its wire,
-XMop OUT L1B VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1    $ 50 ps edges; also L1B's keeper inverter
+XMon OUTI L1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1   $ OUTI: L1B's keeper inverter and the
+XMop OUTI L1B VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1   $ output buffer's first stage, small on L1B
+* Output buffer, tapered x3 a stage: FB reaches the PFD with a REF-like edge (design review of the first
+* landing, L-2: with OUTI alone FB rose in 122 / 172 / 89 ps at tt / ss / ff into the PFD's input, and the
+* PFD's balance moves with the input edge); two stages keep OUT's polarity; they add about 40 ps, a fixed
+* delay inside the loop
+XMobn OUTJ OUTI VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 m=1  $ x2 of OUTI's inverter
+XMobp OUTJ OUTI VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
+XMocn OUT OUTJ VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=1 m=1   $ x3 again: about 10 fF (PFD input stage
+XMocp OUT OUTJ VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=1 m=1   $ and wire) in tens of ps at ss
 XMl1n L1 L1B VSS VSS sg13_lv_nmos w=2.20u l=0.13u ng=1 m=1    $ L1 drives the latch: 6.0u of gate; SWB
 XMl1p L1 L1B VDD VDD sg13_lv_pmos w=3.60u l=0.13u ng=1 m=1    $ low before the next edge at ss; ~1.6x
 XCl1 L1 VSS cparasitic c={1.5f*wlf}    $ wire: flop L1 to the latch
-XMf0kn L1B OUT VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1  $ weak keeper on L1B
-XMf0kp L1B OUT VDD VDD sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1  $ weak keeper on L1B
+XMf0kn L1B OUTI VSS VSS sg13_lv_nmos w=0.15u l=0.40u ng=1 m=1 $ weak keeper on L1B
+XMf0kp L1B OUTI VDD VDD sg13_lv_pmos w=0.15u l=0.40u ng=1 m=1 $ weak keeper on L1B
 XCfx FX VSS cparasitic c={1.5f*wlf}      $ wire inside flop L1
 XCfy FY VSS cparasitic c={1.5f*wlf}      $ wire inside flop L1
 XCl1b L1B VSS cparasitic c={3f*wlf}    $ wire: flop L1 to the latch and OUT
+XCouti OUTI VSS cparasitic c={1f*wlf}  $ wire inside the output buffer
+XCoutj OUTJ VSS cparasitic c={1f*wlf}  $ wire inside the output buffer
 XCout OUT VSS cparasitic c={3f*wlf}    $ wire to the port
 .ends divider

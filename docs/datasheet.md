@@ -20,34 +20,38 @@ sources, and the area report) is not built yet: this page is written by hand.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| vco | lowest / highest frequency over bands and window (GHz) | 7.365 / 8.705 | 7.259 / 8.716 | 7.433 / 8.652 | signoff sim vco (runs/vco-bands.md) |
-| vco | worst adjacent-band overlap (%) | 50.9 | 43.0 | 58.1 | signoff sim vco |
-| vco | Kvco near 8.0 GHz (MHz/V) | 277 to 288 | 302 to 309 | 264 to 273 | signoff sim vco |
-| vco | supply current (mA) | 2.60 to 2.69 | 2.36 to 2.44 | 2.74 to 2.82 | signoff sim vco |
+| vco | lowest / highest frequency over bands and window, settled (GHz) | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.606 | signoff sim vco, settled bench of 2026-12-22 (runs/vco-bands.md) |
+| vco | worst adjacent-band overlap (%) | 52.1 | 45.9 | 56.9 | signoff sim vco |
+| vco | Kvco over the bands (MHz/V), window edges' secant | 226 to 375 over all corners | | | signoff sim vco |
+| vco | time to settle within 0.5 MHz from a cold start, band 7 (ns) | 38 to 83 | 92 | 56 | scratch, 600 ns runs (runs/vco-settle.md) |
+| vco | drift over the last 100 ns of 600 (MHz) | 0.001 to 0.004 | 0.001 | 0.005 | scratch (runs/vco-settle.md) |
 | divider | wrong words, 5..15 at 2.3 GHz, two power-up states | 0 | 0 | 0 | signoff sim div (runs/div-bench.md) |
-| divider | highest input frequency with every word right (GHz) | | 2.45 | | signoff sim div --at fin (runs/div-fmax-ss.md) |
-| divider | power at 2.3 GHz, P = 8 (mW) | 0.285 | | | signoff sim div |
+| divider | wrong words at 2.8 GHz with every wire load doubled | | 0 | | signoff sim div --at fin=2.8G --at wlf=2 (runs/div-fmax-ss.md) |
+| divider | power at 2.3 GHz, P = 8 (mW) | 0.368 | 0.304 | 0.430 | signoff sim div (runs/div-fmax-ss.md) |
 | cmldiv2 A | input range with its full load (GHz) | 6.5 to 10.5 (points tried) | 6.5 to 10.0 | 6.0 to 10.5 (points tried) | scratch (runs/cml-corners.md) |
-| clkdrv | swing into the link load (mVppd) | 588 | 486 | 615 | signoff sim cml |
-| clkdrv | duty cycle, nominal (%) | 50.00 | 50.01 | 50.01 | signoff sim cml |
-| clkdrv | duty, 16 mismatch samples, mean -+ 3 sigma (%) | 48.95 to 51.06 | 48.74 to 51.29 | 48.98 to 51.05 | signoff sim cml --samples 16 (runs/cml-mismatch.md) |
-| cml2cmos | duty (%) | 49.99 | 50.22 | 50.15 | signoff sim cml |
-| pfd | on-time, UP and DN (ps) | 476 | 660 | 347 | signoff sim pfd (runs/pfd-corners.md) |
-| pfd | UP/DN width difference, 3 sigma (ps) | 4.7 | 6.3 | 4.4 | scratch, 32 / 48 / 16 samples (runs/pfd-mismatch.md) |
+| cmldiv2 B | divided input range on the real bias, driven by A (GHz) | 3.30 to 5.00 | 3.30 to 5.00 | 3.30 to 5.00 | signoff sim cml --samples 0, the list's ends (runs/cml-corners.md) |
+| clkdrv | swing into the link load, real bias (mVppd) | 668 | 466 | 774 | signoff sim cml --samples 0 |
+| clkdrv | duty cycle, nominal (%) | 50.00 | 50.00 | 50.00 | signoff sim cml --samples 0 |
+| clkdrv | duty, 16 mismatch samples, mean -+ 3 sigma (%), the driver before its change for the real bias | 48.95 to 51.06 | 48.74 to 51.29 | 48.98 to 51.05 | signoff sim cml --samples 16 (runs/cml-mismatch.md) |
+| cml2cmos | duty into the real divider (%) | 49.68 | 50.19 | 50.13 | signoff sim cml --samples 0 |
+| pfd | on-time, UP and DN (ps) | 476 | 661 | 347 | signoff sim pfd (runs/pfd-buffers.md) |
+| pfd | balance shift, 40/40 against 40/250 ps edges (ps) | 8.71 | 14.51 | 1.43 | signoff sim pfd (runs/pfd-buffers.md) |
+| pfd | UP/DN width difference, 3 sigma (ps), before the input buffers | 4.7 | 6.3 | 4.4 | scratch, 32 / 48 / 16 samples (runs/pfd-mismatch.md) |
 | bias | IBCP / IBVCO / IBDRV (uA) | 20.0 / 50.0 / 100.1 | 16.9 / 42.4 / 84.7 | 23.6 / 59.1 / 118.2 | signoff sim bias (runs/bias-corners.md) |
-| cp | Icp at T = 0 and 15, UP / DN (uA) | 32.0 / 92.1 | 31.6 / 90.8 | 32.5 / 93.5 | signoff sim cprecover (runs/cp-benches.md) |
+| cp | Icp at T = 0 and 15, UP / DN (uA), ideal 20 uA bias | 32.0 / 92.1 | 31.6 / 90.8 | 32.5 / 93.5 | signoff sim cprecover (runs/cp-benches.md) |
+| cp | Icp at T = 0 on the real bias (uA) | 31.9 | 26.7 | 38.1 | signoff sim cprecover (runs/cp-benches.md) |
+| cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0 (ps) | -1.1 / +1.0 / +3.4 | +43.8 / +8.2 / 0.0 | -10.5 / -2.4 / -6.0 | scratch decks (runs/cp-spe.md) |
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
-| cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV) | 0.4 / 0.5 / 1.0 | 2.5 / 2.6 / 2.9 | -1.0 / -1.0 / -0.6 | signoff sim cpclamp |
-| cp | current at the rail, UP / DN (% of mid) | 78.5 / 105.1 | 79.2 / 104.8 | 77.6 / 105.5 | signoff sim cprecover |
+| cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
+| cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
 
 ## Power at tt (mW)
 
 | Block | Plan | Measured | Run |
 |---|---|---|---|
 | vco | 3.0 | 3.2 | signoff sim vco (2.64 mA) |
-| cmldiv2 A + B | 4.8 | 4.3 (2.91 + 1.38) | signoff sim cml |
-| clkdrv | 9.6 | 14.35 (two pre-driver stages) | signoff sim cml |
-| cml2cmos + divider + pfd | 1.6 | 0.31 + 0.29 + 0.35 | signoff sim cml, div, pfd |
+| cml chain (A, B, clkdrv, cml2cmos) | 14.4 + 0.31 | 18.47 (clkdrv 14.12, B 1.15) | signoff sim cml --samples 0 (runs/cml-corners.md) |
+| divider + pfd | 1.3 | 0.37 + 0.38 | signoff sim div, pfd |
 | cp, amplifiers, clamp, bias | 1.0 | 0.21 to 0.27 + 0.06 | scratch (runs/cp-scratch.md), signoff sim bias |
 | whole loop, in lock | 20.5 | see the README (loop.power_mw) | signoff run, loop bench |
 
@@ -58,8 +62,14 @@ specification's 36 mW.
 
 - PFD: hand-drawn edge-set latches in place of the kit flip-flop, the plan's own fallback: the kit
   flip-flop gave 43 ps of UP/DN mismatch at 3 sigma at ss against the 10 ps of DR-4.
-- cmldiv2 B runs at 1.0 mA with larger loads (instance settings rl=7u wref=1u), not 1.5 mA: an
-  injection-locked divider's band sits near twice its free-running frequency, and 4 GHz must fall in it.
+- cmldiv2 B runs at 0.83 mA with larger loads (instance settings rl=8.4u wref=1.2u), not 1.5 mA: an
+  injection-locked divider's band sits near twice its free-running frequency, and B must divide 3.63 to
+  4.36 GHz on the real bias at every corner (design review of the first landing, L-6).
+- clkdrv: 128 ohm output loads at 7.6 mA and stronger pre-drivers, so that the swing holds 400 mVppd at ss
+  on the real bias (85 uA of IBDRV there).
+- vco: the tail gate's filter resistor is gone and the varactor taps are 9.4 kohm (49 kohm divider), so
+  that the oscillator settles in tens of ns (L-4); the estimated cost is more tail-gate and supply noise
+  above the loop bandwidth (docs/failures.md, vco), to be weighed by the jitter budget.
 - Loop filter C2 is 0.05 pF: the pump's own 0.4 to 0.45 pF on VCTRL makes up the plan's 0.5 pF.
 - Clamp levels are fractions of VDD (3/8, 4/8, 5/8), that is VMID -+ 0.15 V at 1.2 V.
 - The pump takes IBCP = 20 uA and makes its 4 uA unit and its amplifiers' bias from it.

@@ -18,6 +18,24 @@ the run that showed them; runs/ holds the sweeps.
 - **Bench slips, found in scratch runs:** the deck gave cmldiv2 one port too many; ngspice's
   `if $side eq lo` is always false (the VCTRL list is now indexed); per-point check names clashed with
   keelo_meas's (now `fq_`).
+- **Frequencies read from an unsettled oscillator** (design review of the first landing, L-4). The 8 ns
+  vco bench and the loop bench's presets read the oscillator 23 to 42 MHz below its settled frequency at
+  tt. Cause, found by holding each node with an ideal source in turn (runs/vco-settle.md): mainly the tail
+  gate, whose 40 kohm filter (about 300 ns with the tail's own gate capacitance) recovered slowly from the
+  charge that the tail's gate-drain capacitance throws onto it as the tail node falls by 0.15 V while the
+  swing builds, at about 3 MHz per mV; secondly the varactor taps (245 kohm divider, about 100 ns), fed by
+  the tank's common-mode step (0.485 V at the operating point, 0.425 V running) through the 300 fF
+  couplings. No DC gate current was involved. Fix: the 2 pF sits on the tail diode with no series
+  resistor, and the tap divider is 49 kohm (9.4 kohm taps); the oscillator settles within 38 to 92 ns
+  from a cold start and within 6 to 12 ns after a band switch; the bench starts each point from the
+  running state and refuses an unsettled or low-swing point. Cost, estimated by hand and not simulated:
+  the tail gate's noise reaches the tail unfiltered up to about 10 MHz (about 0.35 ps rms against
+  0.17 ps before), and supply noise up to 8.5 MHz reaches the varactor gates.
+- **A 2.6 kohm tail-gate resistor was tried first**: t_settle still 122 ns, since the tail's own gate
+  capacitance (about 7 pF) dominates the 2 pF. Dropped for no series resistor.
+- **Bench slips.** `<` and `>` inside an ngspice `let` are file redirections (use gt, lt); `{$nn}` is not
+  expanded inside an `if` condition; a single fixed common-mode .ic left band 0 unsettled (each point is
+  now preset from the point before).
 
 ## pfd (phase-frequency detector)
 
@@ -34,6 +52,16 @@ the run that showed them; runs/ holds the sweeps.
 - **Bench slips.** The power line failed silently (`vdd` is not a vector inside .control: read v(vdda));
   16 latch PFDs in one deck did not converge at DC (too many bistable nodes: the supply ramps over
   0.5 ns and the measures start after it).
+- **The balance point moved with the input edge** (design review of the first landing, L-2): 47 ps between
+  40/40 ps and 40 ps REF / 250 ps FB edges with no input buffer (scratch deck, tt). Cause: a CMOS gate
+  fed by a slow edge switches late, by an amount that grows with the edge time and changes with the
+  corner. Fix, partial: identical low-threshold tapered buffers on REF and FB inside `pfd` (the divider's
+  output inverter now drives about 5 fF): 8.7 / 14.5 / 1.4 ps at tt / ss / ff against the +-2 ps of the
+  pfd_bal_shift row (runs/pfd-buffers.md). No threshold held all three corners; an input stage whose
+  delay does not depend on the edge is not built yet (pending). The buffers add about 140 ps to REF ->
+  UP at tt.
+- **Bench slip.** The pfd bench failed with "time step too small" at 16.875 ns on the 250 ps source's
+  fifth edge; the transient ends at 16.8 ns.
 
 ## bias
 
@@ -61,6 +89,20 @@ the run that showed them; runs/ holds the sweeps.
   back from stage 2's outputs; sigma 0.35 to 0.43 %.
 - **A CMOS pre-driver for clkdrv** did not switch at ss: self-biased inverters at 1.14 V and 125 C have
   too little gain at 4 GHz. Dropped for the CML pre-drivers.
+- **B divided only 3.80 to 4.55 GHz at ss on the real bias** (L-6), short of the band search's 3.63 GHz;
+  below that it ran free near 2.45 GHz. Cause: IBDB is 41.6 uA at ss against the ideal 50 uA, and A's
+  swing (0.42 Vppd there) steered too little of B's current at 5 x IBDB a clock device (the likely
+  mechanism, not proven). Fix: B at rl=8.4u wref=1.2u (4.2 x IBDB a clock device, 1.13 kohm, 0.83 mA):
+  3.30 to 5.00 GHz at every corner with no mismatch. Ideal-current benches had hidden it.
+- **Driver swing of 379 mVppd at ss on the real bias**, under DR-9's 400: IBDRV is 85 uA at ss against a
+  fixed 100 ohm termination, and the tails went partly into triode. Fix: larger loads in stage 2 and the
+  output stage, 1.4 mA in stage 1, 48 um tail units: 466 mVppd at ss.
+- **The cml bench's operating point fell back to the transient at ss**, and a mismatch sample found
+  none: the divider's dynamic swallow latch with the balanced latches. Fix: the divider's power-up state
+  held by .ic (as the div bench does), kicks on at t = 0, 1 Gohm shunts, and the fallback switched off so
+  that such a run fails.
+- **Open: B under mismatch.** In one of four ss samples B did not divide at 3.50 GHz (it still covered
+  3.63 GHz); near its band edges B has more than one steady state, chosen by how it starts.
 
 ## keelo_pll (top) and the loop bench
 
@@ -98,11 +140,41 @@ the run that showed them; runs/ holds the sweeps.
 - **1x gates cut the 0.45 ns pulses** (+2.2 fC a cycle). Fix: inv_4 drivers on the steering gates.
 - **Bench slip.** Recovery timed on VCTRL read early (the I x R1 jump). Fix: timed on C1, each run with its
   own measure name.
-- **Open: charge in lock at the window's edge.** With UP and DN on together for 0.45 ns and VCTRL held, the
-  net charge a cycle is -1.90 fC at VCTRL = 0.30 V at tt (-59 ps of static phase error) and +0.35 fC at
-  0.60 V (+11 ps); about -30 ps at both edges at ss (scratch runs). Cause: the steering gates' channel
-  charge lands on VCTRL unevenly between turn-on and turn-off. Not fixed in this issue; the spe rows wait
-  for the pfdcp bench (pending) and this is the first thing it must show.
+- **Off trim legs' steering gates toggled with no current behind them** (L-1): their channel charge landed
+  on VCTRL every cycle, worst at T = 0 (-1.9 fC, -59 ps at 0.30 V, tt). Fix: each leg its own steering
+  drive, NAND3(UP, EN, Tk), so an off leg's gates stay still.
+- **The complement came 50 ps late.** NAUP taken from UPB through a NOR3 lagged AUP by 50 ps and tied
+  VCTRL to the dummy node at turn-on (-47.8 ps at 0.30 V, tt). Fix: a pass-gate and inverter phase
+  splitter from one NAND3 output (the pass gate 3/8 of the final inverter, so NAUP leads by a few ps).
+- **Open: charge in lock at the window's low end** (L-1; runs/cp-spe.md, scratch decks with the real PFD
+  and bias, VCTRL held). Static phase error with no mismatch now: tt -6.2 to +3.4 ps over the window and
+  both trim ends (met: under a third of the limit); ss +44 / +31 ps at 0.30 V (T = 0 / 15) and +8 / +9 ps
+  mid-window; ff -10.5 / -14.7 ps at 0.30 V. Cause: at 0.30 V only the NMOS halves of the steering gates
+  conduct; the sink node dips at the turn-on crossover and draws charge from VCTRL as it recovers, and a
+  few ps of crossing skew move about 1 fC a cycle, by corner. Wider sinks and stronger drivers made it
+  worse. Next: the replica switched by the same UP/DN pulses, so that the matching amplifier nulls the
+  charge a cycle (its loop needs its own compensation).
+- **The pump is slow to settle and slow to simulate.** After a change of VCTRL or of the phase offset its
+  charge a cycle settles with about 110 ns after a turn at 50 ns (ss, 0.30 V, T = 0: the follower's and
+  the matching amplifier's 1 to 1.5 MHz crossovers), and the pump with its per-leg drive (about 500
+  devices) costs 3 to 4.4 s of simulation a nanosecond at the tolerances that the charge a cycle needs.
+  The pfdcp bench therefore needs 5 to 7 hours a sample (runs/pfdcp-bench.md) and is not in the sign-off
+  configuration; the spe, spe_3sigma and spur rows are pending on it. Faster amplifiers or fewer devices
+  would make it affordable.
+
+## pfdcp bench (static phase error and spur)
+
+- **Charge a cycle wrong by up to 0.7 fC (20 ps)** at ngspice's default tolerances: the default chgtol
+  (1e-14 C) is larger than the answer. Fix: reltol = 1e-4, chgtol = 1e-17 and a 100 ps step limit, which
+  agree within 0.0003 fC with a 10 ps-step reference.
+- **Ripple run with REF misplaced (VCTRL fell to 0.1 V)**: `destroy all` deleted the measured values
+  before the balance was computed. Fix: compute first; the bench checks that REF was laid at the measured
+  balance and that VCTRL stayed within 5 mV of the lock voltage.
+- **A two-window settle check passed falsely**: the pump's settling is not monotonic, and two windows six
+  cycles apart agreed while 7.6 ps from the end. Fix: three windows over the second half of a 560 ns
+  settle, with a shrinking drift required.
+- **Linearity failed after each offset step**: the dummy branch and its follower move for many cycles
+  after a step. Fix: 10 re-settle cycles (not yet measured whole).
 
 ## divider (Larsson divide-by-P)
 
@@ -123,9 +195,22 @@ the run that showed them; runs/ holds the sweeps.
 - **Bit 0 loaded twice for W = 4.** Load memory 0 cleared on "Q0 high, Q1 low", and bit 1 reloads at once.
   Fix: it clears on Q0 high and D low.
 - **A second load path for bit 1 tried and dropped:** it raced bit 0's handshake.
-- **Open: margin at ss.** Every word counts at 2.45 GHz at ss (the design target was 2.8 GHz); P = 8
-  fails first at 2.55 GHz (periods 8, 5, 3), probably because E must fall through bits 0 and 1 within two
-  clock periods after the wrap (not yet confirmed by probing). runs/div-fmax-ss.md.
+- **Margin at ss, cause confirmed by probing** (L-5; runs/div-fmax-ss.md). At 2.55 GHz, P = 8: E fell
+  98 ps before the sampling edge, but the phase input SBP had risen 117 ps before E fell, so the detection
+  flop's first stage discharged and the flop gave a false pulse one edge later (periods 8, 5, 3). Fix:
+  flop L1 reads Q1 from bit 1's inner node BY in series with Z0 (Q1 taken inside the flop for the
+  critical bit, as the divider's source article, section II, does), ~S from SB, Q2 and SW through one
+  gate E2; every word counts at 2.8 GHz at ss with doubled wire loads.
+- **L1 two or three periods wide at 2.8 GHz** (odd words swallowed twice): the NOR's weak pull-down left
+  SBP falling 150 ps after S. Fix: SB in place of SBP, a wider first-stage pull-up, L1B as a fifth input.
+- **A self-reset in the flop's second stage cut L1 within the same clock-high phase at tt and ff**
+  (P = 5 counted 4 at 2.3 GHz while ss passed). Fix: the reset moved to the first stage, open only while
+  CLK is low.
+- **Swallow started late at ss, 2.8 GHz** (SWB still at 0.6 to 0.7 V on the swallowed edge): the latch's
+  pull-down waited for CLK low. Fix: no clock in the pull-down; wider L1 inverter and output stage.
+- **Loads after the wrap too slow at 2.8 GHz** (P = 7 counted 9; P = 10 and 11 counted 14 and 15): wider
+  bit 0, 1 and 2 stages, load stacks and bit 1's precharge. A wider Q0 inverter slowed bit 0's load and
+  was cut back; a wider /2 second stage and a wider L1 output PMOS were tried and dropped.
 - **No operating point at ss and ff.** The whole PLL's operating point with its preset (.ic on VCTRL, C1,
   the tank and the CML outputs) failed at ss (bias mirror gate) and ff (IBDB) after gmin and source
   stepping. Fix: `.options rshunt=1e12` in the loop decks (1 pA a volt from each node to ground, far
@@ -160,3 +245,30 @@ the run that showed them; runs/ holds the sweeps.
   +17.5 ps within ten cycles; the largest error in the window was its first sample (28.7 ps). Fix: the
   settling run's REF and FB take the divider's own 10 to 90 % time (measured in the pre-run, now run
   first), and the 16-cycle window starts eight cycles after the pump comes on.
+
+## Loop bench, second landing (design review of the first landing, L-3 and L-4)
+
+- **The operating point at ff failed because of the tank's .ic.** The decks preset the tank at VDD/2 +-
+  0.1 V; in the operating point the coil is a 3 ohm short, so the 0.2 V difference forced about 66 mA
+  through it against the core, and gmin and source stepping failed at ff (the transient fallback then
+  "finished" from a wrong state). With the tank preset at its running common mode and no difference, the
+  same ff deck found its operating point by dynamic gmin stepping with no shunt resistors (scratch deck,
+  VCTRL 0.779 V, band 6). Fix: the tank starts at its measured running common mode and a 0.4 pC current
+  kick starts the swing; `rshunt` is gone from the loop decks; a log with "Transient op started" fails
+  the bench.
+- **The same .ic threw the slow nodes off.** The forced common mode (0.6 V against a running 0.43 V) and
+  the coil's current kicked the taps and the tail gate by tens of mV at the start (scratch runs at tt:
+  8.010 GHz at 10 ns rising to 8.044 GHz at 290 ns with the landed oscillator). Fix: as above, and the
+  oscillator's fix (vco section).
+- **VCTRL jumps off C1 as the swing builds.** In the whole PLL with the pump off, VCTRL sat 10 to 11 mV
+  above C1's voltage 2 ns after the start and relaxed through R1 with about 13 ns (scratch run at tt,
+  band 7): the varactors' channels take or give charge on VCTRL's own 0.5 pF as the swing builds. Fix: the
+  pre runs measure the jump and start VCTRL by its opposite until VCTRL stays within 0.5 mV of C1.
+- **The whole PLL runs about 14 MHz below the oscillator deck** (bias, vco, coil, cmldiv2 A) at the same
+  VCTRL and settled presets (tt). A's further load (clkdrv, B) accounts for 0.5 MHz of it and VCTRL's
+  filter for none; the rest is not explained yet. The pre runs measure it and move the preset, and the
+  settling run's fitted oscillator takes it as an offset.
+- **The pump's balance for laying REF.** The pfdcp bench's balance (a held VCTRL, 560 ns of settling a
+  point) would cost about half an hour a corner. Fix: the settling run, which locks the transistor PFD
+  and pump at the preset for 1.2 us, gives the balance from its last 16 cycles and the pump's settled slow
+  nodes, with REF's stated edge and FB's own rise as in the transistor run.

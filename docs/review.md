@@ -29,3 +29,17 @@ cases were asked for in a separate review file; they stand here, in the project'
 | 1 | The clamp's CSEL codes were never agreed and the clamp never simulated; a swapped decode makes the trim difference negative and calibration fail on every chip | CSEL fixed as 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V (11 VMID) in the pump (spice/cp.spice) and in the logic's rules (rtl/README.md); the clamp is a buffered rppd ladder that drives the filter | `cpclamp` bench: cp with lpf, each code from far-off starts, level error and settling at tt, ss, ff (project rows clamp_*) | fixed in the pump: clamp_mid, clamp_lo, clamp_hi and clamp_settle met at tt, ss and ff in CI's signoff run (README, run A); the logic's encode and the model's use of the measured levels come with them (pending) |
 | 2 | The current-matching loop can cut the UP current off with VCTRL at ground (or DN at VDD), so the loop never relocks from a rail | most of each controlled source is fixed; the amplifier trims only the share that matching needs | `cprecover` bench: VCTRL and C1 from 0 V and from VDD with the pump pulsing, recovery time and the current at the rail (project rows recover_*) | fixed in the pump: pump_rail_up, pump_rail_dn, pump_recover_lo and pump_recover_hi met at tt, ss and ff in CI's signoff run (README, run A); the model's use of the rail currents comes with the model (pending) |
 | 3 | The core clock is not a port, so a one-ref_clk-cycle register write is taken or lost by the internal divider's phase | the rule is written into the logic's description (rtl/README.md): clk_out is a port and the bus is synchronous to it; the logic bench writes at both phases | logic bench (not built yet) | not built yet, on signoff/pending |
+
+## Review of the first landing (L-1 to L-6)
+
+Held on the landed loop (design review, "Review of the first landing"). Each finding with the test or run
+that would fail if it came back, and its status now. Figures name their runs (README, runs/).
+
+| L | Finding, in short | What was done | Test or run that covers it | Status now |
+|---|---|---|---|---|
+| 1 | The pump's charge in lock used up the static-phase-error limit with no mismatch | each trim leg its own steering drive (off legs' gates still); the complement from one phase splitter (spice/cp.spice) | `pfdcp` mismatch bench (bench/pfdcp.py): spe at VCTRL 0.30, VDD/2, VDD - 0.30 and T = 0 and 15, every sample, every corner; rows spe, spe_3sigma | partly fixed: with no mismatch, -6.2 to +3.4 ps at tt over the window and both trim ends (under a third of the limit), but +44 ps at ss and -15 ps at ff at VCTRL 0.30 V (scratch decks, runs/cp-spe.md). The pfdcp bench is built but needs 5 to 7 hours a sample (the pump settles with about 110 ns and costs 3 to 4.4 s a simulated ns), so it is not in the sign-off configuration: spe, spe_3sigma and spur are pending |
+| 2 | FB reached the PFD with 200 to 260 ps edges, and the bench copied that edge onto REF | identical tapered input buffers for REF and FB inside `pfd`; every bench gives REF its own stated 40 ps edge (loop, pfdcp); the loop's settling run gives FB the divider's measured rise | `pfd` bench: bal_shift_ps, the balance's shift between 40/40 and 40/250 ps edges, row pfd_bal_shift (+-2 ps) | partly fixed: 47 ps unbuffered, now 8.7 / 14.5 / 1.4 ps at tt / ss / ff (runs/pfd-buffers.md); unmet at tt and ss, pending |
+| 3 | The loop bench turned a failed operating point into figures | cause of ff's failing operating point found: the tank's differential .ic forced 66 mA through the coil in the operating point; the tank now starts at its running common mode with a current kick, no shunt resistors; the bench fails on "Transient op started", on under 300 mV of tank swing, on a frequency outside 7 to 9 GHz or still drifting, and on a whole-PLL Kvco outside x0.5 to x2 of the calibration's | `loop` bench at tt, ss and ff: exits non-zero on each of those | fixed; see the loop rows in the README for the runs |
+| 4 | The transistor run "started in lock" started off equilibrium | the oscillator settles in tens of ns (tail gate on the diode, low-impedance varactor taps: spice/vco.spice); the loop bench presets every slow node of the oscillator from settled runs, starts the tank at its running common mode, corrects VCTRL's start for its measured jump off C1, presets the pump's slow nodes and lays REF from the settling run's last 16 cycles; the vco bench reads settled points and refuses unsettled ones | oscillator-only runs of 600 ns at tt (three VCTRL), ss and ff: under 0.01 MHz of drift over the last 100 ns, t_settle 38 to 92 ns (runs/vco-settle.md); `loop` bench rows lock_tt, lock_ss, lock_ff, loop_ratio | oscillator fixed and measured; loop rows: see the README |
+| 5 | The divider's speed margin before extraction was 6.5 % | cause probed (the detection flop's phase input rose before E fell); Q1 read inside the detection flop, one-period L1, faster swallow latch (spice/divider.spice) | `div` bench at ss with fin 2.8 GHz and every wire load doubled (wlf = 2): row divider_margin | fixed: 0 wrong words (runs/div-fmax-ss.md); divider_count still 0 at tt, ss, ff |
+| 6 | cmldiv2 B's range was never measured, and block benches fed ideal bias currents | `cml` bench on the real bias, B driven by A with its real load, prints B's lowest and highest divided input; B's settings and the driver's stages changed for the real bias; cpclamp and cprecover on the bias block's IBCP | rows cml_b_low, cml_b_high, cml_drv_swing, cml_a_9g5, cml_a_7g0; clamp_* and pump_* rows on the real bias | fixed with no mismatch: B divides 3.30 to 5.00 GHz at every corner (the list's ends), driver 466 mVppd at ss (runs/cml-corners.md); under mismatch one of four ss samples missed 3.50 GHz (still covering 3.63 GHz): open |
