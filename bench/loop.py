@@ -355,6 +355,11 @@ def pll_deck(band, vset, trim, pump, ref_edges, ic, dvc):
         f"ikick xpll.vcop xpll.vcon {KICK}",
         f".ic v(xpll.vctrl)={vset + dvc:.6f} v(xpll.xlpf.vz)={vset:.6f}",
         ".ic v(xpll.a4p)={vdd-0.15} v(xpll.a4n)={vdd-0.45} v(xpll.b2p)={vdd-0.15} v(xpll.b2n)={vdd-0.45}",
+        "* the divider's power-up state, the div bench's s0 (every state node low), held through the operating",
+        "* point: a dynamic divider has no DC state of its own, and without it gmin and source stepping failed",
+        "* at tt and ss",
+        ".ic v(xpll.xdiv.s)=0 v(xpll.xdiv.z0)=0 v(xpll.xdiv.z1)=0 v(xpll.xdiv.z2)=0",
+        ".ic v(xpll.xdiv.l1b)=0 v(xpll.xdiv.swb)=0 v(xpll.xdiv.lm0)=0 v(xpll.xdiv.lm1)=0",
     ]
     lines += [f".ic v(xpll.{node})={value:.6f}" for node, value in ic.items()]
     return lines

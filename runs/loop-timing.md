@@ -62,3 +62,18 @@ At ff the second probe gave a Kvco of 37,867 MHz/V (a failed probe read as a fre
 was 19.9 MHz off and the phase ramped from 9 to 74 ps over the run. At tt the phase dipped from 20 to
 10 ps and ramped to 38 ps: the transistor run had not settled from its laid start. Both are on
 signoff/pending.
+
+## Second landing: the loop bench from settled presets (2026-12-22)
+
+Trials of the reworked bench/loop.py (design review of the first landing, L-3 and L-4), outside signoff
+(scratch header and netlist of the committed blocks, `python3 bench/loop.py` with SIGNOFF_* set) unless
+named `signoff sim`. The figures of record are CI's (README).
+
+| trial | blocks | what | result |
+|---|---|---|---|
+| lt_tt | as landed (old vco, pump, pfd) | the new flow; pump balance stubbed at 18 ps (no balance run yet) | osc at VMID 8.03207 GHz, 0.445 MHz between its last two 10 ns windows at 150 ns; the Kvco point at VMID - 0.15 V failed the 0.5 MHz settle test (0.93 MHz from VMID's presets, 0.68 MHz after its own 150 ns): the landed oscillator does not settle in 150 ns. A scratch copy with the test loosened to 3 MHz went on: whole PLL 31 MHz below the oscillator deck, lock_err 65.7 ps, ratio 32.0219, the frequency rising 8.000 to 8.007 GHz over 100 ns (REF's 40 ps edge against FB's 200 ps one with no PFD input buffer, L-2). Void as figures |
+| osc scratch | as landed | bias + vco + coil + A, VCTRL 0.668 V, 300 ns: tank .ic at VDD/2 -+ 0.1 V against 0.4 -+ 0.1 V | 8.010 GHz at 10 ns rising to 8.044 GHz at 290 ns against 8.049 to 8.062 GHz over 150 ns: the differential .ic (current through the coil) and the wrong common mode threw the slow nodes off (docs/failures.md) |
+| op scratch | as landed, ff | the whole PLL's operating point, VCTRL 0.779 V, no shunt resistors | tank .ic at VDD/2 -+ 0.1 V: gmin and source stepping failed, transient fallback failed; tank .ic at 0.45 V both sides: dynamic gmin stepping converged |
+| lt2_tt | new vco, old pump and pfd | the new flow, balance stubbed | osc 8.04553 GHz at VMID, -0.008 MHz between windows; Kvco 348.15 MHz/V, vlock 0.4751 V, trim 5; pre runs 7.98653, then 7.99989 GHz at VZ 0.51118 V (the whole PLL 13.7 MHz below the oscillator deck); stopped before the main run |
+| diag | as lt2_tt | the whole PLL 20 ns from lt2's presets, VCTRL and C1 recorded | VCTRL 10 to 11 mV above C1 at 2 to 4 ns, relaxing through R1: the varactors' charge on VCTRL as the swing builds (the pre runs now correct it) |
+| signoff sim loop, tt / ss / ff | commit a77b780 with the bench as then (every rppd and cap_cmim node of the pump preset) | the whole flow | tt and ss: pre_main's operating point fell back to the transient and the bench failed, as it must; forcing the matching amplifier's nodes (VBPA, its Miller node and the replica) made gmin and source stepping fail (op scratch runs, one node group at a time); the follower's nodes alone converged. The bench now presets the follower's state only and checks that VBPA's operating point is its settled value (0.5708 V at the operating point, 0.5701 V in lock at tt). Times at ff: calibration and pre runs 14 min, settling run 15 min, pre_main 2.6 min |
