@@ -23,51 +23,67 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
 
 ## Results
 
-Figures of the locked rows (signoff/keelo.limits.toml) and the project's own rows (signoff/keelo.toml), as
-CI's `signoff run signoff/keelo.toml` printed them (run named below the table). "pending" rows are on
-signoff/pending with their reason; a row whose bench is not built has no figure yet. Nothing here is signed
-off: run C's verdict is SIGNOFF OPEN (every failing item on the pending list), run A's was SIGNOFF FAIL.
+Figures of the locked rows (signoff/keelo.limits.toml) and of the project's own rows (signoff/keelo.toml).
+"pending" rows are on signoff/pending with their reason; a row whose bench is not built or not in the
+configuration has no figure. Nothing here is signed off: the verdict of run D is named below the table.
 
-Run A: CI's `signoff run signoff/keelo.toml` on a fresh clone of commit b435a37 (2026-12-21, 20:39). Its
-loop bench was later changed (its tt run hung in the operating point and was stopped; docs/failures.md), so
-the loop rows come from run B: `make loop CORNER=tt`, `CORNER=ss` and `CORNER=ff` (that is
-`signoff sim signoff/keelo.toml loop --corner C`) on commit 16ac3b6, 2026-12-21, 21:08, the loop bench as
-it stands; 12 to 13 minutes a corner on an unloaded machine (runs/loop-timing.md).
+Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on commit 5b14e85 (2026-12-22), the final block
+netlists and benches of this table. Runs named H are the block helpers' `signoff sim` runs of the same
+benches, on the same netlists but for the divider's output buffer (added after them; it changes FB's
+edge and nothing that those benches judge but the divider's rows, which run E repeats at ss); runs/
+names each (vco-bands.md, div-fmax-ss.md, cml-corners.md, cp-benches.md, pfd-buffers.md). The pump
+benches' tt and ff runs were on the pump one step before its last (the phase splitter's pass gate at
+half, not 3/8, of its inverter; static in those benches).
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | <= 7.80 | 7.365 | 7.258 | 7.433 | met | A |
-| vco_high (GHz) | >= 8.20 | 8.706 | 8.716 | 8.652 | met | A |
-| band_overlap (%) | >= 30 | 50.9 | 43.0 | 58.1 | met | A |
-| divider_count (words) | 0 | 0 | 0 | 0 | met | A |
-| lock_tt (ps) | <= 25 | 35.0 | | | unmet, pending | B |
-| lock_ss (ps) | <= 25 | | 15.9 | | met | B |
-| lock_ff (ps) | <= 25 | | | 68.2 | unmet, pending | B |
-| loop_ratio | 31.99 to 32.01 | 32.0144 | 32.0005 | 32.0323 | unmet at tt and ff, pending | B |
-| loop_sign | 1 | 1 | 1 | 1 | met | B |
-| power (mW) | <= 36 | 23.5 | | | met | B |
-| model_match (%) | <= 20 | | | | pending: no model yet | A |
-| bandwidth, peaking, jitter; relock (stretch) | 2 to 5 MHz, 1.5 dB, 1.5 ps; 5 us | | | | pending: no model yet | A |
-| spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: no pfdcp bench yet | A |
-| duty, duty_3sigma, clk_swing | 48 to 52 %, 400 mVppd | | | | pending: no duty bench yet | A |
-| logic_bench, logic_reset, flow_* | 0, 0, >= 0 ns, 0 | | | | pending: no logic yet | A |
-| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.5 / 0.4 / 1.0 | 2.6 / 2.5 / 2.9 | -1.0 / -1.0 / -0.6 | met | A |
-| clamp_settle (us) | <= 2 | 0.49 | 0.86 | 0.39 | met | A |
-| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.2 / 104.8 | 77.6 / 105.5 | met | A |
-| pump_recover_lo / hi (us) | <= 2.5 | 1.95 / 1.73 | 2.04 / 2.07 | 1.73 / 1.46 | met | A |
+| vco_low (GHz) | <= 7.80 | 7.388 | 7.280 | 7.413 | met | H (runs/vco-bands.md) |
+| vco_high (GHz) | >= 8.20 | 8.748 | 8.794 | 8.606 | met | H |
+| band_overlap (%) | >= 30 | 52.1 | 45.9 | 56.9 | met | H |
+| divider_count (words) | 0 | 0 | 0 | 0 | met | H; ss also E |
+| divider_margin (words, ss, 2.8 GHz, wire loads x2; project row) | 0 | | 0 | | met | H, E |
+| lock_tt (ps) | <= 25 | 5.5 |  |  | met | E |
+| lock_ss (ps) | <= 25 |  | 20.8 |  | met | E |
+| lock_ff (ps) | <= 25 |  |  | 1.5 | met | E |
+| loop_ratio | 31.99 to 32.01 | 31.9979 | 31.9994 | 31.9992 | met | E |
+| loop_sign | 1 | 1 | 1 | 1 | met | E |
+| power (mW) | <= 36 | 22.6 | (17.4) | (29.0) | met (the row holds at tt) | E |
+| model_match (%) | <= 20 | | | | pending: no model yet | |
+| bandwidth, peaking, jitter; relock (stretch) | 2 to 5 MHz, 1.5 dB, 1.5 ps; 5 us | | | | pending: no model yet | |
+| spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: the pfdcp bench is built but not affordable (5 to 7 hours a sample); no mismatch, scratch: spe -6.2 to +3.4 ps at tt, up to +44 ps at ss and -15 ps at ff (runs/cp-spe.md) | |
+| duty, duty_3sigma, clk_swing | 48 to 52 %, 400 mVppd | | | | pending: no duty bench yet | |
+| logic_bench, logic_reset, flow_* | 0, 0, >= 0 ns, 0 | | | | pending: no logic yet | |
+| pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | H; tt also E |
+| cml_b_low / cml_b_high (GHz; project rows, L-6) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | H; ss also E |
+| cml_drv_swing (mVppd; project row) | >= 400 | 668 | 466 | 774 | met | H; ss also E |
+| cml_a_9g5 / cml_a_7g0 (project rows) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | H |
+| cml_cdiv (fF; project row) | >= 0 | | 13.4 | | met | E |
+| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.48 / 0.42 / 0.98 | 1.98 / 1.91 / 2.41 | -0.67 / -0.67 / -0.23 | met | H (runs/cp-benches.md) |
+| clamp_settle (us) | <= 2 | 0.49 | 0.96 | 0.34 | met | H |
+| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | met | H |
+| pump_recover_lo / hi (us) | <= 2.5 | 1.55 / 1.48 | 2.06 / 2.08 | 1.20 / 1.13 | met | H |
 
-Verdict of run A: SIGNOFF FAIL (lock_tt and power had no figure in the stopped run, lock_ss missed). Run C,
-CI's `.ci/run` on a fresh clone of commit b9305cb (2026-12-21, 21:27, 17 minutes), printed the same figures
-for every row above (the loop's equal to run B's) and ended **SIGNOFF OPEN**: every failing item is on the
-pending list; not signed off.
+Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on the final block netlists (commit 5b14e85,
+2026-12-22): the loop at tt, ss and ff, div (with divider_margin) and cml at ss, pfd at tt. CI's `.ci/run`
+was started twice on a fresh clone of the final blocks in this session and stopped both times before its
+end: the first because the loop decks' operating point failed at tt and ss (the divider's power-up state,
+now held), the second because, with the loop bench's 50 to 70 minutes a corner queued behind the other
+benches on 8 cores, it could not end within the session. No `signoff run` verdict exists for these
+netlists yet: the next CI run gives it. Nothing here is signed off.
 
-The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md):
-lock_err_ps, ratio and power_mw from the transistor run, every block on transistors, started in lock and
-judged over 16 reference cycles; sign from that run's first pump pulse after a 200 ps step on REF; the
-settling after the step from the settling run (transistor bias, PFD, pump and filter with the oscillator
-and dividers behavioural, fitted at the corner), printed as settle_lock_err_ps and settle_spe_ps. The whole
-transistor loop costs about 8 s of simulation a nanosecond, so a one-run settle of the step (about 1 us)
-would take 2 to 4 hours a corner.
+The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md).
+The transistor run (every block on transistors) starts in lock from measured, settled values: the
+oscillator's slow nodes from settled oscillator runs at the corner (their values on the parabola through
+three VCTRL points), the tank at its running common mode with a current kick, C1 moved until the whole PLL
+runs within 0.3 MHz of 8.0 GHz and VCTRL's start moved until it stays within 0.5 mV of C1 (pre runs), the
+pump's follower state and the REF - FB balance from the last 16 cycles of the settling run (transistor
+bias, PFD, pump and filter with the oscillator and dividers behavioural, fitted at the corner, FB with the
+divider's measured edge), and REF with its own stated 40 ps edge. lock_err_ps, ratio and power_mw come
+from 16 reference cycles of the transistor run starting 8 cycles after the pump comes on; sign from its
+first pump pulse after a 200 ps step on REF; settle_* from the settling run. A log with ngspice's
+transient operating-point fallback, a tank swing under 300 mVppd, a frequency outside 7 to 9 GHz or still
+drifting, or a whole-PLL Kvco outside x0.5 to x2 of the calibration's fails the bench (design review of the
+first landing, L-3).
 
 ## Set up and run
 

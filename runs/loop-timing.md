@@ -77,3 +77,15 @@ named `signoff sim`. The figures of record are CI's (README).
 | lt2_tt | new vco, old pump and pfd | the new flow, balance stubbed | osc 8.04553 GHz at VMID, -0.008 MHz between windows; Kvco 348.15 MHz/V, vlock 0.4751 V, trim 5; pre runs 7.98653, then 7.99989 GHz at VZ 0.51118 V (the whole PLL 13.7 MHz below the oscillator deck); stopped before the main run |
 | diag | as lt2_tt | the whole PLL 20 ns from lt2's presets, VCTRL and C1 recorded | VCTRL 10 to 11 mV above C1 at 2 to 4 ns, relaxing through R1: the varactors' charge on VCTRL as the swing builds (the pre runs now correct it) |
 | signoff sim loop, tt / ss / ff | commit a77b780 with the bench as then (every rppd and cap_cmim node of the pump preset) | the whole flow | tt and ss: pre_main's operating point fell back to the transient and the bench failed, as it must; forcing the matching amplifier's nodes (VBPA, its Miller node and the replica) made gmin and source stepping fail (op scratch runs, one node group at a time); the follower's nodes alone converged. The bench now presets the follower's state only and checks that VBPA's operating point is its settled value (0.5708 V at the operating point, 0.5701 V in lock at tt). Times at ff: calibration and pre runs 14 min, settling run 15 min, pre_main 2.6 min |
+
+### Run E: signoff sim loop on commit 5b14e85 (2026-12-22, 02:43 to 03:51, three corners in parallel with other benches)
+
+| corner | band / trim | preset VZ | whole PLL against the oscillator deck | FB rise | settle_spe_ps | lock_err_ps | spe_ps | ratio | power_mw | sign | main run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 / 5 | 0.52181 V | -17.6 MHz | 44.0 ps | 6.43 | 5.49 | 3.71 | 31.99790 | 22.57 | 1 | 1101 s |
+| ss | 7 / 4 | 0.56920 V | -16.5 MHz | 61.2 ps | 21.18 | 20.78 | 20.34 | 31.99938 | 17.37 | 1 | 1138 s |
+| ff | 7 / 7 | 0.71000 V | -13.3 MHz | 32.8 ps | 0.59 | 1.51 | -0.74 | 31.99915 | 29.00 | 1 | 1284 s |
+
+Each corner took 60 to 70 minutes on the shared machine (calibration and pre runs about 25, settling run
+14 to 17, pre_main 2, main 18 to 21). At ss the balance itself is about 20 ps (the pump's systematic
+static phase error there, L-1, open), so lock_ss holds with 4 ps to spare.
