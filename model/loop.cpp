@@ -1,0 +1,73 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace keelo {
+
+double Loop::current() const {
+    if (!ctl.pump_en || ctl.pd || clamp_on()) return 0.0;
+    double i = 0;
+    if (up) i += P.i_up(ctl.trim, s.vc);
+    if (dn) i -= P.i_dn(ctl.trim, s.vc);
+    return i;
+}
+
+double Loop::freq() const { return osc_on() ? P.f_osc(ctl.band, s.vc) : 0.0; }
+
+AnalogState Loop::after(double h) const {
+    AnalogState n = s;
+    n.t = s.t + h;
+    if (h <= 0) return n;
+    double int_vc;   // integral of vc over the step
+    if (clamp_on()) {
+        const double lv = P.clamp_level[std::clamp(ctl.csel == 3 ? 0 : ctl.csel, 0, 2)];
+        const double tc = P.clamp_tau, e = std::exp(-h / tc);
+        n.vc = lv + (s.vc - lv) * e;
+        n.v1 = lv + (s.v1 - lv) * e;
+        int_vc = lv * h + (s.vc - lv) * tc * (1 - e);
+    } else {
+        const double C1 = P.c1, C2 = P.c2, Ct = C1 + C2;
+        const double I = current();
+        const double tau = P.r1 * C1 * C2 / Ct, e = std::exp(-h / tau);
+        const double q0 = C1 * s.v1 + C2 * s.vc, d0 = s.vc - s.v1, dinf = I * tau / C2;
+        const double d = dinf + (d0 - dinf) * e;
+        n.vc = (q0 + I * h + C1 * d) / Ct;
+        n.v1 = n.vc - d;
+        int_vc = (q0 * h + I * h * h / 2 + C1 * (dinf * h + (d0 - dinf) * tau * (1 - e))) / Ct;
+    }
+    // the pump cannot drive VCTRL past its rails (its measured current falls to nothing there)
+    n.vc = std::clamp(n.vc, 0.0, P.vdd);
+    n.v1 = std::clamp(n.v1, 0.0, P.vdd);
+    if (osc_on()) {
+        const double f0 = P.f_osc(ctl.band, s.vc), k = P.kvco(ctl.band, s.vc);
+        n.phase = s.phase + f0 * h + k * (int_vc - s.vc * h);
+    }
+    return n;
+}
+
+void Loop::advance(double t1) {
+    while (s.t < t1) s = after(std::min(h_max, t1 - s.t));
+}
+
+double Loop::advance_to_phase(double target, double t1) {
+    while (s.t < t1) {
+        const double h = std::min(h_max, t1 - s.t);
+        AnalogState n = after(h);
+        if (n.phase < target) {
+            s = n;
+            continue;
+        }
+        // the crossing lies in this step: bisection on the step's length (the phase is monotonic in it)
+        double lo = 0, hi = h;
+        for (int i = 0; i < 80 && hi - lo > 1e-18; ++i) {
+            double mid = 0.5 * (lo + hi);
+            (after(mid).phase < target ? lo : hi) = mid;
+        }
+        s = after(hi);
+        return s.t;
+    }
+    return s.t;
+}
+
+}  // namespace keelo

@@ -1,0 +1,52 @@
+// Keelo loop model: the analog loop between edges (filter, oscillator, pump, clamp), in closed form.
+//
+// Filter (architecture, "Loop design"): R1 in series with C1 from VCTRL to ground, C2 across. With a
+// constant current I into VCTRL, the charge Q = C1 v1 + C2 vc grows as I t, and the difference
+// d = vc - v1 relaxes as d(t) = d_inf + (d0 - d_inf) exp(-t / tau), tau = R1 C1 C2 / (C1 + C2),
+// d_inf = I tau / C2; then vc = (Q + C1 d) / (C1 + C2) and v1 = vc - d.
+// Clamp (pump's clamp buffer, CSEL levels): vc and v1 relax to the level with the measured clamp_tau.
+// Oscillator: the phase (in cycles) grows as the integral of f(vc); over a step f is taken linear about
+// the step's start, f(vc0) + K (vc - vc0), K = df/dV there, and the integral of vc is closed form.
+// Pump: the current held over a step is up * Iup(T, vc0) - dn * Idn(T, vc0) (measured per code and VCTRL).
+#pragma once
+#include "params.hpp"
+
+namespace keelo {
+
+// What the logic drives (keelo_ctrl's outputs), and the divider word.
+struct Controls {
+    bool pd = true, vco_en = false, pump_en = false, clamp = true;
+    int csel = 0, band = 0, trim = 4, p = 8;
+};
+
+struct AnalogState {
+    double t = 0;       // s
+    double vc = 0;      // VCTRL, V
+    double v1 = 0;      // C1's voltage, V
+    double phase = 0;   // oscillator cycles since the start
+};
+
+class Loop {
+  public:
+    explicit Loop(const Params& p) : P(p) {}
+    const Params& P;
+    AnalogState s;
+    Controls ctl;
+    bool up = false, dn = false;   // the pump's inputs (PFD outputs)
+    double h_max = 0.25e-9;        // longest closed-form step: the pump current and K are re-taken each step
+
+    double current() const;        // into VCTRL, A
+    double freq() const;           // oscillator now, Hz (0 when it is off)
+    bool osc_on() const { return ctl.vco_en && !ctl.pd; }
+    bool clamp_on() const { return ctl.clamp && !ctl.pd; }
+
+    // Advance to t1 (controls and pump inputs held).
+    void advance(double t1);
+    // Advance until the phase reaches target or time t1, whichever is first; returns the time reached.
+    double advance_to_phase(double target, double t1);
+
+  private:
+    AnalogState after(double h) const;   // the state after h from s, closed form, nothing changed
+};
+
+}  // namespace keelo

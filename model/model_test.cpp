@@ -1,0 +1,156 @@
+// Unit tests of the loop model's equations on cases with known answers (make test).
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "linear.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "scenario.hpp"
+
+using namespace keelo;
+
+static int failures = 0;
+#define CHECK(cond, what)                                             \
+    do {                                                              \
+        if (!(cond)) {                                                \
+            std::printf("FAIL %s (%s:%d)\n", what, __FILE__, __LINE__); \
+            ++failures;                                               \
+        } else {                                                      \
+            std::printf("ok   %s\n", what);                           \
+        }                                                             \
+    } while (0)
+
+static bool near(double a, double b, double rel, double abs_tol = 0) {
+    return std::fabs(a - b) <= std::max(abs_tol, rel * std::max(std::fabs(a), std::fabs(b)));
+}
+
+// An exact LC oscillator: 1/f^2 = 4 pi^2 L (C0 + b Cb + Cv(V)), Cv linear in V; pump 4 uA x (8 + T), flat.
+static const double L_H = 0.6e-9, C0 = 0.60e-12, CB = 16e-15, CV = -35e-15;   // Cv = CV x (V - 0.6)
+static double f_lc(int b, double v) { return 1 / (2 * M_PI * std::sqrt(L_H * (C0 + b * CB + CV * (v - 0.6)))); }
+
+static std::string write_params(const std::string& path, bool drop_ton = false, bool extra = false) {
+    std::ofstream o(path);
+    o.precision(17);
+    o << "# written by model_test\nvdd 1.2\nr1 26000\nc1 16e-12\nc2 0.5e-12\n";
+    o << "clamp 0 0.6\nclamp 1 0.45\nclamp 2 0.75\nclamp_tau 1e-7\n";
+    if (!drop_ton) o << "pfd_ton 4.5e-10\n";
+    o << "pfd_gain 1\npfd_deadzone 0\ndiv_delay 1.5e-10\n";
+    if (extra) o << "nonsense 1\n";
+    for (int b = 0; b < 16; ++b) {
+        o << "osc " << b << " 0.6 " << f_lc(b, 0.6) << " 1500\n";
+        if (b == 0 || b == 15)
+            for (double v : {0.1, 0.3, 0.45, 0.75, 0.9, 1.1}) o << "osc " << b << ' ' << v << ' ' << f_lc(b, v) << " 1500\n";
+    }
+    for (int t = 0; t < 16; ++t) {
+        o << "pump " << t << " 0.6 " << 4e-6 * (8 + t) << ' ' << 4e-6 * (8 + t) << '\n';
+        if (t == 0 || t == 15)
+            for (double v : {0.0, 0.3, 0.9, 1.2}) o << "pump " << t << ' ' << v << ' ' << 4e-6 * (8 + t) << ' ' << 4e-6 * (8 + t) << '\n';
+    }
+    return path;
+}
+
+int main() {
+    const std::string dir = std::getenv("TMPDIR") ? std::getenv("TMPDIR") : "/tmp";
+    Params p = Params::read(write_params(dir + "/keelo_model_test_params.txt"));
+
+    // The LC law: points measured on bands 0 and 15 give every band exactly, at any VCTRL on the grid.
+    CHECK(near(p.f_osc(7, 0.3), f_lc(7, 0.3), 1e-9), "oscillator: band 7 at 0.30 V from bands 0 and 15 (LC law)");
+    CHECK(near(p.f_osc(15, 0.9), f_lc(15, 0.9), 1e-12), "oscillator: a measured point is returned as measured");
+    CHECK(p.kvco(7, 0.6) > 0, "oscillator: Kvco > 0 (a higher VCTRL, a higher f)");
+    CHECK(near(p.i_up(5, 0.3), 52e-6, 1e-12), "pump: Iup at T = 5 is 4 uA x 13");
+
+    // Filter: the closed form against a fine explicit integration of C2 vc' = I - (vc - v1)/R1, C1 v1' = (vc - v1)/R1.
+    {
+        Loop lp(p);
+        lp.ctl.pd = false;
+        lp.ctl.clamp = false;
+        lp.ctl.pump_en = true;
+        lp.ctl.trim = 5;
+        lp.s.vc = lp.s.v1 = 0.6;
+        lp.up = true;
+        lp.advance(3e-9);
+        double vc = 0.6, v1 = 0.6, dt = 1e-15;
+        for (double t = 0; t < 3e-9 - dt / 2; t += dt) {
+            double i = p.i_up(5, vc), ir = (vc - v1) / p.r1;
+            vc += dt * (i - ir) / p.c2;
+            v1 += dt * ir / p.c1;
+        }
+        CHECK(near(lp.s.vc, vc, 1e-5), "filter: VCTRL after a 3 ns UP pulse matches the integrated ODE");
+        CHECK(near(lp.s.v1, v1, 1e-5), "filter: C1's voltage after the pulse matches the integrated ODE");
+        double q = p.c1 * (lp.s.v1 - 0.6) + p.c2 * (lp.s.vc - 0.6);
+        CHECK(near(q, 52e-6 * 3e-9, 1e-9), "filter: charge delivered = Icp x pulse width");
+        lp.up = false;
+        lp.advance(3e-9 + 2e-6);
+        CHECK(near(lp.s.vc, lp.s.v1, 1e-6, 1e-9), "filter: VCTRL and C1 meet after the ripple pole's time");
+    }
+    // Oscillator phase with VCTRL still: f t cycles; the crossing time of a phase target.
+    {
+        Loop lp(p);
+        lp.ctl.pd = false;
+        lp.ctl.vco_en = true;
+        lp.ctl.clamp = false;
+        lp.ctl.band = 7;
+        lp.s.vc = lp.s.v1 = 0.6;
+        lp.advance(10e-9);
+        CHECK(near(lp.s.phase, p.f_osc(7, 0.6) * 10e-9, 1e-12), "oscillator: phase = f t with VCTRL still");
+        double t = lp.advance_to_phase(lp.s.phase + 32, 1e-6);
+        CHECK(near(t - 10e-9, 32 / p.f_osc(7, 0.6), 1e-9), "oscillator: 32 cycles take 32 / f");
+    }
+    // Clamp: VCTRL relaxes to the level with the clamp's time constant.
+    {
+        Loop lp(p);
+        lp.ctl.pd = false;
+        lp.ctl.clamp = true;
+        lp.ctl.csel = 1;
+        lp.s.vc = lp.s.v1 = 0.6;
+        lp.advance(1e-7);
+        CHECK(near(lp.s.vc, 0.45 + 0.15 * std::exp(-1.0), 1e-9), "clamp: one time constant toward VMID - 0.15 V");
+    }
+    // Linear loop: with C2 -> 0 and no sampling delay it is the textbook second-order loop,
+    // w3dB = wn sqrt(1 + 2 z^2 + sqrt((1 + 2 z^2)^2 + 1)), wn^2 = Icp Kvco / (N C1) (rad/s: the PFD's
+    // 1 / 2 pi and the oscillator's 2 pi cancel), z = R1 C1 wn / 2.
+    {
+        LinearLoop l{52e-6, 350e6, 26e3, 16e-12, 1e-18, 32, 1e15};
+        double wn = std::sqrt(l.icp * l.kvco / (l.n * l.c1)), z = l.r1 * l.c1 * wn / 2;
+        double w3 = wn * std::sqrt(1 + 2 * z * z + std::sqrt(std::pow(1 + 2 * z * z, 2) + 1));
+        CHECK(near(l.bandwidth(), w3 / (2 * M_PI), 2e-3), "linear loop: -3 dB bandwidth of the second-order loop");
+        CHECK(l.peaking_db() > 0 && l.peaking_db() < 3, "linear loop: peaking of a damped loop is small and positive");
+        CHECK(near(l.unity_gain() * 2 * M_PI, wn * std::sqrt(2 * z * z + std::sqrt(4 * std::pow(z, 4) + 1)), 2e-3),
+              "linear loop: unity-gain frequency of the second-order loop");
+    }
+    // Step metrics (DR-8) on a known trajectory: REF advanced by 200 ps at 1 us, e = REF - FB.
+    {
+        std::vector<std::pair<double, double>> te;
+        const double step = 200e-12, fref = 250e6;
+        for (int k = 0; k < 300; ++k) te.push_back({1e-6 - (300 - k) / fref, 2e-12});   // 2 ps before the step
+        const double ys[] = {1.0, 0.6, 0.2, -0.1, -0.2, -0.12, -0.06, -0.04, 0.01};
+        double t = 1e-6;
+        for (double y : ys) { te.push_back({t, 2e-12 - step * y}); t += 0.1e-6; }
+        for (int k = 0; k < 50; ++k) { te.push_back({t, 2e-12}); t += 0.1e-6; }
+        StepResponse r = step_metrics(te, 1e-6, step, fref);
+        CHECK(near(r.undershoot_pct, 20, 1e-9), "step: peak undershoot 20 %");
+        CHECK(near(r.t_under_us, 0.4, 1e-9), "step: its time 0.4 us after the step");
+        CHECK(near(r.t_settle_us, 0.6, 1e-9), "step: within 5 % from the point after 0.6 us");
+        StepResponse m = r;
+        m.t_under_us = 0.46;
+        CHECK(near(step_mismatch_pct(m, r), 15, 1e-9), "step: a 15 % later undershoot is a 15 % mismatch");
+    }
+    // The reader refuses a missing item and an unknown one.
+    {
+        bool threw = false;
+        try { Params::read(write_params(dir + "/keelo_model_test_bad1.txt", true)); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: a missing pfd_ton is an error");
+        threw = false;
+        try { Params::read(write_params(dir + "/keelo_model_test_bad2.txt", false, true)); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: an unknown item is an error");
+        threw = false;
+        try { Params::read(dir + "/keelo_model_test_none.txt"); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: a missing file is an error");
+    }
+    std::printf("model_test: %d failed\n", failures);
+    return failures ? 1 : 0;
+}

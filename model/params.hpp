@@ -1,0 +1,72 @@
+// Keelo loop model: the block figures it runs on, measured by the block decks at one corner
+// (bench/blockfit.py writes them; the format is that file's).
+#pragma once
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace keelo {
+
+struct OscPoint {
+    int band;
+    double v;   // VCTRL, V
+    double f;   // Hz, settled
+};
+
+struct PumpPoint {
+    int trim;
+    double v;     // VCTRL held, V
+    double iup;   // A, UP alone held on
+    double idn;   // A, DN alone held on
+};
+
+class Params {
+  public:
+    // Reads the parameter file; throws std::runtime_error on a missing item or an unparsed line. With
+    // whole = false, bands and trim codes may be missing (a run at one band and code: the loop bench's);
+    // asking for a missing one throws.
+    static Params read(const std::string& path, bool whole = true);
+
+    double vdd = 0;
+    double r1 = 0, c1 = 0, c2 = 0;        // loop filter at this corner (c2: all but C1 on VCTRL)
+    std::array<double, 3> clamp_level{};   // csel 0 (VMID), 1 (VMID - 0.15 V), 2 (VMID + 0.15 V)
+    double clamp_tau = 0;                  // s
+    double pfd_ton = 0;                    // s, UP and DN width with coinciding edges
+    double pfd_gain = 1;                   // d(width difference) / d(lead)
+    double pfd_deadzone = 0;               // s
+    double div_delay = 0;                  // s, divider CLK to OUT
+
+    // Oscillator: the LC law 1/f^2 = 4 pi^2 L (C_band + C_var(V)), written 1/f^2 = A(band) + S(band, V)
+    // with A(band) = 1/f(band, VMID)^2 measured for every band and S(., VMID) = 0; S is measured on a few
+    // bands and interpolated in band between them (it is the varactor's share, nearly band-independent).
+    double f_osc(int band, double v) const;     // Hz
+    double kvco(int band, double v) const;      // Hz/V, df/dV
+    // Pump: the current UP (or DN) alone drives, at trim code T and VCTRL v; measured at VMID for every
+    // code and over VCTRL for a few codes, whose shape (current / current at VMID) is interpolated in T.
+    double i_up(int trim, double v) const;
+    double i_dn(int trim, double v) const;
+    double vmid() const { return vdd / 2; }
+
+    // Changes a run may make to the measured blocks (the logic bench's unreachable bank): every band's
+    // frequency times this factor.
+    double f_scale = 1.0;
+
+    std::vector<OscPoint> osc;
+    std::vector<PumpPoint> pump;
+
+  private:
+    void build(bool whole);
+    std::array<bool, 16> have_band_{}, have_trim_{};
+    std::array<double, 16> a_band_{};                    // 1/f^2 at VMID, s^2
+    std::map<int, std::vector<std::pair<double, double>>> s_band_;   // band -> (V, S) sorted by V
+    std::map<int, std::vector<std::pair<double, double>>> up_shape_, dn_shape_;  // trim -> (V, I/I(VMID))
+    std::array<double, 16> iup_mid_{}, idn_mid_{};
+    double s_at(int band, double v) const;
+    double shape(const std::map<int, std::vector<std::pair<double, double>>>& m, int trim, double v) const;
+};
+
+// Piecewise-linear interpolation in sorted (x, y) points, flat beyond the ends.
+double interp(const std::vector<std::pair<double, double>>& pts, double x);
+
+}  // namespace keelo

@@ -1,0 +1,46 @@
+# keelo_model: the event-driven loop model around the Verilated logic
+
+`make model REF=250M P=8 STEP=50ps` builds the Verilated `keelo_ctrl` (rtl/) with this model and runs it
+on a block-figure file (default `tests/cases/model_params_tt.txt`, written by bench/blockfit.py at tt;
+`PARAMS=` names another). The `model` bench (bench/model.py) runs the same program on the figures that
+its own block decks measure at the corner. The logic's self-checking bench (tb/logic_bench.cpp) closes
+the logic around the same model.
+
+## What is modelled, and where each equation comes from
+
+| Part | Equation | Source of the numbers |
+|---|---|---|
+| Loop filter (loop.hpp) | Q = C1 v1 + C2 vc grows as I t; d = vc - v1 relaxes as d_inf + (d0 - d_inf) exp(-t/tau), tau = R1 C1 C2/(C1 + C2), d_inf = I tau/C2 (the architecture's "Loop design" filter, solved for a constant current) | R1, C1 and C2 measured at the corner (C2: everything on VCTRL but C1) |
+| Oscillator (params.hpp) | 1/f^2 = A(band) + S(band, VCTRL): the LC law, 1/f^2 = 4 pi^2 L (C_band + C_var(V)); A from every band at VDD/2, S measured on bands 0, 7 and 15 and interpolated in band; the phase grows as the integral of f(VCTRL), f taken linear about each step's start | settled oscillator points (bias, vco, coil and cmldiv2 A) |
+| Pump (params.hpp) | I = up Iup(T, VCTRL) - dn Idn(T, VCTRL), held over a step of at most 0.25 ns; the shape over VCTRL interpolated in T between the codes measured over VCTRL | UP alone and DN alone held on, VCTRL held, the real bias (rails included: second review, case 2) |
+| Clamp (loop.hpp) | VCTRL and C1 relax to the CSEL level with the clamp's time constant | the three measured levels (second review, case 1) and a fitted time constant |
+| PFD (pll.hpp) | tri-state: REF sets UP, FB sets DN, both clear pfd_ton after the later edge; leads below the dead zone give no net pulse | on-time and dead zone measured on the pfd block |
+| Divider (pll.hpp) | FB rises every 4P oscillator cycles (falls 2P after), delayed by the divider's delay | the divider's CLK-to-OUT delay at P = 8 |
+| Linear loop (linear.hpp) | G(s) = Icp Z(s) Kvco/(N s) exp(-s/(2 fref)); bandwidth = the -3 dB point of G/(1+G), peaking its maximum | Icp and Kvco where the model's loop settled, after the logic's trim |
+
+Between events (REF's and FB's edges, the PFD's reset) the state advances in closed form; the logic
+(Verilated keelo_ctrl) is evaluated at every REF and FB edge and its outputs drive band, trim, clamp,
+CSEL, pump enable and P at once. Its register bus is driven synchronously to `clk_out`.
+
+## The run (main.cpp)
+
+1. From reset: the logic's sequencer (bias wait, band search, neighbours at 2048 cycles, trim, release),
+   until `locked` (at most 200,000 reference cycles).
+2. 5,000 cycles in lock: lock error (largest |REF - FB| over the last 16 cycles), VCTRL.
+3. The linearised loop at that point: fc, phase margin, bw_mhz, peaking_db.
+4. A phase step of REF (STEP) between two edges: peak undershoot, its time, and the time after which the
+   error stays within 5 % of the step about its final value (DR-8).
+5. relock_us: a band override to the nearest band that misses the target by more than 1 % even at the
+   rails (VCTRL rails), 10 us, then the calibrated band again: the time from that write until the PFD
+   error stays within 25 ps to the end of a 40 us record.
+
+`keelo_model --locked BAND,TRIM,VCTRL --step 200ps --t-step 0.3us --t-end 1.5us --against FILE` starts
+in lock with the logic's outputs ignored, as the loop bench's settling run does, and compares the two
+step responses (model_err_pct, DR-8).
+
+## Tests
+
+`make test` runs model/model_test.cpp: the filter's closed form against an integrated ODE, the charge
+balance, the oscillator's phase and crossing time, the clamp's time constant, the LC law's band
+interpolation, the linear loop against the second-order loop's textbook bandwidth and unity-gain
+frequency, and the parameter reader's refusals.
