@@ -2,20 +2,29 @@
 #   make loop CORNER=tt          the whole loop on transistors in ngspice, through signoff's loop bench
 #   make loop-behav              the behavioural loop (the loop's stand-in) with the plan's numbers
 #   make div P=15 FIN=2.3G CORNER=ss   the divider's count for one word (mk/div.mk)
-#   make test                    the C++ measurement code's unit tests
+#   make model REF=250M P=8 STEP=50ps   the event-driven loop model around the Verilated logic (mk/model.mk)
+#   make logic                   the logic's self-checking bench and its Icarus reset test (bench/logic.sh)
+#   make test                    the unit tests: the measurement code's and the loop model's
 #   make check                   everything CI runs before sign-off: build and unit tests
 #   make signoff                 signoff run on every configuration in signoff/, then the pending list
 SHELL := /bin/bash
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all check test loop loop-behav signoff clean
-all: meas
+.PHONY: all check test loop loop-behav logic signoff clean
+all: meas model-build
 
 include mk/meas.mk
 include mk/div.mk
+include mk/model.mk
+include mk/rtl.mk
 
-check: meas test
+test: model-test
+
+check: meas model-build test rtl-lint
+
+logic:
+	bash bench/logic.sh
 
 loop: meas
 	signoff sim signoff/keelo.toml loop --corner $(CORNER)
@@ -31,4 +40,4 @@ signoff: meas
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 clean:
-	rm -rf build meas/build
+	rm -rf build meas/build model/build

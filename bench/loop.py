@@ -31,6 +31,12 @@ the first landing, L-3).
              REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
              balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
+  model      the loop model (model/, C++) against the settling run (DR-8): the pump's currents at the
+             trim over VCTRL, the PFD's on-time, the divider's delay and the filter with the pump on
+             VCTRL (bench/blockfit.py's block decks at this corner), the oscillator as the settling run's
+             fitted curve; keelo_model --locked from the settling run's band, trim and VCTRL takes the same
+             200 ps step, and model_err_pct is the worst relative difference of peak undershoot, its time
+             and the time to stay within 5 % of the step about the final value.
   main       run 2, the transistor run: pre_main's start, REF (its own 40 ps edge) laid at the balance
              after the divider's edges, the pump on at 10 ns, 16 reference cycles in lock from 8 cycles
              after that (lock_err_ps, ratio, power_mw), then the 200 ps step, whose first pump pulse gives
@@ -471,6 +477,67 @@ def settle(band, trim, fit, vset, shift, fb_rise):
     return figures["spe_ps"] * 1e-12, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
 
 
+MODEL = ROOT / "model" / "build" / "keelo_model"
+
+
+def model_compare(band, trim, fit, shift, vset):
+    """The loop model against the settling run (DR-8, row model_match): the same band, trim, VCTRL and
+    200 ps step; the oscillator is the settling run's own fitted curve, the pump, PFD, divider and filter
+    are measured here by bench/blockfit.py's decks at this corner (the filter with the pump on VCTRL and
+    no oscillator, as in the settling run)."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import blockfit
+    build = subprocess.run(["make", "-s", "-C", str(ROOT), "model/build/keelo_model"], capture_output=True, text=True)
+    if build.returncode != 0 or not MODEL.exists():
+        fail(f"cannot build the model: {build.stdout}{build.stderr}")
+    c = blockfit.Corner(DIR / "model", HEADER, NETLIST, VDD)
+    try:
+        pump = c.pump([(trim, v) for v in (0.0, 0.15, 0.30, VMID, VDD - 0.30, VDD - 0.15, VDD)])
+        pf = c.pfd(leads=(0, 20, -20))   # on-time and gain: three PFDs, not the model bench's fifteen
+        dv = c.div()
+        ac = c.vctrl_ac(with_vco=False)
+    except RuntimeError as e:
+        fail(f"model: {e}")
+    a, b, c0 = fit
+    lines = ["# Keelo loop model parameters for the loop bench's comparison (bench/loop.py, model_compare):",
+             "# one band and one trim code; oscillator = the settling run's behavioural curve (parabola through",
+             "# three settled points, shifted by the whole PLL's offset); the rest measured by bench/blockfit.py.",
+             f"vdd {VDD:.6g}", f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}",
+             f"pfd_ton {pf['ton']:.4e}", f"pfd_gain {pf['gain']:.5f}",
+             "# dead zone from leads of 0 and -+20 ps only: 0 here means none that 20 ps shows (the model bench",
+             "# resolves it down to 2 ps)", f"pfd_deadzone {pf['deadzone']:.3e}",
+             f"div_delay {dv['delay']:.4e}"]
+    for k in range(1, 12):
+        v = 0.1 * k
+        lines.append(f"osc {band} {v:.4f} {a * v * v + b * v + c0 + shift:.6e} 0")
+    if all(abs(0.1 * k - VMID) > 1e-3 for k in range(1, 12)):
+        lines.append(f"osc {band} {VMID:.4f} {a * VMID * VMID + b * VMID + c0 + shift:.6e} 0")
+    for t, v, iu, idn in pump:
+        lines.append(f"pump {t} {v:.4f} {iu:.6e} {idn:.6e}")
+    params = DIR / "model_loop_params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    cmd = [str(MODEL), "--params", str(params), "--ref", repr(FREF), "--p", str(P_WORD),
+           "--locked", f"{band},{trim},{vset:.6f}", "--step", f"{ADV:.4e}", "--t-step", f"{S_STEP:.6e}",
+           "--t-end", f"{S_END:.6e}", "--against", str(DIR / "settle_traj.csv"), "--trace", str(DIR / "model_traj.txt")]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    (DIR / "model_compare.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        fail(f"model: keelo_model failed: {r.stderr.strip()}")
+    got = values(r.stdout, r"\w+")
+    need = ("model_err_pct", "step_undershoot_pct", "step_t_under_us", "step_t_settle_us", "ref_undershoot_pct",
+            "ref_t_under_us", "ref_t_settle_us", "icp_ua", "kvco_mhz_per_v")
+    if any(k not in got for k in need):
+        fail(f"model: keelo_model printed no {[k for k in need if k not in got]}")
+    for k in need[1:]:
+        name = k.replace("step_", "model_step_").replace("ref_", "settle_step_")
+        if k in ("icp_ua", "kvco_mhz_per_v"):
+            name = "model_" + k
+        print(f"{name} = {got[k]:.6g}")
+    print(f"model_c2_pf = {ac['c2'] * 1e12:.4f}")
+    print(f"model_err_pct = {got['model_err_pct']:.4g}")
+    print("note: model_err_pct: keelo_model --locked against the settling run (run 1), the same 200 ps step")
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)    # each figure reaches the log as it is made
     if not MEAS.exists():
@@ -523,6 +590,7 @@ def main():
     # it gives the transistor PFD and pump's balance and the pump's settled state.
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
     spe, pump_state = settle(band, trim, fit, vset, shift, fb_rise)
+    model_compare(band, trim, fit, shift, vset)
 
     # The transistor run's own start: the last pre run's presets with the pump's settled state added.
     ic = presets(pump_state)

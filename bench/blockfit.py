@@ -1,0 +1,738 @@
+#!/usr/bin/env python3
+"""Keelo block figures at one corner for the loop model (the first stage of the `model` bench).
+
+extract() runs the block decks through the corner's header and the cells' netlist (as bench/loop.py
+composes its decks), at most `jobs` ngspice processes at once, and writes the model's parameters to
+OUTDIR/model_params.txt (plain text, '#' comments, one item a line):
+
+    vdd <V>
+    osc <band> <vctrl_V> <f_Hz> <swing_mVppd>   settled oscillator point
+    pump <T> <vctrl_V> <iup_A> <idn_A>          pump output current, UP alone on / DN alone on
+    clamp <csel> <level_V>                      settled clamp level, csel 0 (00), 1 (01), 2 (10)
+    clamp_tau <s>                               VCTRL toward a new clamp level (01 -> 00), fitted
+    pfd_ton <s>  pfd_gain <1>  pfd_deadzone <s>
+    div_delay <s>                               CLK (2 GHz) rise to OUT rise, P = 8
+    r1 <ohm>  c1 <F>  c2 <F>                    loop filter; c2: everything on VCTRL but C1
+
+The decks (each written to OUTDIR with its log):
+  osc_b<BB>_v<mV>  bias + vco + coil + cmldiv2 A (the tank's only load), as bench/vco.sp: the tank at its
+                   running common mode and the tail node at its running value (.ic, from a settled point
+                   before it), a 4 mA x 100 ps kick, 20 ns wait, two 6 ns windows (39 periods each). The
+                   first point (band 7, VDD/2) starts from the corner's values of bench/vco.sp and waits
+                   36 ns. Every later point takes the measured state of a neighbour: the next band at the
+                   same VCTRL, or the same band at the next VCTRL.
+  pump             cp on the real bias (its other outputs into their blocks' input diodes, as
+                   bench/cprecover.sp), EN on, VCTRL held by a source, .op with UP alone on and DN alone on.
+  clamp            cp (EN off, CLAMP on) into the real lpf on the real bias, CSEL 01 until 2.5 us, 00 until
+                   6 us, 10 until 8.5 us; each level the mean of VCTRL over the last 200 ns of its phase
+                   (it must lie within 0.2 mV of the 200 ns before); clamp_tau fitted after 01 -> 00.
+  pfd              the pfd, 10 fF on each output (a pump switch gate, as bench/pfd.sp), REF and FB pulses
+                   with 40 ps edges, one copy a lead (REF ahead of FB) of 0, -+2, 3, 5, 10, 20 ps.
+  div              the divider at 2 GHz (40 ps edges), P = 8, 5 fF on OUT, power-up state s0 of bench/div.sp.
+  vctrl_ac         VCTRL with the real lpf, the pump (EN on, idle) and the vco (band 7; with coil, cmldiv2
+                   A and the bias), driven by a source at VDD/2; beside it a second lpf alone: AC at 1 kHz,
+                   1 MHz and 10 to 100 MHz.
+
+A run fails (RuntimeError) on any ngspice error, a transient operating point that fell back to the
+transient ("Transient op started"), a failed measure, and an oscillator point with no oscillation, under
+300 mVppd of differential swing, outside 7 to 9.5 GHz or not settled (its windows more than 0.5 MHz apart).
+A point outside the control window (VCTRL 0.10 V or VDD - 0.10 V) that does not oscillate properly is left
+out of the file with a comment saying why (the model clips); an ngspice error there still fails the run.
+
+ngspice finds the kit's compiled models through signoff's environment (SPICE_USERINIT_DIR); run it under
+signoff (bench/model.py), or set that variable to a signoff run's spice/ folder. Nothing is read from the
+environment at import; __main__ runs extract() from SIGNOFF_* and prints a few figures as
+"name = number".
+"""
+
+import math
+import os
+import re
+import subprocess
+import threading
+import time
+from pathlib import Path
+
+F_RANGE = (7.0e9, 9.5e9)    # an oscillator point outside this is no frequency of this oscillator
+SWING_MIN = 0.300           # V, differential peak to peak
+DRIFT_MAX = 0.5e6           # Hz between the two windows
+KICK = "pulse(0 4m 0 10p 10p 100p 1)"       # 0.4 pC across the tank, near its running amplitude
+OPTRAN = "optran 1 1 1 1n 20n 0"            # the transient op fallback bounded; its use fails the run
+EDGE = 40e-12               # REF, FB and CLK edges (0 to 100 %)
+PFD_LEADS_PS = (0, 2, -2, 3, -3, 5, -5, 10, -10, 20, -20)
+DIV_FIN = 2.0e9
+DIV_P = 8
+PUMP_EXTRA = (0, 4, 15)     # trim codes also taken at the rails and near them
+BANDS_VC = (0, 7, 15)       # bands also taken over VCTRL
+BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
+                      r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"
+                      r"Transient op started|doAnalyses: iteration limit", re.M)
+
+
+def bits(code, n=4):
+    return [(code >> i) & 1 for i in range(n)]
+
+
+class Corner:
+    """One corner's deck composition and ngspice runs."""
+
+    def __init__(self, outdir, header, netlist, vdd):
+        self.dir = Path(outdir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+    def run(self, name, body, control):
+        """Write NAME.sp (header, netlist, body, control block), run it; return its log. Any ngspice error,
+        a non-zero exit or a transient operating-point fallback raises RuntimeError."""
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(f"* keelo blockfit: {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        start = time.time()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True,
+                              env=env)
+        log = done.stdout + "\n" + done.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        print(f"blockfit: {name} ran in {time.time() - start:.0f} s", flush=True)
+        bad = BAD_LINE.search(log)
+        if done.returncode != 0 or bad:
+            what = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+            line = next((ln for ln in log.splitlines() if bad and bad.group(0) in ln), what)
+            raise RuntimeError(f"blockfit: ngspice failed in {name} ({self.dir / (name + '.log')}): {line.strip()}")
+        return log
+
+    @staticmethod
+    def values(log):
+        out = {}
+        for m in re.finditer(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)", log):
+            try:
+                out[m[1].lower()] = float(m[2])
+            except ValueError:
+                pass
+        return out
+
+    def need(self, name, got, keys):
+        missing = [k for k in keys if k not in got]
+        if missing:
+            raise RuntimeError(f"blockfit: {name}: measure {missing[0]} failed ({self.dir / (name + '.log')})")
+        return [got[k] for k in keys]
+
+    # --- common pieces -------------------------------------------------------------------------------
+
+    def bias_lines(self, used):
+        """The real bias block; the outputs not in `used` go into their blocks' input diodes (as in
+        bench/cprecover.sp), so that the block sits at the loop's operating point."""
+        lines = ["xbias vdd 0 0 ibcp ibvco ibda ibdb ibdrv bias"]
+        diodes = {
+            "ibcp": "xdcp ibcp ibcp 0 0 sg13_lv_nmos w=4u l=16u ng=2 m=5 $ the pump's IBIAS diode",
+            "ibvco": "xdv ibvco ibvco 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ vco input diode",
+            "ibda": "xda ibda ibda 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 $ cmldiv2 A input diode",
+            "ibdb": "xdb ibdb ibdb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 $ cmldiv2 B input diode",
+            "ibdrv": "xdd ibdrv ibdrv 0 0 sg13_lv_nmos w=24u l=0.5u ng=4 $ clkdrv input diode",
+        }
+        lines += [d for n, d in diodes.items() if n not in used]
+        return lines
+
+    # --- oscillator ------------------------------------------------------------------------------------
+
+    def osc_point(self, band, vctrl, cm0, vt0, wait):
+        """One settled oscillator point (bench/vco.sp's method). Returns a dict with f, swing, drift, cm and
+        vt (the running common mode and tail node for the next point's .ic), or the reason it failed in
+        'bad' (no oscillation, low swing, not settled, outside the range)."""
+        name = f"osc_b{band:02d}_v{round(vctrl * 1e3):04d}"
+        vdd = self.vdd
+        t1, t2, t3 = wait, wait + 6e-9, wait + 12e-9
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}",
+            *(f"vb{i} b{i} 0 {b * vdd}" for i, b in enumerate(bits(band))),
+            *self.bias_lines({"ibvco", "ibda"}),
+            "xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
+            "xcoil outp outn 0 coil",
+            "* the tank's only load: the first CML divide-by-two (AC-coupled inside the cell)",
+            "xdiva outp outn qp qn ibda vdd 0 cmldiv2",
+            f"ik outp outn {KICK}",
+            f".ic v(outp)={cm0:.6f} v(outn)={cm0:.6f} v(xvco.t)={vt0:.6f}",
+            ".options method=trap",
+        ])
+        ctl = "\n".join([
+            OPTRAN,
+            f"tran 2.5p {t3:.4e} {t1:.4e} 2.5p",
+            "let vd = v(outp) - v(outn)",
+            "let vcm = (v(outp) + v(outn)) / 2",
+            f"meas tran o_cm avg vcm from={t2:.4e}",
+            f"meas tran o_vt avg v(xvco.t) from={t2:.4e}",
+            f"meas tran o_pk max vd from={t2:.4e}",
+            f"meas tran o_mn min vd from={t2:.4e}",
+            f"meas tran o_ta trig vd val=0 rise=1 td={t1:.4e} targ vd val=0 rise=40 td={t1:.4e}",
+            f"meas tran o_tb trig vd val=0 rise=1 td={t2:.4e} targ vd val=0 rise=40 td={t2:.4e}",
+        ])
+        log = self.run(name, body, ctl)
+        got = self.values(log)
+        cm, vt = self.need(name, got, ["o_cm", "o_vt"])
+        res = {"band": band, "vctrl": vctrl, "cm": cm, "vt": vt, "name": name}
+        if "o_pk" not in got or "o_mn" not in got:
+            raise RuntimeError(f"blockfit: {name}: measure o_pk/o_mn failed ({self.dir / (name + '.log')})")
+        res["swing"] = got["o_pk"] - got["o_mn"]
+        if "o_ta" not in got or "o_tb" not in got or got["o_tb"] <= 0 or got["o_ta"] <= 0:
+            res["bad"] = f"no oscillation (fewer than 40 rising crossings in a window; swing {res['swing'] * 1e3:.0f} mVppd)"
+            return res
+        f_a, f_b = 39 / got["o_ta"], 39 / got["o_tb"]
+        res.update(f=f_b, drift=f_b - f_a)
+        if res["swing"] < SWING_MIN:
+            res["bad"] = f"swing {res['swing'] * 1e3:.0f} mVppd, under {SWING_MIN * 1e3:.0f} mVppd"
+        elif not F_RANGE[0] <= f_b <= F_RANGE[1]:
+            res["bad"] = f"{f_b / 1e9:.4f} GHz, outside 7 to 9.5 GHz"
+        elif abs(f_b - f_a) > DRIFT_MAX:
+            res["bad"] = f"not settled: windows {(f_b - f_a) / 1e6:.2f} MHz apart"
+        return res
+
+    # --- pump ------------------------------------------------------------------------------------------
+
+    def pump(self, points):
+        """Iup (UP alone on) and Idn (DN alone on) at each (T, VCTRL): .op, VCTRL held by a source."""
+        vdd = self.vdd
+        body = "\n".join([
+            "vdd vdd 0 {vdd}",
+            "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
+            *self.bias_lines({"ibcp"}),
+            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+            "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0",
+            "ven en 0 {vdd}", "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
+            "* VCTRL held; i(vf) > 0 is current the pump sources into VCTRL",
+            f"vf vctrl 0 {vdd / 2:.6f}",
+        ])
+        ctl = []
+        for k, (t, v) in enumerate(points):
+            ctl += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(t))]
+            ctl += [f"alter vf dc = {v:.6f}",
+                    f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                    "op", "let iu = i(vf)", f"echo \"pu{k} = $&iu\"",
+                    "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+                    "op", "let idn = -i(vf)", f"echo \"pd{k} = $&idn\"", "destroy all"]
+        got = self.values(self.run("pump", body, "\n".join(ctl)))
+        out = []
+        for k, (t, v) in enumerate(points):
+            iu, idn = self.need("pump", got, [f"pu{k}", f"pd{k}"])
+            out.append((t, v, iu, idn))
+        return out
+
+    # --- clamp -----------------------------------------------------------------------------------------
+
+    def clamp(self):
+        """Clamp levels for CSEL 00, 01, 10 (clamp on, pump off, into the real filter) and the time constant
+        of VCTRL toward the 00 level after the switch from 01."""
+        vdd = self.vdd
+        ts1, ts2, tend = 2.5e-6, 6.0e-6, 8.5e-6
+        win = 0.2e-6
+        body = "\n".join([
+            "vdd vdd 0 {vdd}",
+            "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
+            "xf vctrl 0 lpf",
+            *self.bias_lines({"ibcp"}),
+            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+            "vt0 t0 0 {vdd}", "vt1 t1 0 0", "vt2 t2 0 {vdd}", "vt3 t3 0 0",
+            "ven en 0 0", "vcl clamp 0 {vdd}",
+            "* CSEL 01 (CSEL0 high) until ts1, 00 until ts2, then 10 (CSEL1 high)",
+            f"vcs0 cs0 0 pwl(0 {vdd} {ts1:.4e} {vdd} {ts1 + 100e-12:.4e} 0)",
+            f"vcs1 cs1 0 pwl(0 0 {ts2:.4e} 0 {ts2 + 100e-12:.4e} {vdd})",
+            f".ic v(vctrl)={vdd * 3 / 8:.5f} v(xf.vz)={vdd * 3 / 8:.5f}",
+        ])
+        ctl = [OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1n {tend:.4e} 0 2n",
+               "wrdata clamp.dat v(vctrl) v(xf.vz)"]
+        for tag, t in (("l1", ts1), ("l0", ts2), ("l2", tend)):
+            ctl += [f"meas tran c_{tag} avg v(vctrl) from={t - win:.4e} to={t:.4e}",
+                    f"meas tran c_{tag}p avg v(vctrl) from={t - 2 * win:.4e} to={t - win:.4e}"]
+        got = self.values(self.run("clamp", body, "\n".join(ctl)))
+        l1, l1p, l0, l0p, l2, l2p = self.need("clamp", got, ["c_l1", "c_l1p", "c_l0", "c_l0p", "c_l2", "c_l2p"])
+        for lev, prev, what in ((l1, l1p, "01"), (l0, l0p, "00"), (l2, l2p, "10")):
+            if abs(lev - prev) > 0.2e-3:
+                raise RuntimeError(f"blockfit: clamp: the CSEL {what} level moved {abs(lev - prev) * 1e3:.2f} mV "
+                                   f"between its last two 200 ns windows: not settled")
+        # settling after the switch 01 -> 00: x = (v - l0) / (l1 - l0), from 1 to 0
+        data = read_columns(self.dir / "clamp.dat")
+        step = l1 - l0
+        tt = [r[0] - ts1 for r in data if ts1 < r[0] <= ts2]
+        xx = [(r[1] - l0) / step for r in data if ts1 < r[0] <= ts2]
+        tau, t63, area, worst = fit_tau(tt, xx)
+        return {"levels": (l0, l1, l2), "tau": tau, "t63": t63, "area": area, "worst": worst}
+
+    # --- pfd -------------------------------------------------------------------------------------------
+
+    def pfd(self, leads=PFD_LEADS_PS):
+        """On-time, gain and dead zone at the given REF leads (ps; 0 and -+20 must be among them)."""
+        tper = 4e-9
+        thi = tper / 2 - EDGE
+        lines = ["* supplies ramp over 0.5 ns: the latches start from a defined state",
+                 "vdd vdd 0 pwl(0 0 0.5n {vdd})"]
+        for k, lead in enumerate(leads):
+            tf = 1e-9 + lead * 1e-12     # REF at 1 ns, FB lead ps later (REF ahead for lead > 0)
+            lines += [f"vr{k} r{k} 0 pulse(0 {{vdd}} 1n {EDGE:.3e} {EDGE:.3e} {thi:.4e} {tper:.4e})",
+                      f"vf{k} f{k} 0 pulse(0 {{vdd}} {tf:.6e} {EDGE:.3e} {EDGE:.3e} {thi:.4e} {tper:.4e})",
+                      f"xp{k} r{k} f{k} u{k} ub{k} d{k} db{k} vdd 0 pfd",
+                      *(f"c{n}{k} {n}{k} 0 10f" for n in ("u", "ub", "d", "db"))]
+        # REF edges at 1, 5 and 9 ns: the widths of the third cycle (two to settle after the supply ramp)
+        ctl = ["tran 0.5p 10.8n 0 1p", f"let vh = {self.vdd / 2}"]
+        for k in range(len(leads)):
+            for n in ("u", "d"):
+                ctl += [f"meas tran p_{n}r{k} when v({n}{k})=vh rise=1 td=8.9n",
+                        f"meas tran p_{n}f{k} when v({n}{k})=vh fall=1 td=8.9n"]
+        got = self.values(self.run("pfd", "\n".join(lines), "\n".join(ctl)))
+        wd = {}
+        ton = None
+        for k, lead in enumerate(leads):
+            ur, uf, dr, df = self.need("pfd", got, [f"p_ur{k}", f"p_uf{k}", f"p_dr{k}", f"p_df{k}"])
+            if not (uf > ur and df > dr):
+                raise RuntimeError(f"blockfit: pfd: lead {lead} ps: no whole UP or DN pulse in the third cycle")
+            wd[lead] = (uf - ur) - (df - dr)
+            if lead == 0:
+                ton = 0.5 * ((uf - ur) + (df - dr))
+        gain = (wd[20] - wd[-20]) / 40e-12
+        if gain <= 0:
+            raise RuntimeError(f"blockfit: pfd: gain {gain:.3f}, not positive")
+        follows = {}
+        for lead in leads:
+            if lead:
+                follows[lead] = abs((wd[lead] - wd[0]) / (gain * lead * 1e-12) - 1) <= 0.10
+        mags = sorted({abs(x) for x in follows})
+        failing = [m for m in mags if not (follows[m] and follows[-m])]
+        if not failing:
+            dz = 0.0
+        else:
+            above = [m for m in mags if m > max(failing)]
+            if not above:
+                raise RuntimeError("blockfit: pfd: the width difference does not follow the lead within 10 % "
+                                   "even at 20 ps")
+            dz = above[0] * 1e-12
+        return {"ton": ton, "gain": gain, "deadzone": dz, "wdiff": wd}
+
+    # --- divider ---------------------------------------------------------------------------------------
+
+    def div(self):
+        fin, p = DIV_FIN, DIV_P
+        t0 = 0.25 / fin
+        body = "\n".join([
+            "vdd vdd 0 {vdd}",
+            f"vclk clk 0 pulse(0 {{vdd}} {t0:.4e} {EDGE:.3e} {EDGE:.3e} {0.5 / fin - EDGE:.4e} {1 / fin:.4e})",
+            *(f"vp{i} p{i} 0 {b * self.vdd}" for i, b in enumerate(bits(p))),
+            "xdiv clk p0 p1 p2 p3 out vdd 0 divider",
+            "* PFD clock input and its wire (bench/div.sp)",
+            "cload out 0 5f",
+            "* power-up state s0 of bench/div.sp (every state node low), released after the operating point",
+            ".ic v(xdiv.s)=0 v(xdiv.z0)=0 v(xdiv.z1)=0 v(xdiv.z2)=0",
+            ".ic v(xdiv.l1b)=0 v(xdiv.swb)=0 v(xdiv.lm0)=0 v(xdiv.lm1)=0",
+        ])
+        tend = (10 * p + 4) / fin          # OUT's rises 4 to 9 (three output periods to settle, as div.sp's 4)
+        ctl = [OPTRAN, f"tran {0.01 / fin:.4e} {tend:.4e} 0 5p", f"let vh = {self.vdd / 2}"]
+        ctl += [f"meas tran d_o{k} when v(out)=vh rise={k}" for k in range(4, 10)]
+        got = self.values(self.run("div", body, "\n".join(ctl)))
+        tout = self.need("div", got, [f"d_o{k}" for k in range(4, 10)])
+        tck = 1 / fin
+        for a, b in zip(tout, tout[1:]):
+            if abs((b - a) / tck - p) > 0.05:
+                raise RuntimeError(f"blockfit: div: an output period of {(b - a) / tck:.2f} clock periods, not {p}")
+        clk50 = t0 + EDGE / 2           # CLK's 50 % points: clk50 + k / fin
+        dl = [(t - clk50) % tck for t in tout]
+        delay = sum(dl) / len(dl)
+        if max(dl) - min(dl) > 2e-12:
+            raise RuntimeError(f"blockfit: div: CLK to OUT delay varies by {(max(dl) - min(dl)) * 1e12:.1f} ps")
+        return {"delay": delay}
+
+    # --- VCTRL's capacitance -------------------------------------------------------------------------
+
+    def vctrl_ac(self, with_vco=True):
+        """R1, C1 and VCTRL's capacitance beside C1; with_vco=False leaves the oscillator off VCTRL (the loop
+        bench's settling run, whose oscillator is behavioural)."""
+        vdd = self.vdd
+        band = 7
+        freqs = (1e3, 1e6, 10e6, 20e6, 50e6, 100e6)
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+            *(f"vb{i} b{i} 0 {b * vdd}" for i, b in enumerate(bits(band))),
+            *self.bias_lines({"ibcp", "ibvco", "ibda"}),
+            "* the pump, EN on, idle (UP and DN off, clamp off), T = 4",
+            "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
+            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+            "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 {vdd}", "vt3 t3 0 0",
+            "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
+            *(["* the oscillator with its tank load",
+               "xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
+               "xcoil outp outn 0 coil",
+               "xdiva outp outn qp qn ibda vdd 0 cmldiv2"] if with_vco else
+              ["* no oscillator on VCTRL", "xdv2 ibvco ibvco 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ vco input diode",
+               "xda2 ibda ibda 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 $ cmldiv2 A input diode"]),
+            "xf vctrl 0 lpf",
+            f"vc vctrl 0 dc {vdd / 2:.6f} ac 1",
+            "* the filter alone",
+            "xf2 vx 0 lpf",
+            f"vx vx 0 dc {vdd / 2:.6f} ac 1",
+        ])
+        ctl = []
+        for k, f in enumerate(freqs):
+            ctl += [f"ac lin 1 {f:.4e} {f:.4e}",
+                    "let ytr = -real(i(vc))", "let yti = -imag(i(vc))",
+                    "let yfr = -real(i(vx))", "let yfi = -imag(i(vx))",
+                    f"echo \"a_tr{k} = $&ytr\"", f"echo \"a_ti{k} = $&yti\"",
+                    f"echo \"a_fr{k} = $&yfr\"", f"echo \"a_fi{k} = $&yfi\"", "destroy all"]
+        got = self.values(self.run("vctrl_ac", body, "\n".join(ctl)))
+        yt, yf = [], []
+        for k in range(len(freqs)):
+            tr, ti, fr, fi = self.need("vctrl_ac", got, [f"a_tr{k}", f"a_ti{k}", f"a_fr{k}", f"a_fi{k}"])
+            yt.append(complex(tr, ti))
+            yf.append(complex(fr, fi))
+        w = [2 * math.pi * f for f in freqs]
+        # the filter alone: Y = jw C2f + 1 / (R1 + 1 / (jw C1)); C1 + C2f from 1 kHz, R1 from Re at 1 MHz,
+        # C2f from 10 MHz, a few rounds
+        c2f, c1, r1 = 0.0, yf[0].imag / w[0], 26e3
+        for _ in range(6):
+            c1 = yf[0].imag / w[0] - c2f
+            x = 1 / (w[1] * c1)
+            re1 = yf[1].real
+            disc = 1 - 4 * re1 * re1 * x * x
+            if re1 <= 0 or disc < 0 or c1 <= 0:
+                raise RuntimeError(f"blockfit: vctrl_ac: the filter's admittance does not fit R1 + C1 || C2 "
+                                   f"(C1 {c1:.3e} F, Re Y(1 MHz) {re1:.3e} S)")
+            r1 = (1 + math.sqrt(disc)) / (2 * re1)
+            c2f = (yf[2] - branch(r1, c1, w[2])).imag / w[2]
+        c2s = [(yt[k] - branch(r1, c1, w[k])).imag / w[k] for k in range(2, len(freqs))]
+        c2lpf = [(yf[k] - branch(r1, c1, w[k])).imag / w[k] for k in range(2, len(freqs))]
+        if min(c2s) <= 0:
+            raise RuntimeError(f"blockfit: vctrl_ac: VCTRL's capacitance beside C1 is not positive ({min(c2s):.3e} F)")
+        return {"r1": r1, "c1": c1, "c2": sum(c2s) / len(c2s), "c2_each": c2s,
+                "c2_lpf": sum(c2lpf) / len(c2lpf), "freqs": freqs[2:]}
+
+
+def branch(r1, c1, w):
+    return 1 / (r1 + 1 / (1j * w * c1))
+
+
+def read_columns(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        tok = line.split()
+        try:
+            rows.append([float(t) for t in tok])
+        except ValueError:
+            continue        # the header line of wr_vecnames
+    if not rows:
+        raise RuntimeError(f"blockfit: no data in {path}")
+    return rows
+
+
+def fit_tau(tt, xx, span=1e-6):
+    """Time constant of x(t) going from 1 to 0 after the switch: the least-squares fit of exp(-t / tau) to x
+    on a 1 ns grid over `span` from the switch (the clamp's buffer slews, overshoots and then holds VCTRL
+    while C1 follows through R1, so one exponential is a summary, not the shape). Also returned: the area
+    of x over the span (equal to tau for a first-order settling), the 1/e time and the worst misfit."""
+    grid = [k * 1e-9 for k in range(int(span / 1e-9) + 1)]
+    xs, j = [], 0
+    for t in grid:
+        while j + 1 < len(tt) and tt[j + 1] < t:
+            j += 1
+        if j + 1 >= len(tt):
+            raise RuntimeError("blockfit: clamp: the run after the switch 01 -> 00 is shorter than the fit span")
+        t0, t1, x0, x1 = tt[j], tt[j + 1], xx[j], xx[j + 1]
+        xs.append(x0 if t <= t0 else x0 + (x1 - x0) * (t - t0) / (t1 - t0))
+    t63 = next((t for t, x in zip(grid, xs) if x <= 1 / math.e), None)
+    if t63 is None:
+        raise RuntimeError("blockfit: clamp: VCTRL did not settle toward the 00 level after the switch")
+
+    def cost(tau):
+        return sum((x - math.exp(-t / tau)) ** 2 for t, x in zip(grid, xs))
+
+    lo, hi = 1e-9, span           # golden-section search on tau
+    g = (math.sqrt(5) - 1) / 2
+    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+    fa, fb = cost(a), cost(b)
+    for _ in range(60):
+        if fa < fb:
+            hi, b, fb = b, a, fa
+            a = hi - g * (hi - lo)
+            fa = cost(a)
+        else:
+            lo, a, fa = a, b, fb
+            b = lo + g * (hi - lo)
+            fb = cost(b)
+    tau = (lo + hi) / 2
+    area = sum(xs) * 1e-9
+    worst = max(abs(x - math.exp(-t / tau)) for t, x in zip(grid, xs))
+    return tau, t63, area, worst
+
+
+class Pool:
+    """A small task graph on at most `jobs` threads (each runs one ngspice at a time). A task runs when its
+    parent is done; the ready task with the longest chain below it goes first. The first failure stops
+    the pool and is raised once the running tasks end."""
+
+    def __init__(self, jobs):
+        self.jobs = max(1, int(jobs))
+        self.tasks = {}      # name -> (parent, fn, prio)
+        self.done = {}
+        self.error = None
+        self.cv = threading.Condition()
+
+    def add(self, name, fn, parent=None, prio=0):
+        self.tasks[name] = (parent, fn, prio)
+
+    def _ready(self, running):
+        best = None
+        for name, (parent, fn, prio) in self.tasks.items():
+            if name in self.done or name in running:
+                continue
+            if parent is not None and parent not in self.done:
+                continue
+            if best is None or prio > self.tasks[best][2]:
+                best = name
+        return best
+
+    def run(self):
+        running = set()
+
+        def worker():
+            while True:
+                with self.cv:
+                    while True:
+                        if self.error or len(self.done) == len(self.tasks):
+                            self.cv.notify_all()
+                            return
+                        name = self._ready(running)
+                        if name is not None:
+                            running.add(name)
+                            break
+                        if not running:      # nothing ready, nothing running: a parent failed
+                            return
+                        self.cv.wait()
+                parent, fn, _ = self.tasks[name]
+                try:
+                    res = fn(self.done.get(parent)) if parent else fn(None)
+                except Exception as exc:     # noqa: BLE001 (any failure stops the pool)
+                    with self.cv:
+                        if self.error is None:
+                            self.error = exc
+                        running.discard(name)
+                        self.cv.notify_all()
+                    return
+                with self.cv:
+                    self.done[name] = res
+                    running.discard(name)
+                    self.cv.notify_all()
+
+        threads = [threading.Thread(target=worker) for _ in range(self.jobs)]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+        if self.error:
+            if isinstance(self.error, RuntimeError):
+                raise self.error
+            raise RuntimeError(f"blockfit: {self.error!r}") from self.error
+        if len(self.done) != len(self.tasks):
+            raise RuntimeError("blockfit: some runs did not take place")
+        return self.done
+
+
+def osc_plan(vdd):
+    """The oscillator points as a tree: name -> (band, vctrl, parent). The root (band 7, VDD/2) starts from
+    bench/vco.sp's corner values; a child starts from its parent's measured state."""
+    mid = vdd / 2
+    plan = {("b07", "mid"): (7, mid, None)}
+    for b in range(6, -1, -1):
+        plan[(f"b{b:02d}", "mid")] = (b, mid, (f"b{b + 1:02d}", "mid"))
+    for b in range(8, 16):
+        plan[(f"b{b:02d}", "mid")] = (b, mid, (f"b{b - 1:02d}", "mid"))
+    for b in BANDS_VC:
+        down = [("m015", mid - 0.15), ("v030", 0.30), ("v010", 0.10)]
+        up = [("p015", mid + 0.15), ("h030", vdd - 0.30), ("h010", vdd - 0.10)]
+        for chain in (down, up):
+            parent = (f"b{b:02d}", "mid")
+            for tag, v in chain:
+                plan[(f"b{b:02d}", tag)] = (b, v, parent)
+                parent = (f"b{b:02d}", tag)
+    return plan
+
+
+def chain_len(plan):
+    depth = {}
+
+    def below(key):
+        if key not in depth:
+            kids = [k for k, (_, _, p) in plan.items() if p == key]
+            depth[key] = 1 + max((below(k) for k in kids), default=0)
+        return depth[key]
+
+    for k in plan:
+        below(k)
+    return depth
+
+
+def extract(outdir, header, netlist, vdd, jobs=3):
+    """Run the block decks at the corner given by header (models, temperature, .param vdd), netlist (every
+    cell) and vdd; write outdir/model_params.txt; return its Path. RuntimeError on any failure."""
+    t_start = time.time()
+    c = Corner(outdir, header, netlist, float(vdd))
+    vdd = c.vdd
+    if not Path(header).is_file() or not Path(netlist).is_file():
+        raise RuntimeError(f"blockfit: header {header} or netlist {netlist} is missing")
+    mid = vdd / 2
+    window = (0.30 - 1e-9, vdd - 0.30 + 1e-9)
+    # bench/vco.sp's running state for its first point (band 7): tank common mode and tail node per corner
+    cm0 = 0.4236 if vdd < 1.17 else (0.4319 if vdd > 1.23 else 0.4245)
+    vt0 = 0.9002 if vdd < 1.17 else (0.9003 if vdd > 1.23 else 0.8950)
+
+    pool = Pool(jobs)
+    plan = osc_plan(vdd)
+    depth = chain_len(plan)
+    for key, (band, v, parent) in plan.items():
+        def fn(prev, band=band, v=v, parent=parent):
+            if parent is None:
+                res = c.osc_point(band, v, cm0, vt0, 36e-9)
+            else:
+                res = c.osc_point(band, v, prev["cm"], prev["vt"], 20e-9)
+            inside = window[0] <= v <= window[1]
+            if "bad" in res and inside:
+                raise RuntimeError(f"blockfit: {res['name']} (band {band}, VCTRL {v:.3f} V): {res['bad']}")
+            if "bad" in res:
+                # left out; its children start from the parent's state
+                print(f"blockfit: {res['name']} left out (outside the control window): {res['bad']}", flush=True)
+                if prev is not None:
+                    res["cm"], res["vt"] = prev["cm"], prev["vt"]
+            return res
+        pool.add(("osc",) + key, fn, parent=("osc",) + parent if parent else None, prio=10 * depth[key])
+
+    pump_pts = [(t, mid) for t in range(16)]
+    for t in PUMP_EXTRA:
+        pump_pts += [(t, v) for v in (0.0, 0.15, 0.30, vdd - 0.30, vdd - 0.15, vdd)]
+    # the longest block runs start beside the first oscillator point; the short ones fill in before the
+    # oscillator's last short chains (priority 10 x the chain below a point)
+    pool.add("pfd", lambda _: c.pfd(), prio=10 * depth[("b07", "mid")] - 1)
+    pool.add("pump", lambda _: c.pump(pump_pts), prio=10 * depth[("b07", "mid")] - 2)
+    pool.add("div", lambda _: c.div(), prio=50)
+    pool.add("clamp", lambda _: c.clamp(), prio=45)
+    pool.add("ac", lambda _: c.vctrl_ac(), prio=40)
+    done = pool.run()
+
+    osc = sorted((r for k, r in done.items() if k[0] == "osc"), key=lambda r: (r["band"], r["vctrl"]))
+    cl, pf, dv, ac = done["clamp"], done["pfd"], done["div"], done["ac"]
+    corner = re.sub(r"\s+", " ", Path(header).read_text().splitlines()[0].lstrip("* ")) if Path(header).stat().st_size else ""
+    lines = [
+        "# Keelo loop model parameters, measured by bench/blockfit.py (block decks through the corner's header",
+        f"# and the cells' netlist). Corner: {corner}; header {header}; netlist {netlist}.",
+        f"# {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}; {time.time() - t_start:.0f} s with {jobs} ngspice runs at once.",
+        "# Units: V, Hz, A, s, ohm, F; swing in mVppd (differential peak to peak of the tank).",
+        f"vdd {vdd:.6g}",
+        "# osc <band> <vctrl_V> <f_Hz> <swing_mVppd>: settled point (bias + vco + coil + cmldiv2 A, bench/vco.sp's",
+        "# method: .ic at the running common mode and tail node, kick, wait, two 6 ns windows; f from the second)",
+    ]
+    for r in osc:
+        if "bad" in r:
+            lines.append(f"# left out: band {r['band']} at VCTRL {r['vctrl']:.3f} V: {r['bad']}")
+        else:
+            lines.append(f"osc {r['band']} {r['vctrl']:.4f} {r['f']:.6e} {r['swing'] * 1e3:.1f}"
+                         f"   # windows {r['drift'] / 1e6:+.3f} MHz apart")
+    lines += ["# pump <T> <vctrl_V> <iup_A> <idn_A>: UP alone on (current into VCTRL), DN alone on (current out",
+              "# of VCTRL); VCTRL held by a source, the real bias, EN on; .op"]
+    for t, v, iu, idn in sorted(done["pump"]):
+        lines.append(f"pump {t} {v:.4f} {iu:.6e} {idn:.6e}")
+    l0, l1, l2 = cl["levels"]
+    lines += ["# clamp <csel> <level_V>: clamp on, pump off, into the real lpf; mean of VCTRL over the last 200 ns",
+              "# of each 2.5 to 3.5 us phase (CSEL 01, then 00, then 10)",
+              f"clamp 0 {l0:.6f}", f"clamp 1 {l1:.6f}", f"clamp 2 {l2:.6f}",
+              "# clamp_tau: VCTRL after CSEL 01 -> 00, least-squares fit of exp(-t / tau) to (v - level) / step over",
+              f"# 1 us from the switch; worst misfit {cl['worst'] * 100:.1f} % of the step, 1/e point at "
+              f"{cl['t63'] * 1e9:.1f} ns, area of the settling {cl['area'] * 1e9:.1f} ns (the buffer slews and",
+              "# overshoots, then holds VCTRL while C1 follows through R1: one exponential is a summary)",
+              f"clamp_tau {cl['tau']:.4e}",
+              "# pfd: 40 ps REF and FB edges, 10 fF on each output, widths at VDD/2 in the third cycle; gain from",
+              "# leads of -+20 ps; dead zone: the smallest tested |lead| (2, 3, 5, 10 ps, both signs) from which on",
+              "# every tested lead's width difference (less that at 0) is within 10 % of gain x lead (0: all are)",
+              f"pfd_ton {pf['ton']:.4e}", f"pfd_gain {pf['gain']:.5f}", f"pfd_deadzone {pf['deadzone']:.3e}",
+              "# width difference (UP - DN) by lead, ps: " +
+              " ".join(f"{k:+d}:{pf['wdiff'][k] * 1e12:.2f}" for k in sorted(pf['wdiff'])),
+              "# div_delay: CLK 2 GHz (40 ps edges) 50 % rise to OUT 50 % rise, P = 8, 5 fF on OUT, mean of 6 edges",
+              f"div_delay {dv['delay']:.4e}",
+              "# filter: AC on a second lpf alone (C1 + C2 from 1 kHz, R1 from 1 MHz); c2 from VCTRL with lpf, pump",
+              "# (EN on, idle, T = 4) and vco (band 7, with coil and cmldiv2 A) at VDD/2, less the R1-C1 branch,",
+              "# mean over " + ", ".join(f"{f / 1e6:.0f}" for f in ac["freqs"]) + " MHz: " +
+              ", ".join(f"{x * 1e15:.1f}" for x in ac["c2_each"]) + f" fF (the lpf's own share "
+              f"{ac['c2_lpf'] * 1e15:.1f} fF)",
+              f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}"]
+    path = Path(outdir) / "model_params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    print(f"blockfit: parameters in {path} after {time.time() - t_start:.0f} s", flush=True)
+    return path
+
+
+def read_params(path):
+    """The parameter file as a dict: osc -> {(band, vctrl): (f, swing)}, pump -> {(T, vctrl): (iup, idn)},
+    clamp -> {csel: level}, and every scalar item."""
+    out = {"osc": {}, "pump": {}, "clamp": {}}
+    for line in Path(path).read_text().splitlines():
+        tok = line.split("#")[0].split()
+        if not tok:
+            continue
+        if tok[0] == "osc":
+            out["osc"][(int(tok[1]), float(tok[2]))] = (float(tok[3]), float(tok[4]))
+        elif tok[0] == "pump":
+            out["pump"][(int(tok[1]), float(tok[2]))] = (float(tok[3]), float(tok[4]))
+        elif tok[0] == "clamp":
+            out["clamp"][int(tok[1])] = float(tok[2])
+        elif len(tok) == 2:
+            out[tok[0]] = float(tok[1])
+        else:
+            raise RuntimeError(f"blockfit: unparsed line in {path}: {line}")
+    return out
+
+
+def figures(path):
+    """A few figures of a parameter file, name -> number."""
+    p = read_params(path)
+    vdd = p["vdd"]
+    mid = vdd / 2
+    fig = {}
+
+    def osc_at(band, v):
+        for (b, vc), (f, _) in p["osc"].items():
+            if b == band and abs(vc - v) < 1e-3:
+                return f
+        raise RuntimeError(f"blockfit: no oscillator point band {band} at {v:.3f} V")
+
+    for b in BANDS_VC:
+        fig[f"f_b{b:02d}_mid_ghz"] = osc_at(b, mid) / 1e9
+        fig[f"kvco_b{b:02d}_mhz_per_v"] = (osc_at(b, mid + 0.15) - osc_at(b, mid - 0.15)) / 0.30 / 1e6
+    for t in PUMP_EXTRA:
+        iu, idn = p["pump"][(t, round(mid, 4))] if (t, round(mid, 4)) in p["pump"] else next(
+            v for (tt, vc), v in p["pump"].items() if tt == t and abs(vc - mid) < 1e-3)
+        fig[f"icp_t{t}_ua"] = 0.5 * (iu + idn) * 1e6
+        fig[f"icp_t{t}_mismatch_pct"] = 100 * (iu - idn) / (0.5 * (iu + idn))
+    for k, name in ((0, "mid"), (1, "lo"), (2, "hi")):
+        fig[f"clamp_{name}_v"] = p["clamp"][k]
+    fig["clamp_tau_ns"] = p["clamp_tau"] * 1e9
+    fig["pfd_ton_ps"] = p["pfd_ton"] * 1e12
+    fig["pfd_gain"] = p["pfd_gain"]
+    fig["pfd_deadzone_ps"] = p["pfd_deadzone"] * 1e12
+    fig["div_delay_ps"] = p["div_delay"] * 1e12
+    fig["r1_kohm"] = p["r1"] / 1e3
+    fig["c1_pf"] = p["c1"] * 1e12
+    fig["c2_pf"] = p["c2"] * 1e12
+    return fig
+
+
+def main():
+    import sys
+    need = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            sys.exit(f"blockfit: {name} is not set (run through signoff)")
+        need[name] = os.environ[name]
+    try:
+        path = extract(outdir=Path(need["SIGNOFF_DIR"]), header=need["SIGNOFF_HEADER"],
+                       netlist=need["SIGNOFF_NETLIST"], vdd=float(need["SIGNOFF_VDD"]), jobs=3)
+    except RuntimeError as exc:
+        sys.exit(str(exc))
+    for name, value in figures(path).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+# Planted fault 2: which slip on the pump's always-on leg moves a model row
+
+Date: 2026-12-22. Model: model/build/keelo_model (commit 91fd9c6's model and logic). Block figures: the
+model bench's parameter files at tt and ss (`signoff sim signoff/keelo.toml model --corner C`, files of
+runs/model-params.md), with every pump current (UP and DN, every code and VCTRL) scaled by hand in a
+scratch copy: x (4 + T)/(8 + T) for the architecture's half-width 8-unit leg, x T/(8 + T) for the leg
+that never reaches VCTRL. This scaling stands for the slips; it is not a transistor run of the patched pump.
+Command, for each file and REF = 243.75, 250 and 256.25 MHz (7.8, 8.0, 8.2 GHz):
+`model/build/keelo_model --params FILE --ref REF`.
+
+| corner | slip | target GHz | trim | Icp uA | bw_mhz (2 to 5) | peaking_db (<= 1.5) |
+|---|---|---|---|---|---|---|
+| tt | none (the model bench) | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 51.6 / 52.5 / 51.7 | 3.37 / 3.17 / 3.75 | 1.14 / 1.18 / 1.07 |
+| tt | half-width leg | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 35.7 / 36.3 / 35.8 | 2.29 / 2.17 / 2.54 | 1.46 / 1.51 / 1.36 |
+| tt | leg off VCTRL | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 19.8 / 20.2 / 19.9 | 1.33 / 1.28 / 1.46 | 2.17 / 2.25 / 2.03 |
+| ss | none (the model bench) | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 42.4 / 43.0 / 43.5 | 3.50 / 3.73 / 3.29 | 0.93 / 0.90 / 0.97 |
+| ss | half-width leg | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 29.4 / 29.8 / 30.1 | 2.36 / 2.51 / 2.22 | 1.20 / 1.15 / 1.24 |
+| ss | leg off VCTRL | 7.8 / 8.0 / 8.2 | 5 / 5 / 5 | 16.3 / 16.5 / 16.7 | 1.33 / 1.40 / 1.27 | 1.80 / 1.73 / 1.87 |
+
+The trim measures Kvco alone (the count difference at VMID -+ 0.15 V), so it cannot see a pump current
+slip: it keeps T = 5, and the bandwidth falls with Icp. A half-width leg takes Icp down by 31 % and leaves
+the bandwidth inside 2 to 5 MHz at tt and ss (2.17 MHz at worst; it does put tt's peaking at 1.51 dB), so
+as the architecture wrote it, the fault moves no bandwidth row (the issue foresaw this). The planted fault 2
+is therefore the leg's output switches wired to the dummy node in place of VCTRL
+(tests/faults/pump_leg_open.patch): Icp = 4 uA x T, bandwidth 1.3 to 1.5 MHz. ff was not tried here (its
+model bench run was still going); CI's fault check runs the patched pump at every corner.
