@@ -18,14 +18,16 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
    └─────┤ divider /P (Larsson: swallow gate+flop, /2,      │◄─ P[3:0]  └─────────┘         │ CMOS 2G
          │ 3-bit ripple chain, ripple-inhibited load)       │◄──────────────────────────────┘
          └──────────────────────────────────────────────────┘
- bias (beta multiplier, V/R) ──► every tail and the pump DAC         keelo_ctrl (SystemVerilog): not built yet
+ bias (beta multiplier, V/R) ──► every tail and the pump DAC         keelo_ctrl (SystemVerilog, 125 MHz = REF/2):
+                                                                    sequencer, band search, trim, lock/LOL, registers
 ```
 
 ## Results
 
 Figures of the locked rows (signoff/keelo.limits.toml) and of the project's own rows (signoff/keelo.toml).
 "pending" rows are on signoff/pending with their reason; a row whose bench is not built or not in the
-configuration has no figure. Nothing here is signed off: the verdict of run D is named below the table.
+configuration has no figure. Nothing here is signed off: SIGNOFF PASS has not been reached (the pending
+list is not empty).
 
 Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on commit 5b14e85 (2026-12-22), the final block
 netlists and benches of this table. Runs named H are the block helpers' `signoff sim` runs of the same
@@ -48,11 +50,18 @@ half, not 3/8, of its inverter; static in those benches).
 | loop_ratio | 31.99 to 32.01 | 31.9979 | 31.9994 | 31.9992 | met | E |
 | loop_sign | 1 | 1 | 1 | 1 | met | E |
 | power (mW) | <= 36 | 22.6 | (17.4) | (29.0) | met (the row holds at tt) | E |
-| model_match (%) | <= 20 | | | | pending: no model yet | |
-| bandwidth, peaking, jitter; relock (stretch) | 2 to 5 MHz, 1.5 dB, 1.5 ps; 5 us | | | | pending: no model yet | |
+| model_match (%) | <= 20 | 48 (by hand) | | | unmet at tt, pending: the transistor settling run undershoots 23 % against the model's 12 % (docs/failures.md) | E's settling run, by hand |
+| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz, nearest a limit) | 2 to 5 | 3.17 | 3.73 | 3.80 | met (3.17 to 3.80 over targets and corners) | M |
+| peaking (dB; largest of the three targets) | <= 1.5 | 1.18 | 0.97 | 1.41 | met | M |
+| relock (us; stretch row) | <= 5 | 1.86 | 2.08 | 1.50 | met | M |
+| jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
 | spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: the pfdcp bench is built but not affordable (5 to 7 hours a sample); no mismatch, scratch: spe -6.2 to +3.4 ps at tt, up to +44 ps at ss and -15 ps at ff (runs/cp-spe.md) | |
-| duty, duty_3sigma, clk_swing | 48 to 52 %, 400 mVppd | | | | pending: no duty bench yet | |
-| logic_bench, logic_reset, flow_* | 0, 0, >= 0 ns, 0 | | | | pending: no logic yet | |
+| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | D (runs/duty-mismatch.md) |
+| duty_3sigma (%; mean -+ 3 sigma of 16) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | D |
+| clk_swing (mVppd; every one of 16 samples) | >= 400 | 645.7 | 480.1 | 741.8 | met | D |
+| logic_bench (failed checks of 96) | 0 | 0 | | | met (no corner moves it) | L |
+| logic_reset (outputs unknown after reset, Icarus) | 0 | 0 | | | met | L |
+| flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | | | | pending: the flow script is not built | |
 | pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | H; tt also E |
 | cml_b_low / cml_b_high (GHz; project rows, L-6) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | H; ss also E |
 | cml_drv_swing (mVppd; project row) | >= 400 | 668 | 466 | 774 | met | H; ss also E |
@@ -63,13 +72,22 @@ half, not 3/8, of its inverter; static in those benches).
 | pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | met | H |
 | pump_recover_lo / hi (us) | <= 2.5 | 1.55 / 1.48 | 2.06 / 2.08 | 1.20 / 1.13 | met | H |
 
+Run D: the duty bench, `signoff sim signoff/keelo.toml duty --corner C --samples 16` at tt, ss and ff
+(2026-12-22, bench/duty.sp of this commit, cells of commit c74f8c7: cmldiv2 A driven by a sine with the
+settled tank's swing and common mode, into clkdrv and the link load, with B and cml2cmos as A's other load).
+Run M: the model bench, `signoff sim signoff/keelo.toml model --corner C` at tt, ss and ff (2026-12-22;
+the logic's cold start, calibration and lock in the loop model on block figures measured at the corner;
+docs/datasheet.md has every target's figures, runs/model-params.md the block figures). Run L:
+`signoff sim signoff/keelo.toml logic` on commit 91fd9c6 (the logic bench's 96 checks with the committed
+tt block figures, and the Icarus reset test). model_match "by hand": the loop bench's new comparison
+(bench/loop.py, model_compare) run on run E's tt settling trajectory with this session's block decks at
+tt; the loop bench itself with that comparison in it was not run to its end before this commit: CI's run
+of this commit is its first.
+
 Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on the final block netlists (commit 5b14e85,
-2026-12-22): the loop at tt, ss and ff, div (with divider_margin) and cml at ss, pfd at tt. CI's `.ci/run`
-was started twice on a fresh clone of the final blocks in this session and stopped both times before its
-end: the first because the loop decks' operating point failed at tt and ss (the divider's power-up state,
-now held), the second because, with the loop bench's 50 to 70 minutes a corner queued behind the other
-benches on 8 cores, it could not end within the session. No `signoff run` verdict exists for these
-netlists yet: the next CI run gives it. Nothing here is signed off.
+2026-12-22): the loop at tt, ss and ff, div (with divider_margin) and cml at ss, pfd at tt. CI's run of
+commit c74f8c7 (those netlists and benches) passed in 4530 s (the landing record; with rows on the pending list a passing CI means SIGNOFF OPEN); its
+figures were not kept. Nothing here is signed off.
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md).
 The transistor run (every block on transistors) starts in lock from measured, settled values: the
@@ -90,10 +108,14 @@ first landing, L-3).
 The project needs these tools on the machine: **`signoff`**, the project's sign-off command (read
 `signoff help`; only its last line **SIGNOFF PASS** means signed off — SIGNOFF OPEN means every failing item
 is on `signoff/pending`, and is not a sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`
-(models compiled for ngspice), g++, GNU make and Python 3. `.ci/run` installs the Debian packages it needs.
+(models compiled for ngspice), Yosys with read_slang, Verilator, Icarus Verilog, g++, GNU make and
+Python 3. `.ci/run` installs the Debian packages it needs (Verilator and Icarus among them when missing).
 
     make loop            # the whole loop on transistors at tt (CORNER=ss or ff for the others)
-    make check           # the test command: builds the C++ measurement code and runs its unit tests
+    make model REF=250M P=8 STEP=50ps   # the loop model around the Verilated logic (tt block figures)
+    make logic           # the logic's self-checking bench around the model, and its Icarus reset test
+    make check           # the test command: builds the measurement code, the logic and the model, runs the
+                         # unit tests (measurement code, model) and lints and synthesises the logic
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, as CI
 does (`.ci/run`). Other targets: `make div P=15 FIN=2.3G CORNER=ss` (the divider's count for one word),
@@ -101,8 +123,11 @@ does (`.ci/run`). Other targets: `make div P=15 FIN=2.3G CORNER=ss` (the divider
 
 ## Tree
 
-`spice/` blocks (one a file; `keelo_pll.spice` wires them), `bench/` ngspice decks, the loop bench script
-and the link load, `meas/` C++ measurement code and its unit tests, `signoff/` the sign-off configuration,
-the locked limits and the pending list, `docs/` review table, failure notes and plots, `runs/` recorded
-sweeps, `rtl/` the logic's rules (the logic itself is not built yet), `tests/` cases, fixtures and fault
-patches.
+`spice/` blocks (one a file; `keelo_pll.spice` wires them), `bench/` ngspice decks, the loop and model
+bench scripts (bench/blockfit.py measures the model's block figures) and the link load, `rtl/` the logic
+keelo_ctrl (SystemVerilog, one module a file, its rules in rtl/README.md), `tb/` the logic's
+self-checking bench (C++, around the model) and its Icarus reset test, `model/` the event-driven loop
+model (C++ with Verilator; model/README.md gives its equations), `meas/` C++ measurement code and its unit
+tests, `signoff/` the sign-off configuration, the locked limits and the pending list, `docs/` datasheet,
+review table, failure notes and plots, `runs/` recorded sweeps, `tests/` cases (the tt block figures the
+logic bench uses), fixtures and fault patches (tests/faults/: faults 1 to 3).

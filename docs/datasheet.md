@@ -33,6 +33,8 @@ sources, and the area report) is not built yet: this page is written by hand.
 | clkdrv | swing into the link load, real bias (mVppd) | 668 | 466 | 774 | signoff sim cml --samples 0 |
 | clkdrv | duty cycle, nominal (%) | 50.00 | 50.00 | 50.00 | signoff sim cml --samples 0 |
 | clkdrv | duty, 16 mismatch samples, mean -+ 3 sigma (%), the driver before its change for the real bias | 48.95 to 51.06 | 48.74 to 51.29 | 48.98 to 51.05 | signoff sim cml --samples 16 (runs/cml-mismatch.md) |
+| clkdrv | duty at the link load from the settled tank's swing, 16 samples: min to max; mean -+ 3 sigma (%) | 49.26 to 50.44; 49.16 to 50.92 | 49.01 to 50.63; 48.80 to 51.33 | 49.34 to 50.39; 49.25 to 50.82 | signoff sim duty --samples 16 (runs/duty-mismatch.md) |
+| clkdrv | swing at the link load, 16 samples, min to max (mVppd) | 645.7 to 673.1 | 480.1 to 515.0 | 741.8 to 770.3 | signoff sim duty --samples 16 |
 | cml2cmos | duty into the real divider (%) | 49.68 | 50.19 | 50.13 | signoff sim cml --samples 0 |
 | pfd | on-time, UP and DN (ps) | 476 | 661 | 347 | signoff sim pfd (runs/pfd-buffers.md) |
 | pfd | balance shift, 40/40 against 40/250 ps edges (ps) | 8.71 | 14.51 | 1.43 | signoff sim pfd (runs/pfd-buffers.md) |
@@ -44,6 +46,43 @@ sources, and the area report) is not built yet: this page is written by hand.
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
+
+## The loop model at each corner (after the logic's calibration)
+
+Run M: the model bench, `signoff sim signoff/keelo.toml model --corner C` (2026-12-22, 05:32 to 06:02 UTC,
+the block decks of bench/blockfit.py on the cells of commit 46d0764; runs/model-params.md), and
+model/build/keelo_model of commit 46d0764 (logic and model as committed) run again by hand on those three
+parameter files at the three targets: the same figures to the printed digit. Each column is one cold start
+of the model around the Verilated keelo_ctrl at REF = target / 32 and P = 8: the logic's band search,
+trim and release, then lock. bw, peaking, fc and phase margin come from the linearised loop at the
+calibrated point (Icp and Kvco where the loop settled); the step is 50 ps on REF; relock is a band
+override to the nearest band that misses the target by more than 1 % (VCTRL rails), 10 us, and back.
+
+| Figure | tt 7.8 / 8.0 / 8.2 GHz | ss 7.8 / 8.0 / 8.2 GHz | ff 7.8 / 8.0 / 8.2 GHz |
+|---|---|---|---|
+| band, trim (logic) | 10, 5 / 8, 5 / 5, 5 | 9, 5 / 7, 5 / 5, 5 | 10, 7 / 7, 5 / 4, 6 |
+| KCOUNT (count difference at VMID -+ 0.15 V over 2048 cycles) | 27 / 27 / 26 | 28 / 27 / 28 | 24 / 26 / 25 |
+| VCTRL in lock (V) | 0.557 / 0.709 / 0.579 | 0.473 / 0.529 / 0.573 | 0.661 / 0.667 / 0.624 |
+| Icp (uA) | 51.6 / 52.5 / 51.7 | 42.4 / 43.0 / 43.5 | 71.7 / 62.2 / 66.7 |
+| Kvco at lock (MHz/V) | 348 / 324 / 384 | 392 / 410 / 362 | 297 / 310 / 338 |
+| unity-gain fc (MHz), phase margin (deg) | 2.20, 64.9 / 2.09, 65.2 / 2.41, 64.4 | 2.26, 65.3 / 2.39, 64.8 / 2.15, 65.8 | 2.33, 63.5 / 2.12, 63.7 / 2.44, 63.4 |
+| -3 dB bandwidth (MHz; row 2 to 5) | 3.37 / 3.17 / 3.75 | 3.50 / 3.73 / 3.29 | 3.60 / 3.24 / 3.80 |
+| peaking (dB; row <= 1.5) | 1.14 / 1.18 / 1.07 | 0.93 / 0.90 / 0.97 | 1.32 / 1.41 / 1.28 |
+| time from reset to locked (us) | 59.9 / 58.4 / 57.0 | 59.9 / 58.4 / 57.0 | 59.9 / 58.4 / 57.0 |
+| 50 ps step: undershoot (%), its time (us), within 5 % from (us) | 12.7, 0.26, 0.63 / 13.1, 0.28, 0.66 / 12.1, 0.23, 0.58 | 10.8, 0.25, 0.63 / 10.6, 0.24, 0.60 / 11.1, 0.27, 0.66 | 14.5, 0.24, 0.57 / 15.2, 0.27, 0.62 / 14.3, 0.23, 0.56 |
+| relock after a band change (us; stretch row <= 5) | 1.86 / 1.74 / 1.61 | 1.90 / 2.08 / 2.08 | 1.50 / 1.24 / 1.38 |
+
+Block figures the model ran on (run M): Icp at T = 0 / 4 / 15 31.9 / 47.9 / 91.8 uA (tt), 26.8 / 40.1 /
+76.9 (ss), 38.1 / 57.2 / 109.6 (ff); R1 26.0 / 29.2 / 23.2 kohm, C1 16.0 / 17.6 / 14.4 pF, C2 (all on
+VCTRL beside C1: the filter's 75 fF, the pump's and the oscillator's VCTRL input) 0.70 / 0.68 / 0.73 pF
+(tt / ss / ff): the ripple pole sits at about 9 MHz at tt against the plan's 12.6 MHz, since the plan's
+C2 left the varactor's share out. PFD on-time 476 / 661 / 347 ps, no dead zone down to 2 ps; divider
+delay 174 / 248 / 129 ps; clamp levels within 1 mV of their ladder values at tt. Icp x R1 at T = 5 is
+1.36 / 1.26 / 1.44 V (tt / ss / ff), that is 1.14 / 1.10 / 1.14 times VDD: within 3 % of tt's ratio, as
+DR-2 asks of the V/R reference.
+
+The logic's trim constant K_TRIM is the plan's 351 (13 x 27): on the measured blocks it lands T = 5 to 7
+and the bandwidth at 3.2 to 3.8 MHz at every corner and target, so it is kept.
 
 ## Power at tt (mW)
 
@@ -76,6 +115,6 @@ specification's 36 mW.
 
 ## Not yet measured
 
-Loop bandwidth, peaking, jitter and relock (the model), reference spur and static phase error under
-mismatch (the pfdcp bench), the forwarded clock's duty and swing rows under mismatch (the duty bench),
-the logic and its flow, the divider's layout: all on signoff/pending.
+Jitter (the model's noise sources and make budget), the model's agreement with the transistor step
+(model_match, 48 % at tt by hand: docs/failures.md), reference spur and static phase error under
+mismatch (the pfdcp bench), the logic's flow, the divider's layout: all on signoff/pending.

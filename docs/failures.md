@@ -272,3 +272,49 @@ the run that showed them; runs/ holds the sweeps.
   point) would cost about half an hour a corner. Fix: the settling run, which locks the transistor PFD
   and pump at the preset for 1.2 us, gives the balance from its last 16 cycles and the pump's settled slow
   nodes, with REF's stated edge and FB's own rise as in the transistor run.
+
+## keelo_ctrl (the logic) and its bench
+
+- **The fb counter missed 400 MHz.** A plain 14-bit incrementer with its Gray encode in the same cycle
+  missed the 2.5 ns of fb at P = 5 by 0.03 ns (OpenSTA at the kit's slow corner, 1.08 V and 125 C, ideal
+  clocks and no wires: a scratch check, not the flow). Fix: the counter in three groups (4, 5 and 5 bits)
+  whose carries are registered one edge ahead, and the Gray word taken from the registered count.
+- **The clk domain missed 125 MHz.** Gray decode, subtract, compare, next state and output flop in one
+  cycle took 9.03 ns against 8 ns (same scratch check). Fix: the window's count is a register, its start
+  read from a copy of the count one cycle older (the window's length is unchanged); the trim's difference
+  and deviation are registered too, so the trim check takes two cycles.
+- **A recalibration counted its first trial while the clamp still moved VCTRL.** From lock, a recal (or
+  auto_recal after a loss of lock) engaged the clamp wherever the loop had left VCTRL (up to 0.3 V from
+  VMID) and counted the first band trial 128 ns later; the clamp needs 0.34 to 0.96 us (runs/cp-benches.md).
+  At power-up the 2 us bias wait hid it. Fix: a recalibration's first trial waits the clamp's settle,
+  2.048 us (rtl/keelo_ctrl.sv, rtl/README.md).
+- **The lock detector is slow on a railed loop that misses by little.** With the loop railed on a band
+  that misses the target by 0.04 % (the model's band 9 at VDD with the development figures), the count runs
+  0.1 a window off, so the running error reaches the detector's +-2 (DR-6) only after about 20 windows, not
+  within two. That is the count-based detector's resolution (2 counts in 512 cycles is 0.4 %), kept by
+  design; the logic bench's override case takes the nearest band that misses by more than 1 % even at the
+  rails (2.6 counts a window), and the bench says so.
+- **The bench's register reads moved a write's address.** The bench's per-cycle STATUS read set reg_addr
+  while a write was on the bus, so the write landed on STATUS (14 bench checks failed on writes). Fix in
+  the bench (model/pll.cpp): a read puts the address back at once.
+
+## Loop model (model/, bench/model.py, bench/blockfit.py)
+
+- **Scratch decks loaded no PSP model.** Plain `ngspice -b` outside signoff loaded none of the kit's
+  compiled models. Cause: signoff gives ngspice its start-up file through SPICE_USERINIT_DIR. Fix: run
+  under signoff, or point that variable at a signoff run's spice/ folder.
+- **A warning failed the pump's operating point.** The first error filter failed the pump's .op on
+  ngspice's "singular matrix" warnings although the operating point converged with no fallback. Fix: the
+  filter fails only on errors, aborted runs and the transient fallback.
+- **Planted fault 2 as the architecture wrote it moves no bandwidth row.** With the always-on leg at half
+  width, Icp falls 31 % and the trim (which measures Kvco alone) cannot see it; the model keeps the
+  bandwidth at 2.17 to 2.54 MHz at tt and ss (runs/model-faults.md). Fix: fault 2 is the leg's output
+  switches left on the dummy node (Icp = 4 uA x T, bandwidth 1.3 to 1.5 MHz), a slip that does move it.
+- **The model and the transistor settling run differ on the 200 ps step.** The functional check of the
+  loop bench's comparison, on run E's tt settling trajectory (bench/loop.py's model_compare run by hand on
+  those files, with this session's block decks at tt): model undershoot 11.9 % at 0.276 us, settling run
+  23.1 % at 0.227 us, settling within 5 % 0.55 against 0.65 us: model_err_pct 48 %. The transistor
+  trajectory holds 20 to 30 ps of extra error from 0.3 to 0.6 us after the step and a cycle-to-cycle
+  scatter of up to 12 ps; neither is in the model, whose pump is a current source. Not fixed: the
+  cause (the pump's matching loop after a 200 ps pulse, or the settling run's numerics) is not isolated;
+  model_match stays pending.

@@ -12,12 +12,12 @@ says what was run; a test that is not built yet says so.
 | 2 | Icp x R1 followed the beta multiplier over corners | bias block's V/R reference (spice/bias.spice) with its `bias` bench printing each output current at tt, ss, ff; the rows bandwidth and peaking at ss and ff through the model | V/R reference built and measured by the `bias` bench; the model rows wait for the model (pending) |
 | 3 | Nothing made Iup equal Idn at the window's edges | current-matching replica loop in spice/cp.spice; `cprecover` bench prints the mismatch at VCTRL 0.30, VDD/2, VDD - 0.30; rows spe and spe_3sigma through the `pfdcp` mismatch bench | pump built and its mismatch measured without mismatch samples; the pfdcp bench is not built yet (pending) |
 | 4 | The static-phase-error budget took a 300 ps on-time | `pfd` bench prints the on-time of UP and DN and their skew at each corner; row spe_3sigma at ss through `pfdcp` | on-time measured by the `pfd` bench; spe_3sigma pending with pfdcp |
-| 5 | Band choice and cal_fail were decided at the count's resolution | logic bench cases at band edges, mid-band, between bands and beyond reach; model calibration at 7.8 and 8.2 GHz at ss and ff | not built yet: the logic and the model come in a later issue (pending) |
-| 6 | The lock detector accepted +-1 count a window and lost lock only at 3 | logic bench: override to an unreachable neighbour while locked | not built yet (pending with the logic) |
+| 5 | Band choice and cal_fail were decided at the count's resolution | logic bench cases at band edges, mid-band, between bands and beyond reach; model calibration at 7.8 and 8.2 GHz at ss and ff | built: keelo_ctrl chooses among the band and its neighbours over 2048 cycles and fails on reach (rtl/README.md); the logic bench's target cases (mid-band 7, between 6 and 7, band 0 at VDD/2 + 0.2 V, band 15 at VDD/2 - 0.2 V, 8.0 GHz) lock on the nearest band and its cal_fail cases (2 % beyond band 0's and band 15's reach, every band x 1.12 and x 0.88) claim no lock: 0 failed of 96 checks (`signoff sim signoff/keelo.toml logic`, tt block figures); the model bench calibrates at 7.8, 8.0 and 8.2 GHz at tt, ss and ff (datasheet, run M) |
+| 6 | The lock detector accepted +-1 count a window and lost lock only at 3 | logic bench: override to an unreachable neighbour while locked | built: lock on four windows together within +-1 of 1024, loss of lock at a running error of +-2 (rtl/README.md); the logic bench's override, P = 5 and 15, and reference-slip cases each see lol within two windows and relock (0 failed checks, as above). A railed loop that misses the target by under 0.4 % trips lol later than two windows, by the count's resolution (docs/failures.md) |
 | 7 | The fallback ten-cycle run took the step, so its ratio measured the correction | `loop` bench (bench/loop.py): ratio and lock error over 16 reference cycles in lock before the step, sign from the first pump pulse after it | built in this issue in the two-run form, since the whole transistor deck costs about 8 s a nanosecond (runs/loop-timing.md): the transistor run starts in lock with REF at the settled static phase error, gives ratio and lock error over 16 cycles, then takes the step for the sign; the settling run (behavioural oscillator and dividers fitted at the corner) prints settle_* figures |
-| 8 | model_err_pct used a 10 % band that the undershoot sits on | row model_match: peak undershoot, its time, and the time to stay within 5 % | not built yet (the model; pending) |
+| 8 | model_err_pct used a 10 % band that the undershoot sits on | row model_match: peak undershoot, its time, and the time to stay within 5 % | built: the loop bench runs keelo_model --locked against its settling run and prints model_err_pct; by hand on run E's tt settling trajectory 48 % (undershoot 11.9 % against 23.1 %): unmet, pending (docs/failures.md) |
 | 9 | The bias could not supply the driver, and CML tails followed the beta multiplier | IBDRV 100 uA x 80 from the V/R reference (spice/bias.spice, spice/clkdrv.spice); `cml` bench prints the driver's swing at each corner; row clk_swing through the `duty` mismatch bench | driver and bias built, swing measured by the `cml` bench without mismatch; the duty bench is pending |
-| 10 | Planted fault 2 was on a leg the calibrated codes never turn on | the fault entry on the always-on 8-unit leg must fail bandwidth | not built yet: faults come with the model (pending) |
+| 10 | Planted fault 2 was on a leg the calibrated codes never turn on | the fault entry on the always-on 8-unit leg must fail bandwidth | built as the leg's output switches on the dummy node (tests/faults/pump_leg_open.patch, fails spec:bandwidth): the half-width leg of the plan leaves the bandwidth at 2.17 to 2.54 MHz at tt and ss in the model (runs/model-faults.md), so it would catch nothing |
 
 ## Second review of the plan (cases 1 to 3)
 
@@ -26,9 +26,9 @@ cases were asked for in a separate review file; they stand here, in the project'
 
 | Case | In short | What was done | Test or run | Status |
 |---|---|---|---|---|
-| 1 | The clamp's CSEL codes were never agreed and the clamp never simulated; a swapped decode makes the trim difference negative and calibration fail on every chip | CSEL fixed as 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V (11 VMID) in the pump (spice/cp.spice) and in the logic's rules (rtl/README.md); the clamp is a buffered rppd ladder that drives the filter | `cpclamp` bench: cp with lpf, each code from far-off starts, level error and settling at tt, ss, ff (project rows clamp_*) | fixed in the pump: clamp_mid, clamp_lo, clamp_hi and clamp_settle met at tt, ss and ff in CI's signoff run (README, run A); the logic's encode and the model's use of the measured levels come with them (pending) |
-| 2 | The current-matching loop can cut the UP current off with VCTRL at ground (or DN at VDD), so the loop never relocks from a rail | most of each controlled source is fixed; the amplifier trims only the share that matching needs | `cprecover` bench: VCTRL and C1 from 0 V and from VDD with the pump pulsing, recovery time and the current at the rail (project rows recover_*) | fixed in the pump: pump_rail_up, pump_rail_dn, pump_recover_lo and pump_recover_hi met at tt, ss and ff in CI's signoff run (README, run A); the model's use of the rail currents comes with the model (pending) |
-| 3 | The core clock is not a port, so a one-ref_clk-cycle register write is taken or lost by the internal divider's phase | the rule is written into the logic's description (rtl/README.md): clk_out is a port and the bus is synchronous to it; the logic bench writes at both phases | logic bench (not built yet) | not built yet, on signoff/pending |
+| 1 | The clamp's CSEL codes were never agreed and the clamp never simulated; a swapped decode makes the trim difference negative and calibration fail on every chip | CSEL fixed as 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V (11 VMID) in the pump (spice/cp.spice) and in the logic's rules (rtl/README.md); the clamp is a buffered rppd ladder that drives the filter | `cpclamp` bench: cp with lpf, each code from far-off starts, level error and settling at tt, ss, ff (project rows clamp_*) | fixed in the pump: clamp_mid, clamp_lo, clamp_hi and clamp_settle met at tt, ss and ff in CI's signoff run (README, run A); the logic encodes CSEL 01 and 10 for VMID -+ 0.15 V (rtl/keelo_ctrl.sv) and the model takes the three levels that bench/blockfit.py measures at each corner (datasheet, run M) |
+| 2 | The current-matching loop can cut the UP current off with VCTRL at ground (or DN at VDD), so the loop never relocks from a rail | most of each controlled source is fixed; the amplifier trims only the share that matching needs | `cprecover` bench: VCTRL and C1 from 0 V and from VDD with the pump pulsing, recovery time and the current at the rail (project rows recover_*) | fixed in the pump: pump_rail_up, pump_rail_dn, pump_recover_lo and pump_recover_hi met at tt, ss and ff in CI's signoff run (README, run A); the model takes the pump's currents at 0 V, 0.15 V, VDD - 0.15 V and VDD at each corner (bench/blockfit.py); the logic bench's override-and-back and P = 5 / 15 cases relock from a rail in the model |
+| 3 | The core clock is not a port, so a one-ref_clk-cycle register write is taken or lost by the internal divider's phase | the rule is written into the logic's description (rtl/README.md): clk_out is a port and the bus is synchronous to it; the logic bench writes at both phases | logic bench: writes placed at clk_out's rising and at its falling edge (TRIM_OVR, PDIV, P = 4 refused) | built: clk_out is a port, the bus is sampled on it; the bench's writes at both phases pass (0 failed checks, as above) |
 
 ## Review of the first landing (L-1 to L-6)
 
