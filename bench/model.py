@@ -70,7 +70,7 @@ def main():
     if build.returncode != 0 or not MODEL.exists():
         fail(f"cannot build the model: {build.stdout}{build.stderr}")
     params = blockfit.extract(outdir=out, header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
-                              vdd=float(env("SIGNOFF_VDD")), jobs=3)
+                              vdd=float(env("SIGNOFF_VDD")), jobs=2)   # 2 ngspice runs at once: signoff runs the corners side by side
     print(f"model: parameters in {params}", flush=True)
     res = {tag: run_model(params, tag, f, out) for tag, f in TARGETS}
     for tag, figs in res.items():
