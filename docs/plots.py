@@ -5,6 +5,8 @@ writes small PNGs; the plots are committed with this script, the waveforms never
     python3 docs/plots.py tuning DIR      DIR holds vco_bNN_lo.dat / _hi.dat of one vco bench run
     python3 docs/plots.py lock DIR [--traj settle_traj.csv]   a trajectory of one loop bench run
     python3 docs/plots.py behav DIR       DIR holds loop_behav_traj.csv of make loop-behav
+    python3 docs/plots.py step DIR        DIR holds a loop bench run's settle_traj.csv and model_traj.txt
+                                          (the model against the settling run on the same step, DR-8)
 
 Each figure's title names the run it came from (the argument --run "...").
 """
@@ -64,9 +66,35 @@ def lock(args):
     fig.savefig(OUT / args.png)
 
 
+def step(args):
+    """The settling run's REF - FB and the model's (keelo_model --locked) on the same 200 ps step."""
+    d = Path(args.dir)
+    rows = list(csv.reader(open(d / "settle_traj.csv")))[1:]
+    ts = [float(r[0]) * 1e6 for r in rows]
+    es = [float(r[1]) for r in rows]
+    tm, em = [], []
+    for line in open(d / "model_traj.txt"):
+        if line.startswith("#") or not line.strip():
+            continue
+        t, e, _ = line.split()
+        tm.append(float(t) * 1e6)
+        em.append(float(e) * 1e12)
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    ax.plot(ts, es, ".", ms=2, label="settling run (transistor PFD, pump, filter)")
+    ax.plot(tm, em, "-", lw=1, label="model (keelo_model --locked)")
+    ax.axhspan(-10, 10, color="0.9", zorder=0, label="5 % of the step")
+    ax.set_xlim(0.25, max(ts))
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("REF - FB at the PFD (ps)")
+    ax.set_title(f"200 ps step ({args.run})", fontsize=8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "model_step.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "lock", "behav"])
+    parser.add_argument("what", choices=["tuning", "lock", "behav", "step"])
     parser.add_argument("dir", nargs="?", default=".")
     parser.add_argument("--run", required=True, help="the run that made the data, for the title")
     parser.add_argument("--logs", nargs="*", default=[], help="tuning: keelo_meas vco outputs, one a corner")
@@ -79,6 +107,8 @@ def main():
     elif args.what == "lock":
         args.traj, args.png = args.traj or "loop_traj.csv", "lock.png"
         lock(args)
+    elif args.what == "step":
+        step(args)
     else:
         args.traj, args.png = "loop_behav_traj.csv", "lock_behav.png"
         lock(args)

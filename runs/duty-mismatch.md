@@ -1,6 +1,6 @@
 # duty: the forwarded clock's duty cycle and swing at the link load, 16 fixed-seed samples a corner
 
-Date: 2026-12-22, 05:24 to 06:40 UTC. Deck: bench/duty.sp as of this record (new). Cells: spice/cmldiv2.spice,
+Date: 2026-12-22, 05:24 to 06:38 UTC. Deck: bench/duty.sp as of this record (new). Cells: spice/cmldiv2.spice,
 spice/clkdrv.spice, spice/bias.spice, spice/cml2cmos.spice and bench/link_load.spice as of commit c74f8c7
 (unchanged since 94bc1a2), unmodified in the work tree.
 
@@ -39,8 +39,8 @@ sample.
 
 | corner | duty_pct min / max | mean | sigma | mean - 3 sigma / mean + 3 sigma | swing_mvppd min / max | mean | sigma | mean -+ 3 sigma | wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 49.264 / 50.440 | 50.040 | 0.294 | 49.157 / 50.922 | 645.7 / 673.1 | 660.4 | 6.6 | 640.5 / 680.2 | 13 min 04 s |
-| ss (1.14 V, 125 C) | 49.008 / 50.632 | 50.065 | 0.423 | 48.798 / 51.333 | 480.1 / 515.0 | 498.3 | 10.6 | 466.5 / 530.2 | 12 min 47 s |
+| tt (1.20 V, 27 C) | 49.264 / 50.440 | 50.040 | 0.294 | 49.157 / 50.922 | 645.7 / 673.1 | 660.4 | 6.6 | 640.5 / 680.2 | 13 min 04 s (rerun 13 min 12 s) |
+| ss (1.14 V, 125 C) | 49.008 / 50.632 | 50.065 | 0.423 | 48.798 / 51.333 | 480.1 / 515.0 | 498.3 | 10.6 | 466.5 / 530.2 | 12 min 47 s (rerun 11 min 43 s) |
 | ff (1.26 V, -40 C) | 49.340 / 50.393 | 50.034 | 0.262 | 49.249 / 50.818 | 741.8 / 770.3 | 757.7 | 6.8 | 737.3 / 778.1 | 14 min 29 s |
 
 Every row is met at every corner: duty, duty_3sigma and clk_swing, "met on the schematic" in signoff's
@@ -139,7 +139,7 @@ about 0.002 % of duty; dduty_pct's steps of 0.0005 % are that resolution.
 2. tt, ss (05:24 to 05:52): the deck as recorded but for the diagnostic ibdrv_ua (the bias current into the
    driver), printed with its sign inverted (-100 uA); kept as build/duty/tt_first and build/duty/ss_first.
 3. ff (05:53 to 06:08) on the recorded deck (ibdrv_ua 116 to 122 uA at ff).
-4. tt and ss again on the recorded deck (build/duty/tt, build/duty/ss; 06:11 to 06:40, tt 13 min 12 s):
+4. tt and ss again on the recorded deck (build/duty/tt, build/duty/ss; 06:11 to 06:38; tt 13 min 12 s, ss 11 min 43 s):
    every figure identical to run 2's, sample by sample, but ibdrv_ua's sign (fixed seeds). ibdrv_ua over
    the samples: 98.7 to 102.8 uA at tt, 83.8 to 87.0 at ss, 116.4 to 121.5 at ff (the V/R law's corners).
 
