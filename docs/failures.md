@@ -273,6 +273,15 @@ the run that showed them; runs/ holds the sweeps.
   and pump at the preset for 1.2 us, gives the balance from its last 16 cycles and the pump's settled slow
   nodes, with REF's stated edge and FB's own rise as in the transistor run.
 
+## duty bench
+
+- **A swing read early reads high.** clkdrv's mirror gate (the common gate of its 120 tail units) moves 2 to
+  4 mV as the clock's ripple starts and recovers with 16 ns (tt, ff) to 21 ns (ss); a swing read a few ns
+  after the start is 3 to 4 % above its settled value (scratch runs of bench/duty.sp, 40 and 80 ns). Fix
+  in the duty bench: figures from 76 ns, and two windows (60 and 76 ns) that must agree within 0.02 % of
+  duty and 1 mV of swing, else the run is void. The cml bench still reads at 6 to 8 ns (pending,
+  cml_swing_settle).
+
 ## keelo_ctrl (the logic) and its bench
 
 - **The fb counter missed 400 MHz.** A plain 14-bit incrementer with its Gray encode in the same cycle
