@@ -130,15 +130,18 @@ void Params::build(bool whole) {
     }
 }
 
-// Linear interpolation in the band index between the bands measured over VCTRL.
-double Params::s_at(int band, double v) const {
-    auto hi = s_band_.lower_bound(band);
-    if (hi == s_band_.end()) return interp(std::prev(hi)->second, v);
-    if (hi->first == band || hi == s_band_.begin()) return interp(hi->second, v);
+// Linear interpolation between the curves measured over VCTRL at a few codes (bands or trim codes):
+// linear in the code between the nearest measured ones, flat beyond the ends.
+double interp_codes(const std::map<int, std::vector<std::pair<double, double>>>& m, int code, double v) {
+    auto hi = m.lower_bound(code);
+    if (hi == m.end()) return interp(std::prev(hi)->second, v);
+    if (hi->first == code || hi == m.begin()) return interp(hi->second, v);
     auto lo = std::prev(hi);
-    double w = double(band - lo->first) / double(hi->first - lo->first);
+    double w = double(code - lo->first) / double(hi->first - lo->first);
     return (1 - w) * interp(lo->second, v) + w * interp(hi->second, v);
 }
+
+double Params::s_at(int band, double v) const { return interp_codes(s_band_, band, v); }
 
 double Params::f_osc(int band, double v) const {
     band = std::clamp(band, 0, 15);
@@ -154,12 +157,7 @@ double Params::kvco(int band, double v) const {
 }
 
 double Params::shape(const std::map<int, std::vector<std::pair<double, double>>>& m, int trim, double v) const {
-    auto hi = m.lower_bound(trim);
-    if (hi == m.end()) return interp(std::prev(hi)->second, v);
-    if (hi->first == trim || hi == m.begin()) return interp(hi->second, v);
-    auto lo = std::prev(hi);
-    double w = double(trim - lo->first) / double(hi->first - lo->first);
-    return (1 - w) * interp(lo->second, v) + w * interp(hi->second, v);
+    return interp_codes(m, trim, v);
 }
 
 double Params::i_up(int trim, double v) const {

@@ -68,5 +68,7 @@ class Params {
 
 // Piecewise-linear interpolation in sorted (x, y) points, flat beyond the ends.
 double interp(const std::vector<std::pair<double, double>>& pts, double x);
+// The same over a curve for each of a few codes, linear in the code between the measured ones.
+double interp_codes(const std::map<int, std::vector<std::pair<double, double>>>& m, int code, double v);
 
 }  // namespace keelo
