@@ -74,8 +74,9 @@ CDV ck2 0 {cdiv}
 * symmetry breakers, on at the operating point and off after 200 ps (as in the cml bench)
 IKA a4p 0 pwl(0 300u 200p 300u 210p 0)
 IKB b2p 0 pwl(0 300u 200p 300u 210p 0)
-* 2 ps steps (62 a cycle of the 8 GHz tank); only the last 21 ns are kept
-.tran 2p 79n 58n 2p
+* 4 ps steps (31 a cycle of the 8 GHz tank); only the last 21 ns are kept. Against 2 ps steps, ss with no
+* mismatch: duty 49.998 % both, swing 500.82 against 501.16 mVppd, 40 s against 73 s a run (runs/duty-mismatch.md)
+.tran 4p 79n 58n 4p
 .control
 * no transient operating point: if Newton, gmin and source stepping all fail, the run fails
 optran 1 1 1 0 1n 0

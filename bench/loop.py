@@ -48,6 +48,7 @@ keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice r
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -264,10 +265,14 @@ def calibrate():
 
     # Kvco and the lock voltage from the settled state
     pts, states = [(VMID, f1)], {VMID: slow}
+    # the slow nodes' settled values move with VCTRL (the varactor gates' bias): a whole settling run for
+    # each point, started from the VMID state; the two points run side by side (CI's time)
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(osc_run, f"cal_kvco{k}", band, v, preset(slow), T_OSC)
+                for k, v in enumerate((VMID - 0.15, VMID + 0.15))]
+        kvco_runs = [r.result() for r in runs]
     for k, v in enumerate((VMID - 0.15, VMID + 0.15)):
-        # the slow nodes' settled values move with VCTRL (the varactor gates' bias): a whole settling run
-        # for each point, started from the VMID state
-        fk, fk0, _, state = osc_run(f"cal_kvco{k}", band, v, preset(slow), T_OSC)
+        fk, fk0, _, state = kvco_runs[k]
         if abs(fk - fk0) > OSC_DRIFT:
             fail(f"cal_kvco{k}: {(fk - fk0) / 1e6:.2f} MHz between its last two windows: not settled")
         pts.append((v, fk))
@@ -590,7 +595,10 @@ def main():
     # it gives the transistor PFD and pump's balance and the pump's settled state.
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
     spe, pump_state = settle(band, trim, fit, vset, shift, fb_rise)
-    model_compare(band, trim, fit, shift, vset)
+    # the model's comparison with the settling run needs nothing of the transistor run: it runs beside it
+    # (CI's time); its failure fails the bench at the end
+    side = ThreadPoolExecutor(1)
+    compared = side.submit(model_compare, band, trim, fit, shift, vset)
 
     # The transistor run's own start: the last pre run's presets with the pump's settled state added.
     ic = presets(pump_state)
@@ -618,6 +626,8 @@ def main():
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
                     "--tstep", f"{T_STEP:.6e}", "--lead", "--traj", str(DIR / "loop_traj.csv")])
     print(out.strip())
+    compared.result()
+    side.shutdown()
     print("note: lock_err_ps, ratio and power_mw: the transistor run, 16 cycles in lock before the step; "
           "sign: its first pump pulse after the 200 ps step; settle_*: the settling run (DR-7 two-run form)")
 

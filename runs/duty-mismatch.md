@@ -154,3 +154,12 @@ about 0.002 % of duty; dduty_pct's steps of 0.0005 % are that resolution.
   cml_drv_swing) at 6 to 8 ns, before clkdrv's mirror gate has settled; in this deck the swing at 6 to 8 ns
   read about 2.6 to 3.9 % above its settled value (no-mismatch runs and tt sample 1). Its duty reading at 6 ns is
   within 0.02 % of settled here.
+
+## Step size for CI's time (2026-12-22, 06:58 UTC)
+
+The duty rows' 48 runs come before the loop's in the sign-off's row order, so their cost delays the loop
+bench's start in CI. The deck's transient step went from 2 ps to 4 ps (maximum and print step). Compared
+at ss with no mismatch (`signoff sim signoff/keelo.toml duty --corner ss --samples 0`, one run each, the
+machine otherwise idle): duty_pct 49.998 % with either step, swing_mvppd 500.82 (4 ps) against 501.16
+(2 ps) mVppd, dduty and dswing the same within 0.002 % and 0.01 mV; 40 s against 73 s of wall time. The
+16-sample tables above were made with 2 ps steps; CI's run of the 4 ps deck re-measures every sample.
