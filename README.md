@@ -50,15 +50,15 @@ half, not 3/8, of its inverter; static in those benches).
 | loop_ratio | 31.99 to 32.01 | 31.9979 | 31.9994 | 31.9992 | met | E |
 | loop_sign | 1 | 1 | 1 | 1 | met | E |
 | power (mW) | <= 36 | 22.6 | (17.4) | (29.0) | met (the row holds at tt) | E |
-| model_match (%) | <= 20 | 48 (by hand) | | | unmet at tt, pending: the transistor settling run undershoots 23 % against the model's 12 % (docs/failures.md) | E's settling run, by hand |
+| model_match (%) | <= 20 | 47.5 | 52.4 | 31.7 | unmet, pending: the transistor settling run undershoots 19 to 23 % against the model's 11 to 13 % (docs/failures.md, docs/model_step.png) | C |
 | bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz, nearest a limit) | 2 to 5 | 3.17 | 3.73 | 3.80 | met (3.17 to 3.80 over targets and corners) | M |
 | peaking (dB; largest of the three targets) | <= 1.5 | 1.18 | 0.97 | 1.41 | met | M |
 | relock (us; stretch row) | <= 5 | 1.86 | 2.08 | 1.50 | met | M |
 | jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
 | spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: the pfdcp bench is built but not affordable (5 to 7 hours a sample); no mismatch, scratch: spe -6.2 to +3.4 ps at tt, up to +44 ps at ss and -15 ps at ff (runs/cp-spe.md) | |
-| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | D (runs/duty-mismatch.md) |
+| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met; CI run C: 49.006 worst (ss) | D (runs/duty-mismatch.md), C |
 | duty_3sigma (%; mean -+ 3 sigma of 16) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | D |
-| clk_swing (mVppd; every one of 16 samples) | >= 400 | 645.7 | 480.1 | 741.8 | met | D |
+| clk_swing (mVppd; every one of 16 samples) | >= 400 | 645.7 | 480.1 | 741.8 | met; CI run C: 479.6 worst (ss) | D, C |
 | logic_bench (failed checks of 96) | 0 | 0 | | | met (no corner moves it) | L |
 | logic_reset (outputs unknown after reset, Icarus) | 0 | 0 | | | met | L |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | | | | pending: the flow script is not built | |
@@ -71,6 +71,13 @@ half, not 3/8, of its inverter; static in those benches).
 | clamp_settle (us) | <= 2 | 0.49 | 0.96 | 0.34 | met | H |
 | pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | met | H |
 | pump_recover_lo / hi (us) | <= 2.5 | 1.55 / 1.48 | 2.06 / 2.08 | 1.20 / 1.13 | met | H |
+
+Run C: CI's `.ci/run` on a fresh clone of commit 2384d5a (2026-12-22, 06:57 to 08:57 UTC): SIGNOFF OPEN,
+spec 32 of 41 items passed with every failing item on signoff/pending, and the faults 1, 2 and 3 each
+caught. Its figures equal runs E, M and L for every row they share (loop: 5.49 / 20.78 / 1.51 ps; bandwidth
+3.17 to 3.80 MHz; peaking 1.41 dB at ff worst; relock 2.08 us worst; logic 0 and 0). It took 120 minutes,
+so faults 1 and 2 left the configuration after it (signoff/pending, runs/ci-cost.md); the configuration as
+committed now was not run whole again.
 
 Run D: the duty bench, `signoff sim signoff/keelo.toml duty --corner C --samples 16` at tt, ss and ff
 (2026-12-22, bench/duty.sp of this commit, cells of commit c74f8c7: cmldiv2 A driven by a sine with the
@@ -86,8 +93,8 @@ of this commit is its first.
 
 Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on the final block netlists (commit 5b14e85,
 2026-12-22): the loop at tt, ss and ff, div (with divider_margin) and cml at ss, pfd at tt. CI's run of
-commit c74f8c7 (those netlists and benches) passed in 4530 s (the landing record; with rows on the pending list a passing CI means SIGNOFF OPEN); its
-figures were not kept. Nothing here is signed off.
+commit c74f8c7 (those netlists and benches) passed in 4530 s (the landing record; with rows on the
+pending list a passing CI means SIGNOFF OPEN); its figures were not kept. Nothing here is signed off.
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md).
 The transistor run (every block on transistors) starts in lock from measured, settled values: the

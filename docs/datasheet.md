@@ -84,7 +84,7 @@ DR-2 asks of the V/R reference.
 The model against the transistors on the same 200 ps step (DR-8; the loop bench's comparison, run by hand
 at tt on run E's settling trajectory): docs/model_step.png. The settling run falls back faster and
 undershoots 23 % against the model's 12 %, then the two agree from about 0.7 us: model_err_pct 48 %,
-unmet (docs/failures.md, loop model). CI's loop bench prints the figure at every corner from this commit on.
+unmet (docs/failures.md, loop model). CI run C's loop bench: 47.5 / 52.4 / 31.7 % at tt / ss / ff (runs/ci-cost.md).
 
 The logic's trim constant K_TRIM is the plan's 351 (13 x 27): on the measured blocks it lands T = 5 to 7
 and the bandwidth at 3.2 to 3.8 MHz at every corner and target, so it is kept.

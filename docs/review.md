@@ -15,9 +15,9 @@ says what was run; a test that is not built yet says so.
 | 5 | Band choice and cal_fail were decided at the count's resolution | logic bench cases at band edges, mid-band, between bands and beyond reach; model calibration at 7.8 and 8.2 GHz at ss and ff | built: keelo_ctrl chooses among the band and its neighbours over 2048 cycles and fails on reach (rtl/README.md); the logic bench's target cases (mid-band 7, between 6 and 7, band 0 at VDD/2 + 0.2 V, band 15 at VDD/2 - 0.2 V, 8.0 GHz) lock on the nearest band and its cal_fail cases (2 % beyond band 0's and band 15's reach, every band x 1.12 and x 0.88) claim no lock: 0 failed of 96 checks (`signoff sim signoff/keelo.toml logic`, tt block figures); the model bench calibrates at 7.8, 8.0 and 8.2 GHz at tt, ss and ff (datasheet, run M) |
 | 6 | The lock detector accepted +-1 count a window and lost lock only at 3 | logic bench: override to an unreachable neighbour while locked | built: lock on four windows together within +-1 of 1024, loss of lock at a running error of +-2 (rtl/README.md); the logic bench's override, P = 5 and 15, and reference-slip cases each see lol within two windows and relock (0 failed checks, as above). A railed loop that misses the target by under 0.4 % trips lol later than two windows, by the count's resolution (docs/failures.md) |
 | 7 | The fallback ten-cycle run took the step, so its ratio measured the correction | `loop` bench (bench/loop.py): ratio and lock error over 16 reference cycles in lock before the step, sign from the first pump pulse after it | built in this issue in the two-run form, since the whole transistor deck costs about 8 s a nanosecond (runs/loop-timing.md): the transistor run starts in lock with REF at the settled static phase error, gives ratio and lock error over 16 cycles, then takes the step for the sign; the settling run (behavioural oscillator and dividers fitted at the corner) prints settle_* figures |
-| 8 | model_err_pct used a 10 % band that the undershoot sits on | row model_match: peak undershoot, its time, and the time to stay within 5 % | built: the loop bench runs keelo_model --locked against its settling run and prints model_err_pct; by hand on run E's tt settling trajectory 48 % (undershoot 11.9 % against 23.1 %): unmet, pending (docs/failures.md) |
+| 8 | model_err_pct used a 10 % band that the undershoot sits on | row model_match: peak undershoot, its time, and the time to stay within 5 % | built: the loop bench runs keelo_model --locked against its settling run and prints model_err_pct; CI run C 47.5 / 52.4 / 31.7 % at tt / ss / ff (runs/ci-cost.md): unmet, pending (docs/failures.md, docs/model_step.png) |
 | 9 | The bias could not supply the driver, and CML tails followed the beta multiplier | IBDRV 100 uA x 80 from the V/R reference (spice/bias.spice, spice/clkdrv.spice); `cml` bench prints the driver's swing at each corner; row clk_swing through the `duty` mismatch bench | driver and bias built, swing measured by the `cml` bench without mismatch; the duty bench is pending |
-| 10 | Planted fault 2 was on a leg the calibrated codes never turn on | the fault entry on the always-on 8-unit leg must fail bandwidth | built as the leg's output switches on the dummy node (tests/faults/pump_leg_open.patch, fails spec:bandwidth): the half-width leg of the plan leaves the bandwidth at 2.17 to 2.54 MHz at tt and ss in the model (runs/model-faults.md), so it would catch nothing |
+| 10 | Planted fault 2 was on a leg the calibrated codes never turn on | the fault entry on the always-on 8-unit leg must fail bandwidth | built as the leg's output switches on the dummy node (tests/faults/pump_leg_open.patch, fails spec:bandwidth): the half-width leg of the plan leaves the bandwidth at 2.17 to 2.54 MHz at tt and ss in the model (runs/model-faults.md), so it would catch nothing; caught in CI run C (bandwidth 1.27 to 1.35 MHz), then taken out of the configuration for CI's time (pending) |
 
 ## Second review of the plan (cases 1 to 3)
 

@@ -1,0 +1,39 @@
+# CI's time, bench by bench (issue: the logic, the model and the corners, section 4)
+
+Run C: `.ci/run` on a fresh clone of commit 2384d5a (with ../shared copied beside it, HOME empty,
+CI=true), 2026-12-22 06:56:46 to 08:56:54 UTC: 120.1 minutes. make check about 2 minutes; signoff's spec
+check 4924 s, its fault check 2192 s. Verdict SIGNOFF OPEN: spec 32 of 41 items passed, every failing one
+on signoff/pending (jitter, spur, spe, spe_3sigma, model_match, flow_* and pfd_bal_shift); faults 3 of 3
+caught (band_search_wrong_way by logic_bench, 51 failed checks; pump_leg_open by bandwidth, 1.27 to 1.35
+MHz; bank_bits_swapped by band_overlap, -169 to -231 %).
+
+Wall times of each bench in run C (from the run folders' first and last files; 8 jobs at once):
+
+| bench | corners / samples | start to end | minutes each |
+|---|---|---|---|
+| vco | tt, ss, ff | 06:58 to 07:26 | 26 to 28 |
+| div | tt, ss, ff | 06:58 to 07:28 | 27 to 30 |
+| model | tt, ss (then ff) | 06:58 to 07:37 | 18 to 21 (2 ngspice runs each) |
+| duty | 16 samples x 3 | about 07:18 to 07:31 | about 1 a sample |
+| loop | tt, ss, ff | 07:31 to 08:20 | 42 (ss) to 49 (ff) |
+| logic | no corner | 07:31:46 to 07:31:53 | 0.1 (built before) |
+| cpclamp | tt, ss, ff | 07:32 to 07:34 | 2 |
+| cprecover | tt, ss, ff | 07:32 to 07:55 | 14 to 21 |
+| cml | tt, ss, ff | 07:34 to 07:44 | 4 to 6 |
+| pfd | tt, ss, ff | 07:44 to 07:50 | 2 to 3 |
+| div at 2.8 GHz, wlf 2 (divider_margin) | ss | 07:42 to 07:59 | 17 |
+| faults (each fault's rows with and without it) | | 08:20 to 08:57 | 36 in all |
+
+Why it is long: signoff starts runs in the order of the rows, and the locked limits list the vco, div,
+model and duty rows before the loop's; so the loop bench, the longest, started 33 minutes in. The fault
+check comes last and re-ran the vco bench (fault 1) and the model bench (fault 2) with and without each
+fault. Faults 1 and 2 are therefore out of the configuration after run C (signoff/pending): without them
+CI should take about 88 minutes (08:20 plus the logic fault's few minutes), not run in full after the
+change. The architecture's aim is 45 minutes; the levers are the loop bench (its settling and transistor
+runs, 16 and 19 minutes under load), and the vco and div benches (27 to 30 minutes each at the head of
+the queue).
+
+Loop figures of run C: lock_err_ps 5.49 / 20.78 / 1.51, ratio 31.9979 / 31.9994 / 31.9992, sign 1, power
+22.57 mW at tt, model_err_pct 47.48 / 52.35 / 31.68 (tt / ss / ff); the settling run's own step:
+undershoot 23.1 / 22.4 / 19.4 % at 0.227 / 0.295 / 0.235 us, the model's 12.1 / 10.7 / 13.2 % at 0.276 /
+0.308 / 0.248 us.
