@@ -76,8 +76,9 @@ Run C: CI's `.ci/run` on a fresh clone of commit 2384d5a (2026-12-22, 06:57 to 0
 spec 32 of 41 items passed with every failing item on signoff/pending, and the faults 1, 2 and 3 each
 caught. Its figures equal runs E, M and L for every row they share (loop: 5.49 / 20.78 / 1.51 ps; bandwidth
 3.17 to 3.80 MHz; peaking 1.41 dB at ff worst; relock 2.08 us worst; logic 0 and 0). It took 120 minutes,
-so faults 1 and 2 left the configuration after it (signoff/pending, runs/ci-cost.md); the configuration as
-committed now was not run whole again.
+so faults 1 and 2 left the configuration after it (signoff/pending, runs/ci-cost.md). The configuration
+without them (commit 5c85054) passed the project's CI in 3997 s (67 minutes; the stop record of the issue
+tracker, which gives the time and the pass, not the figures).
 
 Run D: the duty bench, `signoff sim signoff/keelo.toml duty --corner C --samples 16` at tt, ss and ff
 (2026-12-22, bench/duty.sp of this commit, cells of commit c74f8c7: cmldiv2 A driven by a sine with the

@@ -37,3 +37,9 @@ Loop figures of run C: lock_err_ps 5.49 / 20.78 / 1.51, ratio 31.9979 / 31.9994 
 22.57 mW at tt, model_err_pct 47.48 / 52.35 / 31.68 (tt / ss / ff); the settling run's own step:
 undershoot 23.1 / 22.4 / 19.4 % at 0.227 / 0.295 / 0.235 us, the model's 12.1 / 10.7 / 13.2 % at 0.276 /
 0.308 / 0.248 us.
+
+## After run C
+
+Commit 5c85054 (faults 1 and 2 out of the configuration, no bench changed) passed the project's CI in
+3997 s, 67 minutes: the time and the verdict of the issue tracker's CI record of that commit; its figures
+were not kept here. That is 21 minutes under the estimate above (88), on a machine with no other load.
