@@ -327,8 +327,10 @@ the run that showed them; runs/ holds the sweeps.
   scatter of up to 12 ps; neither is in the model, whose pump is a current source. Not fixed: the
   cause (the pump's matching loop after a 200 ps pulse, or the settling run's numerics) is not isolated;
   model_match stays pending.
-  Suspect for the next test, read from the pump's netlist (spice/cp.spice) and not run: its current-
-  matching amplifier A2 (Cc 4 pF, crossover about 1.5 MHz) and dummy follower A1 (Cc 4 pF, about 1 MHz)
-  are slower than the loop (3.2 to 3.8 MHz), so after the step the UP/DN match and the dummy node lag
-  VCTRL for some 100 to 200 ns and may leave part of the settling run's extra error; the pfdcp bench's
-  110 to 180 ns settling of the charge a cycle points the same way (runs/pfdcp-bench.md).
+  Tested and ruled out: the pump's amplifiers A2 (current matching, crossover about 1.5 MHz) and A1 (dummy
+  follower, about 1 MHz), slower than the loop (3.2 to 3.8 MHz), were the suspect. With both replaced by
+  ideal behavioural parts in a scratch copy (tt), the settling run still undershoots 21.9 % against the
+  model's 12.2 % and model_err_pct moves only from 47.5 to 44.3 % (runs/pump-amp-lag.md; the lag itself is
+  real, 16 and 24 mV on a 40 mV ramp, but it does not move the step response much). Next suspects: the
+  pump's charge a cycle against phase and VCTRL (not a current source at 200 ps pulses), and the settling
+  run's numerics.
