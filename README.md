@@ -79,7 +79,7 @@ caught. Its figures equal runs E, M and L for every row they share (loop: 5.49 /
 so faults 1 and 2 left the configuration after it (signoff/pending, runs/ci-cost.md). The configuration
 without them (commit 5c85054) passed the project's CI in 3997 s (67 minutes; the stop record of the issue
 tracker, which gives the time and the pass, not the figures). Run F, `.ci/run` on a fresh clone of commit 7ba97b1 (records only
-since then), 2026-12-22 17:10 to 17:55 UTC on a nearly idle machine: SIGNOFF OPEN in 45.1 minutes, spec 32
+since then), 2026-12-22 17:10 to 17:55 UTC, with one scratch run beside it: SIGNOFF OPEN in 45.1 minutes, spec 32
 of 41, fault 3 caught, every figure equal to run C's (runs/ci-cost.md).
 
 Run D: the duty bench, `signoff sim signoff/keelo.toml duty --corner C --samples 16` at tt, ss and ff

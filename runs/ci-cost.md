@@ -42,7 +42,7 @@ undershoot 23.1 / 22.4 / 19.4 % at 0.227 / 0.295 / 0.235 us, the model's 12.1 / 
 
 Commit 5c85054 (faults 1 and 2 out of the configuration, no bench changed) passed the project's CI in
 3997 s, 67 minutes: the time and the verdict of the issue tracker's CI record of that commit; its figures
-were not kept here. That is 21 minutes under the estimate above (88), on a machine with no other load.
+were not kept here. That is 21 minutes under the estimate above (88); the load on the tracker's machine during it is not known here.
 
 ## Run F
 
@@ -52,6 +52,6 @@ empty, CI=true), 2026-12-22 17:09:36 to 17:54:42 UTC: 45.1 minutes, beside one s
 SIGNOFF OPEN: spec 32 of 41 items passed, every failing item on signoff/pending; fault 3 caught. Every
 figure equals run C's (lock 5.49 / 20.78 / 1.51 ps, bandwidth 3.17 to 3.80 MHz, peaking 1.41 dB at ff,
 relock 2.08 us, duty 49.006 to 50.632 %, clk_swing 479.65 mV, power 22.57 mW, model_match 31.68 to 52.35 %,
-pfd_bal_shift 1.43 to 14.51 ps). Run C's 120 minutes and the 67 minutes of the tracker's run of 5c85054
-were on a loaded machine; run F is the first on a nearly idle one. Faults 1 and 2 would add their re-runs
+pfd_bal_shift 1.43 to 14.51 ps). Run C's 120 minutes were on a machine shared with other workers' runs, and the load during the tracker's
+67-minute run of 5c85054 is not known; in run F the machine ran nothing else but that one helper run. Faults 1 and 2 would add their re-runs
 (about 36 minutes in run C, under load), so they stay out of the configuration.
