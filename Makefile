@@ -18,6 +18,7 @@ include mk/meas.mk
 include mk/div.mk
 include mk/model.mk
 include mk/rtl.mk
+include mk/loop-long.mk
 
 test: model-test
 
