@@ -1,0 +1,77 @@
+# Long loop run: the 200 ps step with every block on transistors, one run (make loop-long CORNER=tt)
+
+The one comparison of the loop model with a loop that has no behavioural block at all (specification, "The
+check"; the open issues). Bench: bench/loop_long.py (method in its docstring), through
+`signoff sim mk/loop-long.toml loop_long` (mk/loop-long.mk). The configuration lives in mk/, not in
+signoff/, because CI runs every configuration in signoff/; `signoff validate mk/loop-long.toml` accepts it.
+
+## 1. Tolerances of the long run: cost (scratch, 2026-12-22, 22:31 to 22:36 UTC)
+
+Scratch deck (not in the repository): bench/loop.py's pll_deck, band 7, VZ 0.52 V, trim 5, the pump on at
+1 ns, REF every 4 ns from 2 ns, 8 ns from the operating point, not in lock (rough presets: only the cost is
+read); the cells as signoff composed them from the working tree at 22:29; one ngspice process at a time,
+the machine shared by the other helpers (load about 8 to 12 on 8 cores). ngspice's own analysis time:
+
+| options (trap, 4 ps step limit as the loop bench) | time points (rejected) | analysis time | against default |
+|---|---|---|---|
+| defaults | 2189 (98) | 37.2 s | 1 |
+| chgtol = 1e-17 | 2310 (152) | 42.4 s | 1.14 |
+| reltol = 1e-4, chgtol = 1e-17 (the design review's S-7 and runs/pfdcp-bench.md section 1) | 6864 (1638) | 112.5 s | 3.0 |
+
+reltol 1e-4 tripled the cost: at the loop bench's recorded 9 to 13 s a simulated ns (runs/loop-timing.md)
+the 0.9 us run would take 7 to 10 hours, and 0.5 us after the step would not be on disk before the
+session's end. Chosen: chgtol = 1e-17 with the default reltol, under the loop bench's 4 ps step limit.
+Reason: the pfdcp study (runs/pfdcp-bench.md, section 1) found the pump's charge a cycle at default
+tolerances within 0.005 fC (about 0.2 ps) of its reference once the step limit is 5 ps or less (the
+settling deck's scatter of S-7 comes from its 50 ps limit); chgtol 1e-17 tightens it at 14 % more cost.
+Not done: a check of the long run's REF - FB against a reltol 1e-4 run of the same deck (it would take
+the session).
+
+## 2. Progressive waveform (scratch, 22:30 to 22:36)
+
+- `ngspice -b -r FILE.raw deck` with the analysis as a `.tran` card writes each time point to the binary
+  raw file as it is computed (a 2 us RC deck: 11, 25, 38, 48 MB at 2 s intervals). The header's
+  "No. Points" stays 0 until the end; the reader takes the count from the file's length and drops a point
+  cut short.
+- With `run` in a `.control` section as well, batch mode ran the analysis twice (the card's, then the
+  command's). The long deck's `.control` holds only `optran` (the bounded transient fallback), and the
+  analysis ran once (optran's note printed before it).
+- `.save` with `i(vdd)` and nodes in subcircuits (`v(xpll.xlpf.vz)`) gives those names in the raw file
+  (0.5 ns of the whole deck, 161 points, every vector there).
+- bench/loop_long.py --partial on a behavioural stand-in of the long run's raw file (REF, FB with a
+  decaying 200 ps step, the tank at 32 x REF), whole and cut at a third (0.30 us, 0.195 us after the
+  step): every figure printed from what was there.
+
+## 3. The run (started 2026-12-22 22:37:37 UTC, commit 4b68dea, tt)
+
+    mkdir -p /tmp/keelo-long && git -C /work/main archive 4b68dea | tar -x -C /tmp/keelo-long
+    make -C /tmp/keelo-long check                  # keelo_meas and the model
+    cd /tmp/keelo-long && setsid nohup make loop-long CORNER=tt > /tmp/keelo-long/loop-long.log 2>&1 &
+
+- Frozen copy: /tmp/keelo-long (commit 4b68dea); other helpers' edits do not reach it.
+- Run folder: /tmp/keelo-long/build/loop_long/tt/spec/loop_long/tt (SIGNOFF_DIR). The figures as they
+  come: loop_long.out there (signoff's command.log and /tmp/keelo-long/loop-long.log get them only at the
+  end). The long run's own deck long.sp, its log long.log, its waveform long.raw, its state
+  long_state.json (band, trim, VCTRL, step time, end time, written before it starts).
+- Process: make's session 15807 (make 15807, signoff 15836, the bench 15848; the long ngspice's pid is
+  printed as long_pid in loop_long.out).
+
+(Section 4 gives the start's figures and the long run's observed cost.)
+
+## How to read the partial waveform
+
+While the run goes on, or after it was stopped (the session's end kills it):
+
+    make -C /tmp/keelo-long loop-long-partial CORNER=tt
+    # the same: python3 bench/loop_long.py --partial build/loop_long/tt/spec/loop_long/tt (from /tmp/keelo-long)
+
+It reads long_state.json and what long.raw holds, writes long.dat (time, REF, FB, the tank's differential
+voltage, UP, DN, i(VDD)) and long_traj.csv (keelo_meas phase: REF - FB at each REF edge), and prints
+partial_until_us and partial_after_step_us (simulated time on disk), lock_err_ps, spe_ps, ratio, power_mw
+(16 cycles before the step), sign, final_lock_err_ps and final_spe_ps (the last 16 cycles on disk),
+long_undershoot_pct, long_t_under_us, long_t_settle_us (the transistor run's), model_undershoot_pct,
+model_t_under_us, model_t_settle_us and model_err_pct (keelo_model --locked with the same band, trim,
+VCTRL and step, run to the same end). Before 40 cycles (160 ns) after the step the model's comparison is
+not printed. The undershoot and its time are final once the error has turned (about 0.22 us after the
+step); the settle time is read against the mean of the last 20 cycles on disk, so it is final only at the
+end. Do not run it in the minute the run ends: the bench's own reading writes the same files.
