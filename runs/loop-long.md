@@ -56,7 +56,26 @@ the session).
 - Process: make's session 15807 (make 15807, signoff 15836, the bench 15848; the long ngspice's pid is
   printed as long_pid in loop_long.out).
 
-(Section 4 gives the start's figures and the long run's observed cost.)
+## 4. The start in lock and the long run's cost (measured by the bench, run of section 3)
+
+The loop bench's start (bench/loop.py's functions, loop_long.out): band 7, osc at VDD/2 8.04553 GHz
+(-0.008 MHz between its last windows, 1531 mVppd), Kvco 348.15 MHz/V, trim 5; pre runs at VZ 0.47509,
+0.52325, 0.52181 V (7.98653, 8.00090, 7.99998 GHz; the whole PLL 17.6 MHz below the oscillator deck, its
+Kvco 358.5 MHz/V); FB rise 44.0 ps. Settling run (490.6 s): settle_lock_err_ps 12.85, settle_spe_ps 6.43
+(the balance REF is laid at), VBPA 0.56994 V in lock against 0.56821 V at the operating point; pre_main
+8.00000 GHz, VCTRL 0.29 mV off C1 (111.2 s). The model against the settling run, as the loop bench's
+comparison (prefix settle_cmp_): model 12.13 % at 0.276 us, settled 0.548 us; settling run 23.10 % at
+0.227 us, settled 0.647 us; model_err_pct 47.48.
+
+The long run (ngspice pid 23839) started at 22:55:46 UTC: 908.0 ns to simulate (the step at 108.0 ns,
+then 0.8 us). Observed: 131.3 ns on disk after 606 s of its CPU (34,611 time points, 3.8 ps each on
+average): 4.6 s of CPU a simulated ns, against 9 to 13 in runs/loop-timing.md for the deck with default
+tolerances in earlier trials. Expected end near 00:06 UTC if the rate holds (the step and the undershoot,
+0.33 us, before 23:22).
+
+Partial reading at 23:06 (make loop-long-partial, 0.1320 us on disk, 24 ns after the step): lock_err_ps
+6.38, spe_ps 4.88, ratio 31.9981, power_mw 22.57 over the 16 cycles before the step; sign 1 (first
+correction 201.3 ps). These are the transistor run's own figures before the step.
 
 ## How to read the partial waveform
 
