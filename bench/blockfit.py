@@ -15,23 +15,32 @@ OUTDIR/model_params.txt (plain text, '#' comments, one item a line):
     r1 <ohm>  c1 <F>  c2 <F>                    loop filter; c2: everything on VCTRL but C1
 
 The decks (each written to OUTDIR with its log):
+  bias_op          the bias block, every output into its block's input diode, .op: the mirror gate PG.
   osc_b<BB>_v<mV>  bias + vco + coil + cmldiv2 A (the tank's only load), as bench/vco.sp: the tank at its
                    running common mode and the tail node at its running value (.ic, from a settled point
                    before it), a 4 mA x 100 ps kick, 20 ns wait, two 6 ns windows (39 periods each). The
                    first point (band 7, VDD/2) starts from the corner's values of bench/vco.sp and waits
                    36 ns. Every later point takes the measured state of a neighbour: the next band at the
-                   same VCTRL, or the same band at the next VCTRL.
+                   same VCTRL, or the same band at the next VCTRL. The bias block's IBVCO and IBDA output
+                   mirrors are the cell's own devices, their gate PG held at bias_op's value (the core is
+                   static while the oscillator runs; see bias_held).
   pump             cp on the real bias (its other outputs into their blocks' input diodes, as
-                   bench/cprecover.sp), EN on, VCTRL held by a source, .op with UP alone on and DN alone on.
+                   bench/cprecover.sp), EN on, VCTRL held by a source, UP alone on and DN alone on: one DC
+                   sweep through every (T, VCTRL, UP or DN) state, each solved from the last (pump()).
   clamp            cp (EN off, CLAMP on) into the real lpf on the real bias, CSEL 01 until 2.5 us, 00 until
                    6 us, 10 until 8.5 us; each level the mean of VCTRL over the last 200 ns of its phase
                    (it must lie within 0.2 mV of the 200 ns before); clamp_tau fitted after 01 -> 00.
   pfd              the pfd, 10 fF on each output (a pump switch gate, as bench/pfd.sp), REF and FB pulses
-                   with 40 ps edges, one copy a lead (REF ahead of FB) of 0, -+2, 3, 5, 10, 20 ps.
-  div              the divider at 2 GHz (40 ps edges), P = 8, 5 fF on OUT, power-up state s0 of bench/div.sp.
+                   with 40 ps edges, one copy a lead (REF ahead of FB) of 0, -+2, 3, 5, 10, 20 ps; the
+                   second cycle's widths, 2.5 ps steps.
+  div              the divider at 2 GHz (40 ps edges), P = 8, 5 fF on OUT, power-up state s0 of bench/div.sp;
+                   10 ps steps.
   vctrl_ac         VCTRL with the real lpf, the pump (EN on, idle) and the vco (band 7; with coil, cmldiv2
                    A and the bias), driven by a source at VDD/2; beside it a second lpf alone: AC at 1 kHz,
-                   1 MHz and 10 to 100 MHz.
+                   1 MHz and 10 to 100 MHz (three AC runs).
+
+Each ngspice run's CPU time (its own, from wait4) is printed beside its wall time and summed in the
+parameter file's header; runs/ci-cost-model.md has the bench's cost before and after the cuts.
 
 A run fails (RuntimeError) on any ngspice error, a transient operating point that fell back to the
 transient ("Transient op started"), a failed measure, and an oscillator point with no oscillation, under
@@ -64,6 +73,7 @@ DIV_FIN = 2.0e9
 DIV_P = 8
 PUMP_EXTRA = (0, 4, 15)     # trim codes also taken at the rails and near them
 BANDS_VC = (0, 7, 15)       # bands also taken over VCTRL
+PUMP_SUB = 8                # DC steps from one pump state to the next
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"
                       r"Transient op started|doAnalyses: iteration limit", re.M)
@@ -82,6 +92,8 @@ class Corner:
         self.netlist = netlist
         self.vdd = vdd
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}                # deck name -> CPU seconds of its ngspice run
+        self.lock = threading.Lock()
 
     def run(self, name, body, control):
         """Write NAME.sp (header, netlist, body, control block), run it; return its log. Any ngspice error,
@@ -91,14 +103,20 @@ class Corner:
                         f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
         env = dict(os.environ, OMP_NUM_THREADS="1")
         start = time.time()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True,
-                              env=env)
-        log = done.stdout + "\n" + done.stderr
-        (self.dir / f"{name}.log").write_text(log)
-        print(f"blockfit: {name} ran in {time.time() - start:.0f} s", flush=True)
+        with open(self.dir / f"{name}.log", "w+") as out:
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
+                                    stderr=subprocess.STDOUT, text=True, env=env)
+            _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            log = out.read()
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[name] = cpu
+        print(f"blockfit: {name} ran in {time.time() - start:.0f} s ({cpu:.0f} s CPU)", flush=True)
         bad = BAD_LINE.search(log)
-        if done.returncode != 0 or bad:
-            what = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        if proc.returncode != 0 or bad:
+            what = bad.group(0).strip() if bad else f"exit code {proc.returncode}"
             line = next((ln for ln in log.splitlines() if bad and bad.group(0) in ln), what)
             raise RuntimeError(f"blockfit: ngspice failed in {name} ({self.dir / (name + '.log')}): {line.strip()}")
         return log
@@ -135,19 +153,54 @@ class Corner:
         lines += [d for n, d in diodes.items() if n not in used]
         return lines
 
+    def bias_pg(self):
+        """The bias block's mirror gate PG at its operating point (every output into its block's input diode),
+        by .op; the oscillator decks hold it there (bias_held)."""
+        body = "\n".join(["vdd vdd 0 {vdd}", *self.bias_lines(set())])
+        got = self.values(self.run("bias_op", body, "op\nlet bias_pg = v(xbias.pg)\nprint bias_pg"))
+        return self.need("bias_op", got, ["bias_pg"])[0]
+
+    def bias_held(self, used, pg):
+        """The bias block's output mirrors for the pins in `used` (IBVCO, IBDA, ...), copied from the bias cell
+        in the netlist, their gate held by a source at `pg`, the core's operating point. The core (a loop
+        with a start-up circuit) is static while an oscillator runs: holding it leaves the oscillator's
+        frequency unchanged to 0.002 MHz (tt, band 8, 40 ns, 6 ns windows at 2 to 30 ns) and takes a third
+        off the oscillator deck's CPU time (16.0 s against 23.9 s)."""
+        text = Path(self.netlist).read_text()
+        m = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", text)
+        if not m:
+            raise RuntimeError(f"blockfit: no bias cell in {self.netlist}")
+        ports = [p.upper() for p in m.group(1).split()]
+        want = {p.upper() for p in used}
+        node = {p: p.lower() for p in ports}
+        node.update({"VSS": "0", "VDD": "vdd", "PG": "pgb"})
+        lines = [f"* the bias block's outputs {', '.join(sorted(used))}, their gate PG held at the core's operating point",
+                 f"vpgb pgb 0 {pg:.9f}"]
+        for ln in m.group(2).splitlines():
+            tok = ln.split()
+            if len(tok) >= 6 and tok[0][0] in "xX" and tok[1].upper() in want:
+                if tok[2].upper() != "PG" or tok[3].upper() != "VDD" or tok[4].upper() != "VDD":
+                    raise RuntimeError(f"blockfit: the bias cell's output {tok[1]} is not a PMOS mirror on PG: {ln}")
+                lines.append(" ".join([f"xbo_{tok[1].lower()}"] + [node.get(t.upper(), t) for t in tok[1:5]] + tok[5:]))
+                want.discard(tok[1].upper())
+        if want:
+            raise RuntimeError(f"blockfit: the bias cell has no output device for {sorted(want)}")
+        return lines
+
     # --- oscillator ------------------------------------------------------------------------------------
 
-    def osc_point(self, band, vctrl, cm0, vt0, wait):
+    def osc_point(self, band, vctrl, cm0, vt0, wait, pg=None):
         """One settled oscillator point (bench/vco.sp's method). Returns a dict with f, swing, drift, cm and
         vt (the running common mode and tail node for the next point's .ic), or the reason it failed in
         'bad' (no oscillation, low swing, not settled, outside the range)."""
         name = f"osc_b{band:02d}_v{round(vctrl * 1e3):04d}"
+        bias = self.bias_lines({"ibvco", "ibda"}) if pg is None else self.bias_held({"ibvco", "ibda"}, pg)
         vdd = self.vdd
         t1, t2, t3 = wait, wait + 6e-9, wait + 12e-9
         body = "\n".join([
             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}",
             *(f"vb{i} b{i} 0 {b * vdd}" for i, b in enumerate(bits(band))),
-            *self.bias_lines({"ibvco", "ibda"}),
+            *bias,
             "xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
             "xcoil outp outn 0 coil",
             "* the tank's only load: the first CML divide-by-two (AC-coupled inside the cell)",
@@ -191,32 +244,51 @@ class Corner:
     # --- pump ------------------------------------------------------------------------------------------
 
     def pump(self, points):
-        """Iup (UP alone on) and Idn (DN alone on) at each (T, VCTRL): .op, VCTRL held by a source."""
+        """Iup (UP alone on) and Idn (DN alone on) at each (T, VCTRL), VCTRL held by a source, in one DC
+        sweep. Each (T, VCTRL, UP or DN) is a state of the sweep; the trim bits, UP, DN and VCTRL go from one
+        state to the next in PUMP_SUB equal steps (B sources, piecewise linear in the swept voltage), so each
+        point starts from the last one's solution (pump_schedule has the path). A separate .op a point (68
+        of them) went through gmin stepping every time; here the first point and some code changes do (16
+        at tt), and the currents equal the separate .op's within 1e-4 of their value (runs/ci-cost-model.md)."""
         vdd = self.vdd
+        sched = pump_schedule(points, vdd)
+        n = len(sched)
+
+        def pwl(vals):
+            return "pwl(v(s), " + ", ".join(f"{k}, {x:.6g}" for k, x in enumerate(vals)) + ")"
+        up = [vdd if d == "up" else 0.0 for _, _, d, _ in sched]
+        dn = [vdd if d == "dn" else 0.0 for _, _, d, _ in sched]
         body = "\n".join([
             "vdd vdd 0 {vdd}",
             "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
             *self.bias_lines({"ibcp"}),
-            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-            "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0",
+            "* the swept state index s: state k at s = k",
+            "vs s 0 0",
+            f"bup up 0 v = {pwl(up)}",
+            f"bupb upb 0 v = {pwl([vdd - x for x in up])}",
+            f"bdn dn 0 v = {pwl(dn)}",
+            f"bdnb dnb 0 v = {pwl([vdd - x for x in dn])}",
+            *(f"bt{i} t{i} 0 v = {pwl([bits(t)[i] * vdd for t, _, _, _ in sched])}" for i in range(4)),
             "ven en 0 {vdd}", "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
             "* VCTRL held; i(vf) > 0 is current the pump sources into VCTRL",
-            f"vf vctrl 0 {vdd / 2:.6f}",
+            f"bvf vfo 0 v = {pwl([v for _, v, _, _ in sched])}",
+            "vf vctrl vfo 0",
         ])
-        ctl = []
-        for k, (t, v) in enumerate(points):
-            ctl += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(t))]
-            ctl += [f"alter vf dc = {v:.6f}",
-                    f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-                    "op", "let iu = i(vf)", f"echo \"pu{k} = $&iu\"",
-                    "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-                    "op", "let idn = -i(vf)", f"echo \"pd{k} = $&idn\"", "destroy all"]
+        sub = PUMP_SUB
+        ctl = [f"dc vs 0 {n - 1} {1 / sub:.6g}", "let iv = i(vf)", "let sv = v(s)"]
+        rec = [k for k, st in enumerate(sched) if st[3]]
+        for k in rec:
+            ctl += [f"let q_i{k} = iv[{k * sub}]", f"let q_s{k} = sv[{k * sub}]",
+                    f"echo \"q_i{k} = $&q_i{k}\"", f"echo \"q_s{k} = $&q_s{k}\""]
         got = self.values(self.run("pump", body, "\n".join(ctl)))
-        out = []
-        for k, (t, v) in enumerate(points):
-            iu, idn = self.need("pump", got, [f"pu{k}", f"pd{k}"])
-            out.append((t, v, iu, idn))
-        return out
+        cur = {}
+        for k in rec:
+            t, v, d, _ = sched[k]
+            i, s = self.need("pump", got, [f"q_i{k}", f"q_s{k}"])
+            if abs(s - k) > 1e-6:
+                raise RuntimeError(f"blockfit: pump: sweep point {k * sub} is at s = {s}, not at state {k}")
+            cur[(t, round(v, 6), d)] = i if d == "up" else -i
+        return [(t, v, cur[(t, round(v, 6), "up")], cur[(t, round(v, 6), "dn")]) for t, v in points]
 
     # --- clamp -----------------------------------------------------------------------------------------
 
@@ -239,7 +311,8 @@ class Corner:
             f"vcs1 cs1 0 pwl(0 0 {ts2:.4e} 0 {ts2 + 100e-12:.4e} {vdd})",
             f".ic v(vctrl)={vdd * 3 / 8:.5f} v(xf.vz)={vdd * 3 / 8:.5f}",
         ])
-        ctl = [OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1n {tend:.4e} 0 2n",
+        # 5 ns steps: the levels equal the 2 ns steps' within 0.05 mV at tt (the buffer's slew takes 20 ns)
+        ctl = [OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1n {tend:.4e} 0 5n",
                "wrdata clamp.dat v(vctrl) v(xf.vz)"]
         for tag, t in (("l1", ts1), ("l0", ts2), ("l2", tend)):
             ctl += [f"meas tran c_{tag} avg v(vctrl) from={t - win:.4e} to={t:.4e}",
@@ -272,19 +345,22 @@ class Corner:
                       f"vf{k} f{k} 0 pulse(0 {{vdd}} {tf:.6e} {EDGE:.3e} {EDGE:.3e} {thi:.4e} {tper:.4e})",
                       f"xp{k} r{k} f{k} u{k} ub{k} d{k} db{k} vdd 0 pfd",
                       *(f"c{n}{k} {n}{k} 0 10f" for n in ("u", "ub", "d", "db"))]
-        # REF edges at 1, 5 and 9 ns: the widths of the third cycle (two to settle after the supply ramp)
-        ctl = ["tran 0.5p 10.8n 0 1p", f"let vh = {self.vdd / 2}"]
+        # REF edges at 1 and 5 ns: the widths of the second cycle (one to settle after the supply ramp). At tt
+        # the second cycle's widths equal the third's within 0.005 ps, and 2.5 ps steps (the oscillator's
+        # floor; the edges take 16) give the 1 ps steps' widths within 0.11 ps and on-time within 0.05 ps,
+        # in a third of the time (runs/ci-cost-model.md)
+        ctl = ["tran 0.5p 6.8n 0 2.5p", f"let vh = {self.vdd / 2}"]
         for k in range(len(leads)):
             for n in ("u", "d"):
-                ctl += [f"meas tran p_{n}r{k} when v({n}{k})=vh rise=1 td=8.9n",
-                        f"meas tran p_{n}f{k} when v({n}{k})=vh fall=1 td=8.9n"]
+                ctl += [f"meas tran p_{n}r{k} when v({n}{k})=vh rise=1 td=4.9n",
+                        f"meas tran p_{n}f{k} when v({n}{k})=vh fall=1 td=4.9n"]
         got = self.values(self.run("pfd", "\n".join(lines), "\n".join(ctl)))
         wd = {}
         ton = None
         for k, lead in enumerate(leads):
             ur, uf, dr, df = self.need("pfd", got, [f"p_ur{k}", f"p_uf{k}", f"p_dr{k}", f"p_df{k}"])
             if not (uf > ur and df > dr):
-                raise RuntimeError(f"blockfit: pfd: lead {lead} ps: no whole UP or DN pulse in the third cycle")
+                raise RuntimeError(f"blockfit: pfd: lead {lead} ps: no whole UP or DN pulse in the second cycle")
             wd[lead] = (uf - ur) - (df - dr)
             if lead == 0:
                 ton = 0.5 * ((uf - ur) + (df - dr))
@@ -324,7 +400,8 @@ class Corner:
             ".ic v(xdiv.l1b)=0 v(xdiv.swb)=0 v(xdiv.lm0)=0 v(xdiv.lm1)=0",
         ])
         tend = (10 * p + 4) / fin          # OUT's rises 4 to 9 (three output periods to settle, as div.sp's 4)
-        ctl = [OPTRAN, f"tran {0.01 / fin:.4e} {tend:.4e} 0 5p", f"let vh = {self.vdd / 2}"]
+        # 10 ps steps (20 an output-stage edge): the delays equal the 5 ps steps' within 0.06 ps at tt
+        ctl = [OPTRAN, f"tran {0.01 / fin:.4e} {tend:.4e} 0 10p", f"let vh = {self.vdd / 2}"]
         ctl += [f"meas tran d_o{k} when v(out)=vh rise={k}" for k in range(4, 10)]
         got = self.values(self.run("div", body, "\n".join(ctl)))
         tout = self.need("div", got, [f"d_o{k}" for k in range(4, 10)])
@@ -368,17 +445,32 @@ class Corner:
             "xf2 vx 0 lpf",
             f"vx vx 0 dc {vdd / 2:.6f} ac 1",
         ])
+        # three AC runs, not one a frequency: each solves its operating point again (gmin stepping here);
+        # 1 kHz, 1 MHz, then 10 to 100 MHz by 10 MHz (10, 20, 50 and 100 MHz among them)
         ctl = []
-        for k, f in enumerate(freqs):
-            ctl += [f"ac lin 1 {f:.4e} {f:.4e}",
+        k = 0
+        for f0, f1, npts in ((1e3, 1e3, 1), (1e6, 1e6, 1), (10e6, 100e6, 10)):
+            ctl += [f"ac lin {npts} {f0:.4e} {f1:.4e}", "let fr = real(frequency)",
                     "let ytr = -real(i(vc))", "let yti = -imag(i(vc))",
-                    "let yfr = -real(i(vx))", "let yfi = -imag(i(vx))",
-                    f"echo \"a_tr{k} = $&ytr\"", f"echo \"a_ti{k} = $&yti\"",
-                    f"echo \"a_fr{k} = $&yfr\"", f"echo \"a_fi{k} = $&yfi\"", "destroy all"]
+                    "let yfr = -real(i(vx))", "let yfi = -imag(i(vx))"]
+            for j in range(npts):
+                hz = f0 + j * (f1 - f0) / max(npts - 1, 1)
+                if any(abs(hz - f) < 1e-6 * f for f in freqs):
+                    kk = [i for i, f in enumerate(freqs) if abs(hz - f) < 1e-6 * f][0]
+                    ix = f"[{j}]" if npts > 1 else ""      # a one-point run's vectors are scalars
+                    ctl += [f"let a_f{kk} = fr{ix}", f"let a_tr{kk} = ytr{ix}", f"let a_ti{kk} = yti{ix}",
+                            f"let a_fr{kk} = yfr{ix}", f"let a_fi{kk} = yfi{ix}",
+                            *(f"print a_{q}{kk}" for q in ("f", "tr", "ti", "fr", "fi"))]
+                    k += 1
+            ctl.append("destroy all")
+        if k != len(freqs):
+            raise RuntimeError("blockfit: vctrl_ac: the AC runs miss a frequency")
         got = self.values(self.run("vctrl_ac", body, "\n".join(ctl)))
         yt, yf = [], []
         for k in range(len(freqs)):
-            tr, ti, fr, fi = self.need("vctrl_ac", got, [f"a_tr{k}", f"a_ti{k}", f"a_fr{k}", f"a_fi{k}"])
+            hz, tr, ti, fr, fi = self.need("vctrl_ac", got, [f"a_f{k}", f"a_tr{k}", f"a_ti{k}", f"a_fr{k}", f"a_fi{k}"])
+            if abs(hz - freqs[k]) > 1e-6 * freqs[k]:
+                raise RuntimeError(f"blockfit: vctrl_ac: point {k} at {hz:.6e} Hz, not {freqs[k]:.6e} Hz")
             yt.append(complex(tr, ti))
             yf.append(complex(fr, fi))
         w = [2 * math.pi * f for f in freqs]
@@ -458,6 +550,25 @@ def fit_tau(tt, xx, span=1e-6):
     area = sum(xs) * 1e-9
     worst = max(abs(x - math.exp(-t / tau)) for t, x in zip(grid, xs))
     return tau, t63, area, worst
+
+
+def pump_schedule(points, vdd):
+    """The pump sweep's states (T, VCTRL, 'up' or 'dn', measured?). From home (VCTRL at 0 V, UP on) each
+    code's VCTRL values go up with UP on to VDD, DN takes over there, the values go back down with DN on to
+    0 V, and UP takes over again: the trim bits change only at home and UP and DN swap only at the rails,
+    where the sweep's continuation holds (tt: a bit ramped at VDD/2, or UP and DN swapped there, fell back
+    to gmin stepping; at home neither did). Codes in Gray order: one bit changes from one to the next."""
+    by = {}
+    for t, v in points:
+        by.setdefault(t, set()).add(round(v, 6))
+    gray = [i ^ (i >> 1) for i in range(16)]
+    sched = []
+    for t in (c for c in gray if c in by):
+        vs = sorted(by[t] | {0.0, round(vdd, 6)})
+        sched += [(t, v, "up", v in by[t]) for v in vs]
+        sched += [(t, v, "dn", v in by[t]) for v in reversed(vs)]
+        sched.append((t, 0.0, "up", False))
+    return sched
 
 
 class Pool:
@@ -583,12 +694,14 @@ def extract(outdir, header, netlist, vdd, jobs=3):
     pool = Pool(jobs)
     plan = osc_plan(vdd)
     depth = chain_len(plan)
+    pool.add("bias", lambda _: {"pg": c.bias_pg()}, prio=10 * max(depth.values()) + 10)
     for key, (band, v, parent) in plan.items():
         def fn(prev, band=band, v=v, parent=parent):
             if parent is None:
-                res = c.osc_point(band, v, cm0, vt0, 36e-9)
+                res = c.osc_point(band, v, cm0, vt0, 36e-9, pg=prev["pg"])
             else:
-                res = c.osc_point(band, v, prev["cm"], prev["vt"], 20e-9)
+                res = c.osc_point(band, v, prev["cm"], prev["vt"], 20e-9, pg=prev["pg"])
+            res["pg"] = prev["pg"]
             inside = window[0] <= v <= window[1]
             if "bad" in res and inside:
                 raise RuntimeError(f"blockfit: {res['name']} (band {band}, VCTRL {v:.3f} V): {res['bad']}")
@@ -598,7 +711,7 @@ def extract(outdir, header, netlist, vdd, jobs=3):
                 if prev is not None:
                     res["cm"], res["vt"] = prev["cm"], prev["vt"]
             return res
-        pool.add(("osc",) + key, fn, parent=("osc",) + parent if parent else None, prio=10 * depth[key])
+        pool.add(("osc",) + key, fn, parent=("osc",) + parent if parent else "bias", prio=10 * depth[key])
 
     pump_pts = [(t, mid) for t in range(16)]
     for t in PUMP_EXTRA:
@@ -618,7 +731,10 @@ def extract(outdir, header, netlist, vdd, jobs=3):
     lines = [
         "# Keelo loop model parameters, measured by bench/blockfit.py (block decks through the corner's header",
         f"# and the cells' netlist). Corner: {corner}; header {header}; netlist {netlist}.",
-        f"# {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}; {time.time() - t_start:.0f} s with {jobs} ngspice runs at once.",
+        f"# {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}; {time.time() - t_start:.0f} s with {jobs} ngspice runs at once;",
+        f"# {sum(c.cpu.values()):.0f} s of CPU in {len(c.cpu)} ngspice runs (oscillator points "
+        f"{sum(v for k, v in c.cpu.items() if k.startswith('osc_')):.0f} s; " +
+        ", ".join(f"{k} {v:.0f} s" for k, v in sorted(c.cpu.items()) if not k.startswith("osc_")) + ").",
         "# Units: V, Hz, A, s, ohm, F; swing in mVppd (differential peak to peak of the tank).",
         f"vdd {vdd:.6g}",
         "# osc <band> <vctrl_V> <f_Hz> <swing_mVppd>: settled point (bias + vco + coil + cmldiv2 A, bench/vco.sp's",
