@@ -108,3 +108,36 @@ with the figure of CI run C (1.27 to 1.35 MHz). Not run at ss or ff.
   moves relock by -0.15 us (7.8 GHz); leaving out band 7's VCTRL points moves bandwidth by -0.66 % and
   relock by -0.28 us. None kept: each moves a figure by more than the cuts above.
 - Not tried: KLU (the tool notes: no gain on the oscillator deck, and it breaks .noise).
+
+## The cprecover bench (design review, finding S-6): measured, not changed
+
+Run: /tmp/model_base (commit 50e953c's tree, spice/cp.spice as of a77b780), 23:29 to 23:36 UTC, beside
+one other run of mine and the other helpers' (load 8 to 10 on 8 cores):
+`/usr/bin/time -v signoff sim signoff/keelo.toml cprecover --corner tt --out build/model/cpr_base_tt`.
+411 s of CPU (6.9 CPU-minutes), 7.0 minutes of wall time, one ngspice run. Figures: iup_rail_pct 78.47,
+idn_rail_pct 105.07, recover_lo_us 1.55196, recover_hi_us 1.48638, recover_lo_t15_us 0.816608,
+recover_hi_t15_us 0.732867. ss and ff were not run (CI run C: 14 to 21 minutes a corner under its load).
+
+Where the time goes (scratch decks, tt, same tree and load):
+- The DC figures (23 .op runs, each through gmin stepping): 22.9 s of CPU, 6 %.
+- The four recovery transients (4.59 us simulated in all): about 385 s, 84 s of CPU a simulated us. A
+  200 ns piece (T = 15 from 0 V): 2093 time points, 182 rejected, 4.1 Newton iterations a point, 23.9 s.
+  The time points of one 4 ns period (22 to 26 ns): 38, of which 4 on each 50 ps edge, about 13 after
+  the rising and 10 after the falling edge while the pump and VCTRL respond (steps of 5 to 230 ps set by
+  the truncation error), and 5 in the idle 2.2 ns at the 400 ps limit. The step count is set by the
+  circuit's response to the pulses, not by the limit: 1 ns in place of 400 ps took 5 % of the points
+  (1989 against 2093) and moved C1 at 200 ns by 40 uV (0.03 %).
+- The two T = 15 runs (0.82 and 0.73 us) are about 130 s, a third of the bench. No row judges them
+  (recover_lo_t15_us, recover_hi_t15_us; the rows take T = 0, the smallest current), and the rail
+  currents at T = 15 are among the DC figures that iup_rail_pct and idn_rail_pct take the worse of.
+
+Tried: the DC figures by six DC sweeps of the forcing source (UP alone, DN alone, both, a code) in place of
+the 23 .op runs: 15.1 s of CPU against 22.9 s (the sweeps' 40 points each cost about what the .op runs
+saved); and the control language's nested index (iv[ixs[j]]) failed ("Error getting index"). Not kept:
+8 s of 411.
+
+Not changed, therefore: every figure of this bench comes from its four transients, which take 94 % of its
+time at a step count the circuit sets. What would cut it (lead's choice): (1) the two T = 15 recovery runs
+out of the CI deck (a third less; they judge no row), or into a bench outside CI; (2) splitting the four
+runs over four ngspice processes (a command bench) cuts the wall time to that of the longest run (recover_lo,
+about 1.6 us of 4.6) but not the CPU.
