@@ -287,16 +287,25 @@ xa2op VBPA A2PB VDD VDD sg13_lv_pmos w=4u l=1u $ output sources: i(+) and j(-)
 xa2oq VBPA A2PC VDD VDD sg13_lv_pmos w=4u l=1u
 xa2on VBPA A2NB VSS VSS sg13_lv_nmos w=2u l=2u $ output sinks: j(+) and i(-)
 xa2oo VBPA A2NC VSS VSS sg13_lv_nmos w=2u l=2u
-xa2cc VBPA A2Z cap_cmim w=51.6u l=51.6u $ Cc = 4 pF: crossover about 1.5 MHz, below the replica node's pole (6 MHz)
+xa2cc VBPA A2Z cap_cmim w=25.8u l=25.8u $ Cc = 1 pF: VREP follows VCTRL to 2.6 to 6.6 MHz at ss, 6.6 to 11 MHz at tt (0.6 dB peaking at most); 0.5 pF peaks by 5 dB on the replica node's pole (was 4 pF: 0.4 to 1.0 MHz at ss)
 xa2rz A2Z VREP VSS rppd w=1u l=115u b=0 $ 30 kohm nulls the right-half-plane zero (1/gm of the adjust devices)
 
 * A1: dummy follower, VCTRL to VDUM. Its offset is charge shared onto VCTRL at each switching, (C(PU) + C(ND))
 * x Vos, about 3.5 ps of phase error a mV at T = 0: large input pair and long mirrors for sigma(Vos) < 0.5 mV.
-* Two stages: the OTA (VDUM +, VCTRL -) into an NMOS common source whose gate level matches the NMOS diode of
-* the OTA (no systematic offset), with a 32 uA PMOS source load: it sinks or sources the dummy's current
-* (1/4 of Icp on average far from lock, nearly nothing in lock).
-xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=1 $ NMOS tail, 4 uA
-xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=1 $ PMOS tail, 4 uA
+* Two stages: the OTA (VDUM +, VCTRL -) into an NMOS common source with a 384 uA PMOS source load: it sinks or
+* sources the dummy's current (1/4 of Icp on average far from lock, nearly nothing in lock).
+* A1 is in the charge path (design review, S-1): the dummy takes the opposite of every change of the charge
+* that VCTRL gets (a 20 ps lead step moves Icp x 20 ps / 4 ns, 0.1 to 0.4 uA, into VDUM), and each switching
+* shares the legs' PU and ND nodes (about 35 fF a unit) between VDUM and VCTRL, so the charge a cycle moves
+* 0.28 fC a mV of VDUM - VCTRL at T = 0 and 0.8 fC a mV at T = 15 (ss, 0.30 V). With 32 uA out and Cc 4 pF
+* (crossover 1.4 to 2.7 MHz at ss) VDUM's error decayed over 100 to 300 ns: the charge a cycle drifted 0.17 fC
+* after the pulses started, and 8 % of a lead step's charge came after its second cycle (runs/pump-step.md).
+* What is left after two cycles is the step's current times A1's output impedance, about 1/gm of the output
+* sink times exp(-t x crossover): so the output sink is 12 times the current at a higher gm/Id, and the tails
+* 4 times (closed-loop -3 dB 8.7 to 9.7 MHz at ss in the window's lower half, 14 to 17 MHz at tt; output
+* impedance 50 to 150 ohm at 1 to 3 MHz at ss, against 4.6 to 11.6 kohm before).
+xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=4 $ NMOS tail, 16 uA: 4 times the input pairs' gm, for the crossover
+xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=4 $ PMOS tail, 16 uA
 xa1na A1PA VCTRL A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) 0.7 mV; larger would load VCTRL, where its gates sit)
 xa1nb A1PB VDUM A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
 xa1pa A1NA VCTRL A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
@@ -304,19 +313,19 @@ xa1pb A1NB VDUM A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, + input
 xa1da A1PA A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(-)
 xa1db A1PB A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(+)
 xa1ma A1NC A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ i(-) over to an NMOS diode
-xa1ec A1NC A1NC VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: i(-)
-xa1ea A1NA A1NA VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(-)
-xa1eb A1NB A1NB VSS VSS sg13_lv_nmos w=4u l=4u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
-xa1mb A1PC A1NA VSS VSS sg13_lv_nmos w=4u l=4u $ j(-) over to a PMOS diode
+xa1ec A1NC A1NC VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: i(-); the first stage's NMOS devices 16u wide (were 4u), so their gate level sits near the wide output sink's (systematic offset -2.4 to +2.0 mV over the window at every corner)
+xa1ea A1NA A1NA VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: j(-)
+xa1eb A1NB A1NB VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
+xa1mb A1PC A1NA VSS VSS sg13_lv_nmos w=16u l=4u $ j(-) over to a PMOS diode
 xa1dc A1PC A1PC VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: j(-)
 xa1op A1X A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ output sources: i(+) and j(-)
 xa1oq A1X A1PC VDD VDD sg13_lv_pmos w=8u l=2u
-xa1on A1X A1NB VSS VSS sg13_lv_nmos w=4u l=4u $ output sinks: j(+) and i(-)
-xa1oo A1X A1NC VSS VSS sg13_lv_nmos w=4u l=4u
-xa1cs VDUM A1X VSS VSS sg13_lv_nmos w=4u l=4u m=2 $ output sink, 32 uA, its gate 0.1 V above the OTA's NMOS diodes: the first stage's PMOS and NMOS output devices then err equally and oppositely by channel-length modulation (|offset| < 2 mV)
-xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=8 $ output source, 32 uA
-xa1cc A1X A1Z cap_cmim w=51.6u l=51.6u $ Cc = 4 pF Miller: crossover near 1 MHz, a tenth of the mirror poles
-xa1rz A1Z VDUM VSS rppd w=1u l=12u b=0 $ 3 kohm, about 1/gm of the output device
+xa1on A1X A1NB VSS VSS sg13_lv_nmos w=16u l=4u $ output sinks: j(+) and i(-)
+xa1oo A1X A1NC VSS VSS sg13_lv_nmos w=16u l=4u
+xa1cs VDUM A1X VSS VSS sg13_lv_nmos w=4u l=0.5u m=32 $ output sink, 384 uA at 12 uA a 4u/0.5u finger: gm about 3 mS (1/gm 350 ohm), the output impedance that the dummy's current steps see
+xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=96 $ output source, 384 uA: 96 units of 4 uA on VBPF, the UP units' own length, so the level of A1X holds over corners
+xa1cc A1X A1Z cap_cmim w=44.7u l=44.7u $ Cc = 3 pF Miller: no peaking at any corner (2 pF peaks by 2.8 dB at ff)
+xa1rz A1Z VDUM VSS rppd w=1u l=1u b=0 $ about 300 ohm, 1/gm of the output sink (nulls the right-half-plane zero)
 
 *** Clamp: rppd ladder VDD..VSS in 8 equal steps, taps 3/8, 4/8, 5/8 (VMID -+ 0.15 V at 1.2 V) -----------------
 xl1 VSS L1 VSS rppd w=1u l=77u b=0 $ 20 kohm a step, 160 kohm, 7.5 uA; 77 um2 each for matching
