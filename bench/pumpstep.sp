@@ -1,0 +1,173 @@
+* pumpstep: the pump's memory (design review, finding S-1). PFD (with its input buffers) + pump + loop filter
+* on the real bias block, EN = 1, CLAMP = 0, VCTRL held by an ideal source through 1 mohm, at VCTRL = 0.30 V,
+* VDD/2 and VDD - 0.30 V, each at T = 0 and T = 15 (six points, one operating point and one transient each).
+* REF is a 250 MHz clock with 40 ps linear edges (0 to 100 %); FB is the same clock, in phase for the first
+* NPRE cycles and 20 ps later from then on (a 20 ps lead step of REF, taken in FB's low phase, where both
+* copies of FB are low). Q(k): the net charge of cycle k, the integral of the holding source's current from
+* 1 ns before REF's edge k to 1 ns before edge k + 1 (bounds where the pump is idle).
+*   drift: max over 5 <= k < NPRE of |Q(k) - Q(NPRE - 1)|, in fC: what the pulses' start leaves after 5 cycles
+*   lag:   dQ(j) = Q(NPRE + j) - Q(NPRE - 1); max over 3 <= j < NPOST of |dQ(j) - dQ(end)| / |dQ(end)| x 100,
+*          in %: the part of the step's charge change that arrives later than the second cycle after the step
+* Printed per point (lo, mid, hi = 0.30 V, VDD/2, VDD - 0.30 V; t0, t15) and the worst as drift_fc, lag_pct;
+* icp_*_ua = dQ(end) / 20 ps; zq_*_ps = Q(NPRE - 1) / Icp, the zero-lead charge in ps of lead (static phase
+* error is about minus that). Accuracy: trap, reltol 1e-4, chgtol 1e-17, 100 ps step limit (the pfdcp study:
+* default tolerances err by more than the answer). Signoff supplies models, temperature and .param vdd.
+.param tp=4n t0=2n edge=40p lead=20p npre=40 npost=16
+.param tsw={t0 + (npre - 1)*tp + 3n}
+.param tstop={t0 + (npre + npost)*tp - 1n}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib ibv iba ibb ibd bias
+* the bias block's other outputs each into its block's own input diode, as in cprecover and cpclamp
+xdv ibv ibv 0 0 sg13_lv_nmos w=4u l=1u ng=2 $ vco input diode
+xda iba iba 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 $ cmldiv2 A input diode
+xdb ibb ibb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 $ cmldiv2 B input diode
+xdd ibd ibd 0 0 sg13_lv_nmos w=24u l=0.5u ng=4 $ clkdrv input diode
+* REF rises through mid-supply at t0 + k tp; FB0 in phase, FB1 lead later; FB is FB0 before tsw, FB1 after
+vref ref 0 pulse(0 {vdd} {t0 - edge/2} {edge} {edge} {tp/2 - edge} {tp})
+vfb0 fb0 0 pulse(0 {vdd} {t0 - edge/2} {edge} {edge} {tp/2 - edge} {tp})
+vfb1 fb1 0 pulse(0 {vdd} {t0 + lead - edge/2} {edge} {edge} {tp/2 - edge} {tp})
+bfb fb 0 v = time < {tsw} ? v(fb0) : v(fb1)
+* time points on every window bound (1 ns before each REF edge), so that no bound falls inside a step
+vbp bp 0 pulse(0 1 {t0 - 1n} 10p 10p {tp/2} {tp})
+rbp bp 0 1k
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl ib t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp
+xf vctrl 0 lpf
+rhold vctrl vh 1e-3
+vhold vh 0 0.6
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+ven en 0 {vdd}
+vcl clamp 0 0
+vcs0 cs0 0 0
+vcs1 cs1 0 0
+.options method=trap reltol=1e-4 chgtol=1e-17
+.control
+set noaskquit
+op
+setplot const
+let vd = op1.v(vdd)
+* the .params above, again for the control section (keep them equal)
+let tp = 4e-9
+let t0 = 2e-9
+let lead = 20e-12
+let npre = 40
+let npost = 16
+let ncyc = npre + npost
+let tstop = t0 + ncyc*tp - 1e-9
+let vset = vector(3)
+let vset[0] = 0.30
+let vset[1] = vd/2
+let vset[2] = vd - 0.30
+let drift = 0*vector(6)
+let lag = 0*vector(6)
+let icp = 0*vector(6)
+let zq = 0*vector(6)
+let q = 0*vector(ncyc)
+let p = 0
+while p < 6
+  let j = floor(p/2)
+  let tb = p - 2*j
+  let vv = vset[j]
+  let tv = tb*vd
+  alter vhold dc = $&vv
+  alter vt0 dc = $&tv
+  alter vt1 dc = $&tv
+  alter vt2 dc = $&tv
+  alter vt3 dc = $&tv
+  tran 1p $&tstop 0 100p
+  let k = 0
+  while k < const.ncyc
+    let ta = const.t0 + k*const.tp - 1e-9
+    let tz = ta + const.tp
+    * one measure name a cycle and point, so that a failed measure cannot carry another's value
+    meas tran q$&const.p$&k integ i(vhold) from=$&ta to=$&tz > /dev/null
+    let const.q[k] = q$&const.p$&k
+    let k = k + 1
+  end
+  setplot const
+  * the pump's current into VCTRL flows on through rhold into vhold's + terminal: i(vhold) > 0 is charge in
+  let qe = q[npre - 1]
+  let dr = 0
+  let k = 5
+  while k < npre
+    if abs(q[k] - qe) > dr
+      let dr = abs(q[k] - qe)
+    end
+    let k = k + 1
+  end
+  let dqe = q[ncyc - 1] - qe
+  let lg = 0
+  let k = npre + 3
+  while k < ncyc
+    if abs(q[k] - qe - dqe) > lg
+      let lg = abs(q[k] - qe - dqe)
+    end
+    let k = k + 1
+  end
+  let drift[p] = 1e15*dr
+  let lag[p] = 100*lg/abs(dqe)
+  let icp[p] = 1e6*dqe/lead
+  let zq[p] = 1e12*qe*lead/dqe
+  * per-cycle charges of this point, fC, for the record
+  let qf = 1e15*q
+  echo "QC $&p $&qf"
+  let p = p + 1
+end
+let drift_lo_t0_fc = drift[0]
+echo "drift_lo_t0_fc = $&drift_lo_t0_fc"
+let drift_lo_t15_fc = drift[1]
+echo "drift_lo_t15_fc = $&drift_lo_t15_fc"
+let drift_mid_t0_fc = drift[2]
+echo "drift_mid_t0_fc = $&drift_mid_t0_fc"
+let drift_mid_t15_fc = drift[3]
+echo "drift_mid_t15_fc = $&drift_mid_t15_fc"
+let drift_hi_t0_fc = drift[4]
+echo "drift_hi_t0_fc = $&drift_hi_t0_fc"
+let drift_hi_t15_fc = drift[5]
+echo "drift_hi_t15_fc = $&drift_hi_t15_fc"
+let lag_lo_t0_pct = lag[0]
+echo "lag_lo_t0_pct = $&lag_lo_t0_pct"
+let lag_lo_t15_pct = lag[1]
+echo "lag_lo_t15_pct = $&lag_lo_t15_pct"
+let lag_mid_t0_pct = lag[2]
+echo "lag_mid_t0_pct = $&lag_mid_t0_pct"
+let lag_mid_t15_pct = lag[3]
+echo "lag_mid_t15_pct = $&lag_mid_t15_pct"
+let lag_hi_t0_pct = lag[4]
+echo "lag_hi_t0_pct = $&lag_hi_t0_pct"
+let lag_hi_t15_pct = lag[5]
+echo "lag_hi_t15_pct = $&lag_hi_t15_pct"
+let icp_lo_t0_ua = icp[0]
+echo "icp_lo_t0_ua = $&icp_lo_t0_ua"
+let icp_lo_t15_ua = icp[1]
+echo "icp_lo_t15_ua = $&icp_lo_t15_ua"
+let icp_mid_t0_ua = icp[2]
+echo "icp_mid_t0_ua = $&icp_mid_t0_ua"
+let icp_mid_t15_ua = icp[3]
+echo "icp_mid_t15_ua = $&icp_mid_t15_ua"
+let icp_hi_t0_ua = icp[4]
+echo "icp_hi_t0_ua = $&icp_hi_t0_ua"
+let icp_hi_t15_ua = icp[5]
+echo "icp_hi_t15_ua = $&icp_hi_t15_ua"
+let zq_lo_t0_ps = zq[0]
+echo "zq_lo_t0_ps = $&zq_lo_t0_ps"
+let zq_lo_t15_ps = zq[1]
+echo "zq_lo_t15_ps = $&zq_lo_t15_ps"
+let zq_mid_t0_ps = zq[2]
+echo "zq_mid_t0_ps = $&zq_mid_t0_ps"
+let zq_mid_t15_ps = zq[3]
+echo "zq_mid_t15_ps = $&zq_mid_t15_ps"
+let zq_hi_t0_ps = zq[4]
+echo "zq_hi_t0_ps = $&zq_hi_t0_ps"
+let zq_hi_t15_ps = zq[5]
+echo "zq_hi_t15_ps = $&zq_hi_t15_ps"
+let drift_fc = vecmax(drift)
+let lag_pct = vecmax(lag)
+echo "drift_fc = $&drift_fc"
+echo "lag_pct = $&lag_pct"
+.endc
+.end
