@@ -94,9 +94,9 @@ for every switch.
 ## Planted fault 1 (bank bits 2 and 3 swapped) at tt
 
 Scratch tree: `git archive HEAD` (d3fadcf; no commit after 50e953c touches spice/, meas/, signoff/ or the
-patch) into /tmp/vcofault, the new bench/vco.sp copied
-in, keelo_meas copied in, `patch -p1 < tests/faults/bank_bits_swapped.patch`, then from there `signoff sim
-signoff/keelo.toml vco --corner tt --out build/vco/fault_tt`.
+patch) into /tmp/vcofault, the new bench/vco.sp and keelo_meas copied in, `patch -p1 <
+tests/faults/bank_bits_swapped.patch`, then from there `signoff sim signoff/keelo.toml vco --corner tt
+--out build/vco/fault_tt`.
 
 Result (238.4 s CPU): band_overlap missed, -198.80 % (at least 30; worst pair 7 and 8: band 4 reads
 7.86997 GHz below band 3's 8.27701, band 8 8.18929 above band 7's 7.65435 at 0.30 V); vco_low 7.38803 GHz
