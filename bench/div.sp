@@ -12,9 +12,19 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * Power-up states (.ic, released after the initial operating point): s0 = every state node of the
 * divider low (S, the chain bits' outputs Z0..Z2 (Q = 1), flop L1's output node (L1 = 1), the swallow
 * latch (a swallow pending), the load memories), s1 = every one of them high.
+* Time step: trap with the default tolerances. The step limit tmaxf/fin is 1/20 of a CLK period up to
+* 2.5 GHz: for the locked 2.3 GHz row, side by side with the earlier 1/50 at tt, ss and ff, every count
+* was the same, the judged OUT edges moved by 1.6 ps at most, and the run took 1.7 times less CPU. Above
+* 2.5 GHz (the 2.8 GHz margin check) it stays 1/50: at ss with wlf 2 the swallow latch's SWB glitches
+* after a swallow, and a 1/20 step moved OUT's rising edge by 11 ps from a 1/200 reference, where 1/50
+* moves it by 3 ps (the run record of the div bench's CPU time has the figures).
+* The stop time, 14 P + 4 CLK periods, is not shortened: at ss, 2.8 GHz, wlf 2 the first OUT edge comes
+* up to 16 periods in, and P = 5 from s0 ends 3 periods after its 13th OUT edge.
 .param pword=0 fin=2.3e9 wlf=1
 .param tedge=40p
 .param pw=15 b0=1 b1=1 b2=1 b3=1 st=0
+* step limit in CLK periods (see the header)
+.param tmaxf={fin > 2.5e9 ? 0.02 : 0.05}
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 vp0 p0 0 {vdd*b0}
@@ -30,7 +40,7 @@ cload out 0 5f
 .csparam pword_cs={pword}
 .csparam fin_cs={fin}
 .csparam vdd_cs={vdd}
-.tran {0.02/fin} {(14*pw+4)/fin}
+.tran {0.02/fin} {(14*pw+4)/fin} 0 {tmaxf/fin}
 .control
 set wr_singlescale
 set wr_vecnames
