@@ -12,8 +12,9 @@ with under 300 mV of tank swing or no oscillation, a frequency outside the bands
 drifting, or a whole-PLL Kvco outside x0.5 to x2 of the calibration's fails the bench (design review of
 the first landing, L-3).
 
-  cal_bands  bias + vco + coil + cmldiv2 A (the tank's load), every band code at VCTRL = VMID, short runs
-             that only choose the band (the band nearest 8.0 GHz; bands are about 90 MHz apart).
+  cal_bands  bias + vco + coil + cmldiv2 A (the tank's load) at VCTRL = VMID, short runs that only choose
+             the band (the band nearest 8.0 GHz; bands are about 80 MHz apart): a binary search over the
+             codes in one deck, 4 or 5 runs (the frequency falls as the code rises).
   osc        the chosen band at VMID, long enough for the oscillator's slow nodes to settle (L-4): its
              frequency from the last two windows (they must agree within 0.5 MHz), the tank's running
              common mode and swing, and the settled value of the oscillator's slow nodes (those on an rppd
@@ -30,6 +31,8 @@ the first landing, L-3).
              dividers behavioural and fitted at this corner (locking at the preset); a 200 ps phase step on
              REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
              balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
+             settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
+             deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
   model      the loop model (model/, C++) against the settling run (DR-8): the pump's currents at the
              trim over VCTRL, the PFD's on-time, the divider's delay and the filter with the pump on
@@ -42,8 +45,8 @@ the first landing, L-3).
              after that (lock_err_ps, ratio, power_mw), then the 200 ps step, whose first pump pulse gives
              sign. Every block on transistors, no behavioural block.
 
-keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time is printed
-(run_NAME_s); runs/ records them.
+keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time and CPU time are printed
+(run_NAME_s, run_NAME_cpu_s); runs/ records them.
 """
 
 import math
@@ -85,6 +88,15 @@ KICK = "pulse(0 4m 0 10p 10p 100p 1)"   # 0.4 pC across the tank, near its runni
 # void (toolnotes), so the fallback is bounded in simulated time and its use fails the bench.
 OPTRAN = "optran 1 1 1 1n 20n 0"
 TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more
+# The settling run's numerics (design review, S-7; runs/model-match.md). At the default chgtol (1e-14 C,
+# more than the charge a cycle being measured) ngspice stepped 50 ps across REF's and FB's edges, and
+# REF - FB scattered by 4.5 ps cycle to cycle in lock. REF is now the main run's PWL, whose corners are
+# breakpoints; a comb of breakpoints either side of each REF edge (SETTLE_COMB) cuts the step where FB's
+# edge and the PFD's reset can fall; chgtol 1e-16 C resolves the pump's charge (at the default the
+# balance read 3 to 6 ps off). Side by side in lock: 0.08 ps of scatter against 4.5 ps.
+SETTLE_OPTS = ".options chgtol=1e-16"
+SETTLE_COMB = (-250, -200, -150, -100, -50, 50, 100, 150, 200, 250)   # ps from each REF edge
+SETTLE_TMAX = "50p"
 S_STEP = 0.3e-6        # settling run: step time
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
 
@@ -114,14 +126,18 @@ def ngspice(name, body):
     deck = DIR / f"{name}.sp"
     deck.write_text(f"* keelo loop bench: {name}\n.include \"{HEADER}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
     start = time.time()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=DIR, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (DIR / f"{name}.log").write_text(log)
+    with open(DIR / f"{name}.log", "w+") as out:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=DIR, stdout=out, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time, whatever the machine's load
+        returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        log = out.read()
     print(f"run_{name}_s = {time.time() - start:.1f}")
+    print(f"run_{name}_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Transient op started", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    if returncode != 0 or bad:
+        fail(f"ngspice failed in {name}: {(bad or ['exit code %d' % returncode])[0].strip()}")
     return log
 
 
@@ -235,21 +251,34 @@ def osc_run(name, band, vctrl, ic, tstop):
 
 def calibrate():
     """Band, settled oscillator state, Kvco, lock voltage and trim from the oscillator at this corner."""
-    # band choice: every band at VMID, 7 ns each from the kick (the band only; no figure uses these)
+    # band choice at VMID, 7 ns a band from the kick (the band only; no figure uses these). The frequency
+    # falls as the code rises (the bank adds capacitance), so a binary search in one deck finds the two
+    # codes about 8.0 GHz in 4 or 5 runs instead of 16 (design review, S-6): lo and hi with f(lo) >= 8.0 GHz
+    # > f(hi), both measured unless an end of the range; then the nearer of the two.
     cm0 = 0.36 * VDD       # the tank's running common mode, about (runs/vco-*.md); the osc run measures it
-    lines = osc_lines(0, VMID, {"vcop": cm0, "vcon": cm0}) + [".control", OPTRAN]
-    for band in range(16):
-        lines += [f"alter vb{i} dc = {b * VDD}" for i, b in enumerate(bits(band))]
-        lines += ["tran 2p 7n", f"meas tran cbt{band}a when v(vcop)=v(vcon) rise=8",
-                  f"meas tran cbt{band}b when v(vcop)=v(vcon) rise=40",
-                  f"let cbf{band} = 32/(cbt{band}b-cbt{band}a)", f"print cbf{band}", "destroy all"]
-    lines += [".endc"]
-    freq = values(ngspice("cal_bands", "\n".join(lines)), r"cbf\d+")
-    if len(freq) != 16:
-        fail("the oscillator did not oscillate in every band at VMID (see cal_bands.log)")
-    for band in range(16):
-        check_freq(freq[f"cbf{band}"], f"cal_bands band {band}")
-    band = min(range(16), key=lambda b: abs(freq[f"cbf{b}"] - F_TARGET))
+    lines = osc_lines(0, VMID, {"vcop": cm0, "vcon": cm0}) + [
+        ".control", OPTRAN, "let lo = -1", "let hi = 16", "let nrun = 0", "while hi - lo > 1",
+        "let mid = floor((lo + hi) / 2)",
+        *(f"alter vb{i} dc = {VDD}*(floor(mid/{2 ** i}) - 2*floor(mid/{2 ** (i + 1)}))" for i in range(4)),
+        "tran 2p 7n", "meas tran cbta when v(vcop)=v(vcon) rise=8", "meas tran cbtb when v(vcop)=v(vcon) rise=40",
+        "let cbf = 32/(cbtb-cbta)", 'echo "cbf$&mid = $&cbf"',
+        f"if cbf >= {F_TARGET:.6e}", "let lo = mid", "else", "let hi = mid", "end",
+        "destroy all", "let nrun = nrun + 1", "if nrun > 5", "break", "end", "end", ".endc"]
+    freq = {int(k[3:]): f for k, f in values(ngspice("cal_bands", "\n".join(lines)), r"cbf\d+").items()}
+    for band, f in freq.items():
+        check_freq(f, f"cal_bands band {band}")
+    if not 4 <= len(freq) <= 5:
+        fail(f"cal_bands: {len(freq)} bands measured, 4 or 5 expected (see cal_bands.log)")
+    codes = sorted(freq)
+    if any(freq[a] <= freq[b] for a, b in zip(codes, codes[1:])):
+        fail(f"cal_bands: the frequency does not fall with the band code: {freq}")
+    below = [b for b in codes if freq[b] < F_TARGET]
+    above = [b for b in codes if freq[b] >= F_TARGET]
+    pair = [b for b in (max(above, default=None), min(below, default=None)) if b is not None]
+    if len(pair) == 2 and pair[1] - pair[0] != 1:
+        fail(f"cal_bands: the search ended on codes {pair}, not two neighbours")
+    band = min(pair, key=lambda b: abs(freq[b] - F_TARGET))
+    print(f"cal_bands_runs = {len(freq)}")
     print(f"cal_band = {band}")
 
     # the settled oscillator at VMID: from the tank's running common mode, long enough for the slow nodes
@@ -426,16 +455,26 @@ def settle(band, trim, fit, vset, shift, fb_rise):
     oscillator and the dividers behavioural, fitted at this corner: f(VCTRL) is the parabola through the
     three settled points of this corner's oscillator, shifted by the offset measured in the whole PLL (so
     that it locks at vset), and the dividers are the excess phase of FB, d(phex)/dt = f(VCTRL)/N - fref.
-    REF is a clock with its stated 40 ps edge, FB one with the divider's own rise measured in the pre runs,
-    as in the transistor run (the PFD's balance moves with the input edge: design review, L-2). A 200 ps
-    step on REF at S_STEP, then S_END - S_STEP to settle. Its last NCYC cycles
+    REF is the main run's PWL clock with its stated 40 ps edge, FB one with the divider's own rise measured
+    in the pre runs, as in the transistor run (the PFD's balance moves with the input edge: design review,
+    L-2). A 200 ps step on REF at S_STEP, then S_END - S_STEP to settle. Numerics: SETTLE_OPTS,
+    SETTLE_COMB, SETTLE_TMAX above. settle_scatter_ps (settle_scatter) is printed. Its last NCYC cycles
     give the transistor run's start: the balance REF - FB (spe_ps) and the settled value of every slow
     node of the pump (mean over those cycles)."""
     a, b, c = fit
     c += shift
-    # tanh(sin(x) / k) rises 10 to 90 % in k x 1.0986 / (pi fref): REF in 0.8 EDGE (its linear edge's
-    # 10 to 90 %), FB in fb_rise
-    k_ref = EDGE * 0.8 * 3.14159265 * FREF / 1.0986
+    # FB: tanh(sin(x) / k) rises 10 to 90 % in k x 1.0986 / (pi fref), here in fb_rise
+    # REF's rising edges, 200 ps earlier from the step on (as the main run's REF after its step)
+    ref_edges, n = [], 1
+    while (n - 0.25) / FREF <= S_END + ADV:
+        t = (n - 0.25) / FREF
+        ref_edges.append(t if t <= S_STEP else t - ADV)
+        n += 1
+    comb, level = ["0 0"], 0
+    for t in ref_edges:
+        for o in SETTLE_COMB:
+            level = 1 - level
+            comb.append(f"{t + o * 1e-12:.6e} {level}")
     k_fb = fb_rise * 3.14159265 * FREF / 1.0986
     t0 = S_END - NCYC / FREF
     lines = controls(band, trim, 1e-12)
@@ -449,9 +488,12 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
         "cph phex 0 1",
         f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k_fb:.4f}))",
-        f"bref ref 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*{FREF:.6e}*(time+{ADV:.4e}*(time>{S_STEP:.4e}))+2*pi*0.25)/{k_ref:.4f}))",
+        ref_source(ref_edges),
+        "* breakpoints only (no load on the circuit): the step is cut about each REF edge",
+        "vcomb comb 0 pwl(" + " ".join(comb) + ")", "rcomb comb 0 1meg",
+        SETTLE_OPTS,
         f".ic v(vctrl)={vset:.5f} v(xlpf.vz)={vset:.5f} v(phex)=0",
-        f".tran 10p {S_END:.4e} 0 50p",
+        f".tran 10p {S_END:.4e} 0 {SETTLE_TMAX}",
         ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata settle.dat v(ref) v(fb) v(vctrl)",
         f"meas tran s_vz avg v(xlpf.vz) from={t0:.4e}",
@@ -470,6 +512,7 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         name, _, value = line.partition("=")
         figures[name.strip()] = float(value)
         print(f"settle_{name.strip()} = {value.strip()}")
+    print(f"settle_scatter_ps = {settle_scatter(DIR / 'settle_traj.csv'):.3f}")
     print(f"settle_vz_v = {got['s_vz']:.5f}")
     print(f"settle_{PUMP_CHECK}_v = {got['s_chk']:.5f}")
     pre = list(PRE_CHECK.values())[-1]
@@ -480,6 +523,19 @@ def settle(band, trim, fit, vset, shift, fb_rise):
     if abs(got["s_vz"] - vset) > 0.005:
         fail(f"settle: C1 settled at {got['s_vz']:.4f} V, not at the preset {vset:.4f} V: the run is not in lock there")
     return figures["spe_ps"] * 1e-12, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
+
+
+def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
+    """settle_scatter_ps: the settling run's cycle-to-cycle scatter in lock (design review, S-7). Of the last
+    ncyc + 2 REF edges before the step, the ncyc inner ones: the largest deviation of a cycle's REF - FB
+    from the mean of its two neighbours. A loop still drifting slowly toward its balance moves each cycle
+    by nearly the mean of its neighbours, so this reads the scatter and not the drift."""
+    rows = [line.split(",") for line in Path(traj).read_text().splitlines()[1:] if line.strip()]
+    e = [float(x) for t, x in rows if float(t) < t_step]
+    if len(e) < ncyc + 2:
+        fail(f"settle: {len(e)} REF edges before the step, {ncyc + 2} needed for settle_scatter_ps")
+    e = e[-(ncyc + 2):]
+    return max(abs(e[k] - 0.5 * (e[k - 1] + e[k + 1])) for k in range(1, ncyc + 1))
 
 
 MODEL = ROOT / "model" / "build" / "keelo_model"

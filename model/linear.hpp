@@ -8,8 +8,10 @@
 
 namespace keelo {
 
+// With the pump's lag (loop.hpp), Icp becomes Icp (1 - a + a / (1 + s tau_lag)).
 struct LinearLoop {
     double icp, kvco, r1, c1, c2, n, fref;
+    double lag_frac = 0, lag_tau = 0;
     std::complex<double> open(double f) const;     // G(j 2 pi f)
     std::complex<double> closed(double f) const;   // T(j 2 pi f)
     double bandwidth() const;    // Hz: highest frequency where |T| falls through -3 dB

@@ -20,6 +20,14 @@ AnalogState Loop::after(double h) const {
     n.t = s.t + h;
     if (h <= 0) return n;
     double int_vc;   // integral of vc over the step
+    // the pump's lagged part: l -> a i with tau_lag; its mean over the step
+    const double a = P.pump_lag_frac, i_sw = clamp_on() ? 0.0 : current();
+    double i_lag_mean = 0;
+    if (a != 0) {
+        const double tl = P.pump_lag_tau, el = std::exp(-h / tl), target = a * i_sw;
+        i_lag_mean = target + (s.ilag - target) * tl * (1 - el) / h;
+        n.ilag = target + (s.ilag - target) * el;
+    }
     if (clamp_on()) {
         const double lv = P.clamp_level[std::clamp(ctl.csel == 3 ? 0 : ctl.csel, 0, 2)];
         const double tc = P.clamp_tau, e = std::exp(-h / tc);
@@ -28,7 +36,7 @@ AnalogState Loop::after(double h) const {
         int_vc = lv * h + (s.vc - lv) * tc * (1 - e);
     } else {
         const double C1 = P.c1, C2 = P.c2, Ct = C1 + C2;
-        const double I = current();
+        const double I = (1 - a) * i_sw + i_lag_mean;
         const double tau = P.r1 * C1 * C2 / Ct, e = std::exp(-h / tau);
         const double q0 = C1 * s.v1 + C2 * s.vc, d0 = s.vc - s.v1, dinf = I * tau / C2;
         const double d = dinf + (d0 - dinf) * e;

@@ -7,7 +7,11 @@
 // Clamp (pump's clamp buffer, CSEL levels): vc and v1 relax to the level with the measured clamp_tau.
 // Oscillator: the phase (in cycles) grows as the integral of f(vc); over a step f is taken linear about
 // the step's start, f(vc0) + K (vc - vc0), K = df/dV there, and the integral of vc is closed form.
-// Pump: the current held over a step is up * Iup(T, vc0) - dn * Idn(T, vc0) (measured per code and VCTRL).
+// Pump: the current the switches steer is i = up * Iup(T, vc0) - dn * Idn(T, vc0) (measured per code and
+// VCTRL). VCTRL receives (1 - a) i at once and a lagged part l, dl/dt = (a i - l) / tau_lag: after a step
+// of the pulses' width the share a of the charge change arrives with tau_lag (the pump's measured step
+// response, pump_lag_frac and pump_lag_tau; a = 0: none). Over a step l decays in closed form and its
+// mean over the step joins the held current.
 #pragma once
 #include "params.hpp"
 
@@ -24,6 +28,7 @@ struct AnalogState {
     double vc = 0;      // VCTRL, V
     double v1 = 0;      // C1's voltage, V
     double phase = 0;   // oscillator cycles since the start
+    double ilag = 0;    // the pump's lagged current into VCTRL, A
 };
 
 class Loop {
@@ -35,7 +40,7 @@ class Loop {
     bool up = false, dn = false;   // the pump's inputs (PFD outputs)
     double h_max = 0.25e-9;        // longest closed-form step: the pump current and K are re-taken each step
 
-    double current() const;        // into VCTRL, A
+    double current() const;        // steered by the pump's switches now, A (before its lag)
     double freq() const;           // oscillator now, Hz (0 when it is off)
     bool osc_on() const { return ctl.vco_en && !ctl.pd; }
     bool clamp_on() const { return ctl.clamp && !ctl.pd; }

@@ -87,6 +87,42 @@ int main() {
         lp.advance(3e-9 + 2e-6);
         CHECK(near(lp.s.vc, lp.s.v1, 1e-6, 1e-9), "filter: VCTRL and C1 meet after the ripple pole's time");
     }
+    // The pump's lag: a 3 ns UP pulse delivers (1 - a) of its charge at once and the rest with tau_lag,
+    // against a fine explicit integration; after many tau_lag all of it (charge is conserved).
+    {
+        Params pl = p;
+        pl.pump_lag_frac = 0.3;
+        pl.pump_lag_tau = 20e-9;
+        Loop lp(pl);
+        lp.ctl.pd = false;
+        lp.ctl.clamp = false;
+        lp.ctl.pump_en = true;
+        lp.ctl.trim = 5;
+        lp.s.vc = lp.s.v1 = 0.6;
+        lp.up = true;
+        lp.advance(3e-9);
+        lp.up = false;
+        lp.advance(43e-9);   // advance() takes the absolute time
+        double vc = 0.6, v1 = 0.6, il = 0, dt = 1e-15;
+        for (double t = 0; t < 43e-9 - dt / 2; t += dt) {
+            double i = t < 3e-9 ? p.i_up(5, vc) : 0.0, ir = (vc - v1) / p.r1;
+            vc += dt * ((1 - 0.3) * i + il - ir) / p.c2;
+            v1 += dt * ir / p.c1;
+            il += dt * (0.3 * i - il) / 20e-9;
+        }
+        CHECK(near(lp.s.vc, vc, 1e-4) && near(lp.s.v1, v1, 1e-4), "pump lag: VCTRL and C1 40 ns after a pulse match the integrated ODE");
+        double q0 = p.c1 * (lp.s.v1 - 0.6) + p.c2 * (lp.s.vc - 0.6), qfull = 52e-6 * 3e-9;
+        CHECK(near(q0, qfull * (1 - 0.3 * std::exp(-40e-9 / 20e-9) * (1 - std::exp(-3e-9 / 20e-9)) / (3e-9 / 20e-9)), 2e-3),
+              "pump lag: the late share arrives with tau_lag");
+        lp.advance(443e-9);
+        double q1 = p.c1 * (lp.s.v1 - 0.6) + p.c2 * (lp.s.vc - 0.6);
+        CHECK(near(q1, qfull, 1e-6), "pump lag: after 20 tau_lag the whole charge has arrived");
+        LinearLoop a{52e-6, 350e6, 26e3, 16e-12, 0.5e-12, 32, 250e6}, b = a;
+        b.lag_frac = 0.3;
+        b.lag_tau = 20e-9;
+        CHECK(near(std::abs(a.open(1e4)), std::abs(b.open(1e4)), 1e-4), "pump lag: the loop gain far below 1 / tau_lag is unchanged");
+        CHECK(b.phase_margin_deg() < a.phase_margin_deg(), "pump lag: the lag takes phase margin");
+    }
     // Oscillator phase with VCTRL still: f t cycles; the crossing time of a phase target.
     {
         Loop lp(p);
@@ -138,6 +174,22 @@ int main() {
         StepResponse m = r;
         m.t_under_us = 0.46;
         CHECK(near(step_mismatch_pct(m, r), 15, 1e-9), "step: a 15 % later undershoot is a 15 % mismatch");
+        // The final value is the balance before the step (S-7): a tail still 3 % off it moves no figure
+        // (the mean of the tail as the final value would put the 5 % time at 0.7 us).
+        auto tail = te;
+        for (size_t k = tail.size() - 50; k < tail.size(); ++k) tail[k].second = 2e-12 - step * 0.03;
+        StepResponse rt = step_metrics(tail, 1e-6, step, fref);
+        CHECK(near(rt.t_settle_us, 0.6, 1e-9) && near(rt.undershoot_pct, 20, 1e-9),
+              "step: the final value is the balance before the step, not the tail's mean");
+        // The balance is the mean of the 16 cycles before the step: an older start transient moves nothing.
+        auto early = te;
+        for (size_t k = 0; k < 200; ++k) early[k].second = 30e-12;
+        StepResponse re = step_metrics(early, 1e-6, step, fref);
+        CHECK(near(re.undershoot_pct, 20, 1e-9), "step: the balance is taken over the 16 cycles before the step");
+        bool threw = false;
+        std::vector<std::pair<double, double>> short_te(te.begin() + 290, te.end());
+        try { step_metrics(short_te, 1e-6, step, fref); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "step: fewer than 16 cycles before the step is an error");
     }
     // The reader refuses a missing item and an unknown one.
     {

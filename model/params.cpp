@@ -48,6 +48,11 @@ Params Params::read(const std::string& path, bool whole) {
         else if (key == "pfd_gain") one(p.pfd_gain);
         else if (key == "pfd_deadzone") one(p.pfd_deadzone);
         else if (key == "div_delay") one(p.div_delay);
+        else if (key == "pump_lag") {
+            if (!(ls >> p.pump_lag_frac >> p.pump_lag_tau) || !(std::fabs(p.pump_lag_frac) < 1) ||
+                !(p.pump_lag_tau > 0))
+                throw bad();
+        }
         else if (key == "clamp") {
             int c;
             double lv;

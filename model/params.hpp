@@ -36,6 +36,9 @@ class Params {
     double pfd_gain = 1;                   // d(width difference) / d(lead)
     double pfd_deadzone = 0;               // s
     double div_delay = 0;                  // s, divider CLK to OUT
+    // The pump's step response (bench/pumpfit.py): after a step of the lead, the share pump_lag_frac of the
+    // final change of charge a cycle arrives late, with the time constant pump_lag_tau (s); 0: none.
+    double pump_lag_frac = 0, pump_lag_tau = 0;
 
     // Oscillator: the LC law 1/f^2 = 4 pi^2 L (C_band + C_var(V)), written 1/f^2 = A(band) + S(band, V)
     // with A(band) = 1/f(band, VMID)^2 measured for every band and S(., VMID) = 0; S is measured on a few

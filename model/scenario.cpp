@@ -28,20 +28,23 @@ StepResponse step_response(const Pll& pll, double t_step, double step) {
 
 StepResponse step_metrics(const std::vector<std::pair<double, double>>& te, double t_step, double step,
                           double fref) {
+    // The balance: the mean REF - FB over the LOCK_CYCLES cycles before the step. A type-2 loop returns to
+    // it after a phase step (the frequency, hence VCTRL, is the same after as before), so it is also the
+    // final value: y_final = 0, not the mean of a tail that may still be moving (design review, S-7).
     double before = 0;
     int nb = 0;
     for (const auto& x : te)
-        if (x.first < t_step && x.first > t_step - 64 / fref) {
+        if (x.first < t_step && x.first > t_step - (LOCK_CYCLES + 0.5) / fref) {
             before += x.second;
             ++nb;
         }
-    before = nb ? before / nb : 0;
+    if (nb < LOCK_CYCLES) throw std::runtime_error("step response: fewer than 16 cycles before the step");
+    before /= nb;
     std::vector<std::pair<double, double>> y;
     for (const auto& x : te)
         if (x.first >= t_step) y.push_back({x.first - t_step, (x.second - before) / (-step)});
     if (y.size() < 40) throw std::runtime_error("step response: fewer than 40 cycles after the step");
-    double yfin = 0;
-    for (size_t k = y.size() - 20; k < y.size(); ++k) yfin += y[k].second / 20;
+    const double yfin = 0;
     auto mn = std::min_element(y.begin(), y.end(), [](auto& a, auto& b) { return a.second < b.second; });
     StepResponse r;
     r.undershoot_pct = -mn->second * 100;

@@ -25,8 +25,9 @@ struct StepResponse {
     double t_settle_us = 0;      // last time |y - y_final| > 5 %, after the step
 };
 StepResponse step_response(const Pll& pll, double t_step, double step);
-// The same on a trajectory of (time, REF - FB) pairs, e.g. a transistor run's (the mean over the
-// 64 cycles before the step is e_before); throws if fewer than 40 points follow the step.
+// The same on a trajectory of (time, REF - FB) pairs, e.g. a transistor run's: e_before, the balance, is
+// the mean over the 16 cycles before the step, and it is also the final value (a type-2 loop returns to
+// its balance after a phase step); throws if fewer than 16 points precede the step or 40 follow it.
 StepResponse step_metrics(const std::vector<std::pair<double, double>>& te, double t_step, double step,
                           double fref);
 // DR-8's comparison: the worst relative difference of peak undershoot, its time and the 5 % settling

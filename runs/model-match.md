@@ -1,0 +1,156 @@
+# model_match: the settling run's numerics, the bisection of the comparison, and the loop bench's cost
+
+Helper "loop", 2026-12-22, 22:30 to 01:10 UTC, tt only, on the 8-core machine shared with seven other
+helpers (load average 7 to 11 the whole time, so wall times are for a loaded machine; CPU seconds are
+given where they were measured). Blocks as committed at 50e953c to d3fadcf (spice/cp.spice unchanged:
+the pump helper's fix of the design review's S-1 had not landed when these runs were made).
+
+How the runs were made:
+- **base_tt**: `signoff sim signoff/keelo.toml loop --corner tt --out build/loop/base_tt` on the committed
+  bench (22:30 to 23:01, 30.8 minutes wall).
+- **Scratch reruns of the settling run** (build/loop/harness.py, not committed): bench/loop.py's own
+  settle() and model_compare(), imported, with base_tt's band (7), trim (5), preset VCTRL (0.52181 V),
+  whole-PLL offset (-17.616 MHz), FB rise (44.0 ps) and oscillator fit (recomputed from base_tt's osc and
+  cal_kvco waveforms exactly as the bench does); base_tt's header, netlist and .spiceinit. Changes were
+  made to the deck text before it ran (options, swaps). Where a run was "short", it stopped at 300 ns,
+  before the step: 75 cycles in lock, the scatter's window.
+- The model side of every comparison uses base_tt's block figures (build/loop/base_tt/.../
+  model_loop_params.txt: R1 26.009 kohm, C1 16.03 pF, C2 0.484 pF, pfd_ton 476 ps, PFD gain 1.0025, the
+  pump's Iup/Idn over VCTRL at T = 5), through model/build/keelo_model --locked.
+
+## 1. The trajectory's scatter (design review, S-7)
+
+Cause, seen in base_tt's settle.dat: the settling deck (`.tran 10p 1.5u 0 50p`, default tolerances) took
+34,520 time points, a median step of 50.0 ps, and stepped **across REF's and FB's edges in one 50 ps step**
+(REF from 0.001 V to 0.63 V in one step). With chgtol at its default 1e-14 C, larger than the charge of
+any PFD node, the truncation-error control never cut the step at an edge; REF (a tanh of a sine) and FB
+(a tanh of the behavioural phase) have no breakpoints. So each PFD decision fell wherever the 50 ps grid
+put it.
+
+`settle_scatter_ps` (defined in bench/loop.py's docstring): of the last 18 REF edges before the step,
+the 16 inner ones, the largest deviation of a cycle's REF - FB from the mean of its two neighbours.
+
+Short runs side by side (300 ns in lock, base_tt's start; CPU from /usr/bin/time):
+
+| run | deck change | time points | settle_scatter_ps | balance REF - FB (ps, last 16) | CPU s |
+|---|---|---|---|---|---|
+| s_def | none (the committed deck) | 6,826 | 4.501 | 0.96 | 83 |
+| (h_chg16, full run) | chgtol 1e-16 | 63,408 / 1.5 us | 2.533 | -0.28 | (1,106 s wall) |
+| s_c17 | chgtol 1e-17 | 16,721 | 2.245 | -1.32 | 213 |
+| s_pwl | REF as the main run's PWL (breakpoints at its corners) | 8,262 | 0.106 | -5.10 | 114 |
+| s_pwlcomb | PWL REF + breakpoint comb at +-50..250 ps of each REF edge | 10,715 | 0.012 | -2.24 | 118 |
+| s_c16pwl | PWL REF, chgtol 1e-16 | 16,745 | 0.076 | 1.00 | 188 |
+| s_c17pwl | PWL REF, chgtol 1e-17 | 21,386 | 0.028 | 0.68 | 239 |
+| s_c16pwl20 | PWL REF, chgtol 1e-16, step limit 20 ps | 22,262 | 0.052 | 1.04 | 240 |
+| **s_c16pwlcomb** | **PWL REF, comb, chgtol 1e-16 (chosen)** | 19,322 | **0.013** | 1.38 | 190 |
+| s_c16pwlcomb200 | as chosen, comb to +600 ps, step limit 200 ps | 19,061 | 0.013 | 1.11 | 190 |
+
+Reading:
+- The edges, not the charge tolerance, make the scatter: chgtol alone (1e-16, 1e-17) leaves 2.2 to 2.5 ps;
+  breakpoints at REF's corners take it to 0.1 ps.
+- chgtol sets the balance: at the default it reads -5.1 / -2.2 ps, with 1e-16 or 1e-17 0.7 to 1.4 ps
+  whatever the step limit (a systematic charge error of 0.1 to 0.3 fC a cycle, the pfdcp study's figure).
+- The comb covers FB's edge where it is not next to REF's (after the step it is up to 200 ps away; in
+  the tail it leads REF by 10 to 45 ps, before REF's own breakpoint): it costs nothing measurable here.
+- A 200 ps step limit saves nothing: the truncation-error control, not the limit, sets the steps.
+- Cost: 190 CPU-s against 83 a 300 ns: the full settling run goes from about 7 to about 16 CPU-minutes.
+
+Chosen and committed (bench/loop.py, SETTLE_OPTS / SETTLE_COMB / SETTLE_TMAX): REF as the main run's PWL,
+the comb at -250..-50 and +50..+250 ps, `.options chgtol=1e-16`, step limit 50 ps.
+
+The comparison's final value (model/scenario.cpp, step_metrics): the balance REF - FB is the mean of the 16
+cycles before the step, and it is also the final value (a type-2 loop returns to its balance after a phase
+step); before, the balance was the mean of 64 cycles before the step and the final value the mean of the
+last 20 cycles, a tail still moving (base_tt's settling run: 0.96 ps before the step, 6.4 ps at its end).
+Unit tests added (make test): a tail 3 % off the balance moves no figure; an earlier start transient
+outside the 16 cycles moves nothing; fewer than 16 cycles before the step is an error.
+
+## 2. Bisection of the comparison (design review, S-1's fix column)
+
+Full settling runs (1.5 us, the 200 ps step at 0.3 us), base_tt's start, compared with the model through
+the committed comparison (balance before the step = final value) and, for reference, the old one (final
+value = mean of the last 20 cycles). "ideal pump": the real pump works into a copy of VCTRL (a VCVS), so
+its amplifiers and slow nodes run as in the loop, and VCTRL is driven by a current pulse source at the
+pump's measured DC currents at T = 5 (51.40 uA UP, 51.40 uA DN at 0.5218 V, linear in VCTRL about it),
+switched by the real PFD's UP and DN (tanh over +-30 mV about VDD/2), with the model's C2 less the
+filter's own 0.05 pF as a capacitor. PFD, filter and bias stay on transistors.
+
+| run | numerics | pump | undershoot % / at us | within 5 % from us | scatter ps (pre / post step) | model_err_pct (old definition) |
+|---|---|---|---|---|---|---|
+| base_tt | committed (50 ps across edges) | transistors | 22.65 / 0.227 | 1.155 | 4.50 / 15.2 | 46.84 (47.47) |
+| h_chg16 | chgtol 1e-16 only | transistors | 22.47 / 0.239 | 0.899 | 2.53 / 13.8 | 46.40 (46.16) |
+| h_pump16 | chgtol 1e-16 only | ideal | 14.66 / 0.251 | 0.975 | 2.43 / 11.1 | 28.98 (32.71) |
+| a1_tt (section 3) | chosen | transistors | 19.69 / 0.223 | 0.531 | 0.013 / 0.036 | 38.84 |
+| **h_pumpN** | **chosen (PWL REF, comb, chgtol 1e-16)** | **ideal** | **11.58 / 0.263** | **0.727** | **0.039 / 0.039** | **5.13 (26.10)** |
+| model (keelo_model --locked, base_tt's block figures) | | current source | 12.04 / 0.276 | 0.692 | | |
+
+Wall times (loaded machine): h_chg16 1,106 s, h_pump16 910 s, h_pumpN 1,094 s.
+
+Reading:
+- **The pump is the block the model misses.** With the pump's switches replaced by a current pulse
+  source, and the real PFD, filter and bias kept, the settling run matches the model within 5.1 %
+  (undershoot 11.58 against 12.04 %, its time 0.263 against 0.276 us, settling 0.727 against 0.692 us).
+  The PFD and filter swaps were therefore not run: with them on transistors the comparison already
+  closes; the remainder (0.5 points of undershoot) is within the model's own approximations.
+- **The numerics hid part of it.** With 50 ps steps across the edges the ideal-pump run still read 14.7 %
+  and its 5 % time was lost in 11 ps of scatter; only with the edges resolved does the comparison close.
+- The old comparison's final value (the mean of the last 20 cycles) reads 26.1 % on the same trajectory:
+  the loop's slow closed-loop pole near the filter's zero (383 kHz, about 0.4 us) leaves a tail of a few
+  per cent of the step at 1.5 us (the ideal-pump run ends 6.1 ps above its balance of -0.5 ps), which
+  moved the 5 % time. The balance before the step is the right final value for both trajectories.
+- What the pump adds (transistors against ideal, chosen numerics: 19.69 against 11.58 % undershoot) is the design review's S-1: the pump's charge a cycle follows a change of the pulses with
+  a memory of 110 to 180 ns. That is a defect of the pump (the pump helper is fixing it in spice/cp.spice),
+  not physics the model should carry; section 3 measures it.
+
+## 3. model_match: the recorded attempts (tt)
+
+**Attempt 1: the trajectory's numerics and the final value (section 1), pump as committed at d3fadcf.**
+`signoff sim signoff/keelo.toml loop --corner tt --out build/loop/a1_tt` on the working tree with
+bench/loop.py's new settling deck and band search and model/scenario.cpp's balance (23:30 to 00:05, 35.6
+minutes wall on the loaded machine). Figures measured by the bench:
+
+| figure | base_tt (before) | a1_tt |
+|---|---|---|
+| settle_scatter_ps | (4.50, computed from its trajectory) | 0.013 |
+| settle_step_undershoot_pct / at us | 22.65 / 0.227 | 19.69 / 0.223 |
+| settle_step_t_settle_us | 1.155 (0.647 old final value) | 0.531 |
+| model undershoot / at / settle | 12.04 % / 0.276 / 0.692 us | same |
+| **model_err_pct** | 46.84 (47.47 old) | **38.84** |
+| settle_spe_ps (last 16 cycles) | 6.43 | 1.93 |
+| lock_err_ps / spe_ps (transistor run) | 5.49 / 3.71 | 2.15 / 1.64 |
+| ratio / power_mw / sign | 31.9979 / 22.573 / 1 | 31.9992 / 22.573 / 1 |
+
+The transistor run's lock figures improved because REF was laid at the settling run's balance, now read
+without the numerical error (1.93 ps against 6.43). Row model_match still missed: the pump (section 2).
+
+**Attempt 2: the pump's measured step response in the model (the current pump).** bench/pumpfit.py
+(new): the bias, pfd and cp at T = 5, VCTRL held at 0.52181 V, REF and FB PWL clocks (40 ps and 55 ps
+edges), the settling run's numerics; lead 0 and lead 20 ps every cycle from the same start, 100 cycles
+each (run pf_base on base_tt's netlist, 242 and 294 s CPU). The difference of the charge a cycle:
+0.966 fC in the first cycle (48.3 uA x 20 ps), a dip to 0.975 fC at cycles 4 and 5, then a rise to 1.101
+fC by cycle 33 (55.1 uA x 20 ps) and flat after: 13 % of the final change arrives over about 100 ns.
+First-order fit over the 100 cycles: final gain 55.31 uA (the model's DC pump current is 51.40 uA), late
+share 0.148, time constant 56.2 ns, rms residual 0.012 fC. (Fitted on the first 60 cycles: 0.154, 68.8
+ns; on 40: 0.209, 145 ns: the shape is not first order.) The lead-0 run's own charge drifts from -0.144
+to -0.206 fC over 130 ns from the start: S-1's drift. A 200 ps lead step (run pf200, 333 s CPU) gives the
+same shape: 48.1 uA in the first cycle, 46.2 uA at cycles 5 and 6, 52.5 uA from cycle 30; fit 0.143,
+59.6 ns.
+
+The model (model/loop.hpp: `pump_lag SHARE TAU`, (1 - a) of the switched current at once, the rest
+through a first-order lag; the linear loop's Icp times (1 - a + a / (1 + s tau)); unit tests in make
+test) run against a1_tt's trajectory with a1_tt's block figures (keelo_model --locked, no new
+simulation):
+
+| model's pump | undershoot % / at us | within 5 % from us | model_err_pct |
+|---|---|---|---|
+| current source (attempt 1) | 12.04 / 0.276 | 0.692 | 38.84 |
+| lag 0.148, 56.2 ns (20 ps step) | 14.14 / 0.256 | 0.676 | 28.19 |
+| lag 0.143, 59.6 ns (200 ps step) | 14.17 / 0.256 | 0.676 | 28.03 |
+| final gain 55.31 uA only (currents x 1.076) | 11.45 / 0.256 | 0.648 | 41.83 |
+| lag 0.148, 56.2 ns and gain x 1.076 | 13.67 / 0.240 | 0.632 | 30.56 |
+
+A first-order lag measured at held VCTRL moves the model 2.1 points of the 7.6 toward the settling run;
+the higher final gain moves it away. The pump's memory is more than a lag at held VCTRL (its settling-run
+share is 8.1 points, section 2): part of it depends on VCTRL moving, which a held-VCTRL deck cannot show.
+It is the design review's S-1 defect, fixed in the circuit by the pump helper (823ad35: the dummy
+follower A1 made faster and stiffer, "the pump's 100 to 300 ns memory was VDUM").
