@@ -70,8 +70,48 @@ comparison (prefix settle_cmp_): model 12.13 % at 0.276 us, settled 0.548 us; se
 The long run (ngspice pid 23839) started at 22:55:46 UTC: 908.0 ns to simulate (the step at 108.0 ns,
 then 0.8 us). Observed: 131.3 ns on disk after 606 s of its CPU (34,611 time points, 3.8 ps each on
 average): 4.6 s of CPU a simulated ns, against 9 to 13 in runs/loop-timing.md for the deck with default
-tolerances in earlier trials. Expected end near 00:06 UTC if the rate holds (the step and the undershoot,
-0.33 us, before 23:22).
+tolerances in earlier trials. Expected then: the end near 00:06 UTC (it ended at 00:07).
+
+### Result (measured by the bench, the run of section 3; it ended at 00:07 UTC)
+
+The long run took 4290 s (long_cpu_s_per_ns 4.709, ngspice's analysis time over 908 ns); the whole bench
+from 22:37:37 to 00:07, about 90 minutes. No transient fallback, no error; its log's only warnings are the
+kit cells' redefinitions.
+
+| figure | the long run (every block on transistors) | the model (keelo_model --locked, same band 7, trim 5, VCTRL 0.52181 V, step at 108 ns, end 908 ns) | the settling run, for comparison (its own 1.2 us) |
+|---|---|---|---|
+| lock_err_ps, 16 cycles before the step | 6.38 | 2.50 | 12.85 |
+| spe_ps, same cycles | 4.88 | | 6.43 |
+| ratio, same cycles | 31.9981 | | |
+| power_mw, same cycles | 22.57 | | |
+| sign (first correction after the step) | 1 (201.3 ps) | | |
+| undershoot | 22.79 % | 11.43 % | 23.10 % |
+| its time after the step | 0.2235 us | 0.2763 us | 0.2268 us |
+| settled within 5 % (against the last 20 cycles) | 0.3835 us | 0.4283 us | 0.6468 us |
+| final_lock_err_ps, final_spe_ps (the last 16 cycles, 0.74 to 0.80 us after the step) | 5.31, 4.73 | | |
+| model_err_pct (worst of the three relative differences) | 49.83 | | 47.48 (settle_cmp_) |
+
+REF - FB (ps) at times after the step, from long_traj.csv, settle_traj.csv and the model's trace
+(model_long_traj.txt), nearest REF edge:
+
+| after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.225 | 0.300 | 0.400 | 0.500 | 0.600 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run | 4.10 | -197.72 | -133.38 | -46.55 | 22.43 | 48.62 | 51.05 | 35.58 | 12.80 | 7.06 | 7.49 | 4.36 |
+| settling run | 3.79 | -188.40 | -137.57 | -51.45 | 5.77 | 39.86 | 46.33 | 37.24 | 28.47 | 10.62 | 11.40 | 2.66 |
+| model | -2.36 | -202.54 | -113.34 | -31.94 | 1.79 | 16.47 | 19.32 | 21.07 | 17.59 | 13.49 | 10.11 | 5.80 |
+
+- The transistor loop undershoots as the settling run does (22.79 % at 0.224 us against 23.10 % at
+  0.227 us): the extra undershoot over the model's 11.4 % lies in the PFD, pump and filter, which both
+  runs have on transistors (design review, finding S-1), not in the behavioural oscillator and dividers
+  of the two-run form. model_err_pct stays near 50 % with no behavioural block at all.
+- Numerical scatter (S-7): the standard deviation of REF - FB's cycle-to-cycle change is 0.030 ps over the
+  cycles before the step and 0.020 ps over the last 16 cycles in the long run (chgtol 1e-17, 4 ps step
+  limit), against 6.0 ps over the settling run's last 16 cycles (default tolerances, 50 ps step limit).
+- The settle times differ by their definition's end: each is read against the mean of its own last 20
+  cycles, so the model gives 0.428 us run to 0.8 us after the step and 0.548 us run to 1.2 us
+  (settle_cmp_). The settling run's 0.647 us is read on its 6 ps scatter.
+- Before the step the model's own lock sits at -2.4 ps and the long run's at +3.6 ps (mean of the 8
+  cycles before it); each step response is taken about its own value before the step.
 
 Partial reading at 23:06 (make loop-long-partial, 0.1320 us on disk, 24 ns after the step): lock_err_ps
 6.38, spe_ps 4.88, ratio 31.9981, power_mw 22.57 over the 16 cycles before the step; sign 1 (first
