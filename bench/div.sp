@@ -14,10 +14,11 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * latch (a swallow pending), the load memories), s1 = every one of them high.
 * Time step: trap with the default tolerances. The step limit tmaxf/fin is 1/20 of a CLK period up to
 * 2.5 GHz: for the locked 2.3 GHz row, side by side with the earlier 1/50 at tt, ss and ff, every count
-* was the same, the judged OUT edges moved by 1.6 ps at most, and the run took 1.7 times less CPU. Above
-* 2.5 GHz (the 2.8 GHz margin check) it stays 1/50: at ss with wlf 2 the swallow latch's SWB glitches
-* after a swallow, and a 1/20 step moved OUT's rising edge by 11 ps from a 1/200 reference, where 1/50
-* moves it by 3 ps (the run record of the div bench's CPU time has the figures).
+* was the same, the judged OUT edges moved by 1.6 ps at most, and a corner took 1.7 to 1.9 times less
+* CPU. Above 2.5 GHz (the 2.8 GHz margin check) it stays 1/50: at ss with wlf 2 the swallow latch's
+* SWB glitches after a swallow, and a 1/20 step moved OUT's rising edges by 8 to 21 ps from the 1/50
+* run (the same counts), where 1/50 is within 3 ps of a 1/200 reference (the run record of the div
+* bench's CPU time).
 * The stop time, 14 P + 4 CLK periods, is not shortened: at ss, 2.8 GHz, wlf 2 the first OUT edge comes
 * up to 16 periods in, and P = 5 from s0 ends 3 periods after its 13th OUT edge.
 .param pword=0 fin=2.3e9 wlf=1
