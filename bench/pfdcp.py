@@ -12,70 +12,83 @@ decks in SIGNOFF_DIR. Figures (architecture, "Figures", row pfdcp):
   spur_dbc     20 log10(Kvco Vm / (2 fref)) at the 8 GHz oscillator (no credit for the /2), with kvco_mhzv
                and vm_uv, the values used
 
-Two ngspice sessions a run:
+Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample, everything included):
 
-  osc   bias + vco + coil + cmldiv2 A (the tank's only load), VCTRL from a source, started by a current
-        kick across the tank. The band nearest 8.0 GHz at VMID (binary search, MSB first, as the logic's,
-        then the neighbours of the result; short runs), then that band at VMID - 0.15 V and VMID + 0.15 V
-        in long runs: each frequency is read in two windows half a run apart, and the run fails unless
-        they agree within OSC_AGREE_HZ, 3 MHz (the varactor taps and the tail gate settle slowly, design review
-        L-4) and the differential peak is at least 0.3 V. Kvco = (f+ - f-) / 0.30 V; the lock voltage
-        by the line through the two; the trim that the loop would use, T = round(Icp Kvco / (4 uA Kvco))
-        - 8 with the plan's Icp x Kvco = 52 uA x 350 MHz/V (architecture, "Loop design"), as the loop bench.
-  pump  the real bias block (IBCP into the pump; IBVCO, IBDA, IBDB, IBDRV loaded), the PFD, the pump (EN = 1,
-        CLAMP = 0, CSEL = 00) and the loop filter, VCTRL held by an ideal source through RHOLD_SPE (1 mohm).
-        REF and FB are ideal 250 MHz clocks with 40 ps linear edges (0 to 100 %), REF a pulse source, FB a
-        PWL whose offset REF - FB steps through a schedule within each transient:
-          SETTLE cycles at 0 (windows a, m and b at the ends of its second, third and fourth quarters),
-          then +30 ps (window p),
-          then -60 ps (window c), then 0 again (window r); each window WIN whole cycles after RESETTLE
-          cycles at the new offset. A window runs from 1 ns before a REF edge to 1 ns before the next
-          window's, so its bounds fall where the pump is idle.
-        The net charge of a window is the integral of the holding source's current. spe is the secant's
-        zero through (0, Qb) and (+30 ps, Qp); the bench fails when the charge curve is not a line (Qc off
-        the secant by more than LIN_PS, in ps of offset), when the pump had not settled, or when the slope
-        has the wrong sign. Settled means: Qb - Qm within SETTLE_PS, the drift shrinking from (a, m) to
-        (m, b), and what a geometric decay at that ratio still leaves after b within SETTLE_PS; and the
-        return window r, whose difference from b (the offset steps' lasting effect, as large in window p)
-        may move spe by at most SETTLE_PS through the secant's slope. The charge's settling is not monotonic (a fast component
-        and a slow one of opposite sign: at ss, VCTRL = 0.30 V, T = 0 it turns at about 50 ns and then
-        rises with about 110 ns to its end, runs/pfdcp-bench.md), so two windows close together can agree
-        while the pump is far from settled; hence windows spread over the second half of a long settle. All points run in this one
-        session, by `alter` on the sources between transients, so that one sample's mismatch holds for all
-        of them (no alterparam, no reset). After the seven spe points, an eighth at the lock voltage and the
-        loop's trim gives the balance at which the ripple run lays REF; the ripple run holds VCTRL through
-        RHOLD_RIPPLE (1 Mohm to the lock voltage: 16 us with C1, so the 250 MHz ripple is the filter's own)
-        and Vm is the 250 MHz Fourier amplitude of VCTRL over RIPPLE_CYC whole cycles, its linear drift
-        removed. The varactor's own capacitance on VCTRL is not in this deck (it would lower Vm).
+  osc_band  bias + vco + coil + cmldiv2 A (the tank's only load), VCTRL from a source, each run started
+            from the running state (the tank at its running common mode and the tail node at its running
+            value by .ic, so that the couplings throw no charge onto the varactor taps and the tail gate;
+            runs/vco-settle.md) and a 0.4 pC current kick across the tank. Bands 7, 6 and 8 at VMID, one
+            short run each (OSC_BAND long, frequency over its last OSC_WIN); the band nearest 8.0 GHz at VMID
+            of those that bracket it (frequency falls with the code; if 8.0 GHz is not bracketed, the walk
+            goes on one band at a time in further sessions).
+  osc_kvco  that band at VMID - 0.15 V and VMID + 0.15 V, each run started from the running common mode
+            and tail node that the band's own VMID run measured (in this sample), OSC_LONG long; each
+            frequency is read in two windows half a run apart, and the run fails unless they agree within
+            OSC_AGREE_HZ, 3 MHz (the oscillator is read settled: design review, L-4) and the differential
+            peak is at least 0.3 V. Kvco = (f+ - f-) / 0.30 V; the lock voltage by the line through the
+            two; the trim that the loop would use, T = round(Icp Kvco / (4 uA Kvco)) - 8 with the plan's
+            Icp x Kvco = 52 uA x 350 MHz/V (architecture, "Loop design"), as the loop bench.
+  pump      the real bias block (IBCP into the pump; IBVCO, IBDA, IBDB, IBDRV loaded), the PFD, the pump (EN = 1,
+            CLAMP = 0, CSEL = 00) and the loop filter, VCTRL held by an ideal source through RHOLD_SPE
+            (1 mohm). REF and FB are ideal 250 MHz clocks with 40 ps linear edges (0 to 100 %). One ngspice
+            session steps through the eight points (`alter` on the sources between transients, no
+            alterparam and no reset, so that the sample's mismatch holds for all of them). Each point is
+            three transients, each from its own operating point at its own offset REF - FB (FB's delay,
+            by alter), with the PFD's latches preset (.ic) to the state that they hold between pulses (both
+            sides armed and reset, UP = DN = 0): the pulses' steady state, so that the first REF and FB
+            edges make an ordinary cycle and nothing is waited out:
+              offset 0:       cycles 0, 1, 2 are windows a, m, b
+              offset +30 ps:  cycles 0, 1 are windows p0, p
+              offset -60 ps:  cycles 0, 1 are windows c0, c
+            No offset ever steps within a transient, so the pump's response to a step (its memory, design
+            review S-1) cannot enter the figures. A window is one cycle, from 1 ns before a REF edge to 1 ns
+            before the next, so its bounds fall where the pump is idle. The net charge of a window is the
+            integral of the holding source's current. The slope is the secant through (0, Qm) and
+            (+30 ps, Qp), the second cycles of their transients (the same time after the same start), and
+            spe is its zero through Qb (the third cycle at offset 0). The bench fails when the charge
+            curve is not a line (Qc off the secant by more than LIN_PS, in ps of offset), when the pump
+            had not settled, or when the slope has the wrong sign. Settled means: Qb - Qm within
+            SETTLE_PS, the drift shrinking from (a, m) to (m, b), and what a geometric decay at that ratio
+            still leaves after b within SETTLE_PS; and at +30 and -60 ps the second cycle within
+            SETTLE_PS of the first (all in ps of offset, through the
+            secant's slope). After the seven spe points, an eighth at the lock voltage and the loop's
+            trim gives the balance at which the ripple run lays REF; the ripple run (from its own operating
+            point, FB at offset 0) holds VCTRL through RHOLD_RIPPLE (1 Mohm to the lock voltage: 16 us with
+            C1, so the 250 MHz ripple is the filter's own) and Vm is the 250 MHz Fourier amplitude of VCTRL
+            over its last RIPPLE_CYC whole cycles (after RIPPLE_START, while C2 relaxes through R1 from
+            the operating point), its linear drift removed (the hold's source is set so that the
+            pump's DC current at the lock point's operating point, its leakage, leaves VCTRL at the lock
+            voltage: 20 nA would move it 20 mV through 1 Mohm at ss); the run fails unless the two halves
+            of that window give Vm within RIPPLE_AGREE (a settled ripple) and VCTRL stays at the lock
+            voltage. The varactor's own capacitance on VCTRL is not in this deck (it would lower Vm).
 
-Transient accuracy: the per-cycle charge is a small difference of large charges, and ngspice's default
-charge tolerance (chgtol = 1e-14 C) is larger than the whole answer. With reltol = 1e-4, chgtol = 1e-17 and
-a 100 ps step limit the charge a cycle agrees within 0.0003 fC with a run at trtol = 1, chgtol = 1e-18 and
-a 10 ps limit (tt, VCTRL 0.6 V, T = 0; scratch runs recorded in runs/pfdcp-bench.md); at default tolerances
-single cycles were off by 0.1 to 0.7 fC (3 to 20 ps).
+Transient accuracy (runs/pfdcp-bench.md, section 6): the per-cycle charge is a small difference of large
+charges, and ngspice's default charge tolerance (chgtol = 1e-14 C) is larger than the whole answer. Plain
+trap at reltol = 1e-3 put isolated cycles 0.2 to 0.35 fC (7 to 12 ps at T = 0) off their neighbours, and
+at reltol = 1e-4 still 0.01 to 0.07 fC; the checks then fail on the integration and not on the pump.
+The bench runs trap damped toward backward Euler (xmu = 0.4), reltol = 1e-3 (PUMP_RELTOL), chgtol = 1e-17,
+a 100 ps step limit: on the scratch point that showed a 0.23 fC outlier (tt, mismatch sample 1, VCTRL
+0.60 V, T = 0) its cycles at one offset agree within 0.007 fC, and its slope is 1.7 % below that of gear
+at reltol = 1e-4 (the smoothest setting, at 2.3 times the cost), its line within 1.5 %.
 
-Cost (runs/pfdcp-bench.md): the pump session simulates 8 x (SETTLE + 3 (RESETTLE + WIN)) + SETTLE cycles,
-1524 cycles (6.1 us) with the defaults, at 3 to 4.4 s a simulated ns on one shared core with the pump of
-2026-12-22 (about 500 PSP devices): 5 to 7 hours a sample; the oscillator session about 4 minutes. That is
-far beyond the 2 minutes a sample that CI's 48 runs allow, and beyond the bench's `minutes`. SETTLE is what
-the pump needs at ss (VCTRL = 0.30 V, T = 0: its charge a cycle settles with about 110 ns after a turn at
-50 ns). A shorter SETTLE (PFDCP_SETTLE, for design work only) fails the check at ss from about 20 to 100
-cycles, but near the turn it can pass falsely (16 cycles would, by the scratch run's charges), so its
-figures are not sign-off figures; the check guards a long settle and does not replace it.
+Cost: the pump session simulates 8 x 7 + RIPPLE_START + RIPPLE_CYC = 62 cycles from 25 operating points; the
+oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (42 ns). CPU seconds of each session and of the whole run
+are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time). Measured on a shared
+machine (load 9 to 12 on 8 cores, runs/pfdcp-bench.md section 6): 244 to 267 s a sample at tt and ss, the
+pump session 90 % of it, a quarter of that in its operating points (1.6 to 1.8 s each, gmin stepping).
 
-`balance(vctrl, trim, ...)` runs the pump session for one point and returns spe in seconds, so that the
-loop bench can lay REF at the balance that the transistor PFD and pump find (no code copied).
+`balance(vctrl, trim, ...)` runs the pump session for one point and returns spe in seconds, so that a loop
+bench can lay REF at the balance that the transistor PFD and pump find (no code copied).
 """
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
 
 FREF = 250e6                 # reference (specification)
 TPER = 1 / FREF
@@ -89,29 +102,36 @@ KV_STEP = 0.15               # Kvco from VMID -+ 0.15 V
 # --- pump session: offsets, schedule and checks -------------------------------------------------------
 D_B = 30e-12                 # second secant offset (the first is 0)
 D_C = -60e-12                # linearity offset: covers the window's worst scratch figure (-59 ps)
-SETTLE = int(os.environ.get("PFDCP_SETTLE", "140"))     # cycles at offset 0 before window b ends: 560 ns,
-                                                         # five of the 110 ns that the pump needs at ss
-WIN = int(os.environ.get("PFDCP_WIN", "1"))             # cycles a window
-RESETTLE = int(os.environ.get("PFDCP_RESETTLE", "10"))  # cycles after an offset change before its window:
-                                                         # 40 ns, the follower's time constant at tt; one
-                                                         # cycle left windows p, c, r up to 5.5 ps of offset off
-                                                         # (tt, runs/pfdcp-bench.md); 10 is not yet measured
 RIPPLE_CYC = 4               # cycles for Vm, at the end of the ripple run
-SETTLE_PS = 0.5              # largest drift a - b and b - r, in ps of offset
+RIPPLE_START = 2             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point
+RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
+SETTLE_PS = 0.5              # largest drift a - m - b, p0 - p, c0 - c, in ps of offset
 LIN_PS = 1.0                 # largest distance of window c from the secant, in ps of offset
 RHOLD_SPE = 1e-3
 RHOLD_RIPPLE = 1e6
-OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-17"
+PUMP_RELTOL = os.environ.get("PFDCP_RELTOL", "1e-3")
+OPTIONS = f".options method=trap xmu=0.4 reltol={PUMP_RELTOL} chgtol=1e-17"
 TMAX = "100p"
 
-# --- oscillator session ---------------------------------------------------------------------------------
-OSC_SHORT = 12e-9            # band search: run length; frequency over its last 4 ns
-OSC_LONG = float(os.environ.get("PFDCP_OSC_NS", "80")) * 1e-9   # Kvco points: run length
-OSC_WIN = 5e-9               # frequency windows: [T/2 - W, T/2] and [T - W, T]
+# --- oscillator sessions --------------------------------------------------------------------------------
+OSC_BAND = 6e-9              # band runs at VMID: run length
+OSC_LONG = float(os.environ.get("PFDCP_OSC_NS", "12")) * 1e-9   # Kvco runs: run length
+OSC_WIN = 4e-9               # frequency windows: [T/2 - W, T/2] and [T - W, T]; band runs [T - W, T]
 OSC_AGREE_HZ = 3e6           # the two windows' frequencies must agree within this: 3 % of the 100 MHz
-                             # between VMID -+ 0.15 V, 0.26 dB of spur (tt: 0.6 and 1.3 MHz at 40 and 80 ns)
+                             # between VMID -+ 0.15 V, 0.26 dB of spur
 OSC_MIN_PK = 0.30            # least differential peak (V)
 OSC_STEP = "2.5p"            # 50 points an 8 GHz cycle (tool notes: trap, 50 a cycle for frequency)
+BAND_START = (7, 6, 8)       # band 7 sits nearest 8.0 GHz at VMID at every corner (runs/vco-settle.md)
+
+
+def osc_presets(vdd):
+    """Running common mode of the tank and tail node, band 7 at VDD/2 (runs/vco-settle.md, settled 600 ns
+    runs): ss 1.14 V, tt 1.2 V, ff 1.26 V."""
+    if vdd < 1.17:
+        return 0.4236, 0.9002
+    if vdd > 1.23:
+        return 0.4319, 0.9003
+    return 0.4242, 0.8944
 
 
 class BenchError(Exception):
@@ -122,17 +142,23 @@ def fail(msg):
     raise BenchError(msg)
 
 
+def child_cpu():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
 # --------------------------------------------------------------------------------------------------------
 def ngspice(workdir, name, header, netlist, body):
     """Run one deck in workdir; return its log. Any ngspice error, a transient operating point (the
     fallback that loses presets), or a non-zero exit fails the bench."""
     deck = Path(workdir) / f"{name}.sp"
     deck.write_text(f"* keelo pfdcp bench: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
-    start = time.time()
+    start, cpu0 = time.time(), child_cpu()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(workdir) / f"{name}.log").write_text(log)
     print(f"run_{name}_s = {time.time() - start:.1f}")
+    print(f"run_{name}_cpu_s = {child_cpu() - cpu0:.1f}")
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|[Ee]rror:|Timestep too small|simulation\(s\) aborted"
                         r"|Transient op started|no such vector|not available|undefined", line)]
@@ -159,54 +185,34 @@ def tagged(log, tag):
 # --------------------------------------------------------------------------------------------------------
 # Pump session
 def schedule():
-    """Offset REF - FB for each cycle, the windows (first cycle, last cycle + 1), the cycle count."""
-    segs = [("a", 0.0), ("p", D_B), ("c", D_C), ("r", 0.0)]
-    offs, wins = [], {}
-    if SETTLE < 8 * WIN:
-        fail("schedule: SETTLE must hold the three settle windows")
-    offs += [0.0] * SETTLE
-    for name, k in (("a", SETTLE // 2), ("m", 3 * SETTLE // 4), ("b", SETTLE)):
-        wins[name] = (k - WIN, k)
-    for name, d in segs[1:]:
-        k0 = len(offs) + RESETTLE
-        offs += [d] * (RESETTLE + WIN)
-        wins[name] = (k0, k0 + WIN)
-    return offs, wins, len(offs)
+    """The three transients of a point: (name, offset REF - FB, cycles), and the windows each reads."""
+    return [("0", 0.0, 3, ("a", "m", "b")), ("p", D_B, 2, ("p0", "p")), ("c", D_C, 2, ("c0", "c"))]
 
 
 def t_edge(k):
     return T0 + k * TPER
 
 
-def fb_pwl(vdd, offs):
-    pts = ["0 0"]
-    for k, d in enumerate(offs + [0.0]):
-        tr = t_edge(k) - d
-        tf = tr + TPER / 2
-        pts += [f"{tr - EDGE / 2:.6e} 0", f"{tr + EDGE / 2:.6e} {vdd}", f"{tf - EDGE / 2:.6e} {vdd}",
-                f"{tf + EDGE / 2:.6e} 0"]
-    return "vfb fb 0 pwl(" + " ".join(pts) + ")"
-
-
-def ref_pulse(vdd, d):
-    """REF rising mid-crossing at T0 + d + k TPER."""
-    return f"[ 0 {vdd} {T0 + d - EDGE / 2:.6e} {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e} ]"
+def clock(vdd, d):
+    """A 250 MHz clock rising mid-crossing at T0 + d + k TPER, as a pulse's parameters."""
+    return f"0 {vdd} {T0 + d - EDGE / 2:.6e} {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e}"
 
 
 def pump_deck(vdd, points, ripple):
     """points: [(vctrl, trim)]; ripple: None or (vlock, trim) -- then points' last entry must be it."""
-    offs, wins, ncyc = schedule()
-    tstop = t_edge(ncyc) - 1e-9
     lines = [
         "vdd vdd 0 {vdd}", "vpd pd 0 0",
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
         "* the bias block's other outputs loaded near their blocks' input voltages (about 0.4 V)",
         "rl1 ibvco 0 8k", "rl2 ibda 0 8k", "rl3 ibdb 0 8k", "rl4 ibdrv 0 4k",
-        f"vref ref 0 pulse{ref_pulse(vdd, 0.0).replace('[', '(').replace(']', ')')}",
-        fb_pwl(vdd, offs),
+        "* REF and FB: clocks; FB's delay sets the offset REF - FB of each transient (alter)",
+        f"vref ref 0 pulse({clock(vdd, 0.0)})",
+        f"vfb fb 0 pulse({clock(vdd, 0.0)})",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
         "xlpf vctrl 0 lpf",
+        "* the pulses' steady state between edges: both latches reset and armed (REF and FB low), UP = DN = 0",
+        ".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
         "* VCTRL held: an ideal source through rhold (1 mohm for spe, 1 Mohm for the ripple run)",
         f"rhold vctrl vh {RHOLD_SPE}", f"vhold vh 0 {vdd / 2}",
         *(f"vt{i} t{i} 0 0" for i in range(4)),
@@ -218,45 +224,57 @@ def pump_deck(vdd, points, ripple):
         lines += [f"* point {n}: VCTRL = {vc:.4f} V, T = {trim}",
                   f"alter vhold dc = {vc:.6f}"]
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
-        lines += [f"tran 1p {tstop:.6e} 0 {TMAX}"]
-        for w, (k0, k1) in wins.items():
-            name = f"q{n}{w}"
-            lines += [f"meas tran {name} integ i(vhold) from={t_edge(k0) - 1e-9:.6e} to={t_edge(k1) - 1e-9:.6e}",
-                      f"echo \"QW {name} $&{name}\""]
+        for run, d, ncyc, wins in schedule():
+            # FB rises at T0 - d + k TPER: REF - FB = d
+            lines += [f"alter @vfb[pulse] = [ {clock(vdd, -d)} ]",
+                      f"tran 1p {t_edge(ncyc) - 1e-9:.6e} 0 {TMAX}"]
+            if ripple and n == len(points) - 1 and run == "0":
+                # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
+                # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
+                lines += ["let ilk = i(vhold)[0]", "set s_ilk = \"$&ilk\"", "echo \"QW ileak $&ilk\""]
+            for k, w in enumerate(wins):
+                name = f"q{n}{w}"
+                lines += [f"meas tran {name} integ i(vhold) from={t_edge(k) - 1e-9:.6e} to={t_edge(k + 1) - 1e-9:.6e}",
+                          f"echo \"QW {name} $&{name}\"",
+                          f"set s_{name} = \"$&{name}\""]   # kept past `destroy all`
+            lines += ["destroy all"]
         if ripple and n == len(points) - 1:
             # the balance of this (the last) point, by the same secant, laid on REF for the ripple run
             lines += [
-                f"let sl = (q{n}p - q{n}b) / {D_B:.4e}",
-                f"let dbal = 0 - q{n}b / sl",
+                f"let sl = (($s_q{n}p) - ($s_q{n}m)) / {D_B:.4e}",
+                f"let dbal = 0 - ($s_q{n}b) / sl",
                 f"let tdr = {T0 - EDGE / 2:.6e} + dbal",
                 f"alter @vref[pulse] = [ 0 {vdd} $&tdr {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e} ]",
                 "echo \"QW dbal $&dbal\"",
             ]
-        lines += ["destroy all"]
     if ripple:
         vlock, trim = ripple
-        rstop = t_edge(SETTLE) - 1e-9
+        rstop = t_edge(RIPPLE_START + RIPPLE_CYC) - 1e-9
         lines += [
+            f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
             f"alter rhold = {RHOLD_RIPPLE}",
-            f"alter vhold dc = {vlock:.6f}",
+            f"let vhr = {vlock:.6f} - ($s_ilk) * {RHOLD_RIPPLE:.4e}",
+            "alter vhold dc = $&vhr",
             f"tran 1p {rstop:.6e} 0 {TMAX}",
-            f"wrdata ripple.dat v(vctrl)",
+            "wrdata ripple.dat v(vctrl)",
         ]
     lines += [".endc"]
-    return "\n".join(lines), wins
+    return "\n".join(lines)
 
 
 def point_result(q, n, tag):
-    need = [f"q{n}{w}" for w in "ambpcr"]
+    need = [f"q{n}{w}" for w in ("a", "m", "b", "p0", "p", "c0", "c")]
     miss = [x for x in need if x not in q]
     if miss:
         fail(f"{tag}: no value for {', '.join(miss)} (a failed measure)")
-    qa, qm, qb, qp, qc, qr = (q[x] / WIN for x in need)   # charge a cycle, C
-    slope = (qp - qb) / D_B                              # C a second of offset: -Icp
+    qa, qm, qb, qp0, qp, qc0, qc = (q[x] for x in need)  # charge a cycle, C
+    # slope and line from the second cycles of the three transients (m, p, c: the same start from the same
+    # operating point, the same time after it), the zero from window b, the third cycle at offset 0
+    slope = (qp - qm) / D_B                              # C a second of offset: -Icp
     if not slope < 0:
         fail(f"{tag}: the charge does not fall as REF lags FB (slope {slope:.3e} C/s)")
     spe = -qb / slope
-    lin = abs(qc - (qb + slope * D_C)) / -slope
+    lin = abs(qc - (qm + slope * D_C)) / -slope
     d1, d2 = abs(qm - qa) / -slope, abs(qb - qm) / -slope
     floor = SETTLE_PS * 1e-12 / 4        # both drifts this small: settled, whatever their ratio
     if d1 <= floor and d2 <= floor:
@@ -266,11 +284,10 @@ def point_result(q, n, tag):
         rest = d2 * r / (1 - r)          # what a geometric decay at ratio r leaves after window b
     else:
         rest = float("inf")              # not shrinking: not settled
-    # the return to offset 0 shows how far the offset steps left the pump off its settled state; window p
-    # is off by about as much, which tilts the secant: spe's error is that share of (Qp - Qb) times spe
-    back = abs(qr - qb) / abs(qp - qb) * abs(spe)
-    return {"spe": spe, "icp": -slope, "lin": lin, "drift": d2, "drift_am": d1, "rest": rest, "back": back,
-            "qb": qb}
+    # at +30 and -60 ps: the second cycle against the first
+    dp, dc = abs(qp - qp0) / -slope, abs(qc - qc0) / -slope
+    return {"spe": spe, "icp": -slope, "lin": lin, "drift": d2, "drift_am": d1, "rest": rest,
+            "drift_p": dp, "drift_c": dc, "qb": qb}
 
 
 def check(res, tag):
@@ -279,12 +296,13 @@ def check(res, tag):
     if res["drift"] > SETTLE_PS * 1e-12 or res["rest"] > SETTLE_PS * 1e-12:
         fail(f"{tag}: not settled: windows a, m, b drift by {res['drift_am'] * 1e12:.2f} and "
              f"{res['drift'] * 1e12:.2f} ps")
-    if res["back"] > SETTLE_PS * 1e-12:
-        fail(f"{tag}: the offset steps moved the pump: {res['back'] * 1e12:.2f} ps of spe by window r")
+    if res["drift_p"] > SETTLE_PS * 1e-12 or res["drift_c"] > SETTLE_PS * 1e-12:
+        fail(f"{tag}: not settled at +30 or -60 ps: the second cycle moved by {res['drift_p'] * 1e12:.2f} "
+             f"and {res['drift_c'] * 1e12:.2f} ps")
 
 
 def run_pump(workdir, header, netlist, vdd, points, ripple=None, name="pump"):
-    body, _ = pump_deck(vdd, points, ripple)
+    body = pump_deck(vdd, points, ripple)
     log = ngspice(workdir, name, header, netlist, body)
     q = tagged(log, "QW")
     return q, log
@@ -304,7 +322,7 @@ def balance(vctrl, trim, header=None, netlist=None, workdir=None, vdd=None, name
 
 
 # --------------------------------------------------------------------------------------------------------
-# Oscillator session
+# Oscillator sessions
 def read_cols(path):
     rows = []
     for line in Path(path).read_text().splitlines()[1:]:
@@ -338,8 +356,9 @@ def freq_window(t, v, t0, t1):
     return (len(cross) - 1) / (cross[-1] - cross[0]), pk
 
 
-def osc_deck(vdd, runs):
-    """runs: [(name, band, vctrl, tstop)]"""
+def osc_deck(vdd, runs, cm0, vt0):
+    """runs: [(name, band, vctrl, tstop)]; every run starts from the tank's running common mode cm0 and the
+    tail node vt0 (.ic, released after the operating point) and a kick across the tank."""
     lines = [
         "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", f"vctl vctrl 0 {vdd / 2}",
         *(f"vb{i} b{i} 0 0" for i in range(4)),
@@ -348,8 +367,9 @@ def osc_deck(vdd, runs):
         "xvco vcop vcon vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
         "xcoil vcop vcon 0 coil",
         "xdiva vcop vcon q4p q4n ibda vdd 0 cmldiv2",
-        "* start: a 0.4 pC current kick across the tank from its operating point",
-        "ik vcop vcon pulse(0 4m 0.1n 10p 10p 100p 1)",
+        "* start: the running state and a 0.4 pC current kick across the tank",
+        "ik vcop vcon pulse(0 4m 0 10p 10p 100p 1)",
+        f".ic v(vcop)={cm0:.5f} v(vcon)={cm0:.5f} v(xvco.t)={vt0:.5f}",
         ".options method=trap",
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
     ]
@@ -357,13 +377,13 @@ def osc_deck(vdd, runs):
         lines += [f"alter vb{i} dc = {b * vdd}" for i, b in enumerate(bits(band))]
         lines += [f"alter vctl dc = {vc:.6f}",
                   f"tran {OSC_STEP} {tstop:.4e} {max(0.0, tstop / 2 - OSC_WIN - 1e-9):.4e} {OSC_STEP}",
-                  f"wrdata {name}.dat v(vcop)-v(vcon)", "destroy all"]
+                  f"wrdata {name}.dat v(vcop)-v(vcon) v(vcop)+v(vcon) v(xvco.t)", "destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def osc_run(workdir, header, netlist, vdd, runs, tag):
-    ngspice(workdir, tag, header, netlist, osc_deck(vdd, runs))
+def osc_run(workdir, header, netlist, vdd, runs, tag, cm0, vt0):
+    ngspice(workdir, tag, header, netlist, osc_deck(vdd, runs, cm0, vt0))
     out = {}
     for name, band, vc, tstop in runs:
         rows = read_cols(Path(workdir) / f"{name}.dat")
@@ -374,37 +394,55 @@ def osc_run(workdir, header, netlist, vdd, runs, tag):
         if f2 is None or pk2 < OSC_MIN_PK:
             fail(f"oscillator: no oscillation of {OSC_MIN_PK} V differential peak in {name} "
                  f"(band {band}, VCTRL {vc:.3f} V): peak {pk2:.3f} V")
-        out[name] = (f1, f2, pk2)
+        last = [r for r in rows if r[0] >= tstop - OSC_WIN]
+        cm = sum(r[2] for r in last) / (2 * len(last))
+        vt = sum(r[3] for r in last) / len(last)
+        out[name] = (f1, f2, pk2, cm, vt)
     return out
 
 
 def calibrate(workdir, header, netlist, vdd):
     """Band nearest 8.0 GHz at VMID, Kvco from VMID -+ 0.15 V (settled), lock voltage, the loop's trim."""
     vmid = vdd / 2
+    cm0, vt0 = osc_presets(vdd)
     seen = {}
 
-    def short(codes):
-        runs = [(f"osc_b{c:02d}", c, vmid, OSC_SHORT) for c in codes if c not in seen]
+    def measure(codes):
+        runs = [(f"osc_b{c:02d}", c, vmid, OSC_BAND) for c in codes if c not in seen and 0 <= c <= 15]
         if runs:
-            res = osc_run(workdir, header, netlist, vdd, runs, f"osc_s{len(seen):02d}")
+            res = osc_run(workdir, header, netlist, vdd, runs, f"osc_band{len(seen):02d}", cm0, vt0)
             for name, band, _, _ in runs:
-                seen[band] = res[name][1]
+                seen[band] = res[name]
+                print(f"osc_b{band:02d}_ghz = {res[name][1] / 1e9:.5f}")
 
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        short([trial])
-        if seen[trial] > F_TARGET:   # too fast: keep the bit (more capacitance)
-            code = trial
-    short([c for c in (code - 1, code, code + 1) if 0 <= c <= 15])
-    band = min((c for c in seen if abs(c - code) <= 1), key=lambda c: abs(seen[c] - F_TARGET))
+    measure(BAND_START)
+    for _ in range(16):
+        lo = [c for c in seen if seen[c][1] >= F_TARGET]    # codes at or above the target: the lower codes
+        hi = [c for c in seen if seen[c][1] < F_TARGET]
+        if lo and hi and max(lo) + 1 == min(hi):
+            break
+        if not hi:                                          # every code measured is fast: go up in code
+            if max(seen) >= 15:
+                break
+            measure([max(seen) + 1])
+        elif not lo:                                        # every code is slow: go down
+            if min(seen) <= 0:
+                break
+            measure([min(seen) - 1])
+        else:
+            fail("oscillator: frequency does not fall monotonically with the band code at VMID: "
+                 + ", ".join(f"{c}: {seen[c][1] / 1e9:.4f} GHz" for c in sorted(seen)))
+    band = min(seen, key=lambda c: abs(seen[c][1] - F_TARGET))
     print(f"osc_band = {band}")
-    print(f"osc_fmid_short_ghz = {seen[band] / 1e9:.5f}")
+    print(f"osc_fmid_ghz = {seen[band][1] / 1e9:.5f}")
+    _, _, _, cmb, vtb = seen[band]
+    print(f"osc_cm_v = {cmb:.4f}")
+    print(f"osc_tail_v = {vtb:.4f}")
 
     runs = [("osc_klo", band, vmid - KV_STEP, OSC_LONG), ("osc_khi", band, vmid + KV_STEP, OSC_LONG)]
-    res = osc_run(workdir, header, netlist, vdd, runs, "osc_kvco")
+    res = osc_run(workdir, header, netlist, vdd, runs, "osc_kvco", cmb, vtb)
     for name in ("osc_klo", "osc_khi"):
-        f1, f2, pk = res[name]
+        f1, f2, pk, _, _ = res[name]
         if f1 is None or abs(f2 - f1) > OSC_AGREE_HZ:
             fail(f"oscillator not settled in {name}: {'none' if f1 is None else f'{f1 / 1e9:.5f}'} GHz at "
                  f"{(OSC_LONG / 2) * 1e9:.0f} ns against {f2 / 1e9:.5f} GHz at {OSC_LONG * 1e9:.0f} ns")
@@ -424,29 +462,36 @@ def calibrate(workdir, header, netlist, vdd):
     return kvco, vlock, trim
 
 
+def fit_ripple(data, t0, t1):
+    """Least-squares a + b t + c cos + s sin at 250 MHz over [t0, t1] (uniformly resampled): amplitude,
+    slope, mean."""
+    import numpy as np
+    n = 2000
+    ts = np.linspace(t0, t1, n, endpoint=False)
+    tv = np.array([d[0] for d in data])
+    vv = np.array([d[1] for d in data])
+    vs = np.interp(ts, tv, vv)
+    tt = ts - t0
+    w = 2 * math.pi * FREF
+    A = np.column_stack([np.ones(n), tt, np.cos(w * tt), np.sin(w * tt)])
+    coef, *_ = np.linalg.lstsq(A, vs, rcond=None)
+    return math.hypot(coef[2], coef[3]), coef[1], coef[0] + coef[1] * (t1 - t0) / 2
+
+
 def ripple_amplitude(path):
-    """Amplitude of the 250 MHz component of VCTRL over the last RIPPLE_CYC whole cycles, drift removed."""
+    """Amplitude of the 250 MHz component of VCTRL over the last RIPPLE_CYC whole cycles, drift removed; and
+    the same over the window's first and second halves."""
     rows = read_cols(path)
-    t1 = t_edge(SETTLE) - 1e-9
+    t1 = t_edge(RIPPLE_START + RIPPLE_CYC) - 1e-9
     t0 = t1 - RIPPLE_CYC * TPER
     data = [(r[0], r[1]) for r in rows if t0 - 1e-15 <= r[0] <= t1 + 1e-15]
     if len(data) < 50:
         fail(f"ripple: {len(data)} points in the window")
-    # uniform resampling, then a least-squares fit of a + b t + c cos + s sin
-    n = 4000
-    ts = [t0 + (t1 - t0) * i / n for i in range(n)]
-    vs, j = [], 0
-    for t in ts:
-        while j < len(data) - 2 and data[j + 1][0] < t:
-            j += 1
-        (ta, va), (tb, vb) = data[j], data[j + 1]
-        vs.append(va + (vb - va) * (t - ta) / (tb - ta) if tb > ta else va)
-    import numpy as np
-    tt = np.array(ts) - t0
-    w = 2 * math.pi * FREF
-    A = np.column_stack([np.ones(n), tt, np.cos(w * tt), np.sin(w * tt)])
-    coef, *_ = np.linalg.lstsq(A, np.array(vs), rcond=None)
-    return math.hypot(coef[2], coef[3]), coef[1], coef[0] + coef[1] * (t1 - t0) / 2
+    vm, drift, vmean = fit_ripple(data, t0, t1)
+    th = t0 + (RIPPLE_CYC // 2) * TPER
+    vm1 = fit_ripple(data, t0, th)[0]
+    vm2 = fit_ripple(data, th, t1)[0]
+    return vm, drift, vmean, vm1, vm2
 
 
 # --------------------------------------------------------------------------------------------------------
@@ -459,7 +504,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vmid = vdd / 2
-    start = time.time()
+    start, cpu0 = time.time(), child_cpu()
     try:
         kvco, vlock, trim_loop = calibrate(workdir, header, netlist, vdd)
         spe_points = [(0.30, 0), (vmid, 0), (vdd - 0.30, 0), (0.30, 15), (vmid, 15), (vdd - 0.30, 15)]
@@ -481,30 +526,39 @@ def main():
             print(f"lin_{key}_ps = {res['lin'] * 1e12:.3f}")
             print(f"drift_am_{key}_ps = {res['drift_am'] * 1e12:.3f}")
             print(f"drift_mb_{key}_ps = {res['drift'] * 1e12:.3f}")
-            print(f"return_{key}_ps = {res['back'] * 1e12:.3f}")
+            print(f"drift_p_{key}_ps = {res['drift_p'] * 1e12:.3f}")
+            print(f"drift_c_{key}_ps = {res['drift_c'] * 1e12:.3f}")
             print(f"spe_{key}_ps = {res['spe'] * 1e12:.3f}")
         for res in results[:6]:
             print(f"spe_ps = {res['spe'] * 1e12:.3f}")
         print(f"spe_mid_ps = {results[6]['spe'] * 1e12:.3f}")
         if "dbal" not in q or abs(q["dbal"] - results[7]["spe"]) > 1e-15:
-            fail("ripple run: REF was not laid at the measured balance")
-        vm, drift, vmean = ripple_amplitude(Path(workdir) / "ripple.dat")
+            fail("; ".join(failures + ["ripple run: REF was not laid at the measured balance"]))
+        vm, drift, vmean, vm1, vm2 = ripple_amplitude(Path(workdir) / "ripple.dat")
+        print(f"ripple_ileak_na = {q.get('ileak', float('nan')) * 1e9:.3f}")
         print(f"vm_uv = {vm * 1e6:.4f}")
+        print(f"vm_half1_uv = {vm1 * 1e6:.4f}")
+        print(f"vm_half2_uv = {vm2 * 1e6:.4f}")
         print(f"ripple_drift_mv_us = {drift * 1e-3:.4f}")
         print(f"ripple_vctrl_v = {vmean:.5f}")
         # in lock VCTRL stays put: the window's mean within 5 mV of the lock voltage, its drift under 1 mV
         if abs(vmean - vlock) > 5e-3 or abs(drift) * RIPPLE_CYC * TPER > 1e-3:
-            fail(f"ripple run not in lock: VCTRL {vmean:.4f} V against {vlock:.4f} V, drift "
-                 f"{drift * RIPPLE_CYC * TPER * 1e3:.2f} mV over the window")
-        print(f"kvco_used_mhzv = {kvco / 1e6:.2f}")
+            failures.append(f"ripple run not in lock: VCTRL {vmean:.4f} V against {vlock:.4f} V, drift "
+                            f"{drift * RIPPLE_CYC * TPER * 1e3:.2f} mV over the window")
         if not vm > 0:
-            fail("ripple: no 250 MHz component measured")
+            fail("; ".join(failures + ["ripple: no 250 MHz component measured"]))
+        if abs(vm1 - vm2) > RIPPLE_AGREE * vm:
+            failures.append(f"ripple not settled: Vm {vm1 * 1e6:.2f} uV in the window's first half against "
+                            f"{vm2 * 1e6:.2f} uV in its second")
+        print(f"kvco_used_mhzv = {kvco / 1e6:.2f}")
         print(f"spur_dbc = {20 * math.log10(kvco * vm / (2 * FREF)):.2f}")
         if failures:
             fail("; ".join(failures))
     except BenchError as err:
+        print(f"run_total_cpu_s = {child_cpu() - cpu0:.1f}")
         sys.exit(f"pfdcp bench: {err}")
     print(f"run_total_s = {time.time() - start:.1f}")
+    print(f"run_total_cpu_s = {child_cpu() - cpu0:.1f}")
 
 
 if __name__ == "__main__":

@@ -124,3 +124,159 @@ windows (section 2), RESETTLE 10 cycles, the return check bounding its effect on
 
 ss and ff through the bench, and any mismatch sample (`--samples 2`): a run takes hours (section 4 and the
 bench's docstring), and signoff stops a run of this bench after its `minutes` (20) in any case.
+
+## 6. 2026-12-22 22:30 to 00:40 UTC: the bench in CI (design review, S-2)
+
+Helper "pfdcp". Goal: every sample at most 4 CPU-minutes, everything included, with the same points, samples
+and checks. Machine shared by about eight workers all the while (load 9 to 12 on 8 cores): CPU times below
+are the children's user + system time under that load (`run_*_cpu_s` of the bench, `/usr/bin/time -v` of
+signoff), one ngspice at a time, `signoff sim ... -j 1`. Scratch in build/pfdcp/ (not committed). The
+pump netlist of each run is named: "old" is spice/cp.spice of a77b780, "fixed" is 823ad35 (A1 faster and
+stiffer, S-1), which was in the working tree from about 23:35 (the runs' cells.spice were checked:
+xa1ld m=8 old, m=96 fixed).
+
+### What changed in bench/pfdcp.py (the method is in its docstring)
+
+- Pump: one ngspice session a sample; each point is three transients, each from its own operating point
+  at its own offset REF - FB (0, +30, -60 ps, FB's delay by alter), no offset step inside a transient (the
+  pump's step memory, S-1, cannot enter). The PFD's latches are preset by .ic to their state between
+  pulses (both reset and armed, UP = DN = 0), so cycle 0 is an ordinary cycle and nothing is waited out.
+  Cycles 0, 1, 2 at offset 0 are the settle windows a, m, b; at +30 and -60 ps two cycles each (p0, p;
+  c0, c) with their own settle check (second cycle within 0.5 ps of the first). Slope from (0, Qm) and
+  (+30, Qp), the second cycles of their transients; spe its zero through Qb. Linearity check (window c
+  within 1 ps of the secant), settle checks (0.5 ps) and slope sign kept. 7 cycles a point, 8 points, a
+  4-cycle ripple run from its own operating point with a new check that the window's two halves give Vm
+  within 5 %: 60 cycles and 25 operating points a sample (was 1524 cycles).
+- Oscillator: runs start from the running state (tank common mode and tail node, runs/vco-settle.md's
+  settled values at VDD/2, band 7, per corner) and a kick. Bands 7, 6, 8 at VMID (6 ns each, frequency over
+  the last 4 ns), walking on only if 8.0 GHz is not bracketed; the Kvco runs (VMID -+ 0.15 V, 12 ns each)
+  start from the common mode and tail node that the chosen band's own VMID run measured; two 4 ns windows
+  (2 to 6 ns, 8 to 12 ns) must agree within 3 MHz, peak at least 0.3 V (kept). 42 ns a sample (was 208 ns
+  plus the binary search). The band is now the nearest to 8.0 GHz by settled readings: band 8 at tt sample
+  1 (8.046 / 7.965 GHz for bands 7 / 8), where the old 12 ns cold-start reading chose 7.
+- Integration: trap with xmu = 0.4, reltol = 1e-3, chgtol = 1e-17, 100 ps limit (below).
+- CPU seconds printed: run_osc_band00_cpu_s, run_osc_kvco_cpu_s, run_pump_cpu_s, run_total_cpu_s.
+
+### Oscillator from presets (scratch o1, tt nominal, band 7, 30 ns runs, 3 ns windows stepped by 2 ns)
+
+| VCTRL | f at 2 ns | f at 26 ns | common mode / tail at the end |
+|---|---|---|---|
+| 0.45 V | 7.99133 GHz | 7.99066 GHz | 0.4222 / 0.8924 V |
+| 0.60 V | 8.04668 | 8.04583 | 0.4242 / 0.8946 |
+| 0.75 V | 8.09578 | 8.09503 | 0.4260 / 0.8970 |
+
+Within 0.9 MHz of the 26 ns value from 2 ns on; the bench's windows differ by 0.35 to 0.49 MHz (all tt
+runs below). Not run: ss and ff in scratch (the bench's own check at those corners is in the runs below).
+
+### Cost of the pump's operating point and cycles
+
+Every operating point of the pump deck goes through dynamic gmin stepping: 1.8 s CPU each (scratch op4,
+five ops 10.8 s against one 3.7 s with parsing); a cycle costs 3 to 4 s at reltol 1e-3 and 7 to 8 s at
+reltol 1e-4 (trap, 100 ps limit), nearly all of it in the 1.2 ns after the REF edge and the 0.6 ns after
+the falling edges (575 timepoints a cycle at 1e-4, scratch b1).
+
+### Accuracy of the charge a cycle: integration settings (scratch)
+
+On the old pump, tt nominal, one point each with the step schedule of the first version (acc_*):
+
+| point | trap 1e-3, chgtol 1e-17, 100 ps | trap 1e-4, chgtol 1e-17, 100 ps | reference: trap 1e-4, chgtol 1e-18, trtol 1, 20 ps |
+|---|---|---|---|
+| 0.90 V, T = 0: spe | 2.110 ps | -0.042 ps (cycles 2, 3 at 0.000 fC against 0.07: an outlier) | 2.049 ps |
+| 0.30 V, T = 0: spe | -1.386 ps | not run | -1.367 ps |
+
+On the fixed pump, tt mismatch sample 1, VCTRL 0.60 V, T = 0, the split schedule (glitch/g*.py through the
+bench's own run_pump; charges in fC; a, m, b at offset 0, p0, p at +30, c0, c at -60 ps):
+
+| run | setting | a | m | b | p0 | p | c0 | c | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| g0 | trap 1e-3 (bench of run tt_s2d) | 0.0333 | 0.0327 | **-0.2011** | -0.9133 | -0.9207 | 1.6437 | **1.9097** | 30 s |
+| gE3 | trap 1e-3, breakpoints at the window bounds | 0.0355 | **0.3729** | 0.0358 | -0.9221 | -0.9248 | 1.9023 | **1.6054** | 29 s |
+| gb5 | trap 1e-3, breakpoints every 5 ps over each edge | 0.0275 | 0.0251 | 0.0232 | -0.9239 | -0.9258 | 1.9635 | 1.8942 | 51 s |
+| gt20 | trap 1e-3, 20 ps limit | -0.0308 | 0.0235 | 0.0997 | -0.9564 | -0.8932 | 1.9424 | 1.9125 | 29 s |
+| gB | trap 1e-4 | 0.0363 | 0.0262 | 0.0403 | -0.9187 | -0.9202 | 1.9197 | 1.9008 | 49 s |
+| gC | trap 1e-4, trtol 20 | 0.0290 | -0.0046 | 0.0280 | -0.9166 | -0.9799 | 1.9121 | 1.8887 | 41 s |
+| gA | trap 1e-5, trtol 70 | 0.0118 | 0.0402 | 0.0314 | -0.9231 | -0.9202 | 1.9111 | 1.9092 | 62 s |
+| gG4 | gear2 1e-4 | 0.0218 | 0.0199 | 0.0205 | -0.9204 | -0.9209 | 1.9041 | 1.9019 | 66 s |
+| gG33 | gear2 3e-4 | 0.0149 | 0.0175 | 0.0133 | -0.9208 | -0.9208 | 1.8985 | 1.8958 | 48 s |
+| gG3 | gear2 1e-3 | 0.0193 | 0.0153 | 0.0215 | -0.8974 | -0.8898 | 1.9136 | 1.9082 | 36 s |
+| gG3t | gear2 1e-3, 50 ps limit | 0.0213 | 0.0185 | 0.0185 | -0.8975 | -0.8896 | 1.9025 | 1.9142 | 43 s |
+| **gX4** | **trap, xmu 0.4, 1e-3 (the bench)** | 0.0237 | 0.0217 | 0.0173 | -0.9046 | -0.9036 | 1.9258 | 1.9318 | 29 s |
+| gX45 | trap, xmu 0.45, 1e-3 | 0.0305 | 0.0227 | 0.0242 | -0.9150 | -0.9070 | 1.9198 | 1.9248 | 27 s |
+
+Plain trap throws single cycles 0.2 to 0.35 fC off (7 to 12 ps at T = 0) at reltol 1e-3 and 0.01 to 0.07 fC
+at 1e-4; a tighter step limit does not cure it, so it is not the step size alone (not isolated further;
+trap's ringing is the suspect, as the damped settings are clean). gear2 at 1e-4 is the smoothest (cycles
+within 0.002 fC) at 2.3 times the bench's cost; the bench's xmu = 0.4 at 1e-3 keeps cycles within 0.007 fC
+here at plain trap's cost, with its slope 1.7 % below gear2 1e-4's (-0.934 against -0.941 fC over 30 ps)
+and window c 1.5 % above. One point only: the full runs below show whether its noise stays under the
+checks. The tt_s2d and tt_s2x runs share cells and seeds, so their figures differ by the integration
+alone: spe within 0.7 ps at the five points where tt_s2d had no outlier (sample 1).
+
+### Runs through signoff (scratch configuration build/pfdcp/keelo.toml = signoff/keelo.toml + the bench)
+
+`signoff sim build/pfdcp/keelo.toml pfdcp --corner C --samples 2 -j 1 --out build/pfdcp/<run>`
+
+| run | bench version, pump | CPU a sample (s) | result |
+|---|---|---|---|
+| d1 (direct, tt nominal) | step schedule (1 start + a, m, b + p, c, r), trap 1e-4, old | 499 (pump 472) | exit 1: settle and linearity (old pump's memory) |
+| d2 (direct, tt nominal) | as d1, trap 1e-3 | 239 (pump 211) | exit 1: linearity, return |
+| tt_s2a | step schedule from the preset start (a, m, b, p, c, r), trap 1e-3, old | 194, 201 | exit 1: linearity up to 9.0 ps (steps' memory) |
+| tt_s2b | split, 3 + 2 + 2 cycles, old | 259 (sample 2) | exit 1: a bench bug, the lock point's charges were measured in a plot that `destroy all` removed before the balance used them (fixed: kept in variables) |
+| tt_s2c | split, 3 + 1 + 1 cycles, trap 1e-3, old | 216 (sample 2) | exit 1: window c at -60 ps off the secant by up to 16.7 ps: the first cycle after the start at -60 ps is not settled as at 0 (so two cycles at +30 and -60 ps) |
+| tt_s2d | split 3 + 2 + 2, trap 1e-3, fixed | 235, 251 | exit 1: outliers of one cycle (sample 1: b at 0.60 V, T = 0 7.4 ps off m; c at 0.90 V, T = 15 7.8 ps off c0) |
+| tt_s2x | the bench as committed, fixed | see below | see below |
+
+### The committed bench on the fixed pump (823ad35), two samples a corner
+
+Columns: band (nearest 8.0 GHz at VMID), Kvco (MHz/V), lock voltage (V), spe_ps at 0.30 V / VDD/2 /
+VDD - 0.30 V at T = 0, then the same at T = 15 (ps), spe_mid_ps (VDD/2, T = 5), Vm (uV), spur (dBc), CPU
+of the sample (s, run_total_cpu_s). Every figure measured by the bench in the run named; none is a
+sign-off figure while its sample fails a check (the bench exits 1 and signoff takes no value from it).
+
+Runs tt_s2x and ss_s2x had the ripple run's hold at the lock voltage itself (before the leakage fix below)
+and stopped at the ripple check before listing the points' failures (fixed: all failures are listed).
+
+| run, sample | band | Kvco | Vlock | spe (six points) | spe_mid | Vm | spur | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt_s2x 1 | 8 | 342.98 | 0.7146 | -18.017 / 0.560 / -10.418 / -24.496 / -4.159 / -6.068 | 0.819 | 523.49 | -68.90 | 255.8 |
+| tt_s2x 2 | 7 | 345.21 | 0.4972 | -27.822 / -3.104 / -20.129 / -24.226 / -2.132 / -18.998 | -5.300 | 621.56 | -67.35 | 267.4 |
+| ss_s2x 1 | 7 | 378.98 | 0.5376 | -4.637 / 6.309 / -31.260 / -19.037 / -0.165 / -20.632 | 5.729 | 582.64 | (failed) | 244.2 |
+| ss_s2x 2 | 7 | 378.02 | 0.5474 | -28.428 / 8.411 / -45.629 / -15.607 / 8.772 / -39.904 | 5.532 | 626.13 | (failed) | 262.6 |
+
+signoff's own times (`/usr/bin/time -v`, user, both samples and signoff): tt_s2x 523.9 s (8 min 45 s wall),
+ss_s2x 507.6 s (8 min 29 s).
+
+Checks that failed (the bench's messages):
+- tt_s2x 1: 0.30 V, T = 0 not settled (a, m, b drift 0.11 and 0.18 ps, not shrinking); window c off the
+  secant at 0.60 V, T = 0 (1.93 ps), 0.90 V, T = 0 (3.96), 0.30 V, T = 15 (1.60); at VDD/2, T = 15 and at
+  the lock point the -60 ps transient's second cycle 0.66 and 0.54 ps from its first.
+- tt_s2x 2: window c off the secant at 0.30 V, T = 0 (1.52 ps), 0.60 V, T = 0 (2.77), 0.90 V, T = 0 (2.79),
+  0.30 V, T = 15 (2.98).
+- ss_s2x 1 and 2: VCTRL in the ripple run 20.3 and 20.6 mV below the lock voltage: the pump's leakage into
+  VCTRL at 125 C (about 20 nA) through the 1 Mohm hold. Fixed in the bench: the hold's source is set
+  against the DC current that the lock point's operating point draws through the 1 mohm hold (tt: -1.69
+  nA, scratch glitch/rip.py: VCTRL 0.7150 V against 0.7146 V). ss_s2x 2's points also failed linearity at
+  0.30 V, T = 0 (6.68 ps), 0.57 V, T = 0 (1.64), 0.84 V, T = 0 (2.51), 0.30 V, T = 15 (3.91), 0.84 V, T = 15
+  (1.15) and the +-offset settle check at three points (0.73 to 1.30 ps).
+
+What the figures say about the design (not the bench): at tt one sample of two has spe -27.8 ps at 0.30 V,
+T = 0, and at ss both have points beyond the row's -25 ps (-31.3; -28.4, -45.6, -39.9 ps), mostly at VDD -
+0.30 V; spe_mid stays within 6 ps. Where window c is off the secant, the UP side's slope differs from the
+DN side's, and spe (on the UP side when negative) carries an error of about lin x |spe| / 60 ps (0.7 ps
+at tt_s2x 2, 0.30 V, T = 0; 1.9 ps at ss_s2x 2, 0.84 V, T = 0): not enough to bring -45.6 ps inside.
+
+ff_s2x (the ripple hold's leakage fix in, the failures list fix not yet in sample 1):
+
+| run, sample | band | Kvco | Vlock | spe (six points) | spe_mid | Vm | spur | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ff_s2x 1 | 7 | 314.04 | 0.6718 | -12.193 / -9.170 / -10.856 / -18.192 / -11.645 / -7.684 | -7.985 | 487.41 | -70.28 | 243.6 |
+| ff_s2x 2 | 7 | 311.89 | 0.7018 | -15.119 / -11.688 / -13.991 / -17.760 / -11.106 / -13.576 | -12.024 | 566.45 | -69.04 | 250.7 |
+
+signoff's time: 495.1 s user for both (8 min 16 s wall). Failed checks: sample 1, settle at 0.30 V, T = 0
+(0.15 then 0.14 ps, not shrinking) and 0.63 V, T = 0 (0.04 then 0.16 ps), the +-offset settle at VDD/2,
+T = 15 (0.54 ps) and the lock point (0.81 ps), linearity at 0.30 V, T = 15 (2.74 ps), 0.96 V, T = 15
+(1.31), 0.63 V, T = 5 (1.10); sample 2, the +-offset settle at 0.30 V, T = 0 (0.69 ps) and 0.96 V, T = 0
+(0.66), linearity at five points (1.29 to 4.15 ps), and the ripple run's drift, 1.12 mV over its window
+against 1 mV: the ripple window began at the operating point, while C2 still relaxed through R1 (13 ns).
+Fixed in the bench: two cycles before the ripple window (RIPPLE_START). A run ss_s2y with the bench before
+that fix was stopped after its first sample's oscillator part (not used).
