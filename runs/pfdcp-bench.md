@@ -280,3 +280,46 @@ T = 15 (0.54 ps) and the lock point (0.81 ps), linearity at 0.30 V, T = 15 (2.74
 against 1 mV: the ripple window began at the operating point, while C2 still relaxed through R1 (13 ns).
 Fixed in the bench: two cycles before the ripple window (RIPPLE_START). A run ss_s2y with the bench before
 that fix was stopped after its first sample's oscillator part (not used).
+
+### The bench as committed (leakage fix, RIPPLE_START = 2, all failures listed), fixed pump: tt_s2z, ss_s2z
+
+| run, sample | band | Kvco | Vlock | spe (six points) | spe_mid | Vm | spur | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt_s2z 1 | 8 | 342.98 | 0.7146 | -18.017 / 0.560 / -10.418 / -24.496 / -4.159 / -6.068 | 0.819 | 522.74 | -68.91 | 302.9 |
+| tt_s2z 2 | 7 | 345.21 | 0.4972 | -27.822 / -3.104 / -20.129 / -24.226 / -2.132 / -18.998 | -5.300 | 620.74 | -67.36 | 293.5 |
+| ss_s2z 1 | 7 | 378.98 | 0.5376 | -4.637 / 6.309 / -31.260 / -19.037 / -0.165 / -20.632 | 5.729 | 567.64 | -67.33 | 271.8 |
+| ss_s2z 2 | 7 | 378.02 | 0.5474 | -28.428 / 8.411 / -45.629 / -15.607 / 8.772 / -39.904 | 5.532 | 596.64 | -66.91 | 300.0 |
+
+Ripple runs: the pump's DC current at the lock point's operating point -1.69 / -1.45 nA at tt and -20.7 /
+-20.6 nA at ss; VCTRL over the window 0.7153 / 0.4979 / 0.5382 / 0.5480 V against lock voltages 0.7146 /
+0.4972 / 0.5376 / 0.5474 V; drift 25 to 29 mV/us (0.4 to 0.5 mV over the window); Vm of the two halves
+within 0.3 %. The spe figures are those of tt_s2x and ss_s2x to the last digit (same cells, seeds and
+pump transients); only the ripple run changed.
+
+signoff's times (user, both samples): tt_s2z 597.5 s (9 min 58 s wall), ss_s2z 572.6 s (9 min 33 s). The
+same tt samples cost 255.8 and 267.4 s in tt_s2x half an hour earlier with two ripple cycles fewer (about
+7 s): the machine's speed moved by 10 to 15 % between runs (load 4.5 to 12 on 8 cores).
+
+Failed checks (tt_s2z as tt_s2x above); ss_s2z 1: linearity at 0.30 V, T = 0 (3.63 ps), 0.57 V, T = 0
+(4.40), 0.84 V, T = 0 (4.01), 0.30 V, T = 15 (2.39), 0.84 V, T = 15 (1.24), the +-offset settle at VDD/2,
+T = 5 (0.77 ps); ss_s2z 2: linearity at five points (1.15 to 6.68 ps), the lock point's settle (0.23 then
+0.21 ps, not shrinking).
+
+### Summary
+
+- CPU a sample, everything included: 244 to 303 s (4.1 to 5.0 minutes) over the tt, ss and ff runs of the
+  committed method on a shared machine; S-2 asks at most 4. The pump session is about 90 % of it (62
+  cycles at 3 to 4 s and 25 operating points at 1.6 to 1.8 s, each through gmin stepping), the oscillator
+  21 to 29 s. Not met by 2 to 25 %.
+- Every sample of the six failed the bench's own checks: the linearity check in all six (window c off the
+  secant by 1.1 to 6.7 ps: the charge curve bends at zero offset, UP and DN slopes differ by 2 to 11 % at
+  the window's edges and at T = 15), the settle checks in five (the shrinking rule on drifts of 0.11 to
+  0.23 ps, at the integration's noise; the +-offset cycles by 0.45 to 0.81 ps). signoff takes no value from
+  a failing sample, so spe, spe_3sigma and spur have no figure yet.
+- The figures printed, not sign-off figures: spe down to -27.8 ps at tt (sample 2, 0.30 V, T = 0) and
+  -45.6 ps at ss (sample 2, VDD - 0.30 V, T = 0), beyond the row's -25 ps; ff within -18.2 ps; spe_mid -5.3
+  to +5.7 ps (ff -12.0); spur -66.9 to -70.3 dBc against -45.
+- Not done: ff with the committed bench (ff_s2z was running at the time of this record: see the next
+  lines if it finished); 16 samples at any corner; the operating point's cost (no setting found that skips
+  gmin stepping: .ic as .nodeset, itl1 = 400 and noopiter were all slower, scratch op*.sp); an spe on the
+  side of the zero (the secant through -60 and 0 ps when spe < 0), which the linearity failures ask for.
