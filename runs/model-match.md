@@ -1,9 +1,10 @@
 # model_match: the settling run's numerics, the bisection of the comparison, and the loop bench's cost
 
-Helper "loop", 2026-12-22, 22:30 to 01:10 UTC, tt only, on the 8-core machine shared with seven other
-helpers (load average 7 to 11 the whole time, so wall times are for a loaded machine; CPU seconds are
-given where they were measured). Blocks as committed at 50e953c to d3fadcf (spice/cp.spice unchanged:
-the pump helper's fix of the design review's S-1 had not landed when these runs were made).
+Helper "loop", 2026-12-22 22:30 to 2026-12-23 00:45 UTC, tt only, on the 8-core machine shared with seven
+other helpers (load average 7 to 11 the whole time, so wall times are for a loaded machine; CPU seconds
+are given where they were measured). Blocks as committed at 50e953c to d3fadcf, with spice/cp.spice as
+before the pump helper's fix of the design review's S-1, except the runs a3_tt, pf_new and h_new, which
+are on that fix (823ad35).
 
 How the runs were made:
 - **base_tt**: `signoff sim signoff/keelo.toml loop --corner tt --out build/loop/base_tt` on the committed
@@ -81,6 +82,7 @@ filter's own 0.05 pF as a capacitor. PFD, filter and bias stay on transistors.
 | h_chg16 | chgtol 1e-16 only | transistors | 22.47 / 0.239 | 0.899 | 2.53 / 13.8 | 46.40 (46.16) |
 | h_pump16 | chgtol 1e-16 only | ideal | 14.66 / 0.251 | 0.975 | 2.43 / 11.1 | 28.98 (32.71) |
 | a1_tt (section 3) | chosen | transistors | 19.69 / 0.223 | 0.531 | 0.013 / 0.036 | 38.84 |
+| h_new (section 3) | chosen | transistors, fixed (823ad35) | 12.69 / 0.275 | 0.683 | 0.109 / 0.013 | 2.51 (its own block figures) |
 | **h_pumpN** | **chosen (PWL REF, comb, chgtol 1e-16)** | **ideal** | **11.58 / 0.263** | **0.727** | **0.039 / 0.039** | **5.13 (26.10)** |
 | model (keelo_model --locked, base_tt's block figures) | | current source | 12.04 / 0.276 | 0.692 | | |
 
@@ -154,3 +156,90 @@ the higher final gain moves it away. The pump's memory is more than a lag at hel
 share is 8.1 points, section 2): part of it depends on VCTRL moving, which a held-VCTRL deck cannot show.
 It is the design review's S-1 defect, fixed in the circuit by the pump helper (823ad35: the dummy
 follower A1 made faster and stiffer, "the pump's 100 to 300 ns memory was VDUM").
+
+**Attempt 3: the pump helper's fix (823ad35: A1 faster and stiffer, A2's Cc 1 pF).**
+- Its step response (run pf_new: bench/pumpfit.py on a3_tt's netlist, T = 5, 0.52181 V, 254 and 272 s
+  CPU): the charge change of a 20 ps lead step is 1.073 fC in the first cycle and 1.085 fC from cycle 18
+  on: late share 0.0105 (fit), 63 ns, rms 0.003 fC; 1.1 % after the second cycle (against 9.5 % before
+  the fix). Final gain 54.26 uA against the model's DC current of 51.40 uA (+5.6 %). The lead-0 run's
+  charge is -0.435 fC from its first cycle on, with no drift (S-1's drift gone).
+- The bench on it (`signoff sim ... loop --corner tt --out build/loop/a3_tt`, 00:05 to 00:14) **failed
+  before its settling run**: "the whole PLL did not start settled within 0.3 MHz of 8.0 GHz in 5 runs
+  (last: 0.13 MHz off, VCTRL 0.62 mV off VZ)". The pre runs with the pump off read VCTRL - VZ = 10.48 /
+  9.02 mV (early / late window), 1.09 / 1.49, -0.11 / 0.53, 0.01 / 0.63 and -0.00 / 0.62 mV: after the
+  dvc correction the early window is 0 and the late one holds 0.6 mV, a rise with R1's C2 time constant
+  rather than the start-up jump the correction removes. That is consistent with a DC current of about 24
+  nA into VCTRL (0.62 mV / 26 kohm) with PUMPEN low, which the old pump did not have (its pre2: -0.10 / 0.24 mV). The
+  bench's start check (0.5 mV) was not changed.
+- So the comparison on the fixed pump was run as a scratch rerun of the settling run (h_new, 00:14 to
+  00:43): bench/loop.py's settle() and model_compare() on a3_tt's netlist (the fixed pump), base_tt's
+  start (band 7, T = 5, 0.52181 V, -17.616 MHz, FB 44.0 ps; the oscillator is unchanged by the pump),
+  the VBPA check against a3_tt's pre4 (0.56827 V; the settling run read 0.56936 V), the model's block
+  figures measured on the fixed pump by blockfit (C2 0.559 pF, Icp 51.40 uA) and, in this run only, the
+  pump's step response by bench/pumpfit.py inside model_compare (not committed: see below). Settling run
+  1,039 CPU-s.
+
+| figure (tt, fixed pump) | settling run | model, current-source pump | model with the measured lag (0.0105, 63.1 ns) |
+|---|---|---|---|
+| undershoot % / at us | 12.69 / 0.275 | 12.37 / 0.268 | 12.53 / 0.268 |
+| within 5 % from us | 0.683 | 0.692 | 0.688 |
+| **model_err_pct** | | **2.51** | **2.37** |
+
+  settle_scatter_ps 0.109, post-step scatter 0.013 ps; balance before the step -7.47 ps (the lead-0
+  charge of -0.435 fC a cycle in pf_new against 1.085 fC a 20 ps: -8.0 ps), settle_spe_ps at the run's
+  end -3.68 ps (the loop's slow tail, section 2).
+- **With the pump's fix the model matches the settling run within 2.5 % at tt** (the row's limit is 20
+  %). The measured lag moves it by 0.1 point, so model_compare does not run bench/pumpfit.py (it would
+  add about 9 CPU-minutes a corner beside the main run); the model's pump_lag stays available for a
+  corner or a later pump whose step response needs it. ss and ff were not run.
+- The bench itself still cannot give this figure: it stops in its pre runs on the fixed pump (above).
+
+## 4. The loop bench's cost before the settling run (design review, S-6)
+
+| step | base_tt (committed bench) | a1_tt (this bench) | change |
+|---|---|---|---|
+| cal_bands | 16 bands, 73.8 s | binary search, 4 bands, 15.9 s (a3_tt: 17.4 s) | -58 s, same band (7, 8.0333 GHz) |
+| osc (150 ns) | 74.4 s | 97.5 s (a3_tt: 85.8 s) | unchanged deck; the machine's load |
+| cal_kvco0 / 1 (150 ns each, side by side) | 110.0 / 111.0 s | 165.7 / 166.5 s | unchanged decks; three of this helper's runs at once then |
+| pre0..pre2 | 53.7 + 60.7 + 62.6 s | 66.7 + 55.2 + 48.9 s | unchanged, 3 runs in both |
+| until the settling run starts | 7.3 min wall | 7.5 min wall | |
+| settle | 608 s | 1,031 s | numerics (section 1): 2.3 times the CPU of the old deck a ns |
+| pre_main, main | 86 + 717 s | 59 + 594 s | |
+| whole bench | 30.8 min wall | 35.6 min wall | |
+
+How far the oscillator runs could be cut (decks osc.sp and cal_kvco0.sp of a1_tt rerun from 0 with every
+slow node written, build/loop/kx, tt; frequency of each 10 ns window against the 140 to 150 ns window, and
+the largest difference of a slow node's 10 ns mean from its 140 to 150 ns mean):
+
+| window from | cal_kvco0 (VMID - 0.15 V, from VMID's state): f off, node off | osc (VMID, cold from the common mode): f off, node off |
+|---|---|---|
+| 10 ns | +0.410 MHz, 4.19 mV | -6.564 MHz, 6.00 mV |
+| 30 ns | +0.267 MHz, 1.63 mV | -1.113 MHz, 2.37 mV |
+| 50 ns | +0.161 MHz, 0.99 mV | -0.035 MHz, 1.75 mV |
+| 70 ns | +0.085 MHz, 0.49 mV | +0.102 MHz, 1.82 mV |
+| 80 ns | +0.060 MHz, 0.36 mV | +0.094 MHz, 1.40 mV |
+| 100 ns | +0.027 MHz, 0.55 mV | +0.053 MHz, 0.54 mV |
+| 120 ns | +0.009 MHz, 0.41 mV | +0.018 MHz, 0.08 mV |
+
+A Kvco run of 90 ns would read its frequency within 0.06 MHz of the 150 ns value (0.1 % of the 104 MHz
+span that gives Kvco) and its presets within 0.4 mV: about 1.5 CPU-minutes saved a corner. The cold osc
+run's slow-node means alternate by up to 2.7 mV from one 10 ns window to the next even at 110 to 130 ns
+(a beat in one of the bank or tail nodes, not looked into), so its presets carry that at any length.
+Neither change was made: with the pump of 823ad35 the bench stops in its pre runs (section 3), so no whole
+run could check a shorter calibration before the session's end.
+
+Wall times are under a load average of 7 to 11 on 8 cores; run_NAME_cpu_s (each run's own CPU time) is
+printed from this commit on. The one CPU figure measured side by side: the settling deck costs 190
+CPU-s a 300 ns against 83 (section 1), so the settling run grows from about 7 to about 16 CPU-minutes,
+on the bench's critical path (h_new's settling run: 1,039 CPU-s measured). The band search saves about
+1 CPU-minute. Not done: shorter oscillator runs (the table above), and a better first guess for the pre
+runs (pre1 missed by 0.9 MHz and 1.1 mV because the whole PLL's Kvco is 358.5 against the calibration's
+348.2 MHz/V, and VCTRL's start-up jump grows by about 1.3 mV over the 47 mV move of the preset).
+
+## 5. What was not run
+
+- ss and ff: no run of this session at those corners (base, attempts or bisection).
+- The PFD and filter swaps of the bisection: the ideal-pump run closed the comparison with both on
+  transistors (section 2).
+- A whole bench run on the fixed pump: it stops in its pre runs (section 3).
+- Mismatch samples.
