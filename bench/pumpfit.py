@@ -11,7 +11,10 @@ both runs (the pump's slow nodes settling from the operating point) cancels to f
 
 Fit: dQ_k = q_inf (1 - a exp(-k T / tau)), k = 0, 1, ...: q_inf / L is the pump's charge gain (A), a the
 share of the final charge change that is late (a > 0) or early (a < 0) at the first cycle, tau its time
-constant. The loop model takes gain and lag as measured (model/params.hpp: pump_lag_frac, pump_lag_tau).
+constant. The loop model takes the lag as measured (`pump_lag SHARE TAU` in its parameter file; model/loop.hpp);
+its pump's gain is its measured DC currents. Records: runs/model-match.md (before the pump's fix of S-1: share
+0.148, 56 ns; after it: 0.0105, 63 ns, which moves the loop bench's comparison by 0.1 point, so the bench does
+not run this deck).
 
   python3 bench/pumpfit.py          (through signoff's environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, ...)
 """
