@@ -12,7 +12,7 @@ the logic around the same model.
 |---|---|---|
 | Loop filter (loop.hpp) | Q = C1 v1 + C2 vc grows as I t; d = vc - v1 relaxes as d_inf + (d0 - d_inf) exp(-t/tau), tau = R1 C1 C2/(C1 + C2), d_inf = I tau/C2 (the architecture's "Loop design" filter, solved for a constant current) | R1, C1 and C2 measured at the corner (C2: everything on VCTRL but C1) |
 | Oscillator (params.hpp) | 1/f^2 = A(band) + S(band, VCTRL): the LC law, 1/f^2 = 4 pi^2 L (C_band + C_var(V)); A from every band at VDD/2, S measured on bands 0, 7 and 15 and interpolated in band; the phase grows as the integral of f(VCTRL), f taken linear about each step's start | settled oscillator points (bias, vco, coil and cmldiv2 A) |
-| Pump (params.hpp) | I = up Iup(T, VCTRL) - dn Idn(T, VCTRL), held over a step of at most 0.25 ns; the shape over VCTRL interpolated in T between the codes measured over VCTRL | UP alone and DN alone held on, VCTRL held, the real bias (rails included: second review, case 2) |
+| Pump (params.hpp, loop.hpp) | I = up Iup(T, VCTRL) - dn Idn(T, VCTRL), held over a step of at most 0.25 ns; the shape over VCTRL interpolated in T between the codes measured over VCTRL. With `pump_lag a tau` in the parameter file, VCTRL gets (1 - a) I at once and the rest through a first-order lag tau (linear loop: Icp (1 - a + a / (1 + s tau))) | UP alone and DN alone held on, VCTRL held, the real bias (rails included: second review, case 2); the lag from bench/pumpfit.py's lead step (runs/model-match.md) |
 | Clamp (loop.hpp) | VCTRL and C1 relax to the CSEL level with the clamp's time constant | the three measured levels (second review, case 1) and a fitted time constant |
 | PFD (pll.hpp) | tri-state: REF sets UP, FB sets DN, both clear pfd_ton after the later edge; leads below the dead zone give no net pulse | on-time and dead zone measured on the pfd block |
 | Divider (pll.hpp) | FB rises every 4P oscillator cycles (falls 2P after), delayed by the divider's delay | the divider's CLK-to-OUT delay at P = 8 |
@@ -36,7 +36,9 @@ CSEL, pump enable and P at once. Its register bus is driven synchronously to `cl
 
 `keelo_model --locked BAND,TRIM,VCTRL --step 200ps --t-step 0.3us --t-end 1.5us --against FILE` starts
 in lock with the logic's outputs ignored, as the loop bench's settling run does, and compares the two
-step responses (model_err_pct, DR-8).
+step responses (model_err_pct, DR-8). On both trajectories the balance is the mean REF - FB of the 16
+cycles before the step, and it is also the final value (a type-2 loop returns to it after a phase step;
+design review, S-7), not the mean of a tail still moving.
 
 ## Tests
 
