@@ -153,8 +153,10 @@ runs/cp-spe.md's scratch runs of the old pump found +44 ps at ss, 0.30 V.
 | clamp_settle_us (clamp_settle, <= 2) | 0.49 | 0.612 |
 
 At ss (`--out build/pump/clamp_ss`, `build/pump/rec_ss`): clamp_mid/lo/hi_lad_mv 1.976 / 1.913 / 2.407 (before
-1.98 / 1.91 / 2.41), clamp_settle_us 1.062 (before 0.96). cprecover at ss: started 00:32, not finished when
-this record was committed (see below if added).
+1.98 / 1.91 / 2.41), clamp_settle_us 1.062 (before 0.96). cprecover at ss: iup/idn_t0_ua 26.727 / 26.769,
+iup/idn_t15_ua 76.877 / 76.916, mm_lo/mid/hi_pct 0.110 / -0.076 / 0.170 (before 0.111 / -0.076 / 0.170),
+iup_rail_pct 79.30 / idn_rail_pct 104.83 (before 79.3 / 104.8), recover_lo/hi_us 1.882 / 1.886 (before 2.06 /
+2.08), recover_lo/hi_t15_us 0.772 / 0.811 (before 1.10 / 1.04). Not run at ff: cprecover and cpclamp.
 
 Every row is met; the clamp's settling is 0.12 us slower at tt (cause not looked for: a suspect is A1's
 output source, now 96 units on VBPF, whose line also biases A3's tails and output source and takes A1's
