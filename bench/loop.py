@@ -441,6 +441,26 @@ def pre_run(name, band, vset, trim, ic, dvc):
 PRE_CHECK = {}     # the pump's PUMP_CHECK node in each pre run, for the settling run's check
 
 
+def pump_op(trim, vctrl):
+    """The pump's follower state (PUMP_SLOW: VDUM, A1X, A1Z) at its operating point with VCTRL at vctrl and
+    the pump off (EN = 0, UP and DN idle), as in the pre runs: the real bias and pump, VCTRL on a source, .op.
+    The pre runs preset these nodes, so that the follower starts where VCTRL lands after the varactors' jump
+    and not at the deck's own operating point, dvc lower: A1 chasing that jump moved VCTRL by up to 1.8 mV
+    over 30 ns at tt (the pump of the design review's S-1 fix, whose A1 drives 384 uA), more than DV_TOL.
+    The whole PLL's own operating point at VCTRL = vctrl gives the same three values to 1 uV (tt, scratch)."""
+    lines = controls(0, trim, 0) + [
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}",
+        "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
+        "rl1 ibvco 0 8k", "rl2 ibda 0 8k", "rl3 ibdb 0 8k", "rl4 ibdrv 0 4k",
+        "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 pumpen clamp csel0 csel1 vdd 0 cp",
+        ".control", "op", *(f"print v(xcp.{n})" for n in PUMP_SLOW), ".endc"]
+    log = ngspice("pump_op", "\n".join(lines))
+    got = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^v\(xcp\.(\w+)\)\s*=\s*(\S+)", log)}
+    if any(n not in got for n in PUMP_SLOW):
+        fail("pump_op: the pump's operating point printed no follower state (see pump_op.log)")
+    return {n: got[n] for n in PUMP_SLOW}
+
+
 def vctrl_jump(d1, d2):
     """VCTRL's jump off VZ at the start, from its mean in W1 and W2 on an exponential decay."""
     t1, t2 = sum(W1) / 2, (T_SWING + T_PRE) / 2
@@ -618,7 +638,7 @@ def main():
         return ic
 
     for k in range(PRE_RUNS):
-        f, fb_edges, d1, d2, fb_rise = pre_run(f"pre{k}", band, vset, trim, presets({}), dvc)
+        f, fb_edges, d1, d2, fb_rise = pre_run(f"pre{k}", band, vset, trim, presets(pump_op(trim, vset)), dvc)
         f_eff = f - kvco * d2          # the frequency with VCTRL on VZ
         print(f"pre{k}_vz_v = {vset:.5f}")
         print(f"pre{k}_dvc_mv = {dvc * 1e3:.2f}")

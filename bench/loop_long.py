@@ -252,7 +252,7 @@ def main():
         return ic
 
     for k in range(loop.PRE_RUNS):
-        f, fb_edges, d1, d2, fb_rise = loop.pre_run(f"pre{k}", band, vset, trim, presets({}), dvc)
+        f, fb_edges, d1, d2, fb_rise = loop.pre_run(f"pre{k}", band, vset, trim, presets(loop.pump_op(trim, vset)), dvc)
         f_eff = f - kvco * d2
         print(f"pre{k}_vz_v = {vset:.5f}")
         print(f"pre{k}_f_ghz = {f / 1e9:.5f}")
