@@ -307,10 +307,10 @@ T = 5 (0.77 ps); ss_s2z 2: linearity at five points (1.15 to 6.68 ps), the lock 
 
 ### Summary
 
-- CPU a sample, everything included: 244 to 303 s (4.1 to 5.0 minutes) over the tt, ss and ff runs of the
+- CPU a sample, everything included: 244 to 320 s (4.1 to 5.3 minutes) over the tt, ss and ff runs of the
   committed method on a shared machine; S-2 asks at most 4. The pump session is about 90 % of it (62
   cycles at 3 to 4 s and 25 operating points at 1.6 to 1.8 s, each through gmin stepping), the oscillator
-  21 to 29 s. Not met by 2 to 25 %.
+  21 to 29 s. Not met by 2 to 33 %.
 - Every sample of the six failed the bench's own checks: the linearity check in all six (window c off the
   secant by 1.1 to 6.7 ps: the charge curve bends at zero offset, UP and DN slopes differ by 2 to 11 % at
   the window's edges and at T = 15), the settle checks in five (the shrinking rule on drifts of 0.11 to
@@ -319,7 +319,17 @@ T = 5 (0.77 ps); ss_s2z 2: linearity at five points (1.15 to 6.68 ps), the lock 
 - The figures printed, not sign-off figures: spe down to -27.8 ps at tt (sample 2, 0.30 V, T = 0) and
   -45.6 ps at ss (sample 2, VDD - 0.30 V, T = 0), beyond the row's -25 ps; ff within -18.2 ps; spe_mid -5.3
   to +5.7 ps (ff -12.0); spur -66.9 to -70.3 dBc against -45.
-- Not done: ff with the committed bench (ff_s2z was running at the time of this record: see the next
-  lines if it finished); 16 samples at any corner; the operating point's cost (no setting found that skips
+- Not done: 16 samples at any corner; the operating point's cost (no setting found that skips
   gmin stepping: .ic as .nodeset, itl1 = 400 and noopiter were all slower, scratch op*.sp); an spe on the
   side of the zero (the secant through -60 and 0 ps when spe < 0), which the linearity failures ask for.
+
+### ff with the bench as committed: ff_s2z
+
+| run, sample | band | Kvco | Vlock | spe (six points) | spe_mid | Vm | spur | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ff_s2z 1 | 7 | 314.04 | 0.6718 | -12.193 / -9.170 / -10.856 / -18.192 / -11.645 / -7.684 | -7.985 | 481.84 | -70.38 | 276.7 |
+| ff_s2z 2 | 7 | 311.89 | 0.7018 | -15.119 / -11.688 / -13.991 / -17.760 / -11.106 / -13.576 | -12.024 | 560.10 | -69.13 | 319.8 |
+
+signoff's time 597.5 s user for both (9 min 58 s wall). Pump's DC current at the lock point -0.13 nA;
+VCTRL in the ripple run 0.6727 / 0.7029 V against 0.6718 / 0.7018 V. Failed checks as in ff_s2x, less the
+ripple drift (now 0.6 to 0.7 mV over the window). spe equal to ff_s2x's to the last digit.
