@@ -1,6 +1,8 @@
 # Keelo: the project's make targets (architecture, "Tree and make targets").
 #   make loop CORNER=tt          the whole loop on transistors in ngspice, through signoff's loop bench
 #   make loop-behav              the behavioural loop (the loop's stand-in) with the plan's numbers
+#   make loop-long CORNER=tt     the 200 ps step settled with every block on transistors in one run (hours; mk/loop-long.mk, runs/loop-long.md)
+#   make loop-long-partial       the long run's figures from what its waveform holds so far
 #   make div P=15 FIN=2.3G CORNER=ss   the divider's count for one word (mk/div.mk)
 #   make model REF=250M P=8 STEP=50ps   the event-driven loop model around the Verilated logic (mk/model.mk)
 #   make logic                   the logic's self-checking bench and its Icarus reset test (bench/logic.sh)

@@ -8,11 +8,17 @@
 *   drift: max over 5 <= k < NPRE of |Q(k) - Q(NPRE - 1)|, in fC: what the pulses' start leaves after 5 cycles
 *   lag:   dQ(j) = Q(NPRE + j) - Q(NPRE - 1); max over 3 <= j < NPOST of |dQ(j) - dQ(end)| / |dQ(end)| x 100,
 *          in %: the part of the step's charge change that arrives later than the second cycle after the step
-* Printed per point (lo, mid, hi = 0.30 V, VDD/2, VDD - 0.30 V; t0, t15) and the worst as drift_fc, lag_pct;
-* icp_*_ua = dQ(end) / 20 ps; zq_*_ps = Q(NPRE - 1) / Icp, the zero-lead charge in ps of lead (static phase
-* error is about minus that). Accuracy: trap, reltol 1e-4, chgtol 1e-17, 100 ps step limit (the pfdcp study:
-* default tolerances err by more than the answer). Signoff supplies models, temperature and .param vdd.
-.param tp=4n t0=2n edge=40p lead=20p npre=40 npost=16
+* Printed per point (lo, mid, hi = 0.30 V, VDD/2, VDD - 0.30 V; t0, t15) and the worst of the points run as
+* drift_fc, lag_pct; icp_*_ua = dQ(end) / 20 ps; zq_*_ps = Q(NPRE - 1) / Icp, the zero-lead charge in ps of
+* lead (static phase error is about minus that). PT = 0..5 runs one point (lo_t0, lo_t15, mid_t0, mid_t15,
+* hi_t0, hi_t15), so that the sign-off runs the six points side by side (rows with at = {pt = [0..5]});
+* PT = -1 runs all six in one session. NPRE = 40 cycles (160 ns) before the step, NPOST = 16 after it.
+* Accuracy: trap, reltol 1e-4, chgtol 1e-17, 100 ps step limit, and a time point on every window bound (the
+* pfdcp study: default tolerances err by more than the answer). The default reltol agreed at tt (0.30 V,
+* T = 15) but read lag 4.94 % against 3.93 % at ss there (runs/pump-step.md), so reltol stays 1e-4.
+* Signoff supplies models, temperature and .param vdd.
+.param tp=4n t0=2n edge=40p lead=20p npre=40 npost=16 pt=-1
+.csparam pt_cs={pt}
 .param tsw={t0 + (npre - 1)*tp + 3n}
 .param tstop={t0 + (npre + npost)*tp - 1n}
 vdd vdd 0 {vdd}
@@ -68,7 +74,12 @@ let icp = 0*vector(6)
 let zq = 0*vector(6)
 let q = 0*vector(ncyc)
 let p = 0
-while p < 6
+let plast = 5
+if pt_cs >= 0
+  let p = pt_cs
+  let plast = pt_cs
+end
+while p <= plast
   let j = floor(p/2)
   let tb = p - 2*j
   let vv = vset[j]
@@ -115,56 +126,49 @@ while p < 6
   * per-cycle charges of this point, fC, for the record
   let qf = 1e15*q
   echo "QC $&p $&qf"
+  * this point's own figures (only the points run are printed)
+  let dfc = drift[p]
+  let lpc = lag[p]
+  let iua = icp[p]
+  let zps = zq[p]
+  if p eq 0
+    echo "drift_lo_t0_fc = $&dfc"
+    echo "lag_lo_t0_pct = $&lpc"
+    echo "icp_lo_t0_ua = $&iua"
+    echo "zq_lo_t0_ps = $&zps"
+  end
+  if p eq 1
+    echo "drift_lo_t15_fc = $&dfc"
+    echo "lag_lo_t15_pct = $&lpc"
+    echo "icp_lo_t15_ua = $&iua"
+    echo "zq_lo_t15_ps = $&zps"
+  end
+  if p eq 2
+    echo "drift_mid_t0_fc = $&dfc"
+    echo "lag_mid_t0_pct = $&lpc"
+    echo "icp_mid_t0_ua = $&iua"
+    echo "zq_mid_t0_ps = $&zps"
+  end
+  if p eq 3
+    echo "drift_mid_t15_fc = $&dfc"
+    echo "lag_mid_t15_pct = $&lpc"
+    echo "icp_mid_t15_ua = $&iua"
+    echo "zq_mid_t15_ps = $&zps"
+  end
+  if p eq 4
+    echo "drift_hi_t0_fc = $&dfc"
+    echo "lag_hi_t0_pct = $&lpc"
+    echo "icp_hi_t0_ua = $&iua"
+    echo "zq_hi_t0_ps = $&zps"
+  end
+  if p eq 5
+    echo "drift_hi_t15_fc = $&dfc"
+    echo "lag_hi_t15_pct = $&lpc"
+    echo "icp_hi_t15_ua = $&iua"
+    echo "zq_hi_t15_ps = $&zps"
+  end
   let p = p + 1
 end
-let drift_lo_t0_fc = drift[0]
-echo "drift_lo_t0_fc = $&drift_lo_t0_fc"
-let drift_lo_t15_fc = drift[1]
-echo "drift_lo_t15_fc = $&drift_lo_t15_fc"
-let drift_mid_t0_fc = drift[2]
-echo "drift_mid_t0_fc = $&drift_mid_t0_fc"
-let drift_mid_t15_fc = drift[3]
-echo "drift_mid_t15_fc = $&drift_mid_t15_fc"
-let drift_hi_t0_fc = drift[4]
-echo "drift_hi_t0_fc = $&drift_hi_t0_fc"
-let drift_hi_t15_fc = drift[5]
-echo "drift_hi_t15_fc = $&drift_hi_t15_fc"
-let lag_lo_t0_pct = lag[0]
-echo "lag_lo_t0_pct = $&lag_lo_t0_pct"
-let lag_lo_t15_pct = lag[1]
-echo "lag_lo_t15_pct = $&lag_lo_t15_pct"
-let lag_mid_t0_pct = lag[2]
-echo "lag_mid_t0_pct = $&lag_mid_t0_pct"
-let lag_mid_t15_pct = lag[3]
-echo "lag_mid_t15_pct = $&lag_mid_t15_pct"
-let lag_hi_t0_pct = lag[4]
-echo "lag_hi_t0_pct = $&lag_hi_t0_pct"
-let lag_hi_t15_pct = lag[5]
-echo "lag_hi_t15_pct = $&lag_hi_t15_pct"
-let icp_lo_t0_ua = icp[0]
-echo "icp_lo_t0_ua = $&icp_lo_t0_ua"
-let icp_lo_t15_ua = icp[1]
-echo "icp_lo_t15_ua = $&icp_lo_t15_ua"
-let icp_mid_t0_ua = icp[2]
-echo "icp_mid_t0_ua = $&icp_mid_t0_ua"
-let icp_mid_t15_ua = icp[3]
-echo "icp_mid_t15_ua = $&icp_mid_t15_ua"
-let icp_hi_t0_ua = icp[4]
-echo "icp_hi_t0_ua = $&icp_hi_t0_ua"
-let icp_hi_t15_ua = icp[5]
-echo "icp_hi_t15_ua = $&icp_hi_t15_ua"
-let zq_lo_t0_ps = zq[0]
-echo "zq_lo_t0_ps = $&zq_lo_t0_ps"
-let zq_lo_t15_ps = zq[1]
-echo "zq_lo_t15_ps = $&zq_lo_t15_ps"
-let zq_mid_t0_ps = zq[2]
-echo "zq_mid_t0_ps = $&zq_mid_t0_ps"
-let zq_mid_t15_ps = zq[3]
-echo "zq_mid_t15_ps = $&zq_mid_t15_ps"
-let zq_hi_t0_ps = zq[4]
-echo "zq_hi_t0_ps = $&zq_hi_t0_ps"
-let zq_hi_t15_ps = zq[5]
-echo "zq_hi_t15_ps = $&zq_hi_t15_ps"
 let drift_fc = vecmax(drift)
 let lag_pct = vecmax(lag)
 echo "drift_fc = $&drift_fc"

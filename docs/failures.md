@@ -162,6 +162,32 @@ the run that showed them; runs/ holds the sweeps.
   configuration; the spe, spe_3sigma and spur rows are pending on it. Faster amplifiers or fewer devices
   would make it affordable.
 
+- **The pump's charge a cycle had a 100 to 300 ns memory** (design review of the second landing, S-1;
+  runs/pump-step.md, the pump step bench). At ss, 0.30 V, T = 0 it drifted 0.17 fC after the pulses
+  started, and 8 % of a 20 ps lead step's charge change came after the step's second cycle. Cause, found by
+  holding each candidate at its settled value in the pump step deck: the dummy node VDUM (holding it took
+  the drift to 0.0043 fC and the late part to 0.1 %; every other candidate together leaves at most that).
+  VDUM takes the opposite of every change of VCTRL's charge, and each switching shares the legs' PU and ND
+  nodes between VDUM and VCTRL (about 0.28 fC a mV at T = 0, 0.8 fC a mV at T = 15); A1's output impedance
+  of 4.6 to 11.6 kohm below 10 MHz and its 1.4 to 3.7 MHz crossover let VDUM's error decay slowly. The first
+  try, A1's tails and output x4 with Cc 3 pF (runs/pump-amp-lag.md), shortened the memory but left its size
+  (0.12 fC, 9.8 %). Fix: A1's output sink 4u/0.5u x32 at 384 uA, tails x4, first-stage NMOS 16u, Cc 3 pF; A2's
+  Cc 4 to 1 pF. A1's output impedance is now 51 / 150 / 353 ohm at 1 / 3 / 10 MHz (ss, 0.30 V). Cost: +0.43 mW
+  at tt; clamp_settle 0.49 to 0.61 us at tt. Open: 3.93 % at ss, 0.30 V, T = 15 (pending): the late charge
+  grows with the number of switching legs; cascoded sources and sinks (less capacitance on the switching
+  nodes) or a still lower-impedance VDUM are the next steps.
+- **The wide, short output sink moved A1's offset to -3 to -10 mV.** Fix: the first stage's NMOS devices 16u
+  wide, which re-centres it to -2.4 to +2.0 mV over the window. The remaining offset costs about 3.5 ps a mV
+  of static phase error at T = 0: the zero-lead charge at tt, 0.30 V reads -17.8 ps (T = 0) and -19.8 ps
+  (T = 15) in the pump step bench, where the scratch decks of the earlier pump gave -6.2 to +3.4 ps over the
+  window at tt (runs/cp-spe.md). A further re-centring (the j(+) output sink at 17u, scratch) raised the
+  zero-lead charge at ss, 0.30 V from about 6 to about 50 ps and was not taken. Open.
+- **Pump step bench: single-cycle outliers of 0.01 to 0.03 fC**, because the window bounds fell inside time
+  steps. Fix: a pulse source that puts a time point on every bound. Its first tt run stopped at signoff's
+  30 minutes (6 to 7 CPU-minutes a point at reltol 1e-4); the default reltol with chgtol 1e-17 and the bound
+  time points agrees within 0.0002 fC and 0.003 points of lag (tt, 0.30 V, T = 15) at a third of the cost,
+  and the sign-off runs each of the six points as a run of its own.
+
 ## pfdcp bench (static phase error and spur)
 
 - **Charge a cycle wrong by up to 0.7 fC (20 ps)** at ngspice's default tolerances: the default chgtol
@@ -175,6 +201,28 @@ the run that showed them; runs/ holds the sweeps.
   settle, with a shrinking drift required.
 - **Linearity failed after each offset step**: the dummy branch and its follower move for many cycles
   after a step. Fix: 10 re-settle cycles (not yet measured whole).
+
+- **The bench for CI, first version (design review of the second landing, S-2; runs/pfdcp-bench.md,
+  section 6).** Each point now runs three transients (offset 0, +30 and -60 ps) from their own operating
+  points, so the pump's step memory cannot enter the figures; 4.1 to 5.3 CPU-minutes a sample against 4.
+  Every sample run so far (two at each corner) failed the bench's own checks: the linearity check (the
+  -60 ps window 1.1 to 6.7 ps off the line through 0 and +30 ps, because the UP and DN slopes differ by
+  2 to 11 % at the window's edges and at T = 15: the charge curve bends at zero offset, so one line through
+  both sides is the wrong test), and the settle checks on drifts of 0.11 to 0.23 ps at the integration's
+  noise. Not fixed; next: read spe on the side where the zero lies, with the linearity test on that side.
+  The bench is therefore not yet in the sign-off configuration.
+- **Plain trap put single cycles 0.2 to 0.35 fC off** (reltol 1e-3) and 0.01 to 0.07 fC (1e-4); a tighter step
+  limit did not cure it. Cause not isolated (trap's ringing suspected, since damped settings are clean).
+  Fix: trap with xmu = 0.4 (gear at 1e-4 is smoother still, at 2.3 times the cost); tested at one point only.
+- **One cycle per offset was not settled** (up to 16.7 ps off the line at -60 ps, the earlier pump). Fix: two
+  cycles at +30 and at -60 ps, with their own settle check.
+- **The ss ripple run sat 20 mV below the lock voltage**: about 20 nA of the pump's leakage through the 1 Mohm
+  hold. Fix: the hold source is offset by the DC current measured at the lock point's operating point.
+- **The lock point's charges were lost** ("q7p not available"): `destroy all` removed their plot before use.
+  Fix: the values are kept in control variables.
+- **Static phase error beyond the row under mismatch** (printed by the bench, not sign-off figures, since
+  the samples failed the checks above): -27.8 ps at tt (one sample of two, 0.30 V, T = 0), -31.3 to -45.6 ps
+  at ss (VDD - 0.30 V), ff within -18.2 ps. Open (with A1's offset above).
 
 ## divider (Larsson divide-by-P)
 
@@ -273,6 +321,28 @@ the run that showed them; runs/ holds the sweeps.
   and pump at the preset for 1.2 us, gives the balance from its last 16 cycles and the pump's settled slow
   nodes, with REF's stated edge and FB's own rise as in the transistor run.
 
+- **The settling run stepped over REF's and FB's edges** (design review of the second landing, S-7;
+  runs/model-match.md). With `.tran 10p 1.5u 0 50p` at default tolerances it took 50 ps steps across
+  32 to 44 ps edges: REF and FB were behavioural with no breakpoints, and the default chgtol (1e-14 C) is
+  above any PFD node's charge. REF - FB scattered 4.5 ps in lock and 15 ps after the step, and the balance
+  read 3 to 6 ps off. Fix: REF as the main run's PWL, a breakpoint comb at -+50 to 250 ps about each REF
+  edge, chgtol 1e-16: 0.013 ps, at 2.3 times the settling run's CPU (about 17 CPU-minutes a corner).
+- **The comparison's final value was a moving tail.** The loop's slow pole near the filter's 383 kHz zero
+  leaves a few per cent of the step at 1.5 us. Fix: the balance before the step is the final value, for
+  both trajectories.
+- **model_match missed because of the pump's memory (S-1), not the model.** With the pump's switches
+  replaced by current pulses at the measured DC currents (the real PFD, filter and bias kept), the settling
+  run matched the model within 5.1 % at tt; on the S-1 pump fix (scratch settling run) 2.5 %. The long run
+  with every block on transistors, on the earlier pump, undershot as the settling run did (22.8 % against
+  23.1 %; runs/loop-long.md), so the two-run form was not the cause either.
+- **With the S-1 pump the bench stopped in its pre runs** ("did not start settled ... VCTRL 0.62 mV off VZ",
+  tt). Cause (scratch probes of the pre run's deck at tt): the deck's operating point has VCTRL dvc below
+  where it lands after the varactors' start-up jump, and the pump's follower A1 (now 384 uA out) chased that
+  jump over 20 to 30 ns, moving VCTRL 0.6 to 1.8 mV off C1; the earlier, weaker A1 moved it 0.24 mV.
+  Forcing VDUM alone railed A1's output (its gate A1X then recovered for tens of ns). Fix: each pre run
+  presets VDUM, A1X and A1Z from the pump's own operating point at the preset VCTRL (a 3 s .op deck; the
+  whole PLL's operating point gives the same values to 1 uV); VCTRL then stays within 0.2 mV of C1.
+
 ## duty bench
 
 - **A swing read early reads high.** clkdrv's mirror gate (the common gate of its 120 tail units) moves 2 to
@@ -333,4 +403,25 @@ the run that showed them; runs/ holds the sweeps.
   model's 12.2 % and model_err_pct moves only from 47.5 to 44.3 % (runs/pump-amp-lag.md; the lag itself is
   real, 16 and 24 mV on a 40 mV ramp, but it does not move the step response much). Next suspects: the
   pump's charge a cycle against phase and VCTRL (not a current source at 200 ps pulses), and the settling
-  run's numerics.
+  run's numerics. Found since (runs/model-match.md): both, the pump's memory (design review,
+  S-1) and the settling run's steps over the edges (S-7); the notes in the loop bench's section above.
+
+## Bench costs (design review of the second landing, S-6)
+
+- **vco bench, continuous band sweep:** a uniform 10 ns settle after each one-code switch voided the run at
+  code 8 (+4.07 and +1.78 MHz in the two windows). Cause: a bit that turns on has its plates at VDD, falling
+  through the 10.5 kohm bias resistors, and its switch conducts only as they fall (about 3.6 ns for bit 3).
+  Fix: each code waits for the largest bit turning on (26 ns for bit 3, 20 for bit 2). Settles of 2.5 and
+  5 ns for bits 0 and 1, taken from tt, voided ss (windows 0.51 to 0.72 MHz apart), because the swing settles
+  more slowly there; fix: 4 and 8 ns (runs/ci-cost-vco.md). A bit that turns on settles more slowly than
+  runs/vco-settle.md's 6 to 12 ns (measured where a bit turns off): at ss bit 3 is still 4 to 8 MHz off
+  12 to 14 ns after its switch; the band search's 64 ns wait covers it.
+- **div bench at 2.8 GHz, ss, wire loads x2 (divider_margin):** the count rests on a race in the swallow
+  latch (SWB glitches after a swallow) that the time step moves. Against a 1/200-period reference, a
+  1/50 step is 2.7 ps off on OUT's rise and 43 ps on its fall; 1/20 is 11 and 83 ps off, with the same
+  counts. Fix: the bench keeps 1/50 above 2.5 GHz and takes 1/20 only for the 2.3 GHz row
+  (runs/ci-cost-div.md). The race itself is left to the divider's cold- and slow-corner work (S-8).
+- **Model bench, the pump deck by DC continuation:** the first sweeps fell back to gmin stepping 42 to 47
+  times and cost more than separate .op runs. Cause: a trim bit ramped through mid-rail, or UP and DN
+  swapped, at VCTRL = VDD/2 fails the continuation whatever the step. Fix: change bits only at VCTRL = 0 V
+  with UP on, and swap UP and DN only at the rails (runs/ci-cost-model.md).

@@ -181,3 +181,33 @@ offset is best is the spe bench's question (pending), not this one's.
 - Holding VBPA, VBPF, IBIAS, the trim legs' gate lines, PU/ND or the clamp's devices one at a time: holding
   VDUM alone left 0.0043 fC and 0.1 % at the worst point.
 - Mismatch samples; the loop bench and model_match on the fixed pump.
+
+## 6. The bench for the sign-off: one point a run (lead, 2026-12-23 00:45 to 01:10 UTC)
+
+The bench as committed in section 4 cost 37 to 41 CPU-minutes a corner (reltol 1e-4; six points in one
+session), one ngspice process. Side by side at tt, the worst point (0.30 V, T = 15), fixed pump 823ad35,
+scratch copies of the committed deck with the point loop cut to that point (plain `ngspice -b` with
+signoff's tt header and cells of run e_tt; CPU = user time, machine load about 6 to 8):
+
+| deck | options | NPRE / NPOST | drift_fc | lag_pct | icp_ua | zq_ps | CPU s |
+|---|---|---|---|---|---|---|---|
+| e_tt (section 4) | reltol 1e-4, chgtol 1e-17 | 40 / 16 | 0.015534 | 1.50094 | 87.977 | -19.764 | (6 to 7 minutes a point, section 4) |
+| B | chgtol 1e-17 (reltol 1e-3) | 40 / 16 | 0.015657 | 1.49858 | 88.760 | -19.554 | 200.5 |
+| C | chgtol 1e-17 | 24 / 12 | 0.01599 | 1.72939 | 88.716 | -19.567 | 135.2 |
+| D | chgtol 1e-17 | 24 / 16 | 0.01599 | 1.79316 | 88.774 | -19.555 | 134.5 |
+
+and at ss, the same point, through signoff (`signoff sim build/lead/keelo.toml pumpstep --corner ss --at
+pt=1`, the project's configuration plus this bench, deck of B's options): drift 0.029027 fC, lag 4.9383 %,
+Icp 81.77 uA, zq -6.40 ps, against section 4's 0.0296 fC and 3.93 % at reltol 1e-4.
+
+- The default reltol agrees at tt (0.0001 fC, 0.002 points of lag) but moves the ss lag by a full point:
+  not taken. reltol stays 1e-4.
+- A shorter pre-step window (C, D) moves lag by 0.2 to 0.3 points at tt (the pulses' start is not over by
+  cycle 24, and its rest counts as late charge): not taken; NPRE stays 40, NPOST 16.
+- Taken: the deck takes PT = 0..5 to run one point (PT = -1, the default, runs all six as before) and prints
+  only the points it ran; the sign-off runs the six points side by side (`at = {pt = [0, 1, 2, 3, 4, 5]}`
+  on rows pump_lag and pump_drift): the same CPU, a sixth of the wall time.
+
+The split deck at reltol 1e-4 through signoff at ss (`signoff sim build/lead/keelo.toml pumpstep --corner ss
+--at pt=1 --out build/lead/ps_ss1r`, 00:59 to 01:06 UTC): drift_lo_t15_fc 0.029603, lag_lo_t15_pct 3.9254,
+as section 4's six-point run (0.0296 fC, 3.93 %). One point takes about 7 minutes at ss on the loaded machine.
