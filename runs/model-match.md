@@ -243,3 +243,27 @@ runs (pre1 missed by 0.9 MHz and 1.1 mV because the whole PLL's Kvco is 358.5 ag
   transistors (section 2).
 - A whole bench run on the fixed pump: it stops in its pre runs (section 3).
 - Mismatch samples.
+
+## 6. The loop bench on the fixed pump at tt, ss and ff (lead, 2026-12-23 00:42 to 01:30 UTC)
+
+The pre runs' stop (section 3) had this cause: the pre run's operating point holds VCTRL at dvc below
+where it lands after the varactors' start-up jump (about -12.6 mV at tt), and the S-1 pump's follower A1
+(384 uA out) chased the jump over 20 to 30 ns; scratch probes of pre4's deck at tt (30 ns, 2 ns window
+means): VDUM - VCTRL -13 to -15 mV early, decaying by about 20 ns, while VCTRL - VZ rose to 1.75 mV at
+26 ns; with VDUM, A1X and A1Z preset from the pump's own operating point at the preset VCTRL it stayed at
+-0.12 to -0.21 mV; forcing VDUM alone railed A1X (0.95 V) and threw VCTRL 49 mV. A pump-only .op (bias,
+pump, VCTRL on a source, 3 s) gives the whole PLL's operating-point values to 1 uV. bench/loop.py's pre runs
+now preset them (commit de432f4).
+
+`signoff sim signoff/keelo.toml loop --corner C --out build/lf_C` on a scratch copy of commit de432f4 (the
+committed tree), the three corners side by side, plus two helpers' runs and the long run on the machine:
+
+| corner | pre runs (last VCTRL - VZ, early / late) | settle_scatter_ps | settling run undershoot / at / within 5 % | model | model_err_pct |
+|---|---|---|---|---|---|
+| tt | 3 (0.03 / 0.09 mV) | 0.004 | 12.62 % / 0.275 us / 0.675 us | 12.35 % / 0.268 / 0.688 | 2.37 |
+| ss | 3 (-0.06 / 0.24 mV) | 0.021 | 10.61 % / 0.351 us / 0.751 us | 11.11 % / 0.296 / 0.732 | 15.49 |
+| ff | 2 (-0.03 / -0.25 mV) | 0.002 | 13.57 % / 0.255 us / 0.623 us | 13.30 % / 0.244 / 0.576 | 7.49 |
+
+model_match (<= 20 %) is met at every corner through the bench: attempt 3 of section 4, now a bench
+figure. At ss the undershoot's time (0.351 against 0.296 us, 18.5 %) sets the figure. The transistor main
+runs' figures are in the README (CI run G repeats them).
