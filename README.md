@@ -29,89 +29,67 @@ Figures of the locked rows (signoff/keelo.limits.toml) and of the project's own 
 configuration has no figure. Nothing here is signed off: SIGNOFF PASS has not been reached (the pending
 list is not empty).
 
-Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on commit 5b14e85 (2026-12-22), the final block
-netlists and benches of this table. Runs named H are the block helpers' `signoff sim` runs of the same
-benches, on the same netlists but for the divider's output buffer (added after them; it changes FB's
-edge and nothing that those benches judge but the divider's rows, which run E repeats at ss); runs/
-names each (vco-bands.md, div-fmax-ss.md, cml-corners.md, cp-benches.md, pfd-buffers.md). The pump
-benches' tt and ff runs were on the pump one step before its last (the phase splitter's pass gate at
-half, not 3/8, of its inverter; static in those benches).
+Run G: CI's `.ci/run` on a fresh clone of commit 11d2731 (the shared folder copied beside it, HOME empty, CI=true),
+2026-12-23 01:18 to 02:11 UTC: 52.5 minutes, 342 CPU-minutes (user + system of the whole run), exit 0,
+SIGNOFF OPEN: spec 35 of 44 items passed, every failing item on signoff/pending; fault 3 caught. One other
+process ran beside it (the long loop run, runs/loop-long.md). Every figure in the table is run G's unless
+the Run column says otherwise; runs/ci-cost.md has each bench's CPU-minutes.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | <= 7.80 | 7.388 | 7.280 | 7.413 | met | H (runs/vco-bands.md) |
-| vco_high (GHz) | >= 8.20 | 8.748 | 8.794 | 8.606 | met | H |
-| band_overlap (%) | >= 30 | 52.1 | 45.9 | 56.9 | met | H |
-| divider_count (words) | 0 | 0 | 0 | 0 | met | H; ss also E |
-| divider_margin (words, ss, 2.8 GHz, wire loads x2; project row) | 0 | | 0 | | met | H, E |
-| lock_tt (ps) | <= 25 | 5.5 |  |  | met | E |
-| lock_ss (ps) | <= 25 |  | 20.8 |  | met | E |
-| lock_ff (ps) | <= 25 |  |  | 1.5 | met | E |
-| loop_ratio | 31.99 to 32.01 | 31.9979 | 31.9994 | 31.9992 | met | E |
-| loop_sign | 1 | 1 | 1 | 1 | met | E |
-| power (mW) | <= 36 | 22.6 | (17.4) | (29.0) | met (the row holds at tt) | E |
-| model_match (%) | <= 20 | 47.5 | 52.4 | 31.7 | unmet, pending: the transistor settling run undershoots 19 to 23 % against the model's 11 to 13 % (docs/failures.md, docs/model_step.png) | C |
-| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz, nearest a limit) | 2 to 5 | 3.17 | 3.73 | 3.80 | met (3.17 to 3.80 over targets and corners) | M |
-| peaking (dB; largest of the three targets) | <= 1.5 | 1.18 | 0.97 | 1.41 | met | M |
-| relock (us; stretch row) | <= 5 | 1.86 | 2.08 | 1.50 | met | M |
+| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 5.54 | 12.91 | 5.18 | met | G |
+| loop_ratio | 31.99 to 32.01 | 31.9994 | 31.9996 | 31.9992 | met | G |
+| loop_sign | 1 | 1 | 1 | 1 | met | G |
+| model_match (%) | <= 20 | 2.37 | 15.49 | 7.49 | met (was 47.5 / 52.4 / 31.7 in run C: the pump's memory, S-1, and the settling run's numerics, S-7; runs/model-match.md, docs/model_step.png) | G |
+| power (mW) | <= 36 | 23.01 | (17.72) | (29.52) | met (the row holds at tt) | G; ss and ff from the lead's loop runs of the same tree (runs/model-match.md, section 6) |
+| spur (dBc) | <= -45 | | | | pending: the pfdcp bench fails its own checks in every sample so far and is not in the configuration; printed, not judged: -66.9 to -70.4 dBc (two samples a corner) | P (runs/pfdcp-bench.md, section 6) |
+| spe, spe_3sigma (ps) | -25 to 25 | | | | pending, as spur; printed, not judged: spe to -27.8 ps at tt and -45.6 ps at ss under mismatch, beyond the row | P |
+| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | G |
+| duty_3sigma (%) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | G |
+| clk_swing (mVppd; every sample) | >= 400 | 645.5 | 479.7 | 741.7 | met | G |
+| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.20 | 3.76 | 3.82 | met | G |
+| peaking (dB; largest of the three) | <= 1.5 | 1.21 | 1.00 | 1.43 | met | G |
 | jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
-| spur, spe, spe_3sigma | -45 dBc, +-25 ps | | | | pending: the pfdcp bench is built but not affordable (5 to 7 hours a sample); no mismatch, scratch: spe -6.2 to +3.4 ps at tt, up to +44 ps at ss and -15 ps at ff (runs/cp-spe.md) | |
-| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met; CI run C: 49.006 worst (ss) | D (runs/duty-mismatch.md), C |
-| duty_3sigma (%; mean -+ 3 sigma of 16) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | D |
-| clk_swing (mVppd; every one of 16 samples) | >= 400 | 645.7 | 480.1 | 741.8 | met; CI run C: 479.6 worst (ss) | D, C |
-| logic_bench (failed checks of 96) | 0 | 0 | | | met (no corner moves it) | L |
-| logic_reset (outputs unknown after reset, Icarus) | 0 | 0 | | | met | L |
+| relock (us; stretch row) | <= 5 | 1.86 | 2.07 | 1.50 | met | G |
+| vco_low / vco_high (GHz) | <= 7.80 / >= 8.20 | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.606 | met | G |
+| band_overlap (%) | >= 30 | 52.0 | 45.9 | 56.8 | met | G |
+| divider_count (words) | 0 | 0 | 0 | 0 | met | G |
+| logic_bench (failed checks) / logic_reset (unknown outputs) | 0 / 0 | 0 / 0 | | | met (no corner moves them) | G |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | | | | pending: the flow script is not built | |
-| pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | H; tt also E |
-| cml_b_low / cml_b_high (GHz; project rows, L-6) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | H; ss also E |
-| cml_drv_swing (mVppd; project row) | >= 400 | 668 | 466 | 774 | met | H; ss also E |
-| cml_a_9g5 / cml_a_7g0 (project rows) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | H |
-| cml_cdiv (fF; project row) | >= 0 | | 13.4 | | met | E |
-| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.48 / 0.42 / 0.98 | 1.98 / 1.91 / 2.41 | -0.67 / -0.67 / -0.23 | met | H (runs/cp-benches.md) |
-| clamp_settle (us) | <= 2 | 0.49 | 0.96 | 0.34 | met | H |
-| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | met | H |
-| pump_recover_lo / hi (us) | <= 2.5 | 1.55 / 1.48 | 2.06 / 2.08 | 1.20 / 1.13 | met | H |
+| pump_lag (%; project row, S-1; worst of six points) | <= 2 | 1.50 | 3.93 | 0.46 | unmet at ss (0.30 V, T = 15), pending; 17 of 18 points met | G |
+| pump_drift (fC; project row, S-1) | <= 0.03 | 0.0155 | 0.0296 | 0.0032 | met | G |
+| settle_scatter (ps; project row, S-7) | <= 1 | 0.004 | 0.021 | 0.002 | met | G |
+| divider_margin (words, ss, 2.8 GHz, wire loads x2) | 0 | | 0 | | met | G |
+| pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | G |
+| cml_b_low / cml_b_high (GHz) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | G |
+| cml_drv_swing (mVppd) | >= 400 | 668 | 466 | 774 | met | G |
+| cml_a_9g5 / cml_a_7g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | G |
+| cml_cdiv (fF) | >= 0 | 10.8 | 13.4 | 9.4 | met | G |
+| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.48 / 0.42 / 0.98 | 1.98 / 1.91 / 2.41 | -0.67 / -0.67 / -0.24 | met | G |
+| clamp_settle (us) | <= 2 | 0.61 | 1.06 | 0.34 | met (0.49 / 0.96 / 0.34 before the S-1 pump) | G |
+| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.4 / 105.1 | 79.3 / 104.8 | 77.4 / 105.2 | met | G |
+| pump_recover_lo / hi (us) | <= 2.5 | 1.43 / 1.41 | 1.88 / 1.89 | 1.09 / 1.08 | met | G |
 
-Run C: CI's `.ci/run` on a fresh clone of commit 2384d5a (2026-12-22, 06:57 to 08:57 UTC): SIGNOFF OPEN,
-spec 32 of 41 items passed with every failing item on signoff/pending, and the faults 1, 2 and 3 each
-caught. Its figures equal runs E, M and L for every row they share (loop: 5.49 / 20.78 / 1.51 ps; bandwidth
-3.17 to 3.80 MHz; peaking 1.41 dB at ff worst; relock 2.08 us worst; logic 0 and 0). It took 120 minutes,
-so faults 1 and 2 left the configuration after it (signoff/pending, runs/ci-cost.md). The configuration
-without them (commit 5c85054) passed the project's CI in 3997 s (67 minutes; the stop record of the issue
-tracker, which gives the time and the pass, not the figures). Run F, `.ci/run` on a fresh clone of commit 7ba97b1 (records only
-since then), 2026-12-22 17:10 to 17:55 UTC, with one scratch run beside it: SIGNOFF OPEN in 45.1 minutes, spec 32
-of 41, fault 3 caught, every figure equal to run C's (runs/ci-cost.md).
+Run P: the pfdcp bench's own runs, `signoff sim` with a scratch configuration that adds the bench, two
+mismatch samples at each corner on the S-1 pump (runs/pfdcp-bench.md, section 6); every sample failed the
+bench's own linearity or settle checks, so its figures are printed values, not sign-off figures.
 
-Run D: the duty bench, `signoff sim signoff/keelo.toml duty --corner C --samples 16` at tt, ss and ff
-(2026-12-22, bench/duty.sp of this commit, cells of commit c74f8c7: cmldiv2 A driven by a sine with the
-settled tank's swing and common mode, into clkdrv and the link load, with B and cml2cmos as A's other load).
-Run M: the model bench, `signoff sim signoff/keelo.toml model --corner C` at tt, ss and ff (2026-12-22;
-the logic's cold start, calibration and lock in the loop model on block figures measured at the corner;
-docs/datasheet.md has every target's figures, runs/model-params.md the block figures). Run L:
-`signoff sim signoff/keelo.toml logic` on commit 91fd9c6 (the logic bench's 96 checks with the committed
-tt block figures, and the Icarus reset test). model_match "by hand": the loop bench's new comparison
-(bench/loop.py, model_compare) run on run E's tt settling trajectory with this session's block decks at
-tt; the loop bench itself with that comparison in it was not run to its end before this commit: CI's run
-of this commit is its first.
+The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py). The transistor run (every
+block on transistors) starts in lock from measured, settled values: the oscillator's slow nodes from
+settled oscillator runs at the corner, the tank at its running common mode with a current kick, C1 and
+VCTRL's start moved until the whole PLL runs within 0.3 MHz of 8.0 GHz with VCTRL within 0.5 mV of C1 (pre
+runs, which preset the pump's follower from the pump's own operating point), the pump's follower state
+and the REF - FB balance from the last 16 cycles of the settling run (transistor bias, PFD, pump and
+filter with the oscillator and dividers behavioural, fitted at the corner), and REF with its own stated
+40 ps edge. lock_err_ps, ratio and power_mw come from 16 reference cycles of the transistor run; sign from
+its first pump pulse after a 200 ps step on REF; model_match compares the loop model with the settling run
+on that step (balance before the step as the final value; settle_scatter is that run's numerical scatter).
+The long run with every block on transistors in one run (make loop-long, runs/loop-long.md) is the one
+comparison with no behavioural block: on the pump before the S-1 fix it undershot as the settling run did
+(22.8 % against 23.1 %).
 
-Run E: `signoff sim signoff/keelo.toml BENCH --corner C` on the final block netlists (commit 5b14e85,
-2026-12-22): the loop at tt, ss and ff, div (with divider_margin) and cml at ss, pfd at tt. CI's run of
-commit c74f8c7 (those netlists and benches) passed in 4530 s (the landing record; with rows on the
-pending list a passing CI means SIGNOFF OPEN); its figures were not kept. Nothing here is signed off.
-
-The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py, runs/loop-timing.md).
-The transistor run (every block on transistors) starts in lock from measured, settled values: the
-oscillator's slow nodes from settled oscillator runs at the corner (their values on the parabola through
-three VCTRL points), the tank at its running common mode with a current kick, C1 moved until the whole PLL
-runs within 0.3 MHz of 8.0 GHz and VCTRL's start moved until it stays within 0.5 mV of C1 (pre runs), the
-pump's follower state and the REF - FB balance from the last 16 cycles of the settling run (transistor
-bias, PFD, pump and filter with the oscillator and dividers behavioural, fitted at the corner, FB with the
-divider's measured edge), and REF with its own stated 40 ps edge. lock_err_ps, ratio and power_mw come
-from 16 reference cycles of the transistor run starting 8 cycles after the pump comes on; sign from its
-first pump pulse after a 200 ps step on REF; settle_* from the settling run. A log with ngspice's
-transient operating-point fallback, a tank swing under 300 mVppd, a frequency outside 7 to 9 GHz or still
-drifting, or a whole-PLL Kvco outside x0.5 to x2 of the calibration's fails the bench (design review of the
-first landing, L-3).
+Earlier runs (runs/ci-cost.md): CI run C (commit 2384d5a, 120 minutes with faults 1 to 3), the tracker's
+run of 5c85054 (67 minutes) and run F (7ba97b1, 45.1 minutes), all SIGNOFF OPEN at 32 of 41 items.
 
 ## Set up and run
 

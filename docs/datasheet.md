@@ -46,6 +46,9 @@ sources, and the area report) is not built yet: this page is written by hand.
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
+| cp (S-1 pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 1.50 | 3.93 | 0.46 | CI run G (pumpstep) |
+| cp (S-1 pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0155 | 0.0296 | 0.0032 | CI run G (pumpstep) |
+| cp (S-1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | -17.8 / -19.8 | | | runs/pump-step.md |
 
 ## The loop model at each corner (after the logic's calibration)
 
@@ -81,10 +84,12 @@ delay 174 / 248 / 129 ps; clamp levels within 1 mV of their ladder values at tt.
 1.36 / 1.26 / 1.44 V (tt / ss / ff), that is 1.14 / 1.10 / 1.14 times VDD: within 3 % of tt's ratio, as
 DR-2 asks of the V/R reference.
 
-The model against the transistors on the same 200 ps step (DR-8; the loop bench's comparison, run by hand
-at tt on run E's settling trajectory): docs/model_step.png. The settling run falls back faster and
-undershoots 23 % against the model's 12 %, then the two agree from about 0.7 us: model_err_pct 48 %,
-unmet (docs/failures.md, loop model). CI run C's loop bench: 47.5 / 52.4 / 31.7 % at tt / ss / ff (runs/ci-cost.md).
+The model against the transistors on the same 200 ps step (DR-8; the loop bench's comparison with its
+settling run): docs/model_step.png, CI run G at tt. model_err_pct 2.37 / 15.49 / 7.49 % at tt / ss / ff
+(CI run G), met; it was 47.5 / 52.4 / 31.7 % (run C) before the pump's memory (design review, S-1) and the
+settling run's numerics (S-7) were fixed (runs/model-match.md). Run G's model bench on the S-1 pump:
+bandwidth 3.20 / 3.76 / 3.82 MHz and peaking 1.21 / 1.00 / 1.43 dB at the worst target (the table above is
+run M, on the pump before it).
 
 The logic's trim constant K_TRIM is the plan's 351 (13 x 27): on the measured blocks it lands T = 5 to 7
 and the bandwidth at 3.2 to 3.8 MHz at every corner and target, so it is kept.
@@ -117,9 +122,10 @@ specification's 36 mW.
 - Loop filter C2 is 0.05 pF: the pump's own 0.4 to 0.45 pF on VCTRL makes up the plan's 0.5 pF.
 - Clamp levels are fractions of VDD (3/8, 4/8, 5/8), that is VMID -+ 0.15 V at 1.2 V.
 - The pump takes IBCP = 20 uA and makes its 4 uA unit and its amplifiers' bias from it.
+- The pump's dummy follower A1 drives 384 uA (tails 16 uA) and A2's Cc is 1 pF, so that no node in the
+  charge path is slow (design review, S-1): +0.43 mW at tt; power in lock 23.01 mW at tt (CI run G).
 
 ## Not yet measured
 
-Jitter (the model's noise sources and make budget), the model's agreement with the transistor step
-(model_match, 48 % at tt by hand: docs/failures.md), reference spur and static phase error under
+Jitter (the model's noise sources and make budget), reference spur and static phase error under
 mismatch (the pfdcp bench), the logic's flow, the divider's layout: all on signoff/pending.

@@ -37,9 +37,26 @@ that would fail if it came back, and its status now. Figures name their runs (RE
 
 | L | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
-| 1 | The pump's charge in lock used up the static-phase-error limit with no mismatch | each trim leg its own steering drive (off legs' gates still); the complement from one phase splitter (spice/cp.spice) | `pfdcp` mismatch bench (bench/pfdcp.py): spe at VCTRL 0.30, VDD/2, VDD - 0.30 and T = 0 and 15, every sample, every corner; rows spe, spe_3sigma | partly fixed: with no mismatch, -6.2 to +3.4 ps at tt over the window and both trim ends (under a third of the limit), but +44 ps at ss and -15 ps at ff at VCTRL 0.30 V (scratch decks, runs/cp-spe.md). The pfdcp bench is built but needs 5 to 7 hours a sample (the pump settles with about 110 ns and costs 3 to 4.4 s a simulated ns), so it is not in the sign-off configuration: spe, spe_3sigma and spur are pending |
+| 1 | The pump's charge in lock used up the static-phase-error limit with no mismatch | each trim leg its own steering drive (off legs' gates still); the complement from one phase splitter (spice/cp.spice) | `pfdcp` mismatch bench (bench/pfdcp.py): spe at VCTRL 0.30, VDD/2, VDD - 0.30 and T = 0 and 15, every sample, every corner; rows spe, spe_3sigma | partly fixed: with no mismatch, -6.2 to +3.4 ps at tt over the window and both trim ends (under a third of the limit), but +44 ps at ss and -15 ps at ff at VCTRL 0.30 V (scratch decks, runs/cp-spe.md). The pfdcp bench is built but needs 5 to 7 hours a sample (the pump settles with about 110 ns and costs 3 to 4.4 s a simulated ns), so it is not in the sign-off configuration: spe, spe_3sigma and spur are pending. Since the S-1 pump (review of the second landing): the pump step bench's zero-lead charge at tt, 0.30 V reads -17.8 / -19.8 ps (T = 0 / 15) through A1's systematic offset, and the rebuilt pfdcp bench prints spe beyond -25 ps under mismatch at tt and ss (runs/pump-step.md, runs/pfdcp-bench.md): open |
 | 2 | FB reached the PFD with 200 to 260 ps edges, and the bench copied that edge onto REF | identical tapered input buffers for REF and FB inside `pfd`; every bench gives REF its own stated 40 ps edge (loop, pfdcp); the loop's settling run gives FB the divider's measured rise | `pfd` bench: bal_shift_ps, the balance's shift between 40/40 and 40/250 ps edges, row pfd_bal_shift (+-2 ps) | partly fixed: 47 ps unbuffered, now 8.7 / 14.5 / 1.4 ps at tt / ss / ff (runs/pfd-buffers.md); unmet at tt and ss, pending |
 | 3 | The loop bench turned a failed operating point into figures | cause of ff's failing operating point found: the tank's differential .ic forced 66 mA through the coil in the operating point; the tank now starts at its running common mode with a current kick, no shunt resistors; the bench fails on "Transient op started", on under 300 mV of tank swing, on a frequency outside 7 to 9 GHz or still drifting, and on a whole-PLL Kvco outside x0.5 to x2 of the calibration's | `loop` bench at tt, ss and ff: exits non-zero on each of those | fixed; see the loop rows in the README for the runs |
 | 4 | The transistor run "started in lock" started off equilibrium | the oscillator settles in tens of ns (tail gate on the diode, low-impedance varactor taps: spice/vco.spice); the loop bench presets every slow node of the oscillator from settled runs, starts the tank at its running common mode, corrects VCTRL's start for its measured jump off C1, presets the pump's slow nodes and lays REF from the settling run's last 16 cycles; the vco bench reads settled points and refuses unsettled ones | oscillator-only runs of 600 ns at tt (three VCTRL), ss and ff: under 0.01 MHz of drift over the last 100 ns, t_settle 38 to 92 ns (runs/vco-settle.md); `loop` bench rows lock_tt, lock_ss, lock_ff, loop_ratio | oscillator fixed and measured; loop rows: see the README |
 | 5 | The divider's speed margin before extraction was 6.5 % | cause probed (the detection flop's phase input rose before E fell); Q1 read inside the detection flop, one-period L1, faster swallow latch (spice/divider.spice) | `div` bench at ss with fin 2.8 GHz and every wire load doubled (wlf = 2): row divider_margin | fixed: 0 wrong words (runs/div-fmax-ss.md); divider_count still 0 at tt, ss, ff |
 | 6 | cmldiv2 B's range was never measured, and block benches fed ideal bias currents | `cml` bench on the real bias, B driven by A with its real load, prints B's lowest and highest divided input; B's settings and the driver's stages changed for the real bias; cpclamp and cprecover on the bias block's IBCP | rows cml_b_low, cml_b_high, cml_drv_swing, cml_a_9g5, cml_a_7g0; clamp_* and pump_* rows on the real bias | fixed with no mismatch: B divides 3.30 to 5.00 GHz at every corner (the list's ends), driver 466 mVppd at ss (runs/cml-corners.md); under mismatch one of four ss samples missed 3.50 GHz (still covering 3.63 GHz): open |
+
+## Review of the second landing (S-1 to S-8)
+
+Held on the landed logic, model, pump and benches (design review, "Review of the second landing"). S-1,
+S-2 and S-7, and S-6's bench costs, are the issue "The pump without memory"; S-3 to S-5, S-8 and S-6's
+faults are the next issue's ("Calibration that fails safe"). Figures name their runs (README, runs/).
+
+| S | Finding, in short | What was done | Test or run that covers it | Status now |
+|---|---|---|---|---|
+| 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF (spice/cp.spice); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt, so the pump was the block the model missed (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | pump_lag met at tt (1.50 %) and ff (0.46 %), unmet at ss, 0.30 V, T = 15 (3.93 %; pending), every other point met; pump_drift met at every corner (runs/pump-step.md); model_match met through the loop bench: 2.37 / 15.49 / 7.49 % at tt / ss / ff (CI run G, was 47.5 / 52.4 / 31.7 in run C) |
+| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt: one ngspice session a sample, each point three transients from their own operating points (offsets 0, +30, -60 ps), the oscillator's Kvco from running-state presets; 4.1 to 5.3 CPU-minutes a sample (was 5 to 7 hours) | `pfdcp` bench, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | open: every sample run so far (two a corner) fails the bench's own linearity check (UP and DN slopes differ at the window's edges) and its settle checks at the integration's noise, so the bench is not in the configuration; printed spe reaches -27.8 ps at tt and -45.6 ps at ss under mismatch (runs/pfdcp-bench.md, section 6); pending |
+| 3 | Loss of the reference is never detected | not yet done (next issue) | logic bench case: REF stops while locked and comes back | open |
+| 4 | The reach check accepted targets the window cannot reach | not yet done (next issue) | logic bench cases bracketing band 0's and band 15's reach | open |
+| 5 | The logic bench could not fail on the logic's waits | not yet done (next issue) | a recorded scratch run in which a shortened wait fails the bench | open |
+| 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period at 2.3 GHz, runs/ci-cost-div.md), model 15 to 8 to 9 (runs/ci-cost-model.md), the loop's band search 16 to 4 runs; each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all four faults in; runs/ci-cost.md | partly done: faults 1 and 2 are still caught (fault 1 -198.8 % band_overlap, fault 2 1.27 MHz bandwidth, at tt) but come back into the configuration with the next issue; CI run G: 52.5 minutes and 342 CPU-minutes without pfdcp and faults 1 and 2 (runs/ci-cost.md) |
+| 7 | model_match read a noisy trajectory | the settling run's REF as the main run's PWL with a breakpoint comb about each REF edge and chgtol 1e-16 (the scatter came from 50 ps steps across the edges); the comparison's final value is the balance before the step, for both trajectories | project row settle_scatter (loop.settle_scatter_ps <= 1 ps) | fixed: settle_scatter 0.004 / 0.021 / 0.002 ps at tt / ss / ff (CI run G) |
+| 8 | The divider's slowest corner is cold, and no row looked there | not yet done (next issue) | divider_margin at -40 and 125 C; a row for every word at 2.3 GHz at ss and -40 C | open |

@@ -55,3 +55,49 @@ relock 2.08 us, duty 49.006 to 50.632 %, clk_swing 479.65 mV, power 22.57 mW, mo
 pfd_bal_shift 1.43 to 14.51 ps). Run C's 120 minutes were on a machine shared with other workers' runs, and the load during the tracker's
 67-minute run of 5c85054 is not known; in run F the machine ran nothing else but that one helper run. Faults 1 and 2 would add their re-runs
 (about 36 minutes in run C, under load), so they stay out of the configuration.
+
+## Run G (issue: the pump without memory)
+
+`.ci/run` on a fresh clone of commit 11d2731 (the shared folder copied beside it, HOME empty, CI=true),
+2026-12-23 01:18:27 to 02:10:59 UTC: **52.5 minutes, 342 CPU-minutes** (`/usr/bin/time -v`: user 20425 s,
+system 93 s; .ci/run's own `times`: 340.4 and 1.6 minutes), exit 0. make check to the end 52 minutes.
+signoff's spec check 3085 s, its fault check 21 s (fault 3 caught). Verdict SIGNOFF OPEN: spec 35 of 44
+items passed, every failing item on signoff/pending. Beside it on the 8 cores ran one other process, the
+long loop run (one ngspice process, runs/loop-long.md); nothing else.
+
+CPU-minutes by bench, as .ci/run printed them (.ci/cpu_monitor.py: processes under build/, polled once a
+second, so each process's last second may be missed; the sum 338.5 against 342 for the whole run):
+
+| bench | processes | CPU-minutes |
+|---|---|---|
+| keelo pumpstep | 18 | 111.0 |
+| keelo loop | 49 | 107.4 |
+| keelo div | 4 | 27.7 |
+| keelo model | 119 | 26.6 |
+| keelo cprecover | 3 | 21.6 |
+| keelo duty | 48 | 18.1 |
+| keelo vco | 3 | 12.6 |
+| keelo cml | 3 | 7.6 |
+| keelo pfd | 3 | 3.2 |
+| keelo cpclamp | 3 | 2.6 |
+| sum | 253 | 338.5 |
+
+(logic, bias and the fault check's logic bench ran under a second a poll or outside build/, so they are in
+the whole run's figure only.)
+
+Before and after, CPU-minutes a corner (the helpers' side-by-side records on this machine, shared, load 7 to
+11; before = the benches of commit 50e953c):
+
+| bench | before | after | figures | record |
+|---|---|---|---|---|
+| vco | 9.3 to 9.7 | 3.8 (run G: 4.2) | every band within 0.33 MHz, rows unchanged | runs/ci-cost-vco.md |
+| div (2.3 GHz row) | 9.5 to 10.7 | 5.3 to 5.8 | every count equal, OUT edges within 1.6 ps | runs/ci-cost-div.md |
+| div (margin row, ss) | 9.5 | 9.0 | unchanged (step kept) | runs/ci-cost-div.md |
+| model | 14.7 to 15.9 | 8.1 to 9.1 (run G: 8.9) | bandwidth within 0.005 %, peaking 0.0001 dB | runs/ci-cost-model.md |
+| loop | about 31 minutes wall a corner | about 36 (run G: 35.8 CPU-minutes a corner) | the settling run's numerics (S-7) cost about 10 CPU-minutes more; the band search 16 to 4 runs | runs/model-match.md |
+| pumpstep (new) | | 6.2 a point, 37 a corner | six points a corner, side by side | runs/pump-step.md |
+| cprecover | 6.9 (tt) | unchanged | | runs/ci-cost-model.md |
+
+The pfdcp bench is not in run G (its samples fail their own checks; 4.1 to 5.3 CPU-minutes a sample, so its
+48 samples would add about 220 CPU-minutes: runs/pfdcp-bench.md). Faults 1 and 2 are not in it either (next
+issue); their benches now cost 3.8 (vco) and 8 to 9 (model) CPU-minutes a corner.
