@@ -134,3 +134,31 @@ VCTRL and step, run to the same end). Before 40 cycles (160 ns) after the step t
 not printed. The undershoot and its time are final once the error has turned (about 0.22 us after the
 step); the settle time is read against the mean of the last 20 cycles on disk, so it is final only at the
 end. Do not run it in the minute the run ends: the bench's own reading writes the same files.
+
+## 5. The long run on the S-1 pump (lead, 2026-12-23)
+
+Started by the lead at 00:55 on a frozen copy of commit c5c5a19 (the S-1 pump): it stopped in its pre runs
+("did not start within 0.3 MHz of 8.0 GHz with VCTRL on C1 in 5 runs", VCTRL 0.62 mV off C1), the same stop
+as the loop bench's on that pump (runs/model-match.md, section 6, has the cause and the fix, commit
+de432f4). Started again at 00:55 on a frozen copy of de432f4 (/tmp/keelo-long2, `make loop-long
+CORNER=tt`): the start in lock passed (pre runs, settling run, pre_main), the long run (ngspice) ran from
+01:18 to about 02:38 UTC, beside CI run G for most of it. Figures, `make loop-long-partial` on the whole
+waveform (0.908 us, 0.800 us after the step), measured by the bench:
+
+| figure | long run (every block on transistors) | model (keelo_model --locked, same step) |
+|---|---|---|
+| before the step (16 cycles): lock_err_ps, spe_ps, ratio, power_mw | 4.36, -3.83, 31.9996, 23.01 | lock_err 2.42 |
+| sign, first correction | 1, 208.2 ps | |
+| undershoot, its time after the step | 14.76 %, 0.187 us | 12.03 %, 0.272 us |
+| within 5 % from | 0.515 us | 0.680 us |
+| model_err_pct (bench/loop_long.py's comparison) | 45.2 | |
+| last 16 cycles: lock_err_ps, spe_ps | 1.15, 0.76 | |
+
+The same start's settling run (behavioural oscillator and dividers) against the model, printed by the bench
+as settle_cmp_: model_err_pct 2.37 (as the loop bench's CI run G at tt). So with the S-1 pump the loop with
+every block on transistors turns faster than the settling run and the model (its undershoot peaks 0.09 us
+earlier, 2.7 points deeper), where on the earlier pump all-transistor and settling runs agreed (section 4).
+Not explained yet: the varactors' capacitance on VCTRL and the real oscillator's tuning are what the long
+run has and the settling run lacks. Not checked: whether bench/loop_long.py's comparison takes the final
+value as the balance before the step, as the loop bench's now does (it reads its settle time against the
+mean of the last 20 cycles on disk, section "How to read"). For the next issue's record.
