@@ -137,10 +137,10 @@ end. Do not run it in the minute the run ends: the bench's own reading writes th
 
 ## 5. The long run on the S-1 pump (lead, 2026-12-23)
 
-Started by the lead at 00:55 on a frozen copy of commit c5c5a19 (the S-1 pump): it stopped in its pre runs
+Started by the lead at 00:11 on a frozen copy of commit c5c5a19 (the S-1 pump): it stopped in its pre runs
 ("did not start within 0.3 MHz of 8.0 GHz with VCTRL on C1 in 5 runs", VCTRL 0.62 mV off C1), the same stop
 as the loop bench's on that pump (runs/model-match.md, section 6, has the cause and the fix, commit
-de432f4). Started again at 00:55 on a frozen copy of de432f4 (/tmp/keelo-long2, `make loop-long
+de432f4). Started again at 00:55 on a frozen copy of commit 51382f3, which holds de432f4 (/tmp/keelo-long2, `make loop-long
 CORNER=tt`): the start in lock passed (pre runs, settling run, pre_main), the long run (ngspice) ran from
 01:18 to about 02:38 UTC, beside CI run G for most of it. Figures, `make loop-long-partial` on the whole
 waveform (0.908 us, 0.800 us after the step), measured by the bench:
