@@ -53,6 +53,16 @@ static std::string write_params(const std::string& path, bool drop_ton = false, 
     return path;
 }
 
+// Both filter tests start the same way: pump on at T = 5, clamp off, VCTRL and C1 at 0.6 V, UP on.
+static void start_up_pulse(Loop& lp) {
+    lp.ctl.pd = false;
+    lp.ctl.clamp = false;
+    lp.ctl.pump_en = true;
+    lp.ctl.trim = 5;
+    lp.s.vc = lp.s.v1 = 0.6;
+    lp.up = true;
+}
+
 int main() {
     const std::string dir = std::getenv("TMPDIR") ? std::getenv("TMPDIR") : "/tmp";
     Params p = Params::read(write_params(dir + "/keelo_model_test_params.txt"));
@@ -66,12 +76,7 @@ int main() {
     // Filter: the closed form against a fine explicit integration of C2 vc' = I - (vc - v1)/R1, C1 v1' = (vc - v1)/R1.
     {
         Loop lp(p);
-        lp.ctl.pd = false;
-        lp.ctl.clamp = false;
-        lp.ctl.pump_en = true;
-        lp.ctl.trim = 5;
-        lp.s.vc = lp.s.v1 = 0.6;
-        lp.up = true;
+        start_up_pulse(lp);
         lp.advance(3e-9);
         double vc = 0.6, v1 = 0.6, dt = 1e-15;
         for (double t = 0; t < 3e-9 - dt / 2; t += dt) {
@@ -94,12 +99,7 @@ int main() {
         pl.pump_lag_frac = 0.3;
         pl.pump_lag_tau = 20e-9;
         Loop lp(pl);
-        lp.ctl.pd = false;
-        lp.ctl.clamp = false;
-        lp.ctl.pump_en = true;
-        lp.ctl.trim = 5;
-        lp.s.vc = lp.s.v1 = 0.6;
-        lp.up = true;
+        start_up_pulse(lp);
         lp.advance(3e-9);
         lp.up = false;
         lp.advance(43e-9);   // advance() takes the absolute time
