@@ -33,49 +33,54 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             (1 mohm). REF and FB are ideal 250 MHz clocks with 40 ps linear edges (0 to 100 %). One ngspice
             session steps through the eight points (`alter` on the sources between transients, no
             alterparam and no reset, so that the sample's mismatch holds for all of them). Each point is
-            three transients, each from its own operating point at its own offset REF - FB (FB's delay,
-            by alter), with the PFD's latches preset (.ic) to the state that they hold between pulses (both
-            sides armed and reset, UP = DN = 0): the pulses' steady state, so that the first REF and FB
-            edges make an ordinary cycle and nothing is waited out:
-              offset 0:       cycles 0, 1, 2 are windows a, m, b
-              offset +30 ps:  cycles 0, 1 are windows p0, p
-              offset -60 ps:  cycles 0, 1 are windows c0, c
-            No offset ever steps within a transient, so the pump's response to a step (its memory, design
-            review S-1) cannot enter the figures. A window is one cycle, from 1 ns before a REF edge to 1 ns
-            before the next, so its bounds fall where the pump is idle. The net charge of a window is the
-            integral of the holding source's current. The slope is the secant through (0, Qm) and
-            (+30 ps, Qp), the second cycles of their transients (the same time after the same start), and
-            spe is its zero through Qb (the third cycle at offset 0). The bench fails when the charge
-            curve is not a line (Qc off the secant by more than LIN_PS, in ps of offset), when the pump
-            had not settled, or when the slope has the wrong sign. Settled means: Qb - Qm within
-            SETTLE_PS, the drift shrinking from (a, m) to (m, b), and what a geometric decay at that ratio
-            still leaves after b within SETTLE_PS; and at +30 and -60 ps the second cycle within
-            SETTLE_PS of the first (all in ps of offset, through the
-            secant's slope). After the seven spe points, an eighth at the lock voltage and the loop's
-            trim gives the balance at which the ripple run lays REF; the ripple run (from its own operating
-            point, FB at offset 0) holds VCTRL through RHOLD_RIPPLE (1 Mohm to the lock voltage: 16 us with
-            C1, so the 250 MHz ripple is the filter's own) and Vm is the 250 MHz Fourier amplitude of VCTRL
-            over its last RIPPLE_CYC whole cycles (after RIPPLE_START, while C2 relaxes through R1 from
-            the operating point), its linear drift removed (the hold's source is set so that the
-            pump's DC current at the lock point's operating point, its leakage, leaves VCTRL at the lock
-            voltage: 20 nA would move it 20 mV through 1 Mohm at ss); the run fails unless the two halves
-            of that window give Vm within RIPPLE_AGREE (a settled ripple) and VCTRL stays at the lock
-            voltage. The varactor's own capacitance on VCTRL is not in this deck (it would lower Vm).
+            one transient from its own operating point, with the PFD's latches preset (.ic) to the state
+            that they hold between pulses (both sides armed and reset, UP = DN = 0): the pulses' steady
+            state, so that the first REF and FB edges make an ordinary cycle. A window is one cycle, from
+            1 ns before a REF edge to 1 ns before the next, so its bounds fall where the pump is idle; its
+            net charge is the integral of the holding source's current. The transient pauses twice at a
+            window bound (REF and FB low, the PFD idle) and FB's delay is moved (`stop`, `alter`, `resume`):
+              cycle 0 at offset REF - FB = 0:       window m
+              cycle 1 at the estimate e0:           window c; e0 = Qm / Icp(T), Icp(T) = 4 uA (8 + T) the
+                                                    trim's nominal current, |e0| in [E_MIN, E_MAX]
+              cycles 2, 3 at s1:                    windows r1, r; s1 = the zero of the secant through
+                                                    (0, Qm) and (e0, Qc)
+            so that the secant's two points lie on the side of zero offset where the balance is: the
+            charge curve has a kink at zero offset (the UP and DN currents differ; runs/pfdcp-bench.md
+            section 6 found slopes 2 to 11 % apart), and a line through points on both sides is the wrong
+            model. spe = s1 - Qr / slope, the Newton step from the charge measured at s1 itself. The bench
+            fails when the slope has the wrong sign, when the two cycles at s1 differ by more than
+            SETTLE_PS of offset (not settled at the answer), or when the Newton step exceeds LIN_PS (the
+            line does not hold between 0 and e0, or Qm and Qc, the first cycles after the start and after
+            the step, were not yet steady). The pump's memory itself is the pumpstep bench's (rows pump_lag and
+            pump_drift). The deck's arithmetic (e0, s1) is redone in Python and the bench fails if the
+            deck's differs. After the seven spe points, an eighth at the lock voltage and the loop's trim
+            gives the balance at which the ripple run lays REF; the
+            ripple run (from its own operating point, FB at offset 0, no pause) holds VCTRL through
+            RHOLD_RIPPLE (1 Mohm to the lock voltage: 16 us with C1, so the 250 MHz ripple is the
+            filter's own) and Vm is the 250 MHz Fourier amplitude of VCTRL over its last RIPPLE_CYC whole
+            cycles (after RIPPLE_START, while C2 relaxes through R1 from the operating point), its linear
+            drift removed (the hold's source is set so that the pump's DC current at the lock point's
+            operating point, its leakage, leaves VCTRL at the lock voltage: 20 nA would move it 20 mV
+            through 1 Mohm at ss); the run fails unless the two halves of that window give Vm within
+            RIPPLE_AGREE (a settled ripple) and VCTRL stays at the lock voltage. The varactor's own
+            capacitance on VCTRL is not in this deck (it would lower Vm).
 
 Transient accuracy (runs/pfdcp-bench.md, section 6): the per-cycle charge is a small difference of large
 charges, and ngspice's default charge tolerance (chgtol = 1e-14 C) is larger than the whole answer. Plain
 trap at reltol = 1e-3 put isolated cycles 0.2 to 0.35 fC (7 to 12 ps at T = 0) off their neighbours, and
 at reltol = 1e-4 still 0.01 to 0.07 fC; the checks then fail on the integration and not on the pump.
-The bench runs trap damped toward backward Euler (xmu = 0.4), reltol = 1e-3 (PUMP_RELTOL), chgtol = 1e-17,
-a 100 ps step limit: on the scratch point that showed a 0.23 fC outlier (tt, mismatch sample 1, VCTRL
-0.60 V, T = 0) its cycles at one offset agree within 0.007 fC, and its slope is 1.7 % below that of gear
-at reltol = 1e-4 (the smoothest setting, at 2.3 times the cost), its line within 1.5 %.
+The bench runs trap damped toward backward Euler (xmu = 0.4), reltol = 3e-4 (PUMP_RELTOL), chgtol = 1e-17,
+a 100 ps step limit, and a pulse source that puts a time point on every window bound. Measured at ss,
+mismatch sample 2, 20 cycles from the operating point at fixed offset (runs/pfdcp-bench.md, section 7):
+reltol 1e-3 read the charge a cycle 0.04 to 0.05 fC (1.5 to 1.9 ps at T = 0) off reltol 1e-4's, with a
+0.02 fC outlier every 11 cycles; the window-bound time points removed most of the scatter but not the
+offset; reltol 3e-4 read within 0.004 fC (0.13 ps) of 1e-4, with no outlier, at 0.63 of its cost. The
+ripple run measures a voltage and runs at reltol 1e-3.
 
-Cost: the pump session simulates 8 x 7 + RIPPLE_START + RIPPLE_CYC = 62 cycles from 25 operating points; the
-oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (42 ns). CPU seconds of each session and of the whole run
-are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time). Measured on a shared
-machine (load 9 to 12 on 8 cores, runs/pfdcp-bench.md section 6): 244 to 267 s a sample at tt and ss, the
-pump session 90 % of it, a quarter of that in its operating points (1.6 to 1.8 s each, gmin stepping).
+Cost: the pump session simulates 7 x N_CYC + 3 + RIPPLE_START + RIPPLE_CYC = 35 cycles from 9 operating points;
+the oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (35 ns). CPU seconds of each session and of the whole run
+are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time); runs/pfdcp-bench.md has the
+measured figures.
 
 `balance(vctrl, trim, ...)` runs the pump session for one point and returns spe in seconds, so that a loop
 bench can lay REF at the balance that the transistor PFD and pump find (no code copied).
@@ -100,22 +105,25 @@ IUNIT = 4e-6                 # pump unit current (Icp = IUNIT x (8 + T))
 KV_STEP = 0.15               # Kvco from VMID -+ 0.15 V
 
 # --- pump session: offsets, schedule and checks -------------------------------------------------------
-D_B = 30e-12                 # second secant offset (the first is 0)
-D_C = -60e-12                # linearity offset: covers the window's worst scratch figure (-59 ps)
-RIPPLE_CYC = 4               # cycles for Vm, at the end of the ripple run
+N_CYC = 4                    # cycles a point: m at offset 0; c at e0; r1, r at s1 (the lock point: r1 only)
+E_MIN = 10e-12               # least |e0|: the secant's second point at least 10 ps from 0
+E_MAX = 80e-12               # largest |e0| and |s1| (beyond +-25 ps the row fails anyway)
+S_MAX = 80e-12
+RIPPLE_CYC = 2               # cycles for Vm, at the end of the ripple run (one a half for the agreement check)
 RIPPLE_START = 2             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point
 RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
-SETTLE_PS = 0.5              # largest drift a - m - b, p0 - p, c0 - c, in ps of offset
-LIN_PS = 1.0                 # largest distance of window c from the secant, in ps of offset
+SETTLE_PS = 0.5              # largest change from window r1 to r (the two cycles at s1), in ps of offset
+LIN_PS = 1.0                 # largest Newton step from s1 (the charge at the secant's zero), in ps
 RHOLD_SPE = 1e-3
 RHOLD_RIPPLE = 1e6
-PUMP_RELTOL = os.environ.get("PFDCP_RELTOL", "1e-3")
+PUMP_RELTOL = "3e-4"          # runs/pfdcp-bench.md section 7: the charge a cycle within 0.004 fC of reltol 1e-4
+RIPPLE_RELTOL = "1e-3"       # the ripple run measures a voltage, not a small difference of charges
 OPTIONS = f".options method=trap xmu=0.4 reltol={PUMP_RELTOL} chgtol=1e-17"
 TMAX = "100p"
 
 # --- oscillator sessions --------------------------------------------------------------------------------
-OSC_BAND = 6e-9              # band runs at VMID: run length
-OSC_LONG = float(os.environ.get("PFDCP_OSC_NS", "12")) * 1e-9   # Kvco runs: run length
+OSC_BAND = 5e-9              # band runs at VMID: run length
+OSC_LONG = 10e-9             # Kvco runs: run length (windows 1 to 5 and 6 to 10 ns)
 OSC_WIN = 4e-9               # frequency windows: [T/2 - W, T/2] and [T - W, T]; band runs [T - W, T]
 OSC_AGREE_HZ = 3e6           # the two windows' frequencies must agree within this: 3 % of the 100 MHz
                              # between VMID -+ 0.15 V, 0.26 dB of spur
@@ -184,11 +192,6 @@ def tagged(log, tag):
 
 # --------------------------------------------------------------------------------------------------------
 # Pump session
-def schedule():
-    """The three transients of a point: (name, offset REF - FB, cycles), and the windows each reads."""
-    return [("0", 0.0, 3, ("a", "m", "b")), ("p", D_B, 2, ("p0", "p")), ("c", D_C, 2, ("c0", "c"))]
-
-
 def t_edge(k):
     return T0 + k * TPER
 
@@ -198,19 +201,31 @@ def clock(vdd, d):
     return f"0 {vdd} {T0 + d - EDGE / 2:.6e} {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e}"
 
 
+def window(k):
+    """Cycle k's window: from 1 ns before REF edge k to 1 ns before edge k + 1 (the pump idle at both)."""
+    return t_edge(k) - 1e-9, t_edge(k + 1) - 1e-9
+
+
 def pump_deck(vdd, points, ripple):
-    """points: [(vctrl, trim)]; ripple: None or (vlock, trim) -- then points' last entry must be it."""
+    """points: [(vctrl, trim)]; ripple: None or (vlock, trim) -- then points' last entry must be it.
+
+    Each point is one transient from its own operating point, paused twice at window bounds (in REF's and
+    FB's low phase, where the PFD is idle) to move FB: offset 0 for cycle 0 (window m), the first
+    estimate e0 for cycle 1 (c), the secant's zero s1 for cycles 2 and 3 (r1, r; the ripple's lock point,
+    the last, stops after r1)."""
     lines = [
         "vdd vdd 0 {vdd}", "vpd pd 0 0",
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
         "* the bias block's other outputs loaded near their blocks' input voltages (about 0.4 V)",
         "rl1 ibvco 0 8k", "rl2 ibda 0 8k", "rl3 ibdb 0 8k", "rl4 ibdrv 0 4k",
-        "* REF and FB: clocks; FB's delay sets the offset REF - FB of each transient (alter)",
+        "* REF and FB: clocks; FB's delay sets the offset REF - FB (alter, also while the transient pauses)",
         f"vref ref 0 pulse({clock(vdd, 0.0)})",
         f"vfb fb 0 pulse({clock(vdd, 0.0)})",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp",
         "xlpf vctrl 0 lpf",
+        "* a time point on every window bound (1 ns before each REF edge), so that no bound falls inside a step",
+        f"vbp bp 0 pulse(0 1 {T0 - 1e-9:.6e} 10p 10p {TPER / 2:.6e} {TPER:.6e})", "rbp bp 0 1k",
         "* the pulses' steady state between edges: both latches reset and armed (REF and FB low), UP = DN = 0",
         ".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
         "* VCTRL held: an ideal source through rhold (1 mohm for spe, 1 Mohm for the ripple run)",
@@ -219,30 +234,63 @@ def pump_deck(vdd, points, ripple):
         "ven en 0 {vdd}", "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
         OPTIONS,
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+        "* the pauses: after cycle 0 (FB to e0) and after cycle 1 (FB to s1); they hold for every transient",
+        f"stop when time = {window(0)[1]:.6e}",
+        f"stop when time = {window(1)[1]:.6e}",
     ]
+    tstop = window(N_CYC - 1)[1]
+
+    def meas(name, k):
+        a, b = window(k)
+        return [f"meas tran {name} integ i(vhold) from={a:.6e} to={b:.6e}",
+                f"echo \"QW {name} $&{name}\"",
+                f"set s_{name} = \"$&{name}\""]   # kept past `destroy all`
+
+    def move_fb(var):
+        # FB rises at T0 - d + k TPER, so that REF - FB = d
+        return [f"let tfb = {T0 - EDGE / 2:.6e} - {var}",
+                f"alter @vfb[pulse] = [ 0 {vdd} $&tfb {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e} ]"]
+
     for n, (vc, trim) in enumerate(points):
+        icp_nom = IUNIT * (8 + trim)
         lines += [f"* point {n}: VCTRL = {vc:.4f} V, T = {trim}",
                   f"alter vhold dc = {vc:.6f}"]
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
-        for run, d, ncyc, wins in schedule():
-            # FB rises at T0 - d + k TPER: REF - FB = d
-            lines += [f"alter @vfb[pulse] = [ {clock(vdd, -d)} ]",
-                      f"tran 1p {t_edge(ncyc) - 1e-9:.6e} 0 {TMAX}"]
-            if ripple and n == len(points) - 1 and run == "0":
-                # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
-                # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
-                lines += ["let ilk = i(vhold)[0]", "set s_ilk = \"$&ilk\"", "echo \"QW ileak $&ilk\""]
-            for k, w in enumerate(wins):
-                name = f"q{n}{w}"
-                lines += [f"meas tran {name} integ i(vhold) from={t_edge(k) - 1e-9:.6e} to={t_edge(k + 1) - 1e-9:.6e}",
-                          f"echo \"QW {name} $&{name}\"",
-                          f"set s_{name} = \"$&{name}\""]   # kept past `destroy all`
-            lines += ["destroy all"]
+        last = ripple and n == len(points) - 1
+        lines += [f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
+                  f"tran 1p {window(N_CYC - 2 if last else N_CYC - 1)[1]:.6e} 0 {TMAX}"]
         if ripple and n == len(points) - 1:
-            # the balance of this (the last) point, by the same secant, laid on REF for the ripple run
+            # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
+            # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
+            lines += ["let ilk = i(vhold)[0]", "set s_ilk = \"$&ilk\"", "echo \"QW ileak $&ilk\""]
+        lines += meas(f"q{n}m", 0)
+        # first estimate from the trim's nominal Icp (charge falls by Icp a second of REF lag), at least
+        # E_MIN from 0 so that the secant is well conditioned, at most E_MAX
+        lines += [f"let e0 = ($s_q{n}m) / {icp_nom:.4e}",
+                  f"if abs(e0) < {E_MIN:.3e}",
+                  f"  let e0 = {E_MIN:.3e} * (2 * (e0 ge 0) - 1)",
+                  "end",
+                  f"if abs(e0) > {E_MAX:.3e}",
+                  f"  let e0 = {E_MAX:.3e} * (2 * (e0 ge 0) - 1)",
+                  "end",
+                  "set s_e0 = \"$&e0\"", f"echo \"QW e{n} $&e0\""]
+        lines += move_fb("e0") + ["resume"]
+        lines += meas(f"q{n}c", 1)
+        # the secant through (0, Qm) and (e0, Qc), both on the zero's side; its zero s1
+        lines += [f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
+                  f"let s1 = 0 - ($s_q{n}m) / sl",
+                  f"if abs(s1) > {S_MAX:.3e}",
+                  f"  let s1 = {S_MAX:.3e} * (2 * (s1 ge 0) - 1)",
+                  "end",
+                  "set s_s1 = \"$&s1\"", f"echo \"QW s{n} $&s1\""]
+        lines += move_fb("s1") + ["resume"]
+        lines += meas(f"q{n}r1", 2) + ([] if last else meas(f"q{n}r", 3))
+        lines += ["destroy all"]
+        if ripple and n == len(points) - 1:
+            # the balance of this (the last) point: s1 and the residual's Newton step, laid on REF
             lines += [
-                f"let sl = (($s_q{n}p) - ($s_q{n}m)) / {D_B:.4e}",
-                f"let dbal = 0 - ($s_q{n}b) / sl",
+                f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
+                f"let dbal = ($s_s1) - ($s_q{n}r1) / sl",
                 f"let tdr = {T0 - EDGE / 2:.6e} + dbal",
                 f"alter @vref[pulse] = [ 0 {vdd} $&tdr {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e} ]",
                 "echo \"QW dbal $&dbal\"",
@@ -251,6 +299,8 @@ def pump_deck(vdd, points, ripple):
         vlock, trim = ripple
         rstop = t_edge(RIPPLE_START + RIPPLE_CYC) - 1e-9
         lines += [
+            "delete all",                               # no pause in the ripple run
+            f"option reltol={RIPPLE_RELTOL}",
             f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
             f"alter rhold = {RHOLD_RIPPLE}",
             f"let vhr = {vlock:.6f} - ($s_ilk) * {RHOLD_RIPPLE:.4e}",
@@ -262,43 +312,37 @@ def pump_deck(vdd, points, ripple):
     return "\n".join(lines)
 
 
-def point_result(q, n, tag):
-    need = [f"q{n}{w}" for w in ("a", "m", "b", "p0", "p", "c0", "c")]
+def point_result(q, n, trim, tag):
+    need = [f"q{n}{w}" for w in ("m", "c", "r1")] + [f"e{n}", f"s{n}"]
     miss = [x for x in need if x not in q]
     if miss:
         fail(f"{tag}: no value for {', '.join(miss)} (a failed measure)")
-    qa, qm, qb, qp0, qp, qc0, qc = (q[x] for x in need)  # charge a cycle, C
-    # slope and line from the second cycles of the three transients (m, p, c: the same start from the same
-    # operating point, the same time after it), the zero from window b, the third cycle at offset 0
-    slope = (qp - qm) / D_B                              # C a second of offset: -Icp
+    qm, qc, qr1, e0, s1 = (q[x] for x in need)          # charges a cycle (C), offsets (s)
+    qr = q.get(f"q{n}r", qr1)                           # the lock point has r1 only
+    # the control section's arithmetic, again: a silent error there (ngspice leaves a failed `let`'s
+    # vector as it was) fails the bench
+    e_want = qm / (IUNIT * (8 + trim))
+    e_want = math.copysign(min(max(abs(e_want), E_MIN), E_MAX), e_want if e_want != 0 else 1.0)
+    if abs(e0 - e_want) > 1e-3 * abs(e_want):
+        fail(f"{tag}: the deck moved FB to {e0 * 1e12:.3f} ps, not to the estimate {e_want * 1e12:.3f} ps")
+    slope = (qc - qm) / e0                               # C a second of offset: -Icp on the zero's side
     if not slope < 0:
         fail(f"{tag}: the charge does not fall as REF lags FB (slope {slope:.3e} C/s)")
-    spe = -qb / slope
-    lin = abs(qc - (qm + slope * D_C)) / -slope
-    d1, d2 = abs(qm - qa) / -slope, abs(qb - qm) / -slope
-    floor = SETTLE_PS * 1e-12 / 4        # both drifts this small: settled, whatever their ratio
-    if d1 <= floor and d2 <= floor:
-        rest = d2
-    elif d2 < d1:
-        r = d2 / d1
-        rest = d2 * r / (1 - r)          # what a geometric decay at ratio r leaves after window b
-    else:
-        rest = float("inf")              # not shrinking: not settled
-    # at +30 and -60 ps: the second cycle against the first
-    dp, dc = abs(qp - qp0) / -slope, abs(qc - qc0) / -slope
-    return {"spe": spe, "icp": -slope, "lin": lin, "drift": d2, "drift_am": d1, "rest": rest,
-            "drift_p": dp, "drift_c": dc, "qb": qb}
+    s_want = -qm / slope
+    s_want = math.copysign(min(abs(s_want), S_MAX), s_want)
+    if abs(s1 - s_want) > 1e-3 * max(abs(s_want), 1e-12):
+        fail(f"{tag}: the deck moved FB to {s1 * 1e12:.3f} ps, not to the secant's zero {s_want * 1e12:.3f} ps")
+    corr = -qr / slope                                   # Newton step from s1: the line's error at its zero
+    return {"spe": s1 + corr, "s1": s1, "e0": e0, "icp": -slope, "corr": corr,
+            "drift_r": abs(qr - qr1) / -slope, "qm": qm}
 
 
 def check(res, tag):
-    if res["lin"] > LIN_PS * 1e-12:
-        fail(f"{tag}: the charge curve is not a line: window c is {res['lin'] * 1e12:.2f} ps off the secant")
-    if res["drift"] > SETTLE_PS * 1e-12 or res["rest"] > SETTLE_PS * 1e-12:
-        fail(f"{tag}: not settled: windows a, m, b drift by {res['drift_am'] * 1e12:.2f} and "
-             f"{res['drift'] * 1e12:.2f} ps")
-    if res["drift_p"] > SETTLE_PS * 1e-12 or res["drift_c"] > SETTLE_PS * 1e-12:
-        fail(f"{tag}: not settled at +30 or -60 ps: the second cycle moved by {res['drift_p'] * 1e12:.2f} "
-             f"and {res['drift_c'] * 1e12:.2f} ps")
+    if res["drift_r"] > SETTLE_PS * 1e-12:
+        fail(f"{tag}: not settled: the two cycles at s1 differ by {res['drift_r'] * 1e12:.2f} ps of offset")
+    if abs(res["corr"]) > LIN_PS * 1e-12:
+        fail(f"{tag}: the charge at the secant's zero is {res['corr'] * 1e12:.2f} ps of offset from zero "
+             f"(the curve is not a line between 0 and {res['e0'] * 1e12:.1f} ps, or the step's charge came late)")
 
 
 def run_pump(workdir, header, netlist, vdd, points, ripple=None, name="pump"):
@@ -316,7 +360,7 @@ def balance(vctrl, trim, header=None, netlist=None, workdir=None, vdd=None, name
     workdir = workdir or os.environ["SIGNOFF_DIR"]
     vdd = float(vdd or os.environ["SIGNOFF_VDD"])
     q, _ = run_pump(workdir, header, netlist, vdd, [(vctrl, trim)], name=name)
-    res = point_result(q, 0, name)
+    res = point_result(q, 0, trim, name)
     check(res, name)
     return res["spe"]
 
@@ -513,7 +557,7 @@ def main():
         results, failures = [], []
         for n, (vc, trim) in enumerate(points):
             tag = f"VCTRL {vc:.3f} V, T = {trim}"
-            res = point_result(q, n, tag)
+            res = point_result(q, n, trim, tag)
             try:
                 check(res, tag)
             except BenchError as err:
@@ -523,11 +567,10 @@ def main():
             if n == len(points) - 1:
                 key = "lock"
             print(f"icp_{key}_ua = {res['icp'] * 1e6:.3f}")
-            print(f"lin_{key}_ps = {res['lin'] * 1e12:.3f}")
-            print(f"drift_am_{key}_ps = {res['drift_am'] * 1e12:.3f}")
-            print(f"drift_mb_{key}_ps = {res['drift'] * 1e12:.3f}")
-            print(f"drift_p_{key}_ps = {res['drift_p'] * 1e12:.3f}")
-            print(f"drift_c_{key}_ps = {res['drift_c'] * 1e12:.3f}")
+            print(f"e0_{key}_ps = {res['e0'] * 1e12:.3f}")
+            print(f"s1_{key}_ps = {res['s1'] * 1e12:.3f}")
+            print(f"newton_{key}_ps = {res['corr'] * 1e12:.3f}")
+            print(f"drift_r_{key}_ps = {res['drift_r'] * 1e12:.3f}")
             print(f"spe_{key}_ps = {res['spe'] * 1e12:.3f}")
         for res in results[:6]:
             print(f"spe_ps = {res['spe'] * 1e12:.3f}")

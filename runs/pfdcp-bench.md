@@ -333,3 +333,83 @@ T = 5 (0.77 ps); ss_s2z 2: linearity at five points (1.15 to 6.68 ps), the lock 
 signoff's time 597.5 s user for both (9 min 58 s wall). Pump's DC current at the lock point -0.13 nA;
 VCTRL in the ripple run 0.6727 / 0.7029 V against 0.6718 / 0.7018 V. Failed checks as in ff_s2x, less the
 ripple drift (now 0.6 to 0.7 mV over the window). spe equal to ff_s2x's to the last digit.
+
+## 7. 2026-12-23 03:50 to 04:45 UTC: the bench rebuilt for CI (spe on the zero's side, a Newton step, reltol 3e-4)
+
+Run folders under build/pfd2/ (not committed); `signoff sim signoff/keelo.toml pfdcp --corner C --samples 2
+-j 2 --out build/pfd2/RUN` once the bench was in the configuration (tt_a onwards). The seeds are signoff's
+(samples 1 and 2), so every sample below is the same mismatch draw as sections 6's tt_s2z, ss_s2z and
+ff_s2z. Machine load 5 to 8 on 8 cores (a helper's pump runs beside these), so CPU times carry 10 to 15 %.
+
+### 7.1 Why the old checks failed (scratch, build/pfd2/st: ss sample 2's pump deck, one point, offset fixed, 10 or 20 cycles from the operating point)
+
+Charge a cycle Q(k), fC, cycles 0 to 9 (k = 0 is the first cycle after the operating point):
+
+| run | point, offset | options | Q(0 .. 9) |
+|---|---|---|---|
+| a | 0.30 V, T = 0, 0 ps | trap xmu 0.4, reltol 1e-3, chgtol 1e-17 (section 6's bench) | -0.7891 -0.7829 -0.7946 -0.7867 -0.7888 -0.7911 -0.7871 -0.7844 -0.7916 -0.7981 |
+| ap | same | as a, and a time point on every window bound | -0.7879 -0.7858 -0.7870 -0.7882 -0.7897 -0.7912 -0.7927 -0.7920 -0.7956 -0.7969 |
+| d | same | reltol 1e-4 | -0.8403 -0.8339 -0.8358 -0.8372 -0.8382 -0.8395 -0.8411 -0.8426 -0.8447 -0.8453 |
+| dp | same | reltol 1e-4, window-bound time points | -0.8405 -0.8342 -0.8337 -0.8362 -0.8372 -0.8388 -0.8403 -0.8423 -0.8433 -0.8446 |
+| b | 0.30 V, T = 0, -30 ps | as a | -0.0174 -0.0183 -0.0320 -0.0250 -0.0247 -0.0310 -0.0294 -0.0290 -0.0264 -0.0233 |
+| bp | same | as ap | -0.0186 -0.0304 -0.0306 -0.0307 -0.0307 -0.0307 -0.0306 -0.0306 -0.0306 -0.0306 |
+| cp | 0.57 V, T = 0, 0 ps | as ap (20 cycles) | 0.2239 0.2017 0.2021 0.2025 0.2026 0.2026 0.2026 **0.2213** 0.2027 0.2027 (k = 18: **0.2217**) |
+| cp4 | same | reltol 1e-4, window-bound time points | 0.2487 0.2458 0.2465 0.2466 0.2468 0.2468 0.2468 0.2465 0.2468 0.2468 |
+| r3e-4 | same | reltol 3e-4, window-bound time points (20 cycles) | 0.2523 0.2429 0.2432 0.2433 0.2433 0.2433 0.2433 0.2433 0.2433 0.2434 (to 0.2436 at k = 19) |
+| r2e-4 | same | reltol 2e-4, window-bound time points | 0.2539 0.2437 ... 0.2471 at k = 7, 0.2462 at k = 18, else 0.2437 to 0.2447 |
+
+- At reltol 1e-3 the charge a cycle scatters by 0.01 to 0.015 fC (0.4 to 0.6 ps at Icp 26 uA) from cycle to
+  cycle, and sits 0.044 to 0.05 fC (1.5 to 1.9 ps) off reltol 1e-4's. Time points on the window bounds
+  (the pumpstep bench's pulse source) remove most of the scatter, not the offset, and leave a 0.019 fC
+  (0.7 ps) outlier every 11 cycles. Section 6's settle checks (0.5 ps, the shrinking rule) therefore judged
+  the integration. reltol 3e-4 with the window-bound time points reads within 0.0035 fC (0.13 ps) of
+  reltol 1e-4 and is smooth over 20 cycles; 2e-4 showed two 0.003 fC outliers.
+- CPU for the 20 cycles (one process, load about 7): 66 s at 1e-3, 97 s at 3e-4, 102 s at 2e-4, 153 s at
+  1e-4. Step limit at 3e-4: 50 ps 91 s, 70 ps 85 s, 100 ps 97 s, 200 ps 110 s, 400 ps 117 s (the same
+  charges within 0.001 fC): no lever; 100 ps kept.
+- An integrator (a CCCS copying i(vhold) into 1 pF) in place of `meas integ` did not help at 1e-3 (0.216 fC
+  against 1e-4's 0.2466): the error is in the circuit's solution, not in the measure.
+- Cost of one pump point (rusage, tt sample 2, 1e-3): operating point 2.0 s (684 iterations, gmin
+  stepping); three cycles 12.2 s (763 accepted and 249 rejected time points, 3263 iterations, 3.7 ms each,
+  the matrix load 90 % of it: the PSP devices).
+- The first cycle after the operating point differs from the later ones by 0.1 to 0.35 ps at reltol 3e-4
+  or 1e-4 (0.85 ps at 1e-3); from the second cycle on, the drift at a fixed offset is under 0.05 ps a cycle.
+
+### 7.2 The scheme
+
+The old bench's single line through -60, 0 and +30 ps was the wrong model: the charge curve has a kink at
+zero offset (the UP and DN slopes are the UP and DN currents, which differ). The bench now puts both points
+of its secant on the side where the balance is and checks the answer where it stands: one transient a
+point, paused at window bounds (`stop when time`, `alter` of FB's delay, `resume`; checked in a scratch deck
+that the paused transient continues and the moved pulse takes effect): cycle 0 at 0 ps (Qm), cycle 1 at
+e0 = Qm / Icp(T) (Qc), cycles 2 and 3 at the secant's zero s1 (Qr1, Qr); spe = s1 - Qr / slope. Checks:
+slope < 0; |Qr - Qr1| / Icp <= 0.5 ps (settled at the answer); the Newton step |Qr| / Icp <= 1 ps. The lock
+point for the ripple run stops after Qr1. Python recomputes e0 and s1 from the echoed charges (ngspice's
+`sgn()` does not exist and a failed `let` keeps the old value: found in a scratch deck).
+
+| run | scheme | options | result | CPU a sample (s) |
+|---|---|---|---|---|
+| tt_a | a, m at 0; c1, c at e0; r at s1 | 1e-3, RIPPLE_CYC 4 | both samples pass the bench's checks; Newton steps <= 0.42 ps | 210.3, 242.5 |
+| tt_b, ss_b | m at 0; c1, c at e0; r at s1 | 1e-3, RIPPLE_CYC 2 | tt passes; ss sample 2 fails: Newton -1.52 ps at 0.30 V, T = 0, c1 to c 0.85 ps at 0.57 V (the integration, 7.1) | tt 198.4, 193.8; ss 193.7, 198.2 |
+| tt_c, ss_c | as tt_b | 3e-4, window-bound time points | all four pass; Newton <= 0.49 ps, c1 to c <= 0.20 ps | tt 249.6, 255.6; ss 251.7, 227.6 |
+| tt_d, ss_d, ff_d | m at 0; c at e0; r1, r at s1; lock point to r1; oscillator runs 5 and 10 ns (were 6 and 12) | 3e-4, time points | all six pass; Newton <= 0.58 ps, r1 to r <= 0.23 ps | tt 222.3, (sample 2 in the table below); ss 213.3, 219.6; ff 219.8, 219.4 |
+
+Figures of the committed scheme (tt_d, ss_d, ff_d): spe at 0.30 V / VDD/2 / VDD - 0.30 V, T = 0, then the same
+at T = 15 (ps); spur (dBc). Each measured by the bench in the run named.
+
+| run, sample | spe (six points) | spur |
+|---|---|---|
+| tt_d 1 | -18.346 / 1.010 / -9.544 / -24.684 / -3.876 / -6.133 | -68.68 |
+| ss_d 1 | -5.473 / 7.169 / -29.460 / -19.697 / 0.310 / -20.133 | -67.30 |
+| ss_d 2 | -32.666 / 8.835 / -45.135 / -16.676 / 8.948 / -39.229 | -66.85 |
+| ff_d 1 | -12.601 / -9.050 / -10.872 / -19.131 / -11.686 / -8.089 | -70.06 |
+| ff_d 2 | -15.815 / -11.405 / -14.625 / -19.046 / -11.034 / -14.063 | -68.79 |
+
+tt_c's sample 2 (same scheme's accuracy, the committed options): -29.532 / -2.666 / -19.849 / -24.971 / -1.952 /
+-18.800, spur -67.14. spe_3sigma over two samples: tt -14.3, ss 6.5, ff -18.4 ps (met over two).
+Against section 6's figures of the same samples (single line, 1e-3) the zero-side figures move by up to
+1.7 ps (tt sample 2, 0.30 V, T = 0: -27.82 then, -29.53 now), the size of 7.1's integration offset.
+
+What the figures say about the design: spe misses -25 ps at tt (sample 2, 0.30 V, T = 0: -29.5) and at ss
+(sample 2: -32.7 at 0.30 V and -45.1 / -39.2 at VDD - 0.30 V); ff is within -19.2. A helper works on the pump
+(runs/cp-spe2.md).
