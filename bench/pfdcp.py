@@ -47,11 +47,13 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             so that the secant's two points lie on the side of zero offset where the balance is: the
             charge curve has a kink at zero offset (the UP and DN currents differ; runs/pfdcp-bench.md
             section 6 found slopes 2 to 11 % apart), and a line through points on both sides is the wrong
-            model. spe = s1 - Qr / slope, the Newton step from the charge measured at s1 itself. The bench
-            fails when the slope has the wrong sign, when the two cycles at s1 differ by more than
-            SETTLE_PS of offset (not settled at the answer), or when the Newton step exceeds LIN_PS (the
-            line does not hold between 0 and e0, or Qm and Qc, the first cycles after the start and after
-            the step, were not yet steady). The pump's memory itself is the pumpstep bench's (rows pump_lag and
+            model. spe = s1 - Qr / slope, the Newton step from the charge measured at s1 itself. Where that
+            step exceeds LIN_PS (the first cycle after a step of 30 to 45 ps carries 10 to 15 % more or
+            less than the steady charge at ss, so the secant's slope is off: runs/pfdcp-bench.md section
+            7.3), the transient, paused after cycle 3, moves FB to s2 = s1 + step and runs cycles 4 and 5
+            (r2a, r2), and spe = s2 - Qr2 / slope. The bench fails when the slope has the wrong sign,
+            when the last two cycles (r1, r or r2a, r2) differ by more than SETTLE_PS of offset (not
+            settled at the answer), or when the last Newton step still exceeds LIN_PS. The pump's memory itself is the pumpstep bench's (rows pump_lag and
             pump_drift). The deck's arithmetic (e0, s1) is redone in Python and the bench fails if the
             deck's differs. After the seven spe points, an eighth at the lock voltage and the loop's trim
             gives the balance at which the ripple run lays REF; the
@@ -77,7 +79,8 @@ reltol 1e-3 read the charge a cycle 0.04 to 0.05 fC (1.5 to 1.9 ps at T = 0) off
 offset; reltol 3e-4 read within 0.004 fC (0.13 ps) of 1e-4, with no outlier, at 0.63 of its cost. The
 ripple run measures a voltage and runs at reltol 1e-3.
 
-Cost: the pump session simulates 7 x N_CYC + 3 + RIPPLE_START + RIPPLE_CYC = 35 cycles from 9 operating points;
+Cost: the pump session simulates 7 x N_CYC + 3 + RIPPLE_START + RIPPLE_CYC = 35 cycles from 9 operating points, and
+two more for each point that takes a second Newton step;
 the oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (35 ns). CPU seconds of each session and of the whole run
 are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time); runs/pfdcp-bench.md has the
 measured figures.
@@ -234,9 +237,11 @@ def pump_deck(vdd, points, ripple):
         "ven en 0 {vdd}", "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
         OPTIONS,
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-        "* the pauses: after cycle 0 (FB to e0) and after cycle 1 (FB to s1); they hold for every transient",
+        "* the pauses: after cycle 0 (FB to e0), after cycle 1 (FB to s1) and after cycle 3 (FB to s2 where the",
+        "* Newton step from s1 exceeds LIN_PS; else the paused transient is left and the next point starts anew)",
         f"stop when time = {window(0)[1]:.6e}",
         f"stop when time = {window(1)[1]:.6e}",
+        f"stop when time = {window(3)[1]:.6e}",
     ]
     tstop = window(N_CYC - 1)[1]
 
@@ -258,7 +263,7 @@ def pump_deck(vdd, points, ripple):
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
         last = ripple and n == len(points) - 1
         lines += [f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
-                  f"tran 1p {window(N_CYC - 2 if last else N_CYC - 1)[1]:.6e} 0 {TMAX}"]
+                  f"tran 1p {window(N_CYC - 2 if last else N_CYC + 1)[1]:.6e} 0 {TMAX}"]
         if ripple and n == len(points) - 1:
             # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
             # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
@@ -285,6 +290,15 @@ def pump_deck(vdd, points, ripple):
                   "set s_s1 = \"$&s1\"", f"echo \"QW s{n} $&s1\""]
         lines += move_fb("s1") + ["resume"]
         lines += meas(f"q{n}r1", 2) + ([] if last else meas(f"q{n}r", 3))
+        if not last:
+            # a second Newton step where the first exceeds LIN_PS: FB to s2 = s1 + step, two more cycles
+            lines += [f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
+                      f"let s2 = ($s_s1) - ($s_q{n}r) / sl",
+                      f"if abs(($s_q{n}r) / sl) gt {LIN_PS * 1e-12:.3e}",
+                      f"  echo \"QW s2_{n} $&s2\""]
+            lines += ["  " + x for x in move_fb("s2")] + ["  resume"]
+            lines += ["  " + x for x in meas(f"q{n}r2a", 4) + meas(f"q{n}r2", 5)]
+            lines += ["end"]
         lines += ["destroy all"]
         if ripple and n == len(points) - 1:
             # the balance of this (the last) point: s1 and the residual's Newton step, laid on REF
@@ -333,16 +347,31 @@ def point_result(q, n, trim, tag):
     if abs(s1 - s_want) > 1e-3 * max(abs(s_want), 1e-12):
         fail(f"{tag}: the deck moved FB to {s1 * 1e12:.3f} ps, not to the secant's zero {s_want * 1e12:.3f} ps")
     corr = -qr / slope                                   # Newton step from s1: the line's error at its zero
-    return {"spe": s1 + corr, "s1": s1, "e0": e0, "icp": -slope, "corr": corr,
-            "drift_r": abs(qr - qr1) / -slope, "qm": qm}
+    res = {"spe": s1 + corr, "s1": s1, "e0": e0, "icp": -slope, "corr": corr, "corr1": corr, "steps": 1,
+           "drift_r": abs(qr - qr1) / -slope, "qm": qm}
+    two = f"s2_{n}" in q
+    near = abs(abs(corr) - LIN_PS * 1e-12) < 1e-3 * LIN_PS * 1e-12     # at the threshold, either is right
+    if two != (abs(corr) > LIN_PS * 1e-12) and f"q{n}r" in q and not near:
+        fail(f"{tag}: the deck's choice of a second Newton step does not follow its first ({corr * 1e12:.3f} ps)")
+    if two:
+        s2 = q[f"s2_{n}"]
+        if abs(s2 - (s1 + corr)) > 1e-3 * max(abs(s1 + corr), 1e-12):
+            fail(f"{tag}: the deck moved FB to {s2 * 1e12:.3f} ps, not to s1 + step {(s1 + corr) * 1e12:.3f} ps")
+        for x in (f"q{n}r2a", f"q{n}r2"):
+            if x not in q:
+                fail(f"{tag}: no value for {x} (a failed measure)")
+        qr2a, qr2 = q[f"q{n}r2a"], q[f"q{n}r2"]
+        corr2 = -qr2 / slope
+        res.update({"spe": s2 + corr2, "corr": corr2, "steps": 2, "drift_r": abs(qr2 - qr2a) / -slope})
+    return res
 
 
 def check(res, tag):
     if res["drift_r"] > SETTLE_PS * 1e-12:
         fail(f"{tag}: not settled: the two cycles at s1 differ by {res['drift_r'] * 1e12:.2f} ps of offset")
     if abs(res["corr"]) > LIN_PS * 1e-12:
-        fail(f"{tag}: the charge at the secant's zero is {res['corr'] * 1e12:.2f} ps of offset from zero "
-             f"(the curve is not a line between 0 and {res['e0'] * 1e12:.1f} ps, or the step's charge came late)")
+        fail(f"{tag}: the charge after {res['steps']} Newton step(s) is {res['corr'] * 1e12:.2f} ps of offset from "
+             f"zero (first step {res['corr1'] * 1e12:.2f} ps from the secant's zero, e0 {res['e0'] * 1e12:.1f} ps)")
 
 
 def run_pump(workdir, header, netlist, vdd, points, ripple=None, name="pump"):
@@ -569,7 +598,9 @@ def main():
             print(f"icp_{key}_ua = {res['icp'] * 1e6:.3f}")
             print(f"e0_{key}_ps = {res['e0'] * 1e12:.3f}")
             print(f"s1_{key}_ps = {res['s1'] * 1e12:.3f}")
-            print(f"newton_{key}_ps = {res['corr'] * 1e12:.3f}")
+            print(f"newton_{key}_ps = {res['corr1'] * 1e12:.3f}")
+            print(f"newton_steps_{key} = {res['steps']}")
+            print(f"newton_last_{key}_ps = {res['corr'] * 1e12:.3f}")
             print(f"drift_r_{key}_ps = {res['drift_r'] * 1e12:.3f}")
             print(f"spe_{key}_ps = {res['spe'] * 1e12:.3f}")
         for res in results[:6]:

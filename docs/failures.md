@@ -223,6 +223,21 @@ the run that showed them; runs/ holds the sweeps.
 - **Static phase error beyond the row under mismatch** (printed by the bench, not sign-off figures, since
   the samples failed the checks above): -27.8 ps at tt (one sample of two, 0.30 V, T = 0), -31.3 to -45.6 ps
   at ss (VDD - 0.30 V), ff within -18.2 ps. Open (with A1's offset above).
+- **The bench's checks judged the integration, not the pump** (runs/pfdcp-bench.md, section 7.1). At
+  reltol 1e-3 the charge a cycle scattered by 0.4 to 0.6 ps from cycle to cycle at ss, T = 0, and sat 1.5
+  to 1.9 ps off reltol 1e-4's; the window bounds fell between time points. Fix: a pulse source that puts a
+  time point on every window bound (as in the pumpstep bench) and reltol 3e-4, which reads within 0.13 ps
+  of 1e-4, smooth over 20 cycles, at 0.63 of its cost.
+- **One line through both sides of zero offset** (the first CI version's linearity failures). Fix: the
+  secant's two points (0 and e0 = Qm / Icp) lie on the side where the balance is, and the answer is
+  checked where it stands: two cycles at the secant's zero must agree within 0.5 ps (settled) and the
+  Newton step from the charge there must be under 1 ps; spe includes that step. One transient a point,
+  paused at window bounds to move FB (`stop when time`, `alter`, `resume`): one operating point a point in
+  place of three. 3.6 to 3.7 CPU-minutes a sample (was 4.1 to 5.3); every check passes in the 10 samples
+  run so far at tt, ss and ff (section 7.2).
+- **ngspice has no `sgn()`, and a failed `let` keeps the vector's old value silently** (found in a scratch
+  deck): the deck's estimate would have stayed unclipped. Fix: a sign from `(x ge 0)`, and Python redoes
+  the deck's arithmetic (e0, s1) from the echoed charges and fails the bench where they differ.
 
 ## divider (Larsson divide-by-P)
 

@@ -413,3 +413,23 @@ Against section 6's figures of the same samples (single line, 1e-3) the zero-sid
 What the figures say about the design: spe misses -25 ps at tt (sample 2, 0.30 V, T = 0: -29.5) and at ss
 (sample 2: -32.7 at 0.30 V and -45.1 / -39.2 at VDD - 0.30 V); ff is within -19.2. A helper works on the pump
 (runs/cp-spe2.md).
+
+### 7.3 Sixteen samples (wt13 of c7ba6b3, `signoff sim ... --samples 16`), and a second Newton step
+
+The committed bench of 7.2 at 16 samples a corner (run folders /work/wt13/build/p16_C, not committed): at
+ss, 3 of the first 8 samples ended on the Newton check: samples 3 (VCTRL 0.57 V, T = 0: first step 2.60 ps
+with e0 = 31.4 ps; T = 5: 1.19 ps), 5 (0.30 V, T = 0: 5.76 ps with e0 = 43.5 ps; T = 15: 1.55) and 7 (0.30
+V, T = 0: -1.25 ps with e0 = -44.6). In sample 5 the charge a cycle at s1 = 48.1 ps was 0.167 fC, above the
+0.131 fC read one cycle earlier at e0 = 43.5 ps: the first cycle after a 43.5 ps step carried about 13 %
+more charge change than the steady state, so the secant's slope was too steep. The two cycles at s1 agreed
+within 0.11 ps (settled there). So the bench now takes a second Newton step where the first exceeds 1 ps
+(FB to s2 = s1 + step for two more cycles, from the same paused transient), and judges the last step and
+the last two cycles. Scratch through the bench's functions (build/pfd2/exp2.py) on those samples' decks:
+
+| sample, point | e0 | s1 | first step | s2 | second step | last two cycles | spe |
+|---|---|---|---|---|---|---|---|
+| ss 5, 0.30 V, T = 0 | 43.536 | 48.055 | 5.757 | 53.812 | 0.627 | 0.109 | 54.439 |
+| ss 3, 0.57 V, T = 0 | 31.399 | 34.908 | 2.604 | 37.512 | -0.125 | 0.055 | 37.387 |
+| ss 3, 0.57 V, T = 5 | 27.146 | 31.333 | 1.186 | 32.519 | 0.041 | 0.011 | 32.561 |
+
+(ps). A point whose first step is under 1 ps is computed as before, to the digit.
