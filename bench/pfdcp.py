@@ -51,8 +51,8 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             step exceeds LIN_PS (the first cycle after a step of 30 to 45 ps carries 10 to 15 % more or
             less than the steady charge at ss, so the secant's slope is off: runs/pfdcp-bench.md section
             7.3), the transient, paused after cycle 3, moves FB to s2 = s1 + step and runs cycles 4 and 5
-            (r2a, r2), and spe = s2 - Qr2 / slope. The bench fails when the slope has the wrong sign,
-            when the last two cycles (r1, r or r2a, r2) differ by more than SETTLE_PS of offset (not
+            (r2a, r2), and spe = s2 - Qr2 / slope; and so on to MAX_STEPS steps. The bench fails when the slope has the wrong sign,
+            when the last two cycles (r1, r or the last step's pair) differ by more than SETTLE_PS of offset (not
             settled at the answer), or when the last Newton step still exceeds LIN_PS. The pump's memory itself is the pumpstep bench's (rows pump_lag and
             pump_drift). The deck's arithmetic (e0, s1) is redone in Python and the bench fails if the
             deck's differs. After the seven spe points, an eighth at the lock voltage and the loop's trim
@@ -110,8 +110,9 @@ KV_STEP = 0.15               # Kvco from VMID -+ 0.15 V
 # --- pump session: offsets, schedule and checks -------------------------------------------------------
 N_CYC = 4                    # cycles a point: m at offset 0; c at e0; r1, r at s1 (the lock point: r1 only)
 E_MIN = 10e-12               # least |e0|: the secant's second point at least 10 ps from 0
-E_MAX = 80e-12               # largest |e0| and |s1| (beyond +-25 ps the row fails anyway)
-S_MAX = 80e-12
+E_MAX = 120e-12              # largest |e0| and |s1| (beyond +-25 ps the row fails anyway)
+S_MAX = 120e-12
+MAX_STEPS = 3                # Newton steps from s1 at most (each after the first: two more cycles)
 RIPPLE_CYC = 2               # cycles for Vm, at the end of the ripple run (one a half for the agreement check)
 RIPPLE_START = 2             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point
 RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
@@ -237,11 +238,12 @@ def pump_deck(vdd, points, ripple):
         "ven en 0 {vdd}", "vcl clamp 0 0", "vcs0 cs0 0 0", "vcs1 cs1 0 0",
         OPTIONS,
         ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-        "* the pauses: after cycle 0 (FB to e0), after cycle 1 (FB to s1) and after cycle 3 (FB to s2 where the",
-        "* Newton step from s1 exceeds LIN_PS; else the paused transient is left and the next point starts anew)",
+        "* the pauses: after cycle 0 (FB to e0), after cycle 1 (FB to s1), and after cycles 3, 5, ... (FB to s2, s3,",
+        "* ... while the last Newton step exceeds LIN_PS; else the paused transient is left and the next point",
+        "* starts anew)",
         f"stop when time = {window(0)[1]:.6e}",
         f"stop when time = {window(1)[1]:.6e}",
-        f"stop when time = {window(3)[1]:.6e}",
+        *(f"stop when time = {window(2 * k - 1)[1]:.6e}" for k in range(2, MAX_STEPS + 1)),
     ]
     tstop = window(N_CYC - 1)[1]
 
@@ -263,7 +265,7 @@ def pump_deck(vdd, points, ripple):
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
         last = ripple and n == len(points) - 1
         lines += [f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
-                  f"tran 1p {window(N_CYC - 2 if last else N_CYC + 1)[1]:.6e} 0 {TMAX}"]
+                  f"tran 1p {window(N_CYC - 2 if last else 2 * MAX_STEPS + 1)[1]:.6e} 0 {TMAX}"]
         if ripple and n == len(points) - 1:
             # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
             # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
@@ -291,14 +293,21 @@ def pump_deck(vdd, points, ripple):
         lines += move_fb("s1") + ["resume"]
         lines += meas(f"q{n}r1", 2) + ([] if last else meas(f"q{n}r", 3))
         if not last:
-            # a second Newton step where the first exceeds LIN_PS: FB to s2 = s1 + step, two more cycles
-            lines += [f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
-                      f"let s2 = ($s_s1) - ($s_q{n}r) / sl",
-                      f"if abs(($s_q{n}r) / sl) gt {LIN_PS * 1e-12:.3e}",
-                      f"  echo \"QW s2_{n} $&s2\""]
-            lines += ["  " + x for x in move_fb("s2")] + ["  resume"]
-            lines += ["  " + x for x in meas(f"q{n}r2a", 4) + meas(f"q{n}r2", 5)]
-            lines += ["end"]
+            # further Newton steps while the last exceeds LIN_PS: FB to s_k = s_(k-1) + step, two more cycles
+            # each, up to MAX_STEPS steps in all (the if blocks nest: a step is taken only after the one before)
+            prev_s, prev_r = f"$s_s1", f"$s_q{n}r"
+            for k in range(2, MAX_STEPS + 1):
+                ind = "  " * (k - 2)
+                lines += [ind + f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
+                          ind + f"let s{k} = ({prev_s}) - ({prev_r}) / sl",
+                          ind + f"if abs(({prev_r}) / sl) gt {LIN_PS * 1e-12:.3e}",
+                          ind + f"  set s_s{k} = \"$&s{k}\"",
+                          ind + f"  echo \"QW s{k}_{n} $&s{k}\""]
+                lines += [ind + "  " + x for x in move_fb(f"s{k}")] + [ind + "  resume"]
+                lines += [ind + "  " + x for x in meas(f"q{n}r{k}a", 2 * k) + meas(f"q{n}r{k}", 2 * k + 1)]
+                prev_s, prev_r = f"$s_s{k}", f"$s_q{n}r{k}"
+            for k in range(MAX_STEPS, 1, -1):
+                lines += ["  " * (k - 2) + "end"]
         lines += ["destroy all"]
         if ripple and n == len(points) - 1:
             # the balance of this (the last) point: s1 and the residual's Newton step, laid on REF
@@ -349,20 +358,24 @@ def point_result(q, n, trim, tag):
     corr = -qr / slope                                   # Newton step from s1: the line's error at its zero
     res = {"spe": s1 + corr, "s1": s1, "e0": e0, "icp": -slope, "corr": corr, "corr1": corr, "steps": 1,
            "drift_r": abs(qr - qr1) / -slope, "qm": qm}
-    two = f"s2_{n}" in q
-    near = abs(abs(corr) - LIN_PS * 1e-12) < 1e-3 * LIN_PS * 1e-12     # at the threshold, either is right
-    if two != (abs(corr) > LIN_PS * 1e-12) and f"q{n}r" in q and not near:
-        fail(f"{tag}: the deck's choice of a second Newton step does not follow its first ({corr * 1e12:.3f} ps)")
-    if two:
-        s2 = q[f"s2_{n}"]
-        if abs(s2 - (s1 + corr)) > 1e-3 * max(abs(s1 + corr), 1e-12):
-            fail(f"{tag}: the deck moved FB to {s2 * 1e12:.3f} ps, not to s1 + step {(s1 + corr) * 1e12:.3f} ps")
-        for x in (f"q{n}r2a", f"q{n}r2"):
+    last_s, last_corr = s1, corr
+    for k in range(2, MAX_STEPS + 1):
+        took = f"s{k}_{n}" in q
+        near = abs(abs(last_corr) - LIN_PS * 1e-12) < 1e-3 * LIN_PS * 1e-12   # at the threshold, either is right
+        if f"q{n}r" in q and not near and took != (abs(last_corr) > LIN_PS * 1e-12):
+            fail(f"{tag}: the deck's choice of Newton step {k} does not follow step {k - 1} "
+                 f"({last_corr * 1e12:.3f} ps)")
+        if not took:
+            break
+        sk = q[f"s{k}_{n}"]
+        if abs(sk - (last_s + last_corr)) > 1e-3 * max(abs(last_s + last_corr), 1e-12):
+            fail(f"{tag}: the deck moved FB to {sk * 1e12:.3f} ps, not to {(last_s + last_corr) * 1e12:.3f} ps")
+        for x in (f"q{n}r{k}a", f"q{n}r{k}"):
             if x not in q:
                 fail(f"{tag}: no value for {x} (a failed measure)")
-        qr2a, qr2 = q[f"q{n}r2a"], q[f"q{n}r2"]
-        corr2 = -qr2 / slope
-        res.update({"spe": s2 + corr2, "corr": corr2, "steps": 2, "drift_r": abs(qr2 - qr2a) / -slope})
+        qa_, qk = q[f"q{n}r{k}a"], q[f"q{n}r{k}"]
+        last_s, last_corr = sk, -qk / slope
+        res.update({"spe": sk + last_corr, "corr": last_corr, "steps": k, "drift_r": abs(qk - qa_) / -slope})
     return res
 
 

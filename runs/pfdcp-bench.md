@@ -433,3 +433,10 @@ the last two cycles. Scratch through the bench's functions (build/pfd2/exp2.py) 
 | ss 3, 0.57 V, T = 5 | 27.146 | 31.333 | 1.186 | 32.519 | 0.041 | 0.011 | 32.561 |
 
 (ps). A point whose first step is under 1 ps is computed as before, to the digit.
+
+Further ss samples of the same 16-sample run ended on the first-step check with e0 at the old 80 ps clamp
+and first steps of 4 to 16 ps (samples 9, 10, 12: VCTRL 0.30 V, T = 0, e0 61 to 72 ps). The bench now
+takes up to three Newton steps (MAX_STEPS) and clamps e0 and s1 at 120 ps (was 80). Scratch on sample 10's
+deck: 0.30 V, T = 0: e0 72.464, s1 96.362, one step 0.582, spe **96.944 ps**; 0.30 V, T = 15: e0 35.755, s1
+41.151, first step 4.249, second 0.563, spe 45.963 ps; the last two cycles within 0.15 ps. On the S-1 pump
+the static phase error at ss, 0.30 V, reaches about +97 ps under mismatch: the pump, not the bench.
