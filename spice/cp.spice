@@ -6,15 +6,20 @@
 * and A2 railed, UP still gives >= 80 % of Icp (second review, case 2). DN sinks are plain mirrors.
 * Sizes for matching: an 8-unit NMOS sink is 512 um2 and an 8-unit PMOS source 128 um2, so main against
 * replica is <= 1 % (UP and DN together) at 3 sigma with the kit's Pelgrom figures (3.9 / 2.2 mV um).
+* Unit shapes for headroom: the DN sink unit is 8u/8u and the UP unit 6.4u/2u + 1.6u/2u (the same areas as the
+* earlier 4u/16u and 3.2u/4u + 0.8u/4u, W/L four times), so the sinks stay saturated at VCTRL = 0.30 V and the
+* sources at VDD - 0.30 V at ss. In triode (the earlier shapes, ss: sink VDS 0.27 V against Vdsat 0.34 V) the
+* sink's gate-drain capacitance joined ND (0.96 pF for 8 units against 18 fF now), so each switching moved
+* 0.8 fC a mV of VDUM - VCTRL at T = 15, against 0.21 fC now (runs/cp-spe2.md).
 .subckt cp UP UPB DN DNB VCTRL IBIAS T0 T1 T2 T3 EN CLAMP CSEL0 CSEL1 VDD VSS
 
 *** Bias: VBN (NMOS unit gate), VBPF (PMOS unit gate) -------------------------------------------------
 * IBIAS diode: 5 units of the DN sink device, so each unit sink carries 20 uA / 5 = 4 uA
-xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=5 $ same unit as the DN sinks (mirror ratio exact)
+xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=8.34u l=8u ng=2 m=5 $ the DN sink unit, 4 % wider: at l = 8u the sinks at VDD/2 (VDS 0.5 V against the diode's 0.34 V) carry 4 % more, so Icp stays 4 uA a unit at tt
 * 8 uA into a PMOS diode made of two units of the UP source (fixed + adjust parts in parallel)
-xmb1 VBPF IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=2 $ 2 units = 8 uA
-xmb2 VBPF VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part of 2 UP units
-xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part of 2 UP units: VBPA = VBPF is nominal
+xmb1 VBPF IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ 2 sink units = 8 uA
+xmb2 VBPF VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=2 $ fixed part of 2 UP units
+xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=2 $ adjust part of 2 UP units: VBPA = VBPF is nominal
 xcbpf VBPF VDD cap_cmim w=12u l=12u $ 0.2 pF: holds VBPF against gate kick from the switching drains
 
 *** Logic: enable gating of the steering switches, trim and clamp decoding ------------------------------
@@ -157,9 +162,9 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 * diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
 * at either end of the window; minimum length for the least channel charge.
 * always-on 8-unit leg
-xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part
-xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
-xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2, sigma(I)/I 0.15 %
+xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 3.2 keeps it saturated at VDD - 0.30 V (ss)
+xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2 (sigma(Vt) 0.17 mV); W/L 1 keeps it saturated at 0.30 V (ss: Vdsat 0.22 V)
 xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
 xuo8p PU8 NAUP8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
@@ -169,9 +174,9 @@ xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
 xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 * T0 leg, 1 unit
-xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
-xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
-xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=1 $ DN sink, 4 uA
+xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=1 $ fixed part, 3.2 uA
+xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
+xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=1 $ DN sink, 4 uA
 xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
 xuo0p PU0 NAUP0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
 xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to the dummy otherwise
@@ -190,9 +195,9 @@ xgn0n IBIAS T0 GN0 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn0p IBIAS T0B GN0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T1 leg, 2 units
-xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
-xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
-xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=2 $ DN sink, 8 uA
+xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=2 $ fixed part, 6.4 uA
+xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
+xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ DN sink, 8 uA
 xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
 xuo1p PU1 NAUP1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
 xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to the dummy otherwise
@@ -211,9 +216,9 @@ xgn1n IBIAS T1 GN1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn1p IBIAS T1B GN1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T2 leg, 4 units
-xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
-xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
-xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=4 $ DN sink, 16 uA
+xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=4 $ fixed part, 12.8 uA
+xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
+xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=4 $ DN sink, 16 uA
 xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
 xuo2p PU2 NAUP2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
 xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to the dummy otherwise
@@ -232,9 +237,9 @@ xgn2n IBIAS T2 GN2 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn2p IBIAS T2B GN2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T3 leg, 8 units
-xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
-xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
-xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ DN sink, 32 uA
+xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ fixed part, 25.6 uA
+xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA
 xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
 xuo3p PU3 NAUP3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
@@ -256,21 +261,21 @@ xcdum VDUM VSS cap_cmim w=25.8u l=25.8u $ 1 pF: holds VDUM through a 1 ns pulse 
 
 *** Replica branch: a copy of the always-on leg, UP into DN through always-on gates of the same size, so it
 * sees the same switch drops; A2 holds its node VREP at VCTRL by VBPA, and the main legs share VBPA.
-xrpf RP VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ copy of the always-on UP leg
-xrpa RP VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8
+xrpf RP VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ copy of the always-on UP leg
+xrpa RP VBPA VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8
 xrsp_n RP VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ same gates as the leg's steering gates
 xrsp_p RP VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xrsn_n RN VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8
 xrsn_p RN VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xrnd RN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=2 m=8 $ copy of the always-on DN leg
+xrnd RN IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ copy of the always-on DN leg
 
 *** Amplifiers. Each input stage is a symmetric rail-to-rail OTA: an NMOS and a PMOS pair, each pair's drain
 * currents into diodes and mirrored onto one output branch (i(+) and j(-) source it, j(+) and i(-) sink it), so
 * the input works from 0.3 V to VDD - 0.3 V (either pair) and the output swings to within 0.2 V of either rail.
 * A2: current-matching amplifier, VREP (+) against VCTRL (-), drives VBPA; single stage, Miller-compensated across
 * the adjust devices (VBPA to VREP): the replica is the second stage
-xa2tn A2TN IBIAS VSS VSS sg13_lv_nmos w=2u l=16u m=1 $ NMOS tail, 2 uA (half unit): low gm keeps Cc small
-xa2tp A2TP VBPF VDD VDD sg13_lv_pmos w=2u l=4u m=1 $ PMOS tail, 2 uA
+xa2tn A2TN IBIAS VSS VSS sg13_lv_nmos w=4u l=8u m=1 $ NMOS tail, 2 uA (half a sink unit): low gm keeps Cc small
+xa2tp A2TP VBPF VDD VDD sg13_lv_pmos w=4u l=2u m=1 $ PMOS tail, 2 uA
 xa2na A2PA VCTRL A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, - input (small: its gate is on VCTRL; 2 mV of offset moves the match by < 0.1 %)
 xa2nb A2PB VREP A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, + input
 xa2pa A2NA VCTRL A2TP VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, - input
@@ -291,39 +296,46 @@ xa2cc VBPA A2Z cap_cmim w=25.8u l=25.8u $ Cc = 1 pF: VREP follows VCTRL to 2.6 t
 xa2rz A2Z VREP VSS rppd w=1u l=115u b=0 $ 30 kohm nulls the right-half-plane zero (1/gm of the adjust devices)
 
 * A1: dummy follower, VCTRL to VDUM. Its offset is charge shared onto VCTRL at each switching, (C(PU) + C(ND))
-* x Vos, about 3.5 ps of phase error a mV at T = 0: large input pair and long mirrors for sigma(Vos) < 0.5 mV.
+* x Vos, about 3 to 3.7 ps of phase error a mV at the window's ends and 1.75 to 2 ps a mV mid-window (ss and tt, runs/cp-spe2.md).
 * Two stages: the OTA (VDUM +, VCTRL -) into an NMOS common source with a 384 uA PMOS source load: it sinks or
 * sources the dummy's current (1/4 of Icp on average far from lock, nearly nothing in lock).
 * A1 is in the charge path (design review, S-1): the dummy takes the opposite of every change of the charge
 * that VCTRL gets (a 20 ps lead step moves Icp x 20 ps / 4 ns, 0.1 to 0.4 uA, into VDUM), and each switching
-* shares the legs' PU and ND nodes (about 35 fF a unit) between VDUM and VCTRL, so the charge a cycle moves
-* 0.28 fC a mV of VDUM - VCTRL at T = 0 and 0.8 fC a mV at T = 15 (ss, 0.30 V). With 32 uA out and Cc 4 pF
+* shares the legs' PU and ND nodes between VDUM and VCTRL, so the charge a cycle moves 0.21 fC a mV of
+* VDUM - VCTRL at T = 15 (ss, 0.30 V; 0.8 fC a mV while the sinks were in triode there). With 32 uA out and Cc 4 pF
 * (crossover 1.4 to 2.7 MHz at ss) VDUM's error decayed over 100 to 300 ns: the charge a cycle drifted 0.17 fC
 * after the pulses started, and 8 % of a lead step's charge came after its second cycle (runs/pump-step.md).
 * What is left after two cycles is the step's current times A1's output impedance, about 1/gm of the output
 * sink times exp(-t x crossover): so the output sink is 12 times the current at a higher gm/Id, and the tails
-* 4 times (closed-loop -3 dB 8.7 to 9.7 MHz at ss in the window's lower half, 14 to 17 MHz at tt; output
-* impedance 50 to 150 ohm at 1 to 3 MHz at ss, against 4.6 to 11.6 kohm before).
-xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=4 $ NMOS tail, 16 uA: 4 times the input pairs' gm, for the crossover
-xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=4 $ PMOS tail, 16 uA
+* 4 times (closed-loop -3 dB 10.0 / 10.8 / 5.8 MHz at ss at 0.30 V / VDD/2 / VDD - 0.30 V, 16.0 / 18.4 / 10.3 MHz
+* at tt, 0.2 dB peaking at most; output impedance 40 / 118 ohm at 1 / 3 MHz at ss, 0.30 V, against 4.6 / 9.0 kohm
+* in the first version; runs/cp-spe2.md).
+* The first stage's PMOS diodes and mirrors are 16u/1u (were 8u/2u, the same area): their lower VSG lifts the
+* NMOS pair's drains, which at VDD - 0.30 V (ss) sat 52 mV above the pair's source, in triode, so that the
+* mirrors' mismatch came through nearly undivided (A1's own mismatch at ss, six samples: rms 3.7 mV there
+* against 1.2 mV at 0.30 V; 2.0 mV with 16u/1u). The j(+) output sink xa1on at 18u against its 16u diode puts
+* A1's systematic offset at +0.4 to +3.4 mV at 0.30 V, -0.1 to +1.9 mV mid-window and +0.8 to +1.0 mV at
+* VDD - 0.30 V (ff to ss), where the zero-lead charge at VDUM = VCTRL is most negative (runs/cp-spe2.md).
+xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=8u l=8u m=4 $ NMOS tail, 16 uA (4 sink units): 4 times the input pairs' gm, for the crossover
+xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=4 $ PMOS tail, 16 uA (the UP unit's W/L)
 xa1na A1PA VCTRL A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) 0.7 mV; larger would load VCTRL, where its gates sit)
 xa1nb A1PB VDUM A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
 xa1pa A1NA VCTRL A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
 xa1pb A1NB VDUM A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, + input
-xa1da A1PA A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(-)
-xa1db A1PB A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: i(+)
-xa1ma A1NC A1PA VDD VDD sg13_lv_pmos w=8u l=2u $ i(-) over to an NMOS diode
-xa1ec A1NC A1NC VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: i(-); the first stage's NMOS devices 16u wide (were 4u), so their gate level sits near the wide output sink's (systematic offset -2.4 to +2.0 mV over the window at every corner)
+xa1da A1PA A1PA VDD VDD sg13_lv_pmos w=16u l=1u $ PMOS diode: i(-); 16u/1u for a low VSG (see above)
+xa1db A1PB A1PB VDD VDD sg13_lv_pmos w=16u l=1u $ PMOS diode: i(+)
+xa1ma A1NC A1PA VDD VDD sg13_lv_pmos w=16u l=1u $ i(-) over to an NMOS diode
+xa1ec A1NC A1NC VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: i(-); the first stage's NMOS devices 16u wide (were 4u), so their gate level sits near the wide output sink's
 xa1ea A1NA A1NA VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: j(-)
 xa1eb A1NB A1NB VSS VSS sg13_lv_nmos w=16u l=4u $ NMOS diode: j(+); every diode carries half a tail, so each pair's drains sit at equal voltages (no systematic offset)
 xa1mb A1PC A1NA VSS VSS sg13_lv_nmos w=16u l=4u $ j(-) over to a PMOS diode
-xa1dc A1PC A1PC VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS diode: j(-)
-xa1op A1X A1PB VDD VDD sg13_lv_pmos w=8u l=2u $ output sources: i(+) and j(-)
-xa1oq A1X A1PC VDD VDD sg13_lv_pmos w=8u l=2u
-xa1on A1X A1NB VSS VSS sg13_lv_nmos w=16u l=4u $ output sinks: j(+) and i(-)
+xa1dc A1PC A1PC VDD VDD sg13_lv_pmos w=16u l=1u $ PMOS diode: j(-)
+xa1op A1X A1PB VDD VDD sg13_lv_pmos w=16u l=1u $ output sources: i(+) and j(-)
+xa1oq A1X A1PC VDD VDD sg13_lv_pmos w=16u l=1u
+xa1on A1X A1NB VSS VSS sg13_lv_nmos w=18u l=4u $ output sinks: j(+) and i(-); j(+) 18u against its 16u diode re-centres the offset (see above)
 xa1oo A1X A1NC VSS VSS sg13_lv_nmos w=16u l=4u
 xa1cs VDUM A1X VSS VSS sg13_lv_nmos w=4u l=0.5u m=32 $ output sink, 384 uA at 12 uA a 4u/0.5u finger: gm about 3 mS (1/gm 350 ohm), the output impedance that the dummy's current steps see
-xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=96 $ output source, 384 uA: 96 units of 4 uA on VBPF, the UP units' own length, so the level of A1X holds over corners
+xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=96 $ output source, 384 uA: 96 units of 4 uA on VBPF, the UP units' own length, so the level of A1X holds over corners
 xa1cc A1X A1Z cap_cmim w=44.7u l=44.7u $ Cc = 3 pF Miller: no peaking at any corner (2 pF peaks by 2.8 dB at ff)
 xa1rz A1Z VDUM VSS rppd w=1u l=1u b=0 $ about 300 ohm, 1/gm of the output sink (nulls the right-half-plane zero)
 
@@ -348,8 +360,8 @@ xcref VREF VSS cap_cmim w=8u l=8u $ 0.1 pF against kick-back from the buffer inp
 * 40 uA PMOS source: 40 uA either way into R1/C1 (0.65 V over 26 kohm is 25 uA). Miller Cc through a gate that
 * closes with the clamp, so that Cc is not on VCTRL in lock. Off (CLAMP = 0): tails cut, output gate to VSS,
 * source cut; what is left on VCTRL is the off devices' leakage.
-xa3tn A3TNS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u m=1 $ NMOS tail, 4 uA
-xa3tp A3TPS VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=1 $ PMOS tail, 4 uA
+xa3tn A3TNS IBIAS VSS VSS sg13_lv_nmos w=8u l=8u m=1 $ NMOS tail, 4 uA (a sink unit)
+xa3tp A3TPS VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=1 $ PMOS tail, 4 uA (the UP unit's W/L)
 xa3na A3PA VREF A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) < 0.7 mV, for the +-5 mV level)
 xa3nb A3PB VCTRL A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
 xa3pa A3NA VREF A3TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
@@ -369,7 +381,7 @@ xa3oo A3X A3NC VSS VSS sg13_lv_nmos w=4u l=4u
 xa3sn A3TN CLAMP A3TNS VSS sg13_lv_nmos w=2u l=0.13u $ tail switch
 xa3sp A3TP CLB A3TPS VDD sg13_lv_pmos w=4u l=0.13u $ tail switch
 xa3cs VCTRL A3X VSS VSS sg13_lv_nmos w=4u l=4u m=2 $ output sink: its gate 0.1 V above the OTA's NMOS diodes, so that the first stage's PMOS and NMOS output devices err equally and oppositely (as A1)
-xa3ld A3K VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=10 $ output source, 40 uA
+xa3ld A3K VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=10 $ output source, 40 uA
 xa3ss VCTRL CLB A3K VDD sg13_lv_pmos w=4u l=0.13u $ source switch
 xa3off A3X CLB VSS VSS sg13_lv_nmos w=1u l=0.13u $ off: output gate to VSS
 xa3cc A3X A3Z cap_cmim w=36.5u l=36.5u $ Cc = 2 pF Miller: crossover about 3 MHz, a fifth of the mirror poles

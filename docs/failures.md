@@ -187,6 +187,25 @@ the run that showed them; runs/ holds the sweeps.
   30 minutes (6 to 7 CPU-minutes a point at reltol 1e-4); the default reltol with chgtol 1e-17 and the bound
   time points agrees within 0.0002 fC and 0.003 points of lag (tt, 0.30 V, T = 15) at a third of the cost,
   and the sign-off runs each of the six points as a run of its own.
+- **The late charge at ss, 0.30 V, T = 15 (3.93 %, limit 2) came from sinks in triode** (runs/cp-spe2.md).
+  The 4u/16u DN sinks sat at VDS 0.27 V against Vdsat 0.34 V at ss, 0.30 V, and their gate-drain
+  capacitance (0.96 pF for 8 units) joined ND, so each switching turned VDUM's error into 0.8 fC a mV at
+  T = 15; the UP sources likewise at VDD - 0.30 V (a fifth as large). Fix: the same areas at four times W/L
+  (sinks 8u/8u, UP units 6.4u/2u + 1.6u/2u, every mirror and tail with them; the IBIAS diode 4 % wider for
+  the shorter sinks' DIBL): 0.21 fC a mV, lag 1.18 % there and at most 1.51 % over the 18 points, Icp
+  31.89 / 91.67 uA at tt. Cost: A2's systematic offset 5 to 9 mV (was 0.3 to 4.7), the charge a cycle at
+  ss, VDD/2, T = 15 drifting 0.016 fC (was 0.003), and single-cycle integration outliers of up to 0.02 fC
+  in the ff runs at VDD - 0.30 V, which the drift figure counts (0.022 fC against 0.03). The outliers come
+  with the bench's reltol 3e-4 (commit c7ba6b3): the base circuit at 3e-4 reads 0.038 fC at ss, VDD - 0.30 V.
+- **A1's offset spread was three times larger at the window's top** (rms 3.7 mV at ss, VDD - 0.30 V, A1's
+  own mismatch, six samples, against 1.2 mV at 0.30 V): its NMOS input pair worked at VDS 52 mV (triode)
+  under the PMOS diodes. Fix: the first stage's PMOS diodes and mirrors 16u/1u (the same area), 2.0 mV rms (measured before the
+  re-centring below, not after);
+  A1's j(+) output sink 18u re-centres its systematic offset to +0.4 to +3.4 mV at 0.30 V, where the
+  zero-lead charge is most negative at VDUM = VCTRL. Three scratch samples at ss, VDD - 0.30 V now span
+  18.5 ps (were 34.4). Open: zq at VDUM = VCTRL is -8.6 ps at ss at the window's ends and +9.3 ps
+  mid-window (the steering crossings, not isolated), so the pump step bench's zq reaches 13.6 ps at ss,
+  VDD/2, T = 15 (11 of 18 points within 5 ps); the spe rows were not run on this pump.
 
 ## pfdcp bench (static phase error and spur)
 
