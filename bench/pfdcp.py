@@ -79,7 +79,7 @@ reltol 1e-3 read the charge a cycle 0.04 to 0.05 fC (1.5 to 1.9 ps at T = 0) off
 offset; reltol 3e-4 read within 0.004 fC (0.13 ps) of 1e-4, with no outlier, at 0.63 of its cost. The
 ripple run measures a voltage and runs at reltol 1e-3.
 
-Cost: the pump session simulates 7 x N_CYC + 3 + RIPPLE_START + RIPPLE_CYC = 35 cycles from 9 operating points, and
+Cost: the pump session simulates 8 x N_CYC + RIPPLE_START + RIPPLE_CYC = 36 cycles from 9 operating points, and
 two more for each point that takes a second Newton step;
 the oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (35 ns). CPU seconds of each session and of the whole run
 are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time); runs/pfdcp-bench.md has the
@@ -108,7 +108,7 @@ IUNIT = 4e-6                 # pump unit current (Icp = IUNIT x (8 + T))
 KV_STEP = 0.15               # Kvco from VMID -+ 0.15 V
 
 # --- pump session: offsets, schedule and checks -------------------------------------------------------
-N_CYC = 4                    # cycles a point: m at offset 0; c at e0; r1, r at s1 (the lock point: r1 only)
+N_CYC = 4                    # cycles a point: m at offset 0; c at e0; r1, r at s1
 E_MIN = 10e-12               # least |e0|: the secant's second point at least 10 ps from 0
 E_MAX = 120e-12              # largest |e0| and |s1| (beyond +-25 ps the row fails anyway)
 S_MAX = 120e-12
@@ -215,8 +215,8 @@ def pump_deck(vdd, points, ripple):
 
     Each point is one transient from its own operating point, paused twice at window bounds (in REF's and
     FB's low phase, where the PFD is idle) to move FB: offset 0 for cycle 0 (window m), the first
-    estimate e0 for cycle 1 (c), the secant's zero s1 for cycles 2 and 3 (r1, r; the ripple's lock point,
-    the last, stops after r1)."""
+    estimate e0 for cycle 1 (c), the secant's zero s1 for cycles 2 and 3 (r1, r), and further Newton
+    steps of two cycles each while the step exceeds LIN_PS (at most MAX_STEPS steps)."""
     lines = [
         "vdd vdd 0 {vdd}", "vpd pd 0 0",
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
@@ -263,9 +263,8 @@ def pump_deck(vdd, points, ripple):
         lines += [f"* point {n}: VCTRL = {vc:.4f} V, T = {trim}",
                   f"alter vhold dc = {vc:.6f}"]
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
-        last = ripple and n == len(points) - 1
         lines += [f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
-                  f"tran 1p {window(N_CYC - 2 if last else 2 * MAX_STEPS + 1)[1]:.6e} 0 {TMAX}"]
+                  f"tran 1p {window(2 * MAX_STEPS + 1)[1]:.6e} 0 {TMAX}"]
         if ripple and n == len(points) - 1:
             # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
             # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
@@ -291,8 +290,11 @@ def pump_deck(vdd, points, ripple):
                   "end",
                   "set s_s1 = \"$&s1\"", f"echo \"QW s{n} $&s1\""]
         lines += move_fb("s1") + ["resume"]
-        lines += meas(f"q{n}r1", 2) + ([] if last else meas(f"q{n}r", 3))
-        if not last:
+        lines += meas(f"q{n}r1", 2) + meas(f"q{n}r", 3)
+        # the best balance so far (the last s and its Newton step), updated by each further step
+        lines += [f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
+                  f"let sb = ($s_s1) - ($s_q{n}r) / sl", "set s_sb = \"$&sb\""]
+        if True:
             # further Newton steps while the last exceeds LIN_PS: FB to s_k = s_(k-1) + step, two more cycles
             # each, up to MAX_STEPS steps in all (the if blocks nest: a step is taken only after the one before)
             prev_s, prev_r = f"$s_s1", f"$s_q{n}r"
@@ -305,15 +307,15 @@ def pump_deck(vdd, points, ripple):
                           ind + f"  echo \"QW s{k}_{n} $&s{k}\""]
                 lines += [ind + "  " + x for x in move_fb(f"s{k}")] + [ind + "  resume"]
                 lines += [ind + "  " + x for x in meas(f"q{n}r{k}a", 2 * k) + meas(f"q{n}r{k}", 2 * k + 1)]
+                lines += [ind + f"  let sb = ($s_s{k}) - ($s_q{n}r{k}) / sl", ind + "  set s_sb = \"$&sb\""]
                 prev_s, prev_r = f"$s_s{k}", f"$s_q{n}r{k}"
             for k in range(MAX_STEPS, 1, -1):
                 lines += ["  " * (k - 2) + "end"]
         lines += ["destroy all"]
         if ripple and n == len(points) - 1:
-            # the balance of this (the last) point: s1 and the residual's Newton step, laid on REF
+            # the balance of this (the last) point, after its Newton steps, laid on REF
             lines += [
-                f"let sl = (($s_q{n}c) - ($s_q{n}m)) / ($s_e0)",
-                f"let dbal = ($s_s1) - ($s_q{n}r1) / sl",
+                "let dbal = $s_sb",
                 f"let tdr = {T0 - EDGE / 2:.6e} + dbal",
                 f"alter @vref[pulse] = [ 0 {vdd} $&tdr {EDGE:.4e} {EDGE:.4e} {TPER / 2 - EDGE:.6e} {TPER:.6e} ]",
                 "echo \"QW dbal $&dbal\"",
@@ -341,7 +343,7 @@ def point_result(q, n, trim, tag):
     if miss:
         fail(f"{tag}: no value for {', '.join(miss)} (a failed measure)")
     qm, qc, qr1, e0, s1 = (q[x] for x in need)          # charges a cycle (C), offsets (s)
-    qr = q.get(f"q{n}r", qr1)                           # the lock point has r1 only
+    qr = q[f"q{n}r"] if f"q{n}r" in q else fail(f"{tag}: no value for q{n}r (a failed measure)")
     # the control section's arithmetic, again: a silent error there (ngspice leaves a failed `let`'s
     # vector as it was) fails the bench
     e_want = qm / (IUNIT * (8 + trim))
@@ -362,7 +364,7 @@ def point_result(q, n, trim, tag):
     for k in range(2, MAX_STEPS + 1):
         took = f"s{k}_{n}" in q
         near = abs(abs(last_corr) - LIN_PS * 1e-12) < 1e-3 * LIN_PS * 1e-12   # at the threshold, either is right
-        if f"q{n}r" in q and not near and took != (abs(last_corr) > LIN_PS * 1e-12):
+        if not near and took != (abs(last_corr) > LIN_PS * 1e-12):
             fail(f"{tag}: the deck's choice of Newton step {k} does not follow step {k - 1} "
                  f"({last_corr * 1e12:.3f} ps)")
         if not took:
