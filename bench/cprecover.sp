@@ -150,12 +150,13 @@ if rd[1] < idn_rail_pct
 end
 echo "iup_rail_pct = $&iup_rail_pct"
 echo "idn_rail_pct = $&idn_rail_pct"
-* ---- recovery from the rails: T = 0 (slowest) and T = 15 -------------------------------------------------
+* ---- recovery from the rails at T = 0, the slowest trim (T = 15 recovers in 0.4 to 0.8 us: runs/cp-spe2.md;
+* no longer run in CI, for its time, runs/ci-cost.md) ------------------------------------------------------
 * VCTRL rides I x R1 above C1 during each pulse and returns to C1's voltage between pulses, so the time at which
 * VCTRL is back at VDD/2 with the pump idle is the time at which C1 (xf.vz) crosses VDD/2.
-let rec = vector(4)
+let rec = vector(2)
 let r = 0
-while r < 4
+while r < 2
   if r = 0
     alterparam pup = 1
     alterparam vini = 0
@@ -166,31 +167,17 @@ while r < 4
     alterparam vini = $&vd
     alterparam tb = 0
   end
-  if r = 2
-    alterparam pup = 1
-    alterparam vini = 0
-    alterparam tb = 1
-  end
-  if r = 3
-    alterparam pup = 0
-    alterparam vini = $&vd
-    alterparam tb = 1
-  end
   reset
   * each run stops where C1 crosses VDD/2; the time limit only bounds a pump that does not recover
-  if r = 0 or r = 2
+  if r = 0
     stop when v(xf.vz) > $&const.vh
   else
     stop when v(xf.vz) < $&const.vh
   end
-  if r < 2
-    tran 100p 5u 0 400p
-  else
-    tran 100p 2u 0 400p
-  end
+  tran 100p 5u 0 400p
   delete all
-  * one measure name a run (trec0 .. trec3), so that a failed measure cannot carry an earlier run's value
-  if r = 0 or r = 2
+  * one measure name a run (trec0, trec1), so that a failed measure cannot carry an earlier run's value
+  if r = 0
     meas tran trec$&const.r when v(xf.vz)=$&const.vh rise=1
   else
     meas tran trec$&const.r when v(xf.vz)=$&const.vh fall=1
@@ -201,11 +188,7 @@ while r < 4
 end
 let recover_lo_us = 1e6*rec[0]
 let recover_hi_us = 1e6*rec[1]
-let recover_lo_t15_us = 1e6*rec[2]
-let recover_hi_t15_us = 1e6*rec[3]
 echo "recover_lo_us = $&recover_lo_us"
 echo "recover_hi_us = $&recover_hi_us"
-echo "recover_lo_t15_us = $&recover_lo_t15_us"
-echo "recover_hi_t15_us = $&recover_hi_t15_us"
 .endc
 .end
