@@ -440,3 +440,76 @@ takes up to three Newton steps (MAX_STEPS) and clamps e0 and s1 at 120 ps (was 8
 deck: 0.30 V, T = 0: e0 72.464, s1 96.362, one step 0.582, spe **96.944 ps**; 0.30 V, T = 15: e0 35.755, s1
 41.151, first step 4.249, second 0.563, spe 45.963 ps; the last two cycles within 0.15 ps. On the S-1 pump
 the static phase error at ss, 0.30 V, reaches about +97 ps under mismatch: the pump, not the bench.
+
+## 8. 2026-12-23 05:55 to 06:29 UTC: the pump of runs/cp-spe2.md ("f1") at 16 samples a corner (pre-run of CI run H)
+
+`signoff sim signoff/keelo.toml pfdcp --corner C --samples 16 -j 2` in a worktree of commit 89d14f2 with
+spice/cp.spice of f66a35c (run folders /work/wt13/build/f1_C, not committed), tt, ss and ff side by side
+(6 ngspice processes, with helpers' runs beside them: 6 to 11 processes on 8 cores). Stopped at 06:29 after
+14 samples a corner, to free the machine for CI run H. Five samples (tt 3; ss 3, 5, 11, 12) ended on the
+lock point's single Newton step (1.2 to 4.0 ps with e0 of 24.6 to 36.4 ps): that point then took one step
+only; from commit 9c7bb1c on it takes the same steps as the others, so these samples' spe points (computed
+before the lock point, to the digit the same in the new bench) are listed, and their spur figure is that
+of the old lock-point balance. Every other sample passed every check.
+
+spe at 0.30 V / VDD/2 / VDD - 0.30 V at T = 0, then T = 15 (ps); spe_mid (VDD/2, T = 5); spur (dBc); CPU of the
+sample (s); each measured by the bench in the run named:
+
+| sample | spe (six points) | spe_mid | spur | CPU | checks |
+|---|---|---|---|---|---|
+| tt 1 | 0.9 / 11.1 / -9.9 / -6.7 / 4.7 / -7.1 | 11.35 | -68.14 | 243 | pass |
+| tt 2 | -0.8 / 1.2 / -11.9 / -4.6 / 5.0 / -12.0 | -2.83 | -66.45 | 244 | pass |
+| tt 3 | -3.6 / 23.4 / 6.2 / -3.9 / 12.1 / 6.7 | 23.49 | -65.90 | 221 | lock point |
+| tt 4 | -1.1 / -20.6 / -2.2 / -2.6 / -4.4 / 0.6 | -1.27 | -68.25 | 192 | pass |
+| tt 5 | 9.5 / 28.3 / 4.2 / 6.0 / 21.5 / 6.7 | 20.13 | -66.93 | 234 | pass |
+| tt 6 | 11.6 / 3.0 / 12.9 / 1.5 / 13.5 / 7.4 | 2.52 | -68.83 | 219 | pass |
+| tt 7 | -12.7 / -26.9 / -22.3 / -16.4 / -16.2 / -22.6 | -15.34 | -71.20 | 248 | pass |
+| tt 8 | -1.3 / -1.2 / 8.1 / -8.0 / 0.9 / 7.0 | 4.05 | -66.75 | 226 | pass |
+| tt 9 | 21.0 / 25.5 / 1.7 / 11.2 / 27.2 / 4.8 | 17.18 | -67.55 | 274 | pass |
+| tt 10 | 15.4 / 13.7 / -6.9 / 8.1 / 12.9 / -1.1 | 5.26 | -67.58 | 239 | pass |
+| tt 11 | 8.3 / 20.1 / 5.4 / 8.7 / 34.1 / 6.2 | 22.43 | -66.11 | 310 | pass |
+| tt 12 | 17.3 / 31.6 / -2.1 / 4.3 / 12.0 / -4.6 | 19.71 | -66.97 | 284 | pass |
+| tt 13 | 4.7 / 3.7 / 5.1 / 5.8 / 23.1 / 1.2 | 6.60 | -68.68 | 246 | pass |
+| tt 14 | -6.3 / -18.1 / -4.4 / -2.5 / 4.8 / 1.8 | 1.18 | -68.51 | 231 | pass |
+| ss 1 | 4.5 / 18.7 / -17.6 / -3.5 / 9.7 / -11.0 | 17.44 | -65.05 | 232 | pass |
+| ss 2 | 4.5 / 15.5 / -16.5 / 2.7 / 17.1 / -14.7 | 10.29 | -65.47 | 239 | pass |
+| ss 3 | 1.8 / 51.2 / 9.7 / 3.0 / 27.4 / 10.4 | 45.88 | -63.69 | 231 | lock point |
+| ss 4 | -0.1 / -9.3 / -7.2 / 1.9 / 3.5 / -0.4 | 8.82 | -64.38 | 192 | pass |
+| ss 5 | 19.5 / 38.5 / 7.7 / 18.3 / 27.0 / 11.2 | 27.67 | -64.44 | 251 | lock point |
+| ss 6 | 16.3 / 10.5 / 16.9 / 8.4 / 26.5 / 11.3 | 7.97 | -69.29 | 213 | pass |
+| ss 7 | -13.1 / -39.7 / -35.2 / -15.0 / -16.5 / -32.2 | -20.61 | -66.04 | 225 | pass |
+| ss 8 | 0.4 / 4.5 / 6.2 / -5.3 / 8.1 / 6.7 | 6.92 | -66.83 | 221 | pass |
+| ss 9 | 31.6 / 38.0 / -3.2 / 21.1 / 43.9 / 2.3 | 32.47 | -64.69 | 304 | pass |
+| ss 10 | 25.3 / 29.2 / -12.6 / 18.2 / 29.0 / -0.8 | 19.27 | -65.72 | 263 | pass |
+| ss 11 | 15.6 / 30.8 / 6.5 / 20.8 / 45.7 / 8.2 | 33.25 | -66.37 | 302 | lock point |
+| ss 12 | 26.9 / 49.6 / -6.6 / 11.3 / 23.2 / -6.0 | 32.00 | -64.13 | 308 | lock point |
+| ss 13 | 10.0 / 9.8 / 6.2 / 18.8 / 37.8 / 2.4 | 12.12 | -66.31 | 252 | pass |
+| ss 14 | -4.6 / -23.9 / -7.5 / 3.3 / 7.7 / 1.7 | 5.00 | -68.98 | 222 | pass |
+| ff 1 | -4.6 / -1.5 / -9.2 / -10.9 / -4.3 / -6.8 | 0.42 | -69.16 | 245 | pass |
+| ff 2 | -7.6 / -7.9 / -12.3 / -11.1 / -4.8 / -12.1 | -9.39 | -68.37 | 251 | pass |
+| ff 3 | -9.6 / 0.3 / 1.3 / -9.8 / -1.3 / 2.2 | 2.46 | -68.63 | 193 | pass |
+| ff 4 | -6.5 / -20.1 / -4.2 / -8.6 / -9.5 / -1.9 | -8.09 | -69.32 | 201 | pass |
+| ff 5 | 2.4 / 12.8 / -0.4 / -1.5 / 10.5 / 2.3 | 7.77 | -68.77 | 219 | pass |
+| ff 6 | 3.9 / -1.6 / 6.8 / -4.6 / 0.7 / 2.7 | -2.30 | -70.53 | 207 | pass |
+| ff 7 | -14.8 / -18.1 / -16.7 / -18.8 / -16.3 / -18.0 | -13.68 | -70.84 | 240 | pass |
+| ff 8 | -5.1 / -6.1 / 4.6 / -11.3 / -6.0 / 3.8 | -2.68 | -71.01 | 231 | pass |
+| ff 9 | 11.2 / 12.1 / 0.2 / 3.3 / 10.4 / 2.9 | 4.62 | -68.97 | 239 | pass |
+| ff 10 | 6.4 / 3.4 / -6.6 / -0.3 / 1.6 / -3.1 | -2.76 | -68.95 | 232 | pass |
+| ff 11 | 1.1 / 6.7 / 1.4 / 0.2 / 15.3 / 2.5 | 8.02 | -68.21 | 277 | pass |
+| ff 12 | 8.4 / 11.5 / -2.3 / -2.3 / 0.9 / -5.8 | 6.73 | -68.54 | 286 | pass |
+| ff 13 | -1.6 / -0.8 / 1.6 / -2.7 / 8.3 / -1.8 | 0.33 | -69.60 | 236 | pass |
+| ff 14 | -10.6 / -12.0 / -6.0 / -8.2 / -0.4 / -0.9 | -3.50 | -70.09 | 252 | pass |
+
+Over the 14 samples: tt spe -26.9 to +34.1 ps (6 of 84 points beyond +-25), spe_mid mean 8.18 ps, sigma
+11.36 (mean +- 3 sigma -25.9 to +42.3); ss spe -39.7 to +51.2 (19 beyond), spe_mid mean 17.04, sigma 16.55
+(-32.6 to +66.7); ff spe -20.1 to +15.3 (none beyond), spe_mid mean -0.86, sigma 6.57 (-20.6 to +18.8);
+spur -63.7 dBc at worst (limit -45). CPU a sample 192 to 310 s, means 244 (tt), 247 (ss), 236 s (ff).
+
+Against the S-1 pump (section 7.3's run, the same seeds, old lock point): tt spe -44.7 to +18.1 ps over
+14 samples, spe_mid mean 0.8 ps, sigma 7.4 ps (scratch arithmetic on that run's printed values); ss to +97
+ps at 0.30 V. So f1 moved the window's ends (0.30 V, VDD - 0.30 V) in, and the middle out: its systematic
+part is +9.3 ps mid-window at ss with VDUM = VCTRL (runs/cp-spe2.md), and the spread at VDD/2 is larger
+(A2's offset grew to 5 to 9 mV there, runs/cp-spe2.md, not yet split). Within a sample the six points move
+together (tt 7 all negative, ss 9 all positive), so most of the spread is one common term a sample (an
+offset or skew that acts at every VCTRL and trim), not the window's edges. Which devices carry it is the
+next step (mismatch on one device group at a time, as runs/cp-spe2.md did for A1).
