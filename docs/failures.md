@@ -257,6 +257,12 @@ the run that showed them; runs/ holds the sweeps.
 - **ngspice has no `sgn()`, and a failed `let` keeps the vector's old value silently** (found in a scratch
   deck): the deck's estimate would have stayed unclipped. Fix: a sign from `(x ge 0)`, and Python redoes
   the deck's arithmetic (e0, s1) from the echoed charges and fails the bench where they differ.
+- **Static phase error under mismatch, on the f1 pump** (runs/pfdcp-bench.md, section 8; 14 samples a corner).
+  spe reaches -26.9 to +34.1 ps at tt and -39.7 to +51.2 ps at ss (limit +-25), within 20.1 ps at ff; the
+  spread at VDD/2, T = 5 is 11.4 ps (tt) and 16.6 ps (ss) one sigma, against 7.4 ps at tt on the S-1 pump,
+  so spe_3sigma, within the row at tt on the S-1 pump, is beyond it on f1. f1 was kept for the late charge
+  (pump_lag 3.93 to 1.51 % at ss) and the window's ends. Cause of the spread: one common term a sample
+  (the six points move together); not split by device yet. Open.
 
 ## divider (Larsson divide-by-P)
 

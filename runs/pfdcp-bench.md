@@ -448,7 +448,7 @@ spice/cp.spice of f66a35c (run folders /work/wt13/build/f1_C, not committed), tt
 (6 ngspice processes, with helpers' runs beside them: 6 to 11 processes on 8 cores). Stopped at 06:29 after
 14 samples a corner, to free the machine for CI run H. Five samples (tt 3; ss 3, 5, 11, 12) ended on the
 lock point's single Newton step (1.2 to 4.0 ps with e0 of 24.6 to 36.4 ps): that point then took one step
-only; from commit 9c7bb1c on it takes the same steps as the others, so these samples' spe points (computed
+only; from commit 8905fba on it takes the same steps as the others, so these samples' spe points (computed
 before the lock point, to the digit the same in the new bench) are listed, and their spur figure is that
 of the old lock-point balance. Every other sample passed every check.
 
@@ -506,8 +506,8 @@ Over the 14 samples: tt spe -26.9 to +34.1 ps (6 of 84 points beyond +-25), spe_
 spur -63.7 dBc at worst (limit -45). CPU a sample 192 to 310 s, means 244 (tt), 247 (ss), 236 s (ff).
 
 Against the S-1 pump (section 7.3's run, the same seeds, old lock point): tt spe -44.7 to +18.1 ps over
-14 samples, spe_mid mean 0.8 ps, sigma 7.4 ps (scratch arithmetic on that run's printed values); ss to +97
-ps at 0.30 V. So f1 moved the window's ends (0.30 V, VDD - 0.30 V) in, and the middle out: its systematic
+14 samples, spe_mid mean 0.76 ps, sigma 7.39 ps (mean +- 3 sigma -21.4 to +22.9, within the row; arithmetic on the values that run printed, read before its run folders were removed for the f1 run); ss to +97
+ps at 0.30 V. So f1 moved the window's ends (0.30 V, VDD - 0.30 V) in, and the middle out, and at tt it takes spe_3sigma from within the row (on the S-1 pump) to beyond it: its systematic
 part is +9.3 ps mid-window at ss with VDUM = VCTRL (runs/cp-spe2.md), and the spread at VDD/2 is larger
 (A2's offset grew to 5 to 9 mV there, runs/cp-spe2.md, not yet split). Within a sample the six points move
 together (tt 7 all negative, ss 9 all positive), so most of the spread is one common term a sample (an
