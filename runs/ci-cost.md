@@ -101,3 +101,39 @@ Before and after, CPU-minutes a corner (the helpers' side-by-side records on thi
 The pfdcp bench is not in run G (its samples fail their own checks; 4.1 to 5.3 CPU-minutes a sample, so its
 48 samples would add about 220 CPU-minutes: runs/pfdcp-bench.md). Faults 1 and 2 are not in it either (next
 issue); their benches now cost 3.8 (vco) and 8 to 9 (model) CPU-minutes a corner.
+
+## Run H (issue: the pump without memory, with the pfdcp bench in)
+
+`.ci/run` on a fresh clone of commit 2d9aa9e (the shared folder copied beside it, HOME empty, CI=true),
+2026-12-23 06:29:38 to 07:40:12 UTC: **70.6 minutes, 536 CPU-minutes** (`/usr/bin/time -v`: user 32027 s,
+system 146 s; .ci/run's own `times`: 533.8 and 2.4 minutes), exit 1. make check to the end 70 minutes;
+signoff's spec check 4160 s, its fault check 19 s (fault 3 caught). Verdict **SIGNOFF FAIL**: spec 36 of 44
+items passed; of the eight failing items, seven are on signoff/pending (spe, spe_3sigma, jitter, the three
+flow rows, pfd_bal_shift) and one is not: **model_match, 22.1 % at ss** (limit 20; 6.9 / 5.7 % at tt / ff),
+after the f1 pump (commit f66a35c). Nothing else ran on the machine during the run.
+
+CPU-minutes by bench, as .ci/run printed them (.ci/cpu_monitor.py), beside run G's:
+
+| bench | run G | run H | change |
+|---|---|---|---|
+| pfdcp | (not in) | 194.1 (48 samples, 144 processes) | new: 214 to 296 CPU-s a sample, means 244 / 256 / 233 s at tt / ss / ff |
+| loop | 107.4 | 117.3 | the same bench; the f1 pump |
+| pumpstep | 111.0 | 106.4 | reltol 1e-4 in both (3e-4 was tried and left: runs/cp-spe2.md) |
+| div | 27.7 | 27.9 | |
+| model | 26.6 | 24.7 | |
+| duty | 18.1 | 20.4 | |
+| cprecover | 21.6 | 14.9 | the T = 15 recovery runs (no row) no longer run; the T = 0 rows read as before |
+| vco | 12.6 | 11.9 | |
+| cml | 7.6 | 7.0 | |
+| pfd | (3) | 3.2 | |
+| cpclamp | (3) | 3.0 | |
+| sum of the table | 338.5 | 530.7 | |
+
+Order of the runs: signoff starts them in the order of the rows, so the loop's three corners and then the
+48 pfdcp samples took the first 8 slots (the pfdcp samples ran from the start to about 07:10), then duty,
+model, vco, div and the block benches, and the pumpstep's 18 points last (07:28 to 07:40).
+
+For the next issue (faults 1 and 2 back, the divider's two rows at -40 C, within 520 CPU-minutes): faults 1
+and 2 rerun the vco (12) and model (25) benches with and without the fault (about 37 more), the divider's
+rows about 15.5 more (runs/div-cold.md on branch i14d): about 590 CPU-minutes against 520. The large
+benches are pfdcp (194), loop (117) and pumpstep (106).
