@@ -41,14 +41,17 @@ sources, and the area report) is not built yet: this page is written by hand.
 | pfd | UP/DN width difference, 3 sigma (ps), before the input buffers | 4.7 | 6.3 | 4.4 | scratch, 32 / 48 / 16 samples (runs/pfd-mismatch.md) |
 | bias | IBCP / IBVCO / IBDRV (uA) | 20.0 / 50.0 / 100.1 | 16.9 / 42.4 / 84.7 | 23.6 / 59.1 / 118.2 | signoff sim bias (runs/bias-corners.md) |
 | cp | Icp at T = 0 and 15, UP / DN (uA), ideal 20 uA bias | 32.0 / 92.1 | 31.6 / 90.8 | 32.5 / 93.5 | signoff sim cprecover (runs/cp-benches.md) |
-| cp | Icp at T = 0 on the real bias (uA) | 31.9 | 26.7 | 38.1 | signoff sim cprecover (runs/cp-benches.md) |
+| cp | Icp at T = 0 on the real bias (uA) | 31.9 | 26.6 | 38.4 | signoff sim cprecover on the f1 pump (runs/cp-spe2.md) |
 | cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0 (ps) | -1.1 / +1.0 / +3.4 | +43.8 / +8.2 / 0.0 | -10.5 / -2.4 / -6.0 | scratch decks (runs/cp-spe.md) |
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
-| cp (S-1 pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 1.50 | 3.93 | 0.46 | CI run G (pumpstep) |
-| cp (S-1 pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0155 | 0.0296 | 0.0032 | CI run G (pumpstep) |
-| cp (S-1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | -17.8 / -19.8 | | | runs/pump-step.md |
+| cp (f1 pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 0.68 | 1.18 | 0.29 | CI run H (pumpstep; the S-1 pump in run G: 1.50 / 3.93 / 0.46) |
+| cp (f1 pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0021 | 0.0089 | 0.0049 | CI run H (pumpstep) |
+| cp (f1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | 2.0 / -2.3 | 5.6 / 3.6 | -3.6 / -8.0 | signoff sim pumpstep at reltol 3e-4 (runs/cp-spe2.md, section 3) |
+| cp + pfd (f1 pump) | static phase error under mismatch, six points, 16 samples (ps) | -26.9 to +34.1 | -39.7 to +51.2 | -20.1 to +15.3 | CI run H (pfdcp) |
+| cp + pfd (f1 pump) | static phase error at VDD/2, T = 5, mean +- 3 sigma (ps) | -24.4 to +39.9 | -30.2 to +63.4 | -20.3 to +17.8 | CI run H (pfdcp) |
+| cp + pfd + vco | reference spur at 8 GHz, worst of 16 samples (dBc) | -65.9 | -63.7 | -68.2 | CI run H (pfdcp) |
 
 ## The loop model at each corner (after the logic's calibration)
 

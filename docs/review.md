@@ -52,11 +52,11 @@ faults are the next issue's ("Calibration that fails safe"). Figures name their 
 
 | S | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
-| 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF (spice/cp.spice); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt, so the pump was the block the model missed (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | pump_lag met at tt (1.50 %) and ff (0.46 %), unmet at ss, 0.30 V, T = 15 (3.93 %; pending), every other point met; pump_drift met at every corner (runs/pump-step.md); model_match met through the loop bench: 2.37 / 15.49 / 7.49 % at tt / ss / ff (CI run G, was 47.5 / 52.4 / 31.7 in run C) |
-| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt: one ngspice session a sample, each point three transients from their own operating points (offsets 0, +30, -60 ps), the oscillator's Kvco from running-state presets; 4.1 to 5.3 CPU-minutes a sample (was 5 to 7 hours) | `pfdcp` bench, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | open: every sample run so far (two a corner) fails the bench's own linearity check (UP and DN slopes differ at the window's edges) and its settle checks at the integration's noise, so the bench is not in the configuration; printed spe reaches -27.8 ps at tt and -45.6 ps at ss under mismatch (runs/pfdcp-bench.md, section 6); pending |
+| 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF; then the late charge left at ss, 0.30 V, T = 15 (3.93 %) traced to the sinks in triode there (their gate-drain capacitance on ND turned VDUM's error into charge): sinks, sources and tails at four times W/L in the same area, A1's first-stage diodes 16u/1u, its output sink re-centred (spice/cp.spice; runs/pump-step.md, runs/cp-spe2.md); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | fixed for the pump: pump_lag and pump_drift met at every point and corner (CI run H: lag 0.68 / 1.18 / 0.29 %, drift 0.0021 / 0.0089 / 0.0049 fC at tt / ss / ff; run G on the S-1 pump 1.50 / 3.93 / 0.46 %); model_match met at tt and ff (6.9 / 5.7 %) but unmet at ss since the f1 pump (22.1 %, run H; 15.5 % in run G): the settling run at ss now runs about 20 % ahead of the model, pending |
+| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt for CI: one ngspice session a sample, one transient a point from its own operating point, paused at window bounds to move FB: the secant's two points on the balance's side of zero offset (the charge curve has a kink there), Newton steps at the answer until the last is under 1 ps, two cycles there agreeing within 0.5 ps; reltol 3e-4 with time points on the window bounds (reltol 1e-3 read the charge 1.5 to 1.9 ps off); 3.2 to 5.2 CPU-minutes a sample (runs/pfdcp-bench.md, sections 7 and 8) | `pfdcp` bench in signoff/keelo.toml, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | built and in CI (run H): spur met (-63.7 dBc at worst over 48 samples); spe (-26.9 to +34.1 ps at tt, -39.7 to +51.2 at ss) and spe_3sigma (-24.4 to +39.9 ps at tt, -30.2 to +63.4 at ss) unmet at tt and ss, met at ff: the pump's and PFD's mismatch, pending; 214 to 296 CPU-s a sample against 240 (pfdcp_cost, pending) |
 | 3 | Loss of the reference is never detected | not yet done (next issue) | logic bench case: REF stops while locked and comes back | open |
 | 4 | The reach check accepted targets the window cannot reach | not yet done (next issue) | logic bench cases bracketing band 0's and band 15's reach | open |
 | 5 | The logic bench could not fail on the logic's waits | not yet done (next issue) | a recorded scratch run in which a shortened wait fails the bench | open |
-| 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period at 2.3 GHz, runs/ci-cost-div.md), model 15 to 8 to 9 (runs/ci-cost-model.md), the loop's band search 16 to 4 runs; each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all four faults in; runs/ci-cost.md | partly done: faults 1 and 2 are still caught (fault 1 -198.8 % band_overlap, fault 2 1.27 MHz bandwidth, at tt) but come back into the configuration with the next issue; CI run G: 52.5 minutes and 342 CPU-minutes without pfdcp and faults 1 and 2 (runs/ci-cost.md) |
+| 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period at 2.3 GHz, runs/ci-cost-div.md), model 15 to 8 to 9 (runs/ci-cost-model.md), the loop's band search 16 to 4 runs; each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all four faults in; runs/ci-cost.md | partly done: CI run H with the pfdcp bench in took 70.6 minutes and 536 CPU-minutes (runs/ci-cost.md), within 75 minutes but over 520 CPU-minutes, without faults 1 and 2 (still caught when last run: -198.8 % band_overlap, 1.27 MHz bandwidth at tt); next issue |
 | 7 | model_match read a noisy trajectory | the settling run's REF as the main run's PWL with a breakpoint comb about each REF edge and chgtol 1e-16 (the scatter came from 50 ps steps across the edges); the comparison's final value is the balance before the step, for both trajectories | project row settle_scatter (loop.settle_scatter_ps <= 1 ps) | fixed: settle_scatter 0.004 / 0.021 / 0.002 ps at tt / ss / ff (CI run G) |
 | 8 | The divider's slowest corner is cold, and no row looked there | not yet done (next issue) | divider_margin at -40 and 125 C; a row for every word at 2.3 GHz at ss and -40 C | open |
