@@ -211,3 +211,22 @@ Icp 81.77 uA, zq -6.40 ps, against section 4's 0.0296 fC and 3.93 % at reltol 1e
 The split deck at reltol 1e-4 through signoff at ss (`signoff sim build/lead/keelo.toml pumpstep --corner ss
 --at pt=1 --out build/lead/ps_ss1r`, 00:59 to 01:06 UTC): drift_lo_t15_fc 0.029603, lag_lo_t15_pct 3.9254,
 as section 4's six-point run (0.0296 fC, 3.93 %). One point takes about 7 minutes at ss on the loaded machine.
+
+## 7. A 178 ps lead step at ss, VDD/2, T = 0: is the pump linear for the loop's large steps? (lead, 2026-12-23 07:45 to 07:50 UTC)
+
+Question from CI run H (model_match 22.1 % at ss on the f1 pump: the settling run's response to the 200 ps
+step runs about 20 % ahead of the model's). Scratch copy of bench/pumpstep.sp (build/pfd2/ps2/ps178.sp, not
+committed) with lead = 178 ps (the first pulse after the loop bench's 200 ps step, from its balance of about
++21 ps at ss) and NPRE = 24, NPOST = 16, reltol 1e-4, through a scratch configuration (signoff/keelo.toml
+plus the bench), `signoff sim build/pfd2/ps2/keelo.toml ps178 --corner ss --at pt=2`, on the f1 pump
+(commit a50a6e8) and, in a worktree of 6a528a1, on the S-1 pump:
+
+| pump | Icp from the 178 ps step (uA) | lag (%) | first cycles after the step, share of the final change | zq (ps) |
+|---|---|---|---|---|
+| f1 | 26.914 (20 ps step: 27.50 at reltol 3e-4, runs/cp-spe2.md) | 0.185 | 0.9966 0.9975 0.9979 0.9981 0.9985 ... 1.0000 | 12.71 |
+| S-1 | 26.763 (20 ps step: 27.13, section 4) | 0.146 | 0.9958 0.9975 0.9982 0.9985 0.9988 ... 1.0000 | 4.52 |
+
+At this point both pumps deliver a 178 ps step's charge linearly (within 2 % of the 20 ps step's gain)
+and at once (99.7 % in the first cycle): the pump's large-step response does not explain the settling run's
+faster response at ss. Not run: the loop's own operating point (VCTRL 0.57 V, T = 4 at ss), and the PFD and
+filter at large steps. Open (signoff/pending, model_match).
