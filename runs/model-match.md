@@ -267,3 +267,24 @@ committed tree), the three corners side by side, plus two helpers' runs and the 
 model_match (<= 20 %) is met at every corner through the bench: attempt 3 of section 4, now a bench
 figure. At ss the undershoot's time (0.351 against 0.296 us, 18.5 %) sets the figure. The transistor main
 runs' figures are in the README (CI run G repeats them).
+
+## 7. CI run H on the f1 pump (commit f66a35c): model_match unmet at ss
+
+CI run H (runs/ci-cost.md): model_err_pct 6.859 / 22.1 / 5.662 % at tt / ss / ff (run G on the S-1 pump:
+2.37 / 15.49 / 7.49). The loop bench's own figures at ss (run H's run folder, not kept):
+
+| | undershoot | its time | within 5 % | zero crossing after the step |
+|---|---|---|---|---|
+| settling run | 10.70 % | 0.243 us | 0.691 us | about 0.118 us |
+| model | 11.06 % | 0.296 us | 0.728 us | about 0.154 us |
+| (run G, S-1 pump: settling run) | 10.61 % | 0.351 us | 0.751 us | |
+
+The settling run's trajectory at ss (REF - FB a cycle, from settle_traj.csv): balance 21.3 ps before the
+step, -178.7 ps after it, top 42.11 ps at 0.244 us, within 0.6 ps (0.3 % of the step) of that from 0.22 to
+0.29 us. The model's top is 20.94 ps above its balance at 0.29 to 0.30 us. So the peak's time carries the
+figure, on a flat top; but the whole response at ss runs ahead of the model's (the zero crossing 23 % earlier),
+which the top's flatness does not explain. lock_err_ps at ss rose from 12.91 (run G) to 22.47 ps (limit 25):
+the balance of the f1 pump at ss sits at +21 ps.
+
+Tested so far: the pump's answer to a 178 ps lead step at ss, VDD/2, T = 0 is linear and prompt on both
+pumps (runs/pump-step.md section 7), so a large-signal gain of the pump's charge is not the cause.
