@@ -88,45 +88,20 @@ delay 174 / 248 / 129 ps; clamp levels within 1 mV of their ladder values at tt.
 DR-2 asks of the V/R reference.
 
 The model against the transistors on the same 200 ps step (DR-8; the loop bench's comparison with its
-settling run): docs/model_step.png, CI run G at tt. model_err_pct 2.37 / 15.49 / 7.49 % at tt / ss / ff
-(CI run G), met; it was 47.5 / 52.4 / 31.7 % (run C) before the pump's memory (design review, S-1) and the
-settling run's numerics (S-7) were fixed (runs/model-match.md). Run G's model bench on the S-1 pump:
-bandwidth 3.20 / 3.76 / 3.82 MHz and peaking 1.21 / 1.00 / 1.43 dB at the worst target (the table above is
-run M, on the pump before it).
+settling run): docs/model_step.png, CI run G at tt (the S-1 pump). model_err_pct 6.86 / 22.10 / 5.66 % at
+tt / ss / ff in CI run H on the f1 pump: unmet at ss (the settling run runs about 20 % ahead of the model
+there; runs/model-match.md section 7); 2.37 / 15.49 / 7.49 % in run G on the S-1 pump, and 47.5 / 52.4 /
+31.7 % (run C) before the pump's memory (design review, S-1) and the settling run's numerics (S-7) were
+fixed. Run H's model bench on the f1 pump: bandwidth 3.23 / 3.76 / 3.83 MHz and peaking 1.20 / 1.00 /
+1.41 dB at the worst target (the table above is run M, on an earlier pump).
 
-The logic's trim constant K_TRIM is the plan's 351 (13 x 27): on the measured blocks it lands T = 5 to 7
-and the bandwidth at 3.2 to 3.8 MHz at every corner and target, so it is kept.
-
-## Power at tt (mW)
-
-| Block | Plan | Measured | Run |
-|---|---|---|---|
-| vco | 3.0 | 3.2 | signoff sim vco (2.64 mA) |
-| cml chain (A, B, clkdrv, cml2cmos) | 14.4 + 0.31 | 18.47 (clkdrv 14.12, B 1.15) | signoff sim cml --samples 0 (runs/cml-corners.md) |
-| divider + pfd | 1.3 | 0.37 + 0.38 | signoff sim div, pfd |
-| cp, amplifiers, clamp, bias | 1.0 | 0.21 to 0.27 + 0.06 | scratch (runs/cp-scratch.md), signoff sim bias |
-| whole loop, in lock | 20.5 | see the README (loop.power_mw) | signoff run, loop bench |
-
-The driver is over its plan by 4.8 mW (docs/failures.md, CML chain): the total stays inside the
-specification's 36 mW.
-
-## Departures from the plan, with their reasons
-
-- PFD: hand-drawn edge-set latches in place of the kit flip-flop, the plan's own fallback: the kit
-  flip-flop gave 43 ps of UP/DN mismatch at 3 sigma at ss against the 10 ps of DR-4.
-- cmldiv2 B runs at 0.83 mA with larger loads (instance settings rl=8.4u wref=1.2u), not 1.5 mA: an
-  injection-locked divider's band sits near twice its free-running frequency, and B must divide 3.63 to
-  4.36 GHz on the real bias at every corner (design review of the first landing, L-6).
-- clkdrv: 128 ohm output loads at 7.6 mA and stronger pre-drivers, so that the swing holds 400 mVppd at ss
-  on the real bias (85 uA of IBDRV there).
-- vco: the tail gate's filter resistor is gone and the varactor taps are 9.4 kohm (49 kohm divider), so
-  that the oscillator settles in tens of ns (L-4); the estimated cost is more tail-gate and supply noise
-  above the loop bandwidth (docs/failures.md, vco), to be weighed by the jitter budget.
 - Loop filter C2 is 0.05 pF: the pump's own 0.4 to 0.45 pF on VCTRL makes up the plan's 0.5 pF.
 - Clamp levels are fractions of VDD (3/8, 4/8, 5/8), that is VMID -+ 0.15 V at 1.2 V.
 - The pump takes IBCP = 20 uA and makes its 4 uA unit and its amplifiers' bias from it.
 - The pump's dummy follower A1 drives 384 uA (tails 16 uA) and A2's Cc is 1 pF, so that no node in the
-  charge path is slow (design review, S-1): +0.43 mW at tt; power in lock 23.01 mW at tt (CI run G).
+  charge path is slow (design review, S-1): +0.43 mW at tt; the pump's sinks, sources and tails run at four
+  times W/L in the same area (f1), out of triode at the window's edges: +0.04 mW; power in lock 23.05 mW at
+  tt (CI run H).
 
 ## Not yet measured
 
