@@ -288,3 +288,20 @@ the balance of the f1 pump at ss sits at +21 ps.
 
 Tested so far: the pump's answer to a 178 ps lead step at ss, VDD/2, T = 0 is linear and prompt on both
 pumps (runs/pump-step.md section 7), so a large-signal gain of the pump's charge is not the cause.
+
+Which part of the f1 change moves it (lead, 2026-12-23 07:53 to 08:15 UTC): the loop bench at ss, `signoff sim
+signoff/keelo.toml loop --corner ss --out build/V_ss` in scratch worktrees of main (/work/wtv, /work/wtv2, not
+committed) with spice/cp.spice varied from f1 (f66a35c), side by side, nothing else on the machine:
+
+| variant | settling run: undershoot / its time / within 5 % | model | model_err_pct | settle_lock_err_ps |
+|---|---|---|---|---|
+| f1 (CI run H) | 10.70 % / 0.243 us / 0.691 us | 11.06 % / 0.296 / 0.728 | 22.1 | 23.5 |
+| va1: f1 with A1's first stage as on the S-1 pump (diodes, mirrors and output sources 8u/2u, output sink 16u) | 11.17 % / 0.235 / 0.679 | 11.09 % / 0.296 / 0.728 | 26.26 | 16.1 |
+| vb: f1 with the PMOS current devices as on the S-1 pump (UP units, VBPF diodes, replica, tails, A1's and A3's output sources back at l = 4u, W/L 0.8 and 1) | 10.79 % / 0.339 / 0.731 | 11.08 % / 0.300 / 0.732 | **11.32** | 22.1 |
+
+So the settling run's faster response at ss comes with the PMOS current devices at l = 2u (f1's "p2" step,
+which the helper took for the UP sources' triode at VDD - 0.30 V, a fifth of the sinks' effect at 0.30 V:
+runs/cp-spe2.md section 1), not with A1. Why a shorter PMOS source speeds the loop's step response at ss
+was not looked at (its drain capacitance on PU doubles with W; the charge it shares at each turn-on is a
+suspect). vb was not run through the pump benches (pump_lag, pump_drift, cprecover, cpclamp) or pfdcp: the
+next step is to run them on vb and, if the late charge holds, to take vb.
