@@ -378,11 +378,13 @@ the run that showed them; runs/ holds the sweeps.
 - **model_match unmet at ss again after the f1 pump (CI run H: 22.1 %, 6.9 / 5.7 % at tt / ff).** The
   settling run's undershoot keeps its size (10.70 % against the model's 11.06) but peaks at 0.243 us against
   0.296 us, and the whole response runs about 20 % ahead of the model's (zero crossing 0.118 against 0.154
-  us); on the S-1 pump it peaked later than the model (0.351 us, run G 15.5 %). Suspects, not yet tested:
-  the f1 pump's first cycle after a large phase step carries more charge than the steady state at ss
-  (runs/pfdcp-bench.md section 7.3), which the model's DC pump lacks; and the flat top of the settling
-  run's undershoot (within 0.3 % of the step from 0.22 to 0.29 us) makes the peak's time ill-conditioned.
-  Open (signoff/pending).
+  us); on the S-1 pump it peaked later than the model (0.351 us, run G 15.5 %). Not the pump's large-step
+  charge: a 178 ps lead step at ss, VDD/2, T = 0 is linear and prompt on both pumps (runs/pump-step.md
+  section 7). Scratch loop runs at ss (runs/model-match.md section 7): with f1's PMOS current devices back
+  at l = 4u the figure is 11.3 %; with A1's first stage back, 26.3 %. So the PMOS sources' shorter length
+  moves the settling run; why is not known yet, and that variant is not yet through the pump benches. The
+  settling run's flat top (within 0.3 % of the step from 0.22 to 0.29 us) also makes the peak's time
+  ill-conditioned. Open (signoff/pending).
 - **With the S-1 pump the bench stopped in its pre runs** ("did not start settled ... VCTRL 0.62 mV off VZ",
   tt). Cause (scratch probes of the pre run's deck at tt): the deck's operating point has VCTRL dvc below
   where it lands after the varactors' start-up jump, and the pump's follower A1 (now 384 uA out) chased that
