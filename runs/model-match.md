@@ -305,3 +305,19 @@ runs/cp-spe2.md section 1), not with A1. Why a shorter PMOS source speeds the lo
 was not looked at (its drain capacitance on PU doubles with W; the charge it shares at each turn-on is a
 suspect). vb was not run through the pump benches (pump_lag, pump_drift, cprecover, cpclamp) or pfdcp: the
 next step is to run them on vb and, if the late charge holds, to take vb.
+
+vb through the pump's benches at ss (`signoff sim signoff/keelo.toml pumpstep --corner ss --at
+pt=0,1,2,3,4,5 -j 6`, cprecover, cpclamp, in /work/wtv2; 08:17 to 08:24 UTC, beside the two variant loop
+runs' last minutes):
+
+| figure | f1 at ss (CI run H) | vb at ss |
+|---|---|---|
+| lag_pct by point: 0.30 V T = 0 / T = 15, VDD/2 T = 0 / T = 15, VDD - 0.30 V T = 0 / T = 15 | worst 1.18 (0.30 V, T = 15) | 0.32 / 0.96 / 0.12 / 0.45 / 0.73 / **1.74** |
+| pump_drift (fC), worst | 0.0089 | 0.0085 |
+| pump_rail_up / pump_rail_dn (%) | 83.1 / 110.0 | 79.7 / 110.0 |
+| pump_recover_lo / hi (us) | 1.84 / 1.82 | 1.84 / 1.81 |
+| clamp_mid / lo / hi (mV), clamp_settle (us) | 2.05 / 2.09 / 2.31, 0.90 | 1.99 / 1.94 / 2.40, 1.06 |
+
+Every one of these rows holds on vb at ss; the late charge at VDD - 0.30 V, T = 15 (the UP sources' side) is
+back up to 1.74 % against 2. Not run on vb: tt and ff, pfdcp, the loop at tt and ff, and the main
+transistor run's figures of the ss loop run (lock_err, ratio) were not read before this record.
