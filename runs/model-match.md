@@ -319,5 +319,6 @@ runs' last minutes):
 | clamp_mid / lo / hi (mV), clamp_settle (us) | 2.05 / 2.09 / 2.31, 0.90 | 1.99 / 1.94 / 2.40, 1.06 |
 
 Every one of these rows holds on vb at ss; the late charge at VDD - 0.30 V, T = 15 (the UP sources' side) is
-back up to 1.74 % against 2. Not run on vb: tt and ff, pfdcp, the loop at tt and ff, and the main
-transistor run's figures of the ss loop run (lock_err, ratio) were not read before this record.
+back up to 1.74 % against 2. The ss loop runs' transistor main runs: va1 lock_err 15.04 ps, ratio
+31.99915, power 17.74 mW, sign 1; vb lock_err 20.85 ps, ratio 31.99931, power 17.72 mW, sign 1 (f1 in run H:
+22.47 ps, 31.99895, 17.75 mW). Not run on vb: tt and ff, pfdcp, the loop at tt and ff.
