@@ -245,7 +245,6 @@ def pump_deck(vdd, points, ripple):
         f"stop when time = {window(1)[1]:.6e}",
         *(f"stop when time = {window(2 * k - 1)[1]:.6e}" for k in range(2, MAX_STEPS + 1)),
     ]
-    tstop = window(N_CYC - 1)[1]
 
     def meas(name, k):
         a, b = window(k)
