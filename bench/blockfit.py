@@ -103,28 +103,36 @@ class Corner:
                         f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
         env = dict(os.environ, OMP_NUM_THREADS="1")
         start = time.time()
-        with open(self.dir / f"{name}.log", "w+") as out:
+        # stdout and stderr go to files of their own: in one pipe, ngspice's unbuffered notes on stderr ("Note:
+        # Starting dynamic gmin stepping") landed inside a buffered printed value and cut it short
+        # (a_fr1 = 3.12702912Note: ..., read as 3.127 S; runs/model-match.md section 8)
+        with open(self.dir / f"{name}.log", "w+") as out, open(self.dir / f"{name}.err", "w+") as err:
             proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
-                                    stderr=subprocess.STDOUT, text=True, env=env)
+                                    stderr=err, text=True, env=env)
             _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time
             proc.returncode = os.waitstatus_to_exitcode(status)
             out.seek(0)
             log = out.read()
+            err.seek(0)
+            errlog = err.read()
         cpu = usage.ru_utime + usage.ru_stime
         with self.lock:
             self.cpu[name] = cpu
         print(f"blockfit: {name} ran in {time.time() - start:.0f} s ({cpu:.0f} s CPU)", flush=True)
-        bad = BAD_LINE.search(log)
+        both = log + "\n" + errlog
+        bad = BAD_LINE.search(both)
         if proc.returncode != 0 or bad:
             what = bad.group(0).strip() if bad else f"exit code {proc.returncode}"
-            line = next((ln for ln in log.splitlines() if bad and bad.group(0) in ln), what)
+            line = next((ln for ln in both.splitlines() if bad and bad.group(0) in ln), what)
             raise RuntimeError(f"blockfit: ngspice failed in {name} ({self.dir / (name + '.log')}): {line.strip()}")
         return log
 
     @staticmethod
     def values(log):
         out = {}
-        for m in re.finditer(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)", log):
+        # a value ends its line or comes before a measure's own "from=", "at=", "targ=": a line cut by other
+        # output is not read (need() then fails)
+        for m in re.finditer(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*([-+0-9.eE]+)(?=\s*$|\s+[a-z]+=)", log):
             try:
                 out[m[1].lower()] = float(m[2])
             except ValueError:

@@ -126,15 +126,19 @@ def ngspice(name, body):
     deck = DIR / f"{name}.sp"
     deck.write_text(f"* keelo loop bench: {name}\n.include \"{HEADER}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
     start = time.time()
-    with open(DIR / f"{name}.log", "w+") as out:
-        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=DIR, stdout=out, stderr=subprocess.STDOUT, text=True)
+    # stdout and stderr to files of their own: in one pipe ngspice's unbuffered notes on stderr can land inside
+    # a buffered printed value (found in blockfit: runs/model-match.md section 8)
+    with open(DIR / f"{name}.log", "w+") as out, open(DIR / f"{name}.err", "w+") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=DIR, stdout=out, stderr=err, text=True)
         _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time, whatever the machine's load
         returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
         log = out.read()
+        err.seek(0)
+        errlog = err.read()
     print(f"run_{name}_s = {time.time() - start:.1f}")
     print(f"run_{name}_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    bad = [line for line in log.splitlines()
+    bad = [line for line in (log + "\n" + errlog).splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Transient op started", line)]
     if returncode != 0 or bad:
         fail(f"ngspice failed in {name}: {(bad or ['exit code %d' % returncode])[0].strip()}")

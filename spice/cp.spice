@@ -6,11 +6,14 @@
 * and A2 railed, UP still gives >= 80 % of Icp (second review, case 2). DN sinks are plain mirrors.
 * Sizes for matching: an 8-unit NMOS sink is 512 um2 and an 8-unit PMOS source 128 um2, so main against
 * replica is <= 1 % (UP and DN together) at 3 sigma with the kit's Pelgrom figures (3.9 / 2.2 mV um).
-* Unit shapes for headroom: the DN sink unit is 8u/8u and the UP unit 6.4u/2u + 1.6u/2u (the same areas as the
-* earlier 4u/16u and 3.2u/4u + 0.8u/4u, W/L four times), so the sinks stay saturated at VCTRL = 0.30 V and the
-* sources at VDD - 0.30 V at ss. In triode (the earlier shapes, ss: sink VDS 0.27 V against Vdsat 0.34 V) the
-* sink's gate-drain capacitance joined ND (0.96 pF for 8 units against 18 fF now), so each switching moved
-* 0.8 fC a mV of VDUM - VCTRL at T = 15, against 0.21 fC now (runs/cp-spe2.md).
+* Unit shapes: the DN sink unit is 8u/8u (W/L 1; the same area as the earlier 4u/16u, W/L four times), so the
+* sinks stay saturated at VCTRL = 0.30 V at ss. In triode (the earlier shape, ss: sink VDS 0.27 V against Vdsat
+* 0.34 V) the sink's gate-drain capacitance joined ND (0.96 pF for 8 units against 18 fF now), so each switching
+* moved 0.8 fC a mV of VDUM - VCTRL at T = 15, against 0.21 fC now (runs/cp-spe2.md). The UP unit stays
+* 3.2u/4u + 0.8u/4u (W/L 0.8), and every PMOS mirror and tail with it: at four times W/L (6.4u/2u + 1.6u/2u) the
+* loop's step response at ss ran about 20 % ahead of the model's (model_match 22.1 %, against 11.3 % at l = 4u;
+* runs/model-match.md section 7). At l = 4u the sources at VDD - 0.30 V, ss, T = 15 leave 1.74 % of a step's
+* charge late (row pump_lag, at most 2 %; at l = 2u the worst point was 1.18 %, at 0.30 V).
 .subckt cp UP UPB DN DNB VCTRL IBIAS T0 T1 T2 T3 EN CLAMP CSEL0 CSEL1 VDD VSS
 
 *** Bias: VBN (NMOS unit gate), VBPF (PMOS unit gate) -------------------------------------------------
@@ -18,8 +21,8 @@
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=8.34u l=8u ng=2 m=5 $ the DN sink unit, 4 % wider: at l = 8u the sinks at VDD/2 (VDS 0.5 V against the diode's 0.34 V) carry 4 % more, so Icp stays 4 uA a unit at tt
 * 8 uA into a PMOS diode made of two units of the UP source (fixed + adjust parts in parallel)
 xmb1 VBPF IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ 2 sink units = 8 uA
-xmb2 VBPF VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=2 $ fixed part of 2 UP units
-xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=2 $ adjust part of 2 UP units: VBPA = VBPF is nominal
+xmb2 VBPF VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part of 2 UP units
+xmb3 VBPF VBPF VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part of 2 UP units: VBPA = VBPF is nominal
 xcbpf VBPF VDD cap_cmim w=12u l=12u $ 0.2 pF: holds VBPF against gate kick from the switching drains
 
 *** Logic: enable gating of the steering switches, trim and clamp decoding ------------------------------
@@ -161,9 +164,11 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 * (static): on, the gates take VBPF, VBPA and the IBIAS
 * diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
 * at either end of the window; minimum length for the least channel charge.
+* Under mismatch these minimum switches' NMOS halves set most of the spread of spe at mid-window (about 0.1 V of
+* overdrive there; runs/spe-split.md): spe and spe_3sigma are not met yet.
 * always-on 8-unit leg
-xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 3.2 keeps it saturated at VDD - 0.30 V (ss)
-xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 0.8 (header)
+xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2 (sigma(Vt) 0.17 mV); W/L 1 keeps it saturated at 0.30 V (ss: Vdsat 0.22 V)
 xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
 xuo8p PU8 NAUP8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
@@ -174,8 +179,8 @@ xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
 xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 * T0 leg, 1 unit
-xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=1 $ fixed part, 3.2 uA
-xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
+xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
+xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
 xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=1 $ DN sink, 4 uA
 xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
 xuo0p PU0 NAUP0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
@@ -195,8 +200,8 @@ xgn0n IBIAS T0 GN0 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn0p IBIAS T0B GN0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T1 leg, 2 units
-xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=2 $ fixed part, 6.4 uA
-xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
+xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
+xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
 xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ DN sink, 8 uA
 xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
 xuo1p PU1 NAUP1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
@@ -216,8 +221,8 @@ xgn1n IBIAS T1 GN1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn1p IBIAS T1B GN1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T2 leg, 4 units
-xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=4 $ fixed part, 12.8 uA
-xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
+xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
+xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
 xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=4 $ DN sink, 16 uA
 xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
 xuo2p PU2 NAUP2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
@@ -237,8 +242,8 @@ xgn2n IBIAS T2 GN2 VSS sg13_lv_nmos w=0.5u l=0.13u
 xgn2p IBIAS T2B GN2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 * T3 leg, 8 units
-xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ fixed part, 25.6 uA
-xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
+xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
+xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA
 xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
 xuo3p PU3 NAUP3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
@@ -261,8 +266,8 @@ xcdum VDUM VSS cap_cmim w=25.8u l=25.8u $ 1 pF: holds VDUM through a 1 ns pulse 
 
 *** Replica branch: a copy of the always-on leg, UP into DN through always-on gates of the same size, so it
 * sees the same switch drops; A2 holds its node VREP at VCTRL by VBPA, and the main legs share VBPA.
-xrpf RP VBPF VDD VDD sg13_lv_pmos w=6.4u l=2u ng=2 m=8 $ copy of the always-on UP leg
-xrpa RP VBPA VDD VDD sg13_lv_pmos w=1.6u l=2u ng=2 m=8
+xrpf RP VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ copy of the always-on UP leg
+xrpa RP VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8
 xrsp_n RP VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ same gates as the leg's steering gates
 xrsp_p RP VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xrsn_n RN VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8
@@ -275,7 +280,7 @@ xrnd RN IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ copy of the always-on DN
 * A2: current-matching amplifier, VREP (+) against VCTRL (-), drives VBPA; single stage, Miller-compensated across
 * the adjust devices (VBPA to VREP): the replica is the second stage
 xa2tn A2TN IBIAS VSS VSS sg13_lv_nmos w=4u l=8u m=1 $ NMOS tail, 2 uA (half a sink unit): low gm keeps Cc small
-xa2tp A2TP VBPF VDD VDD sg13_lv_pmos w=4u l=2u m=1 $ PMOS tail, 2 uA
+xa2tp A2TP VBPF VDD VDD sg13_lv_pmos w=2u l=4u m=1 $ PMOS tail, 2 uA
 xa2na A2PA VCTRL A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, - input (small: its gate is on VCTRL; 2 mV of offset moves the match by < 0.1 %)
 xa2nb A2PB VREP A2TN VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, + input
 xa2pa A2NA VCTRL A2TP VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, - input
@@ -317,7 +322,7 @@ xa2rz A2Z VREP VSS rppd w=1u l=115u b=0 $ 30 kohm nulls the right-half-plane zer
 * A1's systematic offset at +0.4 to +3.4 mV at 0.30 V, -0.1 to +1.9 mV mid-window and +0.8 to +1.0 mV at
 * VDD - 0.30 V (ff to ss), where the zero-lead charge at VDUM = VCTRL is most negative (runs/cp-spe2.md).
 xa1tn A1TN IBIAS VSS VSS sg13_lv_nmos w=8u l=8u m=4 $ NMOS tail, 16 uA (4 sink units): 4 times the input pairs' gm, for the crossover
-xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=4 $ PMOS tail, 16 uA (the UP unit's W/L)
+xa1tp A1TP VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=4 $ PMOS tail, 16 uA
 xa1na A1PA VCTRL A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) 0.7 mV; larger would load VCTRL, where its gates sit)
 xa1nb A1PB VDUM A1TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
 xa1pa A1NA VCTRL A1TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
@@ -335,7 +340,7 @@ xa1oq A1X A1PC VDD VDD sg13_lv_pmos w=16u l=1u
 xa1on A1X A1NB VSS VSS sg13_lv_nmos w=18u l=4u $ output sinks: j(+) and i(-); j(+) 18u against its 16u diode re-centres the offset (see above)
 xa1oo A1X A1NC VSS VSS sg13_lv_nmos w=16u l=4u
 xa1cs VDUM A1X VSS VSS sg13_lv_nmos w=4u l=0.5u m=32 $ output sink, 384 uA at 12 uA a 4u/0.5u finger: gm about 3 mS (1/gm 350 ohm), the output impedance that the dummy's current steps see
-xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=96 $ output source, 384 uA: 96 units of 4 uA on VBPF, the UP units' own length, so the level of A1X holds over corners
+xa1ld VDUM VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=96 $ output source, 384 uA: 96 units of 4 uA on VBPF, the UP units' own length, so the level of A1X holds over corners
 xa1cc A1X A1Z cap_cmim w=44.7u l=44.7u $ Cc = 3 pF Miller: no peaking at any corner (2 pF peaks by 2.8 dB at ff)
 xa1rz A1Z VDUM VSS rppd w=1u l=1u b=0 $ about 300 ohm, 1/gm of the output sink (nulls the right-half-plane zero)
 
@@ -361,7 +366,7 @@ xcref VREF VSS cap_cmim w=8u l=8u $ 0.1 pF against kick-back from the buffer inp
 * closes with the clamp, so that Cc is not on VCTRL in lock. Off (CLAMP = 0): tails cut, output gate to VSS,
 * source cut; what is left on VCTRL is the off devices' leakage.
 xa3tn A3TNS IBIAS VSS VSS sg13_lv_nmos w=8u l=8u m=1 $ NMOS tail, 4 uA (a sink unit)
-xa3tp A3TPS VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=1 $ PMOS tail, 4 uA (the UP unit's W/L)
+xa3tp A3TPS VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=1 $ PMOS tail, 4 uA
 xa3na A3PA VREF A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, - input (32 um2: sigma(Vos) < 0.7 mV, for the +-5 mV level)
 xa3nb A3PB VCTRL A3TN VSS sg13_lv_nmos w=16u l=2u $ NMOS pair, + input
 xa3pa A3NA VREF A3TP VDD sg13_lv_pmos w=16u l=2u $ PMOS pair, - input
@@ -381,7 +386,7 @@ xa3oo A3X A3NC VSS VSS sg13_lv_nmos w=4u l=4u
 xa3sn A3TN CLAMP A3TNS VSS sg13_lv_nmos w=2u l=0.13u $ tail switch
 xa3sp A3TP CLB A3TPS VDD sg13_lv_pmos w=4u l=0.13u $ tail switch
 xa3cs VCTRL A3X VSS VSS sg13_lv_nmos w=4u l=4u m=2 $ output sink: its gate 0.1 V above the OTA's NMOS diodes, so that the first stage's PMOS and NMOS output devices err equally and oppositely (as A1)
-xa3ld A3K VBPF VDD VDD sg13_lv_pmos w=8u l=2u m=10 $ output source, 40 uA
+xa3ld A3K VBPF VDD VDD sg13_lv_pmos w=4u l=4u m=10 $ output source, 40 uA
 xa3ss VCTRL CLB A3K VDD sg13_lv_pmos w=4u l=0.13u $ source switch
 xa3off A3X CLB VSS VSS sg13_lv_nmos w=1u l=0.13u $ off: output gate to VSS
 xa3cc A3X A3Z cap_cmim w=36.5u l=36.5u $ Cc = 2 pF Miller: crossover about 3 MHz, a fifth of the mirror poles

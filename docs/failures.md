@@ -197,6 +197,8 @@ the run that showed them; runs/ holds the sweeps.
   ss, VDD/2, T = 15 drifting 0.016 fC (was 0.003), and single-cycle integration outliers of up to 0.02 fC
   in the ff runs at VDD - 0.30 V, which the drift figure counts (0.022 fC against 0.03). The outliers come
   with the bench's reltol 3e-4 (commit c7ba6b3): the base circuit at 3e-4 reads 0.038 fC at ss, VDD - 0.30 V.
+  The UP units and PMOS mirrors went back to l = 4u later (model_match at ss; the entry on model_match below):
+  the sinks' change is the one that holds.
 - **A1's offset spread was three times larger at the window's top** (rms 3.7 mV at ss, VDD - 0.30 V, A1's
   own mismatch, six samples, against 1.2 mV at 0.30 V): its NMOS input pair worked at VDS 52 mV (triode)
   under the PMOS diodes. Fix: the first stage's PMOS diodes and mirrors 16u/1u (the same area), 2.0 mV rms (measured before the
@@ -263,6 +265,16 @@ the run that showed them; runs/ holds the sweeps.
   so spe_3sigma, within the row at tt on the S-1 pump, is beyond it on f1. f1 was kept for the late charge
   (pump_lag 3.93 to 1.51 % at ss) and the window's ends. Cause of the spread: one common term a sample
   (the six points move together); not split by device yet. Open.
+- **The spread of spe is the steering switches' NMOS halves** (runs/spe-split.md; scratch runs with the kit's
+  mismatch left on in one device group at a time, 16 tt samples, VDD/2). Of 17.6 ps one sigma at T = 0, the
+  switches' NMOS halves alone give 14.9 (the DN side's most), the PFD 3.7, the legs' NAND3 gates 4.9, every
+  amplifier, current device and the bias under 2. At VDD/2 the NMOS half of a minimum transmission gate has
+  about 0.1 V of overdrive, and the kit draws w and l mismatch (4 and 2 nm) once an instance, not divided by
+  its fingers. The PMOS current devices back at l = 4u (vb) leave spe where f1 had it (tt: -25.4 to +32.1
+  ps). Switches four times wider halve the spread but move the no-mismatch balance at the window's ends by
+  +20 to +200 ps with the legs' crossing; twice wider with drivers 1.4 times (balance within 9.3 ps at every
+  corner) still gave 16 ps one sigma at ss. Not fixed: the steering needs a switch whose drop does not hang
+  on its threshold at mid-window. Open (signoff/pending).
 
 ## divider (Larsson divide-by-P)
 
@@ -382,9 +394,9 @@ the run that showed them; runs/ holds the sweeps.
   charge: a 178 ps lead step at ss, VDD/2, T = 0 is linear and prompt on both pumps (runs/pump-step.md
   section 7). Scratch loop runs at ss (runs/model-match.md section 7): with f1's PMOS current devices back
   at l = 4u the figure is 11.3 %; with A1's first stage back, 26.3 %. So the PMOS sources' shorter length
-  moves the settling run; why is not known yet, and that variant is not yet through the pump benches. The
-  settling run's flat top (within 0.3 % of the step from 0.22 to 0.29 us) also makes the peak's time
-  ill-conditioned. Open (signoff/pending).
+  moves the settling run; why is not known yet. The settling run's flat top (within 0.3 % of the step from
+  0.22 to 0.29 us) also makes the peak's time ill-conditioned. Fix: the PMOS current devices back at l = 4u
+  (vb), after the pump's benches held on it at every corner (runs/model-match.md section 8).
 - **With the S-1 pump the bench stopped in its pre runs** ("did not start settled ... VCTRL 0.62 mV off VZ",
   tt). Cause (scratch probes of the pre run's deck at tt): the deck's operating point has VCTRL dvc below
   where it lands after the varactors' start-up jump, and the pump's follower A1 (now 384 uA out) chased that
@@ -455,6 +467,11 @@ the run that showed them; runs/ holds the sweeps.
   pump's charge a cycle against phase and VCTRL (not a current source at 200 ps pulses), and the settling
   run's numerics. Found since (runs/model-match.md): both, the pump's memory (design review,
   S-1) and the settling run's steps over the edges (S-7); the notes in the loop bench's section above.
+- **A printed value cut by ngspice's own note** (the model bench on the vb pump at ss and ff): blockfit sent
+  ngspice's stderr into the same file as its stdout, and "Note: Starting dynamic gmin stepping" landed inside
+  the buffered line `a_fr1 = 3.12702912` before its exponent, which the value pattern read as 3.127 S (tt: 3.356e-05 S); the fit then
+  failed on an admittance no filter has. Fix: stdout and stderr apart (bench/blockfit.py, bench/loop.py),
+  and a value read only where nothing but a measure's own fields follows it (runs/model-match.md section 8).
 
 ## Bench costs (design review of the second landing, S-6)
 

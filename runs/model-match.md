@@ -322,3 +322,46 @@ Every one of these rows holds on vb at ss; the late charge at VDD - 0.30 V, T = 
 back up to 1.74 % against 2. The ss loop runs' transistor main runs: va1 lock_err 15.04 ps, ratio
 31.99915, power 17.74 mW, sign 1; vb lock_err 20.85 ps, ratio 31.99931, power 17.72 mW, sign 1 (f1 in run H:
 22.47 ps, 31.99895, 17.75 mW). Not run on vb: tt and ff, pfdcp, the loop at tt and ff.
+
+## 8. Variant vb at every corner (2026-12-23, 11:16 to 12:10 UTC): model_match met, vb taken
+
+vb (the f1 pump with its PMOS current devices back at l = 4u: UP units 3.2u/4u + 0.8u/4u, VBPF diodes,
+replica, the amplifiers' PMOS tails and A1's and A3's output sources) in a worktree of main f38c97b with
+vb's spice/cp.spice, nothing else changed. Commands, one corner each (`signoff sim signoff/keelo.toml BENCH
+--corner C`, `--out build/vb-BENCH-C`): loop at tt and ff (-j 2 each), pumpstep at tt and ff (`--at
+pt=0,1,2,3,4,5 -j 2`), cprecover and cpclamp at tt and ff, pfdcp at tt, ss and ff (`--samples 16`). The ss
+runs of loop, pumpstep, cprecover and cpclamp are section 7's.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model_err_pct (row model_match, at most 20) | 5.723 | 11.32 (section 7) | 5.751 |
+| settling run: undershoot / its time / within 5 % | 12.39 % / 0.283 us / 0.655 us | 10.79 % / 0.339 / 0.731 | 13.06 % / 0.255 / 0.579 |
+| model: undershoot / its time / within 5 % | 12.35 % / 0.272 / 0.692 | 11.08 % / 0.300 / 0.732 | 13.20 % / 0.240 / 0.572 |
+| (f1 in CI run H: model_err_pct) | 6.859 | 22.1 | 5.662 |
+| lock_err_ps (rows lock_*, at most 25) | 5.66 | 20.85 | 2.68 |
+| ratio / power_mw | 31.99915 / 23.02 | 31.99931 / 17.72 | 31.99907 / 29.54 |
+| settle_scatter_ps (at most 1) | 0.001 | not read (section 7 kept no run folder) | 0.007 |
+| pump_lag, worst of six points (at most 2 %) | 0.96 (VDD - 0.30 V, T = 15) | 1.74 (VDD - 0.30 V, T = 15) | 0.38 |
+| pump_drift, worst (at most 0.03 fC) | 0.0021 | 0.0085 | 0.0026 |
+| clamp_mid / lo / hi (mV), clamp_settle (us) | 0.53 / 0.48 / 1.01, 0.58 | 1.99 / 1.94 / 2.40, 1.06 | -0.57 / -0.59 / -0.14, 0.34 |
+| pump_rail_up / dn (%), pump_recover_lo / hi (us) | 78.8 / 110.7, 1.41 / 1.37 | 79.7 / 110.0, 1.84 / 1.81 | 78.1 / 111.1, 1.08 / 1.06 |
+| spe, 96 values (at most +-25) | -25.4 to +32.1, 6 outside | -48.1 to +49.0, 21 outside | -18.5 to +12.3, met |
+| spe_mid mean / sigma; mean +- 3 sigma | 7.97 / 10.21; -22.7 to +38.6 | 16.37 / 15.19; -29.2 to +61.9 | -1.72 / 5.93; -19.5 to +16.1 |
+| spur (at most -45 dBc) | -66.9 | -65.3 | -69.4 |
+| model bench (after the fix below; `--out build/vb-model2-C`, 12:07 to 12:13): bandwidth MHz / peaking dB / relock us | 3.233 / 1.201 / 1.862 | 3.761 / 0.997 / 2.162 | 3.838 / 1.420 / 1.505 |
+| pfdcp CPU-s a sample (tt and ff alone on the machine, ss beside the two loop runs) | 174 to 232 | 166 to 209 | 174 to 185 |
+
+Every row that the pump feeds holds at every corner except spe and spe_3sigma, which stay where f1 had them
+(their spread is the steering switches': runs/spe-split.md). vb is taken into main.
+
+**The model bench on vb failed at ss and ff before any figure** (`signoff sim ... model --corner C -j 2 --out
+build/vb-model-C`, 12:01 to 12:07): "blockfit: vctrl_ac: the filter's admittance does not fit R1 + C1 || C2
+(C1 1.772e-11 F, Re Y(1 MHz) 3.127e+00 S)". The deck's log holds `a_fr1 = 3.12702912Note: Starting dynamic gmin
+stepping` (ss; ff likewise, 3.51680945Note: ...): blockfit ran ngspice with stderr into the same file as
+stdout, and the unbuffered note of the next AC run's operating point landed inside the buffered printed value,
+which the value pattern read as 3.127 S (the same value at tt: 3.356e-05 S). Where the buffer's boundary falls depends on
+the log's length, so a change of the netlist can bring it or take it away; at tt on vb, and in CI run H, no
+value was cut. Fix (bench/blockfit.py, and bench/loop.py's runner likewise): stdout and stderr in files of
+their own, both searched for errors, values read from stdout only, and a value read only where it ends its
+line or comes before the measure's own "from=", "at=" or "targ=" (a cut line is then a failed measure, not a
+wrong number). Every value of the tt run's 60 logs reads the same under the new pattern.
