@@ -137,3 +137,10 @@ For the next issue (faults 1 and 2 back, the divider's two rows at -40 C, within
 and 2 rerun the vco (12) and model (25) benches with and without the fault (about 37 more), the divider's
 rows about 15.5 more (runs/div-cold.md on branch i14d): about 590 CPU-minutes against 520. The large
 benches are pfdcp (194), loop (117) and pumpstep (106).
+
+## CI run I (fresh clone of 0e221b0, the vb pump; 2026-12-23 12:14 to 13:16 UTC)
+
+`.ci/run` with HOME empty and CI=true, nothing else on the machine: 61.6 minutes wall, 465 CPU-minutes (user
+27,792 s + system 130 s), exit 0, **SIGNOFF OPEN** (spec 37 of 44; fault 3 caught). CPU-minutes by bench
+(.ci/cpu_monitor.py): pfdcp 158.6, pumpstep 101.8, loop 99.0, div 24.6, model 23.1, duty 17.7, cprecover
+12.2, vco 11.2, cml 6.3, pfd 3.4, cpclamp 2.4 (sum 460.3). Faults 1 and 2 are not in this run.
