@@ -10,9 +10,9 @@
 * sinks stay saturated at VCTRL = 0.30 V at ss. In triode (the earlier shape, ss: sink VDS 0.27 V against Vdsat
 * 0.34 V) the sink's gate-drain capacitance joined ND (0.96 pF for 8 units against 18 fF now), so each switching
 * moved 0.8 fC a mV of VDUM - VCTRL at T = 15, against 0.21 fC now (runs/cp-spe2.md). The UP unit stays
-* 3.2u/4u + 0.8u/4u (W/L 0.8), and every PMOS mirror and tail with it: at four times W/L (6.4u/2u + 1.6u/2u) the
-* loop's step response at ss ran about 20 % ahead of the model's (model_match 22.1 %, against 11.3 % at l = 4u;
-* runs/model-match.md section 7). At l = 4u the sources at VDD - 0.30 V, ss, T = 15 leave 1.74 % of a step's
+* 3.2u/4u + 0.8u/4u (W/L 0.8), and every PMOS mirror, tail and output source is back at l = 4u with it: at
+* four times W/L (6.4u/2u + 1.6u/2u) the loop's step response at ss ran about 20 % ahead of the model's
+* (model_match 22.1 %, against 11.3 % at l = 4u; runs/model-match.md section 7). At l = 4u the sources at VDD - 0.30 V, ss, T = 15 leave 1.74 % of a step's
 * charge late (row pump_lag, at most 2 %; at l = 2u the worst point was 1.18 %, at 0.30 V).
 .subckt cp UP UPB DN DNB VCTRL IBIAS T0 T1 T2 T3 EN CLAMP CSEL0 CSEL1 VDD VSS
 
