@@ -29,49 +29,48 @@ Figures of the locked rows (signoff/keelo.limits.toml) and of the project's own 
 configuration has no figure. Nothing here is signed off: SIGNOFF PASS has not been reached (the pending
 list is not empty).
 
-Run H: CI's `.ci/run` on a fresh clone of commit 2d9aa9e (the shared folder copied beside it, HOME empty, CI=true),
-2026-12-23 06:29 to 07:40 UTC: 70.6 minutes, 536 CPU-minutes (user + system of the whole run), exit 1,
-**SIGNOFF FAIL**: spec 36 of 44 items passed; every failing item is on signoff/pending except model_match at
-ss (22.1 %, after the pump change of commit f66a35c), which is on the list from the next commit on; fault 3
-caught. Nothing else ran on the machine. Every figure in the table is run H's unless the Run column says
-otherwise; runs/ci-cost.md has each bench's CPU-minutes. Run G (commit 11d2731, 52.5 minutes, SIGNOFF OPEN
-at 35 of 44) is the run before the pump change and the pfdcp bench.
+Run I: CI's `.ci/run` on a fresh clone of commit 0e221b0 (the shared folder copied beside it, HOME empty, CI=true),
+2026-12-23 12:14 to 13:16 UTC: 61.6 minutes, 465 CPU-minutes (user + system of the whole run), exit 0,
+**SIGNOFF OPEN**: spec 37 of 44 items passed; every failing item is on signoff/pending; fault 3 caught.
+Nothing else ran on the machine. Figures marked I are run I's; they equal the pre-runs of the same pump
+(runs/model-match.md section 8). runs/ci-cost.md has each bench's CPU-minutes. Run H (commit 2d9aa9e, the
+f1 pump, SIGNOFF FAIL on model_match at ss) and run G (commit 11d2731, the S-1 pump) came before.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 6.81 | 22.47 | 5.18 | met (ss was 12.91 in run G, on the S-1 pump) | H |
-| loop_ratio | 31.99 to 32.01 | 31.9987 | 31.9990 | 31.9989 | met | H |
-| loop_sign | 1 | 1 | 1 | 1 | met | H |
-| model_match (%) | <= 20 | 6.86 | 22.10 | 5.66 | unmet at ss since the f1 pump (run G: 2.37 / 15.49 / 7.49 on the S-1 pump): the settling run's undershoot peaks at 0.243 us against the model's 0.296 us; pending (signoff/pending gives the analysis so far) | H |
-| power (mW) | <= 36 | 23.05 | (17.75) | (29.58) | met (the row holds at tt) | H |
-| spur (dBc; every one of 16 samples) | <= -45 | -71.2 to -65.9 | -69.3 to -63.7 | -71.0 to -68.2 | met | H |
-| spe (ps; six points, every sample) | -25 to 25 | -26.9 to +34.1 (6 of 96 beyond) | -39.7 to +51.2 (20 of 96) | -20.1 to +15.3 | unmet at tt and ss, pending (the pump's and PFD's mismatch; runs/pfdcp-bench.md section 8) | H |
-| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -24.4 to +39.9 | -30.2 to +63.4 | -20.3 to +17.8 | unmet at tt and ss, pending | H |
-| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | H |
+| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 5.66 | 20.85 | 2.68 | met (run H, f1 pump: 6.81 / 22.47 / 5.18) | I |
+| loop_ratio | 31.99 to 32.01 | 31.9992 | 31.9993 | 31.9991 | met | I |
+| loop_sign | 1 | 1 | 1 | 1 | met | I |
+| model_match (%) | <= 20 | 5.72 | 11.32 | 5.75 | met (run H on the f1 pump: 6.86 / 22.10 / 5.66; the PMOS current devices back at l = 4u) | I |
+| power (mW) | <= 36 | 23.02 | (17.72) | (29.54) | met (the row holds at tt) | I |
+| spur (dBc; every one of 16 samples) | <= -45 | -72.6 to -66.9 | -72.0 to -65.3 | -73.1 to -69.4 | met | I |
+| spe (ps; six points, every sample) | -25 to 25 | -25.4 to +32.1 (6 of 96 beyond) | -48.1 to +49.0 (21 of 96) | -18.5 to +12.3 | unmet at tt and ss, pending: the steering switches' NMOS halves at mid-window (runs/spe-split.md) | I |
+| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | unmet at tt and ss, pending | I |
+| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | H and I (the same figures) |
 | duty_3sigma (%) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | G and H (the same figures) |
 | clk_swing (mVppd; every sample) | >= 400 | 645.5 | 479.7 | 741.7 | met | G and H (the same figures) |
-| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.23 | 3.76 | 3.83 | met | H |
-| peaking (dB; largest of the three) | <= 1.5 | 1.20 | 1.00 | 1.41 | met | H |
+| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.23 | 3.76 | 3.84 | met | I |
+| peaking (dB; largest of the three) | <= 1.5 | 1.20 | 1.00 | 1.42 | met | I |
 | jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
-| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | H |
+| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | I |
 | vco_low / vco_high (GHz) | <= 7.80 / >= 8.20 | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.606 | met | G and H (the same figures) |
 | band_overlap (%) | >= 30 | 52.0 | 45.9 | 56.8 | met | G and H (the same figures) |
 | divider_count (words) | 0 | 0 | 0 | 0 | met | G and H (the same figures) |
 | logic_bench (failed checks) / logic_reset (unknown outputs) | 0 / 0 | 0 / 0 | | | met (no corner moves them) | G and H (the same figures) |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | | | | pending: the flow script is not built | |
-| pump_lag (%; project row, S-1; worst of six points) | <= 2 | 0.68 | 1.18 | 0.29 | met (run G: 1.50 / 3.93 / 0.46 on the S-1 pump) | H |
-| pump_drift (fC; project row, S-1) | <= 0.03 | 0.0021 | 0.0089 | 0.0049 | met | H |
-| settle_scatter (ps; project row, S-7) | <= 1 | 0.006 | 0.027 | 0.002 | met | H |
+| pump_lag (%; project row, S-1; worst of six points) | <= 2 | 0.96 | 1.74 | 0.38 | met (run H, f1: 0.68 / 1.18 / 0.29) | I |
+| pump_drift (fC; project row, S-1) | <= 0.03 | 0.0021 | 0.0085 | 0.0026 | met | I |
+| settle_scatter (ps; project row, S-7) | <= 1 | 0.001 to 0.024 over the three corners | | | met | I |
 | divider_margin (words, ss, 2.8 GHz, wire loads x2) | 0 | | 0 | | met | G and H (the same figures) |
 | pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | G and H (the same figures) |
 | cml_b_low / cml_b_high (GHz) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | G and H (the same figures) |
 | cml_drv_swing (mVppd) | >= 400 | 668 | 466 | 774 | met | G and H (the same figures) |
 | cml_a_9g5 / cml_a_7g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | G and H (the same figures) |
 | cml_cdiv (fF) | >= 0 | 10.8 | 13.4 | 9.4 | met | G and H (the same figures) |
-| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.57 / 0.59 / 0.86 | 2.05 / 2.09 / 2.31 | -0.51 / -0.50 / -0.34 | met | H |
-| clamp_settle (us) | <= 2 | 0.52 | 0.90 | 0.34 | met | H |
-| pump_rail_up / pump_rail_dn (%) | >= 50 | 82.7 / 110.7 | 83.1 / 110.0 | 82.5 / 111.1 | met | H |
-| pump_recover_lo / hi (us) | <= 2.5 | 1.42 / 1.37 | 1.84 / 1.82 | 1.09 / 1.06 | met | H |
+| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.53 / 0.48 / 1.01 | 1.99 / 1.94 / 2.40 | -0.57 / -0.59 / -0.14 | met | I |
+| clamp_settle (us) | <= 2 | 0.58 | 1.06 | 0.34 | met | I |
+| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.8 / 110.7 | 79.7 / 110.0 | 78.1 / 111.1 | met | I |
+| pump_recover_lo / hi (us) | <= 2.5 | 1.41 / 1.37 | 1.84 / 1.81 | 1.08 / 1.06 | met | I |
 
 The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py). The transistor run (every
 block on transistors) starts in lock from measured, settled values: the oscillator's slow nodes from
