@@ -46,12 +46,12 @@ sources, and the area report) is not built yet: this page is written by hand.
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
-| cp (f1 pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 0.68 | 1.18 | 0.29 | CI run H (pumpstep; the S-1 pump in run G: 1.50 / 3.93 / 0.46) |
-| cp (f1 pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0021 | 0.0089 | 0.0049 | CI run H (pumpstep) |
+| cp (vb pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 0.96 | 1.74 | 0.38 | CI run I (pumpstep; f1 in run H: 0.68 / 1.18 / 0.29; the S-1 pump in run G: 1.50 / 3.93 / 0.46) |
+| cp (vb pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0021 | 0.0085 | 0.0026 | CI run I (pumpstep) |
 | cp (f1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | 2.0 / -2.3 | 5.6 / 3.6 | -3.6 / -8.0 | signoff sim pumpstep at reltol 3e-4 (runs/cp-spe2.md, section 3) |
-| cp + pfd (f1 pump) | static phase error under mismatch, six points, 16 samples (ps) | -26.9 to +34.1 | -39.7 to +51.2 | -20.1 to +15.3 | CI run H (pfdcp) |
-| cp + pfd (f1 pump) | static phase error at VDD/2, T = 5, mean +- 3 sigma (ps) | -24.4 to +39.9 | -30.2 to +63.4 | -20.3 to +17.8 | CI run H (pfdcp) |
-| cp + pfd + vco | reference spur at 8 GHz, worst of 16 samples (dBc) | -65.9 | -63.7 | -68.2 | CI run H (pfdcp) |
+| cp + pfd (vb pump) | static phase error under mismatch, six points, 16 samples (ps) | -25.4 to +32.1 | -48.1 to +49.0 | -18.5 to +12.3 | CI run I (pfdcp); unmet at tt and ss (runs/spe-split.md) |
+| cp + pfd (vb pump) | static phase error at VDD/2, T = 5, mean +- 3 sigma (ps) | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | CI run I (pfdcp); unmet at tt and ss |
+| cp + pfd + vco | reference spur at 8 GHz, worst of 16 samples (dBc) | -66.9 | -65.3 | -69.4 | CI run I (pfdcp) |
 
 ## The loop model at each corner (after the logic's calibration)
 
@@ -88,20 +88,20 @@ delay 174 / 248 / 129 ps; clamp levels within 1 mV of their ladder values at tt.
 DR-2 asks of the V/R reference.
 
 The model against the transistors on the same 200 ps step (DR-8; the loop bench's comparison with its
-settling run): docs/model_step.png, CI run G at tt (the S-1 pump). model_err_pct 6.86 / 22.10 / 5.66 % at
-tt / ss / ff in CI run H on the f1 pump: unmet at ss (the settling run runs about 20 % ahead of the model
-there; runs/model-match.md section 7); 2.37 / 15.49 / 7.49 % in run G on the S-1 pump, and 47.5 / 52.4 /
+settling run): docs/model_step.png, CI run G at tt (the S-1 pump). model_err_pct 5.72 / 11.32 / 5.75 % at
+tt / ss / ff in CI run I on the vb pump (met); 6.86 / 22.10 / 5.66 % in run H on the f1 pump, unmet at ss
+(runs/model-match.md sections 7 and 8); 2.37 / 15.49 / 7.49 % in run G on the S-1 pump, and 47.5 / 52.4 /
 31.7 % (run C) before the pump's memory (design review, S-1) and the settling run's numerics (S-7) were
-fixed. Run H's model bench on the f1 pump: bandwidth 3.23 / 3.76 / 3.83 MHz and peaking 1.20 / 1.00 /
-1.41 dB at the worst target (the table above is run M, on an earlier pump).
+fixed. Run I's model bench on the vb pump: bandwidth 3.23 / 3.76 / 3.84 MHz and peaking 1.20 / 1.00 /
+1.42 dB at the worst target (the table above is run M, on an earlier pump).
 
 - Loop filter C2 is 0.05 pF: the pump's own 0.4 to 0.45 pF on VCTRL makes up the plan's 0.5 pF.
 - Clamp levels are fractions of VDD (3/8, 4/8, 5/8), that is VMID -+ 0.15 V at 1.2 V.
 - The pump takes IBCP = 20 uA and makes its 4 uA unit and its amplifiers' bias from it.
 - The pump's dummy follower A1 drives 384 uA (tails 16 uA) and A2's Cc is 1 pF, so that no node in the
-  charge path is slow (design review, S-1): +0.43 mW at tt; the pump's sinks, sources and tails run at four
-  times W/L in the same area (f1), out of triode at the window's edges: +0.04 mW; power in lock 23.05 mW at
-  tt (CI run H).
+  charge path is slow (design review, S-1): +0.43 mW at tt; the pump's NMOS sinks and tails run at four
+  times W/L in the same area (f1), out of triode at the window's low edge, and its PMOS devices at l = 4u
+  (vb); power in lock 23.02 mW at tt (CI run I).
 
 ## Not yet measured
 

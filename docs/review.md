@@ -52,8 +52,8 @@ faults are the next issue's ("Calibration that fails safe"). Figures name their 
 
 | S | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
-| 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF; then the late charge left at ss, 0.30 V, T = 15 (3.93 %) traced to the sinks in triode there (their gate-drain capacitance on ND turned VDUM's error into charge): sinks, sources and tails at four times W/L in the same area, A1's first-stage diodes 16u/1u, its output sink re-centred (spice/cp.spice; runs/pump-step.md, runs/cp-spe2.md); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | fixed for the pump: pump_lag and pump_drift met at every point and corner (CI run H: lag 0.68 / 1.18 / 0.29 %, drift 0.0021 / 0.0089 / 0.0049 fC at tt / ss / ff; run G on the S-1 pump 1.50 / 3.93 / 0.46 %); model_match met at tt and ff (6.9 / 5.7 %) but unmet at ss since the f1 pump (22.1 %, run H; 15.5 % in run G): the settling run at ss now runs about 20 % ahead of the model, pending |
-| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt for CI: one ngspice session a sample, one transient a point from its own operating point, paused at window bounds to move FB: the secant's two points on the balance's side of zero offset (the charge curve has a kink there), Newton steps at the answer until the last is under 1 ps, two cycles there agreeing within 0.5 ps; reltol 3e-4 with time points on the window bounds (reltol 1e-3 read the charge 1.5 to 1.9 ps off); 3.2 to 5.2 CPU-minutes a sample (runs/pfdcp-bench.md, sections 7 and 8) | `pfdcp` bench in signoff/keelo.toml, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | built and in CI (run H): spur met (-63.7 dBc at worst over 48 samples); spe (-26.9 to +34.1 ps at tt, -39.7 to +51.2 at ss) and spe_3sigma (-24.4 to +39.9 ps at tt, -30.2 to +63.4 at ss) unmet at tt and ss, met at ff: the pump's and PFD's mismatch, pending; 214 to 296 CPU-s a sample against 240 (pfdcp_cost, pending) |
+| 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF; then the late charge left at ss, 0.30 V, T = 15 (3.93 %) traced to the sinks in triode there (their gate-drain capacitance on ND turned VDUM's error into charge): sinks, sources and tails at four times W/L in the same area, A1's first-stage diodes 16u/1u, its output sink re-centred (spice/cp.spice; runs/pump-step.md, runs/cp-spe2.md); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | fixed for the pump: pump_lag and pump_drift met at every point and corner (CI run H: lag 0.68 / 1.18 / 0.29 %, drift 0.0021 / 0.0089 / 0.0049 fC at tt / ss / ff; run G on the S-1 pump 1.50 / 3.93 / 0.46 %); model_match met at every corner in CI run I (5.7 / 11.3 / 5.8 %) with the PMOS current devices back at l = 4u (f1 in run H: 22.1 % at ss; runs/model-match.md sections 7 and 8); pump_lag in run I 0.96 / 1.74 / 0.38 % |
+| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt for CI: one ngspice session a sample, one transient a point from its own operating point, paused at window bounds to move FB: the secant's two points on the balance's side of zero offset (the charge curve has a kink there), Newton steps at the answer until the last is under 1 ps, two cycles there agreeing within 0.5 ps; reltol 3e-4 with time points on the window bounds (reltol 1e-3 read the charge 1.5 to 1.9 ps off); 3.2 to 5.2 CPU-minutes a sample (runs/pfdcp-bench.md, sections 7 and 8) | `pfdcp` bench in signoff/keelo.toml, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | built and in CI (run I): spur met (-65.3 dBc at worst over 48 samples); spe (-25.4 to +32.1 ps at tt, -48.1 to +49.0 at ss) and spe_3sigma (-22.7 to +38.6 ps at tt, -29.2 to +61.9 at ss) unmet at tt and ss, met at ff: most of the spread is the steering switches' NMOS halves at mid-window (runs/spe-split.md), pending; run H's cost: 214 to 296 CPU-s a sample against 240 (pfdcp_cost, pending) |
 | 3 | Loss of the reference is never detected | not yet done (next issue) | logic bench case: REF stops while locked and comes back | open |
 | 4 | The reach check accepted targets the window cannot reach | not yet done (next issue) | logic bench cases bracketing band 0's and band 15's reach | open |
 | 5 | The logic bench could not fail on the logic's waits | not yet done (next issue) | a recorded scratch run in which a shortened wait fails the bench | open |
