@@ -144,3 +144,12 @@ benches are pfdcp (194), loop (117) and pumpstep (106).
 27,792 s + system 130 s), exit 0, **SIGNOFF OPEN** (spec 37 of 44; fault 3 caught). CPU-minutes by bench
 (.ci/cpu_monitor.py): pfdcp 158.6, pumpstep 101.8, loop 99.0, div 24.6, model 23.1, duty 17.7, cprecover
 12.2, vco 11.2, cml 6.3, pfd 3.4, cpclamp 2.4 (sum 460.3). Faults 1 and 2 are not in this run.
+
+## CI run J (fresh clone of 90ac8d9: run I's commit with a comment of spice/cp.spice reworded; 14:59 to 16:04 UTC)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder beside it, nothing else
+on the machine: real 65.0 minutes, 491 CPU-minutes (user 488.7 + sys 2.2), **SIGNOFF OPEN** (spec 37 of 44,
+the same items as run I; fault 3 caught). CPU-minutes by bench (.ci/cpu_monitor.py): pfdcp 154.9, pumpstep
+120.3, loop 94.4, div 28.6, model 27.4, duty 20.2, cprecover 14.3, vco 13.4, cml 6.6, pfd 3.3, cpclamp 2.5
+(sum 485.8). Within 75 minutes and 520 CPU-minutes without faults 1 and 2; run I on the same netlists took
+61.6 minutes and 465 CPU-minutes, so the machine's own spread is about 5 % in CPU time.
