@@ -24,3 +24,19 @@ as the architecture wrote it, the fault moves no bandwidth row (the issue foresa
 is therefore the leg's output switches wired to the dummy node in place of VCTRL
 (tests/faults/pump_leg_open.patch): Icp = 4 uA x T, bandwidth 1.3 to 1.5 MHz. ff was not tried here (its
 model bench run was still going); CI's fault check runs the patched pump at every corner.
+
+## Fault 2 on the vb pump, by the model bench on the patched pump (2026-12-23, 22:36 to 22:46 UTC)
+
+tests/faults/pump_leg_open.patch was regenerated on the vb pump's lines (commit 2b4c4dd) and applied with
+`git apply` to a `git archive` copy of 2b4c4dd in /tmp/fault2; there, `signoff sim signoff/keelo.toml model
+--corner tt --out build/f2tt` (the machine shared with five helpers and two long runs). The model bench
+extracts the patched pump with blockfit, so this is the transistor pump with the leg off VCTRL, not the
+scaling above:
+
+| corner | target GHz | band | trim | Icp uA | bw_mhz (2 to 5) | peaking_db (<= 1.5) | relock_us |
+|---|---|---|---|---|---|---|---|
+| tt | 7.8 | 10 | 5 | 19.76 | 1.33 | 2.20 | 2.22 |
+| tt | 8.0 | 8 | 5 | 20.37 | 1.29 | 2.26 | 2.46 |
+
+The bandwidth row fails at tt (1.29 MHz) as the fault entry expects, and peaking fails with it. ss and ff
+were not run here; CI's fault check runs them.
