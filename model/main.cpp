@@ -118,7 +118,21 @@ int main(int argc, char** argv) {
                     pword, f_target, step, params_path.c_str());
 
         Pll pll(prm, fref);
-        if (pword != 8) pll.write(PDIV, pword);
+        // P goes to the logic's PDIV register on clk_out once the logic is out of reset (a write while
+        // its clk domain is still in reset is lost), before the bias wait ends, and is read back.
+        if (!pll.run_until_true([&] { return pll.logic_out_of_reset(); }, 64))
+            throw std::runtime_error("the logic did not leave reset within 64 reference cycles");
+        if (pword != 8) {
+            pll.write(PDIV, pword);
+            pll.run_until_true([&] { return pll.bus_idle(); }, 16);
+        }
+        const int p_read = pll.read(PDIV);
+        if (p_read != pword || pll.controls().p != pword) {
+            std::printf("# PDIV reads %d and the divider's word is %d, not P = %d\n", p_read, pll.controls().p, pword);
+            throw std::runtime_error("the PDIV write did not take");
+        }
+        if (pll.read(STATUS) & (ST_BUSY | ST_CAL_DONE))
+            throw std::runtime_error("the calibration started before P was written");
 
         // 1. cold start: the logic's whole calibration, then lock (limits by reference cycles)
         const long cal_limit = 200000;   // 800 us at 250 MHz: the calibration takes about 60 us
@@ -140,7 +154,15 @@ int main(int argc, char** argv) {
         print("kcount", kcount);
         print("vctrl_lock_v", vlock);
         print("lock_err_ps", err * 1e12);
-        print("f_lock_ghz", prm.f_osc(band, vlock) * 1e-9);
+        const double f_lock = prm.f_osc(band, vlock);
+        print("f_lock_ghz", f_lock * 1e-9);
+        print("f_target_ghz", f_target * 1e-9);
+        // In lock the oscillator runs at 4 x P x REF; 1e-4 (0.8 MHz at 8 GHz) is far beyond the model's
+        // own error and far below a wrong divider word (1 / P of the target or more).
+        if (!(std::fabs(f_lock - f_target) <= 1e-4 * f_target)) {
+            std::printf("# f_lock %.6g Hz is not the target %.6g Hz (P = %d, REF %.6g Hz)\n", f_lock, f_target, pword, fref);
+            throw std::runtime_error("locked away from the target: f_lock differs from 4 x P x REF");
+        }
 
         // 2. the linearised loop at the calibrated point
         LinearLoop lin{0.5 * (prm.i_up(trim, vlock) + prm.i_dn(trim, vlock)), prm.kvco(band, vlock), prm.r1,

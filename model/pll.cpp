@@ -103,8 +103,10 @@ void Pll::bus_step() {
 
 void Pll::ref_rise() {
     ++ref_edges;
+    const bool clk_before = dut_->clk_out;
     dut_->ref_clk = 1;
     eval();
+    if (rst_released_ && !clk_before && dut_->clk_out) ++clk_rises_since_rst_;
     if (!rst_released_ && ref_edges >= rst_cycles_) {   // released just after a REF edge
         dut_->rst_n = 1;
         rst_released_ = true;

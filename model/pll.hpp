@@ -50,6 +50,8 @@ class Pll {
     bool locked() const;
     bool lol() const;
     bool clk_out() const;
+    // The logic's clk domain has left reset: rst_n released and two clk_out rising edges since.
+    bool logic_out_of_reset() const { return rst_released_ && clk_rises_since_rst_ >= 2; }
     Controls controls() const { return loop.ctl; }
 
     // --- the register bus, synchronous to clk_out (rtl/README.md): one write is one clk_out cycle with
@@ -87,6 +89,7 @@ class Pll {
     double next_ref_t_;           // time of the next REF edge (rising or falling)
     bool rst_released_ = false;
     int rst_cycles_ = 4;          // rst_n low for this many REF cycles from the start
+    int clk_rises_since_rst_ = 0; // clk_out rising edges since rst_n was released
 
     // divider: phase targets of its next output edges, and the output edges in flight (its delay)
     double fb_next_phase_ = 0;
