@@ -80,6 +80,10 @@ module keelo_ctrl #(
 
   localparam int CW = 14;  // fb count width (wraps)
 
+  // The reference's watchdog: fb edges with no sign of clk before the reference counts as lost (16: three
+  // times the most that pass between two signs while REF runs; keelo_ref_watch.sv has the reckoning).
+  localparam int unsigned N_QUIET = 16;
+
   // ---------------------------------------------------------------------------------------------------
   // Clocks and resets.
   logic rst_ref_n;  // ref_clk domain (the divider flop)
@@ -103,6 +107,37 @@ module keelo_ctrl #(
   logic [CW-1:0] fb_gray, fb_g1, fb_g2, fb_bin, fb_bin_d, fb_bin2;
 
   keelo_fb_count u_fb (.fb(fb), .rst_fb_n(rst_fb_n), .gray(fb_gray));
+
+  // ---------------------------------------------------------------------------------------------------
+  // The reference's watchdog (design review, S-3). clk stops with REF, so the loss is seen in the fb
+  // domain (keelo_ref_watch): clk toggles `alive` at every edge; fb counts its own edges between
+  // changes and sets ref_lost after N_QUIET of them. ref_lost clears `locked` and `pump_en` and sets
+  // `lol` at the outputs at once (REF, and with it clk, may still be stopped). When REF is back the core
+  // sees it through two flops (lost_c2), acts on its rising edge (ref_event: lol, locked, recalibration)
+  // and acknowledges it with lost_ack, the flop that follows, in the same edge that sets lol_q.
+  logic alive;                    // clk domain: toggles at every clk edge
+  logic ref_lost;                 // fb domain (keelo_ref_watch's flop)
+  logic lost_c1, lost_c2, lost_ack;  // ref_lost in clk: two synchroniser flops, then the acknowledgement
+  logic ref_event;                // clk domain: the rising edge of lost_c2
+
+  keelo_ref_watch #(.N_QUIET(N_QUIET)) u_watch (
+      .fb(fb), .rst_fb_n(rst_fb_n), .alive(alive), .ack(lost_ack), .lost(ref_lost));
+
+  always_ff @(posedge clk or negedge rst_clk_n) begin
+    if (!rst_clk_n) begin
+      alive     <= 1'b0;
+      lost_c1   <= 1'b0;
+      lost_c2   <= 1'b0;
+      lost_ack  <= 1'b0;
+    end else begin
+      alive     <= ~alive;
+      lost_c1   <= ref_lost;
+      lost_c2   <= lost_c1;
+      lost_ack  <= lost_c2;
+    end
+  end
+
+  assign ref_event = lost_c2 && !lost_ack;
 
   function automatic logic [CW-1:0] gray2bin(input logic [CW-1:0] g);
     logic [CW-1:0] b;
@@ -153,9 +188,14 @@ module keelo_ctrl #(
       if (reg_we) begin
         case (reg_addr)
           A_CTRL: begin
-            en         <= reg_wdata[0];
-            auto_recal <= reg_wdata[1];
-            recal_req  <= reg_wdata[2];
+            // A write with recal = 1 and enable = 0 is ignored as a whole: a recalibration asked of a loop
+            // that is to be off asks nothing, and it must not power the loop down (the review of the
+            // second landing, items noted for the designers). Any other write sets enable and auto_recal, and recal asks a recalibration.
+            if (!(reg_wdata[2] && !reg_wdata[0])) begin
+              en         <= reg_wdata[0];
+              auto_recal <= reg_wdata[1];
+              recal_req  <= reg_wdata[2];
+            end
           end
           A_PDIV: if (reg_wdata[3:0] >= 4'd5) pdiv <= reg_wdata[3:0];
           A_BAND_OVR: begin
@@ -468,6 +508,28 @@ module keelo_ctrl #(
     // A recal (CTRL.recal) from any state past BIAS restarts from the band search.
     if (recal_req && (state != S_OFF) && (state != S_BIAS)) do_search = 1'b1;
 
+    // The reference was lost and is back (ref_event, S-3). Past BIAS (the oscillator on): lol sets and
+    // locked clears. A calibration in progress counted over the gap, so it restarts from the band search;
+    // in TRACK the lock detector restarts its history and its window, and with auto_recal a calibration
+    // starts; FAIL stays parked. A calibration started here keeps lol, which holds the reason for it.
+    if (ref_event && (state != S_OFF) && (state != S_BIAS)) begin
+      lol_set  = 1'b1;
+      locked_d = 1'b0;
+      if (state == S_TRACK) begin
+        mark_d = fb_bin2;
+        tmr_d  = C_LOCK;
+        acc_d  = '0;
+        nval_d = 2'd0;
+        if (auto_recal) begin
+          do_search = 1'b1;
+          keep_lol  = 1'b1;
+        end
+      end else if (state != S_FAIL) begin
+        do_search = 1'b1;
+        keep_lol  = 1'b1;
+      end
+    end
+
     if (do_search) begin
       state_d    = S_SRCH_SET;
       band_cal_d = 4'b1000;  // first trial: bit 3
@@ -486,10 +548,13 @@ module keelo_ctrl #(
 
     if (lol_set) lol_d = 1'b1;
 
-    // CTRL.enable = 0 at any time returns to OFF.
+    // CTRL.enable = 0 at any time returns to OFF; nothing is calibrated there, so cal_done and cal_fail
+    // clear with locked (lol is sticky and stays until written or a calibration starts).
     if (!en) begin
-      state_d  = S_OFF;
-      locked_d = 1'b0;
+      state_d    = S_OFF;
+      locked_d   = 1'b0;
+      cal_done_d = 1'b0;
+      cal_fail_d = 1'b0;
     end
   end
 
@@ -575,14 +640,25 @@ module keelo_ctrl #(
   // Outputs and read-back.
   assign pd      = pd_q;
   assign vco_en  = vco_en_q;
-  assign pump_en = pump_en_q;
+  // With the reference lost the pump is off (tri-state): no REF edge would end a DN pulse, so the PFD
+  // would hold DN on and rail VCTRL; off, the filter holds VCTRL and the oscillator stays near its
+  // frequency until the reference is back (an AND of two flops, like locked below).
+  assign pump_en = pump_en_q && !ref_lost;
   assign clamp   = clamp_q;
   assign csel    = csel_q;
   assign band    = bovr_en ? bovr_code : band_cal;
   assign trim    = tovr_en ? tovr_code : trim_cal;
   assign p       = pdiv;
-  assign locked  = locked_q;
-  assign lol     = lol_q;
+  // The watchdog acts on the outputs at once, whether or not clk runs: locked falls and lol rises with
+  // ref_lost (an AND and an OR of two flops). The core's own lol_q is set before ref_lost clears.
+  assign locked  = locked_q && !ref_lost;
+  assign lol     = lol_q || ref_lost;
+
+  // STATUS reads the outputs' lock bits from clk-domain flops only (the bus is synchronous to clk_out;
+  // with REF stopped there is no bus): ref_lost through its synchroniser.
+  logic locked_rd, lol_rd;
+  assign locked_rd = locked_q && !lost_c2;
+  assign lol_rd    = lol_q || lost_c2;
 
   always_comb begin
     case (reg_addr)
@@ -590,7 +666,7 @@ module keelo_ctrl #(
       A_PDIV:     reg_rdata = {4'd0, pdiv};
       A_BAND_OVR: reg_rdata = {3'd0, bovr_en, bovr_code};
       A_TRIM_OVR: reg_rdata = {3'd0, tovr_en, tovr_code};
-      A_STATUS:   reg_rdata = {3'd0, lol_q, locked_q, cal_fail, cal_done, busy_q};
+      A_STATUS:   reg_rdata = {3'd0, lol_rd, locked_rd, cal_fail, cal_done, busy_q};
       A_BAND:     reg_rdata = {4'd0, band};
       A_TRIM:     reg_rdata = {4'd0, trim};
       A_KCOUNT:   reg_rdata = kcount;

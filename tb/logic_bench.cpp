@@ -7,7 +7,12 @@
 // reach (cal_fail, locked never claimed); a band override to an unreachable neighbour while locked and
 // back (lol within two windows, relock within the relock budget); register writes at both phases of
 // clk_out; P written to 5 and 15 and back to 8; a slip of the reference; automatic and requested
-// recalibration; enable off and on. Limits are counts of reference cycles, never wall time.
+// recalibration (the same band and KCOUNT +-1 as the cold start); enable off and on (cal_done and
+// cal_fail clear in OFF); a CTRL write of recal without enable (ignored); loss of the reference for 20 us
+// while locked, with and without auto_recal, and during a calibration (design review, S-3); targets that
+// bracket the reach of band 0 at the top and band 15 at the bottom (S-4). Every target is computed from
+// the parameter file at run time. Limits are counts of reference cycles or simulated time, never wall
+// time.
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -32,14 +37,19 @@ const long WINDOW = 256;              // the lock detector's window, reference c
 const long CAL_LIMIT = 50000;         // 200 us: the whole calibration takes about 60 us
 const double RELOCK_BUDGET = 5e-6;    // the specification's relock row (stretch), s
 const long RELOCK_FLAG = long(RELOCK_BUDGET * 250e6) + 5 * WINDOW;   // + the detector's four windows and one of alignment
+const int N_QUIET = 16;               // the reference's watchdog: fb edges with no sign of clk (rtl/README.md)
+const int P_WORD = 8;                 // the divider word after reset
+const double W_TRIM = 2048;           // the trim's window, reference cycles (one count = 1 / 2048 of f)
 
 struct Run {
     const Params& prm;
     double fref;
     std::unique_ptr<Pll> pll;
     bool locked_while_failed = false, locked_before_cal = false;
+    double last_ref_t = 0;   // the last REF rising edge
     Run(const Params& p, double f) : prm(p), fref(f), pll(std::make_unique<Pll>(p, f)) {
         pll->on_ref = [this](Pll& q) {
+            last_ref_t = q.now();
             if (!q.locked()) return;
             int st = q.read(STATUS);
             if (st & ST_CAL_FAIL) locked_while_failed = true;
@@ -65,13 +75,14 @@ struct Run {
     }
 };
 
-void target_case(const Params& prm, const std::string& name, double f_target) {
+void target_case(const Params& prm, const std::string& name, double f_target, int want_band = -1) {
     Run r(prm, f_target / 32);
     const bool locked = r.cold_lock();
     const int st = r.status();
     check(locked, name + ": locks from reset");
     check((st & ST_CAL_DONE) && !(st & ST_CAL_FAIL), name + ": cal_done set, cal_fail clear");
     const int band = r.pll->read(BAND);
+    if (want_band >= 0) check(band == want_band, name + ": band " + std::to_string(want_band) + " chosen (" + std::to_string(band) + ")");
     check(band_reaches(prm, band, f_target), name + ": the chosen band " + std::to_string(band) + " reaches the target over the control window");
     int nearest = 0;
     for (int b = 1; b < 16; ++b)
@@ -140,6 +151,7 @@ int main(int argc, char** argv) {
             const int band = r.pll->read(BAND);
             const int bu = unreachable_neighbour(prm, band, 8.0e9);
             check(bu >= 0, "override: an unreachable neighbour exists");
+            check(r.pll->locked() && !r.pll->lol(), "override: locked and lol clear before the override");
             r.write(BAND_OVR, 0x10 | (bu & 15));
             check(r.pll->controls().band == bu, "override: band output follows BAND_OVR");
             long n = r.cycles_until([&] { return r.pll->lol(); }, 2 * WINDOW);
@@ -176,6 +188,7 @@ int main(int argc, char** argv) {
             r.write(STATUS, ST_LOL);
             for (int pw : {5, 15}) {
                 const std::string tag = "P = " + std::to_string(pw);
+                check(r.pll->locked() && !r.pll->lol(), tag + ": locked and lol clear before the write");
                 r.write(PDIV, pw, pw == 5 ? 0 : 1);
                 check(r.pll->controls().p == pw && r.pll->read(PDIV) == pw, tag + ": p follows the write");
                 long n = r.cycles_until([&] { return r.pll->lol(); }, 2 * WINDOW);
@@ -200,7 +213,8 @@ int main(int argc, char** argv) {
             Run r(prm, 250e6);
             check(r.cold_lock(), "slip: locks from reset");
             r.pll->run_ref_cycles(2500);
-            const int band = r.pll->read(BAND);
+            const int band = r.pll->read(BAND), kc = r.pll->read(KCOUNT);
+            check(r.pll->locked() && !r.pll->lol(), "slip: locked and lol clear before the slip");
             r.pll->ref_skip = 4;
             long n = r.cycles_until([&] { return r.pll->lol(); }, 2 * WINDOW);
             check(n >= 0, "slip: lol within two windows");
@@ -209,25 +223,148 @@ int main(int argc, char** argv) {
             r.write(STATUS, ST_LOL);
             r.write(CTRL, 0x03);   // enable, auto_recal
             r.pll->run_ref_cycles(1000);
+            check(r.pll->locked() && !r.pll->lol(), "auto_recal: locked and lol clear before the slip");
             r.pll->ref_skip = 4;
             n = r.cycles_until([&] { return (r.status() & ST_BUSY) != 0; }, 2 * WINDOW + 16);
             check(n >= 0, "auto_recal: a slip starts a recalibration");
             check(!r.pll->locked(), "auto_recal: locked cleared while recalibrating");
             n = r.cycles_until([&] { return r.pll->locked(); }, CAL_LIMIT);
             check(n >= 0 && r.pll->read(BAND) == band, "auto_recal: locked again on the same band");
+            check(std::abs(r.pll->read(KCOUNT) - kc) <= 1, "auto_recal: KCOUNT " + std::to_string(r.pll->read(KCOUNT)) +
+                  " within +-1 of the cold start's " + std::to_string(kc));
             r.write(CTRL, 0x01 | 0x04);   // enable, recal
             n = r.cycles_until([&] { return (r.status() & ST_BUSY) && !r.pll->locked(); }, 4);
             check(n >= 0, "recal: requested recalibration starts within 4 reference cycles");
             n = r.cycles_until([&] { return r.pll->locked(); }, CAL_LIMIT);
             check(n >= 0 && r.pll->read(BAND) == band, "recal: locked again on the same band");
+            check(std::abs(r.pll->read(KCOUNT) - kc) <= 1, "recal: KCOUNT " + std::to_string(r.pll->read(KCOUNT)) +
+                  " within +-1 of the cold start's " + std::to_string(kc));
             check(r.pll->read(CTRL) == 0x01, "recal: the recal bit reads 0");
             r.write(CTRL, 0x00);
             r.pll->run_ref_cycles(4);
             const Controls c = r.pll->controls();
             check(c.pd && !c.vco_en && !c.pump_en && c.clamp && !r.pll->locked(), "enable 0: powered down, clamped, not locked");
+            check((r.status() & (ST_CAL_DONE | ST_CAL_FAIL | ST_BUSY | ST_LOCKED)) == 0, "enable 0: cal_done, cal_fail, busy and locked read 0 in OFF");
             r.write(CTRL, 0x01);
             n = r.cycles_until([&] { return r.pll->locked(); }, CAL_LIMIT);
             check(n >= 0, "enable 1: cold start locks again");
+        }
+
+        // 6. a CTRL write with recal and not enable: ignored as a whole (rtl/README.md, register map)
+        {
+            Run r(prm, 250e6);
+            check(r.cold_lock(), "recal without enable: locks from reset");
+            r.pll->run_ref_cycles(2500);
+            for (int w : {0x04, 0x06}) {
+                const std::string tag = "recal without enable (CTRL = " + std::to_string(w) + ")";
+                r.write(CTRL, w);
+                bool off = false, busy = false, unlocked = false;
+                for (int i = 0; i < 4 * WINDOW; ++i) {
+                    r.pll->run_ref_cycles(1);
+                    const Controls c = r.pll->controls();
+                    off |= c.pd || !c.vco_en || !c.pump_en || c.clamp;
+                    busy |= (r.status() & ST_BUSY) != 0;
+                    unlocked |= !r.pll->locked();
+                }
+                check(!off, tag + ": the loop stays powered, pump on, clamp off");
+                check(!busy && !unlocked, tag + ": no recalibration, locked throughout");
+                check(r.pll->read(CTRL) == 0x01, tag + ": CTRL still reads enable only");
+            }
+        }
+
+        // 7. loss of the reference (design review, S-3): REF stops for 20 us while locked, then returns
+        for (int auto_recal : {0, 1}) {
+            const std::string tag = auto_recal ? "REF lost (auto_recal)" : "REF lost (no auto_recal)";
+            Run r(prm, 250e6);
+            check(r.cold_lock(), tag + ": locks from reset");
+            if (auto_recal) r.write(CTRL, 0x03);
+            r.pll->run_ref_cycles(2500);
+            const int band = r.pll->read(BAND), kc = r.pll->read(KCOUNT);
+            const double f_before = r.pll->loop.freq();
+            check(r.pll->locked() && !r.pll->lol(), tag + ": locked and lol clear before the loss");
+            const long gap = 5000;                      // 20 us of reference cycles dropped
+            r.pll->ref_skip = int(gap);
+            const double t_last = r.last_ref_t;         // REF's last rising edge before the gap
+            // the watchdog's bound: N_QUIET + 4 fb periods, fb at its slowest in this band (VCTRL at 0 V)
+            const double t_lim = (N_QUIET + 4) * 4.0 * P_WORD / prm.f_osc(band, 0.0);
+            double t_fall = -1;
+            while (r.pll->now() - t_last < 2e-6) {
+                if (!r.pll->locked()) { t_fall = r.pll->now() - t_last; break; }
+                r.pll->run_until(r.pll->now() + 0.25e-9);
+            }
+            char buf[160];
+            std::snprintf(buf, sizeof buf, ": locked falls within %.0f ns of REF's last edge (%.1f ns)", t_lim * 1e9, t_fall * 1e9);
+            check(t_fall >= 0 && t_fall <= t_lim, tag + buf);
+            check(r.pll->lol(), tag + ": lol set while REF is stopped");
+            bool relocked = false, lol_dropped = false, pumped = false;
+            while (r.pll->now() < t_last + double(gap) / 250e6) {
+                r.pll->run_until(r.pll->now() + 4e-9);
+                relocked |= r.pll->locked();
+                lol_dropped |= !r.pll->lol();
+                pumped |= r.pll->controls().pump_en;
+            }
+            const double f_held = r.pll->loop.freq();
+            check(!relocked && !lol_dropped, tag + ": locked low and lol high to the end of the 20 us");
+            std::snprintf(buf, sizeof buf, ": pump off while REF is stopped (oscillator %+.2f MHz over the gap)", (f_held - f_before) / 1e6);
+            check(!pumped, tag + buf);
+            if (!auto_recal) {
+                // REF is back: no recalibration; lol stays set (sticky) for 50 us
+                bool busy = false;
+                lol_dropped = false;
+                long first_lock = -1;
+                for (long i = 0; i < 12500; ++i) {
+                    r.pll->run_ref_cycles(1);
+                    busy |= (r.status() & ST_BUSY) != 0;
+                    // STATUS follows the watchdog through clk's two-flop synchroniser: from 8 reference
+                    // cycles after REF's return (the output lol at once)
+                    lol_dropped |= !r.pll->lol() || (i >= 8 && !(r.status() & ST_LOL));
+                    if (first_lock < 0 && r.pll->locked()) first_lock = i;
+                }
+                check(!busy, tag + ": REF back, no recalibration started");
+                check(!lol_dropped, tag + ": REF back, lol stays set for 50 us (the output; STATUS from 8 cycles on)");
+                check(first_lock >= 0 && r.pll->locked(), tag + ": REF back, the loop pulls itself back to lock (after " +
+                      std::to_string(first_lock * 4) + " ns)");
+                r.write(STATUS, ST_LOL);
+                check(!r.pll->lol(), tag + ": lol cleared by writing 1");
+            } else {
+                long n = r.cycles_until([&] { return (r.status() & ST_BUSY) != 0; }, 16);
+                check(n >= 0, tag + ": REF back, a recalibration starts within 16 reference cycles");
+                bool lol_dropped2 = false;
+                n = r.cycles_until([&] { lol_dropped2 |= !r.pll->lol(); return r.pll->locked(); }, CAL_LIMIT);
+                check(n >= 0, tag + ": locked again after the recalibration");
+                check(r.pll->read(BAND) == band && std::abs(r.pll->read(KCOUNT) - kc) <= 1,
+                      tag + ": the same band and KCOUNT +-1 as the cold start (" + std::to_string(r.pll->read(BAND)) + ", " +
+                      std::to_string(r.pll->read(KCOUNT)) + " against " + std::to_string(band) + ", " + std::to_string(kc) + ")");
+                check(!lol_dropped2 && (r.status() & ST_LOL), tag + ": lol kept through the recalibration (the reason)");
+            }
+        }
+
+        // 7b. the reference lost for 2 us in the middle of a calibration: it restarts and ends as a cold start
+        {
+            Run r0(prm, 250e6);
+            r0.cold_lock();
+            const int band0 = r0.pll->read(BAND), kc0 = r0.pll->read(KCOUNT);
+            Run r(prm, 250e6);
+            bool in_nb = r.wait([&] { return (r.status() & ST_BUSY) != 0; }, CAL_LIMIT);
+            r.pll->run_ref_cycles(4000);   // into the neighbours' counts
+            r.pll->ref_skip = 500;
+            r.pll->run_ref_cycles(500 + 64);
+            check(in_nb && r.pll->lol(), "REF lost mid-calibration: lol set");
+            const bool locked = r.wait([&] { return r.pll->locked() || (r.status() & ST_CAL_FAIL); }, CAL_LIMIT) && r.pll->locked();
+            check(locked && r.pll->read(BAND) == band0 && std::abs(r.pll->read(KCOUNT) - kc0) <= 1,
+                  "REF lost mid-calibration: locks on the cold start's band and KCOUNT +-1 (" + std::to_string(r.pll->read(BAND)) +
+                  ", " + std::to_string(r.pll->read(KCOUNT)) + " against " + std::to_string(band0) + ", " + std::to_string(kc0) + ")");
+        }
+
+        // 8. the reach (design review, S-4): targets that bracket the true reach of band 0 at the top and of
+        // band 15 at the bottom, from the parameter file: just inside (30 mV inside the control window)
+        // locks, just beyond the window's edge (by one count of the 2048-cycle trim window) gives cal_fail
+        {
+            const double one = 1.0 / W_TRIM;
+            target_case(prm, "reach: band 0, f(VDD - 0.33 V)", prm.f_osc(0, prm.vdd - 0.33), 0);
+            unreachable_case(prm, "reach: band 0, f(VDD - 0.30 V) + 1 count", 1.0, prm.f_osc(0, prm.vdd - 0.30) * (1 + one));
+            target_case(prm, "reach: band 15, f(0.33 V)", prm.f_osc(15, 0.33), 15);
+            unreachable_case(prm, "reach: band 15, f(0.30 V) - 1 count", 1.0, prm.f_osc(15, 0.30) * (1 - one));
         }
     } catch (const std::exception& e) {
         std::printf("logic_bench: %s\n", e.what());
