@@ -9,7 +9,7 @@
 //
 // Sequencer: OFF -> BIAS -> VCO -> band search (4 trials of 256 reference cycles, MSB first) ->
 // neighbours (the decided code and its neighbours over 2048) -> trim (the clamp at VMID - 0.15 V and
-// VMID + 0.15 V, 2048 each, reach check, T by stepping 16 codes) -> RELEASE -> TRACK (lock and loss of
+// VMID + 0.15 V, 4096 each, reach check, T by stepping 16 codes) -> RELEASE -> TRACK (lock and loss of
 // lock on windows of 256), or FAIL (parked, clamped) when the reach check fails. rtl/README.md holds the
 // register map, the state table and the source of each timing constant.
 //
@@ -17,9 +17,10 @@
 // core counts clk cycles, two reference cycles each, so each wait lasts exactly N / 2 clk cycles.
 module keelo_ctrl #(
     // The pump trim's constant: T minimises |K_TRIM - (8 + T) x diff|, i.e. T = round(K / diff) - 8
-    // (the architecture, "Pump trim"). Default: the plan's 13 x 27 = 351 (T = 5 at the planned 27 counts
-    // of the trim's count difference); the measured value replaces it.
-    parameter int unsigned K_TRIM = 351
+    // (the architecture, "Pump trim"). 702 = 13 x 54: the pump's 52 uA target (13 units of the measured
+    // 3.99 uA) at the measured count difference at 8.0 GHz, 54 over the 4096-cycle trim window (27 over
+    // 2048 at tt and ss, 26 at ff); the plan's 351 = 13 x 27 scaled with the window (rtl/README.md).
+    parameter int unsigned K_TRIM = 702
 ) (
     input  logic       ref_clk,    // 250 MHz reference
     input  logic       rst_n,      // asynchronous reset, active low
@@ -57,9 +58,11 @@ module keelo_ctrl #(
   // Clamp settle after a clamp level change: 2.048 us (the pump's clamp_settle row allows 2 us;
   // runs/cp-benches.md measures 0.34 to 0.96 us over corners).
   localparam int unsigned T_CLAMP_REF = 512;
-  // Trim windows at VMID -+ 0.15 V: 2048 each (the architecture, "Pump trim": about 27 counts of
-  // difference, +-1).
-  localparam int unsigned W_TRIM_REF = 2048;
+  // Trim windows at VMID -+ 0.15 V: 4096 each, twice the architecture's 2048 ("Pump trim": about 27
+  // counts of difference, +-1): 54 counts, so that the reach check resolves the 30 mV between VDD - 0.33 V
+  // and VDD - 0.30 V at the top of band 0 (7 MHz, 3.3 counts at 4096; at 2048 its +-1 counts blurred
+  // the limit by more than that; design review, S-4, and rtl/README.md, "The reach factor").
+  localparam int unsigned W_TRIM_REF = 4096;
   // Back to VMID before the release: the clamp's settle, as T_CLAMP_REF.
   localparam int unsigned T_REL_REF = 512;
   // Lock detector window: 256, four windows together within +-1 of 1024 (the design review, DR-6).
@@ -67,16 +70,24 @@ module keelo_ctrl #(
   localparam int unsigned LOCK_SUM = 4 * W_LOCK_REF;  // 1024
   localparam int unsigned LOCK_TOL = 1;               // +-1 count over the four windows
   localparam int unsigned LOL_ERR = 2;                // running error since lock that is lost lock (DR-6)
+  // The reach check's factors in 64ths (design review, S-4): how far the band reaches beyond the centre
+  // of the two trim counts, in halves of their difference, to the control window's edge at VDD - 0.30 V
+  // (k_hi) and at 0.30 V (k_lo); the smallest measured over bands 0, 7 and 15 at tt, ss and ff, rounded
+  // down (rtl/README.md, "The reach factor", has the figures and their source).
+  localparam int unsigned REACH_HI_64 = 95;   // k_hi = 1.484
+  localparam int unsigned REACH_LO_64 = 111;  // k_lo = 1.734
 
-  // The same in clk cycles (two reference cycles each), minus one: the timer counts down to 0.
-  localparam logic [9:0] C_BIAS = 10'(T_BIAS_REF / 2 - 1);
-  localparam logic [9:0] C_SETTLE = 10'(T_SETTLE_REF / 2 - 1);
-  localparam logic [9:0] C_SEARCH = 10'(W_SEARCH_REF / 2 - 1);
-  localparam logic [9:0] C_NB = 10'(W_NB_REF / 2 - 1);
-  localparam logic [9:0] C_CLAMP = 10'(T_CLAMP_REF / 2 - 1);
-  localparam logic [9:0] C_TRIM = 10'(W_TRIM_REF / 2 - 1);
-  localparam logic [9:0] C_REL = 10'(T_REL_REF / 2 - 1);
-  localparam logic [9:0] C_LOCK = 10'(W_LOCK_REF / 2 - 1);
+  // The same in clk cycles (two reference cycles each), minus one: the timer counts down to 0 (TW bits
+  // hold the longest, the trim's 2047).
+  localparam int TW = 11;
+  localparam logic [TW-1:0] C_BIAS = TW'(T_BIAS_REF / 2 - 1);
+  localparam logic [TW-1:0] C_SETTLE = TW'(T_SETTLE_REF / 2 - 1);
+  localparam logic [TW-1:0] C_SEARCH = TW'(W_SEARCH_REF / 2 - 1);
+  localparam logic [TW-1:0] C_NB = TW'(W_NB_REF / 2 - 1);
+  localparam logic [TW-1:0] C_CLAMP = TW'(T_CLAMP_REF / 2 - 1);
+  localparam logic [TW-1:0] C_TRIM = TW'(W_TRIM_REF / 2 - 1);
+  localparam logic [TW-1:0] C_REL = TW'(T_REL_REF / 2 - 1);
+  localparam logic [TW-1:0] C_LOCK = TW'(W_LOCK_REF / 2 - 1);
 
   localparam int CW = 14;  // fb count width (wraps)
 
@@ -229,9 +240,9 @@ module keelo_ctrl #(
     S_NB_SET   = 4'd5,   // band = neighbour, oscillator settle
     S_NB_CNT   = 4'd6,   // count 2048
     S_TLO_SET  = 4'd7,   // csel = 01, clamp settle
-    S_TLO_CNT  = 4'd8,   // count 2048 -> c_lo
+    S_TLO_CNT  = 4'd8,   // count 4096 -> c_lo
     S_THI_SET  = 4'd9,   // csel = 10, clamp settle
-    S_THI_CNT  = 4'd10,  // count 2048 -> c_hi
+    S_THI_CNT  = 4'd10,  // count 4096 -> c_hi
     S_TCHK     = 4'd11,  // reach check, KCOUNT (two clk cycles)
     S_TSTEP    = 4'd12,  // T = 0..15, one a clk cycle
     S_REL      = 4'd13,  // csel = 00, clamp settle, then release
@@ -240,7 +251,7 @@ module keelo_ctrl #(
   } state_t;
 
   state_t state, state_d;
-  logic [9:0] tmr, tmr_d;                       // wait timer, counts down to 0
+  logic [TW-1:0] tmr, tmr_d;                    // wait timer, counts down to 0
   logic [CW-1:0] mark, mark_d;                  // fb count at the window's start
   logic [CW-1:0] cnt;                           // the window's count so far (registered; at its end: the count)
   logic [3:0] band_cal, band_cal_d;             // calibrated band (the trial during the search)
@@ -272,7 +283,8 @@ module keelo_ctrl #(
   logic diff_pos;
   logic [CW:0] sum_lh;               // c_lo + c_hi
   logic [CW:0] dev, dev_r;           // |4096 - (c_lo + c_hi)|, and registered
-  logic [CW+4:0] reach_lhs, reach_rhs;  // 10 x dev, 18 x diff
+  logic above, above_r;              // c_lo + c_hi < 4096: the target lies above the counts' centre
+  logic [CW+7:0] reach_lhs, reach_rhs;  // 64 x dev, K x diff (K = REACH_HI_64 or REACH_LO_64)
   logic reach_fail;
   logic [18:0] terr;
   logic t_better;
@@ -282,7 +294,7 @@ module keelo_ctrl #(
   logic [3:0] dec_new;               // the search's decided code at its last trial
   logic [7:0] kc_sat;                // KCOUNT: diff saturated to 0..255
 
-  assign win_end = (tmr == 10'd0);
+  assign win_end = (tmr == '0);
   // The count is registered: cnt <= fb_bin - mark at every edge, and a window's start read is
   // mark <= fb_bin2 (fb_bin one cycle older), so at the window's end edge cnt holds the difference of two
   // reads exactly W / 2 clk cycles apart (mark does not move inside a window). The reads trail the
@@ -302,10 +314,13 @@ module keelo_ctrl #(
   assign sum_lh = {1'b0, c_lo} + {1'b0, c_hi};
   assign dev = (sum_lh >= (CW+1)'(2 * W_TRIM_REF)) ? (sum_lh - (CW+1)'(2 * W_TRIM_REF))
                                                    : ((CW+1)'(2 * W_TRIM_REF) - sum_lh);
-  assign reach_lhs = ((CW+5)'(dev_r) << 3) + ((CW+5)'(dev_r) << 1);    // 10 x dev
-  assign reach_rhs = ((CW+5)'(diff_u) << 4) + ((CW+5)'(diff_u) << 1);  // 18 x diff
-  // Reach (DR-5): the two counts, extrapolated to the control window's edges less 10 % (VMID -+ 0.27 V,
-  // 1.8 times the clamp's -+0.15 V), must bracket 2048: |4096 - (c_lo + c_hi)| <= 1.8 x diff.
+  assign above = (sum_lh < (CW+1)'(2 * W_TRIM_REF));
+  // Reach (DR-5, S-4): the target W = 4096 must lie within what the band reaches over the control
+  // window, taken from the two counts as |W - (c_lo + c_hi) / 2| <= k x diff / 2, i.e. 64 x |2W - (c_lo
+  // + c_hi)| <= K x diff with K = 64 k: k_hi above the counts' centre, k_lo below it (the curve flattens
+  // more at the top). K: REACH_HI_64 and REACH_LO_64 above, from the measured curves at the worst corner.
+  assign reach_lhs = (CW+8)'(dev_r) << 6;
+  assign reach_rhs = (CW+8)'(diff_u) * (CW+8)'(above_r ? REACH_HI_64 : REACH_LO_64);
   assign reach_fail = !diff_pos || (reach_lhs > reach_rhs);
   assign kc_sat = !diff_pos ? 8'd0 : ((diff_u > CW'(255)) ? 8'd255 : diff_u[7:0]);
 
@@ -317,7 +332,7 @@ module keelo_ctrl #(
 
   always_comb begin
     state_d     = state;
-    tmr_d       = win_end ? tmr : tmr - 10'd1;
+    tmr_d       = win_end ? tmr : tmr - 1'b1;
     mark_d      = mark;
     band_cal_d  = band_cal;
     bitn_d      = bitn;
@@ -427,7 +442,7 @@ module keelo_ctrl #(
       S_THI_CNT: begin
         if (win_end) begin
           c_hi_d  = cnt;
-          tmr_d   = 10'd1;  // two clk cycles in TRIM check: diff and dev are registered first
+          tmr_d   = TW'(1);  // two clk cycles in TRIM check: diff and dev are registered first
           state_d = S_TCHK;
         end
       end
@@ -566,6 +581,7 @@ module keelo_ctrl #(
       cnt       <= '0;
       diff_r    <= '0;
       dev_r     <= '0;
+      above_r   <= 1'b0;
       band_cal  <= 4'd0;
       bitn      <= 2'd3;
       dec       <= 4'd0;
@@ -601,6 +617,7 @@ module keelo_ctrl #(
       cnt       <= fb_bin - mark;
       diff_r    <= diff_s;
       dev_r     <= dev;
+      above_r   <= above;
       band_cal  <= band_cal_d;
       bitn      <= bitn_d;
       dec       <= dec_d;

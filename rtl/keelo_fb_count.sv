@@ -9,8 +9,8 @@
 // three groups (4, 5 and 5 bits) whose carries are registered one edge ahead, so no path adds more than
 // five bits; a plain 14-bit incrementer with the Gray encode in the same cycle missed 2.5 ns by 0.03 ns in
 // a pre-layout timing of the synthesised netlist at the kit's slow corner (1.08 V, 125 C).
-// 14 bits hold 3900 counts of the longest window (2048 reference cycles at the oscillator's 9.5 GHz top,
-// divided by 4 x 5) with room to spare.
+// 14 bits hold 7800 counts of the longest window (the trim's 4096 reference cycles at the oscillator's
+// 9.5 GHz top, divided by 4 x 5) with room to spare (a window's count is taken modulo 2^14).
 module keelo_fb_count (
     input  logic        fb,        // divided oscillator clock, asynchronous to ref_clk
     input  logic        rst_fb_n,  // the fb domain's reset (asserted asynchronously, released on fb)

@@ -10,6 +10,7 @@ through eight 8-bit registers. One module a file; no initial blocks, no delays (
 |---|---|---|
 | `keelo_ctrl.sv` | `keelo_ctrl` (top) | clock divider (clk = ref_clk / 2), resets, the fb count's synchroniser, registers, sequencer, lock detector |
 | `keelo_fb_count.sv` | `keelo_fb_count` | the fb domain: a 14-bit counter of fb's rising edges (three groups of 4, 5 and 5 bits with carries registered one edge ahead, for 400 MHz) and its Gray image in flops |
+| `keelo_ref_watch.sv` | `keelo_ref_watch` | the fb domain: the reference's watchdog (design review, S-3): counts fb edges between changes of a clk-domain toggle and flags the reference lost after N_QUIET = 16 |
 | `keelo_rst_sync.sv` | `keelo_rst_sync` | one domain's reset: asserted asynchronously, released on the domain's second clock edge |
 
 Checks (from the project's root, `mk/rtl.mk`): `make rtl-lint` (Verilator `--lint-only -Wall` with no
@@ -23,7 +24,7 @@ directory.
 - **ref_clk** (250 MHz) clocks one flop, the divider: clk = ref_clk / 2 = 125 MHz. **clk_out** is that
   flop's output. Everything but the fb counter runs on clk.
 - **fb** (the divider's output, asynchronous to ref_clk, up to 400 MHz at P = 5) clocks only
-  `keelo_fb_count`. Its Gray word is read in clk through two flops and converted to binary in a third; a
+  `keelo_fb_count` and `keelo_ref_watch` (below). Its Gray word is read in clk through two flops and converted to binary in a third; a
   window's count is the difference, modulo 2^14, of two reads taken W / 2 clk cycles apart (W in
   reference cycles), so the synchroniser's latency cancels. The difference itself is registered (the
   window's start read comes from a copy of the binary count one cycle older), which keeps the Gray
@@ -31,9 +32,41 @@ directory.
 - **rst_n** (active low) resets the three domains (ref_clk's divider flop, clk, fb) at once and
   asynchronously; each leaves reset on its own second clock edge after rst_n rises (`keelo_rst_sync`).
   With the oscillator off fb does not toggle and the fb domain stays in reset at a count of 0: every
-  output is still known, and nothing in clk depends on fb but the counts.
+  output is still known, and nothing in clk depends on fb but the counts and the watchdog's flag, each
+  through its two-flop synchroniser.
 - Every output is a flop with an asynchronous reset, or a multiplexer of such flops (band, trim and
-  reg_rdata; reg_rdata also follows reg_addr).
+  reg_rdata; reg_rdata also follows reg_addr), or, for locked, lol and pump_en, an AND or OR of a
+  clk-domain flop with the watchdog's fb-domain flop `ref_lost` (a two-input gate of two flops).
+
+## Loss of the reference (design review, finding S-3)
+
+The core runs on clk = ref_clk / 2, so it stops with the reference, and a detector on clk cannot see the
+loss. The watchdog (`keelo_ref_watch`) runs on fb, which runs as long as the oscillator does:
+
+- clk toggles `alive` at every edge (a level lasts two reference cycles). In the fb domain two flops
+  synchronise it and a third finds its changes; a counter counts fb's rising edges since the last change
+  and, when it reaches **N_QUIET = 16**, sets `ref_lost`. While REF runs at most 5 fb edges pass between
+  two changes (3 at lock, where fb = REF, and one for a synchroniser that resolves late; 5 in the fastest
+  case, P = 5 at REF = 250 MHz with fb up to 440 MHz before cal_fail), so 16 is three times the largest.
+- `ref_lost` sets at most N_QUIET + 4 fb periods after REF's last rising edge: **80 ns at lock** (fb =
+  REF = 250 MHz). At once and with clk stopped it takes `locked` low, `lol` high and `pump_en` low at the
+  outputs (`locked = locked_q & !ref_lost`, `lol = lol_q | ref_lost`, `pump_en = pump_en_q & !ref_lost`).
+  The pump is turned off because without REF edges the PFD holds DN on and would rail VCTRL; off, the
+  filter holds VCTRL and the oscillator stays near its frequency. Until the flag sets, DN does run: at
+  tt about 0.1 V off VCTRL, -38 MHz at 8 GHz (the logic bench; runs/logic-s3-s4.md).
+- When REF is back, the core brings `ref_lost` into clk through two flops and acts on its rising edge
+  (ref_event), in any state past BIAS: lol_q sets and locked_q clears; a calibration in progress (VCO to
+  RELEASE) restarts from the band search, because its windows counted over the gap; in TRACK the lock
+  detector restarts its history and its window, and with CTRL.auto_recal = 1 a calibration starts; FAIL
+  stays parked. A calibration started by the loss keeps lol (the reason), as one started by a loss of
+  lock does. The next clk flop acknowledges the flag back to the fb domain in the same edge that sets
+  lol_q; `ref_lost` clears once the acknowledgement has arrived (two flops) and the reference is back.
+  A new loss sets it again before any clear, so no loss is missed and the `lol` output never dips.
+- STATUS reads `locked_q & !lost_c2` and `lol_q | lost_c2` (lost_c2: ref_lost synchronised into clk), so
+  the register bus stays synchronous to clk_out; for the first three clk cycles after REF returns STATUS
+  still shows the state before the loss, while the outputs follow `ref_lost` directly.
+- Without auto_recal, the loop pulls itself back once REF returns (VCTRL was held), and locked rises
+  again under the detector's four-window rule; lol stays set until written.
 
 ## Ports
 
@@ -48,31 +81,30 @@ directory.
 | reg_rdata | out | 8 | the register at reg_addr (combinational from clk-domain registers) |
 | pd | out | 1 | bias power-down, 1 = off (the bias block's PD) |
 | vco_en | out | 1 | oscillator enable (VCOEN) |
-| pump_en | out | 1 | pump enable (PUMPEN) |
+| pump_en | out | 1 | pump enable (PUMPEN); low while the reference is lost (the watchdog) |
 | clamp | out | 1 | VCTRL clamp on (CLAMP) |
 | csel | out | 2 | clamp level (CSEL1, CSEL0): 00 VMID, 01 VMID - 0.15 V, 10 VMID + 0.15 V |
 | band | out | 4 | oscillator bank B3..B0: BAND_OVR's code when its enable is set, else the calibrated band |
 | trim | out | 4 | pump trim T3..T0 (Icp = 4 uA x (8 + T)): TRIM_OVR's code when set, else the calibrated trim |
 | p | out | 4 | divider word P3..P0 = PDIV |
-| locked | out | 1 | lock (STATUS bit 3) |
-| lol | out | 1 | loss of lock, sticky (STATUS bit 4) |
+| locked | out | 1 | lock (STATUS bit 3); low while the reference is lost (the watchdog) |
+| lol | out | 1 | loss of lock, sticky (STATUS bit 4); high while the reference is lost, and set by its loss |
 | clk_out | out | 1 | clk = ref_clk / 2, the register bus's clock |
 
 Reset values of the outputs: pd = 1, vco_en = 0, pump_en = 0, clamp = 1, csel = 00, band = 0 (the
 calibrated band's reset value), trim = 4 (a mid code), p = 8, locked = 0, lol = 0, clk_out = 0.
 
-Parameter: `K_TRIM` (default 351, the plan's 13 x 27), the pump trim's constant below; the measured
-value replaces it.
+Parameter: `K_TRIM` (default 702), the pump trim's constant below; "K_TRIM" below gives its source.
 
 ## Register map (8 x 8 bit; bits not listed read 0 and ignore writes)
 
 | Addr | Name | Bits | Reset | Access |
 |---|---|---|---|---|
-| 0 | CTRL | 0 enable, 1 auto_recal, 2 recal | enable 1, auto_recal 0 | enable and auto_recal read/write; recal: a write of 1 restarts the calibration from the band search (from any state past BIAS; ignored in OFF and BIAS), reads 0 |
+| 0 | CTRL | 0 enable, 1 auto_recal, 2 recal | enable 1, auto_recal 0 | enable and auto_recal read/write; recal: a write of 1 restarts the calibration from the band search (from any state past BIAS; ignored in OFF and BIAS), reads 0. A write with recal = 1 and enable = 0 is ignored as a whole (enable, auto_recal and recal keep their values): a recalibration asked of a loop that is to be off asks nothing, and it does not power the loop down |
 | 1 | PDIV | 3:0 P | 8 | read/write; a write of P < 5 is ignored. A write while tracking changes p at once and nothing else |
 | 2 | BAND_OVR | 4 enable, 3:0 code | 0 | read/write |
 | 3 | TRIM_OVR | 4 enable, 3:0 code | 0 | read/write |
-| 4 | STATUS | 0 busy, 1 cal_done, 2 cal_fail, 3 locked, 4 lol | 0 | read; a write with bit 4 = 1 clears lol (a loss of lock in the same cycle wins) |
+| 4 | STATUS | 0 busy, 1 cal_done, 2 cal_fail, 3 locked, 4 lol | 0 | read; a write with bit 4 = 1 clears lol (a loss of lock in the same cycle wins). cal_done and cal_fail read 0 in OFF. locked and lol follow the watchdog through clk's synchroniser (above) |
 | 5 | BAND | 3:0 | 0 | read: the band output |
 | 6 | TRIM | 3:0 | 4 | read: the trim output |
 | 7 | KCOUNT | 7:0 | 0 | read: the trim's count difference c_hi - c_lo, saturated to 0..255 |
@@ -88,23 +120,27 @@ exactly N / 2 of them.
 
 | State | pd | vco_en | clamp | csel | pump_en | busy | What happens |
 |---|---|---|---|---|---|---|---|
-| OFF | 1 | 0 | 1 | 00 | 0 | 0 | after reset, or whenever CTRL.enable = 0 (from any state); locked = 0. enable = 1 -> BIAS |
+| OFF | 1 | 0 | 1 | 00 | 0 | 0 | after reset, or whenever CTRL.enable = 0 (from any state); locked, cal_done and cal_fail = 0 (nothing is calibrated; lol is sticky and stays). enable = 1 -> BIAS |
 | BIAS | 0 | 0 | 1 | 00 | 0 | 0 | wait 500 (2 us bias settle) -> VCO |
 | VCO | 0 | 1 | 1 | 00 | 0 | 0 | one clk cycle -> band search |
 | SEARCH (settle, count) | 0 | 1 | 1 | 00 | 0 | 1 | for bit 3..0: band = decided \| (1 << bit), wait 32, count fb over 256; count > 256 ("too fast") keeps the bit (more C, lower f), else it is cleared |
 | NEIGHBOURS (settle, count) | 0 | 1 | 1 | 00 | 0 | 1 | for decided - 1, decided, decided + 1 within 0..15, rising: band = it, wait 32, count over 2048; keep the least \|count - 2048\|, ties the lower code |
-| TRIM low (settle, count) | 0 | 1 | 1 | 01 | 0 | 1 | band = the chosen code; wait 512, count 2048 -> c_lo |
-| TRIM high (settle, count) | 0 | 1 | 1 | 10 | 0 | 1 | wait 512, count 2048 -> c_hi |
-| TRIM check | 0 | 1 | 1 | 10 | 0 | 1 | two clk cycles (the difference and the deviation are registered first): KCOUNT = diff = c_hi - c_lo (saturated 0..255); cal_fail if diff <= 0 or 10 x \|4096 - (c_lo + c_hi)\| > 18 x diff -> FAIL, else -> TRIM step |
+| TRIM low (settle, count) | 0 | 1 | 1 | 01 | 0 | 1 | band = the chosen code; wait 512, count 4096 -> c_lo |
+| TRIM high (settle, count) | 0 | 1 | 1 | 10 | 0 | 1 | wait 512, count 4096 -> c_hi |
+| TRIM check | 0 | 1 | 1 | 10 | 0 | 1 | two clk cycles (the difference, the deviation and its side are registered first): KCOUNT = diff = c_hi - c_lo (saturated 0..255); cal_fail if diff <= 0 or 64 x \|8192 - (c_lo + c_hi)\| > K x diff, K = 95 when c_lo + c_hi < 8192 (the target lies above the counts' centre), else 111 -> FAIL, else -> TRIM step |
 | TRIM step | 0 | 1 | 1 | 10 | 0 | 1 | 16 clk cycles: T = 0..15, (8 + T) x diff by addition (no divider, no multiplier); the calibrated trim = the T of least \|K_TRIM - (8 + T) x diff\|, ties the lower T -> RELEASE |
 | RELEASE | 0 | 1 | 1 | 00 | 0 | 1 | wait 512, then clamp = 0 and pump_en = 1 at the same edge, cal_done = 1 -> TRACK |
 | TRACK | 0 | 1 | 0 | 00 | 1 | 0 | lock detector (below) |
-| FAIL | 0 | 1 | 1 | 00 | 0 | 0 | cal_fail = 1; parked, no lock claimed, until recal or enable toggles |
+| FAIL | 0 | 1 | 1 | 00 | 0 | 0 | cal_fail = 1; parked, no lock claimed, until recal or enable toggles (cal_fail clears in OFF) |
 
-- The reach check (the design review, finding DR-5): the two counts, at VMID -+ 0.15 V, extrapolated
-  linearly to the control window's edges less 10 % (VMID -+ 0.27 V, 1.8 times the clamp step) must
-  bracket the target 2048: |2048 - (c_lo + c_hi) / 2| <= 1.8 x diff / 2, written without division as
-  10 x |4096 - (c_lo + c_hi)| <= 18 x diff.
+- The reach check (the design review, findings DR-5 and S-4): the target W = 4096 must lie within what
+  the band reaches over the control window, 0.30 V to VDD - 0.30 V, as the two counts (at the clamp's
+  CSEL 01 and 10 levels) extrapolate it: W - (c_lo + c_hi) / 2 <= k_hi x diff / 2 above the counts'
+  centre and (c_lo + c_hi) / 2 - W <= k_lo x diff / 2 below it, written without division as
+  64 x |2W - (c_lo + c_hi)| <= 64k x diff with 64 k_hi = 95 and 64 k_lo = 111 (REACH_HI_64,
+  REACH_LO_64). The factors are the measured tuning curves' own, at the worst corner ("The reach
+  factor", below); the plan's 1.8 on both sides (the window's edges less 10 %) reached beyond the
+  window at the top, where the curves flatten.
 - The trim: T = round(K / diff) - 8 clamped to 0..15 (the architecture, "Pump trim"), found by stepping.
 - A calibration (from VCO, from a CTRL.recal write, or from a loss of lock with auto_recal) starts at the
   first band-search trial (band = 8) with clamp = 1, csel = 00, pump_en = 0, and clears locked,
@@ -136,13 +172,90 @@ exactly N / 2 of them.
 | W_SEARCH_REF | 256 | 1.024 us | the architecture, "Band search"; 256 counts at lock |
 | W_NB_REF | 2048 | 8.192 us | the design review, DR-5: 24 counts a band step over 2048 |
 | T_CLAMP_REF | 512 | 2.048 us | the pump's clamp_settle row (<= 2 us; runs/cp-benches.md measures 0.34 to 0.96 us) |
-| W_TRIM_REF | 2048 | 8.192 us | the architecture, "Pump trim": about 27 counts of difference, +-1 |
+| W_TRIM_REF | 4096 | 16.384 us | twice the architecture's 2048 ("Pump trim": about 27 counts of difference, +-1): 53 counts at 8.0 GHz (tt), so that the reach check resolves the 30 mV between VDD - 0.33 V and VDD - 0.30 V at the top of band 0 (7 MHz: 3.3 counts over 4096, 1.6 over 2048, where the counts' +-1 blurred the check's limit by up to 2.5); the trim's own resolution halves as well |
 | T_REL_REF | 512 | 2.048 us | as T_CLAMP_REF (VCTRL back from VMID + 0.15 V to VMID) |
 | W_LOCK_REF, LOCK_SUM, LOCK_TOL, LOL_ERR | 256; 1024; 1; 2 | 1.024 us a window | the design review, DR-6 |
+| N_QUIET (fb edges, not reference cycles) | 16 fb edges | 64 ns at fb = 250 MHz | "Loss of the reference" above: three times the most fb edges that pass between two changes of `alive` while REF runs |
+| REACH_HI_64, REACH_LO_64 | 95, 111 (64ths) | - | "The reach factor" below |
+
+## The reach factor (design review, finding S-4)
+
+What the logic's counts measure: c_lo and c_hi are the band's frequency at the clamp's CSEL 01 and 10
+levels, counted against the target over W = 4096 reference cycles (c = W x f / f_target). The target is
+reachable when f(band, 0.30 V) <= f_target <= f(band, VDD - 0.30 V). In the counts' own terms the band
+reaches, above the centre (c_lo + c_hi) / 2, r_hi x diff / 2 and, below it, r_lo x diff / 2, with
+
+    r_hi = 2 (f(VDD - 0.30) - (f(CSEL 01) + f(CSEL 10)) / 2) / (f(CSEL 10) - f(CSEL 01))
+    r_lo = 2 ((f(CSEL 01) + f(CSEL 10)) / 2 - f(0.30)) / (f(CSEL 10) - f(CSEL 01))
+
+(the count's scale W / f_target cancels). The logic takes k_hi and k_lo as the smallest r_hi and r_lo
+measured, so that no target beyond the window's edge passes at any corner; at the others the check gives
+up part of the window's last tens of mV.
+
+Settled oscillator points by bench/blockfit.py's own decks (`osc_point`: bias, vco, coil and cmldiv2 A,
+.ic at the running state, kick, 20 ns, two 6 ns windows) at the clamp levels measured by its `clamp` deck
+at each corner (2026-12-23; runs/logic-s3-s4.md has the commands, every frequency and the cross-checks:
+the window's edges agree with runs/vco-bands.md's settled bench within 0.1 MHz):
+
+| corner | clamp CSEL 01 / 10 (V) | band | f(01) / f(10) (GHz) | f(0.30) / f(VDD - 0.30) (GHz) | r_hi | r_lo | r at VDD - 0.33 / 0.33 V |
+|---|---|---|---|---|---|---|---|
+| tt (1.20 V) | 0.4505 / 0.7510 | 0 | 8.594981 / 8.713474 | 8.546375 / 8.747711 | 1.578 | 1.820 | 1.489 / 1.677 |
+| | | 7 | 7.990822 / 8.095292 | 7.949446 / 8.125074 | 1.570 | 1.792 | 1.482 / 1.654 |
+| | | 15 | 7.423403 / 7.514782 | 7.388006 / 7.540552 | 1.564 | 1.775 | 1.476 / 1.642 |
+| ss (1.14 V) | 0.4294 / 0.7149 | 0 | 8.640545 / 8.762854 | 8.591311 / 8.793756 | 1.505 | 1.805 | 1.408 / 1.639 |
+| | | 7 | 7.959109 / 8.068797 | 7.916665 / 8.095847 | 1.493 | 1.774 | 1.399 / 1.615 |
+| | | 15 | 7.317193 / 7.414337 | 7.280255 / 7.438109 | **1.489** | 1.761 | 1.399 / 1.612 |
+| ff (1.26 V) | 0.4719 / 0.7873 | 0 | 8.456815 / 8.567448 | 8.413301 / 8.605497 | 1.688 | 1.787 | 1.601 / 1.666 |
+| | | 7 | 7.938965 / 8.037114 | 7.901346 / 8.071053 | 1.692 | 1.767 | 1.604 / 1.653 |
+| | | 15 | 7.445682 / 7.532465 | 7.413220 / 7.562495 | 1.692 | **1.748** | 1.604 / 1.642 |
+
+- k_hi = 1.4894 (ss, band 15), taken down to 95 / 64 = 1.484; k_lo = 1.7481 (ff, band 15), taken down
+  to 111 / 64 = 1.734. The top is the tighter side because the curves flatten more there, and ss is
+  its worst corner because the clamp's step follows VDD (0.1426 V at ss, 0.1575 V at ff) while the
+  window's edge stays 0.30 V from the rail, so at ss the edge is the fewest clamp steps away.
+- What passes inside the window: at the bottom every corner passes VCTRL 0.33 V (r 1.61 to 1.68 against
+  1.734). At the top ss passes VDD - 0.33 V (1.40 to 1.41); tt stops within 2 mV of it (1.476 to 1.489
+  against 1.484: band 0 passes up to about VDD - 0.332 V on the measured curve); ff stops near VDD -
+  0.36 V (1.60 at VDD - 0.33 V). The specification's 7.80 to 8.20 GHz lie far inside the bands' reach, so
+  no product target comes near these limits.
+- The plan's 1.8 on both sides accepted, at tt, band 0 up to 8.761 GHz against its 8.748 GHz at VDD -
+  0.30 V (the design review, S-4): the loop then locked with VCTRL outside the pump's window.
+- The counts' resolution: c_lo and c_hi are each within +-1 of W f / f_target, which moves the check's
+  limit by up to (2 + 2k) / 2 = 2.5 counts of W in the worst case (both counts off by nearly one in
+  opposite directions): 5 MHz at 8.7 GHz over 4096 cycles, 11 MHz over the architecture's 2048. Over
+  2048 the logic bench's bracket at tt failed: f(0, VDD - 0.33 V) gave cal_fail (KCOUNT 27; a target half
+  a count lower locked, and one at f(0, VDD - 0.30 V) - 0.5 count locked too). Over 4096 a scan of
+  targets from f(0, VDD - 0.35 V) to f(0, VDD - 0.30 V) + 1 count locked everywhere up to f(0, VDD -
+  0.33 V) and failed everywhere from f(0, VDD - 0.30 V) - 1 count up (runs/logic-s3-s4.md). The
+  bracket (7 MHz) is still narrower than the worst-case blur, so with other block figures a bracket case
+  can flip by a count; that is the counts' resolution, which a longer window would cut further.
+- The logic bench brackets the reach on the model's curves (the committed tt parameter file, which
+  interpolates 1/f^2 between its points): f(0, VDD - 0.33 V) and f(15, 0.33 V) lock, f(0, VDD - 0.30 V)
+  + 1/2048 and f(15, 0.30 V) - 1/2048 give cal_fail.
+
+## K_TRIM
+
+The trim sets T = round(K_TRIM / diff) - 8, so Icp = 4 uA x (8 + T) ~ 4 uA x K_TRIM / diff: the pump
+current falls as the oscillator's gain (diff) rises, and the loop gain stays put. K_TRIM is the pump
+current aimed at, in units, times the count difference at which that current is right:
+
+- the Icp target is the plan's 52 uA, T = 5 (13 units): measured 51.87 uA at T = 5 and VDD/2 at tt, a
+  unit of 3.99 uA (31.92 uA at T = 0, 8 units; runs/model-params.md);
+- the count difference at 8.0 GHz, measured by the logic in the model on each corner's block figures:
+  27 / 27 / 26 over 2048 cycles at tt / ss / ff (runs/ci-cost-model.md), 53 over 4096 at tt (the logic
+  bench's 8.0 GHz case, this landing);
+- so K_TRIM = 13 x 54 = 702, the plan's 13 x 27 = 351 scaled with the window. 351 stood over 2048 cycles:
+  with it the model bench measured bandwidth 3.17 to 3.80 MHz and peaking at most 1.41 dB at tt, ss and
+  ff (runs/ci-cost-model.md), inside 2 to 5 MHz and 1.5 dB. Over 4096 cycles the trim rounds a count
+  twice as fine: at tt the codes stay 5 at 8.0 and 8.2 GHz and go from 5 to 6 at 7.8 GHz (diff 51:
+  702 / 51 = 13.8; over 2048 the count read 27, 351 / 27 = 13.0), bandwidth 3.37 to 3.65 MHz and
+  peaking 1.18 to 1.09 dB there (keelo_model on the committed tt file; runs/logic-s3-s4.md). ss and ff
+  were not rerun through the model bench on this change.
 
 A calibration from power-up therefore takes 2.0 us (BIAS) + 4 x 1.152 us (search) + 3 x 8.32 us
-(neighbours; two at band 0 or 15) + 2 x 10.24 us (trim) + 0.14 us (check and step) + 2.05 us (release),
-about 54 us, then at least four lock windows (4.1 us) before locked can rise.
+(neighbours; two at band 0 or 15) + 2 x 18.43 us (trim) + 0.14 us (check and step) + 2.05 us (release),
+about 71 us, then at least four lock windows (4.1 us) before locked can rise (the model: lock 73 to 77 us
+after reset at 7.8 to 8.2 GHz, tt).
 
 ## Rules fixed before the logic existed (the logic now follows them)
 
