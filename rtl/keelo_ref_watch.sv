@@ -12,10 +12,12 @@
 // cycles holds at most 3 fb edges, and one more for a synchroniser that resolves late. The one faster
 // case is a target below the bank (P = 5 at REF = 250 MHz, fb up to 440 MHz, before cal_fail): 8 ns /
 // 2.27 ns, at most 5. fb's period (at most 8.2 ns: P = 15 at the bank's bottom) stays well short of a
-// whole toggle period (two levels), so fb cannot alias `alive` into a constant. 16 is three times 5. A loss is seen at most N_QUIET + 4 fb periods after REF's last rising
-// edge (the last change, the synchroniser, the edge detector and the count): 80 ns at lock (fb = REF =
-// 250 MHz). Until then the pump still runs with DN held on (no REF edge ends it): about 0.1 V off VCTRL
-// at tt, measured by the logic bench.
+// whole toggle period (two levels), so fb cannot alias `alive` into a constant. 16 is three times 5.
+//
+// A loss is seen at most N_QUIET + 5 fb periods after REF's last rising edge: the last change reaches
+// the third flop by fb's fourth edge after it, the count restarts there, is full 16 edges later and
+// `lost` follows at the next; 84 ns at lock (fb = REF = 250 MHz). Until then the pump still runs with DN
+// held on (no REF edge ends it): about 0.1 V off VCTRL at tt, measured by the logic bench.
 //
 // `lost` is held until the core has seen it: the core brings `lost` into clk through two flops, acts on
 // its rising edge (lol, locked, recalibration), and answers with `ack` from the flop that follows, i.e. in
@@ -33,15 +35,16 @@ module keelo_ref_watch #(
     output logic lost       // the reference is lost, or its loss is not yet acknowledged
 );
   localparam int QW = $clog2(N_QUIET + 1);
+  // fb runs at up to 440 MHz (2.27 ns): the count saturates at N_QUIET and `lost` reads the registered
+  // count's compare, so no path holds more than the count's own increment.
 
   logic a1, a2, a3;       // alive through two synchroniser flops, and one more for the change
   logic k1, k2;           // ack through two synchroniser flops
   logic [QW-1:0] quiet;   // fb edges since alive last changed, saturating at N_QUIET
-  logic [QW-1:0] quiet_d;
-  logic change;
+  logic change, full;
 
   assign change = a2 ^ a3;
-  assign quiet_d = change ? '0 : ((quiet == QW'(N_QUIET)) ? quiet : quiet + 1'b1);
+  assign full = (quiet == QW'(N_QUIET));
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
@@ -58,9 +61,9 @@ module keelo_ref_watch #(
       a3    <= a2;
       k1    <= ack;
       k2    <= k1;
-      quiet <= quiet_d;
+      quiet <= change ? '0 : (full ? quiet : quiet + 1'b1);
       // Set wins over clear: a loss while an earlier one is being acknowledged is never dropped.
-      lost  <= (quiet_d == QW'(N_QUIET)) || (lost && !k2);
+      lost  <= full || (lost && !k2);
     end
   end
 endmodule

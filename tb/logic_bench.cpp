@@ -39,7 +39,7 @@ const double RELOCK_BUDGET = 5e-6;    // the specification's relock row (stretch
 const long RELOCK_FLAG = long(RELOCK_BUDGET * 250e6) + 5 * WINDOW;   // + the detector's four windows and one of alignment
 const int N_QUIET = 16;               // the reference's watchdog: fb edges with no sign of clk (rtl/README.md)
 const int P_WORD = 8;                 // the divider word after reset
-const double W_TRIM = 2048;           // the trim's window, reference cycles (one count = 1 / 2048 of f)
+const double ONE_COUNT = 1.0 / 2048;  // one count of a 2048-cycle window, relative (two of the trim's 4096)
 
 struct Run {
     const Params& prm;
@@ -285,8 +285,8 @@ int main(int argc, char** argv) {
             const long gap = 5000;                      // 20 us of reference cycles dropped
             r.pll->ref_skip = int(gap);
             const double t_last = r.last_ref_t;         // REF's last rising edge before the gap
-            // the watchdog's bound: N_QUIET + 4 fb periods, fb at its slowest in this band (VCTRL at 0 V)
-            const double t_lim = (N_QUIET + 4) * 4.0 * P_WORD / prm.f_osc(band, 0.0);
+            // the watchdog's bound: N_QUIET + 5 fb periods, fb at its slowest in this band (VCTRL at 0 V)
+            const double t_lim = (N_QUIET + 5) * 4.0 * P_WORD / prm.f_osc(band, 0.0);
             double t_fall = -1;
             while (r.pll->now() - t_last < 2e-6) {
                 if (!r.pll->locked()) { t_fall = r.pll->now() - t_last; break; }
@@ -357,14 +357,13 @@ int main(int argc, char** argv) {
         }
 
         // 8. the reach (design review, S-4): targets that bracket the true reach of band 0 at the top and of
-        // band 15 at the bottom, from the parameter file: just inside (30 mV inside the control window)
-        // locks, just beyond the window's edge (by one count of the 2048-cycle trim window) gives cal_fail
+        // band 15 at the bottom, from the parameter file: 30 mV inside the control window locks; beyond
+        // the window's edge by 1/2048 of f (4.3 MHz at band 0's top, about 0.02 V there) gives cal_fail
         {
-            const double one = 1.0 / W_TRIM;
             target_case(prm, "reach: band 0, f(VDD - 0.33 V)", prm.f_osc(0, prm.vdd - 0.33), 0);
-            unreachable_case(prm, "reach: band 0, f(VDD - 0.30 V) + 1 count", 1.0, prm.f_osc(0, prm.vdd - 0.30) * (1 + one));
+            unreachable_case(prm, "reach: band 0, f(VDD - 0.30 V) x (1 + 1/2048)", 1.0, prm.f_osc(0, prm.vdd - 0.30) * (1 + ONE_COUNT));
             target_case(prm, "reach: band 15, f(0.33 V)", prm.f_osc(15, 0.33), 15);
-            unreachable_case(prm, "reach: band 15, f(0.30 V) - 1 count", 1.0, prm.f_osc(15, 0.30) * (1 - one));
+            unreachable_case(prm, "reach: band 15, f(0.30 V) x (1 - 1/2048)", 1.0, prm.f_osc(15, 0.30) * (1 - ONE_COUNT));
         }
     } catch (const std::exception& e) {
         std::printf("logic_bench: %s\n", e.what());

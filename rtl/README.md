@@ -48,12 +48,12 @@ loss. The watchdog (`keelo_ref_watch`) runs on fb, which runs as long as the osc
   and, when it reaches **N_QUIET = 16**, sets `ref_lost`. While REF runs at most 5 fb edges pass between
   two changes (3 at lock, where fb = REF, and one for a synchroniser that resolves late; 5 in the fastest
   case, P = 5 at REF = 250 MHz with fb up to 440 MHz before cal_fail), so 16 is three times the largest.
-- `ref_lost` sets at most N_QUIET + 4 fb periods after REF's last rising edge: **80 ns at lock** (fb =
+- `ref_lost` sets at most N_QUIET + 5 fb periods after REF's last rising edge: **84 ns at lock** (fb =
   REF = 250 MHz). At once and with clk stopped it takes `locked` low, `lol` high and `pump_en` low at the
   outputs (`locked = locked_q & !ref_lost`, `lol = lol_q | ref_lost`, `pump_en = pump_en_q & !ref_lost`).
   The pump is turned off because without REF edges the PFD holds DN on and would rail VCTRL; off, the
   filter holds VCTRL and the oscillator stays near its frequency. Until the flag sets, DN does run: at
-  tt about 0.1 V off VCTRL, -38 MHz at 8 GHz (the logic bench; runs/logic-s3-s4.md).
+  tt about 0.1 V off VCTRL, -39 MHz at 8 GHz (the logic bench; runs/logic-s3-s4.md).
 - When REF is back, the core brings `ref_lost` into clk through two flops and acts on its rising edge
   (ref_event), in any state past BIAS: lol_q sets and locked_q clears; a calibration in progress (VCO to
   RELEASE) restarts from the band search, because its windows counted over the gap; in TRACK the lock
