@@ -107,7 +107,7 @@ Parameter: `K_TRIM` (default 702), the pump trim's constant below; "K_TRIM" belo
 | 4 | STATUS | 0 busy, 1 cal_done, 2 cal_fail, 3 locked, 4 lol | 0 | read; a write with bit 4 = 1 clears lol (a loss of lock in the same cycle wins). cal_done and cal_fail read 0 in OFF. locked and lol follow the watchdog through clk's synchroniser (above) |
 | 5 | BAND | 3:0 | 0 | read: the band output |
 | 6 | TRIM | 3:0 | 4 | read: the trim output |
-| 7 | KCOUNT | 7:0 | 0 | read: the trim's count difference c_hi - c_lo, saturated to 0..255 |
+| 7 | KCOUNT | 7:0 | 0 | read: the trim's count difference c_hi - c_lo over 4096 cycles (53 at 8.0 GHz in the model at tt), saturated to 0..255; 0 until the first trim check |
 
 A write is one clk_out cycle with reg_we high; a CTRL write acts on the sequencer one clk cycle later
 (enable and recal are registered first).
