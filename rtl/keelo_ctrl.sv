@@ -73,9 +73,8 @@ module keelo_ctrl #(
   // The reach check's factors in 64ths (design review, S-4): how far the band reaches beyond the centre
   // of the two trim counts, in halves of their difference, to the control window's edge at VDD - 0.30 V
   // (k_hi) and at 0.30 V (k_lo); the smallest measured over bands 0, 7 and 15 at tt, ss and ff, rounded
-  // down (rtl/README.md, "The reach factor", has the figures and their source).
-  localparam int unsigned REACH_HI_64 = 95;   // k_hi = 1.484
-  localparam int unsigned REACH_LO_64 = 111;  // k_lo = 1.734
+  // down (rtl/README.md, "The reach factor", has the figures and their source): k_hi = 95 / 64 = 1.484,
+  // k_lo = 111 / 64 = 1.734, built as shifts and adds at reach_rhs below.
 
   // The same in clk cycles (two reference cycles each), minus one: the timer counts down to 0 (TW bits
   // hold the longest, the trim's 2047).
@@ -282,9 +281,10 @@ module keelo_ctrl #(
   logic [CW-1:0] diff_u;             // diff when positive
   logic diff_pos;
   logic [CW:0] sum_lh;               // c_lo + c_hi
-  logic [CW:0] dev, dev_r;           // |4096 - (c_lo + c_hi)|, and registered
-  logic above, above_r;              // c_lo + c_hi < 4096: the target lies above the counts' centre
-  logic [CW+7:0] reach_lhs, reach_rhs;  // 64 x dev, K x diff (K = REACH_HI_64 or REACH_LO_64)
+  logic [CW:0] dev, dev_r;           // |2 W_TRIM - (c_lo + c_hi)| (2W = 8192), and registered
+  logic above, above_r;              // c_lo + c_hi < 8192: the target lies above the counts' centre
+  logic [CW+7:0] reach_lhs, reach_rhs;  // 64 x dev, K x diff (K = 95 above the centre, 111 below)
+  logic [CW+7:0] reach_hi;              // 95 x diff
   logic reach_fail;
   logic [18:0] terr;
   logic t_better;
@@ -318,9 +318,11 @@ module keelo_ctrl #(
   // Reach (DR-5, S-4): the target W = 4096 must lie within what the band reaches over the control
   // window, taken from the two counts as |W - (c_lo + c_hi) / 2| <= k x diff / 2, i.e. 64 x |2W - (c_lo
   // + c_hi)| <= K x diff with K = 64 k: k_hi above the counts' centre, k_lo below it (the curve flattens
-  // more at the top). K: REACH_HI_64 and REACH_LO_64 above, from the measured curves at the worst corner.
+  // more at the top). K = 95 and 111, from the measured curves at the worst corner (above).
   assign reach_lhs = (CW+8)'(dev_r) << 6;
-  assign reach_rhs = (CW+8)'(diff_u) * (CW+8)'(above_r ? REACH_HI_64 : REACH_LO_64);
+  // K x diff by shifts and adds: 95 = 64 + 32 - 1 above the centre, 111 = 95 + 16 below it.
+  assign reach_hi = ((CW+8)'(diff_u) << 6) + ((CW+8)'(diff_u) << 5) - (CW+8)'(diff_u);
+  assign reach_rhs = above_r ? reach_hi : reach_hi + ((CW+8)'(diff_u) << 4);
   assign reach_fail = !diff_pos || (reach_lhs > reach_rhs);
   assign kc_sat = !diff_pos ? 8'd0 : ((diff_u > CW'(255)) ? 8'd255 : diff_u[7:0]);
 

@@ -137,8 +137,8 @@ exactly N / 2 of them.
   the band reaches over the control window, 0.30 V to VDD - 0.30 V, as the two counts (at the clamp's
   CSEL 01 and 10 levels) extrapolate it: W - (c_lo + c_hi) / 2 <= k_hi x diff / 2 above the counts'
   centre and (c_lo + c_hi) / 2 - W <= k_lo x diff / 2 below it, written without division as
-  64 x |2W - (c_lo + c_hi)| <= 64k x diff with 64 k_hi = 95 and 64 k_lo = 111 (REACH_HI_64,
-  REACH_LO_64). The factors are the measured tuning curves' own, at the worst corner ("The reach
+  64 x |2W - (c_lo + c_hi)| <= 64k x diff with 64 k_hi = 95 and 64 k_lo = 111 (shifts and adds:
+  95 = 64 + 32 - 1, 111 = 95 + 16). The factors are the measured tuning curves' own, at the worst corner ("The reach
   factor", below); the plan's 1.8 on both sides (the window's edges less 10 %) reached beyond the
   window at the top, where the curves flatten.
 - The trim: T = round(K / diff) - 8 clamped to 0..15 (the architecture, "Pump trim"), found by stepping.
@@ -176,7 +176,7 @@ exactly N / 2 of them.
 | T_REL_REF | 512 | 2.048 us | as T_CLAMP_REF (VCTRL back from VMID + 0.15 V to VMID) |
 | W_LOCK_REF, LOCK_SUM, LOCK_TOL, LOL_ERR | 256; 1024; 1; 2 | 1.024 us a window | the design review, DR-6 |
 | N_QUIET (fb edges, not reference cycles) | 16 fb edges | 64 ns at fb = 250 MHz | "Loss of the reference" above: three times the most fb edges that pass between two changes of `alive` while REF runs |
-| REACH_HI_64, REACH_LO_64 | 95, 111 (64ths) | - | "The reach factor" below |
+| the reach factors k_hi, k_lo | 95, 111 (64ths) | - | "The reach factor" below |
 
 ## The reach factor (design review, finding S-4)
 
