@@ -194,7 +194,14 @@ int main(int argc, char** argv) {
                 long n = r.cycles_until([&] { return r.pll->lol(); }, 2 * WINDOW);
                 check(n >= 0, tag + ": lol within two windows");
                 check(!r.pll->locked(), tag + ": not locked");
-                r.pll->run_ref_cycles(2500);
+                // fb runs 1.6 times (P = 5) or half (P = 15) the reference: the watchdog must not take that
+                // for a lost reference (it would turn the pump off)
+                bool pump_off = false;
+                for (int i = 0; i < 2500; ++i) {
+                    r.pll->run_ref_cycles(1);
+                    pump_off |= !r.pll->controls().pump_en;
+                }
+                check(!pump_off, tag + ": the pump stays on (no false loss of the reference)");
                 r.write(PDIV, 8, pw == 5 ? 1 : 0);
                 const double t_back = r.pll->now();
                 n = r.cycles_until([&] { return r.pll->locked(); }, RELOCK_FLAG);

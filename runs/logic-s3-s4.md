@@ -13,7 +13,7 @@ Command, from the worktree's root, after `make model-build`:
     bash bench/logic.sh                                                      (22:53 UTC)
     signoff sim signoff/keelo.toml logic --corner tt --out build/logic_sim   (22:54 UTC, 9.2 s)
 
-Result: **checks = 159, failures = 0**; unknown_outputs = 0 (the reset test); signoff sim: rows
+Result: **checks = 161, failures = 0**; unknown_outputs = 0 (the reset test); signoff sim: rows
 logic_bench and logic_reset met. Before this work the bench had 96 checks (0 failures). `make test` (the
 model's unit tests and make model's P = 5 / P = 15 / unreachable cases) passes on the new logic.
 `make rtl-lint`: Verilator -Wall clean, Yosys synthesis with no latch.
@@ -23,6 +23,7 @@ New and changed cases (every target and limit read from the parameter file at ru
 | Case | Checks | What it shows |
 |---|---|---|
 | lol clear before the event (override, P = 5 and 15, slip, auto_recal slip) | 5 | the "lol within two windows" checks start from lol = 0 and locked = 1 |
+| P = 5 and P = 15 written while locked | 2 | the pump stays on for 10 us: the watchdog takes fb at 1.6 and 0.5 times REF for no loss |
 | recalibration: KCOUNT after auto_recal and after a CTRL.recal write | 2 | the same band and KCOUNT within +-1 of the cold start (53, 53, 53) |
 | enable 0 | 1 | cal_done, cal_fail, busy and locked read 0 in OFF |
 | recal without enable (CTRL = 0x04 and 0x06 from lock) | 7 | the loop stays powered, pump on, clamp off, locked, no recalibration, CTRL still 0x01, for 1024 cycles |
@@ -55,6 +56,14 @@ Earlier form, not kept (failures while designing):
   it still shows locked = 1, lol = 0 (cycle 0: STATUS 0x0a; cycle 3: 0x12). The outputs follow the flag
   directly. Kept, and documented (the bus is synchronous to clk_out; with REF stopped there is no bus);
   the bench checks STATUS from 8 reference cycles after the return.
+
+Margin of N_QUIET (scratch copies in /tmp with only N_QUIET changed, the whole logic bench each, 23:00
+UTC): N = 3 fails 20 checks or more (the watchdog trips while REF runs: "still locked 20 us on" in every
+target case, "no false loss of the reference" at P = 5, ...); N = 5 and 6 pass every check; N = 8 passes
+but for "REF lost (auto_recal): the same band and KCOUNT +-1" (51 against 53: the recalibration's two
+trim counts, each within +-1 of the true count, can differ from the cold start's by 2, which the +-1 of
+the check does not cover; with N = 16 it reads 53 against 53). N = 16 is three times the largest quiet
+run that the reckoning allows (5) and more than three times what the bench shows (under 5).
 
 ## 3. The reach factor (S-4)
 
