@@ -58,7 +58,7 @@ Earlier form, not kept (failures while designing):
   the bench checks STATUS from 8 reference cycles after the return.
 
 Margin of N_QUIET (scratch copies in /tmp with only N_QUIET changed, the whole logic bench each, 23:00
-UTC): N = 3 fails 20 checks or more (the watchdog trips while REF runs: "still locked 20 us on" in every
+UTC): N = 3 fails 14 of 161 checks (the watchdog trips while REF runs: "still locked 20 us on" in every
 target case, "no false loss of the reference" at P = 5, ...); N = 5 and 6 pass every check; N = 8 passes
 but for "REF lost (auto_recal): the same band and KCOUNT +-1" (51 against 53: the recalibration's two
 trim counts, each within +-1 of the true count, can differ from the cold start's by 2, which the +-1 of
