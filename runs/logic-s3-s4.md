@@ -140,3 +140,21 @@ bench's case failed 3 checks: no cal_fail, locked, not parked), as the design re
 
 At 7.8 GHz the count over 2048 read 27 where the finer count reads 51 (25.5 over 2048): T = round(702 /
 51) - 8 = 6. VCTRL in lock is unchanged. Bandwidth and peaking stay inside 2 to 5 MHz and 1.5 dB.
+
+The same at ff, on a parameter file written for this comparison by bench/blockfit.py's extract() alone,
+one ngspice run at a time (scratch build/reach/params1.py through a copy of the configuration,
+build/reach/keelo_params1.toml; 22:50 to 22:59 UTC, 549 s, 429 CPU-s; signoff exits 1 because that
+script prints no row's figure, the file itself is complete):
+
+    signoff sim build/reach/keelo_params1.toml model --corner ff --out build/params1/ff
+    build/reach/cmp.sh build/params1/ff/spec/model/ff/model_params.txt
+
+| ff, target | before (2048, K 351) | after (4096, K 702) |
+|---|---|---|
+| 7.8 GHz | 10 / 7 / 24 / 3.64604 / 1.33400 / 59.9 / 1.50491 | 10 / 6 / 49 / 3.39243 / 1.39374 / 76.7 / 1.50901 |
+| 8.0 GHz | 7 / 5 / 26 / 3.28367 / 1.42029 / 58.4 / 1.23930 | 7 / 6 / 50 / 3.54694 / 1.35462 / 74.8 / 1.23930 |
+| 8.2 GHz | 4 / 6 / 25 / 3.83759 / 1.29037 / 57.0 / 1.38469 | 4 / 6 / 51 / 3.83759 / 1.29037 / 73.0 / 1.38469 |
+
+The worst peaking at ff goes from 1.420 to 1.394 dB, the bandwidth stays within 3.28 to 3.84 MHz (the
+before column agrees with CI's model bench at ff, 1.41 dB and 3.24 to 3.80 MHz, within this file's own
+re-measurement).
