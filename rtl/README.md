@@ -214,9 +214,9 @@ the window's edges agree with runs/vco-bands.md's settled bench within 0.1 MHz):
   its worst corner because the clamp's step follows VDD (0.1426 V at ss, 0.1575 V at ff) while the
   window's edge stays 0.30 V from the rail, so at ss the edge is the fewest clamp steps away.
 - What passes inside the window: at the bottom every corner passes VCTRL 0.33 V (r 1.61 to 1.68 against
-  1.734). At the top ss passes VDD - 0.33 V (1.40 to 1.41); tt stops within 2 mV of it (1.476 to 1.489
-  against 1.484: band 0 passes up to about VDD - 0.332 V on the measured curve); ff stops near VDD -
-  0.36 V (1.60 at VDD - 0.33 V). The specification's 7.80 to 8.20 GHz lie far inside the bands' reach, so
+  1.734). At the top ss passes VDD - 0.33 V (1.40 to 1.41); at tt bands 7 and 15 pass it (1.482,
+  1.476 against 1.484) and band 0 stops about 2 mV short of it (1.489); ff stops near VDD - 0.36 V
+  (1.60 at VDD - 0.33 V). The specification's 7.80 to 8.20 GHz lie far inside the bands' reach, so
   no product target comes near these limits.
 - The plan's 1.8 on both sides accepted, at tt, band 0 up to 8.761 GHz against its 8.748 GHz at VDD -
   0.30 V (the design review, S-4): the loop then locked with VCTRL outside the pump's window.
