@@ -178,6 +178,11 @@ exactly N / 2 of them.
 | N_QUIET (fb edges, not reference cycles) | 16 fb edges | 64 ns at fb = 250 MHz | "Loss of the reference" above: three times the most fb edges that pass between two changes of `alive` while REF runs |
 | the reach factors k_hi, k_lo | 95, 111 (64ths) | - | "The reach factor" below |
 
+A calibration from power-up therefore takes 2.0 us (BIAS) + 4 x 1.152 us (search) + 3 x 8.32 us
+(neighbours; two at band 0 or 15) + 2 x 18.43 us (trim) + 0.14 us (check and step) + 2.05 us (release),
+about 71 us, then at least four lock windows (4.1 us) before locked can rise (the model: lock 73 to 77 us
+after reset at 7.8 to 8.2 GHz, tt).
+
 ## The reach factor (design review, finding S-4)
 
 What the logic's counts measure: c_lo and c_hi are the band's frequency at the clamp's CSEL 01 and 10
@@ -236,26 +241,23 @@ the window's edges agree with runs/vco-bands.md's settled bench within 0.1 MHz):
 ## K_TRIM
 
 The trim sets T = round(K_TRIM / diff) - 8, so Icp = 4 uA x (8 + T) ~ 4 uA x K_TRIM / diff: the pump
-current falls as the oscillator's gain (diff) rises, and the loop gain stays put. K_TRIM is the pump
-current aimed at, in units, times the count difference at which that current is right:
+current falls as the oscillator's gain (diff, the count difference) rises, and Icp x Kvco, the loop's
+gain, stays at the product the loop was designed for. K_TRIM is that product in units and counts:
 
-- the Icp target is the plan's 52 uA, T = 5 (13 units): measured 51.87 uA at T = 5 and VDD/2 at tt, a
-  unit of 3.99 uA (31.92 uA at T = 0, 8 units; runs/model-params.md);
-- the count difference at 8.0 GHz, measured by the logic in the model on each corner's block figures:
-  27 / 27 / 26 over 2048 cycles at tt / ss / ff (runs/ci-cost-model.md), 53 over 4096 at tt (the logic
-  bench's 8.0 GHz case, this landing);
-- so K_TRIM = 13 x 54 = 702, the plan's 13 x 27 = 351 scaled with the window. 351 stood over 2048 cycles:
-  with it the model bench measured bandwidth 3.17 to 3.80 MHz and peaking at most 1.41 dB at tt, ss and
-  ff (runs/ci-cost-model.md), inside 2 to 5 MHz and 1.5 dB. Over 4096 cycles the trim rounds a count
-  twice as fine: at tt the codes stay 5 at 8.0 and 8.2 GHz and go from 5 to 6 at 7.8 GHz (diff 51:
-  702 / 51 = 13.8; over 2048 the count read 27, 351 / 27 = 13.0), bandwidth 3.37 to 3.65 MHz and
-  peaking 1.18 to 1.09 dB there (keelo_model on the committed tt file; runs/logic-s3-s4.md). ss and ff
-  were not rerun through the model bench on this change.
-
-A calibration from power-up therefore takes 2.0 us (BIAS) + 4 x 1.152 us (search) + 3 x 8.32 us
-(neighbours; two at band 0 or 15) + 2 x 18.43 us (trim) + 0.14 us (check and step) + 2.05 us (release),
-about 71 us, then at least four lock windows (4.1 us) before locked can rise (the model: lock 73 to 77 us
-after reset at 7.8 to 8.2 GHz, tt).
+- the plan's loop (the architecture, "Loop design" and "Pump trim"): Icp = 52 uA, 13 units, with Kvco
+  = 350 MHz/V at 8.0 GHz, i.e. 27 counts of difference over 2048 cycles, 54 over 4096: 13 x 54 = 702
+  (the plan's 13 x 27 = 351, scaled with the window);
+- the measured unit: 51.87 uA at T = 5 and VDD/2 at tt, 3.99 uA a unit (31.92 uA at T = 0, 8 units;
+  runs/model-params.md), so 13 units are the plan's 52 uA;
+- the measured count difference at 8.0 GHz, by the logic in the model on each corner's block figures:
+  27 / 27 / 26 over 2048 at tt / ss / ff (runs/ci-cost-model.md), 53 / 56 / 50 over 4096 (this landing;
+  ss and ff on parameter files measured for it, runs/logic-s3-s4.md): the plan's Kvco within 2 % at tt;
+- with K_TRIM = 702 the trim codes at 7.8 / 8.0 / 8.2 GHz are 6 / 5 / 5 (tt), 5 / 5 / 5 (ss), 6 / 6 / 6
+  (ff); keelo_model measures bandwidth 3.17 to 3.84 MHz and peaking at most 1.39 dB over the nine
+  (against 3.17 to 3.84 MHz and 1.42 dB with 351 over 2048; limits 2 to 5 MHz and 1.5 dB);
+  runs/logic-s3-s4.md, section 4;
+- 13 x 53 = 689 (tt's own count) gives the same codes at tt and ff and T = 4 at ss, where Icp x diff
+  would sit 4 % under the design's product instead of 4 % over it; 702 stays.
 
 ## Rules fixed before the logic existed (the logic now follows them)
 

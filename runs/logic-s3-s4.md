@@ -1,6 +1,6 @@
 # logic: loss of the reference (S-3), the reach factor (S-4), recalibration and the lesser items
 
-Date: 2026-12-23, 22:38 to 23:10 UTC (the runs below), branch h-logic. Files: rtl/keelo_ctrl.sv,
+Date: 2026-12-23, 22:38 to 23:15 UTC (the runs below), branch h-logic. Files: rtl/keelo_ctrl.sv,
 rtl/keelo_ref_watch.sv (new), rtl/keelo_fb_count.sv (comment), tb/logic_bench.cpp,
 tests/faults/band_search_wrong_way.patch, as committed on this branch; the model (model/*) and
 tests/cases/model_params_tt.txt as on main at b14e6b5 (not changed here). Machine: 8 cores shared with the
@@ -154,6 +154,15 @@ script prints no row's figure, the file itself is complete):
 | 7.8 GHz | 10 / 7 / 24 / 3.64604 / 1.33400 / 59.9 / 1.50491 | 10 / 6 / 49 / 3.39243 / 1.39374 / 76.7 / 1.50901 |
 | 8.0 GHz | 7 / 5 / 26 / 3.28367 / 1.42029 / 58.4 / 1.23930 | 7 / 6 / 50 / 3.54694 / 1.35462 / 74.8 / 1.23930 |
 | 8.2 GHz | 4 / 6 / 25 / 3.83759 / 1.29037 / 57.0 / 1.38469 | 4 / 6 / 51 / 3.83759 / 1.29037 / 73.0 / 1.38469 |
+
+The same at ss (parameter file 23:00 to 23:06 UTC, 373 s, 365 CPU-s; `signoff sim
+build/reach/keelo_params1.toml model --corner ss --out build/params1/ss`):
+
+| ss, target | before (2048, K 351) | after (4096, K 702) |
+|---|---|---|
+| 7.8 GHz | 9 / 5 / 28 / 3.55590 / 0.958228 / 59.9 / 2.16166 | 9 / 5 / 56 / 3.55590 / 0.958228 / 76.7 / 2.16166 |
+| 8.0 GHz | 7 / 5 / 27 / 3.76066 / 0.926489 / 58.4 / 2.07961 | 7 / 5 / 56 / 3.76066 / 0.926489 / 74.8 / 2.07961 |
+| 8.2 GHz | 5 / 5 / 28 / 3.31104 / 0.997250 / 57.0 / 2.08744 | 5 / 5 / 56 / 3.31104 / 0.997250 / 73.0 / 2.08744 |
 
 The worst peaking at ff goes from 1.420 to 1.394 dB, the bandwidth stays within 3.28 to 3.84 MHz (the
 before column agrees with CI's model bench at ff, 1.41 dB and 3.24 to 3.80 MHz, within this file's own
