@@ -10,8 +10,17 @@ other helpers' runs; this task ran one ngspice process at a time.
 
 Command, from the worktree's root, after `make model-build`:
 
-    bash bench/logic.sh                                                      (22:53 UTC)
+    bash bench/logic.sh                                                      (22:53 UTC; 159 checks then, two added since)
     signoff sim signoff/keelo.toml logic --corner tt --out build/logic_sim   (22:54 UTC, 9.2 s)
+
+Final run on the committed logic (9a39a97), 23:12 UTC:
+
+    signoff sim signoff/keelo.toml logic --corner tt --out build/logic_final
+    -> logic tt: checks=161, failures=0, unknown_outputs=0; rows logic_bench and logic_reset met
+
+Planted fault 3 on the same files (a copy in /tmp, tests/faults/band_search_wrong_way.patch applied with
+`patch -p1`, regenerated on the moved line and checked with `git apply --check`): checks = 161,
+**failures = 89**, so the row logic_bench fails as it must.
 
 Result: **checks = 161, failures = 0**; unknown_outputs = 0 (the reset test); signoff sim: rows
 logic_bench and logic_reset met. Before this work the bench had 96 checks (0 failures). `make test` (the
