@@ -492,3 +492,19 @@ the run that showed them; runs/ holds the sweeps.
   times and cost more than separate .op runs. Cause: a trim bit ramped through mid-rail, or UP and DN
   swapped, at VCTRL = VDD/2 fails the continuation whatever the step. Fix: change bits only at VCTRL = 0 V
   with UP on, and swap UP and DN only at the rails (runs/ci-cost-model.md).
+
+## The logic that fails safe (design review of the second landing, S-3 and S-4; runs/logic-s3-s4.md)
+
+- **The first REF watchdog was too slow:** with 32 fb edges of silence before REF was declared lost,
+  `locked` fell 143 ns after REF's last edge and the oscillator had drifted 65 MHz by then. Fix: 16 edges
+  (81.5 ns measured by the logic bench, bound 21 fb periods); 3 edges was too few (14 failed checks: the
+  handshake's own latency counted as a loss), 5 and 6 pass.
+- **The reach bracket could not be resolved over 2048 cycles:** each count is good to +-1, which blurs the
+  reach limit by up to about 11 MHz against 7 MHz between f(band, VDD - 0.33 V) and f(band, VDD - 0.30 V)
+  at band 0's top; a target at VDD - 0.33 V gave cal_fail and one inside VDD - 0.30 V locked. Fix: the trim
+  windows count over 4096 cycles (K_TRIM 702, calibration 54 to 71 us), and the factor is set from the
+  measured curves per side (95/64 at the top, from ss band 15; 111/64 at the bottom, from ff band 15). The
+  architecture's "Pump trim" still names 2048 cycles: rtl/README.md gives the reason for the change.
+- **STATUS lags the pins after REF returns:** the register copy of locked/lol crosses a synchroniser and
+  shows the old state for 3 core-clock cycles; the `lol` and `locked` pins do not lag. Left as it is and
+  written in rtl/README.md.
