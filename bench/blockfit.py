@@ -9,7 +9,19 @@ OUTDIR/model_params.txt (plain text, '#' comments, one item a line):
     osc <band> <vctrl_V> <f_Hz> <swing_mVppd>   settled oscillator point
     pump <T> <vctrl_V> <iup_A> <idn_A>          pump output current, UP alone on / DN alone on
     clamp <csel> <level_V>                      settled clamp level, csel 0 (00), 1 (01), 2 (10)
-    clamp_tau <s>                               VCTRL toward a new clamp level (01 -> 00), fitted
+    clamp_tau <s>                               the clamp buffer's settling of VCTRL after 01 -> 00, fitted
+    clamp_couple <1>                            the clamp's give g: once the buffer has settled, VCTRL -
+                                                level = g (level - v1) while C1 follows VCTRL through R1
+                                                (least squares over 0.3 to 1.5 us after 01 -> 00, the clamp
+                                                deck's own run); the model's clamp law, checked against that
+                                                run's VCTRL (clamp_check), is stated beside it
+    osc_start <s>                               the oscillator's dead time after its enable: no cycle
+    osc_settle_en <tau_s> <df_Hz>               then f = f(band, VCTRL) + df exp(-t / tau) (deck osc_settle:
+                                                tau and df fitted to the frequency, osc_start from the cycles
+                                                lost by the band switch, so the law keeps the deck's count)
+    osc_settle_sw <tau_s>                       after a band switch the frequency moves from the old band's
+                                                to the new one's with tau (the first order with the deck's
+                                                lost cycles; 0: at once); the law's misfit is stated beside
     pfd_ton <s>  pfd_gain <1>  pfd_deadzone <s>
     div_delay <s>                               CLK (2 GHz) rise to OUT rise, P = 8
     r1 <ohm>  c1 <F>  c2 <F>                    loop filter; c2: everything on VCTRL but C1
@@ -29,12 +41,17 @@ The decks (each written to OUTDIR with its log):
                    sweep through every (T, VCTRL, UP or DN) state, each solved from the last (pump()).
   clamp            cp (EN off, CLAMP on) into the real lpf on the real bias, CSEL 01 until 2.5 us, 00 until
                    6 us, 10 until 8.5 us; each level the mean of VCTRL over the last 200 ns of its phase
-                   (it must lie within 0.2 mV of the 200 ns before); clamp_tau fitted after 01 -> 00.
+                   (it must lie within 0.2 mV of the 200 ns before); clamp_tau and clamp_couple fitted after
+                   01 -> 00 (VCTRL and C1's node written to clamp.dat).
   pfd              the pfd, 10 fF on each output (a pump switch gate, as bench/pfd.sp), REF and FB pulses
                    with 40 ps edges, one copy a lead (REF ahead of FB) of 0, -+2, 3, 5, 10, 20 ps; the
                    second cycle's widths, 2.5 ps steps.
   div              the divider at 2 GHz (40 ps edges), P = 8, 5 fF on OUT, power-up state s0 of bench/div.sp;
                    10 ps steps.
+  osc_settle       bias (PG held) + vco + coil + cmldiv2 A at VDD/2 from the operating point with EN = 0 (the
+                   tail gate at VDD): EN rises at 1 ns, the oscillator starts from the tank's thermal noise (a
+                   white current of 4kT/Rp, no kick), band 8, then band 4 from 200 ns to 260 ns (2.5 ps
+                   steps); the start, the settle and the lost cycles (Corner.osc_settle, settle_fit).
   vctrl_ac         VCTRL with the real lpf, the pump (EN on, idle) and the vco (band 7; with coil, cmldiv2
                    A and the bias), driven by a source at VDD/2; beside it a second lpf alone: AC at 1 kHz,
                    1 MHz and 10 to 100 MHz (three AC runs).
@@ -74,6 +91,13 @@ DIV_P = 8
 PUMP_EXTRA = (0, 4, 15)     # trim codes also taken at the rails and near them
 BANDS_VC = (0, 7, 15)       # bands also taken over VCTRL
 PUMP_SUB = 8                # DC steps from one pump state to the next
+# The tank's thermal noise for the oscillator's start (osc_settle): a white current across the tank with the
+# density 4kT/Rp of its loss, Rp = (2 pi 8 GHz x 0.6 nH)^2 / 3.016 ohm = 302 ohm differential (the coil's Q
+# of 10; the devices' noise left out, so the start is if anything late), at 300 K: 7.4 pA/sqrt(Hz); as
+# samples every NT = 10 ps (white to 50 GHz), rms = density / sqrt(2 NT) = 1.65 uA. NT = 2.5 ps took 2.6
+# times the CPU and started the oscillator within 0.3 ns of it (tt; runs/model-settle.md).
+TANK_NOISE = (1.65e-6, 10e-12)
+NOISE_SEED = 1              # ngspice's seed where the corner's header sets none
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"
                       r"Transient op started|doAnalyses: iteration limit", re.M)
@@ -248,6 +272,49 @@ class Corner:
         elif abs(f_b - f_a) > DRIFT_MAX:
             res["bad"] = f"not settled: windows {(f_b - f_a) / 1e6:.2f} MHz apart"
         return res
+
+    # --- oscillator settling after an enable and a band switch (design review, finding S-5) -------------
+
+    def osc_settle(self, pg, vctrl, band_on=8, band_sw=4, t_en=1e-9, t_sw=200e-9, t_end=260e-9):
+        """The oscillator's start and settle after its enable and its settle after a band switch, for the
+        model's first order with a dead time (osc_start, osc_settle_en, osc_settle_sw; settle_fit). bias (PG
+        held, as the oscillator points) + vco + coil + cmldiv2 A at VCTRL = vctrl, from the operating point
+        with EN = 0 (the oscillator off and its tail gate at VDD, as in the logic's BIAS state); EN rises at
+        t_en (100 ps edge), band band_on (the band search's first trial) until t_sw, then band_sw (8 -> 4: two
+        bits switch, the search's largest step) until t_end. No kick: the oscillator starts from the tank's
+        thermal noise, a white current across the tank of 4kT/Rp (TANK_NOISE), with ngspice's seed fixed (the
+        corner's header sets .option seed=1; the deck sets it where the header does not). Two runs of the same
+        deck still differ in the noise's fifth digit, and the start by about 0.5 ns (runs/model-settle.md). A
+        kick 0.5 ns after EN (the vco bench's start) rang down before the tail gate had come down from VDD,
+        and the oscillator then grew from the simulator's residue: 56 ns, against 46 ns from the noise
+        (tt; runs/model-settle.md). 2.5 ps steps (50 a cycle, the floor for a frequency)."""
+        name = "osc_settle"
+        vdd = self.vdd
+        b_on, b_sw = bits(band_on), bits(band_sw)
+        srcs = []
+        for i in range(4):
+            a, b = b_on[i] * vdd, b_sw[i] * vdd
+            srcs.append(f"vb{i} b{i} 0 pwl(0 {a} {t_sw:.4e} {a} {t_sw + 50e-12:.4e} {b})")
+        na, nt = TANK_NOISE
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", f"ven en 0 pwl(0 0 {t_en:.4e} 0 {t_en + 100e-12:.4e} {vdd})",
+            f"vctl vctrl 0 {vctrl:.6f}", *srcs,
+            *self.bias_held({"ibvco", "ibda"}, pg),
+            "xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
+            "xcoil outp outn 0 coil",
+            "xdiva outp outn qp qn ibda vdd 0 cmldiv2",
+            "* the tank's thermal noise: 4kT/Rp (Rp = 302 ohm differential, the coil's Q of 10 at 8 GHz), white",
+            f"inz outp outn dc 0 trnoise({na:.4e} {nt:.4e} 0 0)",
+            ".options method=trap",
+            *([] if re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=", Path(self.header).read_text())
+              else [f".options seed={NOISE_SEED}"]),
+        ])
+        ctl = "\n".join([OPTRAN, "set wr_singlescale", "set wr_vecnames",
+                         f"tran 2.5p {t_end:.4e} 0 2.5p", "let vd = v(outp) - v(outn)",
+                         "wrdata osc_settle.dat vd"])
+        self.run(name, body, ctl)
+        data = read_columns(self.dir / "osc_settle.dat")
+        return settle_fit([r[0] for r in data], [r[1] for r in data], t_en, t_sw, t_end)
 
     # --- pump ------------------------------------------------------------------------------------------
 
@@ -560,6 +627,204 @@ def fit_tau(tt, xx, span=1e-6):
     return tau, t63, area, worst
 
 
+def rising_crossings(tt, vv, hyst=0.020):
+    """Times of the rising zero crossings of vv (linear between samples), each armed by a fall below -hyst."""
+    out, armed = [], False
+    for k in range(1, len(tt)):
+        if vv[k - 1] < -hyst:
+            armed = True
+        if armed and vv[k - 1] < 0 <= vv[k]:
+            out.append(tt[k - 1] + (tt[k] - tt[k - 1]) * (0 - vv[k - 1]) / (vv[k] - vv[k - 1]))
+            armed = False
+    return out
+
+
+def window_freqs(cr, n=8):
+    """(mid time, frequency, start, end) of back-to-back windows of n rising crossings."""
+    return [((cr[i] + cr[i + n]) / 2, n / (cr[i + n] - cr[i]), cr[i], cr[i + n]) for i in range(0, len(cr) - n, n)]
+
+
+def fit_exp(pts, t0):
+    """Least-squares fit of e(t) = A exp(-(t - t0) / tau) to pts [(t, e)]: tau by golden section on 0.5 ns to
+    1 us (A in closed form for each tau); returns A, tau."""
+    def best_a(tau):
+        w = [math.exp(-(t - t0) / tau) for t, _ in pts]
+        ww = sum(x * x for x in w)
+        a = sum(x * e for x, (_, e) in zip(w, pts)) / ww if ww > 0 else 0.0
+        return a, sum((e - a * x) ** 2 for x, (_, e) in zip(w, pts))
+    lo, hi = math.log(0.5e-9), math.log(1e-6)
+    g = (math.sqrt(5) - 1) / 2
+    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+    fa, fb = best_a(math.exp(a))[1], best_a(math.exp(b))[1]
+    for _ in range(60):
+        if fa < fb:
+            hi, b, fb = b, a, fa
+            a = hi - g * (hi - lo)
+            fa = best_a(math.exp(a))[1]
+        else:
+            lo, a, fa = a, b, fb
+            b = lo + g * (hi - lo)
+            fb = best_a(math.exp(b))[1]
+    tau = math.exp((lo + hi) / 2)
+    return best_a(tau)[0], tau
+
+
+def settle_law(t, t_en, t_sw, f1, f2, start, tau_en, df_en, tau_sw):
+    """The model's oscillator (model/loop.cpp) with the deck's own settled frequencies: (frequency, cycles
+    since t_en) at t. Before the switch: 0 until t_en + start, then f1 + df_en exp(-t' / tau_en); after it
+    the error carries on and the band's step f1 - f2 is added, decaying with tau_sw."""
+    t_on = t_en + start
+
+    def en_part(x):      # the error's value and integral over [t_on, x]
+        if x <= t_on or tau_en <= 0:
+            return 0.0, 0.0
+        e = math.exp(-(x - t_on) / tau_en)
+        return df_en * e, df_en * tau_en * (1 - e)
+    if t <= t_sw:
+        if t <= t_on:
+            return 0.0, 0.0
+        e, ie = en_part(t)
+        return f1 + e, f1 * (t - t_on) + ie
+    e_sw, ie_sw = en_part(t_sw)
+    n_sw = f1 * (t_sw - t_on) + ie_sw
+    err0 = e_sw + (f1 - f2)          # the frequency is continuous at the switch
+    tau = tau_sw if tau_sw > 0 else 0.0
+    x = t - t_sw
+    if tau > 0:
+        ex = math.exp(-x / tau)
+        return f2 + err0 * ex, n_sw + f2 * x + err0 * tau * (1 - ex)
+    return f2, n_sw + f2 * x
+
+
+def settle_fit(tt, vv, t_en, t_sw, t_end):
+    """osc_settle's figures from its waveform (see Corner.osc_settle), the model's law fitted to them, and the
+    law's misfit.
+      f1, f2:  the settled frequencies, the mean over the 10 ns before t_sw - 1 ns and over the last 10 ns;
+      lost_en: cycles lost against an oscillator at f1 from t_en, at the last crossing before t_sw - 1 ns
+               (a crossing counts once the swing passes the 20 mV hysteresis: the divider counts no less);
+      df_en, tau_en: the first-order fit, A exp(-(t - t_first) / tau), of the frequency error of 8-cycle
+               windows from 8 ns after the first crossing t_first to t_sw - 1 ns (the first 8 ns, the swing's
+               growth, are left to the dead time);
+      start:   the dead time that gives the law the deck's cycles, (lost_en + df_en tau_en) / f1;
+      lost_sw, tau_sw: cycles lost after the switch against f2 from the phase at t_sw, at the last crossing;
+               tau_sw = lost_sw / (f2 - f1) (0 when not positive): the first order with the same cycles;
+      misfits: the largest |f_deck - f_law| of 8-cycle windows over the swing's growth and first overshoot
+               (t_first to t_first + 15 ns), from there to t_sw, over the switch's first 5 ns and from there
+               to t_end, and the largest |cycles_deck - cycles_law| at any crossing;
+      t_settle_en, t_settle_sw: from t_en and from t_sw, the time after which every 8-cycle window stays
+               within 0.5 MHz of f1 and of f2."""
+    cr = rising_crossings(tt, vv)
+    if len(cr) < 800:
+        raise RuntimeError(f"blockfit: osc_settle: {len(cr)} rising crossings, too few for an oscillator")
+
+    def mean_f(a, b):
+        c = [t for t in cr if a <= t <= b]
+        if len(c) < 20:
+            raise RuntimeError(f"blockfit: osc_settle: {len(c)} crossings in {a * 1e9:.0f} to {b * 1e9:.0f} ns")
+        return (len(c) - 1) / (c[-1] - c[0])
+    f1, f2 = mean_f(t_sw - 11e-9, t_sw - 1e-9), mean_f(t_end - 10e-9, t_end)
+    for f in (f1, f2):
+        if not F_RANGE[0] <= f <= F_RANGE[1]:
+            raise RuntimeError(f"blockfit: osc_settle: {f / 1e9:.4f} GHz, outside 7 to 9.5 GHz")
+    if abs(f2 - f1) < 50e6:
+        raise RuntimeError("blockfit: osc_settle: the band switch moved the frequency by under 50 MHz")
+    t_first = cr[0]
+    if t_first > t_sw - 50e-9:
+        raise RuntimeError(f"blockfit: osc_settle: the oscillator started {t_first * 1e9:.1f} ns in, too close to "
+                           f"the band switch at {t_sw * 1e9:.0f} ns to see it settle")
+    # the k-th crossing (k from 1) of an oscillator at f1 from t_en, phase 0, is at t_en + (k - 0.5) / f1
+    pre = [t for t in cr if t < t_sw - 1e-9]
+    lost_en = f1 * (pre[-1] - t_en) - (len(pre) - 0.5)
+    wins = window_freqs(cr)
+    pts = [(t, f - f1) for t, f, a, b in wins if t_first + 8e-9 <= a and b <= t_sw - 1e-9]
+    df_en, tau_en = fit_exp(pts, t_first)
+    start = (lost_en + df_en * tau_en) / f1
+    # the switch: the phase (in crossings) at t_sw, interpolated between the crossings around it
+    j = max(i for i, t in enumerate(cr) if t <= t_sw)
+    ph_sw = j + (t_sw - cr[j]) / (cr[j + 1] - cr[j])
+    lost_sw = ph_sw + f2 * (cr[-1] - t_sw) - (len(cr) - 1)
+    tau_sw = max(lost_sw / (f2 - f1), 0.0)
+    law = dict(t_en=t_en, t_sw=t_sw, f1=f1, f2=f2, start=start, tau_en=tau_en, df_en=df_en, tau_sw=tau_sw)
+    def misfit(lo, hi):   # windows wholly inside lo to hi
+        return max(abs(f - settle_law(t, **law)[0]) for t, f, a, b in wins if lo <= a and b <= hi)
+    mis_grow = misfit(t_first, t_first + 15e-9)
+    mis_en = misfit(t_first + 15e-9, t_sw)
+    mis_sw0 = misfit(t_sw, t_sw + 5e-9)
+    mis_sw = misfit(t_sw + 5e-9, t_end)
+    # deck cycles at crossing k (from 0): k + 0.5 from t_en; the law's from t_en: its integral
+    mis_ph = max(abs(k + 0.5 - settle_law(t, **law)[1]) for k, t in enumerate(cr))
+
+    def settle_time(a, b, f):
+        last = a
+        for t, fw, w0, w1 in wins:
+            if a <= w0 and w1 <= b and abs(fw - f) > 0.5e6:
+                last = w1
+        return last - a
+    return {"f1": f1, "f2": f2, "t_first": t_first - t_en, "lost_en": lost_en, "df_en": df_en, "tau_en": tau_en,
+            "start": start, "lost_sw": lost_sw, "tau_sw": tau_sw, "mis_grow": mis_grow, "mis_en": mis_en,
+            "mis_sw0": mis_sw0, "mis_sw": mis_sw,
+            "mis_ph": mis_ph, "t_settle_en": settle_time(t_en, t_sw, f1), "t_settle_sw": settle_time(t_sw, t_end, f2),
+            "n": len(cr)}
+
+
+def clamp_couple(path, ts1, ts2, level, t_from=0.3e-6, t_to=1.5e-6):
+    """The clamp's give after the switch 01 -> 00 of the clamp deck (its clamp.dat: time, VCTRL, C1's node):
+    the buffer holds VCTRL while C1 follows through R1, and VCTRL stands off the level by a small part of
+    C1's remaining step, vctrl - level = g x (level - v1). g is the least-squares ratio over t_from to t_to
+    after the switch (after the buffer's own settling); returned with the worst misfit in volts and C1's
+    time constant over the same span."""
+    rows = [r for r in read_columns(path) if ts1 + t_from <= r[0] <= min(ts1 + t_to, ts2)]
+    if len(rows) < 20:
+        raise RuntimeError("blockfit: clamp: too few points for the clamp's give after the switch 01 -> 00")
+    xs = [level - r[2] for r in rows]
+    ys = [r[1] - level for r in rows]
+    sxx = sum(x * x for x in xs)
+    if sxx <= 0:
+        raise RuntimeError("blockfit: clamp: C1 had settled before the fit window (no give to fit)")
+    g = sum(x * y for x, y in zip(xs, ys)) / sxx
+    worst = max(abs(y - g * x) for x, y in zip(xs, ys))
+    # C1's own time constant over the same window, from the slope of log |level - v1|
+    pts = [(r[0], math.log(abs(level - r[2]))) for r in rows if abs(level - r[2]) > 1e-4]
+    if len(pts) < 10:
+        raise RuntimeError("blockfit: clamp: C1 within 0.1 mV of the level over the fit window (no step to fit)")
+    n = len(pts)
+    mt, ml = sum(t for t, _ in pts) / n, sum(l for _, l in pts) / n
+    slope = sum((t - mt) * (l - ml) for t, l in pts) / sum((t - mt) ** 2 for t, _ in pts)
+    return {"g": g, "worst": worst, "tau1": -1 / slope if slope < 0 else float("inf")}
+
+
+def clamp_check(path, ts1, ts2, level, tau, g, r1, c1, tol=2e-3):
+    """The model's clamp law (model/loop.cpp: VCTRL toward level + g (level - v1) with tau, C1 through R1)
+    from the deck's VCTRL and C1 at the switch 01 -> 00, in 0.1 ns steps, against the deck's VCTRL at every
+    point to ts2: the largest |error| over the whole phase and from 0.3 us on, and the times after which
+    VCTRL stays within tol (2 mV, the clamp_settle row's band) of the level in the deck and in the law."""
+    rows = [r for r in read_columns(path) if ts1 <= r[0] <= ts2]
+    if len(rows) < 100:
+        raise RuntimeError("blockfit: clamp: too few points after the switch 01 -> 00 for the law's check")
+    vc, v1, t = rows[0][1], rows[0][2], rows[0][0]
+    h = 0.1e-9
+    worst = worst_late = 0.0
+    last_deck = last_law = 0.0
+    for r in rows[1:]:
+        while t < r[0] - 1e-15:
+            dt = min(h, r[0] - t)
+            tgt = level + g * (level - v1)
+            e = math.exp(-dt / tau)
+            vc_new = tgt + (vc - tgt) * e
+            vmean = tgt + (vc - tgt) * tau * (1 - e) / dt
+            v1 = vmean + (v1 - vmean) * math.exp(-dt / (r1 * c1))
+            vc, t = vc_new, t + dt
+        err = abs(r[1] - vc)
+        worst = max(worst, err)
+        if r[0] - ts1 >= 0.3e-6:
+            worst_late = max(worst_late, err)
+        if abs(r[1] - level) > tol:
+            last_deck = r[0] - ts1
+        if abs(vc - level) > tol:
+            last_law = r[0] - ts1
+    return {"worst": worst, "worst_late": worst_late, "t_deck": last_deck, "t_law": last_law}
+
+
 def pump_schedule(points, vdd):
     """The pump sweep's states (T, VCTRL, 'up' or 'dn', measured?). From home (VCTRL at 0 V, UP on) each
     code's VCTRL values go up with UP on to VDD, DN takes over there, the values go back down with DN on to
@@ -685,6 +950,46 @@ def chain_len(plan):
     return depth
 
 
+def clamp_couple_lines(c, cl, ac):
+    """The parameter file's lines for the clamp's give (from the clamp deck's own run, no extra ngspice run)
+    and the check of the model's clamp law against that run."""
+    ts1, ts2, level = 2.5e-6, 6.0e-6, cl["levels"][0]
+    cc = clamp_couple(c.dir / "clamp.dat", ts1, ts2, level)
+    ck = clamp_check(c.dir / "clamp.dat", ts1, ts2, level, cl["tau"], cc["g"], ac["r1"], ac["c1"])
+    return ["# clamp_couple: clamp on, after CSEL 01 -> 00: VCTRL - level = g x (level - v1) (v1: C1's node), least",
+            f"# squares over 0.3 to 1.5 us from the switch (worst misfit {cc['worst'] * 1e3:.3f} mV); the buffer holds",
+            f"# VCTRL while C1 follows through R1, with {cc['tau1'] * 1e9:.0f} ns over that span (R1 C1 = "
+            f"{ac['r1'] * ac['c1'] * 1e9:.0f} ns). The model's law (VCTRL toward",
+            "# level + g (level - v1) with clamp_tau, C1 through R1) from the deck's state at the switch, against the",
+            f"# deck's VCTRL: worst {ck['worst'] * 1e3:.2f} mV (the buffer's delay, slew and overshoot, which one time",
+            f"# constant leaves out), {ck['worst_late'] * 1e3:.3f} mV from 0.3 us on; within 2 mV of the level from "
+            f"{ck['t_deck'] * 1e9:.0f} ns (deck) and {ck['t_law'] * 1e9:.0f} ns (law)",
+            f"clamp_couple {cc['g']:.5f}"]
+
+
+def osc_settle_lines(st, vctrl):
+    """The parameter file's lines for the oscillator's start and settle (Corner.osc_settle, settle_fit)."""
+    return ["# osc_start, osc_settle_en <tau> <df>, osc_settle_sw <tau>: the oscillator after its enable and a band",
+            f"# switch (osc_settle: band 8 at VCTRL {vctrl:.3f} V from the operating point with EN = 0, EN at 1 ns, from the",
+            "# tank's thermal noise, band 8 -> 4 at 200 ns, 260 ns; bias + vco + coil + cmldiv2 A). f "
+            f"{st['f1'] / 1e9:.5f} -> {st['f2'] / 1e9:.5f} GHz;",
+            f"# first crossing (20 mV) {st['t_first'] * 1e9:.1f} ns after EN, {st['lost_en']:.1f} cycles lost by the switch; "
+            f"within 0.5 MHz {st['t_settle_en'] * 1e9:.0f} ns",
+            f"# after EN and {st['t_settle_sw'] * 1e9:.1f} ns after the switch (8-cycle windows). The law: no cycle for "
+            "osc_start, then f + df exp(-t / tau)",
+            "# (tau, df fitted from 8 ns after the first crossing; osc_start from the lost cycles); after the switch "
+            "the first order",
+            f"# with the same cycles ({st['lost_sw']:+.2f} lost; 0: at once). Misfit of the law (8-cycle windows): "
+            f"{st['mis_grow'] / 1e6:.0f} MHz over",
+            f"# the first 15 ns (the swing's growth and overshoot), {st['mis_en'] / 1e6:.1f} MHz from there to the "
+            f"switch, {st['mis_sw0'] / 1e6:.0f} MHz over",
+            f"# the switch's first 5 ns, {st['mis_sw'] / 1e6:.1f} MHz from there on; {st['mis_ph']:.2f} cycles at any "
+            "crossing (the logic counts 32 a count)",
+            f"osc_start {st['start']:.4e}",
+            f"osc_settle_en {st['tau_en']:.4e} {st['df_en']:.4e}",
+            f"osc_settle_sw {st['tau_sw']:.4e}"]
+
+
 def extract(outdir, header, netlist, vdd, jobs=3):
     """Run the block decks at the corner given by header (models, temperature, .param vdd), netlist (every
     cell) and vdd; write outdir/model_params.txt; return its Path. RuntimeError on any failure."""
@@ -731,6 +1036,10 @@ def extract(outdir, header, netlist, vdd, jobs=3):
     pool.add("div", lambda _: c.div(), prio=50)
     pool.add("clamp", lambda _: c.clamp(), prio=45)
     pool.add("ac", lambda _: c.vctrl_ac(), prio=40)
+    # the oscillator's start and settle after its enable and a band switch (S-5): one 260 ns run (about 2
+    # minutes of CPU at tt, the longest single run: it starts beside the first oscillator point), bias PG held
+    pool.add("osc_settle", lambda prev: c.osc_settle(prev["pg"], mid), parent="bias",
+             prio=10 * depth[("b07", "mid")] - 3)
     done = pool.run()
 
     osc = sorted((r for k, r in done.items() if k[0] == "osc"), key=lambda r: (r["band"], r["vctrl"]))
@@ -741,8 +1050,8 @@ def extract(outdir, header, netlist, vdd, jobs=3):
         f"# and the cells' netlist). Corner: {corner}; header {header}; netlist {netlist}.",
         f"# {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}; {time.time() - t_start:.0f} s with {jobs} ngspice runs at once;",
         f"# {sum(c.cpu.values()):.0f} s of CPU in {len(c.cpu)} ngspice runs (oscillator points "
-        f"{sum(v for k, v in c.cpu.items() if k.startswith('osc_')):.0f} s; " +
-        ", ".join(f"{k} {v:.0f} s" for k, v in sorted(c.cpu.items()) if not k.startswith("osc_")) + ").",
+        f"{sum(v for k, v in c.cpu.items() if k.startswith('osc_b')):.0f} s; " +
+        ", ".join(f"{k} {v:.0f} s" for k, v in sorted(c.cpu.items()) if not k.startswith("osc_b")) + ").",
         "# Units: V, Hz, A, s, ohm, F; swing in mVppd (differential peak to peak of the tank).",
         f"vdd {vdd:.6g}",
         "# osc <band> <vctrl_V> <f_Hz> <swing_mVppd>: settled point (bias + vco + coil + cmldiv2 A, bench/vco.sp's",
@@ -767,6 +1076,8 @@ def extract(outdir, header, netlist, vdd, jobs=3):
               f"{cl['t63'] * 1e9:.1f} ns, area of the settling {cl['area'] * 1e9:.1f} ns (the buffer slews and",
               "# overshoots, then holds VCTRL while C1 follows through R1: one exponential is a summary)",
               f"clamp_tau {cl['tau']:.4e}",
+              *clamp_couple_lines(c, cl, done["ac"]),
+              *osc_settle_lines(done["osc_settle"], mid),
               "# pfd: 40 ps REF and FB edges, 10 fF on each output, widths at VDD/2 in the third cycle; gain from",
               "# leads of -+20 ps; dead zone: the smallest tested |lead| (2, 3, 5, 10 ps, both signs) from which on",
               "# every tested lead's width difference (less that at 0) is within 10 % of gain x lead (0: all are)",
@@ -801,6 +1112,8 @@ def read_params(path):
             out["pump"][(int(tok[1]), float(tok[2]))] = (float(tok[3]), float(tok[4]))
         elif tok[0] == "clamp":
             out["clamp"][int(tok[1])] = float(tok[2])
+        elif tok[0] == "osc_settle_en" and len(tok) == 3:
+            out[tok[0]] = (float(tok[1]), float(tok[2]))
         elif len(tok) == 2:
             out[tok[0]] = float(tok[1])
         else:
@@ -832,6 +1145,11 @@ def figures(path):
     for k, name in ((0, "mid"), (1, "lo"), (2, "hi")):
         fig[f"clamp_{name}_v"] = p["clamp"][k]
     fig["clamp_tau_ns"] = p["clamp_tau"] * 1e9
+    fig["clamp_couple"] = p["clamp_couple"]
+    fig["osc_start_ns"] = p["osc_start"] * 1e9
+    fig["osc_tau_en_ns"] = p["osc_settle_en"][0] * 1e9
+    fig["osc_df_en_mhz"] = p["osc_settle_en"][1] / 1e6
+    fig["osc_tau_sw_ns"] = p["osc_settle_sw"] * 1e9
     fig["pfd_ton_ps"] = p["pfd_ton"] * 1e12
     fig["pfd_gain"] = p["pfd_gain"]
     fig["pfd_deadzone_ps"] = p["pfd_deadzone"] * 1e12

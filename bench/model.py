@@ -3,8 +3,9 @@
 
 1. bench/blockfit.py runs the block decks at this corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
    writes the model's parameters to $SIGNOFF_DIR/model_params.txt (oscillator points per band, pump
-   currents per trim code and over VCTRL, clamp levels and time constant, PFD on-time and dead zone,
-   divider delay, the loop filter at this corner).
+   currents per trim code and over VCTRL, clamp levels, time constant and give, the oscillator's start and
+   settle after its enable and a band switch, PFD on-time and dead zone, divider delay, the loop filter at
+   this corner).
 2. model/build/keelo_model (C++, around the Verilated keelo_ctrl) runs from reset on those parameters at
    three targets, 7.8, 8.0 and 8.2 GHz (REF = target / 32, P = 8): the logic's calibration, lock, a
    50 ps phase step, and a band change that rails VCTRL and the change back.

@@ -13,7 +13,32 @@ double Loop::current() const {
     return i;
 }
 
-double Loop::freq() const { return osc_on() ? P.f_osc(ctl.band, s.vc) : 0.0; }
+double Loop::freq() const { return osc_running() ? P.f_osc(ctl.band, s.vc) + s.ferr : 0.0; }
+
+void Loop::set_controls(const Controls& c) {
+    const bool was_on = osc_on();
+    const int old_band = ctl.band;
+    ctl = c;
+    if (!osc_on()) {
+        s.ferr = 0;
+    } else if (!was_on) {
+        // an enable: the start's dead time, then the first-order settle from the measured offset
+        s.t_on = s.t + P.osc_start;
+        s.ferr = P.osc_df_en;
+        s.ftau = P.osc_tau_en;
+    } else if (ctl.band != old_band) {
+        // a band switch: the frequency is continuous
+        s.ferr += P.f_osc(old_band, s.vc) - P.f_osc(ctl.band, s.vc);
+        s.ftau = P.osc_tau_sw;
+    }
+    if (s.ftau <= 0) s.ferr = 0;
+}
+
+double Loop::step_len(double t1) const {
+    double h = std::min(h_max, t1 - s.t);
+    if (osc_on() && s.t_on - s.t > 1e-18) h = std::min(h, s.t_on - s.t);
+    return h;
+}
 
 AnalogState Loop::after(double h) const {
     AnalogState n = s;
@@ -30,10 +55,12 @@ AnalogState Loop::after(double h) const {
     }
     if (clamp_on()) {
         const double lv = P.clamp_level[std::clamp(ctl.csel == 3 ? 0 : ctl.csel, 0, 2)];
+        const double tgt = lv + P.clamp_couple * (lv - s.v1);
         const double tc = P.clamp_tau, e = std::exp(-h / tc);
-        n.vc = lv + (s.vc - lv) * e;
-        n.v1 = lv + (s.v1 - lv) * e;
-        int_vc = lv * h + (s.vc - lv) * tc * (1 - e);
+        n.vc = tgt + (s.vc - tgt) * e;
+        int_vc = tgt * h + (s.vc - tgt) * tc * (1 - e);
+        const double vmean = int_vc / h, e1 = std::exp(-h / (P.r1 * P.c1));
+        n.v1 = vmean + (s.v1 - vmean) * e1;
     } else {
         const double C1 = P.c1, C2 = P.c2, Ct = C1 + C2;
         const double I = (1 - a) * i_sw + i_lag_mean;
@@ -47,20 +74,27 @@ AnalogState Loop::after(double h) const {
     // the pump cannot drive VCTRL past its rails (its measured current falls to nothing there)
     n.vc = std::clamp(n.vc, 0.0, P.vdd);
     n.v1 = std::clamp(n.v1, 0.0, P.vdd);
-    if (osc_on()) {
+    // the oscillator: no cycle before its start (a step never crosses t_on: step_len)
+    if (osc_running()) {
         const double f0 = P.f_osc(ctl.band, s.vc), k = P.kvco(ctl.band, s.vc);
-        n.phase = s.phase + f0 * h + k * (int_vc - s.vc * h);
+        double int_e = 0;
+        if (s.ferr != 0 && s.ftau > 0) {
+            const double ee = std::exp(-h / s.ftau);
+            int_e = s.ferr * s.ftau * (1 - ee);
+            n.ferr = s.ferr * ee;
+        }
+        n.phase = s.phase + f0 * h + k * (int_vc - s.vc * h) + int_e;
     }
     return n;
 }
 
 void Loop::advance(double t1) {
-    while (s.t < t1) s = after(std::min(h_max, t1 - s.t));
+    while (s.t < t1) s = after(step_len(t1));
 }
 
 double Loop::advance_to_phase(double target, double t1) {
     while (s.t < t1) {
-        const double h = std::min(h_max, t1 - s.t);
+        const double h = step_len(t1);
         AnalogState n = after(h);
         if (n.phase < target) {
             s = n;

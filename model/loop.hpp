@@ -4,9 +4,15 @@
 // constant current I into VCTRL, the charge Q = C1 v1 + C2 vc grows as I t, and the difference
 // d = vc - v1 relaxes as d(t) = d_inf + (d0 - d_inf) exp(-t / tau), tau = R1 C1 C2 / (C1 + C2),
 // d_inf = I tau / C2; then vc = (Q + C1 d) / (C1 + C2) and v1 = vc - d.
-// Clamp (pump's clamp buffer, CSEL levels): vc and v1 relax to the level with the measured clamp_tau.
-// Oscillator: the phase (in cycles) grows as the integral of f(vc); over a step f is taken linear about
-// the step's start, f(vc0) + K (vc - vc0), K = df/dV there, and the integral of vc is closed form.
+// Clamp (pump's clamp buffer, CSEL levels): the buffer drives VCTRL toward level + g (level - v1) with
+// the measured clamp_tau (g = clamp_couple, the buffer's measured give under C1's remaining step), and
+// C1 follows VCTRL through R1 (the filter's own law, dv1/dt = (vc - v1) / (R1 C1), with vc's mean over
+// the step).
+// Oscillator: the phase (in cycles) grows as the integral of f(vc) + e; over a step f is taken linear about
+// the step's start, f(vc0) + K (vc - vc0), K = df/dV there, and the integral of vc is closed form. e is
+// the oscillator's settle (first order with a dead time): after an enable no cycle until t_on = enable +
+// osc_start, then e starts at osc_df_en and decays with osc_tau_en; at a band switch e takes the old
+// band's frequency less the new one's (the frequency is continuous) and decays with osc_tau_sw.
 // Pump: the current the switches steer is i = up * Iup(T, vc0) - dn * Idn(T, vc0) (measured per code and
 // VCTRL). VCTRL receives (1 - a) i at once and a lagged part l, dl/dt = (a i - l) / tau_lag: after a step
 // of the pulses' width the share a of the charge change arrives with tau_lag (the pump's measured step
@@ -29,6 +35,9 @@ struct AnalogState {
     double v1 = 0;      // C1's voltage, V
     double phase = 0;   // oscillator cycles since the start
     double ilag = 0;    // the pump's lagged current into VCTRL, A
+    double ferr = 0;    // the oscillator's frequency less f(band, vc) while it settles, Hz
+    double ftau = 0;    // its time constant, s
+    double t_on = 0;    // the oscillator's start after its enable: no cycle before, s
 };
 
 class Loop {
@@ -41,10 +50,13 @@ class Loop {
     double h_max = 0.25e-9;        // longest closed-form step: the pump current and K are re-taken each step
 
     double current() const;        // steered by the pump's switches now, A (before its lag)
-    double freq() const;           // oscillator now, Hz (0 when it is off)
+    double freq() const;           // oscillator now, Hz (0 when it is off or not yet started)
+    bool osc_running() const { return osc_on() && s.t >= s.t_on - 1e-18; }
     bool osc_on() const { return ctl.vco_en && !ctl.pd; }
     bool clamp_on() const { return ctl.clamp && !ctl.pd; }
 
+    // New controls from the logic: an oscillator enable or a band switch starts its settle.
+    void set_controls(const Controls& c);
     // Advance to t1 (controls and pump inputs held).
     void advance(double t1);
     // Advance until the phase reaches target or time t1, whichever is first; returns the time reached.
@@ -52,6 +64,7 @@ class Loop {
 
   private:
     AnalogState after(double h) const;   // the state after h from s, closed form, nothing changed
+    double step_len(double t1) const;    // the next step: at most h_max, and never across t_on
 };
 
 }  // namespace keelo

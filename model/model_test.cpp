@@ -36,7 +36,8 @@ static std::string write_params(const std::string& path, bool drop_ton = false, 
     std::ofstream o(path);
     o.precision(17);
     o << "# written by model_test\nvdd 1.2\nr1 26000\nc1 16e-12\nc2 0.5e-12\n";
-    o << "clamp 0 0.6\nclamp 1 0.45\nclamp 2 0.75\nclamp_tau 1e-7\n";
+    o << "clamp 0 0.6\nclamp 1 0.45\nclamp 2 0.75\nclamp_tau 1e-7\nclamp_couple 0.01\n";
+    o << "osc_start 4e-8\nosc_settle_en 2e-8 5e6\nosc_settle_sw 2e-9\n";
     if (!drop_ton) o << "pfd_ton 4.5e-10\n";
     o << "pfd_gain 1\npfd_deadzone 0\ndiv_delay 1.5e-10\n";
     if (extra) o << "nonsense 1\n";
@@ -136,15 +137,79 @@ int main() {
         double t = lp.advance_to_phase(lp.s.phase + 32, 1e-6);
         CHECK(near(t - 10e-9, 32 / p.f_osc(7, 0.6), 1e-9), "oscillator: 32 cycles take 32 / f");
     }
-    // Clamp: VCTRL relaxes to the level with the clamp's time constant.
+    // Clamp: with no give (clamp_couple 0) VCTRL relaxes to the level with the clamp's time constant.
     {
-        Loop lp(p);
+        Params p0 = p;
+        p0.clamp_couple = 0;
+        Loop lp(p0);
         lp.ctl.pd = false;
         lp.ctl.clamp = true;
         lp.ctl.csel = 1;
         lp.s.vc = lp.s.v1 = 0.6;
         lp.advance(1e-7);
         CHECK(near(lp.s.vc, 0.45 + 0.15 * std::exp(-1.0), 1e-9), "clamp: one time constant toward VMID - 0.15 V");
+    }
+    // Clamp with its give: VCTRL toward level + g (level - v1) with clamp_tau, C1 through R1, against a fine
+    // explicit integration of the same two equations, 0.3 us and 1.5 us after CSEL 00 -> 01.
+    {
+        Loop lp(p);
+        lp.ctl.pd = false;
+        lp.ctl.clamp = true;
+        lp.ctl.csel = 1;
+        lp.s.vc = lp.s.v1 = 0.6;
+        double vc = 0.6, v1 = 0.6, dt = 1e-13, t = 0;
+        double worst = 0;
+        for (double t_end : {0.3e-6, 1.5e-6}) {
+            lp.advance(t_end);
+            for (; t < t_end - dt / 2; t += dt) {
+                const double tgt = 0.45 + 0.01 * (0.45 - v1), dvc = (tgt - vc) / 1e-7, dv1 = (vc - v1) / (p.r1 * p.c1);
+                vc += dt * dvc;
+                v1 += dt * dv1;
+            }
+            worst = std::max({worst, std::fabs(lp.s.vc - vc), std::fabs(lp.s.v1 - v1)});
+        }
+        CHECK(worst < 2e-6, "clamp: VCTRL and C1 0.3 and 1.5 us after CSEL 00 -> 01 match the integrated ODE (2 uV)");
+        // g > 0: once the buffer has settled VCTRL stands past the level, on the far side from C1
+        CHECK(lp.s.v1 - 0.45 > 1e-3 && lp.s.vc < 0.45, "clamp: VCTRL past the level while C1 is still above it (g > 0)");
+        lp.advance(20e-6);
+        CHECK(near(lp.s.vc, 0.45, 0, 1e-9) && near(lp.s.v1, 0.45, 0, 1e-9), "clamp: VCTRL and C1 end at the level");
+    }
+    // Oscillator settle: after an enable no cycle for osc_start, then f + df exp(-t / tau): the phase at
+    // start + 20 tau is f (t - start) + df tau; at a band switch the frequency is continuous and the phase
+    // gains (f_old - f_new) tau_sw over the new band's.
+    {
+        Loop lp(p);
+        lp.ctl.pd = false;
+        lp.ctl.clamp = false;
+        lp.ctl.band = 7;
+        lp.s.vc = lp.s.v1 = 0.6;
+        lp.advance(5e-9);
+        Controls c = lp.ctl;
+        c.vco_en = true;
+        lp.set_controls(c);
+        lp.advance(5e-9 + 39e-9);
+        CHECK(lp.s.phase == 0 && lp.freq() == 0, "oscillator settle: no cycle before osc_start after the enable");
+        lp.advance(5e-9 + 40e-9);
+        CHECK(near(lp.freq(), p.f_osc(7, 0.6) + 5e6, 1e-9), "oscillator settle: starts at f + osc_df_en");
+        lp.advance(5e-9 + 40e-9 + 400e-9);
+        const double f7 = p.f_osc(7, 0.6), f3 = p.f_osc(3, 0.6);
+        CHECK(near(lp.s.phase, f7 * 400e-9 + 5e6 * 20e-9 * (1 - std::exp(-20.0)), 1e-11),
+              "oscillator settle: phase f t + df tau after the start");
+        const double ph0 = lp.s.phase, t0 = lp.s.t;
+        c.band = 3;
+        lp.set_controls(c);
+        CHECK(near(lp.freq(), f7, 1e-6), "oscillator settle: the frequency is continuous at a band switch");
+        lp.advance(t0 + 40e-9);
+        CHECK(near(lp.s.phase - ph0, f3 * 40e-9 + (f7 - f3) * 2e-9 * (1 - std::exp(-20.0)), 1e-11),
+              "oscillator settle: the band switch's phase, f_new t + (f_old - f_new) tau_sw");
+        c.vco_en = false;
+        lp.set_controls(c);
+        lp.advance(t0 + 50e-9);
+        c.vco_en = true;
+        lp.set_controls(c);
+        const double ph1 = lp.s.phase;
+        double t = lp.advance_to_phase(ph1 + 1, t0 + 50e-9 + 100e-9);
+        CHECK(t > t0 + 50e-9 + 40e-9 && t < t0 + 50e-9 + 40e-9 + 1e-9, "oscillator settle: a new enable waits osc_start again");
     }
     // Linear loop: with C2 -> 0 and no sampling delay it is the textbook second-order loop,
     // w3dB = wn sqrt(1 + 2 z^2 + sqrt((1 + 2 z^2)^2 + 1)), wn^2 = Icp Kvco / (N C1) (rad/s: the PFD's
@@ -199,6 +264,27 @@ int main() {
         threw = false;
         try { Params::read(write_params(dir + "/keelo_model_test_bad2.txt", false, true)); } catch (const std::runtime_error&) { threw = true; }
         CHECK(threw, "parameters: an unknown item is an error");
+        // the oscillator's start and the clamp's give are needed for a run from reset (whole = true)
+        for (const char* item : {"osc_start", "osc_settle_en", "clamp_couple"}) {
+            std::ifstream in(dir + "/keelo_model_test_params.txt");
+            std::ofstream out(dir + "/keelo_model_test_bad3.txt");
+            std::string line;
+            while (std::getline(in, line))
+                if (line.rfind(std::string(item) + " ", 0) != 0) out << line << '\n';
+            out.close();
+            threw = false;
+            try { Params::read(dir + "/keelo_model_test_bad3.txt"); } catch (const std::runtime_error&) { threw = true; }
+            CHECK(threw, (std::string("parameters: a missing ") + item + " is an error").c_str());
+        }
+        threw = false;
+        {
+            std::ofstream out(dir + "/keelo_model_test_bad4.txt");
+            std::ifstream in(dir + "/keelo_model_test_params.txt");
+            std::string line;
+            while (std::getline(in, line)) out << (line.rfind("osc_settle_en ", 0) == 0 ? "osc_settle_en 2e-8" : line) << '\n';
+        }
+        try { Params::read(dir + "/keelo_model_test_bad4.txt"); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: osc_settle_en with one number is an error");
         threw = false;
         try { Params::read(dir + "/keelo_model_test_none.txt"); } catch (const std::runtime_error&) { threw = true; }
         CHECK(threw, "parameters: a missing file is an error");

@@ -44,6 +44,12 @@ Params Params::read(const std::string& path, bool whole) {
         else if (key == "c1") one(p.c1);
         else if (key == "c2") one(p.c2);
         else if (key == "clamp_tau") one(p.clamp_tau);
+        else if (key == "clamp_couple") one(p.clamp_couple);
+        else if (key == "osc_start") one(p.osc_start);
+        else if (key == "osc_settle_en") {
+            if (!(ls >> p.osc_tau_en >> p.osc_df_en)) throw bad();
+        }
+        else if (key == "osc_settle_sw") one(p.osc_tau_sw);
         else if (key == "pfd_ton") one(p.pfd_ton);
         else if (key == "pfd_gain") one(p.pfd_gain);
         else if (key == "pfd_deadzone") one(p.pfd_deadzone);
@@ -77,11 +83,19 @@ Params Params::read(const std::string& path, bool whole) {
         if (!seen.count(k)) throw std::runtime_error(path + ": item '" + std::string(k) + "' is missing");
     // the clamp acts only in the logic's calibration: a run from lock (whole = false) needs none
     if (whole)
-        for (const char* k : {"clamp_tau", "clamp0", "clamp1", "clamp2"})
+        for (const char* k : {"clamp_tau", "clamp0", "clamp1", "clamp2", "clamp_couple", "osc_start", "osc_settle_en",
+                              "osc_settle_sw"})
             if (!seen.count(k)) throw std::runtime_error(path + ": item '" + std::string(k) + "' is missing");
     if (!seen.count("clamp_tau")) p.clamp_tau = 1;   // never used: the clamp stays off from lock
     if (p.vdd <= 0 || p.r1 <= 0 || p.c1 <= 0 || p.c2 <= 0 || p.clamp_tau <= 0 || p.pfd_ton < 0)
         throw std::runtime_error(path + ": a filter, clamp or PFD figure is not positive");
+    // a settle of over 1 us, a start offset of over 1 GHz or a clamp drive of over half of C1's step is no
+    // figure of these blocks: a misread file
+    for (double x : {p.osc_start, p.osc_tau_en, p.osc_tau_sw})
+        if (!(x >= 0 && x <= 1e-6))
+            throw std::runtime_error(path + ": an oscillator start or settle time is outside 0 to 1 us");
+    if (!(std::fabs(p.osc_df_en) <= 1e9) || !(std::fabs(p.clamp_couple) <= 0.5))
+        throw std::runtime_error(path + ": the oscillator's start offset or the clamp's drive is out of range");
     p.build(whole);
     return p;
 }

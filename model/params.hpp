@@ -31,7 +31,16 @@ class Params {
     double vdd = 0;
     double r1 = 0, c1 = 0, c2 = 0;        // loop filter at this corner (c2: all but C1 on VCTRL)
     std::array<double, 3> clamp_level{};   // csel 0 (VMID), 1 (VMID - 0.15 V), 2 (VMID + 0.15 V)
-    double clamp_tau = 0;                  // s
+    double clamp_tau = 0;                  // s, the clamp buffer's own settling of VCTRL toward its target
+    // The clamp's drive into the filter (blockfit's clamp deck, item clamp_couple): the buffer holds VCTRL
+    // at level + clamp_couple x (level - v1) while C1 follows VCTRL through R1 (the filter's own law).
+    double clamp_couple = 0;
+    // The oscillator's settle (blockfit's osc_settle deck; design review, finding S-5), a first order
+    // with a dead time. After its enable: no cycle for osc_start (the tail gate's ramp and the start from
+    // the tank's noise), then f = f(band, VCTRL) + osc_df_en exp(-t / osc_tau_en) (item osc_settle_en
+    // <tau> <df>). After a band switch the frequency moves from the old band's to the new one's with
+    // osc_tau_sw (item osc_settle_sw; 0: at once).
+    double osc_start = 0, osc_tau_en = 0, osc_df_en = 0, osc_tau_sw = 0;
     double pfd_ton = 0;                    // s, UP and DN width with coinciding edges
     double pfd_gain = 1;                   // d(width difference) / d(lead)
     double pfd_deadzone = 0;               // s

@@ -61,7 +61,7 @@ void Pll::eval() {
     c.band = dut_->band;
     c.trim = dut_->trim;
     c.p = dut_->p;
-    loop.ctl = c;
+    loop.set_controls(c);
 }
 
 // A read between edges: the address is put back at once, so a write in flight keeps its own.

@@ -12,8 +12,9 @@ the logic around the same model.
 |---|---|---|
 | Loop filter (loop.hpp) | Q = C1 v1 + C2 vc grows as I t; d = vc - v1 relaxes as d_inf + (d0 - d_inf) exp(-t/tau), tau = R1 C1 C2/(C1 + C2), d_inf = I tau/C2 (the architecture's "Loop design" filter, solved for a constant current) | R1, C1 and C2 measured at the corner (C2: everything on VCTRL but C1) |
 | Oscillator (params.hpp) | 1/f^2 = A(band) + S(band, VCTRL): the LC law, 1/f^2 = 4 pi^2 L (C_band + C_var(V)); A from every band at VDD/2, S measured on bands 0, 7 and 15 and interpolated in band; the phase grows as the integral of f(VCTRL), f taken linear about each step's start | settled oscillator points (bias, vco, coil and cmldiv2 A) |
+| Oscillator settle (loop.hpp; design review, S-5) | first order with a dead time: after an enable no cycle for `osc_start`, then f(band, VCTRL) + df exp(-t/tau) (`osc_settle_en tau df`); at a band switch the frequency is continuous and moves to the new band's with `osc_settle_sw` (0: at once). The logic's counts see only the cycles, and the law keeps the deck's: osc_start comes from the cycles the deck lost by the band switch | blockfit's osc_settle deck: the oscillator from EN = 0 (tail gate at VDD), started by the tank's thermal noise, band 8 for 200 ns, then band 4; tau and df fitted to 8-cycle windows of its frequency; the law's misfit (MHz and cycles) is written beside the items |
 | Pump (params.hpp, loop.hpp) | I = up Iup(T, VCTRL) - dn Idn(T, VCTRL), held over a step of at most 0.25 ns; the shape over VCTRL interpolated in T between the codes measured over VCTRL. With `pump_lag a tau` in the parameter file, VCTRL gets (1 - a) I at once and the rest through a first-order lag tau (linear loop: Icp (1 - a + a / (1 + s tau))) | UP alone and DN alone held on, VCTRL held, the real bias (rails included: second review, case 2); the lag from bench/pumpfit.py's lead step (runs/model-match.md) |
-| Clamp (loop.hpp) | VCTRL and C1 relax to the CSEL level with the clamp's time constant | the three measured levels (second review, case 1) and a fitted time constant |
+| Clamp (loop.hpp) | the filter's own law under the clamp: the buffer drives VCTRL toward level + g (level - v1) with clamp_tau, and C1 follows VCTRL through R1 (dv1/dt = (vc - v1)/(R1 C1)); g = `clamp_couple`, the buffer's give under C1's remaining step. So VCTRL is near the level within a few clamp_tau, and C1 within a few R1 C1 (0.4 us at tt) | the three measured levels (second review, case 1); clamp_tau fitted to VCTRL after CSEL 01 -> 00 and g to VCTRL against C1's node over 0.3 to 1.5 us of the same run; the law's misfit against that run's VCTRL is written beside the items |
 | PFD (pll.hpp) | tri-state: REF sets UP, FB sets DN, both clear pfd_ton after the later edge; leads below the dead zone give no net pulse | on-time and dead zone measured on the pfd block |
 | Divider (pll.hpp) | FB rises every 4P oscillator cycles (falls 2P after), delayed by the divider's delay | the divider's CLK-to-OUT delay at P = 8 |
 | Linear loop (linear.hpp) | G(s) = Icp Z(s) Kvco/(N s) exp(-s/(2 fref)); bandwidth = the -3 dB point of G/(1+G), peaking its maximum | Icp and Kvco where the model's loop settled, after the logic's trim |
@@ -43,6 +44,9 @@ design review, S-7), not the mean of a tail still moving.
 ## Tests
 
 `make test` runs model/model_test.cpp: the filter's closed form against an integrated ODE, the charge
-balance, the oscillator's phase and crossing time, the clamp's time constant, the LC law's band
-interpolation, the linear loop against the second-order loop's textbook bandwidth and unity-gain
-frequency, and the parameter reader's refusals.
+balance, the oscillator's phase and crossing time, the clamp's time constant and its law with the give
+(VCTRL and C1 against an integrated ODE), the oscillator's settle (no cycle before osc_start, the phase
+after the start and after a band switch, a new enable waiting again), the LC law's band interpolation,
+the linear loop against the second-order loop's textbook bandwidth and unity-gain frequency, and the
+parameter reader's refusals; then make model's P cases (model-p-test). The logic's bench is `make
+logic-bench` (or `make logic`, with the reset test).
