@@ -284,7 +284,7 @@ class Corner:
         bits switch, the search's largest step) until t_end. No kick: the oscillator starts from the tank's
         thermal noise, a white current across the tank of 4kT/Rp (TANK_NOISE), with ngspice's seed fixed (the
         corner's header sets .option seed=1; the deck sets it where the header does not). Two runs of the same
-        deck still differ in the noise's fifth digit, and the start by about 0.5 ns (runs/model-settle.md). A
+        deck still differ in the noise's fifth digit, and the start by about 0.6 ns (runs/model-settle.md). A
         kick 0.5 ns after EN (the vco bench's start) rang down before the tail gate had come down from VDD,
         and the oscillator then grew from the simulator's residue: 56 ns, against 46 ns from the noise
         (tt; runs/model-settle.md). 2.5 ps steps (50 a cycle, the floor for a frequency)."""

@@ -1,6 +1,6 @@
 # The model's measured settling (design review, S-5), and the scratch record of the logic's waits
 
-Date: 2026-12-23, 22:38 to 23:30 UTC. Files: bench/blockfit.py, model/ and tests/cases/model_params_tt.txt as
+Date: 2026-12-23, 22:38 to 23:36 UTC. Files: bench/blockfit.py, model/ and tests/cases/model_params_tt.txt as
 of commit 9e94fe5 (branch h-model); rtl/ and tb/ as on main at c62b1c8 (not edited here); spice/ unchanged
 from c62b1c8. Every ngspice run: one thread, at most two at once, on a machine shared with other helpers
 (load average 5 to 10 on 8 cores).
@@ -152,7 +152,25 @@ nearest at VDD/2):
   lock detector's windows. keelo_model at REF 250 MHz and 243.75 MHz: band 8 and 10, trim 5 in base,
   tclamp256 and tclamp8rel alike, kcount 26 / 27 / 26, lock 58.4 / 54.8 / 52.3 us at 250 MHz.
 
+## 5. The other corners (the model bench once each, after the commit 9e94fe5)
+
+`signoff sim signoff/keelo.toml model --corner ss --out build/model-ss1` and `... --corner ff --out
+build/model-ff1` (2 ngspice runs at once each, one corner at a time). Both decks ran and fitted; the model's
+rows as before the new laws' use (bandwidth 3.31 / 3.84 MHz, peaking 1.00 / 1.42 dB, relock 2.16 / 1.50 us at
+ss / ff). Their parameter files were not committed (the logic bench runs on tt's).
+
+| corner | osc_start | tau, df | first crossing after EN | within 0.5 MHz after EN | switch: within 0.5 MHz | misfit from 15 ns / cycles | clamp_couple | law within 2 mV (deck) | osc_settle CPU | extract() wall / CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (model-tt3) | 45.8 ns | 8.7 ns, +215 MHz | 45.7 ns | 169 ns | 19.4 ns | 4.5 MHz / 0.89 | 0.00816 | 191 ns (156 ns) | 111 s | 303 s / 494 s |
+| ss (model-ss1) | 64.7 ns | 5.7 ns, +56 MHz | 64.6 ns | 180 ns | 33.6 ns | 4.5 MHz / 0.90 | 0.01907 | 257 ns (272 ns) | 110 s | 280 s / 480 s |
+| ff (model-ff1) | 32.4 ns | 8.5 ns, +388 MHz | 32.3 ns | 147 ns | 13.2 ns | 4.5 MHz / 0.91 | 0.00312 | 146 ns (191 ns) | 116 s | 314 s / 534 s |
+
+At ss the law's VCTRL misfit from 0.3 us on is 2.13 mV (tt 0.36, ff 0.14). The scratch copies on these files
+(the same builds as section 4): base passes the logic bench and its scratch copy at ss and ff; tsettle0 fails
+the logic bench's bottom edge case (6 checks) at ss, where the start is 65 ns, and passes it at ff (32 ns);
+the scratch copy with four more targets fails tsettle0 at both (19 checks at ss, 13 at ff).
+
 ## What was not run
 
-ss and ff (the committed file is tt); no run of the whole model row's faults; the logic bench at other
+No fault run of the model row; ss and ff only as in section 5; the logic bench at other
 parameter files than those named. The scratch copies are not in the repository.
