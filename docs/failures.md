@@ -508,3 +508,13 @@ the run that showed them; runs/ holds the sweeps.
 - **STATUS lags the pins after REF returns:** the register copy of locked/lol crosses a synchroniser and
   shows the old state for 3 core-clock cycles; the `lol` and `locked` pins do not lag. Left as it is and
   written in rtl/README.md.
+- **The oscillator's settle deck kicked a tank that could not yet oscillate** (blockfit's osc_settle, the
+  model's measured settling for S-5; runs/model-settle.md): the deck's current kick came 0.5 ns after EN,
+  while the tail's gate was still at VDD; the kick rang down and the oscillator then grew from the
+  simulator's numerical leftovers at 56 ns, a start time no chip has. Fix: the deck starts the oscillator
+  from the tank's thermal noise (4kT/Rp of the coil) and reads the start delay from it (first cycle 45.7 ns
+  after EN at tt, 64.7 ns at ss, 32.4 ns at ff).
+- **A short clamp wait cannot fail the logic bench** (S-5): with the clamp's measured settling in the model
+  (VCTRL within 2 mV 160 to 190 ns after a 0.15 V step) and a count needing about 12 mV over a trim window,
+  T_CLAMP at 256 ns or even 8 ns gives the same band, trim and KCOUNT. Not a design failure, but the
+  review's expectation does not hold; the record stands in runs/model-settle.md.
