@@ -46,17 +46,20 @@ module keelo_ctrl #(
   // Timing constants, in reference cycles (4 ns), each with its source.
   // Bias settle before the oscillator is enabled: 2 us (the architecture, "Logic", sequencer).
   localparam int unsigned T_BIAS_REF = 500;
-  // Oscillator settle before each band count: 128 ns. The oscillator settles within 38 to 92 ns from a
-  // cold start and within 6 to 12 ns of a band switch (runs/vco-settle.md), and the first trial follows
-  // the oscillator's enable, so the wait covers the cold start (the architecture's 16 cycles, 64 ns,
-  // covers only the band switch).
+  // Oscillator settle before each band count: 128 ns. From EN = 0 the oscillator gives its first cycle
+  // 46 ns after the enable and is within 0.5 MHz at 169 ns (tt; 65 and 180 ns at ss), and within 0.5 MHz
+  // 19 ns after a band switch (runs/model-settle.md); the first trial follows the oscillator's enable, so
+  // the wait covers the cold start (the architecture's 16 cycles, 64 ns, cover only the band switch).
+  // The count's reads trail by four clk cycles, so the first window opens 104 ns after the enable
+  // (rtl/README.md, "T_SETTLE_REF").
   localparam int unsigned T_SETTLE_REF = 32;
   // Band search window: 256 (the architecture, "Band search"; at lock the count is 256).
   localparam int unsigned W_SEARCH_REF = 256;
   // Neighbour window: 2048 (24 counts a band step, the design review, finding DR-5).
   localparam int unsigned W_NB_REF = 2048;
-  // Clamp settle after a clamp level change: 2.048 us (the pump's clamp_settle row allows 2 us;
-  // runs/cp-benches.md measures 0.34 to 0.96 us over corners).
+  // Clamp settle after a clamp level change: 2.048 us (the pump's clamp_settle row allows 2 us to within
+  // 2 mV from 0.1 V or 1.1 V; the cpclamp bench measures 0.34 to 1.06 us over corners; rtl/README.md,
+  // "T_CLAMP_REF").
   localparam int unsigned T_CLAMP_REF = 512;
   // Trim windows at VMID -+ 0.15 V: 4096 each, twice the architecture's 2048 ("Pump trim": about 27
   // counts of difference, +-1): 54 counts, so that the reach check resolves the 30 mV between VDD - 0.33 V
@@ -87,6 +90,40 @@ module keelo_ctrl #(
   localparam logic [TW-1:0] C_TRIM = TW'(W_TRIM_REF / 2 - 1);
   localparam logic [TW-1:0] C_REL = TW'(T_REL_REF / 2 - 1);
   localparam logic [TW-1:0] C_LOCK = TW'(W_LOCK_REF / 2 - 1);
+
+  // Guard of the timer's constants (design review, S-5): a wait of N reference cycles is loaded as
+  // N / 2 - 1 into TW bits, so N = 0 would wrap to the longest wait (2^TW clk cycles, 16.4 us), an odd N
+  // would lose a reference cycle, and N over 2^(TW+1) would be cut to its low bits. Each constant must be
+  // an even count from 2 (one clk cycle, the shortest wait) to 4096; any other value stops elaboration
+  // ($error in a generate block: an error in Yosys (read_slang) and Icarus, and in Verilator a USERERROR
+  // that fails the project's runs, which keep warnings fatal). There is no zero wait.
+  function automatic bit wait_ok(input int unsigned n);
+    return (n >= 2) && (n % 2 == 0) && (n <= (2 ** (TW + 1)));
+  endfunction
+  if (!wait_ok(T_BIAS_REF)) begin : gen_bad_t_bias
+    $error("keelo_ctrl: T_BIAS_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(T_SETTLE_REF)) begin : gen_bad_t_settle
+    $error("keelo_ctrl: T_SETTLE_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(W_SEARCH_REF)) begin : gen_bad_w_search
+    $error("keelo_ctrl: W_SEARCH_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(W_NB_REF)) begin : gen_bad_w_nb
+    $error("keelo_ctrl: W_NB_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(T_CLAMP_REF)) begin : gen_bad_t_clamp
+    $error("keelo_ctrl: T_CLAMP_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(W_TRIM_REF)) begin : gen_bad_w_trim
+    $error("keelo_ctrl: W_TRIM_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(T_REL_REF)) begin : gen_bad_t_rel
+    $error("keelo_ctrl: T_REL_REF must be an even count of reference cycles from 2 to 4096");
+  end
+  if (!wait_ok(W_LOCK_REF)) begin : gen_bad_w_lock
+    $error("keelo_ctrl: W_LOCK_REF must be an even count of reference cycles from 2 to 4096");
+  end
 
   localparam int CW = 14;  // fb count width (wraps)
 

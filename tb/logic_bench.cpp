@@ -3,7 +3,8 @@
 // bench/blockfit.py at tt). Every check is printed by name, ok or FAIL; the last line is the count of
 // failed checks, "failures = N", which the logic bench prints as logic.failures.
 //
-// Cases (issue: the logic): targets at band edges, mid-band and between bands; a bank that no band can
+// Cases (issue: the logic): targets at band edges, mid-band and between bands, and cold starts with the
+// answer in bands 9 to 15, below the search's first trial (design review, S-5: the oscillator's start); a bank that no band can
 // reach (cal_fail, locked never claimed); a band override to an unreachable neighbour while locked and
 // back (lol within two windows, relock within the relock budget); register writes at both phases of
 // clk_out; P written to 5 and 15 and back to 8; a slip of the reference; automatic and requested
@@ -136,6 +137,19 @@ int main(int argc, char** argv) {
         target_case(prm, "top edge (band 0, VDD/2 + 0.2 V)", prm.f_osc(0, vm + 0.2));
         target_case(prm, "bottom edge (band 15, VDD/2 - 0.2 V)", prm.f_osc(15, vm - 0.2));
         target_case(prm, "8.0 GHz", 8.0e9);
+
+        // 1b. cold starts whose answer lies below the search's first trial, band 8 (design review, S-5). The
+        // first trial's count opens T_SETTLE_REF after the oscillator's enable, and the oscillator gives its
+        // first cycle only after its measured start (tests/cases/model_params_tt.txt, osc_start: 46 ns at tt,
+        // 65 ns at ss, 32 ns at ff): a count that opens before the start reads band 8 slow by the missing
+        // time, the search clears bit 3 and looks among bands 0 to 7, and the neighbours (7 +- 1) cannot
+        // reach a target in bands 9 to 15. A target x below band 8 catches a shortfall of more than x: 0.7 %
+        // (three quarters of the way to band 9, whose nearest band is 9 but which the neighbours of 7 end on
+        // 8) up to 6.2 % (mid-band 15) of the 1.024 us window, 7 to 63 ns of the oscillator's start
+        // (runs/model-settle.md, section 6, has the margins measured on scratch copies of the logic).
+        target_case(prm, "between bands 8 and 9", 0.5 * (prm.f_osc(8, vm) + prm.f_osc(9, vm)));
+        target_case(prm, "three quarters from band 8 to band 9", 0.25 * prm.f_osc(8, vm) + 0.75 * prm.f_osc(9, vm), 9);
+        for (int b = 9; b <= 15; ++b) target_case(prm, "mid-band " + std::to_string(b), prm.f_osc(b, vm), b);
 
         // 2. a bank that no band can reach, above and below
         unreachable_case(prm, "bank too fast (every band x 1.12)", 1.12);
