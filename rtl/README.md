@@ -149,7 +149,7 @@ exactly N / 2 of them.
   cal_fail it keeps its last value. The first trial's wait is T_SETTLE_REF after the oscillator's enable
   (VCTRL is already at VMID: the clamp held it through the bias wait), and T_CLAMP_REF (2.048 us) for a
   recalibration, which engages the clamp wherever the loop left VCTRL (up to 0.3 V from VMID; the
-  clamp's settle is 0.34 to 0.96 us, runs/cp-benches.md).
+  clamp's settle is 0.34 to 1.06 us to the pump bench's 2 mV from 0.1 V or 1.1 V, "T_CLAMP_REF" below).
 - **Lock detector** (the design review, finding DR-6), in TRACK on back-to-back windows of 256 from the
   release (each window's end is the next one's start):
   - locked = 1 when the sum of the last four windows' counts lies in 1024 +- 1 (four windows since the
@@ -168,10 +168,10 @@ exactly N / 2 of them.
 | Constant | Reference cycles | Time | Source |
 |---|---|---|---|
 | T_BIAS_REF | 500 | 2.0 us | the architecture, "Logic": 2 us bias settle |
-| T_SETTLE_REF | 32 | 128 ns | runs/vco-settle.md: the oscillator settles within 38 to 92 ns from a cold start (the first trial follows vco_en) and 6 to 12 ns after a band switch; the architecture's 16 cycles (64 ns) cover only the switch |
+| T_SETTLE_REF | 32 | 128 ns | the oscillator's start from EN = 0 (runs/model-settle.md, sections 1 and 5): first cycle 46 ns after the enable, within 0.5 MHz at 169 ns at tt (65 / 180 ns at ss, 32 / 147 ns at ff); 19 ns to 0.5 MHz after a band switch. The first trial follows vco_en; "T_SETTLE_REF" below has why 128 ns stands and what the bench shows with less. The architecture's 16 cycles (64 ns) cover only the switch |
 | W_SEARCH_REF | 256 | 1.024 us | the architecture, "Band search"; 256 counts at lock |
 | W_NB_REF | 2048 | 8.192 us | the design review, DR-5: 24 counts a band step over 2048 |
-| T_CLAMP_REF | 512 | 2.048 us | the pump's clamp_settle row (<= 2 us; runs/cp-benches.md measures 0.34 to 0.96 us) |
+| T_CLAMP_REF | 512 | 2.048 us | the pump's clamp_settle row (<= 2 us, to within 2 mV from 0.1 V or 1.1 V; the cpclamp bench measures 0.34 to 1.06 us over corners and runs) and the clamp deck of the model's parameters (a 0.15 V step: VCTRL within 2 mV of the level after 156 / 272 / 191 ns at tt / ss / ff, C1 within 1.3 mV after about 2 us); "T_CLAMP_REF" below |
 | W_TRIM_REF | 4096 | 16.384 us | twice the architecture's 2048 ("Pump trim": about 27 counts of difference, +-1): 53 counts at 8.0 GHz (tt), so that the reach check resolves the 30 mV between VDD - 0.33 V and VDD - 0.30 V at the top of band 0 (7 MHz: 3.3 counts over 4096, 1.6 over 2048, where the counts' +-1 blurred the check's limit by up to 2.5); the trim's own resolution halves as well |
 | T_REL_REF | 512 | 2.048 us | as T_CLAMP_REF (VCTRL back from VMID + 0.15 V to VMID) |
 | W_LOCK_REF, LOCK_SUM, LOCK_TOL, LOL_ERR | 256; 1024; 1; 2 | 1.024 us a window | the design review, DR-6 |
@@ -182,6 +182,74 @@ A calibration from power-up therefore takes 2.0 us (BIAS) + 4 x 1.152 us (search
 (neighbours; two at band 0 or 15) + 2 x 18.43 us (trim) + 0.14 us (check and step) + 2.05 us (release),
 about 71 us, then at least four lock windows (4.1 us) before locked can rise (the model: lock 73 to 77 us
 after reset at 7.8 to 8.2 GHz, tt).
+
+### The timer's guard
+
+Each wait and window of N reference cycles is loaded into the 11-bit timer as N / 2 - 1 clk cycles. A
+constant of 0 would wrap to the longest wait (2048 clk cycles, 16.4 us: a "wait of zero" that waits
+longest), an odd N would lose a reference cycle, and an N over 4096 would be cut to its low bits. So every
+timer constant (T_BIAS_REF, T_SETTLE_REF, W_SEARCH_REF, W_NB_REF, T_CLAMP_REF, W_TRIM_REF, T_REL_REF,
+W_LOCK_REF) must be an even count from 2 (one clk cycle, 8 ns, the shortest wait) to 4096, or elaboration
+stops: a named generate block per constant holds an `$error` (an elaboration task, not an initial block).
+There is no zero wait; a wait of 0 is an error, not a state that is skipped. Tried on scratch copies with
+T_SETTLE_REF = 0, 3 and 8192 (runs/model-settle.md, section 6): Yosys (`read_slang`) and Icarus stop with
+the message, and Verilator reports it as USERERROR, which fails `make rtl-lint`, the model's build and so
+the logic bench, since the project's Verilator runs keep warnings fatal (a run with `-Wno-fatal` would
+only warn).
+
+### T_SETTLE_REF: the oscillator's start
+
+The first band-search trial follows the oscillator's enable. From EN = 0 the oscillator's tail gate ramps
+down from VDD before the tank grows: the first cycle comes 46 ns after the enable and the frequency is
+within 0.5 MHz of its settled value 169 ns after it at tt (65 and 180 ns at ss, 32 and 147 ns at ff);
+after a band switch, with the oscillator running, 19 ns (runs/model-settle.md, sections 1 and 5). The
+count's reads trail the window's edges by four clk cycles (the synchroniser and the Gray decode), the same
+at both ends, so with 128 ns the first window opens 104 ns after the enable, 58 ns after tt's first cycle
+and 39 ns after ss's, where the frequency is within 4 MHz (0.05 %, under 0.15 of the 256 counts). The fb
+domain leaves its reset on fb's second edge, so about 3 to 4 fb edges more are lost at the first start
+after reset; a window that opens before the start therefore counts band 8 slow by the missing time.
+
+The logic bench's cold starts with targets below band 8 (three quarters of the way to band 9, mid-band 9 to
+15, the bottom edge) catch a first window that opens too early, by what the missing time costs: a target x
+below band 8 fails when more than x of the 1.024 us window is lost (0.7 % to 7 %, 7 to 72 ns). Measured by
+the logic bench (241 checks) on scratch copies of the logic, on the committed tt file, on copies of it with
+only osc_start stepped, and on the model bench's ss and ff files, 2026-12-23 23:40 to 23:52 UTC
+(runs/model-settle.md, section 6):
+
+| T_SETTLE_REF | wait | first window after EN | tt file (start 46 ns) | start stepped in the tt file: first case fails from | ss file (65 ns) | ff file (32 ns) |
+|---|---|---|---|---|---|---|
+| 32 (committed) | 128 ns | 104 ns | 0 failures of 241 | 100 ns (80 ns passes) | 0 | 4 (the reach cases, below) |
+| 16 (half) | 64 ns | 40 ns | 5 (three quarters to band 9, mid-band 9; one KCOUNT +-1) | 35 ns (30 ns passes) | 18 | 4 (the reach cases) |
+| 2 (shortest) | 8 ns | 16 ns before EN | 52 (mid-band 9 to 15 and the rest) | 0 ns (20 checks fail with no start at all) | 59 | 50 |
+
+So the committed wait stands with about 50 ns of margin over tt's start and 30 ns over ss's; half of it
+fails the bench at tt and ss, and passes at ff, whose start (32 ns) is shorter than its first window's 40
+ns. On the ff file the reach bracket's "f(0, VDD - 0.33 V) locks" case gives cal_fail with the committed
+logic too: the reach factor is the worst corner's, and at ff the check stops near VDD - 0.36 V ("The reach
+factor" below); the bench is defined on the tt file.
+
+### T_CLAMP_REF and T_REL_REF: the clamp's settle
+
+The source is the pump's clamp_settle row (at most 2 us for VCTRL to come within 2 mV of the level from
+0.1 V or 1.1 V, a step of 0.5 V), which the cpclamp bench measures at 0.34 to 1.06 us over corners and
+runs (runs/cp-benches.md, runs/cp-spe2.md), and the clamp deck of the model's parameters: after CSEL 01 ->
+00 (a 0.15 V step) VCTRL is within 2 mV of the level after 156 / 272 / 191 ns at tt / ss / ff, while C1
+follows through R1 with about 0.41 us and is within 1.3 mV after about 2 us (runs/model-settle.md, section
+2). 2.048 us covers the row's limit, the recalibration's start from wherever the loop left VCTRL (up to 0.3
+V from VMID), and C1, which carries the last step into the release.
+
+The logic bench cannot tell a shorter clamp wait, and that is not for want of a case: in the 16.4 us trim
+windows VCTRL is within 2 mV of its level after 0.16 to 0.27 us, and one count of a 4096-cycle window
+stands for about 5.7 mV of VCTRL held over the whole window (0.3 V for KCOUNT 53 at tt). The clamp law's
+error after a 0.15 V step integrates to about 7 mV us (an effective 48 ns), 0.44 mV over the window: 0.08
+of a count for c_lo's 0.15 V step and 0.16 for c_hi's 0.3 V step, so a wait of one clk cycle lowers KCOUNT
+by about a quarter of a count at tt (more at ss, whose clamp is slower), under the counts' own +-1. Measured by
+the bench (runs/model-settle.md, section 6): T_CLAMP_REF = 16 (64 ns) and 2 (8 ns), and 2 with T_REL_REF =
+2, fail nothing on the tt file; on the ss file T_CLAMP_REF = 2 reads the cold start's KCOUNT 54 against 56
+and fails the three "KCOUNT +-1" checks, which the committed logic also fails on the tt file with its
+oscillator's start set to 40, 60 or 80 ns (KCOUNT 51 against 53: c_lo and c_hi are each within +-1 of
+their true value, so two calibrations can differ by 2 or 3), so that is not a clear catch. The committed
+wait stands on its source, not on the bench.
 
 ## The reach factor (design review, finding S-4)
 

@@ -176,3 +176,17 @@ build/reach/keelo_params1.toml model --corner ss --out build/params1/ss`):
 The worst peaking at ff goes from 1.420 to 1.394 dB, the bandwidth stays within 3.28 to 3.84 MHz (the
 before column agrees with CI's model bench at ff, 1.41 dB and 3.24 to 3.80 MHz, within this file's own
 re-measurement).
+
+## 5. Follow-up (2026-12-23, 23:37 to 23:52 UTC): cold starts below band 8, the timer's guard
+
+The logic bench gained 80 checks (161 -> 241): cold starts with targets between bands 8 and 9, three
+quarters of the way to band 9 and mid-band 9 to 15, where the band search's first trial (band 8) is far from
+the answer, so that a T_SETTLE shorter than the oscillator's start fails by a clear margin (design review,
+S-5). keelo_ctrl's timer constants are guarded at elaboration (an even count from 2 to 4096, else
+`$error`). The runs, the margins and the waits' scratch copies are in runs/model-settle.md, section 6:
+`bash bench/logic.sh` on the committed files: checks = 241, failures = 0, unknown_outputs = 0; fault 3
+(the patch regenerated for its moved line): failures = 151.
+
+A note on section 2's margin of N_QUIET: the "KCOUNT +-1" miss at N = 8 (51 against 53) is the counts'
+resolution and not the watchdog: the committed logic shows the same 51 against 53 when only the
+oscillator's start in the parameter file moves (runs/model-settle.md, section 6).

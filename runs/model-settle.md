@@ -174,3 +174,124 @@ the scratch copy with four more targets fails tsettle0 at both (19 checks at ss,
 
 No fault run of the model row; ss and ff only as in section 5; the logic bench at other
 parameter files than those named. The scratch copies are not in the repository.
+
+## 6. The logic bench against the logic's waits, with cold starts below band 8 (S-5 follow-up, branch h-logic)
+
+Date: 2026-12-23, 23:37 to 23:52 UTC. Files: tb/logic_bench.cpp (the new cases), rtl/keelo_ctrl.sv (the
+timer's guard; the source comments of T_SETTLE_REF and T_CLAMP_REF), rtl/README.md, as committed on
+h-logic with this section; model/* and tests/cases/model_params_tt.txt as merged from h-model (3d33746),
+not changed here. No ngspice run: the logic bench alone, one process at a time. Measured by the bench.
+
+### The new cases
+
+The band search's first trial is band 8, and its count opens T_SETTLE_REF after the oscillator's enable;
+the count's reads trail the window's edges by four clk cycles (two synchroniser flops, the Gray decode, the
+start copy), so the committed 128 ns opens the first window 104 ns after the enable. A window that opens
+before the oscillator's first cycle (46 ns at tt) counts band 8 slow by the missing time; the fb domain
+also leaves its reset only on fb's second edge, which costs about 3 to 4 fb edges more at the first start.
+A target x below band 8 then clears bit 3, the search ends on band 7, the neighbours 6, 7 and 8 cannot
+reach it, and the case fails when more than x of the 1.024 us window is lost. The committed bench's only
+such target was the bottom edge (7 % below band 8, 72 ns), caught by 0.3 ns (section 4). Added (every target
+from the parameter file at run time, 8 checks each, the band expected where it is unique): between bands 8
+and 9; three quarters of the way from band 8 to band 9 (x = 0.71 %, 7.3 ns: its nearest band is 9, while
+the neighbours of 7 end on 8), band 9 expected; mid-band 9 to 15 (x = 0.95 % to 6.2 %), band b expected.
+The bench: 161 -> 241 checks.
+
+### Scratch copies of the logic (not in the repository; not fault entries)
+
+/tmp/keelo-logic2-scratch/mkvariants.sh copies rtl/ and changes one localparam by sed (the diff kept beside
+each copy); build.sh builds each copy's logic_bench with the worktree's model and bench through mk/model.mk:
+
+    bash mkvariants.sh /work/wt/logic
+    make -s -C /work/wt/logic MODEL_BUILD=/tmp/keelo-logic2-scratch/<v>/build RTL_SV="<v>/rtl/*.sv" /tmp/keelo-logic2-scratch/<v>/build/logic_bench
+    /tmp/keelo-logic2-scratch/<v>/build/logic_bench --params tests/cases/model_params_tt.txt
+
+On the committed tt file (final copies of the committed RTL, 23:49 UTC):
+
+| variant | change | failures of 241 | the cases that fail |
+|---|---|---|---|
+| base | none | 0 | - |
+| tsettle2 | T_SETTLE_REF 32 -> 2 (8 ns, the shortest wait; first window 16 ns before the enable) | 52 | bottom edge; three quarters to band 9; mid-band 9 to 15 (band 8 chosen, or cal_fail) |
+| tsettle16 | T_SETTLE_REF 32 -> 16 (64 ns, half; first window 40 ns after the enable) | 5 | three quarters to band 9 and mid-band 9 (band 8 chosen, not the nearest: 4 checks); "REF lost mid-calibration: KCOUNT +-1" (51 against 53, below) |
+| tsettle24 | T_SETTLE_REF 32 -> 24 (96 ns) | 1 | "REF lost (auto_recal): KCOUNT +-1" (53 against 51, below) |
+| tsettle0 | T_SETTLE_REF 32 -> 0 | - | does not build: the guard's USERERROR in Verilator (below) |
+| tclamp16 | T_CLAMP_REF 512 -> 16 (64 ns) | 0 | - |
+| tclamp2 | T_CLAMP_REF 512 -> 2 (8 ns) | 0 | - |
+| tclamp2rel | T_CLAMP_REF and T_REL_REF 512 -> 2 | 0 | - |
+
+The margin: osc_start stepped in copies of the tt file (nothing else changed; sweep.sh, 23:40 to 23:45
+UTC), failures of 241 and the target cases that fail:
+
+| osc_start (ns) | 0 | 10 | 20 | 25 | 30 | 35 | 40 | 45.78 (tt) | 50 | 55 | 60 | 65 | 70 | 80 | 100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| base | 0 | 0 | 0 | 0 | 0 | 0 | 4 K | 0 | 0 | 0 | 4 K | 0 | 0 | 4 K | 2 (three quarters) |
+| tsettle16 | 3 K | 0 | 0 | 0 | 0 | 2 (3/4) | 4 (3/4, 9) | 5 (3/4, 9; 1 K) | 11 (to 10) | 11 | 18 (to 11) | 18 | 25 (to 12) | 32 (to 13) | 46 (to 15) |
+| tsettle2 | 20 (3/4, 9 to 11; 2 K) | 25 (to 12) | 32 (to 13) | 32 | 39 (to 14) | 39 | 46 (to 15) | 52 (+ bottom edge) | 59 (+ reach) | 59 | 59 | 59 | 59 | 59 | 59 |
+
+(K: the "KCOUNT +-1" checks, below; "to 12": three quarters and mid-band 9 to 12.) So the shortest wait
+fails the bench even with no start at all (20 checks), and at tt's start by 52 checks; half the wait fails
+from a start of 35 ns (30 ns passes), 11 ns under tt's start; the committed wait passes every target case
+up to a start of 80 ns and fails at 100 ns.
+
+The ss and ff parameter files of section 5 (/work/wt/model/build/model-ss1 and model-ff1; corners.sh):
+
+| variant | ss (osc_start 64.7 ns) | ff (osc_start 32.4 ns) |
+|---|---|---|
+| base | 0 | 4: "reach: band 0, f(VDD - 0.33 V)" gives cal_fail |
+| tsettle2 | 59 (bottom edge, 3/4, mid-band 9 to 15, reach) | 50 (3/4, mid-band 9 to 15, reach) |
+| tsettle16 | 18 (3/4, mid-band 9 to 11) | 4 (the reach case, as base) |
+| tclamp16 | 0 | 4 (the reach case) |
+| tclamp2 | 3 (the KCOUNT +-1 checks: cold start 54 against 56) | 4 (the reach case) |
+| tclamp2rel | 3 (the same) | 4 (the reach case) |
+
+On the ff file the committed logic fails the reach bracket's "locks" case: the reach factor is the worst
+corner's (ss at the top), and at ff the check stops near VDD - 0.36 V (rtl/README.md, "The reach factor");
+the bench and its brackets are defined on the tt file, so this is not a fault.
+
+### T_CLAMP: what the bench shows
+
+T_CLAMP at 64 ns and 8 ns (and T_REL at 8 ns) fail nothing on the tt file. The reason: VCTRL is within 2 mV
+of the clamp's level 156 ns after a 0.15 V step at tt (272 ns at ss), while a trim count spans 16.4 us and
+one count stands for about 5.7 mV of VCTRL held over the whole window (0.3 V for KCOUNT 53; section 4's 12
+mV was the 2048-cycle window). The clamp law's error after a 0.15 V step integrates to about 7 mV us
+(section 2's table; an effective 48 ns): 0.08 of a count for c_lo's step and 0.16 for c_hi's 0.3 V step,
+a quarter of a count off KCOUNT at tt with no wait at all (an estimate from the law, not a run). At the release C1 still carries most of the last step, and the loop pulls it in within its
+lock detector's windows. On the ss file T_CLAMP at 8 ns reads the cold start's KCOUNT 54 against 56 and
+fails the three KCOUNT +-1 checks; the committed logic fails the same checks on the tt file with the start
+at 40, 60 or 80 ns, so this is the counts' resolution, not a catch of the wait. T_CLAMP_REF stays 2.048 us
+on its source (the clamp_settle row's 2 us; cpclamp 0.34 to 1.06 us to 2 mV from 0.1 V or 1.1 V).
+
+### The KCOUNT +-1 checks flip with the counts' phase
+
+c_lo and c_hi are each within +-1 of W f / f_target, so c_hi - c_lo can differ by 2 or 3 between two
+calibrations of the same loop. The four checks "KCOUNT within +-1 of the cold start's" (auto_recal, recal,
+REF lost with auto_recal, REF lost mid-calibration) pass on the committed files (53 / 53 / 53 / 52 against
+53), but fail with the committed logic when only the oscillator's start moves (40, 60, 80 ns: the cold
+start reads 51), and with waits changed (tsettle16, tsettle24, tclamp2 at ss) by the same 2. The design
+review's S-5 asks for +-1; the checks were left as they are (no gate eased). Open for the coordinator: the
+check's +-1 is tighter than the counts' resolution.
+
+### The timer's guard
+
+A wait parameter of 0 wrapped to the longest wait (11-bit timer: 2047, 16.4 us; section 4's 8.19 us was
+the 10-bit timer before the 4096-cycle trim). Now each timer constant must be an even count from 2 to 4096,
+or an `$error` in a named generate block stops elaboration. Scratch copies with T_SETTLE_REF = 0, 3 and
+8192 (/tmp/keelo-logic2-scratch/guardtest): `verilator --lint-only -Wall` exits 1 with
+%Warning-USERERROR "keelo_ctrl: T_SETTLE_REF must be an even count of reference cycles from 2 to 4096";
+mk/model.mk's `verilator --cc --build -Wall` exits with the same (make rc 2, no logic_bench, so the logic
+bench's build fails); Yosys `read_slang` stops ("$error encountered", "Design elaboration failed"); Icarus
+`iverilog -g2012` stops at elaboration (the reset test). A Verilator run with -Wno-fatal would only warn;
+none of the project's does. The committed values elaborate in all three.
+
+### The record of the final files
+
+    make check                                  (23:49:50 UTC, 26 s: model_test 0 failed, make test 16 passed, model-p-test ok, rtl-lint clean)
+    SIGNOFF_DIR=build/logic2 bash bench/logic.sh   (23:50:17 UTC, 6 s): checks = 241, failures = 0, unknown_outputs = 0
+    signoff sim signoff/keelo.toml logic --corner tt --out build/logic2_sim   (23:50 UTC, 8 s): rows logic_bench and logic_reset met
+
+Planted fault 3 (tests/faults/band_search_wrong_way.patch, regenerated for the moved line: hunk at 339) on a
+copy of the committed files, `patch -p1` without offset, then `bash bench/logic.sh`: checks = 241,
+failures = 151 (23:50 UTC).
+
+Not run: the logic bench on other parameter files than those named; ngspice of any kind; the scratch copies
+at ss and ff on the osc_start sweep.
