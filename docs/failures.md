@@ -518,3 +518,11 @@ the run that showed them; runs/ holds the sweeps.
   (VCTRL within 2 mV 160 to 190 ns after a 0.15 V step) and a count needing about 12 mV over a trim window,
   T_CLAMP at 256 ns or even 8 ns gives the same band, trim and KCOUNT. Not a design failure, but the
   review's expectation does not hold; the record stands in runs/model-settle.md.
+- **The logic bench caught a short oscillator wait only by 0.3 ns** (S-5): its one cold-start target far
+  below band 8 (the search's first trial) was the bottom edge, so T_SETTLE at one clock cycle failed only
+  when the oscillator's measured start exceeded 45.5 ns (tt: 45.7). Fix: cold-start targets between bands
+  8 and 9 and mid-band 9 to 15, computed from the parameter file; T_SETTLE at 8 ns now fails 52 of 241
+  checks and at 64 ns 5, the committed 128 ns none (runs/model-settle.md, section 6).
+- **A wait parameter of 0 wrapped to the longest wait** (16.4 us): the logic's timers count down from the
+  parameter less one. Fix: an elaboration-time guard (each timer constant an even count from 2 to 4096),
+  which Yosys, Icarus and Verilator stop on.
