@@ -12,17 +12,24 @@ with under 300 mV of tank swing or no oscillation, a frequency outside the bands
 drifting, or a whole-PLL Kvco outside x0.5 to x2 of the calibration's fails the bench (design review of
 the first landing, L-3).
 
-  cal_bands  bias + vco + coil + cmldiv2 A (the tank's load) at VCTRL = VMID, short runs that only choose
-             the band (the band nearest 8.0 GHz; bands are about 80 MHz apart): a binary search over the
-             codes in one deck, 4 or 5 runs (the frequency falls as the code rises).
-  osc        the chosen band at VMID, long enough for the oscillator's slow nodes to settle (L-4): its
+  model_cal  the model's calibration (architecture, "Model": the model and the loop are one script):
+             bench/blockfit.py's extract() runs the block decks at this corner through SIGNOFF_HEADER and
+             SIGNOFF_NETLIST (as the model bench does; nothing is shared with it or cached), and
+             keelo_model's cold start at 8.0 GHz (REF 250 MHz, P = 8) runs the logic's band search and trim
+             on those figures: the band, trim and lock voltage it prints are the transistor runs'. cal_fail,
+             a model that does not lock, or a lock voltage outside 0.30 V to VDD - 0.30 V fails the bench.
+  osc        the model's band at VMID, long enough for the oscillator's slow nodes to settle (L-4): its
              frequency from the last two windows (they must agree within 0.5 MHz), the tank's running
              common mode and swing, and the settled value of the oscillator's slow nodes (those on an rppd
-             resistor: varactor taps and gates, bank plates; and the tail node).
-  cal_kvco   VMID -+ 0.15 V, each settled as osc is (started from osc's state): Kvco, the lock voltage
-             (parabola through the three settled points) and the pump trim T that gives the loop's
-             Icp x Kvco (52 uA x 350 MHz/V, architecture "Loop design"). It stands in for the logic's
-             calibration. The slow nodes' presets at any VCTRL lie on the parabola through the three states.
+             resistor: varactor taps and gates, bank plates; and the tail node). The deck is
+             bench/oscdeck.py's, shared with the pfdcp bench.
+  cal_kvco   VMID -+ 0.15 V, each settled as osc is (started from osc's state): Kvco and the behavioural
+             fit (the parabola through the three settled points). The bench's own checks beside the model's
+             figures: the parabola's frequency at the model's lock voltage against 8.0 GHz, and the band
+             must reach 8.0 GHz inside 0.30 V to VDD - 0.30 V (else the bench fails: the model's
+             calibration cannot be used); the parabola's own lock voltage and the trim that the plan's
+             Icp x Kvco (52 uA x 350 MHz/V, architecture "Loop design") would give are printed beside the
+             model's. The slow nodes' presets at any VCTRL lie on the parabola through the three states.
   pre        the whole keelo_pll, pump off, from those presets: the oscillator's frequency in its real
              surroundings, VCTRL's jump off C1 as the swing builds, the divider's edges and their rise time.
              C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
@@ -34,25 +41,27 @@ the first landing, L-3).
              settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
-  model      the loop model (model/, C++) against the settling run (DR-8): the pump's currents at the
-             trim over VCTRL, the PFD's on-time, the divider's delay and the filter with the pump on
-             VCTRL (bench/blockfit.py's block decks at this corner), the oscillator as the settling run's
-             fitted curve; keelo_model --locked from the settling run's band, trim and VCTRL takes the same
-             200 ps step, and model_err_pct is the worst relative difference of peak undershoot, its time
-             and the time to stay within 5 % of the step about the final value.
+  model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1 and
+             C1 of model_cal's extract() (measured once), C2 from VCTRL with the pump and no oscillator
+             (one AC deck), the oscillator as the settling run's fitted curve; keelo_model --locked from
+             the settling run's band, trim and VCTRL takes the same 200 ps step, and model_err_pct is the
+             worst relative difference of peak undershoot, its time and the time to stay within 5 % of the
+             step about the final value (the balance before the step).
   main       run 2, the transistor run: pre_main's start, REF (its own 40 ps edge) laid at the balance
              after the divider's edges, the pump on at 10 ns, 16 reference cycles in lock from 8 cycles
              after that (lock_err_ps, ratio, power_mw), then the 200 ps step, whose first pump pulse gives
              sign. Every block on transistors, no behavioural block.
 
 keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice run's time and CPU time are printed
-(run_NAME_s, run_NAME_cpu_s); runs/ records them.
+(run_NAME_s, run_NAME_cpu_s; the block decks of model_cal together as run_blocks_s, run_blocks_cpu_s, and each
+on its own blockfit line); runs/ records them.
 """
 
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -60,6 +69,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "meas" / "build" / "keelo_meas"
+sys.path.insert(0, str(ROOT / "bench"))
+import blockfit  # noqa: E402  (the model's block decks, as the model bench runs them)
+import oscdeck  # noqa: E402  (the oscillator deck, shared with the pfdcp bench)
 
 FREF = 250e6           # reference (specification)
 NDIV = 32              # N = 4P, P = 8
@@ -83,7 +95,7 @@ PRE_RUNS = 5           # at most this many whole-PLL preset runs
 T_OSC = float(os.environ.get("KEELO_OSC_NS", "150")) * 1e-9   # oscillator settling run
 OSC_WIN = 10e-9        # its two last windows must agree within OSC_DRIFT
 OSC_DRIFT = 0.5e6
-KICK = "pulse(0 4m 0 10p 10p 100p 1)"   # 0.4 pC across the tank, near its running amplitude
+KICK = oscdeck.KICK    # 0.4 pC across the tank, near its running amplitude
 # When gmin and source stepping fail, ngspice falls back to a transient operating point; such a run is
 # void (toolnotes), so the fallback is bounded in simulated time and its use fails the bench.
 OPTRAN = "optran 1 1 1 1n 20n 0"
@@ -211,18 +223,8 @@ def check_freq(f, where):
 # --- the oscillator alone: bias + vco + coil + cmldiv2 A (the tank's only load) -----------------------
 
 def osc_lines(band, vctrl, ic):
-    lines = [
-        "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}",
-        *(f"vb{i} b{i} 0 {b * VDD}" for i, b in enumerate(bits(band))),
-        "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
-        "rl1 ibcp 0 20k", "rl2 ibdb 0 8k", "rl3 ibdrv 0 4k",
-        "xvco vcop vcon vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
-        "xcoil vcop vcon 0 coil",
-        "xdiva vcop vcon q4p q4n ibda vdd 0 cmldiv2",
-        f"ikick vcop vcon {KICK}",
-    ]
-    lines += [f".ic v({node})={value:.6f}" for node, value in ic.items()]
-    return lines
+    """The oscillator deck (bench/oscdeck.py, shared with the pfdcp bench) at this corner's VDD."""
+    return oscdeck.circuit(VDD, band, vctrl, ic)
 
 
 def osc_run(name, band, vctrl, ic, tstop):
@@ -253,37 +255,68 @@ def osc_run(name, band, vctrl, ic, tstop):
     return f_last, f_prev, 2 * got["o_pk"], slow
 
 
+MODEL = ROOT / "model" / "build" / "keelo_model"
+BLOCKS = {}     # the block figures of this run's one extract() (model_cal), for model_compare
+
+
+def build_model():
+    build = subprocess.run(["make", "-s", "-C", str(ROOT), "model/build/keelo_model"], capture_output=True, text=True)
+    if build.returncode != 0 or not MODEL.exists():
+        fail(f"cannot build the model: {build.stdout}{build.stderr}")
+
+
+def model_cal():
+    """The model's calibration (architecture, "Model"): bench/blockfit.py's block decks at this corner (the
+    model bench's extract(), run here: benches share no files), then keelo_model's cold start at 8.0 GHz
+    (REF 250 MHz, P = 8): the logic's band search and trim on the corner's figures, and lock. Returns the
+    band, trim, lock voltage and Kvco that it prints. A calibration that fails (cal_fail) or a model that
+    does not lock fails the bench."""
+    build_model()
+    t0 = time.time()
+    try:
+        params = blockfit.extract(outdir=DIR / "model", header=HEADER, netlist=NETLIST, vdd=VDD, jobs=2)
+    except RuntimeError as e:
+        fail(f"model: {e}")
+    head = params.read_text()
+    cpu = re.search(r"(?m)^# (\d+) s of CPU in (\d+) ngspice runs", head)
+    if not cpu:
+        fail(f"model: {params} gives no CPU time of its block decks")
+    print(f"run_blocks_s = {time.time() - t0:.1f}")
+    print(f"run_blocks_cpu_s = {float(cpu[1]):.1f}")
+    print(f"run_blocks_runs = {cpu[2]}")
+    cmd = [str(MODEL), "--params", str(params), "--ref", repr(FREF), "--p", str(P_WORD)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    (DIR / "model_cal.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    got = values(r.stdout, r"\w+")
+    if got.get("cal_fail") == 1:
+        fail("model: the logic's calibration failed at 8.0 GHz on this corner's block figures (cal_fail = 1; "
+             "see model_cal.log): no band and trim to run the transistor loop at")
+    if r.returncode != 0:
+        fail(f"model: keelo_model's cold start at 8.0 GHz failed (exit {r.returncode}): "
+             f"{r.stderr.strip() or (r.stdout.strip().splitlines() or [''])[-1]}")
+    need = ("band", "trim", "kcount", "vctrl_lock_v", "kvco_mhz_per_v", "icp_ua", "f_lock_ghz", "lock_time_us")
+    if any(k not in got for k in need):
+        fail(f"model: keelo_model printed no {[k for k in need if k not in got]} (see model_cal.log)")
+    band, trim, vlock = int(got["band"]), int(got["trim"]), got["vctrl_lock_v"]
+    if got["band"] != band or got["trim"] != trim or not 0 <= band <= 15 or not 0 <= trim <= 15:
+        fail(f"model: band {got['band']} and trim {got['trim']} are not codes")
+    for k in need:
+        print(f"model_cal_{k} = {got[k]:.6g}")
+    if not 0.30 <= vlock <= VDD - 0.30:
+        fail(f"model: the model's lock voltage {vlock:.4f} V lies outside 0.30 V to VDD - 0.30 V")
+    BLOCKS["params"] = params
+    return band, trim, vlock, got["kvco_mhz_per_v"] * 1e6
+
+
 def calibrate():
-    """Band, settled oscillator state, Kvco, lock voltage and trim from the oscillator at this corner."""
-    # band choice at VMID, 7 ns a band from the kick (the band only; no figure uses these). The frequency
-    # falls as the code rises (the bank adds capacitance), so a binary search in one deck finds the two
-    # codes about 8.0 GHz in 4 or 5 runs instead of 16 (design review, S-6): lo and hi with f(lo) >= 8.0 GHz
-    # > f(hi), both measured unless an end of the range; then the nearer of the two.
+    """Band, trim and lock voltage from the model's calibration (model_cal); then this band's settled
+    oscillator (L-4): its state at VMID and VMID -+ 0.15 V, Kvco and the behavioural fit (the parabola
+    through the three settled points). The bench's own checks beside the model's figures: the settled
+    oscillator's frequency at the model's lock voltage against 8.0 GHz, and the band must reach 8.0 GHz
+    inside 0.30 V to VDD - 0.30 V on the settled oscillator (else the model's calibration cannot be
+    used: the bench fails)."""
+    band, trim, vlock, kvco_model = model_cal()
     cm0 = 0.36 * VDD       # the tank's running common mode, about (runs/vco-*.md); the osc run measures it
-    lines = osc_lines(0, VMID, {"vcop": cm0, "vcon": cm0}) + [
-        ".control", OPTRAN, "let lo = -1", "let hi = 16", "let nrun = 0", "while hi - lo > 1",
-        "let mid = floor((lo + hi) / 2)",
-        *(f"alter vb{i} dc = {VDD}*(floor(mid/{2 ** i}) - 2*floor(mid/{2 ** (i + 1)}))" for i in range(4)),
-        "tran 2p 7n", "meas tran cbta when v(vcop)=v(vcon) rise=8", "meas tran cbtb when v(vcop)=v(vcon) rise=40",
-        "let cbf = 32/(cbtb-cbta)", 'echo "cbf$&mid = $&cbf"',
-        f"if cbf >= {F_TARGET:.6e}", "let lo = mid", "else", "let hi = mid", "end",
-        "destroy all", "let nrun = nrun + 1", "if nrun > 5", "break", "end", "end", ".endc"]
-    freq = {int(k[3:]): f for k, f in values(ngspice("cal_bands", "\n".join(lines)), r"cbf\d+").items()}
-    for band, f in freq.items():
-        check_freq(f, f"cal_bands band {band}")
-    if not 4 <= len(freq) <= 5:
-        fail(f"cal_bands: {len(freq)} bands measured, 4 or 5 expected (see cal_bands.log)")
-    codes = sorted(freq)
-    if any(freq[a] <= freq[b] for a, b in zip(codes, codes[1:])):
-        fail(f"cal_bands: the frequency does not fall with the band code: {freq}")
-    below = [b for b in codes if freq[b] < F_TARGET]
-    above = [b for b in codes if freq[b] >= F_TARGET]
-    pair = [b for b in (max(above, default=None), min(below, default=None)) if b is not None]
-    if len(pair) == 2 and pair[1] - pair[0] != 1:
-        fail(f"cal_bands: the search ended on codes {pair}, not two neighbours")
-    band = min(pair, key=lambda b: abs(freq[b] - F_TARGET))
-    print(f"cal_bands_runs = {len(freq)}")
-    print(f"cal_band = {band}")
 
     # the settled oscillator at VMID: from the tank's running common mode, long enough for the slow nodes
     f1, f0, swing, slow = osc_run("osc", band, VMID, {"vcop": cm0, "vcon": cm0}, T_OSC)
@@ -314,13 +347,28 @@ def calibrate():
     if kvco <= 0:
         fail(f"Kvco is {kvco / 1e6:.1f} MHz/V, not positive")
     fit = parabola(pts)
-    vlock = solve_fit(fit, F_TARGET, VMID + (F_TARGET - f1) / kvco)
-    trim = max(0, min(15, round(ICP_KVCO / kvco / IUNIT) - 8))
-    print(f"cal_kvco_mhzv = {kvco / 1e6:.2f}")
-    print(f"cal_vlock_v = {vlock:.4f}")
+    a, b, c = fit
+    f_model = a * vlock * vlock + b * vlock + c
+    lo, hi = (a * v * v + b * v + c for v in (0.30, VDD - 0.30))
+    print(f"cal_band = {band}")
     print(f"cal_trim = {trim}")
-    if not 0.30 <= vlock <= VDD - 0.30:
-        fail(f"the lock voltage {vlock:.3f} V lies outside the control window")
+    print(f"cal_vlock_v = {vlock:.4f}")
+    print(f"cal_kvco_mhzv = {kvco / 1e6:.2f}")
+    print(f"cal_model_kvco_mhzv = {kvco_model / 1e6:.2f}")
+    print(f"osc_f_at_model_vlock_ghz = {f_model / 1e9:.5f}")
+    print(f"osc_f_at_model_vlock_err_mhz = {(f_model - F_TARGET) / 1e6:.3f}")
+    print(f"osc_f_window_ghz = {lo / 1e9:.5f} {hi / 1e9:.5f}")
+    if not lo <= F_TARGET <= hi:
+        fail(f"the model's band {band}: its settled oscillator runs at {lo / 1e9:.4f} to {hi / 1e9:.4f} GHz over 0.30 V "
+             f"to VDD - 0.30 V (the settled points' parabola), not reaching 8.0 GHz: the model's calibration cannot "
+             f"be used")
+    v_osc = solve_fit(fit, F_TARGET, VMID + (F_TARGET - f1) / kvco)
+    if not 0.30 <= v_osc <= VDD - 0.30 or abs(a * v_osc * v_osc + b * v_osc + c - F_TARGET) > 1e3:
+        fail(f"the model's band {band}: no lock voltage inside 0.30 V to VDD - 0.30 V on its settled oscillator")
+    print(f"osc_vlock_v = {v_osc:.4f}")
+    print(f"osc_vlock_off_model_mv = {(v_osc - vlock) * 1e3:.2f}")
+    print(f"osc_trim = {max(0, min(15, round(ICP_KVCO / kvco / IUNIT) - 8))}")
+    # the whole PLL's pre runs start at the model's lock voltage (VCTRL preset) and move it by this Kvco
     return band, vlock, trim, kvco, fit, states
 
 
@@ -562,36 +610,32 @@ def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
     return max(abs(e[k] - 0.5 * (e[k - 1] + e[k + 1])) for k in range(1, ncyc + 1))
 
 
-MODEL = ROOT / "model" / "build" / "keelo_model"
-
-
 def model_compare(band, trim, fit, shift, vset):
     """The loop model against the settling run (DR-8, row model_match): the same band, trim, VCTRL and
-    200 ps step; the oscillator is the settling run's own fitted curve, the pump, PFD, divider and filter
-    are measured here by bench/blockfit.py's decks at this corner (the filter with the pump on VCTRL and
-    no oscillator, as in the settling run)."""
-    sys.path.insert(0, str(ROOT / "bench"))
-    import blockfit
-    build = subprocess.run(["make", "-s", "-C", str(ROOT), "model/build/keelo_model"], capture_output=True, text=True)
-    if build.returncode != 0 or not MODEL.exists():
-        fail(f"cannot build the model: {build.stdout}{build.stderr}")
-    c = blockfit.Corner(DIR / "model", HEADER, NETLIST, VDD)
+    200 ps step. The oscillator is the settling run's own fitted curve; the pump (every code at VMID, codes
+    0, 4 and 15 over VCTRL, interpolated in the code by the model as in the model bench), the PFD, the
+    divider, R1 and C1 are the figures of this run's one extract() (model_cal), measured once. C2 is
+    VCTRL's capacitance beside C1 with the pump on VCTRL and no oscillator, as in the settling run (whose
+    oscillator is behavioural): extract() measures it with the oscillator on VCTRL, so one AC deck here
+    (bench/blockfit.py's vctrl_ac without the oscillator) gives it."""
+    if "params" not in BLOCKS:
+        fail("model: model_compare needs the block figures of model_cal() (calibrate() first)")
+    build_model()
+    blocks = blockfit.read_params(BLOCKS["params"])
     try:
-        pump = c.pump([(trim, v) for v in (0.0, 0.15, 0.30, VMID, VDD - 0.30, VDD - 0.15, VDD)])
-        pf = c.pfd(leads=(0, 20, -20))   # on-time and gain: three PFDs, not the model bench's fifteen
-        dv = c.div()
-        ac = c.vctrl_ac(with_vco=False)
+        ac = blockfit.Corner(DIR / "model_novco", HEADER, NETLIST, VDD).vctrl_ac(with_vco=False)
     except RuntimeError as e:
         fail(f"model: {e}")
+    print(f"model_c2_with_osc_pf = {blocks['c2'] * 1e12:.4f}")
+    pump = sorted((t, v, iu, idn) for (t, v), (iu, idn) in blocks["pump"].items())
     a, b, c0 = fit
     lines = ["# Keelo loop model parameters for the loop bench's comparison (bench/loop.py, model_compare):",
-             "# one band and one trim code; oscillator = the settling run's behavioural curve (parabola through",
-             "# three settled points, shifted by the whole PLL's offset); the rest measured by bench/blockfit.py.",
-             f"vdd {VDD:.6g}", f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}",
-             f"pfd_ton {pf['ton']:.4e}", f"pfd_gain {pf['gain']:.5f}",
-             "# dead zone from leads of 0 and -+20 ps only: 0 here means none that 20 ps shows (the model bench",
-             "# resolves it down to 2 ps)", f"pfd_deadzone {pf['deadzone']:.3e}",
-             f"div_delay {dv['delay']:.4e}"]
+             "# one band; oscillator = the settling run's behavioural curve (parabola through three settled",
+             "# points, shifted by the whole PLL's offset); pump, PFD, divider, R1 and C1 from this run's",
+             f"# extract() ({BLOCKS['params']}); C2 from VCTRL with the pump and no oscillator.",
+             f"vdd {VDD:.6g}", f"r1 {blocks['r1']:.5e}", f"c1 {blocks['c1']:.5e}", f"c2 {ac['c2']:.5e}",
+             f"pfd_ton {blocks['pfd_ton']:.4e}", f"pfd_gain {blocks['pfd_gain']:.5f}",
+             f"pfd_deadzone {blocks['pfd_deadzone']:.3e}", f"div_delay {blocks['div_delay']:.4e}"]
     for k in range(1, 12):
         v = 0.1 * k
         lines.append(f"osc {band} {v:.4f} {a * v * v + b * v + c0 + shift:.6e} 0")
@@ -708,6 +752,8 @@ def main():
     print(out.strip())
     compared.result()
     side.shutdown()
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)    # every ngspice run, the model and keelo_meas, reaped
+    print(f"run_total_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     print("note: lock_err_ps, ratio and power_mw: the transistor run, 16 cycles in lock before the step; "
           "sign: its first pump pulse after the 200 ps step; settle_*: the settling run (DR-7 two-run form)")
 

@@ -34,14 +34,18 @@ two-run form stands in for it in CI because this run takes hours a corner).
              cycles), and keelo_model --locked with the same band, trim, VCTRL, step and times against that
              trajectory: long_undershoot_pct, long_t_under_us, long_t_settle_us (the transistor run's),
              model_undershoot_pct, model_t_under_us, model_t_settle_us, model_err_pct (the worst relative
-             difference of the three, as the loop bench's model_match).
+             difference of the three, as the loop bench's model_match). The final value of both step
+             responses is the balance before the step (the mean REF - FB over the 16 cycles before it,
+             keelo_model's rule, as the loop bench's model_compare takes it), printed as
+             cmp_final_balance_ps; final_spe_ps is the last 16 cycles on disk, for the record only.
 
 A partial result, while the run goes on or after it was stopped:
 
-    python3 bench/loop_long.py --partial build/loop_long/tt/spec/loop_long/tt      (make loop-long-partial)
+    python3 bench/loop_long.py --partial build/loop_long/tt/spec/loop_long/tt [OUTDIR]   (make loop-long-partial)
 
-reads long_state.json (written before the long run starts) and whatever long.raw holds, and prints the same
-figures from it with partial_until_us, the simulated time on disk. Figures after the step are final only
+reads long_state.json (written before the long run starts), model_loop_params.txt and whatever long.raw
+holds, and prints the same figures from it with partial_until_us, the simulated time on disk. It writes
+nothing in the run's folder: its own files go to OUTDIR (a new folder under /tmp unless given). Figures after the step are final only
 once the run has ended: the settle time is read against the mean of the last 20 cycles on disk.
 """
 
@@ -144,11 +148,25 @@ def run_tool(cmd):
     return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)}
 
 
-def judge(folder, state, partial):
-    """Every figure from long.raw in folder (see the docstring); returns the number of figures missing."""
+def balance_before_step(traj, t_step, fref, ncyc=16):
+    """The balance REF - FB (s) before the step: the mean of the trajectory's points in the ncyc + 0.5
+    reference periods before t_step, the window keelo_model's step comparison takes as the final value
+    (model/scenario.cpp, step_metrics: a type-2 loop returns to its balance after a phase step)."""
+    rows = [line.split(",") for line in Path(traj).read_text().splitlines()[1:] if line.strip()]
+    e = [float(x) * 1e-12 for t, x in rows if t_step - (ncyc + 0.5) / fref < float(t) < t_step]
+    if len(e) < ncyc:
+        raise RuntimeError(f"{traj}: {len(e)} REF edges in the {ncyc} cycles before the step, {ncyc} needed")
+    return sum(e) / len(e)
+
+
+def judge(folder, state, partial, out=None):
+    """Every figure from long.raw in folder (see the docstring); returns the number of figures missing.
+    The files it makes (long.dat, long_traj.csv, model_long_traj.txt) go to out (folder unless given):
+    folder itself is only read."""
     folder = Path(folder)
+    out = folder if out is None else Path(out)
     t_step, t_end = state["t_step"], state["t_end"]
-    t_last = raw_to_dat(folder / "long.raw", folder / "long.dat")
+    t_last = raw_to_dat(folder / "long.raw", out / "long.dat")
     if partial:
         print(f"partial_until_us = {t_last * 1e6:.4f}")
         print(f"partial_after_step_us = {(t_last - t_step) * 1e6:.4f}")
@@ -157,7 +175,7 @@ def judge(folder, state, partial):
     missing = 0
     vdd = f"{state['vdd']}"
     try:
-        got = run_tool([MEAS, "loop", folder / "long.dat", "--ncyc", "16", "--vdd", vdd, "--tstep",
+        got = run_tool([MEAS, "loop", out / "long.dat", "--ncyc", "16", "--vdd", vdd, "--tstep",
                         f"{t_step:.6e}", "--lead"])
         for k in ("lock_err_ps", "spe_ps", "ratio", "power_mw", "sign", "first_corr_ps"):
             if k in got:
@@ -165,10 +183,17 @@ def judge(folder, state, partial):
     except RuntimeError as e:
         missing += 1
         print(f"note: keelo_meas loop: {e}")
-    got = run_tool([MEAS, "phase", folder / "long.dat", "--ncyc", "16", "--vdd", vdd,
-                    "--traj", folder / "long_traj.csv"])
+    got = run_tool([MEAS, "phase", out / "long.dat", "--ncyc", "16", "--vdd", vdd,
+                    "--traj", out / "long_traj.csv"])
     print(f"final_lock_err_ps = {got['lock_err_ps']:.6g}")
     print(f"final_spe_ps = {got['spe_ps']:.6g}")
+    # the comparison's final value: the balance before the step (as the loop bench's model_compare takes
+    # it), not the last cycles on disk (final_spe_ps), which a slow tail may still move
+    try:
+        print(f"cmp_final_balance_ps = {balance_before_step(out / 'long_traj.csv', t_step, state['fref']) * 1e12:.6g}")
+    except RuntimeError as e:
+        missing += 1
+        print(f"note: {e}")
     params = folder / "model_loop_params.txt"
     if not params.exists():
         print(f"note: {params} is missing: no model comparison")
@@ -176,7 +201,7 @@ def judge(folder, state, partial):
     cmd = [MODEL, "--params", params, "--ref", repr(state["fref"]), "--p", str(state["p_word"]),
            "--locked", f"{state['band']},{state['trim']},{state['vset']:.6f}", "--step", f"{state['adv']:.4e}",
            "--t-step", f"{t_step:.6e}", "--t-end", f"{min(t_last, t_end):.6e}",
-           "--against", folder / "long_traj.csv", "--trace", folder / "model_long_traj.txt"]
+           "--against", out / "long_traj.csv", "--trace", out / "model_long_traj.txt"]
     try:
         got = run_tool(cmd)
     except RuntimeError as e:
@@ -207,21 +232,26 @@ def long_run(loop, name, body, t_end):
     deck.write_text(f"* keelo loop-long bench: {name}\n.include \"{loop.HEADER}\"\n.include \"{loop.NETLIST}\"\n"
                     f"{body}\n.end\n")
     start = time.time()
-    with open(folder / f"{name}.log", "w") as log:
+
+    def logs():
+        return "\n".join((folder / f"{name}.{ext}").read_text(errors="replace") for ext in ("log", "err"))
+
+    # stdout and stderr to files of their own (as bench/loop.py's ngspice()): in one stream ngspice's
+    # unbuffered notes on stderr can land inside a buffered printed value and cut it (design review, T-1)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
         proc = subprocess.Popen(["ngspice", "-b", "-r", f"{name}.raw", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=err)
         print(f"long_pid = {proc.pid}")
         print(f"note: {name} started at {time.strftime('%H:%M:%S', time.gmtime())} UTC, "
               f"{t_end * 1e9:.1f} ns to simulate, waveform in {folder / (name + '.raw')}")
         while proc.poll() is None:
             time.sleep(POLL)
-            text = (folder / f"{name}.log").read_text(errors="replace")
-            bad = [line for line in text.splitlines() if re.search(BAD, line)]
+            bad = [line for line in logs().splitlines() if re.search(BAD, line)]
             if bad:
                 proc.terminate()
                 proc.wait()
                 fail(f"ngspice failed in {name}: {bad[0].strip()}")
-    text = (folder / f"{name}.log").read_text(errors="replace")
+    text = logs()
     print(f"run_{name}_s = {time.time() - start:.1f}")
     bad = [line for line in text.splitlines() if re.search(BAD, line)]
     if proc.returncode != 0 or bad:
@@ -337,8 +367,18 @@ def main():
           "settle_cmp_*: the model against the settling run, as the loop bench's")
 
 
-def partial(folder):
+def partial(folder, out=None):
+    """Figures from a long run's folder, complete or partial. The folder is only read: the files the judge
+    makes go to out (a new folder under /tmp unless given)."""
     folder = Path(folder)
+    if out is None:
+        import tempfile
+        out = tempfile.mkdtemp(prefix="loop-long-partial-")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    if out.resolve() == folder.resolve():
+        sys.exit("loop-long partial: the output folder is the run's own folder, which the judge only reads")
+    print(f"note: the judge's files (long.dat, long_traj.csv, model_long_traj.txt) in {out}")
     sfile = folder / "long_state.json"
     if not sfile.exists():
         sys.exit(f"loop-long partial: {sfile} is missing: the long run has not started")
@@ -346,16 +386,16 @@ def partial(folder):
     print(f"note: the long run started {state['started_utc']} UTC; the step at {state['t_step'] * 1e6:.4f} us, "
           f"the end at {state['t_end'] * 1e6:.4f} us")
     try:
-        missing = judge(folder, state, partial=True)
+        missing = judge(folder, state, partial=True, out=out)
     except RuntimeError as e:
         sys.exit(f"loop-long partial: {e}")
     print(f"note: {missing} figure(s) not yet measurable" if missing else "note: partial figures (see partial_until_us)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "--partial":
-        partial(sys.argv[2])
+    if len(sys.argv) in (3, 4) and sys.argv[1] == "--partial":
+        partial(sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else None)
     elif len(sys.argv) == 1:
         main()
     else:
-        sys.exit("usage: loop_long.py (under signoff) | loop_long.py --partial SIGNOFF_DIR")
+        sys.exit("usage: loop_long.py (under signoff) | loop_long.py --partial SIGNOFF_DIR [OUTDIR]")

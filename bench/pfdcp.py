@@ -14,7 +14,8 @@ decks in SIGNOFF_DIR. Figures (architecture, "Figures", row pfdcp):
 
 Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample, everything included):
 
-  osc_band  bias + vco + coil + cmldiv2 A (the tank's only load), VCTRL from a source, each run started
+  osc_band  bias + vco + coil + cmldiv2 A (the tank's only load; the deck is bench/oscdeck.py's, shared with
+            the loop bench), VCTRL from a source, each run started
             from the running state (the tank at its running common mode and the tail node at its running
             value by .ic, so that the couplings throw no charge onto the varactor taps and the tail gate;
             runs/vco-settle.md) and a 0.4 pC current kick across the tank. Bands 7, 6 and 8 at VMID, one
@@ -97,6 +98,9 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscdeck  # noqa: E402  (the oscillator deck, shared with the loop bench)
 
 FREF = 250e6                 # reference (specification)
 TPER = 1 / FREF
@@ -445,21 +449,11 @@ def freq_window(t, v, t0, t1):
 
 def osc_deck(vdd, runs, cm0, vt0):
     """runs: [(name, band, vctrl, tstop)]; every run starts from the tank's running common mode cm0 and the
-    tail node vt0 (.ic, released after the operating point) and a kick across the tank."""
-    lines = [
-        "vdd vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 {vdd}", f"vctl vctrl 0 {vdd / 2}",
-        *(f"vb{i} b{i} 0 0" for i in range(4)),
-        "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
-        "rl1 ibcp 0 20k", "rl2 ibdb 0 8k", "rl3 ibdrv 0 4k",
-        "xvco vcop vcon vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
-        "xcoil vcop vcon 0 coil",
-        "xdiva vcop vcon q4p q4n ibda vdd 0 cmldiv2",
-        "* start: the running state and a 0.4 pC current kick across the tank",
-        "ik vcop vcon pulse(0 4m 0 10p 10p 100p 1)",
-        f".ic v(vcop)={cm0:.5f} v(vcon)={cm0:.5f} v(xvco.t)={vt0:.5f}",
-        ".options method=trap",
-        ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-    ]
+    tail node vt0 (.ic, released after the operating point) and a kick across the tank. The circuit is
+    bench/oscdeck.py's, shared with the loop bench (presets to 10 uV, as this bench has always written them)."""
+    ic = {"vcop": round(cm0, 5), "vcon": round(cm0, 5), "xvco.t": round(vt0, 5)}
+    lines = oscdeck.circuit(vdd, 0, vdd / 2, ic)
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     for name, band, vc, tstop in runs:
         lines += [f"alter vb{i} dc = {b * vdd}" for i, b in enumerate(bits(band))]
         lines += [f"alter vctl dc = {vc:.6f}",
