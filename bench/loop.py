@@ -612,12 +612,14 @@ def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
 
 def model_compare(band, trim, fit, shift, vset):
     """The loop model against the settling run (DR-8, row model_match): the same band, trim, VCTRL and
-    200 ps step. The oscillator is the settling run's own fitted curve; the pump (every code at VMID, codes
-    0, 4 and 15 over VCTRL, interpolated in the code by the model as in the model bench), the PFD, the
-    divider, R1 and C1 are the figures of this run's one extract() (model_cal), measured once. C2 is
-    VCTRL's capacitance beside C1 with the pump on VCTRL and no oscillator, as in the settling run (whose
-    oscillator is behavioural): extract() measures it with the oscillator on VCTRL, so one AC deck here
-    (bench/blockfit.py's vctrl_ac without the oscillator) gives it."""
+    200 ps step. The parameter file is model_cal's, carried through line by line (every item the extract
+    wrote, whatever keelo_model reads, is kept) but for two items: the oscillator (every osc line) becomes
+    the settling run's own fitted curve on the one band, and C2 becomes VCTRL's capacitance beside C1 with
+    the pump on VCTRL and no oscillator, as in the settling run (whose oscillator is behavioural):
+    extract() measures it with the oscillator on VCTRL, so one AC deck here (bench/blockfit.py's vctrl_ac
+    without the oscillator) gives it. The pump (every code at VMID, codes 0, 4 and 15 over VCTRL,
+    interpolated in the code by the model as in the model bench), the PFD, the divider, R1 and C1 are thus
+    the figures of this run's one extract(), measured once."""
     if "params" not in BLOCKS:
         fail("model: model_compare needs the block figures of model_cal() (calibrate() first)")
     build_model()
@@ -627,22 +629,27 @@ def model_compare(band, trim, fit, shift, vset):
     except RuntimeError as e:
         fail(f"model: {e}")
     print(f"model_c2_with_osc_pf = {blocks['c2'] * 1e12:.4f}")
-    pump = sorted((t, v, iu, idn) for (t, v), (iu, idn) in blocks["pump"].items())
     a, b, c0 = fit
     lines = ["# Keelo loop model parameters for the loop bench's comparison (bench/loop.py, model_compare):",
-             "# one band; oscillator = the settling run's behavioural curve (parabola through three settled",
-             "# points, shifted by the whole PLL's offset); pump, PFD, divider, R1 and C1 from this run's",
-             f"# extract() ({BLOCKS['params']}); C2 from VCTRL with the pump and no oscillator.",
-             f"vdd {VDD:.6g}", f"r1 {blocks['r1']:.5e}", f"c1 {blocks['c1']:.5e}", f"c2 {ac['c2']:.5e}",
-             f"pfd_ton {blocks['pfd_ton']:.4e}", f"pfd_gain {blocks['pfd_gain']:.5f}",
-             f"pfd_deadzone {blocks['pfd_deadzone']:.3e}", f"div_delay {blocks['div_delay']:.4e}"]
+             f"# model_cal's extract() ({BLOCKS['params']}) carried through, but for its osc lines (here the",
+             "# settling run's behavioural curve on one band: the parabola through three settled points, shifted",
+             "# by the whole PLL's offset) and c2 (here from VCTRL with the pump and no oscillator)."]
+    replaced = 0
+    for line in BLOCKS["params"].read_text().splitlines():
+        key = (line.split("#")[0].split() or [""])[0]
+        if key in ("osc", "c2"):
+            lines.append("# replaced: " + line)
+            replaced += 1
+            continue
+        lines.append(line)
+    if not replaced:
+        fail(f"model: {BLOCKS['params']} has no osc or c2 line to replace")
+    lines.append(f"c2 {ac['c2']:.5e}")
     for k in range(1, 12):
         v = 0.1 * k
         lines.append(f"osc {band} {v:.4f} {a * v * v + b * v + c0 + shift:.6e} 0")
     if all(abs(0.1 * k - VMID) > 1e-3 for k in range(1, 12)):
         lines.append(f"osc {band} {VMID:.4f} {a * VMID * VMID + b * VMID + c0 + shift:.6e} 0")
-    for t, v, iu, idn in pump:
-        lines.append(f"pump {t} {v:.4f} {iu:.6e} {idn:.6e}")
     params = DIR / "model_loop_params.txt"
     params.write_text("\n".join(lines) + "\n")
     cmd = [str(MODEL), "--params", str(params), "--ref", repr(FREF), "--p", str(P_WORD),

@@ -45,8 +45,10 @@ A partial result, while the run goes on or after it was stopped:
 
 reads long_state.json (written before the long run starts), model_loop_params.txt and whatever long.raw
 holds, and prints the same figures from it with partial_until_us, the simulated time on disk. It writes
-nothing in the run's folder: its own files go to OUTDIR (a new folder under /tmp unless given). Figures after the step are final only
-once the run has ended: the settle time is read against the mean of the last 20 cycles on disk.
+nothing in the run's folder: its own files go to OUTDIR (a new folder under /tmp unless given). Figures after
+the step are final only once the run has ended: the step responses' final value is the balance before the
+step in a partial run too (cmp_final_balance_ps), so the undershoot is final once its top is on disk, but the
+time to stay within 5 % is the last time outside the band so far, a lower bound until the run ends.
 """
 
 import json
