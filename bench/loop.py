@@ -357,7 +357,8 @@ def calibrate():
     print(f"cal_model_kvco_mhzv = {kvco_model / 1e6:.2f}")
     print(f"osc_f_at_model_vlock_ghz = {f_model / 1e9:.5f}")
     print(f"osc_f_at_model_vlock_err_mhz = {(f_model - F_TARGET) / 1e6:.3f}")
-    print(f"osc_f_window_ghz = {lo / 1e9:.5f} {hi / 1e9:.5f}")
+    print(f"osc_f_lo_ghz = {lo / 1e9:.5f}")    # the settled band at 0.30 V and at VDD - 0.30 V (parabola)
+    print(f"osc_f_hi_ghz = {hi / 1e9:.5f}")
     if not lo <= F_TARGET <= hi:
         fail(f"the model's band {band}: its settled oscillator runs at {lo / 1e9:.4f} to {hi / 1e9:.4f} GHz over 0.30 V "
              f"to VDD - 0.30 V (the settled points' parabola), not reaching 8.0 GHz: the model's calibration cannot "
