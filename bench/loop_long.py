@@ -373,6 +373,9 @@ def partial(folder, out=None):
     """Figures from a long run's folder, complete or partial. The folder is only read: the files the judge
     makes go to out (a new folder under /tmp unless given)."""
     folder = Path(folder)
+    sfile = folder / "long_state.json"
+    if not sfile.exists():
+        sys.exit(f"loop-long partial: {sfile} is missing: the long run has not started")
     if out is None:
         import tempfile
         out = tempfile.mkdtemp(prefix="loop-long-partial-")
@@ -381,9 +384,6 @@ def partial(folder, out=None):
     if out.resolve() == folder.resolve():
         sys.exit("loop-long partial: the output folder is the run's own folder, which the judge only reads")
     print(f"note: the judge's files (long.dat, long_traj.csv, model_long_traj.txt) in {out}")
-    sfile = folder / "long_state.json"
-    if not sfile.exists():
-        sys.exit(f"loop-long partial: {sfile} is missing: the long run has not started")
     state = json.loads(sfile.read_text())
     print(f"note: the long run started {state['started_utc']} UTC; the step at {state['t_step'] * 1e6:.4f} us, "
           f"the end at {state['t_end'] * 1e6:.4f} us")
