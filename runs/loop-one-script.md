@@ -142,6 +142,15 @@ and after: unchanged but for the running long.raw. At 23:23, 0.2284 us on disk (
 | final_spe_ps (the last 16 cycles on disk, for the record) | -49.69 |
 | model comparison | not yet: keelo_model needs 40 cycles after the step (0.16 us); one figure missing, said so |
 
+Again at 23:27 (build/partial_tt4; listing again unchanged), 0.2945 us on disk (0.1865 us after the
+step): the same lock figures and cmp_final_balance_ps 6.072 ps; the comparison now runs on what is on
+disk: long_undershoot_pct 14.50 at 0.1835 us, model_undershoot_pct 8.31 at 0.1843 us, model_err_pct 42.7.
+These are not figures: the run's top is at the last point on disk (the undershoot is still growing,
+and the model's trace ends there too), so they only show that the judge runs. The final value is the
+balance before the step: from the judge's long_traj.csv, the mean of REF - FB over the 17 REF edges in
+the 16.5 cycles before the step is 6.07244 ps, and the undershoot computed about it by hand, 14.4961 %
+at 0.183491 us, is keelo_model's long_undershoot_pct to the last digit.
+
 Without OUTDIR the judge's files go to a new folder under /tmp; with OUTDIR equal to the run's folder it
 refuses; a folder without long_state.json fails before any folder is made (0858ab6).
 
