@@ -104,6 +104,41 @@ lock, ratio, power and model_err figures runs I and J repeat. Why each figure mo
   looked into (the pump's late charge is largest towards VDD - 0.30 V, the pumpstep bench's worst point;
   a pumpfit run at 0.76 V would tell).
 
+## 1b. The loop bench at ss: model_match missed
+
+Because the bench's band and trim now follow the logic at every corner, the same bench was also run at
+ss (commit a66fe93, which only splits one printed figure in two):
+
+    signoff sim signoff/keelo.toml loop --corner ss --out build/loop_ss
+
+23:21:27 to 23:52:14 UTC, 30.8 minutes wall, run_total_cpu_s 2047 (34.1 CPU-minutes). True operating
+point as at tt (no transient fallback; osc -> 0.004 MHz between windows, 1245 mVppd; pre_main 7.99995 GHz,
+VCTRL 0.21 mV off VZ; the settling run's VZ 0.57040 V against 0.56921 V, VBPA 0.49546 against 0.49547 V).
+
+| figure | CI run J, ss (band 7, T = 4, the old bench's trim) | this run (band 7, T = 5, the logic's trim) | row limit |
+|---|---|---|---|
+| model_cal | | band 7, T = 5, KCOUNT 27, lock voltage 0.52908 V, Kvco 410.19 MHz/V, Icp 43.04 uA, f_lock 8.00000 GHz |
+| the bench's own view | | settled Kvco 382.66 MHz/V, the plan's trim 4 (osc_trim), the settled curve 8.00071 GHz at the model's lock voltage |
+| preset VZ / whole PLL against the oscillator deck | 0.5692 V (run E) / -16.5 MHz | 0.56921 V / -16.48 MHz (3 pre runs) | |
+| lock_err_ps (lock_ss) | 20.85 | 20.85 | <= 25 |
+| ratio / sign / power_mw | 31.9993 / 1 / 17.72 | 31.99957 / 1 / 17.74 | |
+| settle_scatter_ps | | 0.005 | <= 1 |
+| settling run: undershoot / its time / within 5 % | 10.79 % / 0.339 us / 0.731 us | 9.74 % / 0.195 us / 0.647 us | |
+| model: undershoot / its time / within 5 % | 11.08 % / 0.300 us / 0.732 us | 10.56 % / 0.276 us / 0.680 us | |
+| **model_err_pct (model_match)** | 11.32 | **41.92: missed** | <= 20 |
+
+The band is the old bench's; the trim is not: the logic trims by the measured count (T = 5, Icp 43.3
+uA at 0.57 V), the old bench by the plan's Icp x Kvco with a nominal 4 uA unit (T = 4, 40.0 uA). With
+T = 5 the settling run's step response at ss has two dips of nearly equal depth (REF - FB about the
+balance before the step, as a share of the step, from settle_traj.csv): -9.72 % at 0.199 us, back to
+-8.49 % at 0.279 us, a second dip of -9.06 % at 0.359 us. The model has one top, -10.55 % at 0.28 us.
+The deepest point is the first dip here; in run J (T = 4) it was the second (0.339 us). Its time carries
+the figure: 0.195 against 0.276 us is 41.9 %; the undershoot (7.8 %) and the 5 % time (5.0 %) agree. The
+settling run also runs ahead of the model early on (-3.2 % at 0.139 us against the model's +0.8 %), as
+the model_match record found for the f1 pump at ss (section 7). Nothing was changed for it: no limit or
+gate is eased, and the bench's trim is the logic's by design. It is a finding for the model and the pump
+(a second, slow mode of the transistor loop at ss that the model lacks), and for signoff/pending.
+
 ## 2. pfdcp on the shared oscillator deck
 
 `--samples 1` is refused by signoff ("--samples 0, or 2 or more"; 0 leaves the row out), so two
@@ -157,5 +192,13 @@ refuses; a folder without long_state.json fails before any folder is made (0858a
 ## What was not run
 
 - The loop bench at ff; the model bench; make loop-long with the new bench (the long runs in
-  /tmp/keelo-long-* are the old bench's).
-- No CI run: model_match, lock and the others at ss and ff follow from CI's next run.
+  /tmp/keelo-long-* are the old bench's); a pumpfit run at the new operating points.
+- No CI run. CI's next run will read model_match at ss as missed (41.92 % here), unless the model or the
+  pump changes first.
+
+## Cost
+
+The bench now runs the extract (406 CPU-s at tt, 376 at ss, 40 ngspice runs, two at once) in place of
+the 4-run band search (about 16 s) and model_compare's own pump, PFD and divider decks: 36.9 CPU-minutes
+at tt and 34.1 at ss on the loaded machine (run J: 94.4 CPU-minutes for the three corners, about 31.5 a
+corner). The model bench runs the same extract at the same corners; benches share no files.
