@@ -127,7 +127,8 @@ VCTRL 0.21 mV off VZ; the settling run's VZ 0.57040 V against 0.56921 V, VBPA 0.
 | model: undershoot / its time / within 5 % | 11.08 % / 0.300 us / 0.732 us | 10.56 % / 0.276 us / 0.680 us | |
 | **model_err_pct (model_match)** | 11.32 | **41.92: missed** | <= 20 |
 
-The band is the old bench's; the trim is not: the logic trims by the measured count (T = 5, Icp 43.3
+The old bench's start on the same netlist is on record in the long ss run's long_state.json (old
+bench, started 23:02): band 7, T = 4, VZ 0.56919 V, balance 21.9 ps. The band is the same; the trim is not: the logic trims by the measured count (T = 5, Icp 43.3
 uA at 0.57 V), the old bench by the plan's Icp x Kvco with a nominal 4 uA unit (T = 4, 40.0 uA). With
 T = 5 the settling run's step response at ss has two dips of nearly equal depth (REF - FB about the
 balance before the step, as a share of the step, from settle_traj.csv): -9.72 % at 0.199 us, back to
