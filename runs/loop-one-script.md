@@ -112,7 +112,7 @@ ss (commit a66fe93, which only splits one printed figure in two):
     signoff sim signoff/keelo.toml loop --corner ss --out build/loop_ss
 
 23:21:27 to 23:52:14 UTC, 30.8 minutes wall, run_total_cpu_s 2047 (34.1 CPU-minutes). True operating
-point as at tt (no transient fallback; osc -> 0.004 MHz between windows, 1245 mVppd; pre_main 7.99995 GHz,
+point as at tt (no transient fallback; osc 0.004 MHz between its last two windows, 1245 mVppd; pre_main 7.99995 GHz,
 VCTRL 0.21 mV off VZ; the settling run's VZ 0.57040 V against 0.56921 V, VBPA 0.49546 against 0.49547 V).
 
 | figure | CI run J, ss (band 7, T = 4, the old bench's trim) | this run (band 7, T = 5, the logic's trim) | row limit |
