@@ -134,11 +134,12 @@ T = 5 the settling run's step response at ss has two dips of nearly equal depth 
 balance before the step, as a share of the step, from settle_traj.csv): -9.72 % at 0.199 us, back to
 -8.49 % at 0.279 us, a second dip of -9.06 % at 0.359 us. The model has one top, -10.55 % at 0.28 us.
 The deepest point is the first dip here; in run J (T = 4) it was the second (0.339 us). Its time carries
-the figure: 0.195 against 0.276 us is 41.9 %; the undershoot (7.8 %) and the 5 % time (5.0 %) agree. The
+the figure: 0.195 against 0.276 us is 41.9 %; the undershoot (8.4 %) and the 5 % time (5.2 %) are within the limit. The
 settling run also runs ahead of the model early on (-3.2 % at 0.139 us against the model's +0.8 %), as
 the model_match record found for the f1 pump at ss (section 7). Nothing was changed for it: no limit or
 gate is eased, and the bench's trim is the logic's by design. It is a finding for the model and the pump
-(a second, slow mode of the transistor loop at ss that the model lacks), and for signoff/pending.
+(the transistor loop's second dip at ss, which the model does not show; not looked into), and for
+signoff/pending.
 
 ## 2. pfdcp on the shared oscillator deck
 
