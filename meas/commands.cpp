@@ -140,7 +140,11 @@ Figures meas_vco(const std::string& dir, double vdd, double hyst) {
     return f;
 }
 
-Figures meas_div(const std::string& dir, bool use_vth, double vth) {
+Figures meas_div(const std::string& dir, double vdd, bool use_vth, double vth) {
+    if (!(vdd > 0)) throw MeasError("div: VDD must be positive");
+    const double th = use_vth ? vth : 0.5 * vdd;
+    if (!(th > 0.25 * vdd && th < 0.75 * vdd))
+        throw MeasError("div: the threshold must lie within VDD/4 .. 3 VDD/4");
     DIR* d = opendir(dir.c_str());
     if (!d) throw MeasError(dir + ": cannot open the directory");
     const std::regex re("div_p([0-9]{2})_s([0-9]+)\\.dat");
@@ -160,10 +164,6 @@ Figures meas_div(const std::string& dir, bool use_vth, double vth) {
     }
     closedir(d);
     if (seen == 0) throw MeasError(dir + ": no div_pPP_sS.dat files");
-    auto mid = [](const std::vector<double>& v) {
-        const auto mm = std::minmax_element(v.begin(), v.end());
-        return 0.5 * (*mm.first + *mm.second);
-    };
     Figures f;
     int wrong = 0;
     for (int w = 5; w <= 15; ++w) {
@@ -179,8 +179,12 @@ Figures meas_div(const std::string& dir, bool use_vth, double vth) {
             for (const auto& sf : it->second) {
                 const Table tab = read_wrdata(dir + "/" + sf.second, 3);
                 const auto& t = tab.time();
-                const auto clk = crossings(t, tab.cols[1], use_vth ? vth : mid(tab.cols[1]), Edge::Rise);
-                const auto out = crossings(t, tab.cols[2], use_vth ? vth : mid(tab.cols[2]), Edge::Rise);
+                // An edge counts only when its column swings from below VDD/4 to above 3 VDD/4
+                // (hysteresis VDD/2 about the threshold), timed where it crosses the threshold: an
+                // OUT that stays near a rail or near mid-supply with ripple has no edges, so its
+                // file is judged 8 periods off, never a right count.
+                const auto clk = crossings(t, tab.cols[1], th, Edge::Rise, 0.5 * vdd);
+                const auto out = crossings(t, tab.cols[2], th, Edge::Rise, 0.5 * vdd);
                 const DivCount dc = divider_check(clk, out, w);
                 f.add("div_p" + two(w) + "_s" + std::to_string(sf.first) + "_bad", dc.bad);
                 if (dc.bad != 0) {

@@ -29,9 +29,10 @@ void set_notes(std::FILE* sink);
 // in the second half of each file: (count - 1) / (last - first), 5 crossings at least.
 Figures meas_vco(const std::string& dir, double vdd, double hyst = 0.02);
 
-// div: DIR/div_pPP_sS.dat (PP 05..15, S 0, 1, ...); columns time, clk, out. Threshold mid-way
-// between each column's min and max, or vth when use_vth.
-Figures meas_div(const std::string& dir, bool use_vth = false, double vth = 0.0);
+// div: DIR/div_pPP_sS.dat (PP 05..15, S 0, 1, ...); columns time, clk, out. Rising edges at VDD/2
+// (or vth when use_vth, within VDD/4 .. 3 VDD/4), each edge swinging from below VDD/4 to above
+// 3 VDD/4: an OUT that does not swing has no edges and its file is 8 periods off.
+Figures meas_div(const std::string& dir, double vdd, bool use_vth = false, double vth = 0.0);
 
 // loop: FILE columns time, ref, fb, vco (differential), up, dn, isup.
 struct LoopOptions {

@@ -3,7 +3,7 @@
 // A failure to measure prints a message to stderr, no figures, and exits 1 (usage errors exit 2).
 //
 //   keelo_meas vco  [DIR] [--vdd V] [--hyst V]
-//   keelo_meas div  [DIR] [--vth V]
+//   keelo_meas div  [DIR] [--vdd V] [--vth V]
 //   keelo_meas loop FILE [--ncyc 16] [--vdd V] [--tstep T (--lead | --lag)] [--traj OUT.csv]
 //                        [--pdth V] [--hyst V]
 //   keelo_meas duty FILE [--ncyc 8] [--hyst V]
@@ -30,7 +30,7 @@ struct UsageError : std::runtime_error {
 
 const char* kUsage =
     "usage: keelo_meas vco  [DIR] [--vdd V] [--hyst V]\n"
-    "       keelo_meas div  [DIR] [--vth V]\n"
+    "       keelo_meas div  [DIR] [--vdd V] [--vth V]\n"
     "       keelo_meas loop FILE [--ncyc 16] [--vdd V] [--tstep T (--lead|--lag)] [--traj OUT.csv]\n"
     "                            [--pdth V] [--hyst V]\n"
     "       keelo_meas duty FILE [--ncyc 8] [--hyst V]\n"
@@ -100,8 +100,8 @@ Figures run(const std::string& sub, int argc, char** argv) {
         return meas_vco(a.dir(), a.vdd(), a.num("--hyst", 0.02));
     }
     if (sub == "div") {
-        const Args a(argc, argv, {"--vth"}, {});
-        return meas_div(a.dir(), a.has("--vth"), a.num("--vth", 0));
+        const Args a(argc, argv, {"--vdd", "--vth"}, {});
+        return meas_div(a.dir(), a.vdd(), a.has("--vth"), a.num("--vth", 0));
     }
     if (sub == "loop") {
         const Args a(argc, argv, {"--ncyc", "--vdd", "--tstep", "--traj", "--pdth", "--hyst"}, {"--lead", "--lag", "--lock-at-end"});

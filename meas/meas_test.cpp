@@ -311,7 +311,7 @@ void t_divider_missing_pulse() {
     for (int c : good.counts) check(c == 7, "each period counts 7");
     check(divider_check(clk, out, 8).bad == 8, "the same file judged against word 8: all bad");
     // Command level.
-    const Figures f = meas_div(dir);
+    const Figures f = meas_div(dir, 1.2);
     check_near(f.at("div_p07_s0_bad"), 0, 0, "div_p07_s0_bad");
     check_near(f.at("div_p07_s1_bad"), 1, 0, "div_p07_s1_bad: one period of 14");
     check_near(f.at("div_p05_s0_bad"), 0, 0, "div_p05_s0_bad");
@@ -321,6 +321,107 @@ void t_divider_missing_pulse() {
     // Wrong: 6, 8, 10, 12..15 (no files: 7), 7 (missing pulse), 9 (too few), 11 (one state) = 10.
     check_near(f.at("wrong_words"), 10, 0, "wrong_words");
     check(f.rows.back().first == "wrong_words", "wrong_words printed last");
+}
+
+// Divider fixture of any shape: CLK 2.8 GHz trapezoid (0..1.2 V, 25 ps edges) for nclk periods; OUT
+// sits at `base` and rises by `amp` 60 ps after each CLK edge listed in `starts` (CLK periods from
+// the first), for one CLK period, with 25 ps edges: a full swing (base 0, amp 1.2), a low swing, or
+// a ripple of a few millivolts on a flat OUT, as supply and coupling noise leaves on a dead output.
+void divider_shape_file(const std::string& path, const std::vector<int>& starts, int nclk, double base,
+                        double amp) {
+    const double per = 1 / 2.8e9, tr = 25e-12, ph = 0.1e-9, tend = nclk * per;
+    const Clock clk{ph, per, 0.5 * per, tr, 1.2};
+    std::vector<double> br;
+    clk.corners(0, tend, br);
+    std::vector<double> os;
+    for (int k : starts) os.push_back(ph + k * per + 60e-12);
+    for (double o : os)
+        for (double c : {o, o + tr, o + per, o + per + tr}) br.push_back(c);
+    const auto t = uneven_axis(0, tend, per / 50, 97 + nclk, br);
+    std::vector<double> vc, vo;
+    for (double x : t) {
+        vc.push_back(clk.at(x));
+        double y = base;
+        for (double o : os) {
+            if (x >= o && x < o + tr) y = base + amp * (x - o) / tr;
+            else if (x >= o + tr && x < o + per) y = base + amp;
+            else if (x >= o + per && x < o + per + tr) y = base + amp * (1 - (x - o - per) / tr);
+        }
+        vo.push_back(y);
+    }
+    write_wrdata(path, {"time", "v(clk)", "v(out)"}, {t, vc, vo});
+}
+
+std::vector<int> every(int word, int n, int first = 1) {
+    std::vector<int> v;
+    for (int k = 0; k < n; ++k) v.push_back(first + k * word);
+    return v;
+}
+
+// 7b. An OUT that does not swing is a wrong word, never a right one (signoff/pending,
+// meas_div_flat_out). The dead files carry OUT ripple in step with the right count, so that a
+// threshold halfway between OUT's own minimum and maximum would count them right.
+void t_divider_flat_out() {
+    const std::string dir = scratch_dir() + "/divflat";
+    mkdir(dir.c_str(), 0755);
+    const double vdd = 1.2;
+    // P = 8: s0 flat at 0 to 10 mV with 4 mV of ripple every 8 CLK periods; s1 a clean divide-by-8.
+    divider_shape_file(dir + "/div_p08_s0.dat", every(8, 15), 8 * 15 + 4, 0.004, 0.004);
+    divider_shape_file(dir + "/div_p08_s1.dat", every(8, 15), 8 * 15 + 4, 0, vdd);
+    // P = 6: both states stuck high (1.19 V, 5 mV dips every 6 periods).
+    divider_shape_file(dir + "/div_p06_s0.dat", every(6, 15), 6 * 15 + 4, 1.195, -0.005);
+    divider_shape_file(dir + "/div_p06_s1.dat", every(6, 15), 6 * 15 + 4, 1.195, -0.005);
+    // P = 10: s0 stuck at mid-supply with 6 mV of ripple, s1 pulses 0 to 0.8 V (cross VDD/2, never 3 VDD/4).
+    divider_shape_file(dir + "/div_p10_s0.dat", every(10, 15), 10 * 15 + 4, 0.597, 0.006);
+    divider_shape_file(dir + "/div_p10_s1.dat", every(10, 15), 10 * 15 + 4, 0, 0.8);
+    // P = 7: a right count from both states, the full swing.
+    divider_shape_file(dir + "/div_p07_s0.dat", every(7, 15), 7 * 15 + 4, 0, vdd);
+    divider_shape_file(dir + "/div_p07_s1.dat", every(7, 15, 3), 7 * 15 + 4, 0, vdd);
+    // P = 9: a wrong count, periods of 8 and 10 in turn from s0 (all 8 judged off), right from s1.
+    std::vector<int> alt{1};
+    for (int k = 1; k < 15; ++k) alt.push_back(alt.back() + (k % 2 ? 8 : 10));
+    divider_shape_file(dir + "/div_p09_s0.dat", alt, 9 * 15 + 4, 0, vdd);
+    divider_shape_file(dir + "/div_p09_s1.dat", every(9, 15), 9 * 15 + 4, 0, vdd);
+    // P = 11: one extra OUT pulse 5 CLK periods into the 10th output period (counts 5 and 6 in place
+    // of 11): 2 of the 8 judged periods off.
+    std::vector<int> extra = every(11, 15);
+    extra.push_back(1 + 9 * 11 + 5);
+    std::sort(extra.begin(), extra.end());
+    divider_shape_file(dir + "/div_p11_s0.dat", extra, 11 * 15 + 4, 0, vdd);
+    divider_shape_file(dir + "/div_p11_s1.dat", every(11, 15), 11 * 15 + 4, 0, vdd);
+
+    // The fixture's known answer under the old rule: the flat s0 file of P = 8 counts 8 with a
+    // threshold halfway between OUT's own minimum and maximum.
+    {
+        const Table tab = read_wrdata(dir + "/div_p08_s0.dat", 3);
+        const auto& o = tab.cols[2];
+        const auto mm = std::minmax_element(o.begin(), o.end());
+        check(*mm.second - *mm.first < 0.0045 && *mm.second < 0.0085, "P = 8 s0: OUT within 4 to 8 mV");
+        const auto clk = crossings(tab.time(), tab.cols[1], 0.6, Edge::Rise);
+        const auto out = crossings(tab.time(), o, 0.5 * (*mm.first + *mm.second), Edge::Rise);
+        check(divider_check(clk, out, 8).bad == 0, "flat OUT at its own midpoint: counted 8 (the old rule)");
+    }
+    const Figures f = meas_div(dir, vdd);
+    check_near(f.at("div_p08_s0_bad"), 8, 0, "flat OUT near 0 V with ripple: 8 periods off");
+    check_near(f.at("div_p08_s1_bad"), 0, 0, "clean divide-by-8: none off");
+    check_near(f.at("div_p06_s0_bad"), 8, 0, "OUT stuck high with ripple: 8 off");
+    check_near(f.at("div_p06_s1_bad"), 8, 0, "OUT stuck high with ripple (s1): 8 off");
+    check_near(f.at("div_p10_s0_bad"), 8, 0, "OUT at mid-supply with ripple: 8 off");
+    check_near(f.at("div_p10_s1_bad"), 8, 0, "OUT pulses to 0.8 V only: 8 off");
+    check_near(f.at("div_p07_s0_bad"), 0, 0, "divide-by-7, s0: none off");
+    check_near(f.at("div_p07_s1_bad"), 0, 0, "divide-by-7, s1: none off");
+    check_near(f.at("div_p09_s0_bad"), 8, 0, "periods of 8 and 10 for P = 9: all 8 off");
+    check_near(f.at("div_p09_s1_bad"), 0, 0, "divide-by-9, s1: none off");
+    check_near(f.at("div_p11_s0_bad"), 2, 0, "an extra OUT pulse for P = 11: 2 periods off");
+    check_near(f.at("div_p11_s1_bad"), 0, 0, "divide-by-11, s1: none off");
+    // Wrong: 5, 12..15 (no files), 6, 8, 9, 10, 11 = 10; right: 7.
+    check_near(f.at("wrong_words"), 10, 0, "wrong_words with dead, wrong and right files");
+    // A threshold given with --vth is still judged with the VDD/2 swing rule; one outside
+    // VDD/4 .. 3 VDD/4 is an error.
+    const Figures g = meas_div(dir, vdd, true, 0.5);
+    check_near(g.at("div_p08_s0_bad"), 8, 0, "flat OUT with vth 0.5 V: 8 off");
+    check_near(g.at("div_p07_s0_bad"), 0, 0, "divide-by-7 with vth 0.5 V: none off");
+    check_throws([&] { meas_div(dir, vdd, true, 0.005); }, "vth at 5 mV (inside a flat OUT's ripple)");
 }
 
 // Loop fixture: REF 250 MHz (0..vdd, 30 ps edges), FB = REF earlier by `offset`, VCO sine at 32 x fref,
@@ -526,7 +627,8 @@ void t_missing_empty_few() {
     check_throws([] { frequency({1e-9, 2e-9}, 5); }, "2 edges where 5 are needed");
     // A dead oscillator (1 mV of wobble) has no edges with 20 mV hysteresis: the vco command errors.
     check_throws([&] { meas_vco(d + "/nowhere", 1.2); }, "vco with no files");
-    check_throws([&] { meas_div(d + "/nowhere"); }, "div with no directory");
+    check_throws([&] { meas_div(d + "/nowhere", 1.2); }, "div with no directory");
+    check_throws([&] { meas_div(d, 0); }, "div with no VDD");
     LoopOptions o;
     o.vdd = 1.2;
     check_throws([&] { meas_loop(d + "/no_such_file.dat", o); }, "loop with a missing file");
@@ -657,6 +759,7 @@ int main() {
         {"band overlap of a hand-made table", t_overlap_table},
         {"negative band overlap", t_overlap_negative},
         {"divide-by-7 with one missing pulse", t_divider_missing_pulse},
+        {"divider: a flat OUT with ripple is wrong, right and wrong counts", t_divider_flat_out},
         {"loop ratio 32.0 and offset 7 ps", t_loop_ratio_offset},
         {"power on a known current", t_power_known_current},
         {"sign on an UP-wider step", t_sign_up_wider},

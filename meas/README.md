@@ -21,12 +21,12 @@ wrong number of columns is an error: a message on stderr, no figures on stdout, 
 | subcommand | files | columns (after time) |
 |---|---|---|
 | `vco [DIR] [--vdd V] [--hyst 0.02]` | DIR/vco_b00_lo.dat .. vco_b15_hi.dat, all 32 (lo: VCTRL = 0.30 V, hi: VDD - 0.30 V) | 1: the differential output (e.g. `wrdata f v(outp)-v(outn)`) |
-| `div [DIR] [--vth V]` | DIR/div_pPP_sS.dat, PP = 05..15, S = 0, 1, ... (two or more states a word) | 2: clk, out |
+| `div [DIR] [--vdd V] [--vth V]` | DIR/div_pPP_sS.dat, PP = 05..15, S = 0, 1, ... (two or more states a word) | 2: clk, out |
 | `loop FILE [--ncyc 16] [--vdd V] [--tstep T --lead\|--lag] [--traj OUT.csv] [--pdth V] [--hyst 0.02]` | FILE | 6: ref, fb, vco (differential), up, dn, isup (A of the supply source, ngspice's sign) |
 | `duty FILE [--ncyc 8] [--hyst 0.02]` | FILE | 2: p, n |
 
 DIR defaults to `$SIGNOFF_DIR`, else `.`; VDD to `$SIGNOFF_VDD` (an error when neither is given; `duty`
-and `div` need none). Numbers take SPICE suffixes (`--tstep 200n`).
+needs none). Numbers take SPICE suffixes (`--tstep 200n`).
 
 ## Figures
 
@@ -39,8 +39,12 @@ and `div` need none). Numbers take SPICE suffixes (`--tstep 200n`).
   bottoms) / the wider range x 100, the worst pair (negative when bands do not meet).
 - div: `div_pPP_sS_bad` for each file: the clk rising edges in [out_k, out_k+1) for consecutive out
   rising edges, first 4 output periods skipped, the next 8 judged against PP; 8 when fewer than 8 exist.
-  Thresholds mid-way between each column's min and max (or --vth). Then `wrong_words`: words 5..15 with a
-  bad file, or fewer than 2 state files.
+  Edges at VDD/2 (or --vth, which must lie within VDD/4 .. 3 VDD/4), and an edge counts only when the
+  column swings from below VDD/4 to above 3 VDD/4 (hysteresis VDD/2): an OUT that does not swing (flat
+  near a rail or near mid-supply with ripple, or pulses under 3 VDD/4) has no edges, and its file is 8
+  periods off. (Until 2026-12-23 the threshold was mid-way between each column's own min and max, so a
+  flat OUT with millivolts of ripple counted as periods.) Then `wrong_words`: words 5..15 with a bad file,
+  or fewer than 2 state files.
 - loop: REF and FB rising edges at VDD/2, vco rising zero crossings. The window is the last NCYC
   reference cycles (ending at the last REF edge, or with --tstep the last one at or before T, so that the
   step does not enter the lock figures). `lock_err_ps` = max |t_ref - t_fb| and `spe_ps` = mean
