@@ -42,8 +42,9 @@
 *
 * Devices: TSPC stages are own transistors (L = 0.13u), static decode and load memories are kit cells.
 * Each dynamic output node has a weak keeper (W/L = 0.15u/0.40u); the slow chain bits also keep their
-* stage-2 nodes high while their outputs are low. Sizes are set for 2.8 GHz at ss (1.14 V, 125 C) with
-* every wire load doubled (the design target, design review L-5). Wire loads (cparasitic) stand for
+* stage-2 nodes high while their outputs are low. Sizes are set for 2.8 GHz at ss (1.14 V) at 125 C and
+* at -40 C with every wire load doubled (the design target, design review L-5; at 1.14 V the clocked
+* precharge of flop L1 is slowest cold, design review S-8). Wire loads (cparasitic) stand for
 * the routing until the block is drawn: 1.5 fF for a net inside a cell, 3 fF for a net that runs between
 * cells, each times wlf (wire-load factor, 1 by default; the margin check runs wlf = 2).
 .subckt divider CLK P0 P1 P2 P3 OUT VDD VSS wlf=1
@@ -204,6 +205,10 @@ XClm1 LM1 VSS cparasitic c={3f*wlf}    $ wire: memory to bit 1's load stack
 * a detection) cuts the stack and raises FX in the CLK low that follows, so L1 falls on the next edge.
 * Only stage 1, transparent while CLK is low, sees L1B: at tt and ff L1 rises before CLK falls and a
 * self-reset in stage 2 ended the pulse within the same CLK high (P = 5 counted 4).
+* Stage 2 precharges FY within CLK low, and FY must be near VDD by the next edge at ss and -40 C: with a
+* 0.6u precharge FY reached 0.75 V there, a detecting edge took L1B only to 0.58 V and OUT never rose at
+* 2.8 GHz with wlf 2 (design review S-8). Its evaluate pair is wide so that FY falls before stage 3,
+* clocked by the same edge, pulls L1B far: with 1.0u, L1B dipped through VDD/2 on every edge at tt and ff.
 XMf1p1 fa Z0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1    $ Z0 falling (Q0 rising) restores FX
 XMf1p2 fa E2 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1    $ static-ish input: small
 XMf1p3 fa SB VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=1 m=1    $ SB falling restores FX: wide
@@ -217,9 +222,9 @@ XMf1n3 fn2 BY fn3 VSS sg13_lv_nmos w=1.60u l=0.13u ng=1 m=1   $ Z0 and BY settle
 XMf1n5 fn2 M1B fn3 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1  $ BY is dynamic: low in the stack, away
 XMf1n4 fn3 E2 fn4 VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1   $ from FX's swing; E2 at the rail
 XMf1n6 fn4 L1B VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1  $ 5th in the stack: L1B settled early
-XMf2p FY CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1    $ stage 2 precharge
-XMf2n1 FY FX fb VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1     $ stage 2 evaluate
-XMf2n2 fb CLK VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1   $ series pair
+XMf2p FY CLK VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1    $ precharge of stage 3's 6u of gate: at 0.6u
+XMf2n1 FY FX fb VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1     $ FY was 0.75 V at the edge (ss, -40 C, S-8)
+XMf2n2 fb CLK VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1   $ evaluate x2: FY falls before stage 3's race
 XMf3p L1B FY VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=1 m=1    $ stage 3: L1B settles within CLK high;
 XMf3n1 L1B CLK fc VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1   $ series pair: L1B falling starts the
 XMf3n2 fc FY VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1    $ swallow, within half a period
