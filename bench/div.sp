@@ -8,24 +8,30 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * power over those cycles (the divider and its 5 fF load).
 * Parameters: pword = 0 runs all words 5..15, pword = 5..15 one word; fin is the clock frequency; wlf
 * multiplies every wire load (cparasitic) inside the divider (1: the schematic's; 2: the speed-margin check
-* of the design review, finding L-5, run as --at fin=2.8G --at wlf=2 at ss).
+* of the design review, finding L-5, run as --at fin=2.8G --at wlf=2 at ss, at -40 and 125 C since S-8;
+* the row divider_count_cold runs fin 2.3 GHz at ss and -40 C). signoff sim with --corner alone runs every
+* row's points at that corner, in parallel unless -j 1; give every key (--at fin=F --at wlf=W --at temp=T)
+* for one point.
 * Power-up states (.ic, released after the initial operating point): s0 = every state node of the
 * divider low (S, the chain bits' outputs Z0..Z2 (Q = 1), flop L1's output node (L1 = 1), the swallow
 * latch (a swallow pending), the load memories), s1 = every one of them high.
 * Time step: trap with the default tolerances. The step limit tmaxf/fin is 1/20 of a CLK period up to
 * 2.5 GHz: for the locked 2.3 GHz row, side by side with the earlier 1/50 at tt, ss and ff, every count
 * was the same, the judged OUT edges moved by 1.6 ps at most, and a corner took 1.7 to 1.9 times less
-* CPU. Above 2.5 GHz (the 2.8 GHz margin check) it stays 1/50: at ss with wlf 2 the swallow latch's
-* SWB glitches after a swallow, and a 1/20 step moved OUT's rising edges by 8 to 21 ps from the 1/50
-* run (the same counts), where 1/50 is within 3 ps of a 1/200 reference (the run record of the div
-* bench's CPU time).
+* CPU. Above 2.5 GHz (the 2.8 GHz margin check) it was 1/50 while the swallow latch's SWB glitched
+* after a swallow at ss with wlf 2 (a 1/20 step moved OUT's edges by 8 to 83 ps there, the run record of
+* the div bench's CPU time). That race came from flop L1's partial stage-2 precharge, fixed for S-8; on
+* the fixed divider 1/20 is within 1.3 ps of a 1/200 reference (P = 5 and 7, ss, -40 and 125 C), and the
+* whole margin bench at 1/20 gave the same counts in all 22 files as at 1/50, OUT's edges within 0.8 ps,
+* for 0.58 of the CPU (the run record of the divider at -40 C). So 1/20 at every frequency; recheck
+* against 1/200 at 2.8 GHz when the divider's netlist changes.
 * The stop time, 14 P + 4 CLK periods, is not shortened: at ss, 2.8 GHz, wlf 2 the first OUT edge comes
 * up to 16 periods in, and P = 5 from s0 ends 3 periods after its 13th OUT edge.
 .param pword=0 fin=2.3e9 wlf=1
 .param tedge=40p
 .param pw=15 b0=1 b1=1 b2=1 b3=1 st=0
 * step limit in CLK periods (see the header)
-.param tmaxf={fin > 2.5e9 ? 0.02 : 0.05}
+.param tmaxf=0.05
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {0.25/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 vp0 p0 0 {vdd*b0}

@@ -1,6 +1,6 @@
 # The divider at -40 C (design review of the second landing, S-8)
 
-Date 2026-12-23, 22:37 to 23:50 UTC. Branch h-div. Divider: spice/divider.spice, HEAD (437a116's netlist,
+Date 2026-12-23, 22:37 to 23:50 UTC (every run's start time is in its table). Branch h-div. Divider: spice/divider.spice, HEAD (437a116's netlist,
 "before") and the change of this record ("after": flop L1's stage-2 precharge f2p 0.6u -> 1.2u, its
 evaluate pair f2n1/f2n2 1.0u -> 2.0u; nothing else). Bench: bench/div.sp, post meas/build/keelo_meas div
 (437a116: OUT's edges at VDD/2 with hysteresis, so a flat OUT fails). One ngspice thread a run. CPU time
@@ -39,7 +39,7 @@ as S-8 found. At 2.3 GHz (ss, 125 C, wlf 1) the same FY peaks at 0.94 V (the loc
 |---|---|---|---|---|
 | -40 C, P = 8 | 1.09 V | 261 to 264 ps (94 ps before the edge) | falls 51 ps after the edge, to -0.03 V | rises 261 ps after the detecting edge, every period counts 8 |
 | -40 C, P = 7 | 1.09 V | 261 to 264 ps | falls 51 ps after the edge | counts 7; SWB low 196 ps before the swallowed edge, back through VDD/2 77 ps before the edge after it (0.97 V at that edge) |
-| 125 C, P = 7 | | | falls 55 ps after the edge | counts 7; SWB back 66 ps before the edge after the swallow (0.91 V at that edge) |
+| 125 C, P = 7 | not read | not read | falls 55 ps after the edge | counts 7; SWB back 66 ps before the edge after the swallow (0.91 V at that edge) |
 
 The evaluate pair is doubled with the precharge because stage 3 is clocked by the same edge as stage 2:
 until FY falls, f3n1/f3n2 discharge L1B on every non-detecting edge. Dip of L1B on every edge (P = 7, s0,
@@ -71,6 +71,26 @@ the /2 skips. At 2.8 GHz this path has 77 ps to spare at -40 C and 66 ps at 125 
 with under 4 % of frequency to spare for odd words at the cold end. Not changed here (trial 18 of the
 2.8 GHz redesign, which widened this loop, made L1 glitch).
 
+### The time step at 2.8 GHz
+
+The div bench keeps a step limit of 1/50 of a CLK period above 2.5 GHz because, on the before netlist,
+the swallow latch raced after a swallow at ss, 2.8 GHz, wlf 2 and a coarser step moved OUT's edges by
+tens of ps (the run record of the div bench's CPU time). That race came from the same partial FY: before,
+at 125 C (P = 7, s0, scratch), L1B fell one period late, rose and fell again, and SWB glitched (rose 16 ps
+after an edge, fell at 154 ps, rose at 206 ps at 1/50; 71, 102 and 214 ps at 1/200). After, L1B gives one
+clean pulse and SWB one clean low. Scratch, after, against a 1/200 reference (all OUT edges of the run):
+
+| case | 1/50 (the bench) | 1/20 | counts |
+|---|---|---|---|
+| P = 7, s0, -40 C | 0.29 / 0.23 ps | 1.05 / 0.96 ps | 7 in every period, each step |
+| P = 7, s0, 125 C | 0.24 / 0.19 ps | 0.71 / 0.67 ps | 7 |
+| P = 5, s0, -40 C | not run | 1.32 / 1.02 ps | 5 |
+| P = 5, s1, -40 C | not run | 0.92 / 0.99 ps | 5 |
+| P = 5, s0, 125 C | not run | 0.64 / 0.69 ps | 5 |
+| P = 5, s1, 125 C | not run | 0.64 / 0.66 ps | 5 |
+
+(rise / fall, largest difference). The whole-bench check of 1/20 at 2.8 GHz is in section 2.
+
 ## 2. The whole div bench, after
 
 Commands, from the worktree: `signoff sim signoff/keelo.toml div [-j 1] --corner C --at fin=F --at wlf=W
@@ -84,6 +104,7 @@ div_pPP_sS_bad summed over the 22 files. Period range: the deck's cntmin/cntmax 
 |---|---|---|---|---|---|---|---|---|---|
 | a1_cold28 | ss, -40 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.432 .. 0.530 (0.443) | 9:24 / 465 s (7.7 CPU-min) | 22:39 |
 | a1_hot28 | ss, 125 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.428 .. 0.525 (0.437) | 9:23 / 447 s (7.4 CPU-min) | 22:44 |
+| a1_mid28 | ss, 27 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.428 .. 0.525 (0.439) | 7:57 / 437 s (7.3 CPU-min) | 23:27 |
 | a1_cold23 (three points, see below) | ss, -40 C | 2.3 GHz | 1 | 0 | 0 | -0.000 .. +0.000 | 0.326 .. 0.399 (0.336) | 12:37 / 937 s for three points | 22:52 |
 | a1_cold23, point wlf 2 | ss, -40 C | 2.3 GHz | 2 | 0 | 0 | -0.000 .. +0.000 | 0.366 .. 0.447 (0.376) | (in the above) | 22:52 |
 | a2_cold23 | ss, -40 C | 2.3 GHz | 1 | 0 | 0 | -0.000 .. +0.000 | 0.326 .. 0.399 (0.336) | 4:41 / 281 s (4.7 CPU-min) | 23:14 |
@@ -91,7 +112,19 @@ div_pPP_sS_bad summed over the 22 files. Period range: the deck's cntmin/cntmax 
 | a1_ss | ss, 125 C | 2.3 GHz | 1 | 0 | 0 | -0.000 .. +0.000 | 0.330 .. 0.403 (0.340) | 5:03 / 267 s (4.4 CPU-min) | 23:05 |
 | a1_ff | ff, -40 C | 2.3 GHz | 1 | 0 | 0 | -0.000 .. +0.000 | 0.422 .. 0.515 (0.433) | 4:58 / 270 s (4.5 CPU-min) | 23:10 |
 
-The verdicts that signoff printed: divider_margin met at ss, -40 C and at ss, 125 C (2.8 GHz, wlf 2);
+Step 1/20 at 2.8 GHz (see "The time step at 2.8 GHz"): first through `--at tmaxf=0.05` on the deck of the
+runs above (signoff appends the parameter after the deck's own), then with bench/div.sp changed to
+`tmaxf = 0.05` at every frequency (runs c_*, the deck as committed):
+
+| run | corner, temperature | fin | wlf | wrong_words | periods off | period range | power, mW (P = 8) | wall / CPU | start (UTC) | OUT edges against the 1/50 run (all 22 files) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| s20_cold28 | ss, -40 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.433 .. 0.530 (0.444) | 4:32 / 271 s (4.5 CPU-min) | 23:34 | rises within 0.76 ps, falls 0.77 ps of a1_cold28; first OUT edge within 1 ps |
+| s20_hot28 | ss, 125 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.429 .. 0.526 (0.438) | 4:29 / 267 s (4.4 CPU-min) | 23:35 | rises 0.49 ps, falls 0.54 ps of a1_hot28 |
+| c_cold28 | ss, -40 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.433 .. 0.530 (0.444) | 4:41 / 279 s (4.6 CPU-min) | 23:40 | rises 0.76 ps, falls 0.77 ps of a1_cold28 |
+| c_hot28 | ss, 125 C | 2.8 GHz | 2 | 0 | 0 | -0.001 .. +0.001 | 0.429 .. 0.526 (0.438) | 4:34 / 272 s (4.5 CPU-min) | 23:40 | rises 0.49 ps, falls 0.54 ps of a1_hot28 |
+
+The verdicts that signoff printed: divider_margin met at ss, -40 C, 27 C and 125 C (2.8 GHz, wlf 2), at
+both steps;
 divider_count_cold met at ss, -40 C, 2.3 GHz; divider_count met at tt, ss and ff (2.3 GHz; with `--at`
 given, every row was judged on the one point, so each log also lists the other rows on it).
 
@@ -135,7 +168,7 @@ netlist: `signoff sim signoff/keelo.toml cml -j 1 --corner tt,ss,ff --out build/
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| c_divclk_ff, before (the last table of the cml corners record) | 24.2 | 21.6 | 25.6 |
+| c_divclk_ff, before (the last table of the record "cml bench at the three corners") | 24.2 | 21.6 | 25.6 |
 | c_divclk_ff, after | 26.9 | 24.5 | 28.3 |
 | cdiv_margin_ff (row cml_cdiv, at least 0), after | 8.1 | 10.5 | 6.7 |
 | cmos_duty_pct into the divider, before / after | 49.68 / 49.73 | 50.19 / 50.36 | 50.13 / 50.19 |
@@ -155,17 +188,28 @@ the scratch before-file at -40 C alone (P = 8, s0, OUT at 0 V throughout): 8 per
 
 ## 3. CPU for CI
 
-The configuration now has six div points in a full sign-off: divider_count at tt, ss and ff (2.3 GHz),
-divider_margin at ss, -40 C and 125 C (2.8 GHz, wlf 2), divider_count_cold at ss, -40 C (2.3 GHz). Before
-this change it had four (the margin at 125 C only, no cold row). From the runs above: the two added points
-cost 7.7 CPU-minutes (margin at -40 C, a1_cold28) and 4.7 CPU-minutes (count at -40 C, a2_cold23), about
-12.4 CPU-minutes more per CI run; the div rows in all about 33.4 CPU-minutes (the other four points:
-4.7 + 4.4 + 4.5 + 7.4 at tt, ss, ff and the margin at 125 C), against 25.6 in the run record of the div
-bench's CPU time. CPU time a point barely moved with the change (tt 334 to 283 s, ss 315 to 267 s, ff
-350 to 270 s against that record's runs; the machine's load differs).
+A full sign-off now runs six div points: divider_count at tt, ss and ff (2.3 GHz), divider_margin at ss,
+-40 C and 125 C (2.8 GHz, wlf 2), divider_count_cold at ss, -40 C (2.3 GHz); before this change, four (the
+margin at 125 C only, no cold row). CPU a point from the runs above (one thread, `time` user + system):
+
+| point | CPU-minutes | run |
+|---|---|---|
+| divider_count, tt | 4.7 | a1_tt |
+| divider_count, ss (125 C) | 4.4 | a1_ss |
+| divider_count, ff | 4.5 | a1_ff |
+| divider_count_cold, ss, -40 C | 4.7 | a2_cold23 |
+| divider_margin, ss, -40 C, 1/20 step | 4.6 | c_cold28 (7.7 at the former 1/50, a1_cold28) |
+| divider_margin, ss, 125 C, 1/20 step | 4.5 | c_hot28 (7.4 at 1/50, a1_hot28) |
+| all six | 27.4 | |
+
+Against the 25.6 CPU-minutes of the four points in the run record of the div bench's CPU time: the cold
+row adds 4.7 CPU-minutes a CI run and the margin at -40 C 4.6, while the 1/20 step takes about 4.5 off
+the margin at 125 C (9.0 in that record), so the div rows cost about 1.8 CPU-minutes more than before. At the
+former 1/50 step the two margin points alone would have cost 15.1 CPU-minutes and the six points 33.4.
+CPU a point barely moved with the divider's change (tt 334 to 283 s, ss 315 to 267 s, ff 350 to 270 s
+against that record's runs; the machine's load differs).
 
 ## Not run
 
 Mismatch samples; the loop bench with this divider; the whole div bench
-above 2.8 GHz (only the scratch table above); the 2.8 GHz margin at 27 C with the after netlist (scratch
-before: right, one period late every cycle).
+above 2.8 GHz (only the scratch table above).
