@@ -488,6 +488,16 @@ the run that showed them; runs/ holds the sweeps.
   1/50 step is 2.7 ps off on OUT's rise and 43 ps on its fall; 1/20 is 11 and 83 ps off, with the same
   counts. Fix: the bench keeps 1/50 above 2.5 GHz and takes 1/20 only for the 2.3 GHz row
   (runs/ci-cost-div.md). The race itself is left to the divider's cold- and slow-corner work (S-8).
+- **The divider stopped at -40 C** (S-8; runs/div-cold.md): at ss, 1.14 V, -40 C, 2.8 GHz with wire loads x2 every
+  word failed: flop L1's second-stage node FY reached only 0.75 V by the next edge, L1B stopped at 0.58 V
+  and OUT never rose (the hot ss corner, the only one a row looked at, divided 2.8 GHz). Fix: L1's stage-2
+  precharge 0.6u -> 1.2u and its evaluate pair 1.0u -> 2.0u; rows divider_margin at -40 and 125 C and
+  divider_count_cold (2.3 GHz, -40 C). The same fix removed the swallow latch's race that kept the 1/50
+  step above 2.5 GHz: the margin rows now run at 1/20 with the same counts.
+- **A flat OUT counted as right** (keelo_meas div): its threshold sat halfway between OUT's own minimum and
+  maximum, so millivolts of ripple on a dead output made periods (ten dead files judged 0 periods off in a
+  scratch run; the deck's own measures failed the run). Fix: edges at VDD/2 with a VDD/2 swing needed
+  (hysteresis); unit tests on flat, stuck and low-swing files.
 - **Model bench, the pump deck by DC continuation:** the first sweeps fell back to gmin stepping 42 to 47
   times and cost more than separate .op runs. Cause: a trim bit ramped through mid-rail, or UP and DN
   swapped, at VCTRL = VDD/2 fails the continuation whatever the step. Fix: change bits only at VCTRL = 0 V
