@@ -413,6 +413,14 @@ the run that showed them; runs/ holds the sweeps.
   in the duty bench: figures from 76 ns, and two windows (60 and 76 ns) that must agree within 0.02 % of
   duty and 1 mV of swing, else the run is void. The cml bench still reads at 6 to 8 ns (pending,
   cml_swing_settle).
+- **The wait cost 21 CPU-s a sample, and its figure was still 0.26 to 0.47 mV high.** The mirror gate's
+  move is a kick (4.4 mV in the clock's first ns, through the tails' gate-drain capacitance), not a shift:
+  its running value is its operating-point value within 10 uV. Fix: a hold charged by the operating point
+  (100 nF through 50 mS, ramped off from 18 to 20 ns), windows at 26 and 42 ns with the same check:
+  12.7 CPU-s a sample, swing within 0.27 mV of a 159 ns run's (runs/duty-cost.md). First tries failed:
+  an abrupt switch moved the node by up to 74 uV with the ripple's phase at release, and a release at 8 ns
+  left ss 0.34 to 0.56 mV low unseen by the check (the stage-1 gate common mode, about 7.5 ns at ss,
+  pulls the gate down after the release and the swing passes a minimum between the windows).
 
 ## keelo_ctrl (the logic) and its bench
 
