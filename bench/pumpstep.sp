@@ -13,12 +13,15 @@
 * lead (static phase error is about minus that). PT = 0..5 runs one point (lo_t0, lo_t15, mid_t0, mid_t15,
 * hi_t0, hi_t15), so that the sign-off runs the six points side by side (rows with at = {pt = [0..5]});
 * PT = -1 runs all six in one session. NPRE = 40 cycles (160 ns) before the step, NPOST = 16 after it.
-* Accuracy: trap, reltol 1e-4, chgtol 1e-17, 100 ps step limit, and a time point on every window bound (the
-* pfdcp study: default tolerances err by more than the answer). The default reltol (1e-3) agreed at tt (0.30 V,
-* T = 15) but read lag 4.94 % against 3.93 % at ss there (runs/pump-step.md). reltol 3e-4 read 3.97 % and
+* Accuracy: trap damped toward backward Euler (xmu = 0.4), reltol 3e-4, chgtol 1e-17, 100 ps step limit, and a
+* time point on every window bound: the pfdcp bench's settings (the record "pfdcp: the PFD-and-pump mismatch
+* bench", sections 6 and 7: default tolerances err by more than the answer; plain trap throws single cycles
+* off their neighbours, the damped trap does not). The default reltol (1e-3) agreed at tt (0.30 V, T = 15) but
+* read lag 4.94 % against 3.93 % at ss there (runs/pump-step.md). Plain trap at reltol 3e-4 read 3.97 % and
 * 0.0294 fC there at about 0.7 of the time, but over all six points at ss it put single cycles 0.01 to 0.04 fC
 * off their neighbours, and the drift row read 0.038 fC against 1e-4's 0.0296 on the same circuit
-* (runs/cp-spe2.md): reltol stays 1e-4.
+* (runs/cp-spe2.md). The damped trap at 3e-4 against plain trap at 1e-4, point by point, with the cost of
+* each: the record "CI cost: the big benches cut", section "pumpstep".
 * Signoff supplies models, temperature and .param vdd.
 .param tp=4n t0=2n edge=40p lead=20p npre=40 npost=16 pt=-1
 .csparam pt_cs={pt}
@@ -53,7 +56,7 @@ ven en 0 {vdd}
 vcl clamp 0 0
 vcs0 cs0 0 0
 vcs1 cs1 0 0
-.options method=trap reltol=1e-4 chgtol=1e-17
+.options method=trap xmu=0.4 reltol=3e-4 chgtol=1e-17
 .control
 set noaskquit
 op
