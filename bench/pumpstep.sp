@@ -13,15 +13,17 @@
 * lead (static phase error is about minus that). PT = 0..5 runs one point (lo_t0, lo_t15, mid_t0, mid_t15,
 * hi_t0, hi_t15), so that the sign-off runs the six points side by side (rows with at = {pt = [0..5]});
 * PT = -1 runs all six in one session. NPRE = 40 cycles (160 ns) before the step, NPOST = 16 after it.
-* Accuracy: trap damped toward backward Euler (xmu = 0.4), reltol 3e-4, chgtol 1e-17, 100 ps step limit, and a
-* time point on every window bound: the pfdcp bench's settings (the record "pfdcp: the PFD-and-pump mismatch
-* bench", sections 6 and 7: default tolerances err by more than the answer; plain trap throws single cycles
-* off their neighbours, the damped trap does not). The default reltol (1e-3) agreed at tt (0.30 V, T = 15) but
-* read lag 4.94 % against 3.93 % at ss there (runs/pump-step.md). Plain trap at reltol 3e-4 read 3.97 % and
+* Accuracy: trap damped toward backward Euler (xmu = 0.4), reltol 5e-4, chgtol 1e-17, 100 ps step limit, and a
+* time point on every window bound (below): the pfdcp bench's integration (the record "pfdcp: the PFD-and-pump
+* mismatch bench", sections 6 and 7: default tolerances err by more than the answer; plain trap throws single
+* cycles off their neighbours, the damped trap does not), at reltol 5e-4 where pfdcp keeps 3e-4: this bench's
+* rows are differences of charges within one run, and 5e-4 moved lag by at most 0.06 points and drift by at
+* most 0.0035 fC against 3e-4 over the six points at tt and ss (0.84 of its CPU). The default reltol (1e-3)
+* agreed at tt (0.30 V, T = 15) but read lag 4.94 % against 3.93 % at ss there (runs/pump-step.md). Plain trap at reltol 3e-4 read 3.97 % and
 * 0.0294 fC there at about 0.7 of the time, but over all six points at ss it put single cycles 0.01 to 0.04 fC
 * off their neighbours, and the drift row read 0.038 fC against 1e-4's 0.0296 on the same circuit
-* (runs/cp-spe2.md). The damped trap at 3e-4 against plain trap at 1e-4, point by point, with the cost of
-* each: the record "CI cost: the big benches cut", section "pumpstep".
+* (runs/cp-spe2.md). The damped trap at 3e-4 and 5e-4 against plain trap at 1e-4, point by point, with the
+* cost of each: the record "CI cost: the big benches cut", section "pumpstep".
 * Signoff supplies models, temperature and .param vdd.
 .param tp=4n t0=2n edge=40p lead=20p npre=40 npost=16 pt=-1
 .csparam pt_cs={pt}
@@ -40,8 +42,71 @@ vref ref 0 pulse(0 {vdd} {t0 - edge/2} {edge} {edge} {tp/2 - edge} {tp})
 vfb0 fb0 0 pulse(0 {vdd} {t0 - edge/2} {edge} {edge} {tp/2 - edge} {tp})
 vfb1 fb1 0 pulse(0 {vdd} {t0 + lead - edge/2} {edge} {edge} {tp/2 - edge} {tp})
 bfb fb 0 v = time < {tsw} ? v(fb0) : v(fb1)
-* time points on every window bound (1 ns before each REF edge), so that no bound falls inside a step
-vbp bp 0 pulse(0 1 {t0 - 1n} 10p 10p {tp/2} {tp})
+* time points on every window bound (1 ns before each REF edge), so that no bound falls inside a step: a
+* piecewise-linear source with each corner's time written out (t0 - 1n + k tp, k = 0 .. npre + npost; it must
+* follow t0 = 2n, tp = 4n, npre + npost = 56), rising 10 ps at the bound and falling 2 ns later. With the
+* periodic pulse that stood here, cycles 19 and 27 read 0.0005 to 0.005 fC off their neighbours in every run
+* and at every tolerance, and the drift row took them; with the corners written out they read in line (the
+* record "CI cost: the big benches cut", section "pumpstep")
+vbp bp 0 pwl(
++ 1.00n 0 1.01n 1 3.01n 1 3.02n 0
++ 5.00n 0 5.01n 1 7.01n 1 7.02n 0
++ 9.00n 0 9.01n 1 11.01n 1 11.02n 0
++ 13.00n 0 13.01n 1 15.01n 1 15.02n 0
++ 17.00n 0 17.01n 1 19.01n 1 19.02n 0
++ 21.00n 0 21.01n 1 23.01n 1 23.02n 0
++ 25.00n 0 25.01n 1 27.01n 1 27.02n 0
++ 29.00n 0 29.01n 1 31.01n 1 31.02n 0
++ 33.00n 0 33.01n 1 35.01n 1 35.02n 0
++ 37.00n 0 37.01n 1 39.01n 1 39.02n 0
++ 41.00n 0 41.01n 1 43.01n 1 43.02n 0
++ 45.00n 0 45.01n 1 47.01n 1 47.02n 0
++ 49.00n 0 49.01n 1 51.01n 1 51.02n 0
++ 53.00n 0 53.01n 1 55.01n 1 55.02n 0
++ 57.00n 0 57.01n 1 59.01n 1 59.02n 0
++ 61.00n 0 61.01n 1 63.01n 1 63.02n 0
++ 65.00n 0 65.01n 1 67.01n 1 67.02n 0
++ 69.00n 0 69.01n 1 71.01n 1 71.02n 0
++ 73.00n 0 73.01n 1 75.01n 1 75.02n 0
++ 77.00n 0 77.01n 1 79.01n 1 79.02n 0
++ 81.00n 0 81.01n 1 83.01n 1 83.02n 0
++ 85.00n 0 85.01n 1 87.01n 1 87.02n 0
++ 89.00n 0 89.01n 1 91.01n 1 91.02n 0
++ 93.00n 0 93.01n 1 95.01n 1 95.02n 0
++ 97.00n 0 97.01n 1 99.01n 1 99.02n 0
++ 101.00n 0 101.01n 1 103.01n 1 103.02n 0
++ 105.00n 0 105.01n 1 107.01n 1 107.02n 0
++ 109.00n 0 109.01n 1 111.01n 1 111.02n 0
++ 113.00n 0 113.01n 1 115.01n 1 115.02n 0
++ 117.00n 0 117.01n 1 119.01n 1 119.02n 0
++ 121.00n 0 121.01n 1 123.01n 1 123.02n 0
++ 125.00n 0 125.01n 1 127.01n 1 127.02n 0
++ 129.00n 0 129.01n 1 131.01n 1 131.02n 0
++ 133.00n 0 133.01n 1 135.01n 1 135.02n 0
++ 137.00n 0 137.01n 1 139.01n 1 139.02n 0
++ 141.00n 0 141.01n 1 143.01n 1 143.02n 0
++ 145.00n 0 145.01n 1 147.01n 1 147.02n 0
++ 149.00n 0 149.01n 1 151.01n 1 151.02n 0
++ 153.00n 0 153.01n 1 155.01n 1 155.02n 0
++ 157.00n 0 157.01n 1 159.01n 1 159.02n 0
++ 161.00n 0 161.01n 1 163.01n 1 163.02n 0
++ 165.00n 0 165.01n 1 167.01n 1 167.02n 0
++ 169.00n 0 169.01n 1 171.01n 1 171.02n 0
++ 173.00n 0 173.01n 1 175.01n 1 175.02n 0
++ 177.00n 0 177.01n 1 179.01n 1 179.02n 0
++ 181.00n 0 181.01n 1 183.01n 1 183.02n 0
++ 185.00n 0 185.01n 1 187.01n 1 187.02n 0
++ 189.00n 0 189.01n 1 191.01n 1 191.02n 0
++ 193.00n 0 193.01n 1 195.01n 1 195.02n 0
++ 197.00n 0 197.01n 1 199.01n 1 199.02n 0
++ 201.00n 0 201.01n 1 203.01n 1 203.02n 0
++ 205.00n 0 205.01n 1 207.01n 1 207.02n 0
++ 209.00n 0 209.01n 1 211.01n 1 211.02n 0
++ 213.00n 0 213.01n 1 215.01n 1 215.02n 0
++ 217.00n 0 217.01n 1 219.01n 1 219.02n 0
++ 221.00n 0 221.01n 1 223.01n 1 223.02n 0
++ 225.00n 0 225.01n 1 227.01n 1 227.02n 0
++ )
 rbp bp 0 1k
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vctrl ib t0 t1 t2 t3 en clamp cs0 cs1 vdd 0 cp
@@ -56,7 +121,7 @@ ven en 0 {vdd}
 vcl clamp 0 0
 vcs0 cs0 0 0
 vcs1 cs1 0 0
-.options method=trap xmu=0.4 reltol=3e-4 chgtol=1e-17
+.options method=trap xmu=0.4 reltol=5e-4 chgtol=1e-17
 .control
 set noaskquit
 op
