@@ -34,9 +34,11 @@
 * bit 1 turns on (codes 2, 6, 10, 14): at ss 0.7 MHz off at 5 to 7 ns, 0.1 MHz at 8 to 10 ns
 .param ts1 = 8n
 * bit 2 turns on (codes 4, 12): at ss 0.4 to 0.6 MHz off at 12 to 14 ns, time constant about 2.5 ns;
-* 20 ns so that a bank with bits 2 and 3 swapped (the architecture's planted fault 1: the 8-LSB bit
-* turns on here) still reads settled and its band_overlap is measured, not voided
-.param ts2 = 20n
+* bit 3's settle (26 ns) so that a bank with bits 2 and 3 swapped (the architecture's planted fault 1: the
+* 8-LSB bit turns on here) still reads settled and its band_overlap is measured, not voided: at 20 ns the
+* swapped bank's code 4 read 0.58 MHz between its windows at ss, VDD - 0.30 V, and voided the run
+* (2026-12-24, signoff's fault check on commit c6b8d54's files)
+.param ts2 = 26n
 * bit 3 turns on (code 8): at ss 4 to 8 MHz off at 12 to 14 ns, time constant about 3.6 ns
 .param ts3 = 26n
 * code k runs from Tk to T(k+1) (T0 = 0): its windows are the last 2 tw of that span

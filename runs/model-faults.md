@@ -40,3 +40,32 @@ scaling above:
 
 The bandwidth row fails at tt (1.29 MHz) as the fault entry expects, and peaking fails with it. ss and ff
 were not run here; CI's fault check runs them.
+
+## Faults 1 and 2 through signoff's fault check (2026-12-24, 00:37 to 00:50 UTC)
+
+`signoff run signoff/keelo.toml --only faults` on a scratch copy of commit c6b8d54 (/tmp/fq, `make meas
+model-build` first; 8 cores shared with three loop-bench runs and the long loop run). With `--only faults`
+signoff also starts a clean run of every row (folder faults/clean-spec), since no spec check ran before it;
+that clean run was stopped by hand after 10 minutes (only its loop runs had started), so the check itself
+ended in ERROR for all three faults ("signoff exited with 143"), and only the faulted runs are read here:
+
+| fault | rows run on the patched copy | result |
+|---|---|---|
+| pump_leg_open (fault 2) | bandwidth (model bench, tt, ss, ff) | bandwidth 1.048 to 1.525 MHz, all three corners outside 2 to 5 MHz: caught |
+| band_search_wrong_way (fault 3) | logic_bench | failed: caught |
+| bank_bits_swapped (fault 1) | band_overlap (vco bench, tt, ss, ff) | tt and ff read (tt -198.8 %); **ss void**: the swapped bank's code 4 at VDD - 0.30 V read 0.58 MHz between its windows (the bench's limit 0.5 MHz) after the bench's 20 ns settle, so the run gave no value. A void run is no catch. |
+
+The cause: bench/vco.sp waited 20 ns after code 4's and code 12's switch (bit 2 on), which it had sized so
+that the swapped bank (the 8-LSB bit turning on there) would still read settled; at ss at VDD - 0.30 V it
+did not. Fix: those codes wait bit 3's 26 ns (ts2 = 26n; 12 ns more a transient, about 5 % of the bench).
+Runs at ss, `signoff sim signoff/keelo.toml vco --corner ss` on scratch copies of c6b8d54 with the fix
+(/tmp/v1) and with the fix and fault 1's patch (/tmp/v2), 00:52 to 00:58 UTC:
+
+| copy | vco_low (GHz) | vco_high (GHz) | band_overlap (%) |
+|---|---|---|---|
+| the fix, no fault | 7.28007 | 8.79373 | 45.919 |
+| before the fix (CI runs G to J, README) | 7.280 | 8.794 | 45.9 |
+| the fix with fault 1 | 7.28007 | 8.79373 | **-230.63: caught** |
+
+tt and ff were not rerun with the fix; CI's next run reads them (before the fix both corners already read a
+value with the fault).
