@@ -506,6 +506,11 @@ the run that showed them; runs/ holds the sweeps.
   maximum, so millivolts of ripple on a dead output made periods (ten dead files judged 0 periods off in a
   scratch run; the deck's own measures failed the run). Fix: edges at VDD/2 with a VDD/2 swing needed
   (hysteresis); unit tests on flat, stuck and low-swing files.
+- **Planted fault 1 voided the vco bench at ss** (2026-12-24, signoff's fault check; runs/model-faults.md):
+  codes 4 and 12 waited 20 ns after their switch, sized so that the swapped bank would still read settled,
+  but at ss, VDD - 0.30 V the swapped code 4 read 0.58 MHz between its windows (limit 0.5 MHz) and the run
+  gave no value: a void run is no catch. Fix: those codes wait bit 3's 26 ns; fault 1 then reads -230.6 %
+  at ss, and the clean figures are unchanged.
 - **Model bench, the pump deck by DC continuation:** the first sweeps fell back to gmin stepping 42 to 47
   times and cost more than separate .op runs. Cause: a trim bit ramped through mid-rail, or UP and DN
   swapped, at VCTRL = VDD/2 fails the continuation whatever the step. Fix: change bits only at VCTRL = 0 V
