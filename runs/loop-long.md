@@ -162,3 +162,59 @@ Not explained yet: the varactors' capacitance on VCTRL and the real oscillator's
 run has and the settling run lacks. Not checked: whether bench/loop_long.py's comparison takes the final
 value as the balance before the step, as the loop bench's now does (it reads its settle time against the
 mean of the last 20 cycles on disk, section "How to read"). For the next issue's record.
+
+## 6. The long run on the vb pump, on the model's band and trim (2026-12-23 and 24)
+
+**The first try, lost.** A long run on a frozen copy of commit 2b4c4dd (the vb pump; the old bench's own band
+search: band 7, T = 5, VZ 0.52167 V), started 2026-12-23 23:03 UTC in /tmp, was cut off by the machine's
+shutdown near 00:00 UTC, and its folder went with the machine. What was read from it while it ran, with
+`loop_long.py --partial` (read-only): at 23:27 UTC the record "The loop bench on the model's calibration",
+section 3 (lock_err 6.56 ps, spe 6.13 ps, ratio 31.9993, power 23.02 mW before the step; the balance
+before the step 6.07 ps, checked by hand as the comparison's final value); at 23:34 UTC, 0.2715 us after
+the step on disk, an undershoot of 14.77 % at 0.1995 us against the model's 12.05 % at 0.272 us
+(model_err 36.5 %), carried in the session's notes, its output folder lost. Neither is a whole run.
+
+**The run.** `make loop-long CORNER=tt` on a frozen copy of commit d7f1aba (/tmp/keelo-long-tt: the loop
+bench's start on the model's calibration, band 8, T = 5, KCOUNT 52), 2026-12-24 00:14 to 01:51 UTC on a
+machine shared with the loop bench at three corners, pumpstep and duty runs and a fault check (load 6 to 14
+on 8 cores until 01:00, then alone). The start in lock (the loop bench's functions): the extract 581 CPU-s;
+the settled oscillator at VDD/2 7.96457 GHz (-0.010 MHz between its last windows, 1498 mVppd), Kvco 344.66
+MHz/V on the settled curve (the model's 324.44); pre runs 7.98896, 7.99757, 7.99929, 7.99974 GHz, VCTRL
+preset 0.75881 V (the whole PLL 16.4 MHz below the oscillator deck), FB rise 44.0 ps; the settling run
+(952 CPU-s): lock_err 10.96 ps, scatter 0.009 ps, its comparison with the model 10.16 % (as the loop
+bench's); pre_main 7.99973 GHz, VCTRL 0.56 / 0.33 mV off C1. The long run (ngspice, one process) from
+00:46:59 UTC, 908 ns (the step at 108 ns, then 0.8 us), 3840 s, 4.22 CPU-s a simulated ns; no transient
+fallback, no error in its log.
+
+Measured by the bench (bench/loop_long.py on the whole waveform):
+
+| figure | long run (every block on transistors) | model (keelo_model --locked, same band, trim, VCTRL and step) | the settling run (behavioural oscillator and dividers), same start |
+|---|---|---|---|
+| before the step (16 cycles): lock_err_ps, spe_ps, ratio, power_mw | 10.74, 10.35, 31.9996, 23.00 | lock_err 2.98 | lock_err 10.96 |
+| sign, first correction | 1, 193.8 ps | | |
+| undershoot, its time after the step | 17.43 %, 0.363 us | 13.30 %, 0.304 us | 15.27 %, 0.295 us |
+| within 5 % of the balance before the step, from | **not within 5 % by the run's end** (0.80 us: the judge prints the last point, 0.7995 us) | 0.792 us | 0.763 us |
+| model_err_pct (worst of the three relative differences) | **23.7** (the undershoot's depth: 17.43 against 13.30 %) | | 10.16 (settle_cmp_) |
+| last 16 cycles: lock_err_ps, spe_ps | 24.15, 22.45 (the balance before the step: 10.32) | | |
+
+REF - FB (ps) after the step, nearest REF edge (long_traj.csv and the model's trace):
+
+| after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.300 | 0.364 | 0.400 | 0.500 | 0.600 | 0.700 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run | 10.18 | -190.15 | -146.32 | -81.65 | -23.36 | 11.54 | 41.80 | 45.18 | 44.65 | 39.16 | 32.45 | 26.31 | 21.07 |
+| model | -2.82 | -203.03 | -126.00 | -43.68 | -4.45 | 15.01 | 24.05 | 22.81 | 21.38 | 16.87 | 12.85 | 9.72 | 7.61 |
+
+- On the vb pump at band 8, T = 5 the loop with every block on transistors turns more slowly than the
+  model (REF - FB at 0.1 us: -81.7 against -43.7 ps), overshoots the balance deeper and later (17.4 % at
+  0.36 us against 13.3 % at 0.30 us), and returns with a time constant of about 0.3 us (34.9 ps above the
+  balance at 0.364 us, 10.8 ps at 0.79 us): 5.4 % of the step is left at the end. The settling run, whose
+  PFD, pump and filter are the same transistors, sits between the two (15.3 % at 0.295 us, within 5 % at
+  0.763 us), so part of the difference lies in what only the long run has on transistors: the oscillator
+  (its varactors' capacitance on VCTRL and its real tuning) and the dividers.
+- On the S-1 pump (section 5) the long run turned faster than the model; on this pump, slower. The
+  model here runs on the loop bench's comparison file (model_loop_params.txt: the settling run's fitted
+  oscillator curve, Kvco 308.2 MHz/V at the lock voltage 0.709 V, and C2 without the oscillator), so the
+  oscillator's own capacitance on VCTRL and its tuning under the loop's ripple are what the model and the
+  settling run both lack: first suspects, not tested.
+- Not run: the long run at ss or ff; the model with the long run's own Kvco at the lock point. The row
+  model_match (the settling run against the model) is the configuration's; this run gates nothing.
