@@ -153,3 +153,46 @@ the same items as run I; fault 3 caught). CPU-minutes by bench (.ci/cpu_monitor.
 120.3, loop 94.4, div 28.6, model 27.4, duty 20.2, cprecover 14.3, vco 13.4, cml 6.6, pfd 3.3, cpclamp 2.5
 (sum 485.8). Within 75 minutes and 520 CPU-minutes without faults 1 and 2; run I on the same netlists took
 61.6 minutes and 465 CPU-minutes, so the machine's own spread is about 5 % in CPU time.
+
+## CI run K (issue: calibration that fails safe; fresh clone of 1990151, 2026-12-24 01:59 to 03:09 UTC)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it,
+nothing else on the machine: **real 69.7 minutes, 502.5 CPU-minutes** (user 499.7 + sys 2.75), exit 0,
+**SIGNOFF OPEN** (lock passed; spec 37 of 45 items, 3506 s, every failing item on signoff/pending; faults
+3 of 3 caught, 628 s). Faults 1 and 2 are back in the configuration: bank_bits_swapped caught by
+band_overlap (-169.2 to -230.6 %, all three corners), pump_leg_open by bandwidth (1.27 to 1.58 MHz, all
+three corners), band_search_wrong_way by logic_bench (151 failed checks). Within 75 minutes and 520
+CPU-minutes, with 5.3 minutes and 17.5 CPU-minutes to spare (the machine's own spread between runs I and
+J was about 5 % in CPU time, so a later run may land over 520); the specification's aim of 30 minutes is
+not met.
+
+CPU-minutes by bench (.ci/cpu_monitor.py), against run J (no faults 1 and 2 there):
+
+| bench | run J | run K | what changed | record |
+|---|---|---|---|---|
+| pfdcp | 154.9 | 151.7 | nothing (182 / 187 / 200 CPU-s a sample, means at tt / ss / ff) | runs/ci-cost-cut.md |
+| loop | 94.4 | 123.2 | the model's calibration (blockfit's block decks, about 560 CPU-s a corner) in place of the band search; 41.6 / 39.7 / 41.8 a corner | runs/loop-one-script.md |
+| pumpstep | 120.3 | 65.9 | damped trap at reltol 5e-4 with the window bounds written out, in place of plain trap at 1e-4 (lag within 0.06 points, drift within 0.0035 fC of 3e-4 at tt and ss) | runs/ci-cost-cut.md |
+| div | 28.6 | 33.1 | two more points (divider_margin at -40 C, divider_count_cold) and the margin at a 1/20 step | runs/div-cold.md |
+| model | 27.4 | 31.8 | the oscillator's settle deck (about 110 CPU-s a corner, S-5) | runs/model-settle.md |
+| fault pump_leg_open (model bench, 3 corners) | (out) | 29.8 | back in | runs/model-faults.md |
+| cprecover | 14.3 | 12.5 | nothing | |
+| vco | 13.4 | 12.4 | codes 4 and 12 wait 26 ns (fault 1 read at ss) | runs/model-faults.md |
+| duty | 20.2 | 11.8 | the mirror gate held at its operating point through the start-up kick, read at 42 ns in place of 76 | runs/duty-cost.md |
+| fault bank_bits_swapped (vco bench, 3 corners) | (out) | 11.5 | back in | |
+| cml | 6.6 | 6.0 | | |
+| pfd | 3.3 | 3.2 | | |
+| cpclamp | 2.5 | 2.5 | | |
+| sum of the table | 485.8 | 495.3 | the rest (make check, the logic bench and fault 3, signoff itself) about 7 | |
+
+Figures that moved against run J, each within its record's accuracy or explained there: pump_lag at ss
+1.7425 % (1.74), pump_drift at ss 0.0093 fC (0.0085), clk_swing and duty within the duty record's
+figures; the loop rows on the model's band and trim (lock 8.97 / 20.85 / 2.49 ps, band 8 at tt where the
+old search chose 7, model_match 10.16 / **41.92** / 10.78 % with the logic's trim T = 5 at ss). Order: the
+loop's three corners and the pfdcp samples started first; the spec check ended 58.4 minutes in, the fault
+check took 10.5 minutes after it.
+
+Not repeatable: the model bench's oscillator start is noise-started through ngspice's trnoise, which does
+not repeat from run to run; two runs of the same patched model bench (fault 2) read bandwidth 1.05 to 1.53
+MHz (signoff's fault check of 00:37, runs/model-faults.md) and 1.27 to 1.58 MHz (this run), with the trim's
+count at 7.8 GHz, ss, 55 against 56 (signoff/pending: model_noise_repeat).
