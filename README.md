@@ -29,50 +29,55 @@ Figures of the locked rows (signoff/keelo.limits.toml) and of the project's own 
 configuration has no figure. Nothing here is signed off: SIGNOFF PASS has not been reached (the pending
 list is not empty).
 
-Run I: CI's `.ci/run` on a fresh clone of commit 0e221b0 (the shared folder copied beside it, HOME empty, CI=true),
-2026-12-23 12:14 to 13:16 UTC: 61.6 minutes, 465 CPU-minutes (user + system of the whole run), exit 0,
-**SIGNOFF OPEN**: spec 37 of 44 items passed; every failing item is on signoff/pending; fault 3 caught.
-Nothing else ran on the machine. Figures marked I are run I's; they equal the pre-runs of the same pump
-(runs/model-match.md section 8). runs/ci-cost.md has each bench's CPU-minutes. Run H (commit 2d9aa9e, the
-f1 pump, SIGNOFF FAIL on model_match at ss) and run G (commit 11d2731, the S-1 pump) came before.
+Run K: CI's `.ci/run` on a fresh clone of commit 1990151 (the shared folder copied beside it, HOME empty,
+CI=true), 2026-12-24 01:59 to 03:09 UTC: 69.7 minutes, 502.5 CPU-minutes (user + system of the whole run),
+exit 0, **SIGNOFF OPEN**: spec 37 of 45 items passed; every failing item is on signoff/pending; faults 1, 2
+and 3 caught (band_overlap -169.2 to -230.6 %, bandwidth 1.27 to 1.58 MHz, logic_bench 151 failed checks).
+Nothing else ran on the machine. Figures marked K are run K's; runs/ci-cost.md has each bench's
+CPU-minutes. The loop bench now runs at the band and trim that the logic chose in the model's cold start
+on the corner's block figures (band 8, T = 5 at tt, where the old bench's own search chose band 7), so its
+figures moved against run I (commit 0e221b0, the same pump, SIGNOFF OPEN at 37 of 44).
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 5.66 | 20.85 | 2.68 | met (run H, f1 pump: 6.81 / 22.47 / 5.18) | I |
-| loop_ratio | 31.99 to 32.01 | 31.9992 | 31.9993 | 31.9991 | met | I |
-| loop_sign | 1 | 1 | 1 | 1 | met | I |
-| model_match (%) | <= 20 | 5.72 | 11.32 | 5.75 | met (run H on the f1 pump: 6.86 / 22.10 / 5.66; the PMOS current devices back at l = 4u) | I |
-| power (mW) | <= 36 | 23.02 | (17.72) | (29.54) | met (the row holds at tt) | I |
-| spur (dBc; every one of 16 samples) | <= -45 | -72.6 to -66.9 | -72.0 to -65.3 | -73.1 to -69.4 | met | I |
-| spe (ps; six points, every sample) | -25 to 25 | -25.4 to +32.1 (6 of 96 beyond) | -48.1 to +49.0 (21 of 96) | -18.5 to +12.3 | unmet at tt and ss, pending: the steering switches' NMOS halves at mid-window (runs/spe-split.md) | I |
-| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | unmet at tt and ss, pending | I |
-| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | H and I (the same figures) |
-| duty_3sigma (%) | 48 to 52 | 49.16 to 50.92 | 48.80 to 51.33 | 49.25 to 50.82 | met | G and H (the same figures) |
-| clk_swing (mVppd; every sample) | >= 400 | 645.5 | 479.7 | 741.7 | met | G and H (the same figures) |
-| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.23 | 3.76 | 3.84 | met | I |
-| peaking (dB; largest of the three) | <= 1.5 | 1.20 | 1.00 | 1.42 | met | I |
+| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 8.97 | 20.85 | 2.49 | met (run I, the old bench's band and trim: 5.66 / 20.85 / 2.68) | K |
+| loop_ratio | 31.99 to 32.01 | 31.9988 | 31.9993 | 31.9989 | met | K |
+| loop_sign | 1 | 1 | 1 | 1 | met | K |
+| model_match (%) | <= 20 | 10.16 | **41.92** | 10.78 | unmet at ss on the logic's trim (T = 5): the transistor loop's step dips twice at ss, the model once, and the deepest point's time differs (signoff/pending); run I on the old bench's T = 4: 5.72 / 11.32 / 5.75 | K |
+| power (mW) | <= 36 | 23.00 | (17.76) | (29.51) | met (the row holds at tt) | K |
+| spur (dBc; every one of 16 samples) | <= -45 | -72.6 to -66.9 | -72.0 to -65.3 | -73.1 to -69.4 | met | K (equal to I) |
+| spe (ps; six points, every sample) | -25 to 25 | -25.4 to +32.1 (6 of 96 beyond) | -48.1 to +49.0 (21 of 96) | -18.5 to +12.3 | unmet at tt and ss, pending: the steering switches' NMOS halves at mid-window (runs/spe-split.md) | K (equal to I) |
+| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | unmet at tt and ss, pending | K (equal to I) |
+| duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | K (the deck read at 42 ns: runs/duty-cost.md) |
+| duty_3sigma (%) | 48 to 52 | 49.15 to 50.93 | 48.80 to 51.33 | 49.25 to 50.82 | met | K |
+| clk_swing (mVppd; every sample) | >= 400 | 645.1 | 479.3 | 741.5 | met | K |
+| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.23 | 3.76 | 3.84 | met | K |
+| peaking (dB; largest of the three) | <= 1.5 | 1.20 | 1.00 | 1.35 | met (run I: 1.42 at ff, before the model's measured settling) | K |
 | jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
-| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | I |
-| vco_low / vco_high (GHz) | <= 7.80 / >= 8.20 | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.606 | met | G and H (the same figures) |
-| band_overlap (%) | >= 30 | 52.0 | 45.9 | 56.8 | met | G and H (the same figures) |
-| divider_count (words) | 0 | 0 | 0 | 0 | met | G and H (the same figures) |
-| logic_bench (failed checks) / logic_reset (unknown outputs) | 0 / 0 | 0 / 0 | | | met (no corner moves them) | G and H (the same figures) |
+| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | K |
+| vco_low / vco_high (GHz) | <= 7.80 / >= 8.20 | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.605 | met | K |
+| band_overlap (%) | >= 30 | 52.0 | 45.9 | 56.8 | met | K |
+| divider_count (words) | 0 | 0 | 0 | 0 | met (the divider after the S-8 fix) | K |
+| logic_bench (failed checks) / logic_reset (unknown outputs) | 0 / 0 | 0 / 0 | | | met (no corner moves them; 241 checks: REF loss, reach brackets, recalibration) | K |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0 ns, >= 0 ns, 0 | | | | pending: the flow script is not built | |
-| pump_lag (%; project row, S-1; worst of six points) | <= 2 | 0.96 | 1.74 | 0.38 | met (run H, f1: 0.68 / 1.18 / 0.29) | I |
-| pump_drift (fC; project row, S-1) | <= 0.03 | 0.0021 | 0.0085 | 0.0026 | met | I |
-| settle_scatter (ps; project row, S-7) | <= 1 | 0.001 to 0.024 over the three corners | | | met | I |
-| divider_margin (words, ss, 2.8 GHz, wire loads x2) | 0 | | 0 | | met | G and H (the same figures) |
-| pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | G and H (the same figures) |
-| cml_b_low / cml_b_high (GHz) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | G and H (the same figures) |
-| cml_drv_swing (mVppd) | >= 400 | 668 | 466 | 774 | met | G and H (the same figures) |
-| cml_a_9g5 / cml_a_7g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | G and H (the same figures) |
-| cml_cdiv (fF) | >= 0 | 10.8 | 13.4 | 9.4 | met | G and H (the same figures) |
-| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.53 / 0.48 / 1.01 | 1.99 / 1.94 / 2.40 | -0.57 / -0.59 / -0.14 | met | I |
-| clamp_settle (us) | <= 2 | 0.58 | 1.06 | 0.34 | met | I |
-| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.8 / 110.7 | 79.7 / 110.0 | 78.1 / 111.1 | met | I |
-| pump_recover_lo / hi (us) | <= 2.5 | 1.41 / 1.37 | 1.84 / 1.81 | 1.08 / 1.06 | met | I |
+| pump_lag (%; project row, S-1; worst of six points) | <= 2 | 0.96 | 1.74 | 0.37 | met | K |
+| pump_drift (fC; project row, S-1) | <= 0.03 | 0.0040 | 0.0093 | 0.0031 | met | K |
+| settle_scatter (ps; project row, S-7) | <= 1 | 0.009 | 0.006 | 0.041 | met | K |
+| divider_margin (words, ss, 2.8 GHz, wire loads x2, at -40 and 125 C) | 0 | | 0 / 0 | | met | K |
+| divider_count_cold (words, ss, -40 C, 2.3 GHz; project row, S-8) | 0 | | 0 | | met | K |
+| pfd_bal_shift (ps; project row, L-2) | -2 to 2 | 8.71 | 14.51 | 1.43 | unmet at tt and ss, pending | K |
+| cml_b_low / cml_b_high (GHz) | <= 3.45 / >= 4.58 | 3.30 / 5.00 | 3.30 / 5.00 | 3.30 / 5.00 | met (the list's ends) | K |
+| cml_drv_swing (mVppd) | >= 400 | 668 | 466 | 774 | met | K |
+| cml_a_9g5 / cml_a_7g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | K |
+| cml_cdiv (fF) | >= 0 | 8.1 | 10.5 | 6.7 | met (the divider's clock input grew with the S-8 fix) | K |
+| clamp_mid / lo / hi (mV, against the ladder) | +-5 | 0.53 / 0.48 / 1.01 | 1.99 / 1.94 / 2.40 | -0.57 / -0.59 / -0.14 | met | K |
+| clamp_settle (us) | <= 2 | 0.58 | 1.06 | 0.34 | met | K |
+| pump_rail_up / pump_rail_dn (%) | >= 50 | 78.8 / 110.7 | 79.7 / 110.0 | 78.1 / 111.1 | met | K |
+| pump_recover_lo / hi (us) | <= 2.5 | 1.41 / 1.37 | 1.84 / 1.81 | 1.08 / 1.06 | met | K |
 
-The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py). The transistor run (every
+The loop figures come from the loop bench's two-run form (DR-7; bench/loop.py), at the band and trim that the
+logic chose in the model's cold start on the corner's block figures (the architecture's one script for model
+and loop: the bench runs bench/blockfit.py's block decks and keelo_model first; runs/loop-one-script.md). The transistor run (every
 block on transistors) starts in lock from measured, settled values: the oscillator's slow nodes from
 settled oscillator runs at the corner, the tank at its running common mode with a current kick, C1 and
 VCTRL's start moved until the whole PLL runs within 0.3 MHz of 8.0 GHz with VCTRL within 0.5 mV of C1 (pre
@@ -84,9 +89,11 @@ its first pump pulse after a 200 ps step on REF; model_match compares the loop m
 on that step (balance before the step as the final value; settle_scatter is that run's numerical scatter).
 The long run with every block on transistors in one run (make loop-long, runs/loop-long.md) is the one
 comparison with no behavioural block: on the pump before the S-1 fix it undershot as the settling run did
-(22.8 % against 23.1 %).
+(22.8 % against 23.1 %); on today's pump at tt (band 8, T = 5; 2026-12-24) it undershot 17.4 % at 0.36 us
+against the model's 13.3 % at 0.30 us and the settling run's 15.3 %, and was still 5.4 % of the step off
+at 0.8 us (section 6; signoff/pending, loop_long).
 
-Earlier runs (runs/ci-cost.md): CI run G (commit 11d2731, 52.5 minutes, SIGNOFF OPEN at 35 of 44, before the pfdcp bench and the f1 pump), CI run C (commit 2384d5a, 120 minutes with faults 1 to 3), the tracker's
+Earlier runs (runs/ci-cost.md): CI run J (commit 90ac8d9, 65.0 minutes, 491 CPU-minutes, SIGNOFF OPEN at 37 of 44, faults 1 and 2 out of the configuration), CI run I (0e221b0, 61.6 minutes, the figures marked I before), CI run G (commit 11d2731, 52.5 minutes, SIGNOFF OPEN at 35 of 44, before the pfdcp bench and the f1 pump), CI run C (commit 2384d5a, 120 minutes with faults 1 to 3), the tracker's
 run of 5c85054 (67 minutes) and run F (7ba97b1, 45.1 minutes), all SIGNOFF OPEN at 32 of 41 items.
 
 ## Set up and run
