@@ -57,6 +57,6 @@ faults are the next issue's ("Calibration that fails safe"). Figures name their 
 | 3 | Loss of the reference is never detected | a watchdog in the fb domain, which runs as long as the oscillator does (rtl/keelo_ref_watch.sv): it counts fb edges between changes of a toggle from the clk domain and flags REF lost at N_QUIET = 16; locked falls and lol sets and stays set; with auto_recal the loop calibrates again when REF returns (rtl/README.md) | logic bench cases: REF lost for 20 us while locked, with and without auto_recal, and REF lost mid-calibration (10 checks each; runs/logic-s3-s4.md) | fixed: locked falls 81.5 ns after REF's last rising edge (limit 86 ns, N_QUIET + 5 fb periods at band 8, 0 V), lol set and held, relock with auto_recal; logic bench 241 checks, 0 failures (23:50 UTC, runs/model-settle.md section 6) |
 | 4 | The reach check accepted targets the window cannot reach | the reach factors set from the measured tuning curves at the worst corner: 95/64 at the top (ss, band 15) and 111/64 at the bottom (ff, band 15), in place of the plan's 1.8 on both sides; the trim window doubled to 4096 cycles (53 counts at tt) so that the counts resolve the 30 mV between VDD - 0.33 V and VDD - 0.30 V (rtl/README.md, "The reach factor") | logic bench cases at the range's two ends, band 0 at the top and band 15 at the bottom (elsewhere a neighbouring band covers the target): f(0, VDD - 0.33 V) and f(15, 0.33 V) lock, f(0, VDD - 0.30 V) x (1 + 1/2048) and f(15, 0.30 V) x (1 - 1/2048) give cal_fail (runs/logic-s3-s4.md, section 1) | fixed on the tt parameter file (the bench's); on the ff file (scratch) the case "band 0, f(VDD - 0.33 V) locks" gives cal_fail: the top factor is ss's, so at ff the check stops near VDD - 0.36 V, on the safe side (runs/model-settle.md section 6) |
 | 5 | The logic bench could not fail on the logic's waits | the model given the measured settling (bench/blockfit.py: the clamp through the filter's own law with its measured coupling, the oscillator's dead time and first-order settle after its enable and after a band switch, from a noise-started deck); cold starts whose answer lies below band 8, so that a short T_SETTLE picks the wrong band; recalibration checks (same band, KCOUNT +-1 of the cold start) | scratch copies of the logic with one wait shortened, recorded (runs/model-settle.md sections 4 and 6; not fault entries) | T_SETTLE: fixed, the bench fails a short wait: 8 ns fails 52 of 241 checks, 64 ns 5, the committed 128 ns none (it passes up to an oscillator start of 80 ns). T_CLAMP: **not shown**: 64 ns and 8 ns fail nothing on the tt file, because the clamp holds VCTRL within 2 mV 156 ns after a 0.15 V step while a trim count stands for 5.7 mV over 16.4 us; T_CLAMP stays 2.048 us on the clamp_settle row's source. The KCOUNT +-1 checks pass on the committed files but flip with the counts' phase (the unmodified logic fails them with the oscillator's start moved to 40, 60 or 80 ns): +-1 is tighter than two counts' resolution; left as the review asks, open |
-| 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period at 2.3 GHz, runs/ci-cost-div.md), model 15 to 8 to 9 (runs/ci-cost-model.md), the loop's band search 16 to 4 runs; each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all four faults in; runs/ci-cost.md | partly done: CI run H with the pfdcp bench in took 70.6 minutes and 536 CPU-minutes (runs/ci-cost.md), within 75 minutes but over 520 CPU-minutes, without faults 1 and 2 (still caught when last run: -198.8 % band_overlap, 1.27 MHz bandwidth at tt); next issue |
+| 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period, runs/ci-cost-div.md, runs/div-cold.md), model 15 to 8 to 9 (runs/ci-cost-model.md), pumpstep 120 to 66 for the 18 points (damped trap at reltol 5e-4, runs/ci-cost-cut.md), duty 20 to 12 (the mirror gate held through the start-up kick, runs/duty-cost.md); faults 1 and 2 back in signoff/keelo.toml; the vco bench's codes 4 and 12 wait 26 ns so that fault 1 reads settled at ss (runs/model-faults.md); each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all faults in; runs/ci-cost.md | met in CI run K: 69.7 minutes, 502.5 CPU-minutes, faults 1, 2 and 3 caught (band_overlap -169.2 to -230.6 %, bandwidth 1.27 to 1.58 MHz, logic_bench 151 failed checks); 17.5 CPU-minutes of margin, within the machine's 5 % spread, so a later run may cross 520; fault 4 waits for the layout; the specification's aim of 30 minutes is not met (signoff/pending, ci_time) |
 | 7 | model_match read a noisy trajectory | the settling run's REF as the main run's PWL with a breakpoint comb about each REF edge and chgtol 1e-16 (the scatter came from 50 ps steps across the edges); the comparison's final value is the balance before the step, for both trajectories | project row settle_scatter (loop.settle_scatter_ps <= 1 ps) | fixed: settle_scatter 0.004 / 0.021 / 0.002 ps at tt / ss / ff (CI run G) |
 | 8 | The divider's slowest corner is cold, and no row looked there | the path found by probing at ss, -40 C, 2.8 GHz, wire loads x2: flop L1's second-stage node FY reached only 0.75 V by the next edge and L1B stopped at 0.58 V, so OUT never rose; L1's stage-2 precharge 0.6u -> 1.2u and its evaluate pair 1.0u -> 2.0u (spice/divider.spice); keelo_meas div reads OUT's edges at VDD/2 with hysteresis, so a flat OUT counts as wrong (runs/div-cold.md) | divider_margin at ss, -40 and 125 C (2.8 GHz, wlf 2); project row divider_count_cold (ss, -40 C, 2.3 GHz); the before netlist fails both | fixed before layout: 0 wrong words in every run of runs/div-cold.md (ss -40 / 125 C at 2.8 GHz, wlf 2; ss -40 C at 2.3 GHz; tt, ss, ff at 2.3 GHz); the layout issue carries both rows |
