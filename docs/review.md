@@ -53,7 +53,7 @@ faults are the next issue's ("Calibration that fails safe"). Figures name their 
 | S | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
 | 1 | The pump's charge per cycle had a memory of 110 to 180 ns | the slow node found by holding candidates in a pump step deck: VDUM, through the dummy follower A1 (holding it took the drift 0.170 to 0.0043 fC and the late charge 8.2 to 0.1 % at ss, 0.30 V, T = 0); A1 rebuilt (384 uA output on a 4u/0.5u sink, tails x4, Cc 3 pF) and A2's Cc 4 to 1 pF; then the late charge left at ss, 0.30 V, T = 15 (3.93 %) traced to the sinks in triode there (their gate-drain capacitance on ND turned VDUM's error into charge): sinks, sources and tails at four times W/L in the same area, A1's first-stage diodes 16u/1u, its output sink re-centred (spice/cp.spice; runs/pump-step.md, runs/cp-spe2.md); the comparison bisected: with the pump's switches as ideal current pulses the settling run matched the model within 5.1 % at tt (runs/model-match.md) | `pumpstep` bench (bench/pumpstep.sp), six points a corner: project rows pump_lag (<= 2 %) and pump_drift (<= 0.03 fC); model_match through the loop bench | fixed for the pump: pump_lag and pump_drift met at every point and corner (CI run H: lag 0.68 / 1.18 / 0.29 %, drift 0.0021 / 0.0089 / 0.0049 fC at tt / ss / ff; run G on the S-1 pump 1.50 / 3.93 / 0.46 %); model_match met at every corner in CI run I (5.7 / 11.3 / 5.8 %) with the PMOS current devices back at l = 4u (f1 in run H: 22.1 % at ss; runs/model-match.md sections 7 and 8); pump_lag in run I 0.96 / 1.74 / 0.38 % |
-| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt for CI: one ngspice session a sample, one transient a point from its own operating point, paused at window bounds to move FB: the secant's two points on the balance's side of zero offset (the charge curve has a kink there), Newton steps at the answer until the last is under 1 ps, two cycles there agreeing within 0.5 ps; reltol 3e-4 with time points on the window bounds (reltol 1e-3 read the charge 1.5 to 1.9 ps off); 3.2 to 5.2 CPU-minutes a sample (runs/pfdcp-bench.md, sections 7 and 8) | `pfdcp` bench in signoff/keelo.toml, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | built and in CI (run I): spur met (-65.3 dBc at worst over 48 samples); spe (-25.4 to +32.1 ps at tt, -48.1 to +49.0 at ss) and spe_3sigma (-22.7 to +38.6 ps at tt, -29.2 to +61.9 at ss) unmet at tt and ss, met at ff: most of the spread is the steering switches' NMOS halves at mid-window (runs/spe-split.md), pending; run H's cost: 214 to 296 CPU-s a sample against 240 (pfdcp_cost, pending) |
+| 2 | The static phase error and spur rows had no figure in CI | the pfdcp bench rebuilt for CI: one ngspice session a sample, one transient a point from its own operating point, paused at window bounds to move FB: the secant's two points on the balance's side of zero offset (the charge curve has a kink there), Newton steps at the answer until the last is under 1 ps, two cycles there agreeing within 0.5 ps; reltol 3e-4 with time points on the window bounds (reltol 1e-3 read the charge 1.5 to 1.9 ps off); 3.2 to 5.2 CPU-minutes a sample (runs/pfdcp-bench.md, sections 7 and 8) | `pfdcp` bench in signoff/keelo.toml, rows spe, spe_3sigma, spur over 16 samples at tt, ss, ff | built and in CI (run I): spur met (-65.3 dBc at worst over 48 samples); spe (-25.4 to +32.1 ps at tt, -48.1 to +49.0 at ss) and spe_3sigma (-22.7 to +38.6 ps at tt, -29.2 to +61.9 at ss) unmet at tt and ss, met at ff: most of the spread is the steering switches' NMOS halves at mid-window (runs/spe-split.md), pending; run H's cost: 214 to 296 CPU-s a sample against 240; CI run K: 162 to 231 CPU-s a sample (means 182 / 187 / 200 at tt / ss / ff), every sample within 240, the pending row closed |
 | 3 | Loss of the reference is never detected | a watchdog in the fb domain, which runs as long as the oscillator does (rtl/keelo_ref_watch.sv): it counts fb edges between changes of a toggle from the clk domain and flags REF lost at N_QUIET = 16; locked falls and lol sets and stays set; with auto_recal the loop calibrates again when REF returns (rtl/README.md) | logic bench cases: REF lost for 20 us while locked, with and without auto_recal, and REF lost mid-calibration (10 checks each; runs/logic-s3-s4.md) | fixed: locked falls 81.5 ns after REF's last rising edge (limit 86 ns, N_QUIET + 5 fb periods at band 8, 0 V), lol set and held, relock with auto_recal; logic bench 241 checks, 0 failures (23:50 UTC, runs/model-settle.md section 6) |
 | 4 | The reach check accepted targets the window cannot reach | the reach factors set from the measured tuning curves at the worst corner: 95/64 at the top (ss, band 15) and 111/64 at the bottom (ff, band 15), in place of the plan's 1.8 on both sides; the trim window doubled to 4096 cycles (53 counts at tt) so that the counts resolve the 30 mV between VDD - 0.33 V and VDD - 0.30 V (rtl/README.md, "The reach factor") | logic bench cases at the range's two ends, band 0 at the top and band 15 at the bottom (elsewhere a neighbouring band covers the target): f(0, VDD - 0.33 V) and f(15, 0.33 V) lock, f(0, VDD - 0.30 V) x (1 + 1/2048) and f(15, 0.30 V) x (1 - 1/2048) give cal_fail (runs/logic-s3-s4.md, section 1) | fixed on the tt parameter file (the bench's); on the ff file (scratch) the case "band 0, f(VDD - 0.33 V) locks" gives cal_fail: the top factor is ss's, so at ff the check stops near VDD - 0.36 V, on the safe side (runs/model-settle.md section 6) |
 | 5 | The logic bench could not fail on the logic's waits | the model given the measured settling (bench/blockfit.py: the clamp through the filter's own law with its measured coupling, the oscillator's dead time and first-order settle after its enable and after a band switch, from a noise-started deck); cold starts whose answer lies below band 8, so that a short T_SETTLE picks the wrong band; recalibration checks (same band, KCOUNT +-1 of the cold start) | scratch copies of the logic with one wait shortened, recorded (runs/model-settle.md sections 4 and 6; not fault entries) | T_SETTLE: fixed, the bench fails a short wait: 8 ns fails 52 of 241 checks, 64 ns 5, the committed 128 ns none (it passes up to an oscillator start of 80 ns). T_CLAMP: **not shown**: 64 ns and 8 ns fail nothing on the tt file, because the clamp holds VCTRL within 2 mV 156 ns after a 0.15 V step while a trim count stands for 5.7 mV over 16.4 us; T_CLAMP stays 2.048 us on the clamp_settle row's source. The KCOUNT +-1 checks pass on the committed files but flip with the counts' phase (the unmodified logic fails them with the oscillator's start moved to 40, 60 or 80 ns): +-1 is tighter than two counts' resolution; left as the review asks, open |
