@@ -511,6 +511,14 @@ the run that showed them; runs/ holds the sweeps.
   but at ss, VDD - 0.30 V the swapped code 4 read 0.58 MHz between its windows (limit 0.5 MHz) and the run
   gave no value: a void run is no catch. Fix: those codes wait bit 3's 26 ns; fault 1 then reads -230.6 %
   at ss, and the clean figures are unchanged.
+- **The model bench does not repeat itself** (2026-12-24; runs/ci-cost.md, run K): the oscillator settle deck
+  starts the tank from noise through trnoise, which ngspice does not repeat from run to run, so two runs of
+  the same patched model bench (fault 2) read the trim's count at ss 55 and 56 and bandwidth 1.05 against
+  1.27 MHz at worst. Not fixed yet (signoff/pending, model_noise_repeat): a repeatable, seeded source.
+- **model_match missed at ss once the loop took the logic's trim** (runs/loop-one-script.md, section 1b):
+  with T = 5 (the logic's measured count) in place of the old bench's T = 4, the transistor loop's step at ss
+  dips twice to nearly equal depth, the model once, and the deepest point's time differs by 41.9 %. Not
+  fixed: no limit or trim eased; on signoff/pending for the model.
 - **Model bench, the pump deck by DC continuation:** the first sweeps fell back to gmin stepping 42 to 47
   times and cost more than separate .op runs. Cause: a trim bit ramped through mid-rail, or UP and DN
   swapped, at VCTRL = VDD/2 fails the continuation whatever the step. Fix: change bits only at VCTRL = 0 V
