@@ -24,7 +24,10 @@ OUTDIR/model_params.txt (plain text, '#' comments, one item a line):
                                                 lost cycles; 0: at once); the law's misfit is stated beside
     pfd_ton <s>  pfd_gain <1>  pfd_deadzone <s>
     div_delay <s>                               CLK (2 GHz) rise to OUT rise, P = 8
-    r1 <ohm>  c1 <F>  c2 <F>                    loop filter; c2: everything on VCTRL but C1
+    r1 <ohm>  c1 <F>  c2 <F>                    loop filter; c2: everything on VCTRL but C1 and the oscillator
+    osc_port <c_F> <share> <tau_s>              the running oscillator's VCTRL port (design review T-1): its
+                                                charge a volt c (beside c2 on VCTRL), and the frequency's lag
+                                                behind VCTRL, df = dV kvco (1 - share exp(-t / tau))
 
 The decks (each written to OUTDIR with its log):
   bias_op          the bias block, every output into its block's input diode, .op: the mirror gate PG.
@@ -52,9 +55,18 @@ The decks (each written to OUTDIR with its log):
                    tail gate at VDD): EN rises at 1 ns, the oscillator starts from the tank's thermal noise (a
                    white current of 4kT/Rp, no kick), band 8, then band 4 from 200 ns to 260 ns (2.5 ps
                    steps); the start, the settle and the lost cycles (Corner.osc_settle, settle_fit).
-  vctrl_ac         VCTRL with the real lpf, the pump (EN on, idle) and the vco (band 7; with coil, cmldiv2
-                   A and the bias), driven by a source at VDD/2; beside it a second lpf alone: AC at 1 kHz,
-                   1 MHz and 10 to 100 MHz (three AC runs).
+  vctrl_ac         VCTRL with the real lpf and the pump (EN on, idle), driven by a source at VDD/2; beside
+                   it a second lpf alone: AC at 1 kHz, 1 MHz and 10 to 100 MHz (three AC runs). The
+                   oscillator is not on VCTRL here: at its DC operating point it does not run, and its charge
+                   on VCTRL is the running port's (osc_port).
+  osc_port_b<BB>   bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points, on the band nearest
+                   8.0 GHz at VDD/2, from that point's state; VCTRL from a source, VDD/2 - 10 mV stepped to
+                   VDD/2 + 10 mV at 60 ns, run to 160 ns (2.5 ps steps, 79 CPU-s at tt): the frequency
+                   against time (16-cycle windows, the start's drift fitted before the step and taken off)
+                   and the charge through VCTRL's source (port_fit). A symmetric step: its frequency change
+                   is the curve's slope at VDD/2 to second order. Scratch runs at tt (runs/osc-port.md): a
+                   +5 mV step with a twin without it, 600 ns after the step, show no part slower than about
+                   40 ns in the frequency (flat within 0.3 % from 100 to 600 ns after the step).
 
 Each ngspice run's CPU time (its own, from wait4) is printed beside its wall time and summed in the
 parameter file's header; runs/ci-cost-model.md has the bench's cost before and after the cuts.
@@ -98,6 +110,12 @@ PUMP_SUB = 8                # DC steps from one pump state to the next
 # times the CPU and started the oscillator within 0.3 ns of it (tt; runs/model-settle.md).
 TANK_NOISE = (1.65e-6, 10e-12)
 NOISE_SEED = 1              # ngspice's seed where the corner's header sets none
+# The oscillator's VCTRL port (osc_port, design review T-1): VCTRL from a source, VDD/2 - PORT_DV / 2 until
+# PORT_T_STEP, then VDD/2 + PORT_DV / 2 (100 ps edge) until PORT_T_END; 16-cycle windows (2 ns).
+PORT_DV = 20e-3
+PORT_T_STEP = 60e-9
+PORT_T_END = 160e-9
+PORT_WIN = 16
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"
                       r"Transient op started|doAnalyses: iteration limit", re.M)
@@ -315,6 +333,42 @@ class Corner:
         self.run(name, body, ctl)
         data = read_columns(self.dir / "osc_settle.dat")
         return settle_fit([r[0] for r in data], [r[1] for r in data], t_en, t_sw, t_end)
+
+
+    # --- the oscillator's VCTRL port (design review T-1) ---------------------------------------------------
+
+    def osc_port(self, band, cm0, vt0, pg):
+        """The running oscillator's VCTRL port: bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points
+        (the tank's real load), band `band` started from its VDD/2 point's running common mode and tail node
+        (.ic, kick); VCTRL from a source at VDD/2 - PORT_DV / 2, stepped to VDD/2 + PORT_DV / 2 at PORT_T_STEP
+        (100 ps edge), run to PORT_T_END; 2.5 ps steps. The frequency against time (16-cycle windows) and the
+        charge through VCTRL's source (port_fit) give the port's capacitance, its conductance and the lag of
+        the frequency behind VCTRL. A step symmetric about VDD/2: its frequency change over PORT_DV is the
+        curve's slope at VDD/2 to second order."""
+        name = f"osc_port_b{band:02d}"
+        vdd = self.vdd
+        v0, v1 = vdd / 2 - PORT_DV / 2, vdd / 2 + PORT_DV / 2
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+            f"vctl vctrl 0 pwl(0 {v0:.6f} {PORT_T_STEP:.4e} {v0:.6f} {PORT_T_STEP + 100e-12:.4e} {v1:.6f})",
+            *(f"vb{i} b{i} 0 {b * vdd}" for i, b in enumerate(bits(band))),
+            *self.bias_held({"ibvco", "ibda"}, pg),
+            "xvco outp outn vctrl b0 b1 b2 b3 ibvco en vdd 0 vco",
+            "xcoil outp outn 0 coil",
+            "* the tank's only load: the first CML divide-by-two (AC-coupled inside the cell)",
+            "xdiva outp outn qp qn ibda vdd 0 cmldiv2",
+            f"ik outp outn {KICK}",
+            f".ic v(outp)={cm0:.6f} v(outn)={cm0:.6f} v(xvco.t)={vt0:.6f}",
+            ".options method=trap",
+        ])
+        ctl = "\n".join([OPTRAN, "set wr_singlescale", "set wr_vecnames",
+                         f"tran 2.5p {PORT_T_END:.4e} 0 2.5p", "let vd = v(outp) - v(outn)",
+                         f"wrdata {name}.dat vd i(vctl)"])
+        self.run(name, body, ctl)
+        data = read_columns(self.dir / f"{name}.dat")
+        res = port_fit([r[0] for r in data], [r[1] for r in data], [r[2] for r in data], PORT_T_STEP, PORT_T_END, PORT_DV)
+        res["band"] = band
+        return res
 
     # --- pump ------------------------------------------------------------------------------------------
 
@@ -767,6 +821,105 @@ def settle_fit(tt, vv, t_en, t_sw, t_end):
             "n": len(cr)}
 
 
+def fit_exp_offset(pts, t0, lo=0.5e-9, hi=1e-6):
+    """Least-squares fit of y(t) = c0 + c1 exp(-(t - t0) / tau) to pts [(t, y)]: tau by golden section on lo to
+    hi (log scale), c0 and c1 in closed form for each tau; returns c0, c1, tau and the rms misfit."""
+    def solve(tau):
+        w = [math.exp(-(t - t0) / tau) for t, _ in pts]
+        n, sw, sww = len(pts), sum(w), sum(x * x for x in w)
+        sy, swy = sum(y for _, y in pts), sum(x * y for x, (_, y) in zip(w, pts))
+        det = n * sww - sw * sw
+        if abs(det) < 1e-30:
+            return sy / n, 0.0, sum((y - sy / n) ** 2 for _, y in pts)
+        c1 = (n * swy - sw * sy) / det
+        c0 = (sy - c1 * sw) / n
+        return c0, c1, sum((y - c0 - c1 * x) ** 2 for x, (_, y) in zip(w, pts))
+    a_, b_ = math.log(lo), math.log(hi)
+    g = (math.sqrt(5) - 1) / 2
+    a, b = b_ - g * (b_ - a_), a_ + g * (b_ - a_)
+    fa, fb = solve(math.exp(a))[2], solve(math.exp(b))[2]
+    for _ in range(60):
+        if fa < fb:
+            b_, b, fb = b, a, fa
+            a = b_ - g * (b_ - a_)
+            fa = solve(math.exp(a))[2]
+        else:
+            a_, a, fa = a, b, fb
+            b = a_ + g * (b_ - a_)
+            fb = solve(math.exp(b))[2]
+    tau = math.exp((a_ + b_) / 2)
+    c0, c1, cost = solve(tau)
+    return c0, c1, tau, math.sqrt(cost / len(pts))
+
+
+def port_fit(tt, vv, ii, ts, t_end, dv, n=PORT_WIN):
+    """osc_port's figures from its waveform (time, the tank's differential voltage, i(vctl)):
+      f0:     the frequency before the step, from the fit below at ts;
+      drift:  the frequency before the step (16-cycle windows from 20 ns to ts) fitted as f_inf + A
+              exp(-t / tau_d): the slow nodes still settling from the start; that law, carried on past ts,
+              is taken off the frequency after the step (drift_mhz: its change over the run after the step);
+      kvco, lag_share, lag_tau: the frequency change after the step, df(t) = dv kvco (1 - a exp(-(t - ts) /
+              tau)), least squares over every window that starts after ts (so the first takes the 100 ps
+              edge); 1 - a is the share that follows VCTRL at once; misfit: its rms and its worst window;
+      k_early, k_late: df / dv over the first 2 ns and over the last 20 ns (the gain right after the step
+              and the settled one);
+      c, g:   the port's charge a volt and its conductance: the charge into VCTRL through its source, Q(t),
+              its mean over whole cycles in the same windows; before the step a line through the last 20 ns
+              (the port's leakage), after it a line over 10 ns after the step to the end: c = -(step of the
+              line at ts) / dv, g = -(change of slope) / dv; c_fast = the same from the first window alone."""
+    cr = rising_crossings(tt, vv)
+    if len(cr) < 400 or cr[-1] < t_end - 2e-9:
+        raise RuntimeError(f"blockfit: osc_port: {len(cr)} rising crossings, the oscillator did not run to the end")
+    # the charge Q(t) through the source (i(vctl) flows into its + terminal: charge into VCTRL is -Q)
+    qq = [0.0]
+    for k in range(1, len(tt)):
+        qq.append(qq[-1] - 0.5 * (ii[k] + ii[k - 1]) * (tt[k] - tt[k - 1]))
+    wins = []
+    j = 0
+    for k in range(0, len(cr) - n, n):
+        a, b = cr[k], cr[k + n]
+        while tt[j + 1] <= a:
+            j += 1
+        s, jj = 0.0, j
+        while jj + 1 < len(tt) and tt[jj] < b:     # mean of Q over [a, b], trapezoid on the samples inside
+            t0, t1 = max(tt[jj], a), min(tt[jj + 1], b)
+            if t1 > t0:
+                q0 = qq[jj] + (qq[jj + 1] - qq[jj]) * (t0 - tt[jj]) / (tt[jj + 1] - tt[jj])
+                q1 = qq[jj] + (qq[jj + 1] - qq[jj]) * (t1 - tt[jj]) / (tt[jj + 1] - tt[jj])
+                s += 0.5 * (q0 + q1) * (t1 - t0)
+            jj += 1
+        wins.append(((a + b) / 2, n / (b - a), a, b, s / (b - a)))
+    pre = [w for w in wins if w[2] >= 20e-9 and w[3] <= ts]
+    post = [w for w in wins if w[2] >= ts]
+    if len(pre) < 8 or len(post) < 20:
+        raise RuntimeError("blockfit: osc_port: too few windows before or after the step")
+    fi, fa, taud, _ = fit_exp_offset([(w[0], w[1]) for w in pre], 20e-9, 2e-9, 1e-6)
+
+    def drift(t):
+        return fi + fa * math.exp(-(t - 20e-9) / taud)
+    f0 = drift(ts)
+    pts = [(w[0], w[1] - drift(w[0])) for w in post]
+    c0, c1, tau, rms = fit_exp_offset(pts, ts, 0.2e-9, 1e-6)
+    kvco = c0 / dv
+    share = -c1 / c0
+    worst = max(abs(y - c0 - c1 * math.exp(-(t - ts) / tau)) for t, y in pts)
+    late = [y for t, y in pts if t >= t_end - 20e-9]
+
+    def line(ws):
+        m = len(ws)
+        mt, mq = sum(w[0] for w in ws) / m, sum(w[4] for w in ws) / m
+        sl = sum((w[0] - mt) * (w[4] - mq) for w in ws) / sum((w[0] - mt) ** 2 for w in ws)
+        return mq - sl * mt, sl
+    qa, ia = line([w for w in pre if w[3] >= ts - 20e-9])
+    qb, ib = line([w for w in post if w[2] >= ts + 10e-9])
+    c = ((qb + ib * ts) - (qa + ia * ts)) / dv
+    g = (ib - ia) / dv
+    c_fast = (post[0][4] - (qa + ia * post[0][0])) / dv
+    return {"f0": f0, "kvco": kvco, "lag_share": share, "lag_tau": tau, "rms": rms / dv, "worst": worst / dv,
+            "k_early": pts[0][1] / dv, "k_late": sum(late) / len(late) / dv, "drift_mhz": (drift(t_end) - f0) / 1e6,
+            "tau_d": taud, "c": c, "g": g, "c_fast": c_fast, "i_leak": ia, "n_post": len(pts)}
+
+
 def clamp_couple(path, ts1, ts2, level, t_from=0.3e-6, t_to=1.5e-6):
     """The clamp's give after the switch 01 -> 00 of the clamp deck (its clamp.dat: time, VCTRL, C1's node):
     the buffer holds VCTRL while C1 follows through R1, and VCTRL stands off the level by a small part of
@@ -857,14 +1010,18 @@ class Pool:
         self.cv = threading.Condition()
 
     def add(self, name, fn, parent=None, prio=0):
+        """parent: one task's name, or a list of names (fn then gets a list of their results)."""
         self.tasks[name] = (parent, fn, prio)
+
+    def _parents(self, parent):
+        return parent if isinstance(parent, list) else ([] if parent is None else [parent])
 
     def _ready(self, running):
         best = None
         for name, (parent, fn, prio) in self.tasks.items():
             if name in self.done or name in running:
                 continue
-            if parent is not None and parent not in self.done:
+            if any(q not in self.done for q in self._parents(parent)):
                 continue
             if best is None or prio > self.tasks[best][2]:
                 best = name
@@ -889,7 +1046,10 @@ class Pool:
                         self.cv.wait()
                 parent, fn, _ = self.tasks[name]
                 try:
-                    res = fn(self.done.get(parent)) if parent else fn(None)
+                    if isinstance(parent, list):
+                        res = fn([self.done[q] for q in parent])
+                    else:
+                        res = fn(self.done.get(parent)) if parent else fn(None)
                 except Exception as exc:     # noqa: BLE001 (any failure stops the pool)
                     with self.cv:
                         if self.error is None:
@@ -990,6 +1150,27 @@ def osc_settle_lines(st, vctrl):
             f"osc_settle_sw {st['tau_sw']:.4e}"]
 
 
+def osc_port_lines(pt, vdd):
+    """The parameter file's lines for the oscillator's VCTRL port (Corner.osc_port, port_fit)."""
+    return ["# osc_port <c_F> <lag_share> <lag_tau_s>: the running oscillator's VCTRL port (osc_port deck: band "
+            f"{pt['band']}, the band nearest",
+            f"# 8.0 GHz at VDD/2, {pt['f0'] / 1e9:.5f} GHz; bias + vco + coil + cmldiv2 A; VCTRL from a source stepped "
+            f"{(vdd - PORT_DV) / 2:.3f} -> {(vdd + PORT_DV) / 2:.3f} V",
+            f"# at {PORT_T_STEP * 1e9:.0f} ns, run to {PORT_T_END * 1e9:.0f} ns). c: the charge into VCTRL a volt, "
+            f"{pt['c'] * 1e15:.1f} fF ({pt['c_fast'] * 1e15:.1f} fF in the",
+            f"# step's first 2 ns), beside c2 on VCTRL; the port's conductance {pt['g'] * 1e6:.3f} uS (leakage "
+            f"{pt['i_leak'] * 1e9:.2f} nA before the step: no share in",
+            "# the loop's dynamics). The frequency after the step: df = dV kvco (1 - a exp(-t / tau)), 16-cycle windows, "
+            "the start's",
+            f"# drift ({pt['drift_mhz'] * 1e3:+.1f} kHz over the run after the step, tau {pt['tau_d'] * 1e9:.0f} ns) "
+            f"taken off: kvco {pt['kvco'] / 1e6:.2f} MHz/V, {pt['k_early'] / 1e6:.2f} MHz/V over",
+            f"# the first 2 ns, {pt['k_late'] / 1e6:.2f} MHz/V over the last 20 ns; misfit rms {pt['rms'] / 1e6:.2f}, "
+            f"worst {pt['worst'] / 1e6:.2f} MHz/V. The model: f = f(band, w),",
+            "# w = vc - a (vc - x), dx/dt = (vc - x) / tau (model/loop.hpp); its Kvco stays the settled curve's",
+            f"osc_port {pt['c']:.5e} {pt['lag_share']:.5f} {pt['lag_tau']:.4e}",
+            f"# osc_port_kvco {pt['kvco']:.6e}   (the deck's own slope at VDD/2, Hz/V: for the record, not read by the model)"]
+
+
 def extract(outdir, header, netlist, vdd, jobs=3):
     """Run the block decks at the corner given by header (models, temperature, .param vdd), netlist (every
     cell) and vdd; write outdir/model_params.txt; return its Path. RuntimeError on any failure."""
@@ -1035,7 +1216,15 @@ def extract(outdir, header, netlist, vdd, jobs=3):
     pool.add("pump", lambda _: c.pump(pump_pts), prio=10 * depth[("b07", "mid")] - 2)
     pool.add("div", lambda _: c.div(), prio=50)
     pool.add("clamp", lambda _: c.clamp(), prio=45)
-    pool.add("ac", lambda _: c.vctrl_ac(), prio=40)
+    # VCTRL's capacitance beside C1 with the filter and the pump (no oscillator: its share is the running
+    # port's, osc_port below; the AC's oscillator sat at its DC operating point, not running)
+    pool.add("ac", lambda _: c.vctrl_ac(with_vco=False), prio=40)
+
+    # the oscillator's VCTRL port (T-1), on the band nearest 8.0 GHz at VDD/2, from that point's state
+    def port(mids):
+        near = min((r for r in mids if "bad" not in r), key=lambda r: abs(r["f"] - 8.0e9))
+        return c.osc_port(near["band"], near["cm"], near["vt"], near["pg"])
+    pool.add("osc_port", port, parent=[("osc", f"b{b:02d}", "mid") for b in range(16)], prio=30)
     # the oscillator's start and settle after its enable and a band switch (S-5): one 260 ns run (about 2
     # minutes of CPU at tt, the longest single run: it starts beside the first oscillator point), bias PG held
     pool.add("osc_settle", lambda prev: c.osc_settle(prev["pg"], mid), parent="bias",
@@ -1086,12 +1275,13 @@ def extract(outdir, header, netlist, vdd, jobs=3):
               " ".join(f"{k:+d}:{pf['wdiff'][k] * 1e12:.2f}" for k in sorted(pf['wdiff'])),
               "# div_delay: CLK 2 GHz (40 ps edges) 50 % rise to OUT 50 % rise, P = 8, 5 fF on OUT, mean of 6 edges",
               f"div_delay {dv['delay']:.4e}",
-              "# filter: AC on a second lpf alone (C1 + C2 from 1 kHz, R1 from 1 MHz); c2 from VCTRL with lpf, pump",
-              "# (EN on, idle, T = 4) and vco (band 7, with coil and cmldiv2 A) at VDD/2, less the R1-C1 branch,",
+              "# filter: AC on a second lpf alone (C1 + C2 from 1 kHz, R1 from 1 MHz); c2 from VCTRL with lpf and pump",
+              "# (EN on, idle, T = 4) at VDD/2, no oscillator (its charge is osc_port's), less the R1-C1 branch,",
               "# mean over " + ", ".join(f"{f / 1e6:.0f}" for f in ac["freqs"]) + " MHz: " +
               ", ".join(f"{x * 1e15:.1f}" for x in ac["c2_each"]) + f" fF (the lpf's own share "
               f"{ac['c2_lpf'] * 1e15:.1f} fF)",
-              f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}"]
+              f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}",
+              *osc_port_lines(done["osc_port"], vdd)]
     path = Path(outdir) / "model_params.txt"
     path.write_text("\n".join(lines) + "\n")
     print(f"blockfit: parameters in {path} after {time.time() - t_start:.0f} s", flush=True)
@@ -1114,6 +1304,8 @@ def read_params(path):
             out["clamp"][int(tok[1])] = float(tok[2])
         elif tok[0] == "osc_settle_en" and len(tok) == 3:
             out[tok[0]] = (float(tok[1]), float(tok[2]))
+        elif tok[0] == "osc_port" and len(tok) == 4:
+            out[tok[0]] = (float(tok[1]), float(tok[2]), float(tok[3]))
         elif len(tok) == 2:
             out[tok[0]] = float(tok[1])
         else:
@@ -1157,6 +1349,11 @@ def figures(path):
     fig["r1_kohm"] = p["r1"] / 1e3
     fig["c1_pf"] = p["c1"] * 1e12
     fig["c2_pf"] = p["c2"] * 1e12
+    c, share, tau = p["osc_port"]
+    fig["osc_port_c_pf"] = c * 1e12
+    fig["osc_port_fast_share"] = 1 - share
+    fig["osc_port_lag_ns"] = tau * 1e9
+    fig["c_vctrl_pf"] = (p["c2"] + c) * 1e12
     return fig
 
 

@@ -35,15 +35,17 @@ the first landing, L-3).
              C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
              and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
-             dividers behavioural and fitted at this corner (locking at the preset); a 200 ps phase step on
+             dividers behavioural and fitted at this corner (locking at the preset), the oscillator with the
+             real one's VCTRL port (extract's osc_port: a capacitor on VCTRL and the frequency's lag); a 200 ps phase step on
              REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
              balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
              settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
-  model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1 and
-             C1 of model_cal's extract() (measured once), C2 from VCTRL with the pump and no oscillator
-             (one AC deck), the oscillator as the settling run's fitted curve; keelo_model --locked from
+  model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1, C1,
+             C2 and the oscillator's VCTRL port (its charge and the frequency's lag behind VCTRL, which the
+             settling run's behavioural oscillator has too) of model_cal's extract() (measured once), the
+             oscillator as the settling run's fitted curve; keelo_model --locked from
              the settling run's band, trim and VCTRL takes the same 200 ps step, and model_err_pct is the
              worst relative difference of peak undershoot, its time and the time to stay within 5 % of the
              step about the final value (the balance before the step).
@@ -550,6 +552,7 @@ def settle(band, trim, fit, vset, shift, fb_rise):
             comb.append(f"{t + o * 1e-12:.6e} {level}")
     k_fb = fb_rise * 3.14159265 * FREF / 1.0986
     t0 = S_END - NCYC / FREF
+    port_lines, w = osc_port(vset)     # the oscillator's VCTRL port (T-1): its charge and its lag
     lines = controls(band, trim, 1e-12)
     lines += [
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
@@ -558,7 +561,8 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 pumpen clamp csel0 csel1 vdd 0 cp",
         "xlpf vctrl 0 lpf",
         "* behavioural oscillator and dividers, fitted at this corner",
-        f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
+        *port_lines,
+        f"bph 0 phex i = ({a:.6e}*{w}*{w}+{b:.6e}*{w}+{c:.6e})/{NDIV} - {FREF:.6e}",
         "cph phex 0 1",
         f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k_fb:.4f}))",
         ref_source(ref_edges),
@@ -598,6 +602,26 @@ def settle(band, trim, fit, vset, shift, fb_rise):
     return figures["spe_ps"] * 1e-12, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
 
 
+# The settling run's behavioural oscillator gets the real one's VCTRL port (design review T-1; blockfit's
+# osc_port deck, item osc_port <c> <share> <tau> of model_cal's extract): its charge on VCTRL, a capacitor
+# beside the filter, and the frequency's lag behind VCTRL, f = f(w) with w = vc - a (vc - x), x following vc
+# through an RC of time constant tau (buffered by a B source, so it loads nothing): the model's law
+# (model/loop.hpp).
+def osc_port(vset):
+    """The port's lines for the settling run, and the expression of w, the varactors' control."""
+    port = blockfit.read_params(BLOCKS["params"]).get("osc_port") if "params" in BLOCKS else None
+    if port is None:
+        fail("settle: model_cal's block figures hold no osc_port item (the oscillator's VCTRL port)")
+    c, share, tau = port
+    print(f"settle_osc_port_c_pf = {c * 1e12:.4f}")
+    print(f"settle_osc_lag_share = {share:.4f}")
+    print(f"settle_osc_lag_ns = {tau * 1e9:.3f}")
+    lines = ["* the oscillator's VCTRL port: its charge, and the lagged control x (a B-source buffer into 1 kohm, C)",
+             f"coport vctrl 0 {c:.5e}",
+             "boxin oxin 0 v = v(vctrl)", "roxl oxin oxlag 1k", f"coxl oxlag 0 {max(tau, 1e-15) / 1e3:.5e}",
+             f".ic v(oxlag)={vset:.5f}"]
+    return lines, f"(v(vctrl)-{share:.6e}*(v(vctrl)-v(oxlag)))"
+
 def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
     """settle_scatter_ps: the settling run's cycle-to-cycle scatter in lock (design review, S-7). Of the last
     ncyc + 2 REF edges before the step, the ncyc inner ones: the largest deviation of a cycle's REF - FB
@@ -614,38 +638,36 @@ def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
 def model_compare(band, trim, fit, shift, vset):
     """The loop model against the settling run (DR-8, row model_match): the same band, trim, VCTRL and
     200 ps step. The parameter file is model_cal's, carried through line by line (every item the extract
-    wrote, whatever keelo_model reads, is kept) but for two items: the oscillator (every osc line) becomes
-    the settling run's own fitted curve on the one band, and C2 becomes VCTRL's capacitance beside C1 with
-    the pump on VCTRL and no oscillator, as in the settling run (whose oscillator is behavioural):
-    extract() measures it with the oscillator on VCTRL, so one AC deck here (bench/blockfit.py's vctrl_ac
-    without the oscillator) gives it. The pump (every code at VMID, codes 0, 4 and 15 over VCTRL,
-    interpolated in the code by the model as in the model bench), the PFD, the divider, R1 and C1 are thus
-    the figures of this run's one extract(), measured once."""
+    wrote, whatever keelo_model reads, is kept) but for the oscillator: every osc line becomes the settling
+    run's own fitted curve on the one band. C2 (the filter and the pump on VCTRL) and the oscillator's VCTRL
+    port (osc_port: its charge beside C2 and the frequency's lag behind VCTRL, blockfit's osc_port deck) are
+    carried through as the extract measured them, and the settling run's behavioural oscillator has the same
+    port (osc_port above): both sides and the bandwidth and peaking rows see one filter (design review T-1).
+    The pump (every code at VMID, codes 0, 4 and 15 over VCTRL, interpolated in the code by the model as in
+    the model bench), the PFD, the divider, R1, C1, C2 and the port are thus the figures of this run's one
+    extract(), measured once."""
     if "params" not in BLOCKS:
         fail("model: model_compare needs the block figures of model_cal() (calibrate() first)")
     build_model()
     blocks = blockfit.read_params(BLOCKS["params"])
-    try:
-        ac = blockfit.Corner(DIR / "model_novco", HEADER, NETLIST, VDD).vctrl_ac(with_vco=False)
-    except RuntimeError as e:
-        fail(f"model: {e}")
-    print(f"model_c2_with_osc_pf = {blocks['c2'] * 1e12:.4f}")
+    if "osc_port" not in blocks:
+        fail(f"model: {BLOCKS['params']} holds no osc_port item (the oscillator's VCTRL port)")
+    c_port, share, tau = blocks["osc_port"]
     a, b, c0 = fit
     lines = ["# Keelo loop model parameters for the loop bench's comparison (bench/loop.py, model_compare):",
              f"# model_cal's extract() ({BLOCKS['params']}) carried through, but for its osc lines (here the",
              "# settling run's behavioural curve on one band: the parabola through three settled points, shifted",
-             "# by the whole PLL's offset) and c2 (here from VCTRL with the pump and no oscillator)."]
+             "# by the whole PLL's offset); c2 and osc_port (the oscillator's VCTRL port) as measured."]
     replaced = 0
     for line in BLOCKS["params"].read_text().splitlines():
         key = (line.split("#")[0].split() or [""])[0]
-        if key in ("osc", "c2"):
+        if key == "osc":
             lines.append("# replaced: " + line)
             replaced += 1
             continue
         lines.append(line)
     if not replaced:
-        fail(f"model: {BLOCKS['params']} has no osc or c2 line to replace")
-    lines.append(f"c2 {ac['c2']:.5e}")
+        fail(f"model: {BLOCKS['params']} has no osc line to replace")
     for k in range(1, 12):
         v = 0.1 * k
         lines.append(f"osc {band} {v:.4f} {a * v * v + b * v + c0 + shift:.6e} 0")
@@ -670,7 +692,11 @@ def model_compare(band, trim, fit, shift, vset):
         if k in ("icp_ua", "kvco_mhz_per_v"):
             name = "model_" + k
         print(f"{name} = {got[k]:.6g}")
-    print(f"model_c2_pf = {ac['c2'] * 1e12:.4f}")
+    print(f"model_c2_pf = {blocks['c2'] * 1e12:.4f}")
+    print(f"model_osc_port_c_pf = {c_port * 1e12:.4f}")
+    print(f"model_c_vctrl_pf = {(blocks['c2'] + c_port) * 1e12:.4f}")
+    print(f"model_osc_lag_share = {share:.4f}")
+    print(f"model_osc_lag_ns = {tau * 1e9:.3f}")
     print(f"model_err_pct = {got['model_err_pct']:.4g}")
     print("note: model_err_pct: keelo_model --locked against the settling run (run 1), the same 200 ps step")
 

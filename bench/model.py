@@ -5,7 +5,7 @@
    writes the model's parameters to $SIGNOFF_DIR/model_params.txt (oscillator points per band, pump
    currents per trim code and over VCTRL, clamp levels, time constant and give, the oscillator's start and
    settle after its enable and a band switch, PFD on-time and dead zone, divider delay, the loop filter at
-   this corner).
+   this corner, the oscillator's VCTRL port: its charge beside C2 and the frequency's lag behind VCTRL).
 2. model/build/keelo_model (C++, around the Verilated keelo_ctrl) runs from reset on those parameters at
    three targets, 7.8, 8.0 and 8.2 GHz (REF = target / 32, P = 8): the logic's calibration, lock, a
    50 ps phase step, and a band change that rails VCTRL and the change back.
@@ -73,6 +73,10 @@ def main():
     params = blockfit.extract(outdir=out, header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
                               vdd=float(env("SIGNOFF_VDD")), jobs=2)   # 2 ngspice runs at once: signoff runs the corners side by side
     print(f"model: parameters in {params}", flush=True)
+    # the oscillator's VCTRL port (design review T-1; blockfit's osc_port deck), as the model takes it
+    figs = blockfit.figures(params)
+    for k in ("osc_port_c_pf", "osc_port_fast_share", "osc_port_lag_ns", "c2_pf", "c_vctrl_pf"):
+        print(f"{k} = {figs[k]:.6g}")
     res = {tag: run_model(params, tag, f, out) for tag, f in TARGETS}
     for tag, figs in res.items():
         for k in FIGS:

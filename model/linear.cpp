@@ -13,7 +13,8 @@ cd LinearLoop::open(double f) const {
     const cd z = (1.0 + s * r1 * c1) / (s * ct * (1.0 + s * r1 * c1 * c2 / ct));
     const double td = 0.5 / fref;
     const cd lag = lag_frac != 0 ? (1.0 - lag_frac) + lag_frac / (1.0 + s * lag_tau) : cd(1.0);
-    return icp * lag * z * kvco / (n * s) * std::exp(-s * td);
+    const cd osc = osc_lag_frac != 0 ? (1.0 - osc_lag_frac) + osc_lag_frac / (1.0 + s * osc_lag_tau) : cd(1.0);
+    return icp * lag * z * kvco * osc / (n * s) * std::exp(-s * td);
 }
 
 cd LinearLoop::closed(double f) const {

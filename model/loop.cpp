@@ -13,7 +13,7 @@ double Loop::current() const {
     return i;
 }
 
-double Loop::freq() const { return osc_running() ? P.f_osc(ctl.band, s.vc) + s.ferr : 0.0; }
+double Loop::freq() const { return osc_running() ? P.f_osc(ctl.band, w()) + s.ferr : 0.0; }
 
 void Loop::set_controls(const Controls& c) {
     const bool was_on = osc_on();
@@ -28,7 +28,7 @@ void Loop::set_controls(const Controls& c) {
         s.ftau = P.osc_tau_en;
     } else if (ctl.band != old_band) {
         // a band switch: the frequency is continuous
-        s.ferr += P.f_osc(old_band, s.vc) - P.f_osc(ctl.band, s.vc);
+        s.ferr += P.f_osc(old_band, w()) - P.f_osc(ctl.band, w());
         s.ftau = P.osc_tau_sw;
     }
     if (s.ftau <= 0) s.ferr = 0;
@@ -44,7 +44,8 @@ AnalogState Loop::after(double h) const {
     AnalogState n = s;
     n.t = s.t + h;
     if (h <= 0) return n;
-    double int_vc;   // integral of vc over the step
+    // vc over the step: vc(t) = A + B t + D exp(-t / tf), from the clamp's law or the filter's
+    double A, B, D, tf;
     // the pump's lagged part: l -> a i with tau_lag; its mean over the step
     const double a = P.pump_lag_frac, i_sw = clamp_on() ? 0.0 : current();
     double i_lag_mean = 0;
@@ -56,34 +57,50 @@ AnalogState Loop::after(double h) const {
     if (clamp_on()) {
         const double lv = P.clamp_level[std::clamp(ctl.csel == 3 ? 0 : ctl.csel, 0, 2)];
         const double tgt = lv + P.clamp_couple * (lv - s.v1);
-        const double tc = P.clamp_tau, e = std::exp(-h / tc);
+        A = tgt, B = 0, D = s.vc - tgt, tf = P.clamp_tau;
+        const double e = std::exp(-h / tf);
         n.vc = tgt + (s.vc - tgt) * e;
-        int_vc = tgt * h + (s.vc - tgt) * tc * (1 - e);
-        const double vmean = int_vc / h, e1 = std::exp(-h / (P.r1 * P.c1));
+        const double vmean = (tgt * h + (s.vc - tgt) * tf * (1 - e)) / h, e1 = std::exp(-h / (P.r1 * P.c1));
         n.v1 = vmean + (s.v1 - vmean) * e1;
     } else {
-        const double C1 = P.c1, C2 = P.c2, Ct = C1 + C2;
+        const double C1 = P.c1, C2 = P.c_vctrl(), Ct = C1 + C2;
         const double I = (1 - a) * i_sw + i_lag_mean;
         const double tau = P.r1 * C1 * C2 / Ct, e = std::exp(-h / tau);
         const double q0 = C1 * s.v1 + C2 * s.vc, d0 = s.vc - s.v1, dinf = I * tau / C2;
         const double d = dinf + (d0 - dinf) * e;
         n.vc = (q0 + I * h + C1 * d) / Ct;
         n.v1 = n.vc - d;
-        int_vc = (q0 * h + I * h * h / 2 + C1 * (dinf * h + (d0 - dinf) * tau * (1 - e))) / Ct;
+        A = (q0 + C1 * dinf) / Ct, B = I / Ct, D = C1 * (d0 - dinf) / Ct, tf = tau;
+    }
+    const double ef = std::exp(-h / tf);
+    const double int_vc = A * h + B * h * h / 2 + D * tf * (1 - ef);   // integral of vc over the step
+    // the oscillator's lagged control: dx/dt = (vc - x) / tx with vc = A + B t + D exp(-t / tf), so
+    // x(t) = A + B (t - tx) + K exp(-t / tf) + (x0 - A + B tx - K) exp(-t / tx), K = D tf / (tf - tx)
+    const double al = P.osc_lag_frac;
+    double int_w = int_vc;   // integral of w = vc - al (vc - x)
+    if (al != 0) {
+        double tx = P.osc_lag_tau;
+        if (std::fabs(tf - tx) < 1e-6 * tx) tx *= 1 + 1e-5;   // equal time constants: K's pole, stepped round
+        const double ex = std::exp(-h / tx), K = D * tf / (tf - tx), r = s.vx - A + B * tx - K;
+        n.vx = A + B * (h - tx) + K * ef + r * ex;
+        const double int_x = A * h + B * (h * h / 2 - tx * h) + K * tf * (1 - ef) + r * tx * (1 - ex);
+        int_w = int_vc - al * (int_vc - int_x);
+    } else {
+        n.vx = n.vc;
     }
     // the pump cannot drive VCTRL past its rails (its measured current falls to nothing there)
     n.vc = std::clamp(n.vc, 0.0, P.vdd);
     n.v1 = std::clamp(n.v1, 0.0, P.vdd);
     // the oscillator: no cycle before its start (a step never crosses t_on: step_len)
     if (osc_running()) {
-        const double f0 = P.f_osc(ctl.band, s.vc), k = P.kvco(ctl.band, s.vc);
+        const double w0 = w(), f0 = P.f_osc(ctl.band, w0), k = P.kvco(ctl.band, w0);
         double int_e = 0;
         if (s.ferr != 0 && s.ftau > 0) {
             const double ee = std::exp(-h / s.ftau);
             int_e = s.ferr * s.ftau * (1 - ee);
             n.ferr = s.ferr * ee;
         }
-        n.phase = s.phase + f0 * h + k * (int_vc - s.vc * h) + int_e;
+        n.phase = s.phase + f0 * h + k * (int_w - w0 * h) + int_e;
     }
     return n;
 }

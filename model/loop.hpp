@@ -8,8 +8,12 @@
 // the measured clamp_tau (g = clamp_couple, the buffer's measured give under C1's remaining step), and
 // C1 follows VCTRL through R1 (the filter's own law, dv1/dt = (vc - v1) / (R1 C1), with vc's mean over
 // the step).
-// Oscillator: the phase (in cycles) grows as the integral of f(vc) + e; over a step f is taken linear about
-// the step's start, f(vc0) + K (vc - vc0), K = df/dV there, and the integral of vc is closed form. e is
+// Oscillator: the phase (in cycles) grows as the integral of f(w) + e. w is VCTRL as the varactors see it
+// (the oscillator's port, osc_port): w = vc - a (vc - x), where x follows vc with the lag's time constant,
+// dx/dt = (vc - x) / tau (a = osc_lag_frac, tau = osc_lag_tau; a = 0: w = vc). Within a step vc is
+// A + B t + D exp(-t / tau_f) (the filter's law, or the clamp's), so x and the integrals of vc and x are
+// closed form. Over a step f is taken linear about the step's start, f(w0) + K (w - w0), K = df/dV there.
+// The port's charge sits on VCTRL beside C2 (osc_port_c: the filter sees C2 + osc_port_c). e is
 // the oscillator's settle (first order with a dead time): after an enable no cycle until t_on = enable +
 // osc_start, then e starts at osc_df_en and decays with osc_tau_en; at a band switch e takes the old
 // band's frequency less the new one's (the frequency is continuous) and decays with osc_tau_sw.
@@ -35,6 +39,7 @@ struct AnalogState {
     double v1 = 0;      // C1's voltage, V
     double phase = 0;   // oscillator cycles since the start
     double ilag = 0;    // the pump's lagged current into VCTRL, A
+    double vx = 0;      // the oscillator's lagged control x (osc_port), V; equal to vc when settled
     double ferr = 0;    // the oscillator's frequency less f(band, vc) while it settles, Hz
     double ftau = 0;    // its time constant, s
     double t_on = 0;    // the oscillator's start after its enable: no cycle before, s
@@ -50,6 +55,8 @@ class Loop {
     double h_max = 0.25e-9;        // longest closed-form step: the pump current and K are re-taken each step
 
     double current() const;        // steered by the pump's switches now, A (before its lag)
+    double w() const { return s.vc - P.osc_lag_frac * (s.vc - s.vx); }   // VCTRL as the varactors see it, V
+    void hold(double v) { s.vc = s.v1 = s.vx = v; }                      // VCTRL, C1 and x settled at v
     double freq() const;           // oscillator now, Hz (0 when it is off or not yet started)
     bool osc_running() const { return osc_on() && s.t >= s.t_on - 1e-18; }
     bool osc_on() const { return ctl.vco_en && !ctl.pd; }

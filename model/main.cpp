@@ -166,7 +166,8 @@ int main(int argc, char** argv) {
 
         // 2. the linearised loop at the calibrated point
         LinearLoop lin{0.5 * (prm.i_up(trim, vlock) + prm.i_dn(trim, vlock)), prm.kvco(band, vlock), prm.r1,
-                       prm.c1, prm.c2, 4.0 * pword, fref, prm.pump_lag_frac, prm.pump_lag_tau};
+                       prm.c1, prm.c_vctrl(), 4.0 * pword, fref, prm.pump_lag_frac, prm.pump_lag_tau,
+                       prm.osc_lag_frac, prm.osc_lag_tau};
         print("icp_ua", lin.icp * 1e6);
         print("kvco_mhz_per_v", lin.kvco * 1e-6);
         print("fc_mhz", lin.unity_gain() * 1e-6);

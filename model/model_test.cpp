@@ -124,6 +124,66 @@ int main() {
         CHECK(near(std::abs(a.open(1e4)), std::abs(b.open(1e4)), 1e-4), "pump lag: the loop gain far below 1 / tau_lag is unchanged");
         CHECK(b.phase_margin_deg() < a.phase_margin_deg(), "pump lag: the lag takes phase margin");
     }
+    // The oscillator's VCTRL port (osc_port c a tau): the port's charge sits beside C2, and the frequency
+    // follows w = vc - a (vc - x), dx/dt = (vc - x) / tau. A 3 ns UP pulse, then 47 ns: VCTRL, C1, x and the
+    // oscillator's phase against a fine explicit integration of the same equations (f from the LC law at w).
+    {
+        Params pp = p;
+        pp.osc_port_c = 0.2e-12;
+        pp.osc_lag_frac = 0.3;
+        pp.osc_lag_tau = 10e-9;
+        auto run = [&](const Params& q, double& ph, double& vx) {
+            Loop lp(q);
+            start_up_pulse(lp);
+            lp.hold(0.6);
+            lp.ctl.vco_en = true;
+            lp.ctl.band = 7;
+            lp.advance(3e-9);
+            lp.up = false;
+            lp.advance(50e-9);
+            ph = lp.s.phase;
+            vx = lp.s.vx;
+            return lp.s;
+        };
+        double ph_m, vx_m, ph_0, vx_0;
+        AnalogState sm = run(pp, ph_m, vx_m);
+        Params p0 = pp;
+        p0.osc_lag_frac = 0;
+        run(p0, ph_0, vx_0);
+        double vc = 0.6, v1 = 0.6, x = 0.6, ph = 0, ph_nolag = 0, dt = 1e-15;
+        const double C2 = p.c2 + 0.2e-12;
+        for (double t = 0; t < 50e-9 - dt / 2; t += dt) {
+            double i = t < 3e-9 ? p.i_up(5, vc) : 0.0, ir = (vc - v1) / p.r1;
+            const double w = vc - 0.3 * (vc - x);
+            ph += dt * p.f_osc(7, w);
+            ph_nolag += dt * p.f_osc(7, vc);
+            vc += dt * (i - ir) / C2;
+            v1 += dt * ir / p.c1;
+            x += dt * (vc - x) / 10e-9;
+        }
+        CHECK(near(sm.vc, vc, 1e-5) && near(sm.v1, v1, 1e-5), "oscillator port: VCTRL and C1 with the port's charge beside C2 match the integrated ODE");
+        CHECK(near(vx_m, x, 1e-5), "oscillator port: the lagged control x matches the integrated ODE");
+        CHECK(near(p.c1 * (sm.v1 - 0.6) + C2 * (sm.vc - 0.6), 52e-6 * 3e-9, 1e-6), "oscillator port: the pulse's charge is shared by C1, C2 and the port");
+        // the lag's effect on the phase: tiny against the phase itself, so compared as the difference
+        CHECK(ph_m - ph_0 < -1e-3 && near(ph_m - ph_0, ph - ph_nolag, 2e-3),
+              "oscillator port: the phase the lag costs (the frequency behind VCTRL) matches the integrated ODE");
+        Loop lp(pp);
+        lp.ctl.pd = false;
+        lp.ctl.vco_en = true;
+        lp.ctl.clamp = false;
+        lp.ctl.band = 7;
+        lp.hold(0.62);
+        CHECK(near(lp.freq(), p.f_osc(7, 0.62), 1e-12), "oscillator port: settled (x = VCTRL), f is the settled curve's");
+        lp.s.vc = 0.63;   // a step of VCTRL: at once only the share 1 - a of it reaches the frequency
+        CHECK(near(lp.freq() - p.f_osc(7, 0.62), p.f_osc(7, 0.62 + 0.7 * 0.01) - p.f_osc(7, 0.62), 1e-12),
+              "oscillator port: right after a VCTRL step the frequency has moved by the immediate share");
+        LinearLoop a{52e-6, 350e6, 26e3, 16e-12, 0.5e-12, 32, 250e6}, b = a;
+        b.osc_lag_frac = 0.3;
+        b.osc_lag_tau = 10e-9;
+        CHECK(near(std::abs(a.open(1e4)), std::abs(b.open(1e4)), 1e-4), "oscillator port: the loop gain far below 1 / tau is unchanged");
+        CHECK(near(std::abs(b.open(1e10)) / std::abs(a.open(1e10)), 0.7, 1e-3), "oscillator port: far above 1 / tau the gain is the immediate share's");
+        CHECK(b.phase_margin_deg() < a.phase_margin_deg(), "oscillator port: the lag takes phase margin");
+    }
     // Oscillator phase with VCTRL still: f t cycles; the crossing time of a phase target.
     {
         Loop lp(p);
@@ -285,6 +345,18 @@ int main() {
         }
         try { Params::read(dir + "/keelo_model_test_bad4.txt"); } catch (const std::runtime_error&) { threw = true; }
         CHECK(threw, "parameters: osc_settle_en with one number is an error");
+        {
+            std::ofstream out(dir + "/keelo_model_test_bad5.txt");
+            std::ifstream in(dir + "/keelo_model_test_params.txt");
+            std::string line;
+            while (std::getline(in, line)) out << line << '\n';
+            out << "osc_port 2e-13 0.2\n";
+        }
+        threw = false;
+        try { Params::read(dir + "/keelo_model_test_bad5.txt"); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: osc_port with two numbers is an error");
+        CHECK(p.osc_port_c == 0 && p.osc_lag_frac == 0 && near(p.c_vctrl(), p.c2, 1e-15),
+              "parameters: a file without osc_port reads as no port (c2 holds everything but C1)");
         threw = false;
         try { Params::read(dir + "/keelo_model_test_none.txt"); } catch (const std::runtime_error&) { threw = true; }
         CHECK(threw, "parameters: a missing file is an error");

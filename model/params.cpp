@@ -59,6 +59,12 @@ Params Params::read(const std::string& path, bool whole) {
                 !(p.pump_lag_tau > 0))
                 throw bad();
         }
+        else if (key == "osc_port") {
+            if (!(ls >> p.osc_port_c >> p.osc_lag_frac >> p.osc_lag_tau) || !(p.osc_port_c >= 0 && p.osc_port_c < 10e-12) ||
+                !(std::fabs(p.osc_lag_frac) < 1) || !(p.osc_lag_tau >= 0 && p.osc_lag_tau <= 1e-6) ||
+                (p.osc_lag_frac != 0 && !(p.osc_lag_tau > 0)))
+                throw bad();
+        }
         else if (key == "clamp") {
             int c;
             double lv;

@@ -29,7 +29,14 @@ class Params {
     static Params read(const std::string& path, bool whole = true);
 
     double vdd = 0;
-    double r1 = 0, c1 = 0, c2 = 0;        // loop filter at this corner (c2: all but C1 on VCTRL)
+    double r1 = 0, c1 = 0, c2 = 0;        // loop filter at this corner (c2: all but C1 and the oscillator on VCTRL)
+    // The oscillator's VCTRL port (blockfit's osc_port deck: the running oscillator, VCTRL stepped by a source),
+    // item osc_port <c> <share> <tau>. osc_port_c: the charge the port takes a volt (F), beside c2 on VCTRL.
+    // The frequency follows VCTRL through the varactors' gate network: f = f(band, w), w = vc - a (vc - x),
+    // dx/dt = (vc - x) / tau, with a = osc_lag_frac (the lagged share) and tau = osc_lag_tau; 0: none. A file
+    // without the item (written before the deck) reads as no port: c2 then held everything but C1.
+    double osc_port_c = 0, osc_lag_frac = 0, osc_lag_tau = 0;
+    double c_vctrl() const { return c2 + osc_port_c; }   // F, everything on VCTRL but C1
     std::array<double, 3> clamp_level{};   // csel 0 (VMID), 1 (VMID - 0.15 V), 2 (VMID + 0.15 V)
     double clamp_tau = 0;                  // s, the clamp buffer's own settling of VCTRL toward its target
     // The clamp's drive into the filter (blockfit's clamp deck, item clamp_couple): the buffer holds VCTRL

@@ -43,7 +43,7 @@ void Pll::preset_lock(int band, int trim, double v) {
     c.trim = trim;
     c.p = 8;
     loop.ctl = c;
-    loop.s.vc = loop.s.v1 = v;
+    loop.hold(v);
     fb_phase_init_ = true;
     fb_next_rise_ = true;
     fb_next_phase_ = loop.s.phase + loop.P.f_osc(band, v) * (next_ref_t_ - loop.s.t - loop.P.div_delay);
