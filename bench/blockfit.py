@@ -61,7 +61,7 @@ The decks (each written to OUTDIR with its log):
                    on VCTRL is the running port's (osc_port).
   osc_port_b<BB>   bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points, on the band nearest
                    8.0 GHz at VDD/2, from that point's state; VCTRL from a source, VDD/2 - 10 mV stepped to
-                   VDD/2 + 10 mV at 60 ns, run to 160 ns (2.5 ps steps, 79 CPU-s at tt): the frequency
+                   VDD/2 + 10 mV at 50 ns, run to 130 ns (2.5 ps steps, about 51 CPU-s at tt): the frequency
                    against time (16-cycle windows, the start's drift fitted before the step and taken off)
                    and the charge through VCTRL's source (port_fit). A symmetric step: its frequency change
                    is the curve's slope at VDD/2 to second order. Scratch runs at tt (runs/osc-port.md): a
@@ -111,10 +111,12 @@ PUMP_SUB = 8                # DC steps from one pump state to the next
 TANK_NOISE = (1.65e-6, 10e-12)
 NOISE_SEED = 1              # ngspice's seed where the corner's header sets none
 # The oscillator's VCTRL port (osc_port, design review T-1): VCTRL from a source, VDD/2 - PORT_DV / 2 until
-# PORT_T_STEP, then VDD/2 + PORT_DV / 2 (100 ps edge) until PORT_T_END; 16-cycle windows (2 ns).
+# PORT_T_STEP, then VDD/2 + PORT_DV / 2 (100 ps edge) until PORT_T_END; 16-cycle windows (2 ns). 50 and 130 ns:
+# at tt the figures of 60 and 160 ns within 0.3 % (kvco), 0.004 (share), 0.5 ns (lag) and 0.6 % (charge) at
+# 13 % less CPU (runs/osc-port.md, section 3); the lag is over within 60 ns at every corner.
 PORT_DV = 20e-3
-PORT_T_STEP = 60e-9
-PORT_T_END = 160e-9
+PORT_T_STEP = 50e-9
+PORT_T_END = 130e-9
 PORT_WIN = 16
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"

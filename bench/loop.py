@@ -36,8 +36,8 @@ the first landing, L-3).
              and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
              dividers behavioural and fitted at this corner (locking at the preset), the oscillator with the
-             real one's VCTRL port (extract's osc_port: a capacitor on VCTRL and the frequency's lag); a 200 ps phase step on
-             REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
+             real one's VCTRL port (extract's osc_port: a capacitor on VCTRL and the frequency's lag); a
+             200 ps phase step on REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
              balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
              settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
@@ -621,6 +621,7 @@ def osc_port(vset):
              "boxin oxin 0 v = v(vctrl)", "roxl oxin oxlag 1k", f"coxl oxlag 0 {max(tau, 1e-15) / 1e3:.5e}",
              f".ic v(oxlag)={vset:.5f}"]
     return lines, f"(v(vctrl)-{share:.6e}*(v(vctrl)-v(oxlag)))"
+
 
 def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):
     """settle_scatter_ps: the settling run's cycle-to-cycle scatter in lock (design review, S-7). Of the last

@@ -480,6 +480,23 @@ the run that showed them; runs/ holds the sweeps.
   the buffered line `a_fr1 = 3.12702912` before its exponent, which the value pattern read as 3.127 S (tt: 3.356e-05 S); the fit then
   failed on an admittance no filter has. Fix: stdout and stderr apart (bench/blockfit.py, bench/loop.py),
   and a value read only where nothing but a measure's own fields follows it (runs/model-match.md section 8).
+- **VCTRL's C2 "with the oscillator" was a non-running oscillator's** (design review T-1; runs/osc-port.md):
+  blockfit's vctrl_ac took the oscillator's share of VCTRL's capacitance from an AC analysis, which
+  linearises at the DC operating point, where the tank does not swing; the settling run's behavioural
+  oscillator had no charge on VCTRL at all, and the loop bench's comparison took C2 without it. Fix: a
+  transient deck of the running oscillator with VCTRL stepped by a source (osc_port: 0.233 pF at tt, 0.221
+  at ss, 0.252 at ff; the AC's difference 0.220 pF at tt agreed by chance of the operating point), written
+  beside C2 with the frequency's lag behind VCTRL (about 11 % of the change within 8 to 18 ns), and taken
+  by the model, the settling run and the comparison alike.
+- **The loop's Kvco at the lock point is read off curves that miss the tuning curve's bend** (issue 19,
+  found by the osc_port deck in scratch at tt; runs/osc-port.md sections 2 and 8): the settling run's
+  behavioural oscillator is the parabola through settled points at VDD/2 and VDD/2 +- 0.15 V, and the
+  model's LC law interpolates S(band, V) between points 0.15 V apart; the curve bends by about 12 % of its
+  slope in 0.1 V, so at the tt loop's preset (band 8, 0.759 V) the parabola gives 305.7 MHz/V and the real
+  oscillator 256.1 MHz/V (at VDD/2 the real slope, 375 MHz/V, is above both curves' 342 to 345). With the
+  local 256 MHz/V the model's step goes from 15.4 % at 0.272 us to 17.0 % at 0.328 us, near the long run's
+  17.4 % at 0.363 us. Not fixed yet (signoff/pending, osc_kvco_lock): the behavioural oscillator and the
+  model need the slope at the lock point (e.g. settled points or the port deck 10 to 20 mV about it).
 
 ## Bench costs (design review of the second landing, S-6)
 
