@@ -4,7 +4,7 @@ Helper h-osc, branch h-osc, 2026-12-24 04:39 to 07:05 UTC. The machine was share
 of issue 19 (load 6 to 12 on 8 cores); at most two of this helper's ngspice processes ran at once. Every
 run folder below is under /work/wt/osc/build/h-osc/ (not committed: waveforms). CPU figures are each
 ngspice run's own (wait4, or /usr/bin/time), so the load moves them by up to about 30 % (the same
-osc_port deck took 79 CPU-s at 04:56 and 58 to 59 CPU-s at 05:07 and 05:18 with identical figures).
+osc_port deck took 79 CPU-s at 04:56 and 58 CPU-s at 05:07 with identical figures).
 
 The question (runs/loop-long.md section 6): the loop with every block on transistors (tt, vb pump, band 8,
 T = 5) turned more slowly than the model (REF - FB 0.1 us after the step: -81.7 against -43.7 ps),
@@ -39,7 +39,7 @@ The frequency change, stepped less twin, 2 ns windows (REF - FB is not involved:
   couplings; then some 20 to 40 ns: the taps' 19 ns filters and their slow mode).
 - **No slower part**: from 100 ns to 600 ns after the step df/dV stays at 371.5 +- 1.0 MHz/V (0.3 %). The
   frequency behind VCTRL has nothing with a time constant of 0.1 to 0.5 us; the long run's 0.3 us tail does
-  not come from the oscillator (section 8 names what it is).
+  not come from the oscillator (section 9: it is the filter zero's tail, which the model has).
 - Kvco at the loop's frequencies (1 MHz, 160 ns) is the settled local slope (371.7 MHz/V at 0.6025 V here);
   it differs from the settled curves the loop bench and the model use: the loop bench's parabola through
   the settled points at VDD/2 and VDD/2 +- 0.15 V gives 344.66 MHz/V at VDD/2 (the same band, runs/loop-long.md
@@ -61,11 +61,11 @@ The charge through VCTRL's source, stepped less twin, its mean over whole cycles
   in the loop's dynamics (a static 0.5 ps of REF - FB at most). The model leaves it out (stated in the
   parameter file).
 
-## 2. Scratch: the port at the lock voltage, tt (04:53 to 04:56 and 05:16 to 05:18 UTC)
+## 2. Scratch: the port at the lock voltage, tt (04:53 to 04:56 and 05:12 to 05:14 UTC)
 
 The same deck at VCTRL 0.709 V (the model's lock voltage at tt, band 8) stepped to 0.714 V at 150 ns, run
 to 260 ns, with its twin (110 and 105 CPU-s), and blockfit's osc_port deck (section 3) moved to 0.749 V ->
-0.769 V about the loop bench's real preset, 0.75881 V (59 CPU-s; build/h-osc/scratch/port_tt_0759):
+0.769 V about the loop bench's real preset, 0.75881 V (05:12 to 05:14 UTC, 59 CPU-s; build/h-osc/scratch/port_tt_0759):
 
 | VCTRL (tt, band 8) | local Kvco, settled (MHz/V) | share at once | lag (ns) | port C (pF) | the loop bench's parabola there | the model's LC law there |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ peaking rows), so its own AC deck without the oscillator no longer runs.
 
 **The committed deck: 50 ns and 130 ns** (the cost, section 7). The loop bench's run of section 6 and
 the table above used a step at 60 ns and a run to 160 ns. The deck as committed steps at 50 ns and ends at
-130 ns; scratch runs of it (build/h-osc/scratch/port_tt_short, port_ff7, port_ss7; 05:21 to 05:30 UTC):
+130 ns; scratch runs of it (build/h-osc/scratch/port_tt_short, port_ff7, port_ss7; 05:20 to 05:26 UTC):
 
 | corner | band (f at VDD/2, GHz) | osc_port_c_pf | osc_port_fast_share | osc_port_lag_ns | kvco (MHz/V) | fit rms, worst (MHz/V) | CPU-s |
 |---|---|---|---|---|---|---|---|
@@ -187,15 +187,50 @@ where the long run turns at 0.363 us.
 ## 6. The model bench at tt: bandwidth and peaking with the port's law
 
     signoff sim signoff/keelo.toml model --corner tt --out build/h-osc/model_before_tt   # 04:39:42 to 04:46:04, commit 335d8d8 (before)
-    signoff sim signoff/keelo.toml model --corner tt --out build/h-osc/model_after_tt    # 06:00:53 to MODEL_AFTER_END, a530a07 + the 50 / 130 ns deck (after)
+    signoff sim signoff/keelo.toml model --corner tt --out build/h-osc/model_after_tt    # 06:00:53 to 06:07:48, a530a07 + the 50 / 130 ns deck, committed as e957d92 (after)
 
-MODEL_AFTER_TABLE
+Measured by the bench, tt (the model's calibration at each target as before: band 10 / 8 / 5, T = 5):
+
+| figure | before (no port; c2 0.7706 pF from the AC deck with the oscillator at its DC point) | after (c2 0.5513 + osc_port 0.2326 = 0.7839 pF; lag 0.1104, 17.88 ns) |
+|---|---|---|
+| bandwidth 7.8 / 8.0 / 8.2 GHz (MHz) | 3.375 / 3.233 / 3.760 | 3.431 / 3.288 / 3.814 |
+| bw_mhz (row bandwidth: the target nearest a limit) | 3.233 (8.0 GHz) | **3.814** (8.2 GHz, now nearer the 5 MHz limit than 8.0 GHz's is to 2) |
+| peaking 7.8 / 8.0 / 8.2 GHz (dB) | 1.171 / 1.201 / 1.096 | 1.209 / 1.238 / 1.136 |
+| peaking_db (row peaking: the largest) | 1.201 | **1.238** (limit 1.5) |
+| 8.0 GHz: fc, phase margin, Kvco | 2.091 MHz, 64.05 deg, 324.44 MHz/V | 2.077 MHz, 62.45 deg, 324.44 MHz/V |
+| 8.0 GHz: the 50 ps step's undershoot, its time | 13.45 %, 0.267 us | 14.08 %, 0.259 us |
+| relock_us | 1.862 | 1.858 |
+| the extract's CPU | 755 s in 41 runs (vctrl_ac 7 s) | 807 s in 42 runs (osc_port_b08 54 s, vctrl_ac 5 s) |
+
+The port's law moves every target's bandwidth up by about 0.055 MHz (1.6 %) and its peaking up by about
+0.04 dB: the lag takes 1.6 degrees of phase margin, and the charge on VCTRL is within 2 % of the AC deck's
+at tt, so the filter barely moves. Both rows stay met at tt. Not in this: the oscillator's Kvco at the
+lock point (section 9), which the bandwidth row takes from the model's LC law (324 MHz/V at tt, 8.0 GHz,
+where the oscillator gives about 300).
+
+### 6b. The model bench at ss and ff (06:09:44 to 06:22:51 UTC, commit e957d92)
+
+    signoff sim signoff/keelo.toml model --corner ss --out build/h-osc/model_after_ss   # real 6:22, user 12:33
+    signoff sim signoff/keelo.toml model --corner ff --out build/h-osc/model_after_ff   # real 6:52, user 13:31
+
+Measured by the bench, against CI run K (commit 1990151, no port; the model bench's own noise-started
+oscillator start can move a trim count between runs: signoff/pending, model_noise_repeat):
+
+| corner | osc_port: c (pF), fast share, lag (ns), kvco (MHz/V), its CPU | c2 + port (pF) | bandwidth 7.8 / 8.0 / 8.2 GHz (MHz) | bw_mhz row: run K, now | peaking row (dB): run K, now | relock (us) | extract CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2326, 0.890, 17.9, 376.1, 54 s | 0.5513 + 0.2326 | 3.431 / 3.288 / 3.814 | 3.23, **3.81** | 1.20, **1.24** | 1.86 | 807 s |
+| ss | 0.2210, 0.889, 7.6, 410.3, 42 s | 0.5543 + 0.2210 | 3.598 / 3.805 / 3.351 | 3.76, **3.80** | 1.00, **1.01** | 2.16 | 757 s |
+| ff | 0.2516, 0.879, 10.0, 339.2, 49 s | 0.5363 + 0.2516 | 3.706 / 3.605 / 3.900 | 3.84, **3.90** | 1.35, **1.39** | 1.50 | 816 s |
+
+(The deck's figures at ss and ff are those of its scratch runs in section 3 to the last digit.) Every row
+of the model bench stays met; the port's law raises bandwidth by about 1.5 % and peaking by 0.01 to 0.04
+dB; at ff the peaking row keeps 0.11 dB to its limit of 1.5 dB.
 
 ## 7. Cost
 
-- The deck, as committed (50 / 130 ns): 51, 50 and 57 CPU-s at tt, ss and ff (section 3); 58 to 79 CPU-s
-  for the 60 / 160 ns form, the load's spread. vctrl_ac without the oscillator: 6 CPU-s at tt against 7
-  with it (the extract of section 5 against the model bench's of section 6, before).
+- The deck, as committed (50 / 130 ns): 51, 50 and 57 CPU-s at tt, ss and ff in scratch (section 3), 54, 42
+  and 49 CPU-s in the model benches of section 6; 58 to 79 CPU-s for the 60 / 160 ns form, the load's
+  spread. vctrl_ac without the oscillator: 4 to 6 CPU-s against 7 with it at tt (section 6's before).
 - The loop bench: model_compare's own AC deck without the oscillator no longer runs (the same deck as the
   extract's vctrl_ac now: about 6 CPU-s). The settling run's port (a capacitor, a B source and an RC):
   32,362 time points over its first 0.5 us against 32,320 for the same deck without the port
@@ -276,5 +311,23 @@ What this shows:
   tail of the long run is the filter zero's, which the model has (the long run 10.75 ps off at 0.79 us,
   the model 10.1 to 13.1 ps), not a slow node: the oscillator's frequency has no part slower than about
   40 ns (section 1).
-- Not run here: the loop bench at ss and ff, the model bench at ss and ff (the deck at ss and ff ran in
-  scratch, section 3), the long run (the coordinator's), a whole CI run.
+- Not run here: the loop bench at ss and ff (so model_match at ss and ff with the port is not measured),
+  the long run (the coordinator's), a whole CI run.
+
+## Every run of this record (folders under /work/wt/osc/build/h-osc/, not committed)
+
+| UTC | what | folder | CPU | result |
+|---|---|---|---|---|
+| 04:39:42 to 04:46:04 | `signoff sim signoff/keelo.toml model --corner tt --out build/h-osc/model_before_tt` (commit 335d8d8) | model_before_tt | 12.5 CPU-min (user), extract 755 s | bandwidth 3.233 MHz, peaking 1.201 dB at tt (section 6) |
+| 04:46:32 to 04:52:30 | scratch twin at VDD/2, +5 mV at 250 ns, 850 ns (mk.py; tt_step, tt_flat) | scratch | 358 + 339 s | section 1 |
+| 04:53:42 to 04:55:33 | scratch twin at 0.709 V, +5 mV at 150 ns, 260 ns (tl_step, tl_flat) | scratch | 110 + 105 s | section 2 |
+| 04:55:30 to 04:56:53 | blockfit's osc_port (60 / 160 ns), tt, band 8 (run_port.py) | scratch/port_tt | 79 s | section 3 |
+| 04:57 | the same at ss: **failed** at once (bias_op: "Could not find include file header_ss.spice", a relative path, ngspice runs in the output folder); run again with the full path | scratch/port_ss | 0 s | a scratch mistake, no figure |
+| 04:58:02 to 04:59:51 | osc_port (60 / 160 ns) at ss (band 7) and ff (band 8), each after its bias .op and VDD/2 point (run_port_full.py) | scratch/port_ss, port_ff | 16 + 71 s, 25 + 78 s | section 3 |
+| 05:00:17 to 05:49 | `signoff sim signoff/keelo.toml loop --corner tt --out build/h-osc/loop_tt` (commit a530a07) | loop_tt | 3381.6 s (run_total_cpu_s) | section 5: every row at tt met, model_match 11.67 % |
+| 05:12 to 05:14 | osc_port about 0.759 V, tt (run_port_at.py) | scratch/port_tt_0759 | 59 s | section 2 |
+| 05:20 to 05:26 | osc_port at 50 / 130 ns: tt band 8, ff band 7, ss band 7 | scratch/port_tt_short, port_ff7, port_ss7 | 51, 20 + 57, 16 + 50 s | section 3 |
+| 05:36:01 to 05:56:43 | the loop bench's settle.sp with Kvco 256 MHz/V at VZ | scratch/settle_k256 | 1237 s | section 8 |
+| 05:49 to 05:56 | the same deck without the port, 0.5 us (time points) | scratch/settle_noport | 416 s | section 7 |
+| 06:00:53 to 06:07:48 | `signoff sim signoff/keelo.toml model --corner tt --out build/h-osc/model_after_tt` (a530a07 + the 50 / 130 ns deck) | model_after_tt | 13.4 CPU-min (user), extract 807 s | section 6 |
+| 06:09:44 to 06:22:51 | the same at ss, then ff (commit e957d92) | model_after_ss, model_after_ff | 12.5 and 13.5 CPU-min (user); extract 757 and 816 s | section 6b: every row met |
