@@ -15,7 +15,7 @@ the frequency behind VCTRL.
 
 ## 1. Scratch: the port at tt, long enough to see every slow part (04:46 to 04:53 UTC)
 
-Deck (scratch, build/h-osc/scratch/mk.py; header and cells from the model bench's tt folder of section 5):
+Deck (scratch, build/h-osc/scratch/mk.py; header and cells from the model bench's tt folder of section 6, before):
 blockfit's oscillator deck (bias with its mirror gate PG held at the core's operating point 0.683739 V,
 vco + coil + cmldiv2 A, the tank's only load), band 8 (the band nearest 8.0 GHz at VDD/2: 7.96489 GHz),
 from the tank's running common mode 0.4245 V and tail node 0.895 V (.ic) and the 0.4 pC kick; VCTRL from
@@ -69,10 +69,15 @@ to 260 ns, with its twin (110 and 105 CPU-s), and blockfit's osc_port deck (sect
 
 | VCTRL (tt, band 8) | local Kvco, settled (MHz/V) | share at once | lag (ns) | port C (pF) | the loop bench's parabola there | the model's LC law there |
 |---|---|---|---|---|---|---|
-| 0.6025 (twin) | 371.8 | 0.885 | 14.5 | 0.231 | 344.66 (its slope at VDD/2) | 341.8 |
-| 0.600 (osc_port deck) | 375.0 | 0.894 | 18.4 | 0.234 | | |
-| 0.7115 (twin) | 300.3 | 0.899 | 10.9 | 0.200 | 308.2 (at 0.709 V, runs/loop-long.md) | 324.4 (at 0.709 V) |
-| 0.759 (osc_port deck) | **256.1** | 0.932 | 16.7 | 0.187 | (section 6) | |
+| 0.6025 (twin) | 371.8 | 0.885 | 14.5 | 0.231 | 344.7 (at 0.600 V) | 341.8 (at 0.600 V) |
+| 0.600 (osc_port deck) | 375.0 | 0.894 | 18.4 | 0.234 | 344.7 | 341.8 |
+| 0.7115 (twin) | 300.3 | 0.899 | 10.9 | 0.200 | 317.3 | 324.5 (324.4 at the model's lock voltage, 0.709 V) |
+| 0.759 (osc_port deck) | **256.1** | 0.932 | 16.7 | 0.187 | 305.7 (the comparison model's 0.1 V grid of it: 308.2) | 195.5 |
+
+(The parabola's slopes from the loop bench's settle.sp of section 5, whose parabola is the same band's
+settled points; the model's from keelo_model --locked 8,5,V on the model bench's tt figures, section 6,
+before: its LC law is piecewise linear in S between points at 0.45, 0.60, 0.75 and 0.90 V, so its slope is
+324 MHz/V all through 0.60 to 0.75 V and 196 MHz/V above 0.75 V.)
 
 The tuning curve bends more steeply than the three settled points' parabola: at the real lock point of
 the tt loop (0.759 V) the oscillator's own slope is 256 MHz/V.
@@ -298,11 +303,14 @@ What this shows:
 
 - **The oscillator's local Kvco at the lock point** (first): not in the bench yet. The settling run's
   parabola through VDD/2 and VDD/2 +- 0.15 V and the model's LC law between its 0.15 V points miss the
-  curve's bend (tt: 256 MHz/V real at 0.759 V against 306 and 308; 375 real at VDD/2 against 345 and 342).
+  curve's bend (tt: 256 MHz/V real at 0.759 V against the parabola's 306 (308 on the comparison's 0.1 V grid); 300
+  real at 0.71 V against the parabola's 317 and the LC law's 324; 375 real at VDD/2 against 345 and 342).
   A fix: the loop bench's calibration settles the oscillator 10 to 20 mV about the preset (or runs the
   osc_port deck there) and fits the behavioural curve and the comparison's osc lines through it; the model
   bench's LC law needs points closer than 0.15 V about the lock voltages (its bandwidth and peaking rows
-  take Kvco from it: at tt band 8 it gives 324 MHz/V at 0.709 V where the oscillator gives 300).
+  take Kvco from it: at tt band 8 it gives 324 MHz/V at 0.709 V where the oscillator gives 300, and its
+  slope steps from 324 to 196 MHz/V at its 0.75 V point, so a lock voltage either side of a point moves
+  the rows' Kvco by a third).
   signoff/pending: osc_kvco_lock.
 - Then, where the settling run with the local Kvco still differs from the long run (0.327 against 0.363
   us, 10 %): the oscillator in the whole PLL runs 16.4 MHz below the oscillator deck (its real bias and
