@@ -496,7 +496,8 @@ the run that showed them; runs/ holds the sweeps.
   oscillator 256.1 MHz/V (at VDD/2 the real slope, 375 MHz/V, is above both curves' 342 to 345). With the
   local 256 MHz/V the model's step goes from 15.4 % at 0.272 us to 17.0 % at 0.328 us, near the long run's
   17.4 % at 0.363 us. Not fixed yet (signoff/pending, osc_kvco_lock): the behavioural oscillator and the
-  model need the slope at the lock point (e.g. settled points or the port deck 10 to 20 mV about it).
+  model need the slope at the lock point (e.g. settled points or the port deck 10 to 20 mV about it; the
+  loop bench's own pre runs measure the whole PLL's, 256.2 MHz/V between 0.750 and 0.757 V, unused).
 
 ## Bench costs (design review of the second landing, S-6)
 

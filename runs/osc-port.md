@@ -312,10 +312,16 @@ What this shows:
   slope steps from 324 to 196 MHz/V at its 0.75 V point, so a lock voltage either side of a point moves
   the rows' Kvco by a third).
   signoff/pending: osc_kvco_lock.
+- The whole PLL agrees with the deck's slope: the loop bench's own pre runs (every block on transistors,
+  pump off) measured the whole PLL's Kvco as 286.88 MHz/V between VZ 0.70890 and 0.75013 V and 256.20
+  MHz/V between 0.75013 and 0.75704 V (pre1_kvco_mhzv, pre2_kvco_mhzv of section 5's run), against the
+  osc_port deck's 256.1 MHz/V about 0.759 V: the figure to give the behavioural oscillator and the
+  comparison model was already measured by the bench, and not used.
 - Then, where the settling run with the local Kvco still differs from the long run (0.327 against 0.363
-  us, 10 %): the oscillator in the whole PLL runs 16.4 MHz below the oscillator deck (its real bias and
-  loads), so its local slope at VZ may differ from the deck's; then the dividers' delay (a fixed 0.2 ns,
-  unlikely to move a 0.3 us time); then the tank's amplitude and tail under VCTRL's ripple. The 0.3 us
+  us, 10 %; the depth 19.15 against 17.43 %): first T-3's drift before the step in both runs (the settling
+  run's balance creeps 5 ps over its run, 2.5 % of the step; helper h-settle's part), then the dividers'
+  delay (a fixed 0.2 ns, unlikely to move a 0.3 us time), then the tank's amplitude and tail under VCTRL's
+  ripple. The 0.3 us
   tail of the long run is the filter zero's, which the model has (the long run 10.75 ps off at 0.79 us,
   the model 10.1 to 13.1 ps), not a slow node: the oscillator's frequency has no part slower than about
   40 ns (section 1).
