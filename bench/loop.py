@@ -34,6 +34,12 @@ the first landing, L-3).
              surroundings, VCTRL's jump off C1 as the swing builds, the divider's edges and their rise time.
              C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
              and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
+  kvco_lock  the oscillator's own slope at the preset (design review T-1): the parabola through points 0.15 V
+             apart misses the tuning curve's bend (tt, band 8, 0.759 V: 256 against 306 MHz/V;
+             runs/osc-port.md). One oscillator deck from the settled state, VCTRL stepped by 20 mV about the
+             preset (blockfit's port_fit reads the settled change); the behavioural curve of the settling
+             run and of the model's comparison is the parabola turned about the preset to that slope, its
+             frequency there kept (kvco_lock_mhzv beside kvco_parabola_at_preset_mhzv).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
              dividers behavioural and fitted at this corner (locking at the preset), the oscillator with the
              real one's VCTRL port (extract's osc_port: a capacitor on VCTRL and the frequency's lag); a
@@ -373,6 +379,40 @@ def calibrate():
     print(f"osc_trim = {max(0, min(15, round(ICP_KVCO / kvco / IUNIT) - 8))}")
     # the whole PLL's pre runs start at the model's lock voltage (VCTRL preset) and move it by this Kvco
     return band, vlock, trim, kvco, fit, states
+
+
+def kvco_at(band, v, states):
+    """The oscillator's own slope at VCTRL = v (design review T-1; signoff/pending osc_kvco_lock): the
+    parabola through the three settled points 0.15 V apart misses the tuning curve's bend (at tt, band 8,
+    0.759 V: 256 MHz/V against the parabola's 306; runs/osc-port.md, section 8). One oscillator deck
+    (bench/oscdeck.py, as the osc runs) started from the settled state at v - PORT_DV / 2 (the presets on
+    the three runs' parabola), VCTRL stepped to v + PORT_DV / 2 at PORT_T_STEP and run to PORT_T_END:
+    blockfit's port_fit gives the settled change a volt (its start's own drift taken off). Returns Hz/V."""
+    dv, ts, te = blockfit.PORT_DV, blockfit.PORT_T_STEP, blockfit.PORT_T_END
+    v0, v1 = v - dv / 2, v + dv / 2
+    lines = [f"vctl vctrl 0 pwl(0 {v0:.6f} {ts:.4e} {v0:.6f} {ts + 100e-12:.4e} {v1:.6f})" if ln.startswith("vctl ")
+             else ln for ln in osc_lines(band, v0, preset(state_at(states, v0)))]
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 2.5p {te:.4e} 0 2.5p",
+              "wrdata kvco_lock.dat v(vcop)-v(vcon) i(vctl)", ".endc"]
+    ngspice("kvco_lock", "\n".join(lines))
+    data = blockfit.read_columns(DIR / "kvco_lock.dat")
+    try:
+        res = blockfit.port_fit([r[0] for r in data], [r[1] for r in data], [r[2] for r in data], ts, te, dv)
+    except RuntimeError as e:
+        fail(f"kvco_lock: {e}")
+    check_freq(res["f0"], "kvco_lock")
+    print(f"kvco_lock_mhzv = {res['kvco'] / 1e6:.2f}")
+    print(f"kvco_lock_fit_rms_mhzv = {res['rms'] / 1e6:.2f}")
+    if res["kvco"] <= 0:
+        fail(f"kvco_lock: the oscillator's slope at {v:.4f} V is {res['kvco'] / 1e6:.1f} MHz/V, not positive")
+    return res["kvco"]
+
+
+def turn_fit(fit, v, k):
+    """The parabola turned about VCTRL = v so that its slope there is k, its frequency and bend kept."""
+    a, b, c = fit
+    b2 = k - 2 * a * v
+    return a, b2, c + (b - b2) * v
 
 
 def preset(slow):
@@ -749,6 +789,10 @@ def main():
     shift = f_eff - (fit[0] * vset * vset + fit[1] * vset + fit[2])
     print(f"preset_vctrl_v = {vset:.5f}")
     print(f"pll_offset_mhz = {shift / 1e6:.3f}")
+    # The behavioural curve of the settling run and of the model's comparison, turned about the preset to
+    # the oscillator's own slope there (kvco_at; design review T-1)
+    print(f"kvco_parabola_at_preset_mhzv = {(2 * fit[0] * vset + fit[1]) / 1e6:.2f}")
+    fit = turn_fit(fit, vset, kvco_at(band, vset, states))
 
     # Run 1: settling with the behavioural oscillator and dividers fitted at this corner; in lock at vset
     # it gives the transistor PFD and pump's balance and the pump's settled state.
