@@ -35,10 +35,15 @@ the first landing, L-3).
              C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
              and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
-             dividers behavioural and fitted at this corner (locking at the preset); a 200 ps phase step on
-             REF, 1.2 us to settle. Figures settle_lock_err_ps, settle_spe_ps; its last 16 cycles give the
-             balance REF - FB of the transistor PFD and pump and the pump's settled slow nodes.
-             settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
+             dividers behavioural and fitted at this corner. It starts settled (design review of the third
+             landing, T-3): the PFD idle, C1 held at the curve's lock voltage while an ideal fast phase loop
+             finds the pump's zero-lead balance (settle_bal_ps) and the pump's slow nodes settle, then the
+             free loop from that state; a 200 ps phase step on REF at 0.24 us, 1.2 us to settle. The 16
+             cycles before the step give the balance REF - FB that the loop holds and the pump's settled
+             slow nodes for the transistor run; settle_start_ps (their mean less settle_bal_ps, row
+             settle_start, at most 0.5 ps) and settle_drift_ps (a cycle, at most 0.1 ps) fail the bench
+             beyond their limits. settle_lock_err_ps, settle_spe_ps: the run's last 16 cycles (the step's
+             tail). settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
   model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1 and
@@ -109,7 +114,35 @@ TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more
 SETTLE_OPTS = ".options chgtol=1e-16"
 SETTLE_COMB = (-250, -200, -150, -100, -50, 50, 100, 150, 200, 250)   # ps from each REF edge
 SETTLE_TMAX = "50p"
-S_STEP = 0.3e-6        # settling run: step time
+# The settling run's settled start (design review of the third landing, T-3; runs/settle-start.md). It used to
+# start at v(phex) = 0 with the PFD at its DC operating point, FB high and REF low: the DN latch set, a 1 to
+# 3 ns DN pulse threw VCTRL 56 mV (tt) to 300 mV (ff) in the first cycle, and REF - FB swung 25 to 137 ps and
+# still crept 0.05 to 0.37 ps a cycle at the step, 0.3 us later. Now:
+#   t = 0        mid-way through the clock's high half: REF and FB both high, the PFD's latches preset to
+#                the state they hold there (reset, disarmed), so the first cycle is an ordinary one.
+#   0 .. S_HOLD  the balance: C1 (VZ) held at the behavioural oscillator's lock voltage (8.0 GHz exactly) by
+#                a conductance S_HOLD_G to a source, VCTRL on R1 and C2 as in the loop (its ripple, which the
+#                pump's replica loop and follower see, is the loop's), and FB's phase moved once a cycle, 1 ns
+#                before REF's edge, by S_BAL_GAIN x fref / Icp (the trim's nominal) a coulomb of the pump's
+#                net output charge in that cycle: an ideal, fast phase loop that takes a cycle's phase error
+#                away in about one cycle, while the pump's slow nodes settle in their switching state (about
+#                140 ns at tt and ss from the operating point: the replica loop and the follower ring once).
+#                Scratch forms that failed (runs/settle-start.md): VCTRL itself held, or FB's phase moved
+#                within the cycle by the charge as it flowed, read the balance up to 6 ps off the free loop's.
+#                The mean REF - FB of the hold's last S_BAL_CYC cycles is the balance: the pump's zero-lead
+#                balance at the lock voltage, in this deck's own numerics.
+#   S_HOLD       the hold lets go (over 100 ps, 1 ns before a REF edge, the PFD idle) and the behavioural
+#                loop runs from that state: nothing left to settle, so the step comes S_PRE_CYC cycles later.
+# The bench prints the 16 cycles before the step against the balance (settle_start_ps) and their drift
+# (settle_drift_ps, a cycle), and fails above S_START_MAX and S_DRIFT_MAX.
+S_HOLD = 0.15e-6       # the hold's end: 37 cycles from the start, 1 ns before REF's edge at 151 ns
+S_HOLD_G = 0.01        # S: the hold's conductance (100 ohm on VCTRL's 0.5 pF: 50 ps, a few mV in the pulses)
+S_BAL_GAIN = 1.0       # of a cycle's phase error removed a cycle by the hold's phase loop, at nominal Icp
+S_BAL_CYC = 8          # the hold's last cycles that give the balance
+S_PRE_CYC = 22         # cycles of the free loop before the step: 16 judged, 18 for settle_scatter, 4 spare
+S_START_MAX = 0.5e-12  # the pre-step mean against the balance (row settle_start)
+S_DRIFT_MAX = 0.1e-12  # the pre-step drift a cycle
+S_STEP = S_HOLD + (S_PRE_CYC + 0.5) / FREF   # settling run: step time, 1 ns after a REF edge (0.24 us)
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
 
 
@@ -530,10 +563,13 @@ def settle(band, trim, fit, vset, shift, fb_rise):
     that it locks at vset), and the dividers are the excess phase of FB, d(phex)/dt = f(VCTRL)/N - fref.
     REF is the main run's PWL clock with its stated 40 ps edge, FB one with the divider's own rise measured
     in the pre runs, as in the transistor run (the PFD's balance moves with the input edge: design review,
-    L-2). A 200 ps step on REF at S_STEP, then S_END - S_STEP to settle. Numerics: SETTLE_OPTS,
-    SETTLE_COMB, SETTLE_TMAX above. settle_scatter_ps (settle_scatter) is printed. Its last NCYC cycles
-    give the transistor run's start: the balance REF - FB (spe_ps) and the settled value of every slow
-    node of the pump (mean over those cycles)."""
+    L-2). The run starts settled (settle_start_lines, above S_HOLD): the balance found with VCTRL held,
+    then the free loop from that state; a 200 ps step on REF at S_STEP, then S_END - S_STEP to settle.
+    Numerics: SETTLE_OPTS, SETTLE_COMB, SETTLE_TMAX above. settle_scatter_ps (settle_scatter) and the
+    start's figures (settle_start_check) are printed. The NCYC cycles before the step give the transistor
+    run's start: the balance REF - FB that the loop holds (their mean) and the settled value of every slow
+    node of the pump (mean over those cycles). settle_spe_ps and settle_lock_err_ps are keelo_meas's figures
+    of the run's last NCYC cycles, the step's tail (still moving 0.02 to 0.04 ps a cycle 1.2 us after it)."""
     a, b, c = fit
     c += shift
     # FB: tanh(sin(x) / k) rises 10 to 90 % in k x 1.0986 / (pi fref), here in fb_rise
@@ -549,29 +585,31 @@ def settle(band, trim, fit, vset, shift, fb_rise):
             level = 1 - level
             comb.append(f"{t + o * 1e-12:.6e} {level}")
     k_fb = fb_rise * 3.14159265 * FREF / 1.0986
-    t0 = S_END - NCYC / FREF
+    t0 = S_STEP - NCYC / FREF      # the NCYC cycles before the step: the settled lock
+    vlock = settle_vlock(fit, shift, vset)
     lines = controls(band, trim, 1e-12)
     lines += [
         "xbias vdd 0 pd ibcp ibvco ibda ibdb ibdrv bias",
         "rl1 ibvco 0 8k", "rl2 ibda 0 8k", "rl3 ibdb 0 8k", "rl4 ibdrv 0 4k",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb vctrl ibcp t0 t1 t2 t3 pumpen clamp csel0 csel1 vdd 0 cp",
+        "xcp up upb dn dnb vcp ibcp t0 t1 t2 t3 pumpen clamp csel0 csel1 vdd 0 cp",
+        "vam vcp vctrl 0",     # the pump's output current, for the settled start's phase loop (settle_start_lines)
         "xlpf vctrl 0 lpf",
         "* behavioural oscillator and dividers, fitted at this corner",
         f"bph 0 phex i = ({a:.6e}*v(vctrl)*v(vctrl)+{b:.6e}*v(vctrl)+{c:.6e})/{NDIV} - {FREF:.6e}",
         "cph phex 0 1",
         f"bfb fb 0 v = {{vdd}}*0.5*(1+tanh(sin(2*pi*({FREF:.6e}*time+v(phex)+0.25))/{k_fb:.4f}))",
-        ref_source(ref_edges),
+        settle_ref(ref_edges),
         "* breakpoints only (no load on the circuit): the step is cut about each REF edge",
         "vcomb comb 0 pwl(" + " ".join(comb) + ")", "rcomb comb 0 1meg",
         SETTLE_OPTS,
-        f".ic v(vctrl)={vset:.5f} v(xlpf.vz)={vset:.5f} v(phex)=0",
+        *settle_start_lines(vlock, trim),
         f".tran 10p {S_END:.4e} 0 {SETTLE_TMAX}",
         ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata settle.dat v(ref) v(fb) v(vctrl)",
-        f"meas tran s_vz avg v(xlpf.vz) from={t0:.4e}",
-        *(f"meas tran s_n{j} avg v(xcp.{n}) from={t0:.4e}" for j, n in enumerate(PUMP_SLOW)),
-        f"meas tran s_chk avg v(xcp.{PUMP_CHECK}) from={t0:.4e}",
+        f"meas tran s_vz avg v(xlpf.vz) from={t0:.4e} to={S_STEP:.4e}",
+        *(f"meas tran s_n{j} avg v(xcp.{n}) from={t0:.4e} to={S_STEP:.4e}" for j, n in enumerate(PUMP_SLOW)),
+        f"meas tran s_chk avg v(xcp.{PUMP_CHECK}) from={t0:.4e} to={S_STEP:.4e}",
         ".endc",
     ]
     log = ngspice("settle", "\n".join(lines))
@@ -586,6 +624,7 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         figures[name.strip()] = float(value)
         print(f"settle_{name.strip()} = {value.strip()}")
     print(f"settle_scatter_ps = {settle_scatter(DIR / 'settle_traj.csv'):.3f}")
+    held = settle_start_check(DIR / "settle_traj.csv", vset, vlock)
     print(f"settle_vz_v = {got['s_vz']:.5f}")
     print(f"settle_{PUMP_CHECK}_v = {got['s_chk']:.5f}")
     pre = list(PRE_CHECK.values())[-1]
@@ -595,7 +634,98 @@ def settle(band, trim, fit, vset, shift, fb_rise):
              f"whole PLL's operating point: it is a slow node to preset")
     if abs(got["s_vz"] - vset) > 0.005:
         fail(f"settle: C1 settled at {got['s_vz']:.4f} V, not at the preset {vset:.4f} V: the run is not in lock there")
-    return figures["spe_ps"] * 1e-12, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
+    return held, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
+
+
+def settle_vlock(fit, shift, vset):
+    """The behavioural oscillator's lock voltage: where its curve (the parabola, shifted) gives 8.0 GHz. The
+    curve gives the whole PLL's measured frequency at vset, within F_TOL of 8.0 GHz, so the free loop holds
+    VCTRL up to about 1 mV off vset; starting there would leave a frequency error for the loop to remove."""
+    a, b, c = fit
+    v = solve_fit((a, b, c + shift), F_TARGET, vset)
+    if abs(v - vset) > 0.005 or abs(a * v * v + b * v + c + shift - F_TARGET) > 1e3:
+        fail(f"settle: the behavioural curve gives 8.0 GHz at {v:.5f} V, not near the preset {vset:.5f} V")
+    return v
+
+
+def settle_ref(ref_edges):
+    """REF for the settling run: ref_source's clock, but high from t = 0 to its first fall at 1 ns (the
+    clock's high half before its first listed edge), so that the run starts with REF and FB both high."""
+    src = ref_source(ref_edges)
+    head = "vref ref 0 pwl(0 0 "
+    if not src.startswith(head) or ref_edges[0] - EDGE / 2 <= 0.25 / FREF + EDGE / 2:
+        fail("settle: REF's PWL does not start as expected")
+    return (f"vref ref 0 pwl(0 {VDD} {0.25 / FREF - EDGE / 2:.6e} {VDD} {0.25 / FREF + EDGE / 2:.6e} 0 "
+            + src[len(head):])
+
+
+def settle_start_lines(vlock, trim):
+    """The settled start (constants above S_HOLD): the PFD's latches preset reset and disarmed (both inputs
+    high at t = 0), VCTRL and C1 at the lock voltage, and until S_HOLD C1 held there while FB's phase
+    follows the pump's net charge a cycle: the pump's output current (vam, in series with its output) is
+    integrated on QN, and once a cycle, in a 300 ps window 1 ns before REF's edge (the PFD idle), v(phex)
+    moves by S_BAL_GAIN x fref / Icp (the trim's nominal) a coulomb that QN gained since the last window
+    (QS follows QN in the windows): REF - FB = v(phex) / fref moves only between pulses, so FB's edges
+    carry no share of the charge of their own cycle. The sign is the loop's own (charge into VCTRL raises
+    f). The oscillator's own d(phex)/dt is zero there: VCTRL sits at the curve's 8.0 GHz."""
+    icp = IUNIT * (8 + trim)
+    k = S_BAL_GAIN * FREF / icp            # cycles of phex a coulomb
+    gs = 1 / 30e-12                        # QS follows QN with 30 ps in the 300 ps window
+    w = 300e-12
+    return [
+        "* settled start (T-3): the PFD's latches as between pulses with REF and FB high (reset, disarmed)",
+        ".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd} v(xpfd.xu)=0 v(xpfd.xd)=0",
+        f".ic v(vctrl)={vlock:.6f} v(xlpf.vz)={vlock:.6f} v(phex)=0 v(qn)=0 v(qs)=0",
+        f"* C1 held at the lock voltage until {S_HOLD * 1e9:.0f} ns; FB's phase follows the pump's net charge a cycle",
+        f"vshold shold 0 pwl(0 1 {S_HOLD:.6e} 1 {S_HOLD + 100e-12:.6e} 0)",
+        f"bhold xlpf.vz 0 i = {S_HOLD_G:.4g}*v(shold)*(v(xlpf.vz)-{vlock:.6f})",
+        "bq 0 qn i = v(shold)*i(vam)", "cq qn 0 1e-15",           # v(qn): fC
+        # the windows: 1 ns before each REF edge until one past the hold's end (a PWL: no breakpoints after it)
+        "vsamp samp 0 pwl(0 0 " + " ".join(
+            f"{(k + 0.5) / FREF - w / 2:.6e} 0 {(k + 0.5) / FREF - w / 2 + 10e-12:.6e} 1 "
+            f"{(k + 0.5) / FREF + w / 2 - 10e-12:.6e} 1 {(k + 0.5) / FREF + w / 2:.6e} 0"
+            for k in range(round(S_HOLD * FREF + 0.5) + 1)) + ")",
+        f"bqs 0 qs i = {gs * 1e-15:.6e}*v(samp)*(v(qn)-v(qs))", "cqs qs 0 1e-15",
+        f"bbal 0 phex i = {k * 1e-15 * gs:.6e}*v(samp)*(v(qn)-v(qs))",
+    ]
+
+
+def settle_start_check(traj, vset, vlock):
+    """The settled start's figures from the settling run's trajectory (REF - FB at each REF edge):
+    settle_bal_ps, the balance: the mean of the hold's last S_BAL_CYC cycles, and settle_bal_drift_ps, its
+    drift a cycle there (the slope of a straight line through them); settle_pre_ps and settle_drift_ps, the
+    same over the NCYC cycles before the step (the free loop); settle_start_ps = settle_pre_ps -
+    settle_bal_ps. The balance is the pump's zero-lead balance that the run holds: REF - FB at which the
+    transistor PFD and pump put no net charge a cycle into VCTRL at the lock voltage, their slow nodes
+    settled in the switching. The bench fails when |settle_start_ps| exceeds S_START_MAX or either drift
+    S_DRIFT_MAX. Returns the pre-step mean (s): the balance that the loop holds."""
+    rows = [line.split(",") for line in Path(traj).read_text().splitlines()[1:] if line.strip()]
+    te = [(float(t), float(x) * 1e-12) for t, x in rows]
+
+    def window(t1, n):
+        w = [(t, x) for t, x in te if t < t1][-n:]
+        if len(w) < n or w[0][0] < t1 - (n + 0.5) / FREF:
+            fail(f"settle: {len(w)} REF edges in the {n} cycles before {t1 * 1e9:.1f} ns")
+        mean = sum(x for _, x in w) / n
+        tm = sum(t for t, _ in w) / n
+        slope = sum((t - tm) * (x - mean) for t, x in w) / sum((t - tm) ** 2 for t, _ in w)
+        return mean, slope / FREF           # s, and s a cycle
+    bal, bal_drift = window(S_HOLD, S_BAL_CYC)
+    pre, drift = window(S_STEP, NCYC)
+    print(f"settle_vlock_v = {vlock:.6f}")
+    print(f"settle_vlock_off_mv = {(vlock - vset) * 1e3:.3f}")
+    print(f"settle_bal_ps = {bal * 1e12:.3f}")
+    print(f"settle_bal_drift_ps = {bal_drift * 1e12:.4f}")
+    print(f"settle_pre_ps = {pre * 1e12:.3f}")
+    print(f"settle_drift_ps = {drift * 1e12:.4f}")
+    print(f"settle_start_ps = {(pre - bal) * 1e12:.3f}")
+    if abs(pre - bal) > S_START_MAX:
+        fail(f"settle: the {NCYC} cycles before the step hold {pre * 1e12:.2f} ps against the balance "
+             f"{bal * 1e12:.2f} ps: the step is not taken from the balance")
+    if abs(drift) > S_DRIFT_MAX or abs(bal_drift) > S_DRIFT_MAX:
+        fail(f"settle: REF - FB drifts {drift * 1e12:.3f} ps a cycle before the step ({bal_drift * 1e12:.3f} at the "
+             f"end of the hold), more than {S_DRIFT_MAX * 1e12:.1f}: the step is not taken settled")
+    return pre
 
 
 def settle_scatter(traj, t_step=S_STEP, ncyc=NCYC):

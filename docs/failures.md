@@ -557,3 +557,26 @@ the run that showed them; runs/ holds the sweeps.
 - **A wait parameter of 0 wrapped to the longest wait** (16.4 us): the logic's timers count down from the
   parameter less one. Fix: an elaboration-time guard (each timer constant an even count from 2 to 4096),
   which Yosys, Icarus and Verilator stop on.
+
+## Loop bench, third landing (design review of the third landing, T-3; runs/settle-start.md)
+
+- **The settling run started with a DN pulse of 1 to 3 ns.** At t = 0 its FB (a tanh of a sine) was high
+  and REF (a PWL from 0 V) low, and the PFD's operating point came out with the DN latch set; with the
+  pump on at 21 ps, DN ran until REF's first edge: VCTRL fell 56 mV (tt), 57 mV (ss) and 329 mV (ff) from
+  its preset in the first cycle, and REF - FB dipped 25 to 137 ps and still crept 0.06 to 0.37 ps a cycle
+  at the step, 0.3 us later, 0.8 to 1.0 ps off the balance (CI run K). Fix: the run starts in the clock's
+  high half with REF and FB both high and the PFD's latches preset reset and disarmed, C1 held at the
+  behavioural curve's 8.0 GHz voltage while an ideal phase loop finds the pump's zero-lead balance (0.15
+  us), then the free loop; the bench fails when the 16 cycles before the step sit more than 0.5 ps off
+  that balance or drift more than 0.1 ps a cycle (row settle_start). At ss and tt: 0.04 and 0.14 ps,
+  0.000 and 0.007 ps a cycle.
+- **The run's end was read as the balance.** settle() gave the transistor run its REF lay and the pump's
+  presets from the run's last 16 cycles, the step's tail 1.2 us later: 2.4 to 3.3 ps above the balance
+  and still moving. Fix: both from the 16 cycles before the step.
+- **Holding VCTRL gave a false balance** (scratch, tt): with VCTRL on a 100 ohm hold and FB's phase moved
+  by the hold's current as it flowed, the hold read 1.9 ps and the free loop then moved toward 8.0 ps at
+  0.2 ps a cycle. Holding C1 and moving the phase by the pump's own output current as it flowed left
+  FB's edges carrying a share of their own cycle's charge: a 0.09 to 0.18 ps step when the hold let go;
+  the phase now moves once a cycle, between pulses. The hold's first form (gain 0.5) took 250 ns at ss:
+  the charge of its first cycles moved VCTRL's mean by 2.5 mV through R1 and the pump's replica loop rang
+  on it; gain 1.0 settles it in 140 ns.
