@@ -208,10 +208,46 @@ it is the same deck (no breakpoint of the hold's windows after 154 ns), so the s
 
 ## 6. The whole loop bench at ss (this branch)
 
-(section filled in below when the run has ended)
+`signoff sim signoff/keelo.toml loop --corner ss --out build/settle/loop_ss` on this branch (commit 65f0970's
+bench/loop.py and keelo.toml), 2026-12-24 05:47:21 to 06:30:11 UTC (42.8 minutes wall), beside this
+helper's scratch ff runs (section 4) and the other helpers' runs (load 7 to 8). signoff exited 1: row
+model_match missed. Figures measured by the bench, against CI run K's ss corner (same band 7, trim 5,
+preset 0.56921 V, FB rise 61.2 ps):
+
+| figure | run K (CI, quiet machine) | this run |
+|---|---|---|
+| settle_bal_ps / settle_bal_drift_ps | | 18.507 / -0.0099 |
+| settle_pre_ps / settle_drift_ps | (19.327 / -0.056, section 1) | 18.465 / -0.0000 |
+| **settle_start_ps (row settle_start, -0.5 to 0.5)** | | **-0.043, met** |
+| settle_scatter_ps (row, at most 1) | 0.006 | 0.000 |
+| settle_vlock_off_mv | | 0.338 |
+| settle_vbpa_v / pre_vbpa_v | 0.49545 / 0.49547 | 0.49537 / 0.49547 |
+| settling run: undershoot / its time / within 5 % | 9.71 % / 0.1948 / 0.6468 us | 9.48 % / 0.1948 / 0.6588 us |
+| model: undershoot / its time / within 5 % | 10.56 % / 0.2765 / 0.6805 us | 10.57 % / 0.2765 / 0.6805 us |
+| **model_err_pct (row model_match, at most 20)** | 41.92 | **41.92, missed** |
+| settle_spe_ps (the run's last 16 cycles) | 21.858 | 21.660 |
+| the transistor run's REF laid at | 21.86 ps (the tail) | 18.47 ps (the 16 cycles before the step) |
+| lock_err_ps (rows lock_*, at most 25) / spe_ps | 20.85 / 20.13 | **18.74 / 18.26** |
+| ratio / power_mw / sign / first_corr_ps | 31.99926 / 17.757 / 1 / 186.5 | 32.00043 / 17.757 / 1 / 187.0 |
+| run_settle_cpu_s | 926.6 | 1155.0 (loaded) |
+| run_main_cpu_s / run_blocks_cpu_s | 550.8 / 549.0 | 616.0 / 748.0 (loaded) |
+| run_total_cpu_s | 2404.6 | 3023.0 (loaded) |
+
+- The settled start holds in the bench: -0.043 ps from the balance, no drift; the settling figures equal
+  the scratch run f1_ss's to the last digit (same start), and model_match at ss stays at 41.92 %.
+- The transistor run, now laid at the balance that the settling run holds before its step (18.47 ps in
+  place of the tail's 21.86), reads lock_err 18.74 ps against 20.85 in run K: 2.1 ps less, 6.3 ps under
+  the limit of 25. Its own spe_ps (18.26) sits 0.2 ps from the lay; in run K it sat 1.7 ps under it, the
+  transistor run's 16 cycles moving off a lay 3.4 ps above the balance.
+- CPU: every run of this bench took 1.1 to 1.6 times its run K figure on the loaded machine, settle
+  included (1.25); section 5's side-by-side pair is the cost figure for the change.
 
 ## 7. Not run
 
 - The chosen start at ff with the step and model_compare (only to 20 ns after the step, section 4); the
   whole loop bench at tt and ff; a CI run; mismatch samples.
 - loop_long.py takes settle()'s return as the balance, now the pre-step mean: not rerun.
+- The cost after the step: the new deck's idle B-sources after the hold were not timed on their own; the
+  whole settling run at ss took 1155.0 CPU-s here against f1_ss's 1163.4 (both loaded), run K's 926.6 (CI).
+- README's sentence on the settling run ("the pump's follower state and the REF - FB balance from the
+  last 16 cycles of the settling run") is now out of date; README was left to the coordinator.
