@@ -158,38 +158,51 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 
 *** Pump legs. Each leg: UP source = fixed part (VBPF, 3.2 uA a unit) + adjust part (VBPA, 0.8 uA a unit),
 * DN sink (4 uA a unit), and its own pair of steering gates to VCTRL and to the dummy VDUM, sized in
-* proportion to the leg (0.15u/0.3u a unit, the kit's minimum width), so every leg and the replica have the
-* same switch drop at any trim code. Minimum width, for the least channel charge on VCTRL (0.4u/0.8u a unit
+* proportion to the leg (NMOS/PMOS halves 0.3u/0.3u a unit on UP, 0.15u/0.6u on DN: see below; 0.15u is the
+* kit's minimum width), so every leg and the replica have the same switch drop at any trim code. Minimum width, for the least channel charge on VCTRL (0.4u/0.8u a unit
 * gave -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u -1.9 fC, both with every leg's gates toggling). Trim legs are switched at their gates
 * (static): on, the gates take VBPF, VBPA and the IBIAS
 * diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
 * at either end of the window; minimum length for the least channel charge.
-* Under mismatch these minimum switches' NMOS halves set most of the spread of spe at mid-window (about 0.1 V of
+* Halves sized for the side's own drop (issue 19, T-2; runs/pump-balance.md): the current flows PU -> VCTRL and
+* VCTRL -> ND, so an UP switch's PMOS half has its source at PU, 0.15 V above VCTRL (ss, VDD/2, T = 0), and a DN
+* switch's NMOS half its source at ND, 0.13 V below: with equal halves the UP switch conducted mostly through its
+* PMOS half (gate NAUP) and the DN switch through its NMOS half (gate ADN), and at mid-window, where each half has
+* about 0.1 V of overdrive at ss, the two sides turned on and off at different points of the same slow gate edges.
+* The gate drives of UP and DN were equal to 0.3 ps (and Iup = Idn within 0.1 %), yet leg 8 passed 15.80 fC a
+* cycle to VCTRL on UP against 15.39 fC on DN at zero offset: the balance with no mismatch at ss was +12.1 ps at
+* VDD/2, and grew with the edges' time (tt +7.0, ff -1.3). So each switch's weak half is twice as wide as it was:
+* the UP switches' NMOS halves 0.3u a unit, the DN switches' PMOS halves 0.6u, so that each side leans less on
+* one half (the halves' split was not read again on this pump; the balance was). The pfdcp points with no
+* mismatch: -7.0 to +7.1 ps over tt, ss and ff, against -9.5 to +12.4 ps before (row spe_nominal). At 2.5 and 3
+* times the window's ends moved out again at ss; the UP side's halves alone gave +9.1 ps mid-window and -12.9 ps
+* at VDD - 0.30 V. The leg drivers' pass gate (their crossing) moved the window's low end, not its middle.
+* Under mismatch the switches' NMOS halves set most of the spread of spe at mid-window (about 0.1 V of
 * overdrive there; runs/spe-split.md): spe and spe_3sigma are not met yet.
 * always-on 8-unit leg
 xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 0.8 (header)
 xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2 (sigma(Vt) 0.17 mV); W/L 1 keeps it saturated at 0.30 V (ss: Vdsat 0.22 V)
-xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xuo8p PU8 NAUP8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xud8p PU8 AUP8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdo8n ND8 ADN8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 * T0 leg, 1 unit
 xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
 xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
 xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=1 $ DN sink, 4 uA
-xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to VCTRL when UP & EN
+xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xuo0p PU0 NAUP0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
-xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ UP to the dummy otherwise
+xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xud0p PU0 AUP0 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
 xdo0n ND0 ADN0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from VCTRL when DN & EN
-xdo0p ND0 NADN0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdo0p ND0 NADN0 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xdd0n ND0 NADN0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from the dummy otherwise
-xdd0p ND0 ADN0 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
+xdd0p ND0 ADN0 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xgf0n VBPF T0 GF0 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf0p VBPF T0B GF0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf0o GF0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -203,14 +216,14 @@ xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
 xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
 xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ DN sink, 8 uA
-xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to VCTRL when UP & EN
+xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xuo1p PU1 NAUP1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
-xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ UP to the dummy otherwise
+xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xud1p PU1 AUP1 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
 xdo1n ND1 ADN1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from VCTRL when DN & EN
-xdo1p ND1 NADN1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdo1p ND1 NADN1 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xdd1n ND1 NADN1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from the dummy otherwise
-xdd1p ND1 ADN1 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
+xdd1p ND1 ADN1 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xgf1n VBPF T1 GF1 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf1p VBPF T1B GF1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf1o GF1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -224,14 +237,14 @@ xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
 xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
 xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=4 $ DN sink, 16 uA
-xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to VCTRL when UP & EN
+xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xuo2p PU2 NAUP2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
-xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ UP to the dummy otherwise
+xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xud2p PU2 AUP2 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
 xdo2n ND2 ADN2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from VCTRL when DN & EN
-xdo2p ND2 NADN2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdo2p ND2 NADN2 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xdd2n ND2 NADN2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from the dummy otherwise
-xdd2p ND2 ADN2 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
+xdd2p ND2 ADN2 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xgf2n VBPF T2 GF2 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf2p VBPF T2B GF2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf2o GF2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -245,14 +258,14 @@ xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
 xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA
-xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to VCTRL when UP & EN
+xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xuo3p PU3 NAUP3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ UP to the dummy otherwise
+xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
 xud3p PU3 AUP3 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdo3n ND3 ADN3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo3p ND3 NADN3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdo3p ND3 NADN3 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xdd3n ND3 NADN3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd3p ND3 ADN3 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xdd3p ND3 ADN3 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
 xgf3n VBPF T3 GF3 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf3p VBPF T3B GF3 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf3o GF3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -268,10 +281,10 @@ xcdum VDUM VSS cap_cmim w=25.8u l=25.8u $ 1 pF: holds VDUM through a 1 ns pulse 
 * sees the same switch drops; A2 holds its node VREP at VCTRL by VBPA, and the main legs share VBPA.
 xrpf RP VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ copy of the always-on UP leg
 xrpa RP VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8
-xrsp_n RP VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ same gates as the leg's steering gates
+xrsp_n RP VDD VREP VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ same gates as the leg's steering gates, halves as the UP and DN switches
 xrsp_p RP VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xrsn_n RN VDD VREP VSS sg13_lv_nmos w=0.15u l=0.13u m=8
-xrsn_p RN VSS VREP VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+xrsn_p RN VSS VREP VDD sg13_lv_pmos w=0.6u l=0.13u m=8
 xrnd RN IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ copy of the always-on DN leg
 
 *** Amplifiers. Each input stage is a symmetric rail-to-rail OTA: an NMOS and a PMOS pair, each pair's drain

@@ -42,7 +42,7 @@ sources, and the area report) is not built yet: this page is written by hand.
 | bias | IBCP / IBVCO / IBDRV (uA) | 20.0 / 50.0 / 100.1 | 16.9 / 42.4 / 84.7 | 23.6 / 59.1 / 118.2 | signoff sim bias (runs/bias-corners.md) |
 | cp | Icp at T = 0 and 15, UP / DN (uA), ideal 20 uA bias | 32.0 / 92.1 | 31.6 / 90.8 | 32.5 / 93.5 | signoff sim cprecover (runs/cp-benches.md) |
 | cp | Icp at T = 0 on the real bias (uA) | 31.9 | 26.6 | 38.4 | signoff sim cprecover on the f1 pump (runs/cp-spe2.md) |
-| cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0 (ps) | -1.1 / +1.0 / +3.4 | +43.8 / +8.2 / 0.0 | -10.5 / -2.4 / -6.0 | scratch decks (runs/cp-spe.md) |
+| cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0; the same at T = 15 (ps); pump of issue 19 (switch halves sized per side) | +4.0 / +3.2 / +4.4; -2.3 / +2.2 / +3.2 | +3.6 / +6.9 / -4.5; +0.3 / +7.1 / -2.4 | +0.0 / -4.4 / +3.9; -7.0 / -5.7 / +1.6 | signoff sim pfdcp --samples 0, 2026-12-24 05:02 to 05:10 UTC (runs/pump-balance.md; row spe_nominal; the vb pump: +1.1 / +7.0 / -0.9, +12.1 at ss VDD/2) |
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |

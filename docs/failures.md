@@ -209,6 +209,21 @@ the run that showed them; runs/ holds the sweeps.
   mid-window (the steering crossings, not isolated), so the pump step bench's zq reaches 13.6 ps at ss,
   VDD/2, T = 15 (11 of 18 points within 5 ps); the spe rows were not run on this pump.
 
+- **The pump's balance with no mismatch grew with the gates' delay** (review of the third landing, T-2; issue
+  19): the vb pump's pfdcp points without mismatch read +12.1 ps at ss, VDD/2, T = 0 (+12.4 at T = 15), +7.0 at
+  tt, -1.3 at ff, and -9.5 at ss, VDD - 0.30 V, against the plan's systematic budget of +-8.5 ps. Cause: the
+  steering switches, not the PFD or the legs' drivers (their UP and DN edges agree to 0.3 ps at zero offset,
+  Iup = Idn within 0.1 %, yet leg 8 passed 15.80 fC a cycle on UP against 15.39 fC on DN at ss). The leg's
+  current drops 0.15 V over a minimum transmission gate, so the UP switch's PMOS half (source at PU, above
+  VCTRL) and the DN switch's NMOS half (source at ND, below) carried each side's current at mid-window, where
+  each half has about 0.1 V of overdrive at ss: the two sides switched at different points of the same slow
+  gate edges. The drivers' crossing (the pass gate's width) moved the window's low end and not the middle.
+  Fix: the UP switches' NMOS halves and the DN switches' PMOS halves twice as wide (and the replica's copies),
+  each switch's weak half at twice its share (the split between the halves was not read again on the new
+  pump; the balance was): -7.0 to +7.1 ps over the seven points at tt, ss and ff
+  (row spe_nominal; runs/pump-balance.md). Cost: the ripple's Vm at the lock point 1.5 to 1.9 times larger
+  (spur -63.6 dBc at worst, nominal, limit -45).
+
 ## pfdcp bench (static phase error and spur)
 
 - **Charge a cycle wrong by up to 0.7 fC (20 ps)** at ngspice's default tolerances: the default chgtol

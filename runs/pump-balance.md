@@ -1,0 +1,150 @@
+# The pump's balance with no mismatch, centred at every corner (issue 19, Part B; review T-2)
+
+Helper h-bal, worktree /work/wt/bal (branch h-bal, from 335d8d8), 2026-12-24 04:39 to 07:00 UTC. At most two
+ngspice processes at once, except where section 6 says otherwise. Run folders: build/bal/ (not committed).
+
+## 1. Where the balance stood (the vb pump, no mismatch)
+
+`signoff sim signoff/keelo.toml pfdcp --corner C --samples 0 --out build/bal/nom0-C` (04:44 to 04:53 UTC; the
+bench's own decks, kit corner libraries without mismatch, as the new row runs them). spe in ps at VCTRL 0.30 /
+VDD/2 / VDD - 0.30 V at T = 0; the same at T = 15; VDD/2 at T = 5:
+
+| corner | T = 0 | T = 15 | T = 5 | spur | CPU |
+|---|---|---|---|---|---|
+| tt | +1.1 / +7.0 / -0.9 | -3.6 / +5.7 / -0.7 | +5.6 | -69.29 dBc (Vm 498 uV) | 254.7 s |
+| ss | +1.6 / +12.1 / -9.5 | -0.5 / +12.4 / -6.0 | +11.6 | -67.66 dBc (545 uV) | 243.8 s |
+| ff | -2.4 / -1.3 / -1.9 | -7.6 / -2.7 / -2.2 | -2.6 | -70.94 dBc (449 uV) | 242.3 s |
+
+So against the row's +-8.5 ps the vb pump misses at ss (VDD/2 at all three trims, and -9.5 ps at VDD - 0.30 V).
+These are not the figures of runs/spe-split.md section 3 (+21.1 at ss VDD/2, +10.8 at tt), which were taken
+on the mismatch libraries with the per-instance switch mm_ok = 0: the mismatch libraries without a draw do not
+give the nominal libraries' device (the same record's section 2 reads +6.88 at tt VDD/2, T = 0 that way,
+section 3 +10.8). The row is judged on the nominal libraries, as here. The shape is the review's: the middle
+of the window grows with the gates' delay (ff -1.3, tt +7.0, ss +12.1).
+
+## 2. The split: the switches, not the PFD or the drivers
+
+Scratch deck (build/bal/scr/diag.py, 04:42 UTC, one ngspice run, about 20 s): the pfdcp bench's pump circuit
+at ss, VDD/2, T = 0, REF = FB (offset 0), six cycles, with 0 V sources in a copy of cp.spice on the VCTRL and
+VDUM sides of leg 8's four switches; cycle 4 read:
+
+- The PFD's UP and DN (and UPB, DNB) cross VDD/2 at the same instants (rise 342.1 ps after REF, fall 1001.5
+  ps, both sides); the legs' NAND3 outputs XU8 and XD8 alike; the gate drives AUP8 / ADN8 rise at 619.6 /
+  619.9 ps and fall at 1192.7 / 1192.1 ps, NAUP8 / NADN8 within 0.2 ps of each other. The timing of the two
+  paths is equal to 0.3 ps: neither the PFD's output stages nor the NAND3 inputs nor the drivers' crossing
+  carry the asymmetry at zero offset.
+- Iup = 26.638 uA, Idn = 26.623 uA (the replica loop holds them equal).
+- Charge a cycle through the VCTRL switches: UP 15.804 fC, DN 15.393 fC; Q / I = 593.3 ps against 578.2 ps,
+  while the drives are 573 ps wide at VDD/2. 15.4 ps of the balance is in the switches' conduction.
+- PU8 sits at 0.723 V and ND8 at 0.442 V on average against VCTRL 0.570 V: the leg's current drops 0.15 V
+  over each minimum transmission gate. So the UP switch's PMOS half has its source 0.15 V above VCTRL
+  (Vsg up to 0.73 V) while its NMOS half has 0.57 V of Vgs, and the DN switch the other way round. At ss and
+  125 C each half has about 0.1 V of overdrive at mid-window (runs/spe-split.md), so the UP switch conducts
+  mostly through its PMOS half (gate NAUP) and the DN switch through its NMOS half (gate ADN): on the same
+  slow edges (AUP8 takes about 100 ps from 0.15 to 1.06 V at ss) the two sides turn on and off at different
+  points, and the difference grows with the edges' time. At the window's ends only one half conducts on both
+  sides, and the balance there stays small.
+
+Scratch scan (build/bal/scr/bal.py: bench/pfdcp.py's `run_pump` and `point_result`, unchanged, on the
+nominal header and a cells file with cp replaced; mk.py scales widths; 04:49 to 05:02 UTC; each row one
+ngspice run of 64 to 95 s), ss, T = 0, spe at 0.30 V / VDD/2 / VDD - 0.30 V:
+
+| change | ss | tt |
+|---|---|---|
+| none (vb) | +1.6 / +12.1 / -9.5 | +1.1 / +7.0 / -0.9 (signoff, section 1) |
+| DN legs' pass gates x 1.25 (ADN later against NADN) | +10.0 / +19.5 / -16.3 | |
+| UP legs' pass gates x 1.25 (the crossing, tuned at tt only) | -15.2 / +13.6 / -6.5 | -14.3 / +6.1 / +1.8 |
+| UP switches' NMOS halves x 2 only (and the replica's copy) | +3.8 / +9.1 / -12.9 | |
+| UP switches' NMOS halves and DN switches' PMOS halves x 2 ("C") | +3.6 / +6.9 / -4.5 | +4.0 / +3.2 / +4.4 |
+| the same x 2.5 | +6.0 / +5.4 / -0.7 | |
+| the same x 3 | +10.1 / +4.9 / +4.2 | |
+
+The drivers' crossing (pass gates) moves the window's low end, where only the NMOS halves conduct, and
+hardly the middle; it cannot centre the middle without throwing the ends out. Sizing each switch's weak half
+up so that both halves of both switches conduct alike at mid-window takes the middle down at ss and tracks:
+C over all seven points (scratch, 04:54 to 05:00 UTC, 173 / 178 / 184 s): ss +3.6 / +6.9 / -4.5, +0.3 /
++7.1 / -2.4, +6.6; tt +4.0 / +3.2 / +4.4, -2.3 / +2.2 / +3.2, +2.3; ff +0.0 / -4.4 / +3.9, -7.0 / -5.7 /
++1.6, -5.5. x 2.5 and x 3 move the window's low end out again at ss (and would move ff's T = 15 low end,
+already -7.0, further): x 2 is taken.
+
+## 3. The change (spice/cp.spice)
+
+Every steering switch, the four legs and the always-on leg alike: the UP switches' NMOS halves (xuo*n,
+xud*n) 0.3u a unit (were 0.15u), the DN switches' PMOS halves (xdo*p, xdd*p) 0.6u a unit (were 0.3u); the
+replica's copies follow (xrsp_n 0.3u, xrsn_p 0.6u) so that it keeps the legs' switch drops. The UP switch is
+now 0.3u/0.3u and the DN switch 0.15u/0.6u a unit. Nothing else moved; spice/pfd.spice is unchanged.
+
+## 4. The new row and its figures
+
+Rows spe_nominal (figure pfdcp.spe_ps, the six points) and spe_mid_nominal (pfdcp.spe_mid_ps, VDD/2 and T = 5)
+in signoff/keelo.toml: within +-8.5 ps, no samples, so signoff runs the bench once a corner without mismatch.
+
+`signoff sim signoff/keelo.toml pfdcp --corner C --samples 0 --out build/bal/C-pfdcp-C` (05:02 to 05:10 UTC):
+
+| corner | T = 0 | T = 15 | T = 5 | spe_nominal / spe_mid_nominal | spur | CPU (run_total_cpu_s) |
+|---|---|---|---|---|---|---|
+| tt | +4.02 / +3.17 / +4.44 | -2.26 / +2.18 / +3.15 | +2.33 | met: -2.26 to +4.44 / +2.33 | -63.61 dBc (Vm 958 uV) | 225.5 s |
+| ss | +3.57 / +6.93 / -4.52 | +0.27 / +7.11 / -2.43 | +6.56 | met: -4.52 to +7.11 / +6.56 | -64.18 dBc (813 uV) | 222.2 s |
+| ff | +0.03 / -4.40 / +3.89 | -6.99 / -5.66 / +1.56 | -5.50 | met: -6.99 to +3.89 / -5.50 | -66.52 dBc (747 uV) | 250.9 s |
+
+Met at every corner, the worst +7.11 ps (ss, VDD/2, T = 15) and -6.99 ps (ff, 0.30 V, T = 15): 1.4 and 1.5 ps
+of margin. The balance at the loop's lock point (spe_lock) is +5.96 ps at ss (was +10.61), -1.44 at tt (+3.23),
+-5.05 at ff (-1.78). The middle of the window still moves with the corner (ss +6.9, tt +3.2, ff -4.4 at T = 0,
+against +12.1 / +7.0 / -1.3): less, and centred, not removed.
+
+Cost: the wider halves carry more channel charge; the ripple's Vm at the lock point rose 1.5 to 1.9 times (spur
+-63.6 to -66.5 dBc against the limit of -45, nominal; the sampled spur row was not run on this pump).
+
+CI cost of the new rows: one nominal pfdcp run a corner, 225.5 + 222.2 + 250.9 = 698.6 CPU-s (11.6 CPU-minutes;
+each run about 4 minutes of wall, beside the 48 sampled runs). Run K took 502.5 of 520 CPU-minutes; with these
+it would be about 514.1. Nothing in the pfdcp bench can be taken back for it without weakening a check (the
+nominal run's oscillator sessions feed the spur it prints, and the sampled runs are the spe rows'), so the
+cost stands; the coordinator's merge must count it against the 520 with the other helpers' changes.
+
+## 5. The pump's other rows on the new pump
+
+`signoff sim signoff/keelo.toml BENCH --corner C --samples 0 [--at pt=N] --out build/bal/C-BENCH-C[-N]`, two
+queues side by side (build/bal/q.sh; build/bal/queue.log has each run's start, end and CPU), 05:06 to 05:41 UTC.
+Beside each figure, CI run K's on the vb pump (README):
+
+| row | ss (new pump) | ss, run K | tt (new pump) | tt, run K |
+|---|---|---|---|---|
+| pump_lag, worst of six (%) | 1.730 (VDD - 0.30 V, T = 15) | 1.74 | 0.989 (the same point) | 0.96 |
+| pump_lag from the step's third cycle (npre + 2; from the printed charges, build/bal/lag3.py) | 1.914 | 1.92 (the review) | 1.209 | 1.17 (the review) |
+| pump_drift, worst of six (fC) | 0.0224 (VDD - 0.30 V, T = 15) | 0.0093 | 0.0087 (the same point) | 0.0040 |
+| clamp_mid / lo / hi (mV) | 1.985 / 1.937 / 2.396 | 1.99 / 1.94 / 2.40 | not run | |
+| clamp_settle (us) | 1.060 | 1.06 | not run | |
+| pump_rail_up / dn (%) | 79.41 / 109.85 | 79.7 / 110.0 | not run | |
+| pump_recover_lo / hi (us) | 1.845 / 1.833 | 1.84 / 1.81 | not run | |
+
+Every point, ss (lag / drift, bench's window): 0.30 V T = 0 0.319 % / 0.0018 fC; T = 15 1.015 / 0.0034;
+VDD/2 T = 0 0.220 / 0.0019; T = 15 0.730 / 0.0041; VDD - 0.30 V T = 0 0.724 / 0.0025; T = 15 1.730 / 0.0224.
+tt: 0.110 / 0.0005; 0.445 / 0.0016; 0.057 / 0.0010; 0.356 / 0.0029; 0.378 / 0.0014; 0.989 / 0.0087.
+From the third cycle, ss: 0.384, 1.174, 0.274, 0.851, 0.805, 1.914 %; tt: 0.163, 0.599, 0.115, 0.516, 0.469,
+1.209 %. CPU a point: 252 to 299 s (pumpstep), cpclamp 55.3 s, cprecover 421.6 s at ss.
+
+All met. One figure moved: pump_drift at VDD - 0.30 V, T = 15 is 2.4 times run K's at ss (0.0224 against
+0.0093 fC; limit 0.03) and 2.2 times at tt. Its charges a cycle at ss creep from -0.2062 fC (cycle 4) to
+-0.1807 fC (cycle 39) with a time constant of some 10 cycles (a slow node: the follower A1 or the replica's
+VBPA, not isolated), and after the step from 1.4160 to 1.4503 fC over 16 cycles (the lag). At the window's
+top the DN switches' PMOS halves, now twice as wide, conduct most; their larger channel charge on ND and VDUM
+is the likely cause, not measured. The margin left to the drift row at ss is 0.0076 fC.
+
+Not run on the new pump: pumpstep at ff, cpclamp and cprecover at tt and ff, the pfdcp bench with samples at
+tt and ff (spe, spe_3sigma, spur rows), the loop bench (lock rows, model_match, settle rows), the model bench
+(bandwidth, peaking: Icp is unchanged, pfdcp's slope at ss, 0.30 V reads 26.90 / 74.12 uA at T = 0 / 15
+against 26.85 / 74.31 on vb), and CI's whole run.
+
+## 6. Failures and slips while working
+
+- 04:39 UTC: the first `signoff sim signoff/keelo.toml pfdcp --corner ss` and `--corner tt` (no `--samples`)
+  ran the bench's 16 mismatch samples, eight at a time, not the nominal run meant: 16 ngspice processes for
+  about 40 s, against this helper's two. Both were stopped by their process groups (no other helper's run
+  touched); no figure came of them. The runs since name `--samples 0` (nominal) or `--samples 16 -j 2`.
+- 04:40 UTC: the scratch driver's first two runs stopped at once: plain ngspice loaded no PSP model (the kit's
+  OSDI files come from signoff's .spiceinit); scratch runs since set SPICE_USERINIT_DIR to a copy of it.
+- 04:49 to 04:51 UTC: two scratch runs (the UP pass-gate scan at ss and tt) ran beside the nominal ff run of
+  signoff: three ngspice processes for about 2 minutes, one over this helper's two.
+- The scratch diagnostic wrote its waveform file to a wrong path on its first run (re-run at once).
+- No plot: matplotlib is not installed in this environment, and no plot was made (the figures are in the
+  tables above).
