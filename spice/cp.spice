@@ -183,26 +183,26 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 0.8 (header)
 xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd8 ND8 IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA: 8 units are 512 um2 (sigma(Vt) 0.17 mV); W/L 1 keeps it saturated at 0.30 V (ss: Vdsat 0.22 V)
-xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xuo8n PU8 AUP8 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xuo8p PU8 NAUP8 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xud8n PU8 NAUP8 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xud8p PU8 AUP8 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdo8n ND8 ADN8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdo8p ND8 NADN8 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdd8p ND8 ADN8 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 * T0 leg, 1 unit
 xpf0 PU0 GF0 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=1 $ fixed part, 3.2 uA
 xpa0 PU0 GA0 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=1 $ adjust part, 0.8 uA (20 %)
 xnd0 ND0 GN0 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=1 $ DN sink, 4 uA
-xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xuo0n PU0 AUP0 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xuo0p PU0 NAUP0 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=1
-xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xud0n PU0 NAUP0 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=1 $ UP to the dummy otherwise; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xud0p PU0 AUP0 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=1
 xdo0n ND0 ADN0 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from VCTRL when DN & EN
-xdo0p ND0 NADN0 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdo0p ND0 NADN0 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xdd0n ND0 NADN0 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ DN from the dummy otherwise
-xdd0p ND0 ADN0 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdd0p ND0 ADN0 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=1 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xgf0n VBPF T0 GF0 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf0p VBPF T0B GF0 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf0o GF0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -216,14 +216,14 @@ xgn0o GN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf1 PU1 GF1 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=2 $ fixed part, 6.4 uA
 xpa1 PU1 GA1 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=2 $ adjust part, 1.6 uA (20 %)
 xnd1 ND1 GN1 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=2 $ DN sink, 8 uA
-xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xuo1n PU1 AUP1 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xuo1p PU1 NAUP1 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=2
-xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xud1n PU1 NAUP1 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ UP to the dummy otherwise; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xud1p PU1 AUP1 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=2
 xdo1n ND1 ADN1 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from VCTRL when DN & EN
-xdo1p ND1 NADN1 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdo1p ND1 NADN1 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xdd1n ND1 NADN1 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ DN from the dummy otherwise
-xdd1p ND1 ADN1 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdd1p ND1 ADN1 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xgf1n VBPF T1 GF1 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf1p VBPF T1B GF1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf1o GF1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -237,14 +237,14 @@ xgn1o GN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf2 PU2 GF2 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=4 $ fixed part, 12.8 uA
 xpa2 PU2 GA2 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=4 $ adjust part, 3.2 uA (20 %)
 xnd2 ND2 GN2 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=4 $ DN sink, 16 uA
-xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xuo2n PU2 AUP2 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xuo2p PU2 NAUP2 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=4
-xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xud2n PU2 NAUP2 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ UP to the dummy otherwise; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xud2p PU2 AUP2 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=4
 xdo2n ND2 ADN2 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from VCTRL when DN & EN
-xdo2p ND2 NADN2 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdo2p ND2 NADN2 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xdd2n ND2 NADN2 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ DN from the dummy otherwise
-xdd2p ND2 ADN2 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdd2p ND2 ADN2 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xgf2n VBPF T2 GF2 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf2p VBPF T2B GF2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf2o GF2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
@@ -258,14 +258,14 @@ xgn2o GN2 T2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off: to VSS
 xpf3 PU3 GF3 VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA
 xpa3 PU3 GA3 VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)
 xnd3 ND3 GN3 VSS VSS sg13_lv_nmos w=8u l=8u ng=2 m=8 $ DN sink, 32 uA
-xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xuo3n PU3 AUP3 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to VCTRL when UP & EN; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xuo3p PU3 NAUP3 VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit: twice its share, against the PMOS half's source at PU (header of the legs)
+xud3n PU3 NAUP3 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ UP to the dummy otherwise; NMOS half 0.3u a unit (was 0.15u): the PMOS half's source sits at PU, above VCTRL (header of the legs)
 xud3p PU3 AUP3 VDUM VDD sg13_lv_pmos w=0.3u l=0.13u m=8
 xdo3n ND3 ADN3 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from VCTRL when DN & EN
-xdo3p ND3 NADN3 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdo3p ND3 NADN3 VCTRL VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xdd3n ND3 NADN3 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ DN from the dummy otherwise
-xdd3p ND3 ADN3 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit: twice its share, against the NMOS half's source at ND (header of the legs)
+xdd3p ND3 ADN3 VDUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ PMOS half 0.6u a unit (was 0.3u): the NMOS half's source sits at ND, below VCTRL (header of the legs)
 xgf3n VBPF T3 GF3 VSS sg13_lv_nmos w=0.5u l=0.13u $ gate switches, static: minimum size
 xgf3p VBPF T3B GF3 VDD sg13_lv_pmos w=0.5u l=0.13u
 xgf3o GF3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ off: to VDD
