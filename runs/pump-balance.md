@@ -148,3 +148,54 @@ against 26.85 / 74.31 on vb), and CI's whole run.
 - The scratch diagnostic wrote its waveform file to a wrong path on its first run (re-run at once).
 - No plot: matplotlib is not installed in this environment, and no plot was made (the figures are in the
   tables above).
+
+## 7. Fault 2's patch
+
+tests/faults/pump_leg_open.patch (planted fault 2, leg 8's output switches to VDUM) did not apply to the new
+cp.spice (`git apply --check`: its context lines held the old widths). It was rewritten against the new file
+with the same slip (the four VCTRL switches of leg 8 to VDUM, their new widths kept); all three fault patches
+pass `git apply --check` on this branch. The model bench under the fault (row bandwidth must fail) was not
+rerun; the slip removes leg 8's current from VCTRL whatever its switches' widths. Any later change of these
+lines (h-mem's late-charge work touches cp.spice) must rewrite the patch again.
+
+## 8. The spread (issue 19, Part B item 2): one attempt recorded
+
+Attempt 1, the pump of section 3 itself (each switch's weak half twice as wide; among the ways named, the
+halves sized toward equal conduction at VDD/2 on each side): `signoff sim signoff/keelo.toml pfdcp --corner ss
+--samples 16 -j 2 --out build/bal/C-pfdcp-ss16` (05:42:49 to 06:20:53 UTC; 2284 s wall, 4296 CPU-s, the
+samples 218 to 287 CPU-s each; signoff also ran the nominal point, which read the section 4 figures again to
+the last digit):
+
+| ss, 16 samples | vb (CI run K) | attempt 1 |
+|---|---|---|
+| spe, 96 values | -48.1 to +49.0 ps, 21 outside +-25 | -43.7 to +47.4 ps, 21 outside |
+| spe_mid mean / sigma | 16.37 / 15.19 ps | 11.39 / 15.78 ps |
+| spe_3sigma (mean +- 3 sigma) | -29.2 to +61.9 ps | -36.0 to +58.7 ps |
+| spur | -72.0 to -65.3 dBc | -67.5 to -62.1 dBc (met) |
+
+Per sample (spe at 0.30 / VDD/2 / VDD - 0.30 V, T = 0, then T = 15; spe_mid): 1: 3.9 8.1 -21.0 -4.7 2.2 -11.4;
+8.3. 2: -0.9 8.9 -28.6 -4.6 8.6 -26.1; 5.1. 3: 4.5 47.4 11.0 -1.1 20.3 15.2; 40.0. 4: 7.0 -8.3 -10.5 4.8 -0.2
+-0.4; 3.5. 5: 11.4 29.2 11.1 8.5 19.5 12.5; 19.7. 6: 17.9 12.6 8.2 8.0 22.1 9.2; 7.3. 7: -20.9 -43.7 -38.4 -16.5
+-18.9 -35.7; -24.1. 8: -3.9 -1.0 -2.4 -9.1 1.9 4.2; -0.8. 9: 28.1 30.3 -8.8 20.2 37.6 5.4; 28.3. 10: 27.3 26.5
+-25.0 19.8 25.7 -7.3; 19.0. 11: 12.8 26.0 10.1 13.0 36.3 11.7; 28.2. 12: 30.4 41.4 -3.7 10.2 16.7 -3.8; 26.3.
+13: 2.6 3.4 4.3 11.9 29.3 1.0; 4.6. 14: -20.7 -32.9 -5.3 -5.9 -0.9 7.1; -6.0. 15: 15.8 35.5 -5.8 16.0 21.5
+-10.6; 18.9. 16: -7.8 2.4 17.4 -8.6 13.8 7.8; 3.8.
+
+The mean at VDD/2, T = 5 came down by 5.0 ps (the centring), the spread did not move (sigma 15.78 against
+15.19; 16 samples give sigma to about +-18 %): the doubled NMOS halves on the UP side do not cut it, so the
+spread is still the DN switches' NMOS halves (runs/spe-split.md: xdo and xdd, 8.1 and 7.4 ps of the 17.6 at
+tt) or has moved to the other halves; not split again on this pump. Under mismatch the mean (11.4 ps) sits
+4.8 ps above the nominal point (6.6 ps): the charge curve is not linear in the thresholds.
+
+Attempts 2 and 3 (gates driven beyond the rails; a leg whose nodes the follower holds in both states) were not
+made: no time was left for a 16-sample run each after the balance's checks. spe and spe_3sigma stay pending
+with the figures above.
+
+## 9. Not done
+
+- The spread's attempts 2 and 3 (section 8); the split of the spread on the new pump.
+- The sampled pfdcp rows at tt and ff on the new pump (spe, spe_3sigma, spur: 32 runs).
+- Why pump_drift at VDD - 0.30 V, T = 15 doubled (section 5).
+- The loop bench (lock_ss: the balance at ss's lock point moved from +10.6 to +6.0 ps, so lock_err should fall
+  by some 4.6 ps; not measured), the model bench, and the model bench under fault 2.
+- CI's whole run with the new rows (their cost is measured, section 4).
