@@ -48,6 +48,8 @@ sources, and the area report) is not built yet: this page is written by hand.
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
 | cp (vb pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 0.96 | 1.74 | 0.38 | CI run I (pumpstep; f1 in run H: 0.68 / 1.18 / 0.29; the S-1 pump in run G: 1.50 / 3.93 / 0.46) |
 | cp (vb pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0021 | 0.0085 | 0.0026 | CI run I (pumpstep) |
+| cp (pump of issue 19) | late share of a 20 ps lead step's charge, worst of six points (%), the bench's window (from the third cycle) | 0.99 (1.21) | 1.73 (1.91) | 0.77 (0.77) | signoff sim pumpstep --samples 0, each point, 2026-12-24 05:07 to 06:35 UTC (runs/pump-balance.md section 5) |
+| cp (pump of issue 19) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0087 | 0.0224 | 0.0054 | the same runs |
 | cp (f1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | 2.0 / -2.3 | 5.6 / 3.6 | -3.6 / -8.0 | signoff sim pumpstep at reltol 3e-4 (runs/cp-spe2.md, section 3) |
 | cp + pfd (vb pump) | static phase error under mismatch, six points, 16 samples (ps) | -25.4 to +32.1 | -48.1 to +49.0 | -18.5 to +12.3 | CI run I (pfdcp); unmet at tt and ss (runs/spe-split.md) |
 | cp + pfd (vb pump) | static phase error at VDD/2, T = 5, mean +- 3 sigma (ps) | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | CI run I (pfdcp); unmet at tt and ss |

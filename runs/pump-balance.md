@@ -17,9 +17,10 @@ VDD/2 / VDD - 0.30 V at T = 0; the same at T = 15; VDD/2 at T = 5:
 
 So against the row's +-8.5 ps the vb pump misses at ss (VDD/2 at all three trims, and -9.5 ps at VDD - 0.30 V).
 These are not the figures of runs/spe-split.md section 3 (+21.1 at ss VDD/2, +10.8 at tt), which were taken
-on the mismatch libraries with the per-instance switch mm_ok = 0: the mismatch libraries without a draw do not
-give the nominal libraries' device (the same record's section 2 reads +6.88 at tt VDD/2, T = 0 that way,
-section 3 +10.8). The row is judged on the nominal libraries, as here. The shape is the review's: the middle
+on the mismatch libraries with the per-instance switch mm_ok = 0 (and that record's own section 2 reads +6.88 at
+tt, VDD/2, T = 0 the same way, against +10.8 in its section 3). Why they differ from the nominal libraries was
+not looked into here. The row is judged on the nominal libraries, as here (signoff's header without samples:
+mos_ss, res_wcs, cap_wcs, 125 C, 1.14 V at ss). The shape is the review's: the middle
 of the window grows with the gates' delay (ff -1.3, tt +7.0, ss +12.1).
 
 ## 2. The split: the switches, not the PFD or the drivers
@@ -130,7 +131,24 @@ VBPA, not isolated), and after the step from 1.4160 to 1.4503 fC over 16 cycles 
 top the DN switches' PMOS halves, now twice as wide, conduct most; their larger channel charge on ND and VDUM
 is the likely cause, not measured. The margin left to the drift row at ss is 0.0076 fC.
 
-Not run on the new pump: pumpstep at ff, cpclamp and cprecover at tt and ff, the pfdcp bench with samples at
+Added after the 16-sample run (section 8), queues build/bal/qC.txt and qD.txt, 06:21 to 06:42 UTC, the same
+commands at the other corners:
+
+| row | ff (new pump) | ff, run K | tt (new pump) | tt, run K |
+|---|---|---|---|---|
+| pump_lag, worst of six (%) | 0.771 (VDD - 0.30 V, T = 15) | 0.37 | (above) 0.989 | 0.96 |
+| pump_lag from the third cycle (%) | 0.771 | | 1.209 | 1.17 |
+| pump_drift, worst of six (fC) | 0.0054 (VDD - 0.30 V, T = 0) | 0.0031 | (above) 0.0087 | 0.0040 |
+| clamp_mid / lo / hi (mV) | -0.569 / -0.586 / -0.140 | -0.57 / -0.59 / -0.14 | 0.526 / 0.479 / 1.012 | 0.53 / 0.48 / 1.01 |
+| clamp_settle (us) | 0.341 | 0.34 | 0.579 | 0.58 |
+| pump_rail_up / dn (%) | 77.87 / 110.96 | 78.1 / 111.1 | 78.60 / 110.54 | 78.8 / 110.7 |
+| pump_recover_lo / hi (us) | 1.085 / 1.067 | 1.08 / 1.06 | 1.401 / 1.385 | 1.41 / 1.37 |
+
+ff points (lag / drift): 0.017 / 0.0019; 0.131 / 0.0009; 0.055 / 0.0007; 0.054 / 0.0019; 0.120 / 0.0054;
+0.771 / 0.0040; from the third cycle 0.018, 0.267, 0.055, 0.202, 0.205, 0.771 %. CPU a point 254 to 301 s;
+cpclamp 60.5 s (tt), 59.0 s (ff); cprecover 362.0 s (tt), 299.7 s (ff). All met.
+
+Not run on the new pump: the pfdcp bench with samples at
 tt and ff (spe, spe_3sigma, spur rows), the loop bench (lock rows, model_match, settle rows), the model bench
 (bandwidth, peaking: Icp is unchanged, pfdcp's slope at ss, 0.30 V reads 26.90 / 74.12 uA at T = 0 / 15
 against 26.85 / 74.31 on vb), and CI's whole run.
