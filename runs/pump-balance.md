@@ -1,6 +1,6 @@
 # The pump's balance with no mismatch, centred at every corner (issue 19, Part B; review T-2)
 
-Helper h-bal, worktree /work/wt/bal (branch h-bal, from 335d8d8), 2026-12-24 04:39 to 07:00 UTC. At most two
+Helper h-bal, worktree /work/wt/bal (branch h-bal, from 335d8d8), 2026-12-24 04:39 to 06:50 UTC. At most two
 ngspice processes at once, except where section 6 says otherwise. Run folders: build/bal/ (not committed).
 
 ## 1. Where the balance stood (the vb pump, no mismatch)
@@ -128,8 +128,12 @@ All met. One figure moved: pump_drift at VDD - 0.30 V, T = 15 is 2.4 times run K
 0.0093 fC; limit 0.03) and 2.2 times at tt. Its charges a cycle at ss creep from -0.2062 fC (cycle 4) to
 -0.1807 fC (cycle 39) with a time constant of some 10 cycles (a slow node: the follower A1 or the replica's
 VBPA, not isolated), and after the step from 1.4160 to 1.4503 fC over 16 cycles (the lag). At the window's
-top the DN switches' PMOS halves, now twice as wide, conduct most; their larger channel charge on ND and VDUM
-is the likely cause, not measured. The margin left to the drift row at ss is 0.0076 fC.
+top the DN switches' PMOS halves, now twice as wide, conduct most. Split in scratch (06:42 to 06:47 UTC; the
+bench's own deck run.sp of build/bal/C-pumpstep-ss-5 with its cells file's cp replaced, plain ngspice, two runs
+of about 4.5 minutes, build/bal/scr/drift_up and drift_dn): the vb pump with only the UP switches' NMOS halves
+doubled reads drift 0.0090 fC and lag 1.76 % there; with only the DN switches' PMOS halves doubled, 0.0231 fC
+and 1.73 %. So the drift comes with the DN side's wider PMOS halves; which slow node carries it was not found.
+The margin left to the drift row at ss is 0.0076 fC.
 
 Added after the 16-sample run (section 8), queues build/bal/qC.txt and qD.txt, 06:21 to 06:42 UTC, the same
 commands at the other corners:
@@ -213,7 +217,8 @@ with the figures above.
 
 - The spread's attempts 2 and 3 (section 8); the split of the spread on the new pump.
 - The sampled pfdcp rows at tt and ff on the new pump (spe, spe_3sigma, spur: 32 runs).
-- Why pump_drift at VDD - 0.30 V, T = 15 doubled (section 5).
+- Which slow node carries pump_drift's growth at VDD - 0.30 V, T = 15 (section 5: it comes with the DN
+  switches' wider PMOS halves).
 - The loop bench (lock_ss: the balance at ss's lock point moved from +10.6 to +6.0 ps, so lock_err should fall
   by some 4.6 ps; not measured), the model bench, and the model bench under fault 2.
 - CI's whole run with the new rows (their cost is measured, section 4).
