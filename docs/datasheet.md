@@ -42,12 +42,14 @@ sources, and the area report) is not built yet: this page is written by hand.
 | bias | IBCP / IBVCO / IBDRV (uA) | 20.0 / 50.0 / 100.1 | 16.9 / 42.4 / 84.7 | 23.6 / 59.1 / 118.2 | signoff sim bias (runs/bias-corners.md) |
 | cp | Icp at T = 0 and 15, UP / DN (uA), ideal 20 uA bias | 32.0 / 92.1 | 31.6 / 90.8 | 32.5 / 93.5 | signoff sim cprecover (runs/cp-benches.md) |
 | cp | Icp at T = 0 on the real bias (uA) | 31.9 | 26.6 | 38.4 | signoff sim cprecover on the f1 pump (runs/cp-spe2.md) |
-| cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0 (ps) | -1.1 / +1.0 / +3.4 | +43.8 / +8.2 / 0.0 | -10.5 / -2.4 / -6.0 | scratch decks (runs/cp-spe.md) |
+| cp + pfd | static phase error with no mismatch at VCTRL 0.30 / VDD/2 / VDD - 0.30, T = 0; the same at T = 15 (ps); pump of issue 19 (switch halves sized per side) | +4.0 / +3.2 / +4.4; -2.3 / +2.2 / +3.2 | +3.6 / +6.9 / -4.5; +0.3 / +7.1 / -2.4 | +0.0 / -4.4 / +3.9; -7.0 / -5.7 / +1.6 | signoff sim pfdcp --samples 0, 2026-12-24 05:02 to 05:10 UTC (runs/pump-balance.md; row spe_nominal; the vb pump: +1.1 / +7.0 / -0.9, +12.1 at ss VDD/2) |
 | cp | Iup - Idn at VCTRL 0.30, VDD/2, VDD - 0.30 (%) | 0.03 / 0.01 / 0.29 | 0.13 / -0.27 / -0.32 | 0.05 / 0.04 / 0.21 | signoff sim cprecover |
 | cp | clamp levels 3/8, 4/8, 5/8 VDD, error (mV), real bias | 0.42 / 0.48 / 0.98 | 1.91 / 1.98 / 2.41 | -0.67 / -0.67 / -0.23 | signoff sim cpclamp (runs/cp-benches.md) |
 | cp | current at the rail, UP / DN (% of mid), real bias | 78.5 / 105.1 | 79.3 / 104.8 | 77.5 / 105.2 | signoff sim cprecover |
 | cp (vb pump) | late share of a 20 ps lead step's charge, worst of six points (%) | 0.96 | 1.74 | 0.38 | CI run I (pumpstep; f1 in run H: 0.68 / 1.18 / 0.29; the S-1 pump in run G: 1.50 / 3.93 / 0.46) |
 | cp (vb pump) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0021 | 0.0085 | 0.0026 | CI run I (pumpstep) |
+| cp (pump of issue 19) | late share of a 20 ps lead step's charge, worst of six points (%), the bench's window (from the third cycle) | 0.99 (1.21) | 1.73 (1.91) | 0.77 (0.77) | signoff sim pumpstep --samples 0, each point, 2026-12-24 05:07 to 06:35 UTC (runs/pump-balance.md section 5) |
+| cp (pump of issue 19) | drift of the charge a cycle after the pulses start, worst (fC) | 0.0087 | 0.0224 | 0.0054 | the same runs |
 | cp (f1 pump) | zero-lead charge at 0.30 V, T = 0 / 15, in ps of lead (no mismatch) | 2.0 / -2.3 | 5.6 / 3.6 | -3.6 / -8.0 | signoff sim pumpstep at reltol 3e-4 (runs/cp-spe2.md, section 3) |
 | cp + pfd (vb pump) | static phase error under mismatch, six points, 16 samples (ps) | -25.4 to +32.1 | -48.1 to +49.0 | -18.5 to +12.3 | CI run I (pfdcp); unmet at tt and ss (runs/spe-split.md) |
 | cp + pfd (vb pump) | static phase error at VDD/2, T = 5, mean +- 3 sigma (ps) | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | CI run I (pfdcp); unmet at tt and ss |
