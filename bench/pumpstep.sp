@@ -6,8 +6,10 @@
 * copies of FB are low). Q(k): the net charge of cycle k, the integral of the holding source's current from
 * 1 ns before REF's edge k to 1 ns before edge k + 1 (bounds where the pump is idle).
 *   drift: max over 5 <= k < NPRE of |Q(k) - Q(NPRE - 1)|, in fC: what the pulses' start leaves after 5 cycles
-*   lag:   dQ(j) = Q(NPRE + j) - Q(NPRE - 1); max over 3 <= j < NPOST of |dQ(j) - dQ(end)| / |dQ(end)| x 100,
+*   lag:   dQ(j) = Q(NPRE + j) - Q(NPRE - 1); max over 2 <= j < NPOST of |dQ(j) - dQ(end)| / |dQ(end)| x 100,
 *          in %: the part of the step's charge change that arrives later than the second cycle after the step
+*          (j = 0 is the step's first cycle, so the window starts at its third, as the row's text and the plan
+*          say; it started at j = 3 up to issue 19: design review, third landing, note on pump_lag)
 * Printed per point (lo, mid, hi = 0.30 V, VDD/2, VDD - 0.30 V; t0, t15) and the worst of the points run as
 * drift_fc, lag_pct; icp_*_ua = dQ(end) / 20 ps; zq_*_ps = Q(NPRE - 1) / Icp, the zero-lead charge in ps of
 * lead (static phase error is about minus that). PT = 0..5 runs one point (lo_t0, lo_t15, mid_t0, mid_t15,
@@ -183,7 +185,7 @@ while p <= plast
   end
   let dqe = q[ncyc - 1] - qe
   let lg = 0
-  let k = npre + 3
+  let k = npre + 2
   while k < ncyc
     if abs(q[k] - qe - dqe) > lg
       let lg = abs(q[k] - qe - dqe)

@@ -276,6 +276,16 @@ the run that showed them; runs/ holds the sweeps.
   corner) still gave 16 ps one sigma at ss. Not fixed: the steering needs a switch whose drop does not hang
   on its threshold at mid-window. Open (signoff/pending).
 
+- **pfdcp could not see a charge that moves after its answer** (design review of the third landing, T-4):
+  it read spe from the two cycles after FB's last move and compared only those two, while an earlier pump
+  had stepped its charge a cycle three to six cycles after a lead step (runs/cp-spe2.md, sample 4). Fix:
+  each point runs on four more cycles at the answer's offset and fails when any reads more than 0.5 ps of
+  offset from the answer's cycle (runs/pump-memory.md, section 3). The four cycles double the pump
+  session's work (about 2.0 times on ss sample 1): the bench's cost is open again (signoff/pending).
+- **pumpstep's lag window started at the step's fourth cycle** (`npre + 3`) while its text and the plan
+  judge from the third: off by one. Fix: `npre + 2`; from run K's charges pump_lag at ss goes from 1.74 to
+  1.93 % (VDD - 0.30 V, T = 15), at tt from 0.96 to 1.17 %: still met (runs/pump-memory.md, section 1).
+
 ## divider (Larsson divide-by-P)
 
 - **Bit 1 stuck.** Keepers on the first-stage node of bits 1 and 2 fought the series PMOS and left the node

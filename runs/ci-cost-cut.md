@@ -219,3 +219,15 @@ pfdcp bench's integration) read the zero-lead charge a cycle up to 0.066 fC abov
 where the pfdcp docstring states 0.004 fC (0.13 ps) between its 3e-4 and 1e-4 runs, both damped. If plain
 trap at 1e-4 is nearer the circuit, spe carries up to about 0.8 ps of the integration's own offset;
 not measured on the pfdcp bench itself.
+
+## pfdcp with its answers confirmed (issue 19, T-4; 2026-12-24, helper h-mem)
+
+bench/pfdcp.py now runs each point CONFIRM_CYC = 4 more cycles at its answer (the check that the charge
+does not move later). Measured on CI run K's ss samples 1 and 9, run directly on their header and cells
+(spe, Vm and spur to the digit as in run K): 445.2 and 459.8 CPU-s a sample against run K's 167.1 and
+221.2, on a machine loaded 5 to 9 (the unchanged oscillator sessions took 1.35 times their run K CPU);
+scaled by that, the pump session's work is 2.07 and 1.58 times run K's, about 4.4 CPU-s a cycle added at
+ss. With CONFIRM_CYC = 2 (scratch), 306.3 CPU-s on sample 1 (1.39 times). Estimate for CI: about +110
+CPU-minutes over 48 samples with four cycles, +55 with two, against a margin of 17.5. Nothing was found in
+the pump session to pay for it. Runs and tables: runs/pump-memory.md, section 3; open: signoff/pending,
+pfdcp_cost.
