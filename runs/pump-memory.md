@@ -2,7 +2,7 @@
 
 Date: 2026-12-24, 04:39 to 07:05 UTC. Helper h-mem, worktree /work/wt/mem (branch h-mem), on the landed pump
 (vb: spice/cp.spice as of 335d8d8, the same circuit as CI run K's commit 1990151). One ngspice process at a
-time until 06:50 UTC (the brief's share), on a machine loaded 8 to 12 by the other helpers, so wall times
+time until 06:50 UTC (the brief's share), on a machine loaded 5 to 12 by the other helpers, so wall times
 are long; CPU times are of the processes named. Run folders are under build/mem/ (not committed).
 
 ## 1. pump_lag's window from the step's third cycle
@@ -87,9 +87,10 @@ shows (dQ(j) / dQ(end) - 1, j = 0 to 15):
   nanosecond) is again the suspect. In lock no such pulse occurs, and pfdcp presets the PFD, so no row sees
   it; it is listed on signoff/pending (pump_start_pulse) until the node is found.
 
-Not run: the 0.30 V points (pt 0, 1) with samples, and VDD - 0.30 V at T = 15 (pt 5) with samples: a run
-of pt 5 with 6 samples was started at 05:58 and stopped by this helper at 06:04 (nominal run not finished)
-to give the one process to the pfdcp runs of section 3. See section 4.
+Not run: the 0.30 V points (pt 0, 1) with samples; VDD - 0.30 V at T = 15 (pt 5) with two samples only
+(section 5): a run of pt 5 with 6 samples was started at 05:58 and stopped by this helper at 06:04 (its
+nominal run not finished, nothing read from it) to give the one process to the pfdcp runs of section 3.
+See section 4.
 
 ## 3. pfdcp confirms its answer over four more cycles
 
@@ -210,9 +211,9 @@ to weigh against CI's budget.
 
 ## 4. Not done, and what is left open
 
-- pumpstep with samples at the 0.30 V points (pt 0, 1) and at VDD - 0.30 V, T = 15 (pt 5) beyond what
-  section 5 records: not run (one process; 274 CPU-s and about 5 minutes of wall time a run under the load).
-  On signoff/pending as pump_memory_samples.
+- pumpstep with samples at the 0.30 V points (pt 0, 1), and at VDD - 0.30 V, T = 15 (pt 5) beyond the two
+  samples of section 5: not run (one process; 274 to 301 CPU-s and about 5 minutes of wall time a run under
+  the load). On signoff/pending as pump_memory_samples.
 - The slow tail at VDD - 0.30 V, ss (pumpstep: about 0.8 % of a step's charge still arriving after the
   second cycle, falling steadily over the 16 cycles; pfdcp: the answer creeping 0.015 to 0.025 ps a cycle
   there): its node not found (suspect: A2's replica loop and VBPA). On signoff/pending as pump_slow_tail.
@@ -222,3 +223,27 @@ to weigh against CI's budget.
 - No fix to spice/cp.spice was needed for a late step (none seen) and none was made.
 - The README's pump_lag figures (0.96 / 1.74 / 0.37 %, run K, the old window) are for the coordinator to
   refresh after the next CI run (1.17 / 1.93 / 0.37 % from run K's charges with the new window).
+
+## 5. VDD - 0.30 V, T = 15 at ss with two samples, and the deck's own figures at ss and tt
+
+Run: `signoff sim signoff/keelo.toml pumpstep --corner ss --samples 2 -j 1 --at pt=5 --out
+build/mem/ps_ss_pt5` (06:25:57 to 06:41:00 UTC; 904 CPU-s for the three runs, 301 a run), the deck of section 1: the point nearest pump_lag's limit.
+
+| run | lag from j = 2 (%) | lag from j = 3 (%) | drift (fC) | Icp (uA) | zq (ps) |
+|---|---|---|---|---|---|
+| nominal | **1.927** | 1.742 | 0.00935 | 82.96 | -5.80 |
+| sample 1 | **1.923** | 1.740 | 0.00063 | 81.38 | -12.18 |
+| sample 2 | **1.920** | 1.739 | 0.01601 | 83.13 | +0.19 |
+
+The deck printed lag_pct = 1.92676 % for the nominal run, the figure of section 1 from run K's charges:
+pump_lag holds at ss by 0.07 points. The sequences (dQ(j) / dQ(end) - 1: -2.11, -2.08, -1.93, -1.74 ...
+-0.08, 0 for the nominal run; samples 1 and 2 within 0.06 points of it at every cycle) are the slow tail of section
+2, twice as large at T = 15: the mismatch moves it by hundredths of a point, so the row's margin at this
+point is the tail's, not the spread's. A single-cycle integration step of the size seen at VDD - 0.30 V,
+T = 0 (up to 0.47 points, section 2, sample 4) would take a sample over 2 % here: not seen in these runs.
+
+tt, the same point, nominal: `signoff sim signoff/keelo.toml pumpstep --corner tt -j 1 --at pt=5 --out
+build/mem/ps_tt_pt5` (06:41:03 to 06:46:05 UTC, 301 CPU-s): lag_pct = 1.17189 % printed (1.172 from run K's
+charges, section 1), drift 0.00397 fC; the tail there falls faster (-1.17 % at j = 2, -0.26 % at j = 8).
+pump_lag with the new window was thus printed by the deck at ss (pt 4 and 5) and tt (pt 5); the other
+points and ff rest on run K's charges (section 1) until the next CI run.
