@@ -247,3 +247,17 @@ build/mem/ps_tt_pt5` (06:41:03 to 06:46:05 UTC, 301 CPU-s): lag_pct = 1.17189 % 
 charges, section 1), drift 0.00397 fC; the tail there falls faster (-1.17 % at j = 2, -0.26 % at j = 8).
 pump_lag with the new window was thus printed by the deck at ss (pt 4 and 5) and tt (pt 5); the other
 points and ff rest on run K's charges (section 1) until the next CI run.
+
+## 6. 0.30 V, T = 0 at ss with two samples
+
+Run: `signoff sim signoff/keelo.toml pumpstep --corner ss --samples 2 -j 1 --at pt=0 --out
+build/mem/ps_ss_pt0` (06:46:15 to 06:58 UTC; 658 CPU-s user for the three runs), the deck of section 1:
+
+| run | lag from j = 2 (%) printed | lag from j = 3 (%) | drift (fC) | Icp (uA) | zq (ps) |
+|---|---|---|---|---|---|
+| nominal | 0.361 | 0.299 | 0.00152 | 27.04 | +1.78 |
+| sample 1 | 0.389 | 0.319 | 0.00144 | 25.89 | -31.36 |
+| sample 2 | 0.360 | 0.299 | 0.00153 | 26.76 | +21.18 |
+
+No late step; the 0.30 V end of the window is far from the row's limit. 0.30 V, T = 15 (pt 1) was not run
+with samples.
