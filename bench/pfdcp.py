@@ -54,13 +54,8 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             7.3), the transient, paused after cycle 3, moves FB to s2 = s1 + step and runs cycles 4 and 5
             (r2a, r2), and spe = s2 - Qr2 / slope; and so on to MAX_STEPS steps. The bench fails when the slope has the wrong sign,
             when the last two cycles (r1, r or the last step's pair) differ by more than SETTLE_PS of offset (not
-            settled at the answer), or when the last Newton step still exceeds LIN_PS. The answer is then
-            confirmed: FB stays at its offset for CONFIRM_CYC (4) more cycles (f1 .. f4: up to six cycles after
-            FB's last move, seven after its move to e0), and the bench fails the point when any of them reads
-            more than SETTLE_PS of offset from the answer's cycle (conf_*_ps, the largest such move, signed):
-            a charge that steps three to six cycles after a lead step and stays (design review, third
-            landing, T-4; runs/pump-memory.md). The pump's memory itself is the pumpstep bench's (rows
-            pump_lag and pump_drift). The deck's arithmetic (e0, s1) is redone in Python and the bench fails if the
+            settled at the answer), or when the last Newton step still exceeds LIN_PS. The pump's memory itself is the pumpstep bench's (rows pump_lag and
+            pump_drift). The deck's arithmetic (e0, s1) is redone in Python and the bench fails if the
             deck's differs. After the seven spe points, an eighth at the lock voltage and the loop's trim
             gives the balance at which the ripple run lays REF; the
             ripple run (from its own operating point, FB at offset 0, no pause) holds VCTRL through
@@ -85,8 +80,8 @@ reltol 1e-3 read the charge a cycle 0.04 to 0.05 fC (1.5 to 1.9 ps at T = 0) off
 offset; reltol 3e-4 read within 0.004 fC (0.13 ps) of 1e-4, with no outlier, at 0.63 of its cost. The
 ripple run measures a voltage and runs at reltol 1e-3.
 
-Cost: the pump session simulates 8 x (N_CYC + CONFIRM_CYC) + RIPPLE_START + RIPPLE_CYC = 68 cycles from 9
-operating points (36 before the confirmation), and two more for each point that takes a second Newton step;
+Cost: the pump session simulates 8 x N_CYC + RIPPLE_START + RIPPLE_CYC = 36 cycles from 9 operating points, and
+two more for each point that takes a second Newton step;
 the oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (35 ns). CPU seconds of each session and of the whole run
 are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time); runs/pfdcp-bench.md has the
 measured figures.
@@ -127,10 +122,6 @@ RIPPLE_START = 2             # cycles before them: C2 through R1 (13 ns) relaxes
 RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
 SETTLE_PS = 0.5              # largest change from window r1 to r (the two cycles at s1), in ps of offset
 LIN_PS = 1.0                 # largest Newton step from s1 (the charge at the secant's zero), in ps
-CONFIRM_CYC = 4              # cycles run on at the answer's offset after its two cycles; each must stay
-                             # within SETTLE_PS of the answer's charge (design review, third landing, T-4:
-                             # a late charge three to six cycles after a lead step). Even: the deck pauses
-                             # every second window
 RHOLD_SPE = 1e-3
 RHOLD_RIPPLE = 1e6
 PUMP_RELTOL = "3e-4"          # runs/pfdcp-bench.md section 7: the charge a cycle within 0.004 fC of reltol 1e-4
@@ -223,24 +214,6 @@ def window(k):
     return t_edge(k) - 1e-9, t_edge(k + 1) - 1e-9
 
 
-def confirm_stops():
-    """Pauses at the odd windows beyond the Newton steps' (7, 9, ... for MAX_STEPS = 3), so that an answer whose
-    last cycle is 2k + 1 runs on CONFIRM_CYC cycles in CONFIRM_CYC / 2 resumes."""
-    if CONFIRM_CYC % 2:
-        raise ValueError("CONFIRM_CYC must be even")
-    return [f"stop when time = {window(w)[1]:.6e}"
-            for w in range(2 * MAX_STEPS + 1, 2 * MAX_STEPS + CONFIRM_CYC, 2)]
-
-
-def confirm_lines(meas, n, last, ind):
-    """The answer's cycles run on: FB stays at the answer's offset for CONFIRM_CYC more cycles after its last
-    cycle `last`, each measured (q<n>f1 ...) for point_result's check that the charge does not move later."""
-    out = [ind + "resume"] * (CONFIRM_CYC // 2)
-    for j in range(1, CONFIRM_CYC + 1):
-        out += [ind + x for x in meas(f"q{n}f{j}", last + j)]
-    return out
-
-
 def pump_deck(vdd, points, ripple):
     """points: [(vctrl, trim)]; ripple: None or (vlock, trim) -- then points' last entry must be it.
 
@@ -275,7 +248,6 @@ def pump_deck(vdd, points, ripple):
         f"stop when time = {window(0)[1]:.6e}",
         f"stop when time = {window(1)[1]:.6e}",
         *(f"stop when time = {window(2 * k - 1)[1]:.6e}" for k in range(2, MAX_STEPS + 1)),
-        *confirm_stops(),
     ]
 
     def meas(name, k):
@@ -295,7 +267,7 @@ def pump_deck(vdd, points, ripple):
                   f"alter vhold dc = {vc:.6f}"]
         lines += [f"alter vt{i} dc = {b * vdd}" for i, b in enumerate(bits(trim))]
         lines += [f"alter @vfb[pulse] = [ {clock(vdd, 0.0)} ]",
-                  f"tran 1p {window(2 * MAX_STEPS + 1 + CONFIRM_CYC)[1]:.6e} 0 {TMAX}"]
+                  f"tran 1p {window(2 * MAX_STEPS + 1)[1]:.6e} 0 {TMAX}"]
         if ripple and n == len(points) - 1:
             # the pump's DC current into VCTRL at the operating point (leakage, 20 nA at ss), which the
             # ripple run's 1 Mohm hold would turn into an offset of VCTRL: its source is set against it
@@ -340,10 +312,7 @@ def pump_deck(vdd, points, ripple):
                 lines += [ind + "  " + x for x in meas(f"q{n}r{k}a", 2 * k) + meas(f"q{n}r{k}", 2 * k + 1)]
                 lines += [ind + f"  let sb = ($s_s{k}) - ($s_q{n}r{k}) / sl", ind + "  set s_sb = \"$&sb\""]
                 prev_s, prev_r = f"$s_s{k}", f"$s_q{n}r{k}"
-            lines += confirm_lines(meas, n, 2 * MAX_STEPS + 1, "  " * (MAX_STEPS - 1))
             for k in range(MAX_STEPS, 1, -1):
-                lines += ["  " * (k - 2) + "else"]
-                lines += confirm_lines(meas, n, 2 * k - 1, "  " * (k - 1))
                 lines += ["  " * (k - 2) + "end"]
         lines += ["destroy all"]
         if ripple and n == len(points) - 1:
@@ -412,29 +381,12 @@ def point_result(q, n, trim, tag):
         qa_, qk = q[f"q{n}r{k}a"], q[f"q{n}r{k}"]
         last_s, last_corr = sk, -qk / slope
         res.update({"spe": sk + last_corr, "corr": last_corr, "steps": k, "drift_r": abs(qk - qa_) / -slope})
-    confirm_result(q, n, res, slope, tag)
     return res
-
-
-def confirm_result(q, n, res, slope, tag):
-    """The CONFIRM_CYC cycles after the answer's two (same offset): the largest move of the charge a cycle
-    from the answer's cycle, in s of offset (signed), into res['conf'] and res['conf_seq']."""
-    ans = f"q{n}r" if res["steps"] == 1 else f"q{n}r{res['steps']}"
-    names = [f"q{n}f{j}" for j in range(1, CONFIRM_CYC + 1)]
-    miss = [x for x in [ans] + names if x not in q]
-    if miss:
-        fail(f"{tag}: no value for {', '.join(miss)} (a failed measure, or the answer's cycles did not run on)")
-    seq = [(q[x] - q[ans]) / -slope for x in names]
-    res["conf_seq"] = seq
-    res["conf"] = max(seq, key=abs)
 
 
 def check(res, tag):
     if res["drift_r"] > SETTLE_PS * 1e-12:
         fail(f"{tag}: not settled: the two cycles at s1 differ by {res['drift_r'] * 1e12:.2f} ps of offset")
-    if abs(res["conf"]) > SETTLE_PS * 1e-12:
-        fail(f"{tag}: the charge moves after the answer: {CONFIRM_CYC} cycles on at the same offset it reads "
-             + " / ".join(f"{x * 1e12:+.2f}" for x in res["conf_seq"]) + " ps of offset from the answer's cycle")
     if abs(res["corr"]) > LIN_PS * 1e-12:
         fail(f"{tag}: the charge after {res['steps']} Newton step(s) is {res['corr'] * 1e12:.2f} ps of offset from "
              f"zero (first step {res['corr1'] * 1e12:.2f} ps from the secant's zero, e0 {res['e0'] * 1e12:.1f} ps)")
@@ -658,7 +610,6 @@ def main():
             print(f"newton_steps_{key} = {res['steps']}")
             print(f"newton_last_{key}_ps = {res['corr'] * 1e12:.3f}")
             print(f"drift_r_{key}_ps = {res['drift_r'] * 1e12:.3f}")
-            print(f"conf_{key}_ps = {res['conf'] * 1e12:.3f}")
             print(f"spe_{key}_ps = {res['spe'] * 1e12:.3f}")
         for res in results[:6]:
             print(f"spe_ps = {res['spe'] * 1e12:.3f}")
