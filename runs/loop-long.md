@@ -218,3 +218,69 @@ REF - FB (ps) after the step, nearest REF edge (long_traj.csv and the model's tr
   settling run both lack: first suspects, not tested.
 - Not run: the long run at ss or ff; the model with the long run's own Kvco at the lock point. The row
   model_match (the settling run against the model) is the configuration's; this run gates nothing.
+
+## 7. The long run at ss on the vb pump, and the model with the oscillator's port and its local Kvco (2026-12-24)
+
+**The run.** `make loop-long CORNER=ss` on a fresh clone of commit 335d8d8 (/tmp/keelo-long-ss; the bench of
+section 6: the model's calibration, band 7, T = 5, KCOUNT 56, model lock voltage 0.5291 V), 2026-12-24 04:34
+to 06:24 UTC on a machine shared with four helpers' runs (load 6 to 8 on 8 cores). The start in lock (the
+loop bench's functions of that commit): the extract 707 CPU-s; the settled oscillator at VDD/2 8.01665 GHz
+(0.004 MHz between its last windows, 1245 mVppd), Kvco 382.66 MHz/V on the settled curve (the model's
+410.19); pre runs to VZ 0.56921 V (the whole PLL 16.5 MHz below the oscillator deck; its Kvco between pre
+runs 412.8 and 420.3 MHz/V), FB rise 61.2 ps; the settling run (1202 CPU-s): lock_err 22.12 ps, scatter
+0.006 ps, against the model 41.92 % (as the loop bench's at ss in CI run K). The long run from 05:07:29
+UTC, 908 ns (the step at 108 ns, then 0.8 us), 4620 s, 5.06 CPU-s a simulated ns; no transient fallback.
+
+Measured by the bench (bench/loop_long.py on the whole waveform): before the step lock_err 21.27 ps, spe
+20.73 ps, ratio 31.9994, power 17.76 mW; sign 1, first correction 185.9 ps; the balance before the step
+20.66 ps; **undershoot 13.91 % at 0.184 us, within 5 % from 0.500 us**; the last 16 cycles 25.95 / 25.51 ps
+(lock_err / spe: the tail). The model (keelo_model --locked on the bench's comparison file of that commit:
+the settling run's parabola, C2 without the oscillator, no port) 10.29 % at 0.276 us, within 5 % from
+0.660 us: model_err 50.1 % (the undershoot's time).
+
+**The model with what the oscillator's VCTRL port shows** (scratch, /tmp/cmp/mk.py, 06:40 UTC; model/ of
+commit 8fab7d9, with its osc_port law; the same band, trim, VZ and step, against long_traj.csv): the
+comparison file above with `osc_port` (blockfit's port deck at ss, runs/osc-port.md section 4: 0.2210 pF,
+lagged share 0.111, 7.6 ns; C2 0.5543 pF is the filter and the pump, so the port's charge comes on top),
+and its osc lines from the settling run's parabola either as it is (383.0 MHz/V at VZ) or turned about VZ to
+the oscillator's own slope there, 412.17 MHz/V (bench/loop.py kvco_at at ss, band 7, 0.56921 V, a scratch
+harness /tmp/kvss on the long run's header, 06:32 UTC, 74 CPU-s; fit rms 1.67 MHz/V). The same at tt on
+the long run of section 6 (port 0.2326 pF, 0.110, 17.9 ns; kvco_at at tt, band 8, 0.75881 V: 259.24 MHz/V,
+/tmp/kv, 75 CPU-s, against the parabola's 305.7):
+
+| corner | model | undershoot | its time (us) | within 5 % (us) | model_err against the long run |
+|---|---|---|---|---|---|
+| ss | long run (reference) | 13.91 % | 0.184 | 0.500 | |
+| ss | before (no port, parabola's 383 MHz/V) | 10.29 % | 0.276 | 0.660 | 50.1 % |
+| ss | port, parabola's slope | 11.95 % | 0.244 | 0.656 | 32.7 % |
+| ss | **port, local Kvco 412 MHz/V** | 11.84 % | 0.220 | 0.612 | **22.4 %** (the 5 % time; the undershoot's time 19.7 %, its depth 14.9 %) |
+| tt | long run (reference) | 17.43 % | 0.363 | > 0.7995 (censored) | |
+| tt | before (section 6) | 13.30 % | 0.304 | 0.792 | 23.7 % |
+| tt | **port, local Kvco 259 MHz/V** | 16.16 % | 0.328 | 0.796 | **9.7 %** (the undershoot's time; its depth 7.3 %) |
+
+REF - FB less each trace's own balance before the step (ps), nearest REF edge (/tmp/cmp/tab.py):
+
+| ss, after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.300 | 0.364 | 0.400 | 0.500 | 0.600 | 0.700 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run (balance 20.66) | -0.20 | -199.50 | -130.00 | -29.38 | 19.58 | 26.77 | 12.72 | 12.52 | 12.71 | 10.05 | 7.41 | 5.77 | 4.49 |
+| settling run, same start (old start, no port; balance 19.36) | -0.23 | -200.30 | -121.63 | -33.37 | 12.31 | 19.38 | 17.25 | 18.07 | 17.41 | 13.90 | 11.32 | 8.68 | 6.85 |
+| model before | -0.17 | -200.32 | -119.71 | -34.23 | 1.71 | 16.26 | 20.35 | 18.62 | 17.40 | 14.14 | 11.41 | 9.22 | 7.67 |
+| model, port, local Kvco | -0.19 | -200.34 | -125.87 | -29.36 | 11.32 | 23.08 | 20.29 | 17.20 | 15.80 | 12.71 | 10.30 | 8.36 | 6.98 |
+
+| tt, after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.300 | 0.364 | 0.400 | 0.500 | 0.600 | 0.700 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run (balance 10.32) | -0.14 | -200.47 | -156.64 | -91.97 | -33.68 | 1.22 | 31.48 | 34.86 | 34.33 | 28.84 | 22.13 | 15.99 | 10.75 |
+| model, port, local Kvco | -0.37 | -200.71 | -144.80 | -63.06 | -13.52 | 14.98 | 31.83 | 31.74 | 30.32 | 24.84 | 19.49 | 15.20 | 12.33 |
+
+- At tt the model with the port and the oscillator's slope at the lock point is within 20 % of the long run
+  (9.7 %), from 23.7 %. At ss it comes from 50.1 to 22.4 %, still over 20 %.
+- At ss the loop with every block on transistors has the shape that model_match's settling run showed
+  (two dips at ss, pending model_match): the long run overshoots to 26.8 ps at 0.20 us, falls to 12.7 ps by
+  0.30 us and **stays there until 0.40 us** before the filter zero's tail; the settling run (the same
+  transistor PFD, pump and filter, behavioural oscillator) holds 17 to 18 ps from 0.30 to 0.40 us. The
+  model has one smooth overshoot. So the second dip is the transistor PFD and pump's, present with every
+  block on transistors; it is not the settling run's stand-in. Not explained yet: a charge a cycle that
+  depends on the pulse's width at ss (the model takes the pump's currents held on, DC), or the pump's
+  memory after large leads (T-4), are the first suspects.
+- Attempts on model against the long run at ss (each a change and its figure): (1) the port's charge and
+  lag, 50.1 -> 32.7 %; (2) with the oscillator's local Kvco, 22.4 %. A third is not made yet.
