@@ -7,6 +7,11 @@ writes small PNGs; the plots are committed with this script, the waveforms never
     python3 docs/plots.py behav DIR       DIR holds loop_behav_traj.csv of make loop-behav
     python3 docs/plots.py step DIR        DIR holds a loop bench run's settle_traj.csv and model_traj.txt
                                           (the model against the settling run on the same step, DR-8)
+    python3 docs/plots.py long --case CORNER:LONGDIR:MODELTRACE ...
+                                          the long run (LONGDIR: make loop-long's folder, long_traj.csv,
+                                          settle_traj.csv, long_state.json), its settling run and the model
+                                          (a keelo_model --trace file) on one 200 ps step, one panel a corner,
+                                          each trace less its own balance before the step (design review T-1)
 
 Each figure's title names the run it came from (the argument --run "...").
 """
@@ -92,9 +97,53 @@ def step(args):
     fig.savefig(OUT / "model_step.png")
 
 
+def balance_less(pts, t_step, fref=250e6, ncyc=16):
+    """(t after the step in us, REF - FB less the mean over the ncyc + 0.5 periods before the step, ps)."""
+    pre = [e for t, e in pts if t_step - (ncyc + 0.5) / fref <= t < t_step]
+    if not pre:
+        raise SystemExit("plots: no trajectory points before the step")
+    b = sum(pre) / len(pre)
+    return [((t - t_step) * 1e6, e - b) for t, e in pts]
+
+
+def long(args):
+    """The long run with every block on transistors, its settling run and the model on one step (T-1)."""
+    import json
+    fig, axes = plt.subplots(1, len(args.case), figsize=(5.5 * len(args.case), 3.4), dpi=100, squeeze=False)
+    for ax, case in zip(axes[0], args.case):
+        corner, ldir, mtrace = case.split(":")
+        st = json.load(open(Path(ldir) / "long_state.json"))
+        ts = st["t_step"]
+
+        def traj(path):
+            rows = list(csv.reader(open(path)))[1:]
+            return [(float(r[0]), float(r[1])) for r in rows]
+        model = []
+        for line in open(mtrace):
+            if line.startswith("#") or not line.strip():
+                continue
+            t, e, _ = line.split()
+            model.append((float(t), float(e) * 1e12))
+        settle = traj(Path(ldir) / "settle_traj.csv")
+        s_step = 0.3e-6     # the settling run of make loop-long took its step at 0.3 us (bench/loop.py of that run)
+        for pts, t0, style, label in [(traj(Path(ldir) / "long_traj.csv"), ts, ".", "long run, every block on transistors"),
+                                      (settle, s_step, "x", "settling run (behavioural oscillator, no port)"),
+                                      (model, ts, "-", "model with the oscillator's port and local Kvco")]:
+            xy = [p for p in balance_less(pts, t0) if -0.05 <= p[0] <= 0.8]
+            ax.plot([p[0] for p in xy], [p[1] for p in xy], style, ms=2, lw=1, label=label)
+        ax.axhspan(-10, 10, color="0.9", zorder=0, label="5 % of the step")
+        ax.set_xlabel("time after the 200 ps step (us)")
+        ax.set_ylabel("REF - FB less its balance (ps)")
+        ax.set_title(f"{corner}: {args.run}", fontsize=8)
+        ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(OUT / "model_step.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["tuning", "lock", "behav", "step"])
+    parser.add_argument("what", choices=["tuning", "lock", "behav", "step", "long"])
+    parser.add_argument("--case", nargs="*", default=[], help="long: CORNER:LONGDIR:MODELTRACE, one a panel")
     parser.add_argument("dir", nargs="?", default=".")
     parser.add_argument("--run", required=True, help="the run that made the data, for the title")
     parser.add_argument("--logs", nargs="*", default=[], help="tuning: keelo_meas vco outputs, one a corner")
@@ -109,6 +158,8 @@ def main():
         lock(args)
     elif args.what == "step":
         step(args)
+    elif args.what == "long":
+        long(args)
     else:
         args.traj, args.png = "loop_behav_traj.csv", "lock_behav.png"
         lock(args)
