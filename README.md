@@ -82,16 +82,27 @@ block on transistors) starts in lock from measured, settled values: the oscillat
 settled oscillator runs at the corner, the tank at its running common mode with a current kick, C1 and
 VCTRL's start moved until the whole PLL runs within 0.3 MHz of 8.0 GHz with VCTRL within 0.5 mV of C1 (pre
 runs, which preset the pump's follower from the pump's own operating point), the pump's follower state
-and the REF - FB balance from the last 16 cycles of the settling run (transistor bias, PFD, pump and
-filter with the oscillator and dividers behavioural, fitted at the corner), and REF with its own stated
-40 ps edge. lock_err_ps, ratio and power_mw come from 16 reference cycles of the transistor run; sign from
+and the REF - FB balance from the 16 cycles before the settling run's step (transistor bias, PFD, pump and
+filter with the oscillator and dividers behavioural, fitted at the corner, with the oscillator's VCTRL port
+and its slope at the lock point; the run starts settled at the pump's zero-lead balance and fails beyond
+0.5 ps off it or 0.1 ps a cycle of drift, row settle_start), and REF with its own stated 40 ps edge. lock_err_ps, ratio and power_mw come from 16 reference cycles of the transistor run; sign from
 its first pump pulse after a 200 ps step on REF; model_match compares the loop model with the settling run
 on that step (balance before the step as the final value; settle_scatter is that run's numerical scatter).
 The long run with every block on transistors in one run (make loop-long, runs/loop-long.md) is the one
-comparison with no behavioural block: on the pump before the S-1 fix it undershot as the settling run did
-(22.8 % against 23.1 %); on today's pump at tt (band 8, T = 5; 2026-12-24) it undershot 17.4 % at 0.36 us
-against the model's 13.3 % at 0.30 us and the settling run's 15.3 %, and was still 5.4 % of the step off
-at 0.8 us (section 6; signoff/pending, loop_long).
+comparison with no behavioural block. What each showed: on the pump before the S-1 fix it undershot as the
+settling run did (22.8 % against 23.1 %). On the vb pump at tt (band 8, T = 5; 2026-12-24, section 6) it
+undershot 17.43 % at 0.363 us against the model's 13.30 % at 0.304 us (model_err 23.7 %), still 5.4 % of the
+step off at 0.8 us. At ss (band 7, T = 5; section 7) it undershot 13.91 % at 0.184 us, within 5 % from
+0.500 us, against the model's 10.29 % at 0.276 us (50.1 %), and held a plateau about 12.6 ps above its
+balance from 0.30 to 0.40 us that the model does not have (the settling run has it too). Two things the
+model lacked were found in the oscillator's own deck (runs/osc-port.md): its charge on VCTRL (0.22 to 0.25
+pF, with 11 % of the frequency change 8 to 18 ns late) and its slope at the lock point (259 MHz/V at tt
+against the settled parabola's 306, 412 at ss against 383). With both, the model comes within 9.7 % of the
+long run at tt and 22.4 % at ss (section 7; docs/model_step.png); ss stays on signoff/pending (model_long_ss),
+as does the model bench's own Kvco at the lock voltages (osc_kvco_lock). The loop bench's settling run and
+its comparison now carry the port and the local Kvco (bench/loop.py kvco_at) and start settled (T-3). The
+long runs are on the vb pump; the pump of issue 19 (switch halves sized per side, runs/pump-balance.md)
+came after them.
 
 Earlier runs (runs/ci-cost.md): CI run J (commit 90ac8d9, 65.0 minutes, 491 CPU-minutes, SIGNOFF OPEN at 37 of 44, faults 1 and 2 out of the configuration), CI run I (0e221b0, 61.6 minutes, the figures marked I before), CI run G (commit 11d2731, 52.5 minutes, SIGNOFF OPEN at 35 of 44, before the pfdcp bench and the f1 pump), CI run C (commit 2384d5a, 120 minutes with faults 1 to 3), the tracker's
 run of 5c85054 (67 minutes) and run F (7ba97b1, 45.1 minutes), all SIGNOFF OPEN at 32 of 41 items.
