@@ -60,3 +60,23 @@ faults are the next issue's ("Calibration that fails safe"). Figures name their 
 | 6 | CI could not hold the four faults within its time | the benches cut with their figures kept: vco 9.3 to 9.7 to 3.8 CPU-minutes a corner (one sweep of the band code a VCTRL, runs/ci-cost-vco.md), div 9.5 to 10.7 to 5.3 to 5.8 (a step limit of 1/20 of a clock period, runs/ci-cost-div.md, runs/div-cold.md), model 15 to 8 to 9 (runs/ci-cost-model.md), pumpstep 120 to 66 for the 18 points (damped trap at reltol 5e-4, runs/ci-cost-cut.md), duty 20 to 12 (the mirror gate held through the start-up kick, runs/duty-cost.md); faults 1 and 2 back in signoff/keelo.toml; the vco bench's codes 4 and 12 wait 26 ns so that fault 1 reads settled at ss (runs/model-faults.md); each bench's CPU-minutes from CI's own run (.ci/cpu_monitor.py) | whole `.ci/run` at most 75 minutes and 520 CPU-minutes, all faults in; runs/ci-cost.md | met in CI run K: 69.7 minutes, 502.5 CPU-minutes, faults 1, 2 and 3 caught (band_overlap -169.2 to -230.6 %, bandwidth 1.27 to 1.58 MHz, logic_bench 151 failed checks); 17.5 CPU-minutes of margin, within the machine's 5 % spread, so a later run may cross 520; fault 4 waits for the layout; the specification's aim of 30 minutes is not met (signoff/pending, ci_time) |
 | 7 | model_match read a noisy trajectory | the settling run's REF as the main run's PWL with a breakpoint comb about each REF edge and chgtol 1e-16 (the scatter came from 50 ps steps across the edges); the comparison's final value is the balance before the step, for both trajectories | project row settle_scatter (loop.settle_scatter_ps <= 1 ps) | fixed: settle_scatter 0.004 / 0.021 / 0.002 ps at tt / ss / ff (CI run G) |
 | 8 | The divider's slowest corner is cold, and no row looked there | the path found by probing at ss, -40 C, 2.8 GHz, wire loads x2: flop L1's second-stage node FY reached only 0.75 V by the next edge and L1B stopped at 0.58 V, so OUT never rose; L1's stage-2 precharge 0.6u -> 1.2u and its evaluate pair 1.0u -> 2.0u (spice/divider.spice); keelo_meas div reads OUT's edges at VDD/2 with hysteresis, so a flat OUT counts as wrong (runs/div-cold.md) | divider_margin at ss, -40 and 125 C (2.8 GHz, wlf 2); project row divider_count_cold (ss, -40 C, 2.3 GHz); the before netlist fails both | fixed before layout: 0 wrong words in every run of runs/div-cold.md (ss -40 / 125 C at 2.8 GHz, wlf 2; ss -40 C at 2.3 GHz; tt, ss, ff at 2.3 GHz); the layout issue carries both rows |
+
+## Review of the third landing (T-1 to T-4)
+
+Held on the landed pump (vb), the pfdcp and pumpstep benches, the loop bench and the model comparison
+(design review, "Review of the third landing"); worked in the issue "The model against the loop with every
+block on transistors, and the pump's balance centred at every corner". Figures name their runs (README,
+runs/).
+
+| T | Finding, in short | What was done | Test or run that covers it | Status now |
+|---|---|---|---|---|
+| 1 | model_match was met only against a settling run that shares the model's oscillator; the long run with every block on transistors disagreed | the long run at tt and ss on the vb pump (runs/loop-long.md sections 6 and 7); the oscillator's VCTRL port measured in its own deck, bench/blockfit.py osc_port (0.22 to 0.25 pF on VCTRL, 11 % of the frequency change 8 to 18 ns late, no slower part over 600 ns; runs/osc-port.md), put into the model (item osc_port: the port's charge beside C2, the frequency following a lagged VCTRL; in the linear loop too) and into the settling run's behavioural oscillator; model_compare takes C2 with the port, as the bandwidth and peaking rows; the oscillator's slope at the lock point measured by one port deck about the preset (bench/loop.py kvco_at: 259 MHz/V at tt against the parabola's 306) and the settling run's and the comparison's curve turned to it | the long runs with the model beside them (runs/loop-long.md section 7); the loop bench's model_match on the new comparison; the model bench's bandwidth and peaking with the port's law (runs/osc-port.md section 6) | partly fixed: the model against the long run 9.7 % at tt (from 23.7) and 22.4 % at ss (from 50.1), in scratch on the long runs' own starts; ss over 20 % after two recorded attempts (pending model_long_ss): the ss loop with every block on transistors holds a plateau after its overshoot that the model lacks; the settling run against the long run not yet within 5 % (pending settle_long_match); the model bench's own Kvco at the lock voltages still from points 0.15 V apart (pending osc_kvco_lock); the long runs not repeated on the pump of T-2 |
+| 2 | The pump's balance with no mismatch grew with the gates' delay (+12.1 ps at ss, VDD/2, on the nominal libraries; +21.1 on the mismatch libraries with no draw) | the asymmetry split: not the PFD, the NAND3 gates or the drivers (the UP and DN paths switch within 0.3 ps at ss), but the steering switches, which pass the leg current mostly through one half each at mid-window (UP through its PMOS, DN through its NMOS), 0.1 V of overdrive at ss; the weak halves twice as wide (UP switches' NMOS, DN switches' PMOS, and the replica's copies; spice/cp.spice; runs/pump-balance.md) | project rows spe_nominal and spe_mid_nominal (pfdcp with no mismatch, +-8.5 ps, tt, ss, ff) | fixed with no mismatch: -2.26 to +4.44 / -4.52 to +7.11 / -6.99 to +3.89 ps at tt / ss / ff (signoff sim, runs/pump-balance.md); the spread not moved: spe at ss over 16 samples -43.7 to +47.4 ps, spe_mid 11.39 +- 15.78 ps (attempt 1 of 3; attempts 2 and 3 not made): spe and spe_3sigma pending |
+| 3 | The settling run took its step before it had settled from its own start | the start found: the PFD's operating point came out with its DN latch set, and the first DN pulse pulled VCTRL down 56 to 329 mV; now the PFD's latches start idle, C1 is held at the curve's lock voltage while an ideal phase loop finds the pump's zero-lead balance (150 ns), then the free loop; the step at 0.24 us; the transistor run's REF is laid at the 16 cycles before the step (runs/settle-start.md) | the loop bench prints settle_start_ps and settle_drift_ps and fails beyond 0.5 ps and 0.1 ps a cycle; project row settle_start | fixed: -0.043 ps and 0.000 ps a cycle at ss, -0.140 and -0.007 at tt, -0.089 and +0.004 at ff (scratch on run K's start), the whole loop bench at ss -0.043 ps; the model's own start still drifts 0.025 ps a cycle at tt (pending model_start_drift) |
+| 4 | The pump's memory was measured only without mismatch, and pfdcp could not see a late charge | pumpstep at ss, VDD - 0.30 V, T = 0 over 16 samples (lag 0.74 to 1.32 %, no late step); at T = 15 and at 0.30 V with two samples (1.920 to 1.923 %, 0.360 to 0.389 %); pump_lag read from the step's third cycle (runs/pump-memory.md); pfdcp's confirmation over four more cycles built and measured (every figure to the digit on run K's ss samples 1 and 9) but taken out of the bench for CI's budget (+110 CPU-minutes) | rows pump_lag (from the third cycle) and pump_drift; the 16-sample record | partly: no late step on the vb pump at the window's upper edge; pumpstep with 16 samples at the other edge points not run (pending pump_memory_samples); pfdcp does not confirm beyond its two answer cycles (pending pfdcp_confirm); a slow tail at VDD - 0.30 V, ss (0.8 % of a step over 16 cycles) and a sample that starts in the UP state and settles over 150 ns, their nodes not found (pending pump_slow_tail, pump_start_pulse) |
+
+Lesser notes of the review: pump_lag's window now starts at the step's third cycle (bench/pumpstep.sp,
+npre + 2); the datasheet's "static phase error with no mismatch" row is the pump of T-2's (runs/pump-balance.md);
+docs/model_step.png is redrawn with the long runs, their settling runs and the model; the README says what
+each long run showed; the model's nominal Icp against the samples' spread (about 1 dB of loop gain) is not
+looked into.
