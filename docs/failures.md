@@ -598,3 +598,18 @@ the run that showed them; runs/ holds the sweeps.
   the phase now moves once a cycle, between pulses. The hold's first form (gain 0.5) took 250 ns at ss:
   the charge of its first cycles moved VCTRL's mean by 2.5 mV through R1 and the pump's replica loop rang
   on it; gain 1.0 settles it in 140 ns.
+
+## The pump's balance under VCTRL's swing (issue 19, T-1; runs/pump-large-lead.md)
+
+- **The all-transistor loop at ss holds its overshoot for 0.1 us where the model has one smooth overshoot,
+  and the pump's balance was first suspected of a memory of wide pulses.** Fed the ss long run's own lead
+  sequence with VCTRL held (pumpstep's circuit), the pump's zero-charge lead moves by at most 1.5 ps (ss) and
+  2.1 ps (tt): no such memory. Fed the same leads with VCTRL moving as in the long run (a 40 mV swing after
+  the 200 ps step), it moves by +13 ps at 0.064 us and -9 ps at 0.19 us after the step and is back by 0.29
+  us, as the long run's own charge a cycle (C1 dVZ + C dVCTRL) shows (+12 and -8 ps at the same times). Cause,
+  as measured: A2 and the replica follow VCTRL with some 50 ns at ss, so VBPA lags the value that matches UP
+  to DN (-0.44 ps of balance a mV of VBPA; VREP up to 18 mV behind VCTRL); an ideal A1 leaves it, VBPA held
+  removes the dip (another, earlier excursion of -22 ps then appears, not resolved). The plateau is the
+  balance's recovery from its dip, not a zero-charge state (the pump gives -0.56 fC a cycle on it). Fix: not
+  built; either a faster replica loop (spice/cp.spice) or the law in the model with the balance following
+  VCTRL through the replica's lag, measured by a block deck (pending pump_balance_swing).
