@@ -103,7 +103,7 @@ Ranges of db by span (every cycle of the span):
 by -1.5 ps in the first cycles of the 180 ps leads (VDUM dips 0.6 mV, A1X 0.5 mV: the dummy's current step,
 as runs/pump-step.md found for 20 ps), by at most +1.2 ps while the leads shrink (0.03 to 0.12 us, VDUM
 +0.15 mV above its pre-step level) and by -0.06 to -0.25 ps on the plateau (0.30 to 0.40 us). At tt the same,
-within 2.05 ps. VBPA, VREP, VBPF and IBIAS move by less than 0.06 mV. The residual against the law
+within 2.05 ps. VBPA, VREP, VBPF and IBIAS stay within 0.12 mV over the whole run. The residual against the law
 Q = Icp x (lead - b0) is at most 0.065 fC at ss (1.5 ps x 43.4 uA); the plateau would need 0.55 fC a cycle
 (12.7 ps x 43.4 uA). The hypothesis (a slow node disturbed by the wide pulses themselves) is not borne out.
 
@@ -231,6 +231,28 @@ mV in the same span (313.2 against 316.3 mV before the step) in both vdrive runs
 So: **VBPA (A2 and the replica loop) carries the balance's dip at the overshoot and the rise before it**;
 what else moves the balance in the first 0.1 us while VCTRL rises 40 mV is not found.
 
+## 5. tt for contrast, VCTRL as in the tt long run
+
+vdrive_tt: the same deck at tt (hand-written tt header, T = 5) on the tt long run's own leads and VCTRL
+(/tmp/keelo-long-tt/build/loop_long/tt/spec/loop_long/tt/: band 8, the run of runs/loop-long.md section 6,
+step at row 27; rows 11 to 152), 148 cycles, 914 s CPU, 07:20:35 to 07:35:50 UTC; Icp 53.227 uA (base_tt's
+fit); fitted Cp 884 fF; b0 4.68 ps.
+
+| after the step (us) | 0.032 | 0.064 | 0.096 | 0.128 | 0.160 | 0.192 | 0.224 | 0.256 | 0.288 | 0.320 | 0.352 | 0.384 | 0.416 | 0.448 | 0.480 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| REF - FB (ps) | -165.85 | -124.83 | -81.65 | -43.38 | -12.97 | 9.28 | 24.57 | 34.89 | 40.80 | 43.92 | 45.09 | 44.91 | 43.86 | 42.22 | 40.22 |
+| db (ps) | (-18.44) | -4.29 | -1.31 | -1.85 | -2.54 | -2.87 | -2.07 | -1.20 | -0.16 | +0.33 | +0.99 | +1.02 | +1.39 | +1.53 | +1.34 |
+| VCTRL's cycle mean, as VDUM (mV) | 785.8 | 805.1 | 807.1 | 800.6 | 791.1 | 781.8 | 774.2 | 768.7 | 764.8 | 762.1 | 760.3 | 759.0 | 758.1 | 757.6 | 757.3 |
+| VBPA / VREP (mV) | 521.0 / 769.9 | 515.4 / 791.3 | 522.7 / 803.9 | 532.5 / 805.8 | 540.4 / 800.5 | 545.2 / 791.8 | 547.2 / 782.9 | 547.5 / 775.4 | 547.0 / 769.8 | 546.4 / 765.9 | 545.8 / 763.3 | 545.4 / 761.5 | 545.1 / 760.3 | 544.8 / 759.5 | 544.6 / 759.0 |
+
+At tt, on a 50 mV swing, the balance moves by -4.3 to +1.5 ps from 0.06 us on (ss: +13.3 to -9.1 ps on 43 mV);
+the first cycles (0 to 0.05 us, dV 2 to 10 mV a cycle) hang on the Cp fit at both corners and are not read.
+VREP lags VCTRL by up to 21 mV (tau of the best first-order fit 42 ns, against 53 at ss), but db does not
+follow VBPA at tt as it does at ss (a line through it explains 2.5 of 3.4 ps rms, with the opposite sign).
+The tt long run's own charge (rawlong2 on its waveform, C1 16.0316 pF, C_v 0.77 pF, Icp 53.227 uA) puts its
+balance at 7.6 to 9.6 ps before the step and 11.5 to 12.6 ps from 0.16 to 0.45 us, +3 ps, slowly back to
+9.3 ps at 0.77 us; vdrive_tt gives +1.0 to +1.5 ps from 0.35 to 0.48 us. Not resolved further.
+
 ## What the model would need
 
 The pump law in the model is memoryless in VCTRL's motion: charge = Iup x UP width - Idn x DN width with
@@ -246,5 +268,10 @@ g x Icp x pfd_ton = 0.44 ps/mV x Icp, i.e. about 0.07 % of Icp a mV of VBPA; VRE
 Or the pump made faster in its replica loop (A2), so that the balance follows VCTRL within a few ns; that is a
 spice/cp.spice change for the next step, not tried here.
 
-Not done: the same decks at tt with VCTRL moving (the tt long run's waveform is in
-/tmp/keelo-long-tt, not run); ff; a block deck for g and tau_rep; the model with such a term.
+Not done: ff; the holds at tt; a block deck for g and tau_rep; the model with such a term; the cause of the
+-22 ps excursion with VBPA held (section 4). No plot was made (matplotlib is not installed on this machine;
+the tables above are the figures). The scratch scripts (build/dip/mk.py, ana.py, ana2.py, fitrep.py,
+rawlong.py, rawlong2.py) and every run's deck, log and analysis stay under build/dip/ (not committed).
+
+Total CPU of this record's runs: 39 + 641 + 664 + 914 + 912 + 855 + 101 + 106 + 914 s = 5146 s (86 CPU-minutes),
+plus about 50 s of the stopped signoff run. No CI bench was changed, so CI's cost is unchanged.
