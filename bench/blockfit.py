@@ -1335,7 +1335,8 @@ def figures(path):
         iu, idn = p["pump"][(t, round(mid, 4))] if (t, round(mid, 4)) in p["pump"] else next(
             v for (tt, vc), v in p["pump"].items() if tt == t and abs(vc - mid) < 1e-3)
         fig[f"icp_t{t}_ua"] = 0.5 * (iu + idn) * 1e6
-        fig[f"icp_t{t}_mismatch_pct"] = 100 * (iu - idn) / (0.5 * (iu + idn))
+        if iu + idn > 0:     # a code with no current (planted fault 2 at T = 0) has no mismatch to print
+            fig[f"icp_t{t}_mismatch_pct"] = 100 * (iu - idn) / (0.5 * (iu + idn))
     for k, name in ((0, "mid"), (1, "lo"), (2, "hi")):
         fig[f"clamp_{name}_v"] = p["clamp"][k]
     fig["clamp_tau_ns"] = p["clamp_tau"] * 1e9

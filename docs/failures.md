@@ -638,3 +638,11 @@ the run that showed them; runs/ holds the sweeps.
   balance's recovery from its dip, not a zero-charge state (the pump gives -0.56 fC a cycle on it). Fix: not
   built; either a faster replica loop (spice/cp.spice) or the law in the model with the balance following
   VCTRL through the replica's lag, measured by a block deck (pending pump_balance_swing).
+
+## Planted fault 2 crashed the model bench (CI run L)
+
+With the pump's 8-unit leg open, the pump carries no current at T = 0, and bench/blockfit.py's figures()
+divided by it for the printed figure icp_t0_mismatch_pct: the model bench exited with ZeroDivisionError at
+every corner, the bandwidth row had no value, and signoff counted the fault as not caught (SIGNOFF FAIL).
+Fix: that figure (no row reads it) is left out for a code with no current. Confirmed only by calling
+figures() on the run's parameter file; the next CI run confirms the catch.

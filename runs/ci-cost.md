@@ -196,3 +196,26 @@ Not repeatable: the model bench's oscillator start is noise-started through ngsp
 not repeat from run to run; two runs of the same patched model bench (fault 2) read bandwidth 1.05 to 1.53
 MHz (signoff's fault check of 00:37, runs/model-faults.md) and 1.27 to 1.58 MHz (this run), with the trim's
 count at 7.8 GHz, ss, 55 against 56 (signoff/pending: model_noise_repeat).
+
+## CI run L (issue 19; fresh clone of 463a084, 2026-12-24 07:41 to 08:54 UTC)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it,
+nothing else on the machine: **real 72.2 minutes, 520.7 CPU-minutes** (user 517.8 + sys 2.9): over the 520
+CPU-minute budget by 0.7. **SIGNOFF FAIL, exit 1**: the spec check was OPEN (40 of 48 items, 3584 s; every
+failing item on signoff/pending), but the fault check failed pump_leg_open: under planted fault 2 the model
+bench crashed at every corner (blockfit.figures divided by the pump's current at T = 0, which the fault makes
+exactly zero: ZeroDivisionError), so the bandwidth row gave no value and signoff counted no catch. Faults 1
+and 3 caught. Fix after the run (commit after 463a084): that printed figure (icp_t0_mismatch_pct, no row) is
+left out for a code with no current; checked only by calling blockfit.figures on the run's failed parameter
+file (it now returns), **not by a CI run**.
+
+Loop figures of run L (the merged bench: the oscillator's port, kvco_lock, the settled start, the pump of
+issue 19): lock 4.40 / 14.66 / 0.31 ps, power 23.01 mW at tt, settle_start 0.001 / 0.162 / -0.005 ps, drift
+under 0.001 ps a cycle, model_match 15.13 / **32.47** / 2.70 % (ss: the settling run undershoots 18.04 % at
+0.199 us against the model's 12.18 % at 0.220 us), kvco_lock 258.3 / 412.2 / 306.6 MHz/V against the
+parabola's 305.7 / 382.9 / 310.3; bandwidth at 8.0 GHz 3.30 / 3.82 / 3.62 MHz, peaking 1.24 / 1.01 / 1.39 dB.
+
+CPU-minutes by bench (.ci/cpu_monitor.py): pfdcp 166.7 (run K 151.7: the spe_nominal rows' three runs),
+loop 130.8 (123.2: kvco_lock and the port deck), pumpstep 64.5, fault pump_leg_open 32.7 (crashed), div 30.9,
+model 30.8, cprecover 12.3, fault bank_bits_swapped 11.7, vco 11.5, duty 9.7, cml 5.1, pfd 3.9, cpclamp 2.3;
+sum 512.8.
