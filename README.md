@@ -38,6 +38,8 @@ CPU-minutes. The loop bench now runs at the band and trim that the logic chose i
 on the corner's block figures (band 8, T = 5 at tt, where the old bench's own search chose band 7), so its
 figures moved against run I (commit 0e221b0, the same pump, SIGNOFF OPEN at 37 of 44).
 
+CI run L (issue 19, commit 463a084, 2026-12-24 07:41 to 08:54 UTC; runs/ci-cost.md) ended **SIGNOFF FAIL**: the spec check was OPEN at 40 of 48 items, but planted fault 2 crashed the model bench (fixed after the run, not yet confirmed by CI), and it took 520.7 CPU-minutes, over the budget of 520. Its loop figures: lock 4.40 / 14.66 / 0.31 ps, model_match 15.13 / **32.47** / 2.70 %, bandwidth at 8.0 GHz 3.30 / 3.82 / 3.62 MHz, peaking 1.24 / 1.01 / 1.39 dB. The table below is still run K's.
+
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
 | lock_tt / lock_ss / lock_ff (ps) | <= 25 | 8.97 | 20.85 | 2.49 | met (run I, the old bench's band and trim: 5.66 / 20.85 / 2.68) | K |
