@@ -7,7 +7,7 @@ writes small PNGs; the plots are committed with this script, the waveforms never
     python3 docs/plots.py behav DIR       DIR holds loop_behav_traj.csv of make loop-behav
     python3 docs/plots.py step DIR        DIR holds a loop bench run's settle_traj.csv and model_traj.txt
                                           (the model against the settling run on the same step, DR-8)
-    python3 docs/plots.py long --case CORNER:LONGDIR:MODELTRACE ...
+    python3 docs/plots.py long --settle-step-us US --case CORNER:LONGDIR:MODELTRACE ...
                                           the long run (LONGDIR: make loop-long's folder, long_traj.csv,
                                           settle_traj.csv, long_state.json), its settling run and the model
                                           (a keelo_model --trace file) on one 200 ps step, one panel a corner,
@@ -63,12 +63,16 @@ def lock(args):
     fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     ax.plot(t, e, ".-", ms=2, lw=0.8)
     ax.axhspan(-25, 25, color="0.9", zorder=0, label="+-25 ps")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("REF - FB at the PFD (ps)")
-    ax.set_title(f"Phase step of 200 ps ({args.run})", fontsize=9)
-    ax.legend(fontsize=7)
+    label_axes(ax, "time (us)", "REF - FB at the PFD (ps)", f"Phase step of 200 ps ({args.run})", 9, 7)
     fig.tight_layout()
     fig.savefig(OUT / args.png)
+
+
+def label_axes(ax, xlabel, ylabel, title, title_size, legend_size):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=title_size)
+    ax.legend(fontsize=legend_size)
 
 
 def step(args):
@@ -125,17 +129,14 @@ def long(args):
             t, e, _ = line.split()
             model.append((float(t), float(e) * 1e12))
         settle = traj(Path(ldir) / "settle_traj.csv")
-        s_step = 0.3e-6     # the settling run of make loop-long took its step at 0.3 us (bench/loop.py of that run)
+        s_step = args.settle_step_us * 1e-6     # the settling run's step: bench/loop.py's S_STEP in the long run's commit
         for pts, t0, style, label in [(traj(Path(ldir) / "long_traj.csv"), ts, ".", "long run, every block on transistors"),
                                       (settle, s_step, "x", "settling run (behavioural oscillator, no port)"),
                                       (model, ts, "-", "model with the oscillator's port and local Kvco")]:
             xy = [p for p in balance_less(pts, t0) if -0.05 <= p[0] <= 0.8]
             ax.plot([p[0] for p in xy], [p[1] for p in xy], style, ms=2, lw=1, label=label)
         ax.axhspan(-10, 10, color="0.9", zorder=0, label="5 % of the step")
-        ax.set_xlabel("time after the 200 ps step (us)")
-        ax.set_ylabel("REF - FB less its balance (ps)")
-        ax.set_title(f"{corner}: {args.run}", fontsize=8)
-        ax.legend(fontsize=6)
+        label_axes(ax, "time after the 200 ps step (us)", "REF - FB less its balance (ps)", f"{corner}: {args.run}", 8, 6)
     fig.tight_layout()
     fig.savefig(OUT / "model_step.png")
 
@@ -144,6 +145,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("what", choices=["tuning", "lock", "behav", "step", "long"])
     parser.add_argument("--case", nargs="*", default=[], help="long: CORNER:LONGDIR:MODELTRACE, one a panel")
+    parser.add_argument("--settle-step-us", type=float, help="long: the settling run's step time (S_STEP of the "
+                        "long run's commit: 0.3 before the settled start of issue 19, 0.24 after)")
     parser.add_argument("dir", nargs="?", default=".")
     parser.add_argument("--run", required=True, help="the run that made the data, for the title")
     parser.add_argument("--logs", nargs="*", default=[], help="tuning: keelo_meas vco outputs, one a corner")
@@ -159,6 +162,8 @@ def main():
     elif args.what == "step":
         step(args)
     elif args.what == "long":
+        if args.settle_step_us is None:
+            raise SystemExit("plots: long needs --settle-step-us")
         long(args)
     else:
         args.traj, args.png = "loop_behav_traj.csv", "lock_behav.png"
