@@ -7,7 +7,8 @@ loop model with a loop that has no behavioural block at all (specification, "The
 two-run form stands in for it in CI because this run takes hours a corner).
 
   start      the loop bench's own start in lock (bench/loop.py, imported, not copied): calibrate(), the
-             pre runs until the whole PLL runs within 0.3 MHz of 8.0 GHz with VCTRL on C1, settle() for
+             pre runs until the whole PLL runs within 0.3 MHz of 8.0 GHz with VCTRL on C1, the curve
+             turned about the preset to the oscillator's own slope there (kvco_at, turn_fit), settle() for
              the pump's settled slow nodes and the PFD and pump's balance REF - FB, and pre_main with the
              pump's state added. The loop model's block figures at this corner (loop.model_compare(), its
              comparison with the settling run printed here with the prefix settle_cmp_) run beside
@@ -311,6 +312,10 @@ def main():
     shift = f_eff - (fit[0] * vset * vset + fit[1] * vset + fit[2])
     print(f"preset_vctrl_v = {vset:.5f}")
     print(f"pll_offset_mhz = {shift / 1e6:.3f}")
+    # the settling run's and the model's curve turned about the preset to the oscillator's own slope there,
+    # as the loop bench does (bench/loop.py, kvco_at; design review T-1)
+    print(f"kvco_parabola_at_preset_mhzv = {(2 * fit[0] * vset + fit[1]) / 1e6:.2f}")
+    fit = loop.turn_fit(fit, vset, loop.kvco_at(band, vset, states))
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
     spe, pump_state = loop.settle(band, trim, fit, vset, shift, fb_rise)
 
