@@ -1173,10 +1173,12 @@ def osc_port_lines(pt, vdd):
             f"# osc_port_kvco {pt['kvco']:.6e}   (the deck's own slope at VDD/2, Hz/V: for the record, not read by the model)"]
 
 
-def extract(outdir, header, netlist, vdd, jobs=3):
+def extract(outdir, header, netlist, vdd, jobs=3, port=True):
     """Run the block decks at the corner given by header (models, temperature, .param vdd), netlist (every
-    cell) and vdd; write outdir/model_params.txt; return its Path. RuntimeError on any failure."""
+    cell) and vdd; write outdir/model_params.txt; return its Path. RuntimeError on any failure. port=False
+    leaves out the osc_port deck and its item (the loop bench measures the port at its own lock point)."""
     t_start = time.time()
+    want_port = port
     c = Corner(outdir, header, netlist, float(vdd))
     vdd = c.vdd
     if not Path(header).is_file() or not Path(netlist).is_file():
@@ -1226,7 +1228,8 @@ def extract(outdir, header, netlist, vdd, jobs=3):
     def port(mids):
         near = min((r for r in mids if "bad" not in r), key=lambda r: abs(r["f"] - 8.0e9))
         return c.osc_port(near["band"], near["cm"], near["vt"], near["pg"])
-    pool.add("osc_port", port, parent=[("osc", f"b{b:02d}", "mid") for b in range(16)], prio=30)
+    if want_port:
+        pool.add("osc_port", port, parent=[("osc", f"b{b:02d}", "mid") for b in range(16)], prio=30)
     # the oscillator's start and settle after its enable and a band switch (S-5): one 260 ns run (about 2
     # minutes of CPU at tt, the longest single run: it starts beside the first oscillator point), bias PG held
     pool.add("osc_settle", lambda prev: c.osc_settle(prev["pg"], mid), parent="bias",
@@ -1283,7 +1286,8 @@ def extract(outdir, header, netlist, vdd, jobs=3):
               ", ".join(f"{x * 1e15:.1f}" for x in ac["c2_each"]) + f" fF (the lpf's own share "
               f"{ac['c2_lpf'] * 1e15:.1f} fF)",
               f"r1 {ac['r1']:.5e}", f"c1 {ac['c1']:.5e}", f"c2 {ac['c2']:.5e}",
-              *osc_port_lines(done["osc_port"], vdd)]
+              *(osc_port_lines(done["osc_port"], vdd) if want_port else
+                ["# osc_port: not measured by this extract (its caller measures the port at its own lock point)"])]
     path = Path(outdir) / "model_params.txt"
     path.write_text("\n".join(lines) + "\n")
     print(f"blockfit: parameters in {path} after {time.time() - t_start:.0f} s", flush=True)

@@ -32,17 +32,21 @@ the first landing, L-3).
              model's. The slow nodes' presets at any VCTRL lie on the parabola through the three states.
   pre        the whole keelo_pll, pump off, from those presets: the oscillator's frequency in its real
              surroundings, VCTRL's jump off C1 as the swing builds, the divider's edges and their rise time.
-             C1's preset moves by the calibration's Kvco until the whole PLL runs within 0.3 MHz of 8.0 GHz,
-             and VCTRL's start by the measured jump until VCTRL stays within 0.5 mV of C1 (at most 5 runs).
+             C1's preset moves (by the calibration's Kvco, then by the secant of the last two runs) until
+             the whole PLL runs within 0.3 MHz of 8.0 GHz, and VCTRL's start by the measured jump until
+             VCTRL stays within 0.5 mV of C1 (at most 5 runs).
   kvco_lock  the oscillator's own slope at the preset (design review T-1): the parabola through points 0.15 V
              apart misses the tuning curve's bend (tt, band 8, 0.759 V: 256 against 306 MHz/V;
              runs/osc-port.md). One oscillator deck from the settled state, VCTRL stepped by 20 mV about the
              preset (blockfit's port_fit reads the settled change); the behavioural curve of the settling
              run and of the model's comparison is the parabola turned about the preset to that slope, its
-             frequency there kept (kvco_lock_mhzv beside kvco_parabola_at_preset_mhzv).
+             frequency there kept (kvco_lock_mhzv beside kvco_parabola_at_preset_mhzv). The same deck gives
+             the oscillator's VCTRL port at the preset (kvco_lock_port_c_pf, kvco_lock_lag_share,
+             kvco_lock_lag_ns) for the settling run and the model's comparison; model_cal's extract leaves
+             its own port deck at VDD/2 out (it served only these two).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
              dividers behavioural and fitted at this corner, the oscillator with the real one's VCTRL port
-             (extract's osc_port: a capacitor on VCTRL and the frequency's lag). It starts settled (design review of the third
+             (kvco_lock's, at the preset: a capacitor on VCTRL and the frequency's lag). It starts settled (design review of the third
              landing, T-3): the PFD idle, C1 held at the curve's lock voltage while an ideal fast phase loop
              finds the pump's zero-lead balance (settle_bal_ps) and the pump's slow nodes settle, then the
              free loop from that state; a 200 ps phase step on REF at 0.24 us, 1.2 us to settle. The 16
@@ -54,9 +58,9 @@ the first landing, L-3).
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
   model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1, C1,
-             C2 and the oscillator's VCTRL port (its charge and the frequency's lag behind VCTRL, which the
-             settling run's behavioural oscillator has too) of model_cal's extract() (measured once), the
-             oscillator as the settling run's fitted curve; keelo_model --locked from
+             C2 of model_cal's extract() (measured once), the oscillator's VCTRL port of kvco_lock (its
+             charge and the frequency's lag behind VCTRL, which the settling run's behavioural oscillator has
+             too), the oscillator as the settling run's fitted curve; keelo_model --locked from
              the settling run's band, trim and VCTRL takes the same 200 ps step, and model_err_pct is the
              worst relative difference of peak undershoot, its time and the time to stay within 5 % of the
              step about the final value (the balance before the step).
@@ -315,7 +319,8 @@ def model_cal():
     build_model()
     t0 = time.time()
     try:
-        params = blockfit.extract(outdir=DIR / "model", header=HEADER, netlist=NETLIST, vdd=VDD, jobs=2)
+        # the oscillator's VCTRL port is measured at the preset by kvco_at, not at VDD/2 here
+        params = blockfit.extract(outdir=DIR / "model", header=HEADER, netlist=NETLIST, vdd=VDD, jobs=2, port=False)
     except RuntimeError as e:
         fail(f"model: {e}")
     head = params.read_text()
@@ -420,7 +425,10 @@ def kvco_at(band, v, states):
     0.759 V: 256 MHz/V against the parabola's 306; runs/osc-port.md, section 8). One oscillator deck
     (bench/oscdeck.py, as the osc runs) started from the settled state at v - PORT_DV / 2 (the presets on
     the three runs' parabola), VCTRL stepped to v + PORT_DV / 2 at PORT_T_STEP and run to PORT_T_END:
-    blockfit's port_fit gives the settled change a volt (its start's own drift taken off). Returns Hz/V."""
+    blockfit's port_fit gives the settled change a volt (its start's own drift taken off). Returns Hz/V.
+    The same deck gives the oscillator's VCTRL port at the preset (its charge a volt, the share of the
+    frequency that lags and the lag), kept in BLOCKS["port"] for the settling run and the model's
+    comparison: the port where the loop runs, in place of the model bench's at VDD/2."""
     dv, ts, te = blockfit.PORT_DV, blockfit.PORT_T_STEP, blockfit.PORT_T_END
     v0, v1 = v - dv / 2, v + dv / 2
     lines = [f"vctl vctrl 0 pwl(0 {v0:.6f} {ts:.4e} {v0:.6f} {ts + 100e-12:.4e} {v1:.6f})" if ln.startswith("vctl ")
@@ -438,6 +446,14 @@ def kvco_at(band, v, states):
     print(f"kvco_lock_fit_rms_mhzv = {res['rms'] / 1e6:.2f}")
     if res["kvco"] <= 0:
         fail(f"kvco_lock: the oscillator's slope at {v:.4f} V is {res['kvco'] / 1e6:.1f} MHz/V, not positive")
+    if not (0 < res["c"] < 10e-12 and 0 <= res["lag_share"] < 1 and res["lag_tau"] > 0):
+        fail(f"kvco_lock: the port's figures are not a port: c {res['c'] * 1e15:.1f} fF, share "
+             f"{res['lag_share']:.3f}, lag {res['lag_tau'] * 1e9:.2f} ns")
+    print(f"kvco_lock_port_c_pf = {res['c'] * 1e12:.4f}")
+    print(f"kvco_lock_port_c_fast_pf = {res['c_fast'] * 1e12:.4f}")
+    print(f"kvco_lock_lag_share = {res['lag_share']:.4f}")
+    print(f"kvco_lock_lag_ns = {res['lag_tau'] * 1e9:.3f}")
+    BLOCKS["port"] = (res["c"], res["lag_share"], res["lag_tau"])
     return res["kvco"]
 
 
@@ -567,6 +583,52 @@ def pre_run(name, band, vset, trim, ic, dvc):
 
 
 PRE_CHECK = {}     # the pump's PUMP_CHECK node in each pre run, for the settling run's check
+
+
+def presets(states, vset, pump_state):
+    """.ic presets of the whole PLL at C1 = vset: the oscillator's slow nodes on the parabola through the
+    three settled states, the tank at its running common mode, and the pump's state."""
+    state = state_at(states, vset)
+    ic = {f"xvco.{n}": v for n, v in state.items() if not n.startswith("__")}
+    ic.update({"vcop": state["__cm"], "vcon": state["__cm"]})
+    ic.update({f"xcp.{n}": v for n, v in pump_state.items()})
+    return ic
+
+
+def preset_runs(band, vlock, trim, kvco, states):
+    """The whole PLL, pump off, from the oscillator's settled presets at the preset VCTRL. Between runs C1
+    (VZ) moves until the whole PLL runs within F_TOL of 8.0 GHz, and VCTRL's start moves by the measured
+    jump until it stays within DV_TOL of VZ. C1's first move takes the calibration's Kvco; each later one
+    the secant through the last two runs (the whole PLL's own slope, checked within x0.5 to x2 of the
+    calibration's), since the curve bends between the calibration's points (kvco_lock). Returns the
+    preset, VCTRL's start offset, the frequency with VCTRL on VZ and FB's rise time."""
+    vset, dvc, runs, slope = vlock, 0.0, [], kvco
+    for k in range(PRE_RUNS):
+        f, fb_edges, d1, d2, fb_rise = pre_run(f"pre{k}", band, vset, trim, presets(states, vset, pump_op(trim, vset)), dvc)
+        f_eff = f - slope * d2          # the frequency with VCTRL on VZ
+        print(f"pre{k}_vz_v = {vset:.5f}")
+        print(f"pre{k}_dvc_mv = {dvc * 1e3:.2f}")
+        print(f"pre{k}_f_ghz = {f / 1e9:.5f}")
+        print(f"pre{k}_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")
+        if runs and abs(vset - runs[-1][0]) > 0.002:
+            k_pll = (f_eff - runs[-1][1]) / (vset - runs[-1][0])
+            print(f"pre{k}_kvco_mhzv = {k_pll / 1e6:.2f}")
+            if not 0.5 * kvco <= k_pll <= 2 * kvco:
+                fail(f"Kvco in the whole PLL {k_pll / 1e6:.1f} MHz/V, outside x0.5 to x2 of the calibration's "
+                     f"{kvco / 1e6:.1f} MHz/V")
+            slope = k_pll
+        runs.append((vset, f_eff))
+        settled, on_target = abs(d2) <= DV_TOL, abs(f - F_TARGET) <= F_TOL
+        if settled and on_target:
+            return vset, dvc, f_eff, fb_rise
+        if not settled:
+            dvc -= vctrl_jump(d1, d2)
+        if not on_target:
+            vset += (F_TARGET - f_eff) / slope
+        if not 0.30 <= vset <= VDD - 0.30:
+            fail(f"the preset {vset:.3f} V left the control window")
+    fail(f"the whole PLL did not start settled within {F_TOL / 1e6:.1f} MHz of 8.0 GHz in {PRE_RUNS} runs "
+         f"(last: {(f - F_TARGET) / 1e6:.2f} MHz off, VCTRL {d2 * 1e3:.2f} mV off VZ)")
 
 
 def pump_op(trim, vctrl):
@@ -772,17 +834,16 @@ def settle_start_check(traj, vset, vlock):
     return pre
 
 
-# The settling run's behavioural oscillator gets the real one's VCTRL port (design review T-1; blockfit's
-# osc_port deck, item osc_port <c> <share> <tau> of model_cal's extract): its charge on VCTRL, a capacitor
+# The settling run's behavioural oscillator gets the real one's VCTRL port (design review T-1; measured at the
+# preset by kvco_at's deck with blockfit's port_fit, as the model bench's osc_port deck at VDD/2): its charge on VCTRL, a capacitor
 # beside the filter, and the frequency's lag behind VCTRL, f = f(w) with w = vc - a (vc - x), x following vc
 # through an RC of time constant tau (buffered by a B source, so it loads nothing): the model's law
 # (model/loop.hpp).
 def osc_port(vset):
     """The port's lines for the settling run, and the expression of w, the varactors' control."""
-    port = blockfit.read_params(BLOCKS["params"]).get("osc_port") if "params" in BLOCKS else None
-    if port is None:
-        fail("settle: model_cal's block figures hold no osc_port item (the oscillator's VCTRL port)")
-    c, share, tau = port
+    if "port" not in BLOCKS:
+        fail("settle: no oscillator VCTRL port measured at the preset (kvco_at first)")
+    c, share, tau = BLOCKS["port"]
     print(f"settle_osc_port_c_pf = {c * 1e12:.4f}")
     print(f"settle_osc_lag_share = {share:.4f}")
     print(f"settle_osc_lag_ns = {tau * 1e9:.3f}")
@@ -810,25 +871,26 @@ def model_compare(band, trim, fit, shift, vset):
     """The loop model against the settling run (DR-8, row model_match): the same band, trim, VCTRL and
     200 ps step. The parameter file is model_cal's, carried through line by line (every item the extract
     wrote, whatever keelo_model reads, is kept) but for the oscillator: every osc line becomes the settling
-    run's own fitted curve on the one band. C2 (the filter and the pump on VCTRL) and the oscillator's VCTRL
-    port (osc_port: its charge beside C2 and the frequency's lag behind VCTRL, blockfit's osc_port deck) are
-    carried through as the extract measured them, and the settling run's behavioural oscillator has the same
-    port (osc_port above): both sides and the bandwidth and peaking rows see one filter (design review T-1).
+    run's own fitted curve on the one band. C2 (the filter and the pump on VCTRL) is carried through as the
+    extract measured it, and the oscillator's VCTRL port (osc_port: its charge beside C2 and the frequency's
+    lag behind VCTRL) is kvco_at's, measured at the preset, which the settling run's behavioural oscillator
+    has too (osc_port above): both sides see one filter and one port (design review T-1).
     The pump (every code at VMID, codes 0, 4 and 15 over VCTRL, interpolated in the code by the model as in
-    the model bench), the PFD, the divider, R1, C1, C2 and the port are thus the figures of this run's one
-    extract(), measured once."""
+    the model bench), the PFD, the divider, R1, C1 and C2 are thus the figures of this run's one extract(),
+    and the port that of its one kvco_lock deck, each measured once."""
     if "params" not in BLOCKS:
         fail("model: model_compare needs the block figures of model_cal() (calibrate() first)")
     build_model()
     blocks = blockfit.read_params(BLOCKS["params"])
-    if "osc_port" not in blocks:
-        fail(f"model: {BLOCKS['params']} holds no osc_port item (the oscillator's VCTRL port)")
-    c_port, share, tau = blocks["osc_port"]
+    if "port" not in BLOCKS:
+        fail("model: no oscillator VCTRL port measured at the preset (kvco_at first)")
+    c_port, share, tau = BLOCKS["port"]
     a, b, c0 = fit
     lines = ["# Keelo loop model parameters for the loop bench's comparison (bench/loop.py, model_compare):",
              f"# model_cal's extract() ({BLOCKS['params']}) carried through, but for its osc lines (here the",
              "# settling run's behavioural curve on one band: the parabola through three settled points, shifted",
-             "# by the whole PLL's offset); c2 and osc_port (the oscillator's VCTRL port) as measured."]
+             "# by the whole PLL's offset); c2 as measured, and osc_port (the oscillator's VCTRL port) from the",
+             "# loop bench's kvco_lock deck at the preset (bench/loop.py, kvco_at)."]
     replaced = 0
     for line in BLOCKS["params"].read_text().splitlines():
         key = (line.split("#")[0].split() or [""])[0]
@@ -839,6 +901,7 @@ def model_compare(band, trim, fit, shift, vset):
         lines.append(line)
     if not replaced:
         fail(f"model: {BLOCKS['params']} has no osc line to replace")
+    lines.append(f"osc_port {c_port:.5e} {share:.5f} {tau:.4e}")
     for k in range(1, 12):
         v = 0.1 * k
         lines.append(f"osc {band} {v:.4f} {a * v * v + b * v + c0 + shift:.6e} 0")
@@ -878,44 +941,7 @@ def main():
         fail(f"{MEAS} is missing; run make meas first")
     band, vlock, trim, kvco, fit, states = calibrate()
 
-    # The whole PLL, pump off, from the oscillator's settled presets at the preset VCTRL. Between runs C1
-    # (VZ) moves by the calibration's Kvco until the whole PLL runs within F_TOL of 8.0 GHz, and VCTRL's
-    # start moves by the measured jump until it stays within DV_TOL of VZ.
-    vset, dvc, runs = vlock, 0.0, []
-
-    def presets(pump_state):
-        state = state_at(states, vset)
-        ic = {f"xvco.{n}": v for n, v in state.items() if not n.startswith("__")}
-        ic.update({"vcop": state["__cm"], "vcon": state["__cm"]})
-        ic.update({f"xcp.{n}": v for n, v in pump_state.items()})
-        return ic
-
-    for k in range(PRE_RUNS):
-        f, fb_edges, d1, d2, fb_rise = pre_run(f"pre{k}", band, vset, trim, presets(pump_op(trim, vset)), dvc)
-        f_eff = f - kvco * d2          # the frequency with VCTRL on VZ
-        print(f"pre{k}_vz_v = {vset:.5f}")
-        print(f"pre{k}_dvc_mv = {dvc * 1e3:.2f}")
-        print(f"pre{k}_f_ghz = {f / 1e9:.5f}")
-        print(f"pre{k}_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")
-        if runs and abs(vset - runs[-1][0]) > 0.002:
-            k_pll = (f_eff - runs[-1][1]) / (vset - runs[-1][0])
-            print(f"pre{k}_kvco_mhzv = {k_pll / 1e6:.2f}")
-            if not 0.5 * kvco <= k_pll <= 2 * kvco:
-                fail(f"Kvco in the whole PLL {k_pll / 1e6:.1f} MHz/V, outside x0.5 to x2 of the calibration's "
-                     f"{kvco / 1e6:.1f} MHz/V")
-        runs.append((vset, f_eff))
-        settled, on_target = abs(d2) <= DV_TOL, abs(f - F_TARGET) <= F_TOL
-        if settled and on_target:
-            break
-        if not settled:
-            dvc -= vctrl_jump(d1, d2)
-        if not on_target:
-            vset += (F_TARGET - f_eff) / kvco
-        if not 0.30 <= vset <= VDD - 0.30:
-            fail(f"the preset {vset:.3f} V left the control window")
-    else:
-        fail(f"the whole PLL did not start settled within {F_TOL / 1e6:.1f} MHz of 8.0 GHz in {PRE_RUNS} runs "
-             f"(last: {(f - F_TARGET) / 1e6:.2f} MHz off, VCTRL {d2 * 1e3:.2f} mV off VZ)")
+    vset, dvc, f_eff, fb_rise = preset_runs(band, vlock, trim, kvco, states)
     shift = f_eff - (fit[0] * vset * vset + fit[1] * vset + fit[2])
     print(f"preset_vctrl_v = {vset:.5f}")
     print(f"pll_offset_mhz = {shift / 1e6:.3f}")
@@ -934,7 +960,7 @@ def main():
     compared = side.submit(model_compare, band, trim, fit, shift, vset)
 
     # The transistor run's own start: the last pre run's presets with the pump's settled state added.
-    ic = presets(pump_state)
+    ic = presets(states, vset, pump_state)
     f, fb_edges, d1, d2, _ = pre_run("pre_main", band, vset, trim, ic, dvc)
     print(f"pre_main_f_ghz = {f / 1e9:.5f}")
     print(f"pre_main_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")

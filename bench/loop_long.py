@@ -275,40 +275,7 @@ def main():
 
     # The loop bench's start in lock (bench/loop.py, main()), step by step.
     band, vlock, trim, kvco, fit, states = loop.calibrate()
-    vset, dvc, runs = vlock, 0.0, []
-
-    def presets(pump_state):
-        st = loop.state_at(states, vset)
-        ic = {f"xvco.{n}": v for n, v in st.items() if not n.startswith("__")}
-        ic.update({"vcop": st["__cm"], "vcon": st["__cm"]})
-        ic.update({f"xcp.{n}": v for n, v in pump_state.items()})
-        return ic
-
-    for k in range(loop.PRE_RUNS):
-        f, fb_edges, d1, d2, fb_rise = loop.pre_run(f"pre{k}", band, vset, trim, presets(loop.pump_op(trim, vset)), dvc)
-        f_eff = f - kvco * d2
-        print(f"pre{k}_vz_v = {vset:.5f}")
-        print(f"pre{k}_f_ghz = {f / 1e9:.5f}")
-        print(f"pre{k}_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")
-        if runs and abs(vset - runs[-1][0]) > 0.002:
-            k_pll = (f_eff - runs[-1][1]) / (vset - runs[-1][0])
-            print(f"pre{k}_kvco_mhzv = {k_pll / 1e6:.2f}")
-            if not 0.5 * kvco <= k_pll <= 2 * kvco:
-                fail(f"Kvco in the whole PLL {k_pll / 1e6:.1f} MHz/V, outside x0.5 to x2 of the calibration's "
-                     f"{kvco / 1e6:.1f} MHz/V")
-        runs.append((vset, f_eff))
-        settled, on_target = abs(d2) <= loop.DV_TOL, abs(f - loop.F_TARGET) <= loop.F_TOL
-        if settled and on_target:
-            break
-        if not settled:
-            dvc -= loop.vctrl_jump(d1, d2)
-        if not on_target:
-            vset += (loop.F_TARGET - f_eff) / kvco
-        if not 0.30 <= vset <= loop.VDD - 0.30:
-            fail(f"the preset {vset:.3f} V left the control window")
-    else:
-        fail(f"the whole PLL did not start within {loop.F_TOL / 1e6:.1f} MHz of 8.0 GHz with VCTRL on C1 in "
-             f"{loop.PRE_RUNS} runs")
+    vset, dvc, f_eff, fb_rise = loop.preset_runs(band, vlock, trim, kvco, states)
     shift = f_eff - (fit[0] * vset * vset + fit[1] * vset + fit[2])
     print(f"preset_vctrl_v = {vset:.5f}")
     print(f"pll_offset_mhz = {shift / 1e6:.3f}")
@@ -327,7 +294,7 @@ def main():
         loop.model_compare(band, trim, fit, shift, vset)
 
     compared = side.submit(compare)
-    ic = presets(pump_state)
+    ic = loop.presets(states, vset, pump_state)
     f, fb_edges, d1, d2, _ = loop.pre_run("pre_main", band, vset, trim, ic, dvc)
     print(f"pre_main_f_ghz = {f / 1e9:.5f}")
     print(f"pre_main_vctrl_off_mv = {d1 * 1e3:.2f} {d2 * 1e3:.2f}")

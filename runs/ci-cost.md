@@ -219,3 +219,11 @@ CPU-minutes by bench (.ci/cpu_monitor.py): pfdcp 166.7 (run K 151.7: the spe_nom
 loop 130.8 (123.2: kvco_lock and the port deck), pumpstep 64.5, fault pump_leg_open 32.7 (crashed), div 30.9,
 model 30.8, cprecover 12.3, fault bank_bits_swapped 11.7, vco 11.5, duty 9.7, cml 5.1, pfd 3.9, cpclamp 2.3;
 sum 512.8.
+
+## The tracker's CI of the previous stop (commit 3a5b02b, after the fault-2 fix)
+
+The issue tracker ran the project's CI on the stop's last commit (3a5b02b, which holds the fix e1eb41c) and
+reported "CI passed in 4849 s" (80.8 minutes on the tracker's machine, whose load is not known here). .ci/run
+exits 1 on SIGNOFF FAIL, so the sign-off ended OPEN or PASS there: planted fault 2 was caught again after the
+fix. Its CPU-minutes and figures were not kept (the tracker keeps CI output only for a failed run); the
+80.8 minutes are over the 75-minute aim, on a machine not measured here.
