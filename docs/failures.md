@@ -638,6 +638,16 @@ the run that showed them; runs/ holds the sweeps.
   balance's recovery from its dip, not a zero-charge state (the pump gives -0.56 fC a cycle on it). Fix: not
   built; either a faster replica loop (spice/cp.spice) or the law in the model with the balance following
   VCTRL through the replica's lag, measured by a block deck (pending pump_balance_swing).
+- **The law in the model, and what it did not fix** (runs/pump-vctrl-lag.md). blockfit's pump_vlag deck (UP
+  alone held on, VCTRL stepped 20 mV; 5 CPU-s) shows UP's current overshooting its settled value by a share of
+  0.79 a volt of the step at ss, 44 ns after the step (0.97/V at tt, 28 ns), and the model takes it as two
+  equal lags (8 % misfit of the peak; the deck rings, the law does not). From the record's VCTRL it gives the
+  record's +13 and -10 ps of balance. In the loop it moved the model's undershoot 50 ns earlier and only 0.5
+  points deeper: model_match at ss 29.56 % (from 32.47), the model against the ss long run 33.8 % (from 37.0).
+  The depth the model misses (18 to 19 % against 12 to 12.7 %) is elsewhere in the PFD, pump and filter on
+  transistors: not found yet (pending model_match, model_long_ss). At tt the same law takes the model further
+  from the tt long run (20.2 to 27.7 %): the held-on deck overstates what the loop's pump does there. The law was
+  therefore not landed (branch h-lag).
 
 ## Planted fault 2 crashed the model bench (CI run L)
 

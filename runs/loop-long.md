@@ -284,3 +284,64 @@ REF - FB less each trace's own balance before the step (ps), nearest REF edge (/
   memory after large leads (T-4), are the first suspects.
 - Attempts on model against the long run at ss (each a change and its figure): (1) the port's charge and
   lag, 50.1 -> 32.7 %; (2) with the oscillator's local Kvco, 22.4 %. A third is not made yet.
+
+## 8. The long runs at tt and ss on the pump of issue 19 (2026-12-24)
+
+**The runs.** `make loop-long CORNER=tt` and `CORNER=ss` on fresh clones of commit 9841bec (/tmp/ll-tt,
+/tmp/ll-ss; the pump of issue 19, switch halves sized per side; the loop bench's start of that commit: the
+model's calibration, the pre runs, kvco_at's local slope, the settled start of T-3, the oscillator's port from
+the model's extract at VDD/2), one core each, 11:18 to about 13:10 UTC, beside two helpers' runs (load 3 to 5
+on 8 cores). tt: band 8, T = 5, VZ 0.75880 V, kvco_lock 258.31 MHz/V, the long run from 11:51:11 UTC, 4170 s
+(4.58 CPU-s a simulated ns). ss: band 7, T = 5, VZ 0.56920 V, kvco_lock 412.15 MHz/V, the long run from
+11:49:01 UTC, 3990 s (4.39). No transient fallback in either. The settling runs of the same start read run
+L's figures to the digit (settle_cmp_model_err_pct 15.13 at tt, 32.47 at ss).
+
+Measured by the bench (bench/loop_long.py on the whole waveform; the model is keelo_model --locked on the
+bench's comparison file: the extract's port at VDD/2, the curve turned to the local Kvco):
+
+| figure | tt long run | tt settling run | tt model | ss long run | ss settling run | ss model |
+|---|---|---|---|---|---|---|
+| lock_err_ps before the step | 7.18 | | 3.48 | 15.20 | | 1.54 |
+| spe_ps, balance before the step | 6.65, 6.69 | | | 14.73, 14.79 | | |
+| ratio, power | 32.0006, 23.01 mW | | | 32.0004, 17.76 mW | | |
+| sign, first correction | 1, 196.3 ps | | | 1, 190.6 ps | | |
+| undershoot | 20.31 % | 18.03 % | 16.21 % | 18.93 % | 18.04 % | 11.93 % |
+| its time after the step | 0.363 us | 0.319 us | 0.328 us | 0.200 us | 0.199 us | 0.220 us |
+| within 5 % | 0.799 us (censored: the run ends 0.8 us after the step) | 0.803 us | 0.796 us | 0.628 us | 0.603 us | 0.612 us |
+| model_err against the long run | | 12.3 % | **20.21 %** | | 4.7 % | **36.97 %** |
+
+(The settling run's own window is 1.2 us; its figures are settle_cmp_'s. The settling run against the long run
+is the worst of the same three relative differences: at tt the undershoot's time, at ss its depth.)
+
+REF - FB less each trace's balance before the step (ps), nearest REF edge:
+
+| tt, after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.300 | 0.400 | 0.500 | 0.600 | 0.700 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run (balance 6.72) | 0.24 | -199.38 | -154.02 | -87.61 | -28.19 | 7.15 | 37.42 | 39.81 | 33.68 | 26.72 | 20.59 | 15.34 |
+| settling run (5.48) | 0.00 | -200.01 | -152.25 | -80.58 | -18.84 | 14.46 | 35.69 | 33.12 | 26.29 | 19.55 | 14.04 | 10.39 |
+| model (-2.86) | -0.37 | -200.71 | -145.08 | -63.31 | -13.56 | 15.06 | 31.94 | 30.38 | 24.85 | 19.48 | 15.19 | 12.31 |
+
+| ss, after the step (us) | -0.020 | 0.004 | 0.050 | 0.100 | 0.150 | 0.200 | 0.300 | 0.400 | 0.500 | 0.600 | 0.700 | 0.790 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| long run (balance 14.79) | 0.23 | -198.11 | -133.64 | -35.88 | 21.46 | 37.86 | 19.40 | 14.26 | 13.52 | 10.73 | 8.71 | 7.43 |
+| settling run (15.02) | 0.00 | -199.90 | -132.66 | -41.16 | 21.28 | 36.09 | 18.66 | 14.37 | 13.31 | 10.18 | 8.24 | 6.76 |
+| model (-1.24) | -0.18 | -200.33 | -126.02 | -29.17 | 11.69 | 23.35 | 20.27 | 15.74 | 12.67 | 10.27 | 8.34 | 6.97 |
+
+(Read from long_traj.csv, settle_traj.csv and model_long_traj.txt of the two folders by a scratch script; the
+balance is the mean of the 16 cycles before each trace's step.)
+
+- **At ss the settling run is the long run** within 5 % (4.7 %: 18.04 against 18.93 % at 0.199 against 0.200
+  us; the traces within 1 to 5 ps at every time above). So model_match at ss measures what the loop with every
+  block on transistors does, and the model misses it by the overshoot's height: 23 ps at 0.2 us against 36 to
+  38 ps. The vb pump's plateau (section 7) is gone on this pump: after the overshoot the error falls smoothly.
+- **At tt** the long run undershoots deeper and later than the settling run (20.3 % at 0.363 against 18.0 % at
+  0.319 us: 12.3 %, over the 5 % that design review T-1 asks; pending settle_long_match), and the model is at
+  20.21 % from the long run (just over 20; pending model_long_tt). The tt long run's last cycles still sit 15
+  ps above its balance at 0.79 us (its 5 % time is censored).
+- The long runs' own lock before the step: 7.18 ps at tt and 15.20 ps at ss (the loop bench's lock rows read
+  the same start: 4.40 and 14.66 ps in CI run L).
+- A lead for the model's missing overshoot at ss, from h-lag's scratch (runs/pump-vctrl-lag.md): keelo_model
+  with c2 x 1.5 (about 0.28 pF more on VCTRL than the idle AC deck gives) is within 9.85 % of this ss long run;
+  a pump law with UP's lag behind VCTRL (the same record) took it only from 37.0 to 33.8 % (and tt from 20.2
+  to 27.7 %), and was not landed. The running pump's charge on VCTRL (the switches pulsing, not idle as in the
+  AC deck) is not measured by a block deck yet.
