@@ -102,9 +102,14 @@ pF, with 11 % of the frequency change 8 to 18 ns late) and its slope at the lock
 against the settled parabola's 306, 412 at ss against 383). With both, the model comes within 9.7 % of the
 long run at tt and 22.4 % at ss (section 7; docs/model_step.png); ss stays on signoff/pending (model_long_ss),
 as does the model bench's own Kvco at the lock voltages (osc_kvco_lock). The loop bench's settling run and
-its comparison now carry the port and the local Kvco (bench/loop.py kvco_at) and start settled (T-3). The
-long runs are on the vb pump; the pump of issue 19 (switch halves sized per side, runs/pump-balance.md)
-came after them.
+its comparison now carry the port and the local Kvco (bench/loop.py kvco_at) and start settled (T-3). On
+the pump of issue 19 (switch halves sized per side, runs/pump-balance.md; section 8, 2026-12-24) the long run
+at tt undershot 20.31 % at 0.363 us, still 15 ps above its balance at 0.8 us, against the settling run's 18.03
+% at 0.319 us and the model's 16.21 % at 0.328 us (model_err 20.21 %); at ss it undershot 18.93 % at 0.200 us,
+within 5 % from 0.628 us: the settling run of the same start agrees within 4.7 % (18.04 % at 0.199 us), and
+the vb pump's plateau is gone, but the model overshoots too little (11.93 % at 0.220 us, 36.97 %). Both stay
+on signoff/pending (model_long_tt, model_long_ss, and model_match at ss): the model misses a loop that the
+settling run and the long run share.
 
 Earlier runs (runs/ci-cost.md): CI run J (commit 90ac8d9, 65.0 minutes, 491 CPU-minutes, SIGNOFF OPEN at 37 of 44, faults 1 and 2 out of the configuration), CI run I (0e221b0, 61.6 minutes, the figures marked I before), CI run G (commit 11d2731, 52.5 minutes, SIGNOFF OPEN at 35 of 44, before the pfdcp bench and the f1 pump), CI run C (commit 2384d5a, 120 minutes with faults 1 to 3), the tracker's
 run of 5c85054 (67 minutes) and run F (7ba97b1, 45.1 minutes), all SIGNOFF OPEN at 32 of 41 items.
