@@ -646,3 +646,13 @@ divided by it for the printed figure icp_t0_mismatch_pct: the model bench exited
 every corner, the bandwidth row had no value, and signoff counted the fault as not caught (SIGNOFF FAIL).
 Fix: that figure (no row reads it) is left out for a code with no current. Confirmed only by calling
 figures() on the run's parameter file; the next CI run confirms the catch.
+
+## Stronger leg drivers moved the pump's balance with no mismatch (issue 19, spread attempt 2)
+
+Every leg driver three times as wide, so that the switch gates' edges end faster and a threshold shift of a
+switch's NMOS half moves its turn-on by fewer ps, cut the spread from those halves (sd 16.9 against 27.8 ps
+over four ss samples with mismatch in them alone) but moved the balance with no mismatch to +29.0 ps at
+VDD/2 and -25.3 ps at VDD - 0.30 V at ss (-21.5 ps at 0.30 V at ff): row spe_nominal missed at every corner.
+Cause: the halves' turn-on points against the legs' crossing, which the pass gates were sized for on the old
+edges, moved with the edges. Fix: not made; the attempt was dropped before a 16-sample run (runs/pump-balance.md
+section 11). Drive strength and the pass gates' crossing must be sized together.

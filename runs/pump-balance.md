@@ -222,3 +222,148 @@ with the figures above.
 - The loop bench (lock_ss: the balance at ss's lock point moved from +10.6 to +6.0 ps, so lock_err should fall
   by some 4.6 ps; not measured), the model bench, and the model bench under fault 2.
 - CI's whole run with the new rows (their cost is measured, section 4).
+
+## 10. The spread on the current pump, split again at ss (helper h-spe, 2026-12-24)
+
+Helper h-spe, worktree /work/wt/spe (branch h-spe, from 9841bec), 11:24 to 13:40 UTC; at most three ngspice
+processes at once. Scratch driver runs/spe-scratch/ (one.py, many.py, mk.py, summ.py; their JSON lines are
+there too): the pump session of bench/pfdcp.py (`run_pump`, `point_result`, unchanged), one ngspice run a
+sample, VCTRL = VDD/2 at T = 0 and T = 5 (0.570 V at ss), the header written as signoff writes it (ss:
+mos_ss_mismatch, res_wcs / cap_wcs mismatch, 125 C, 1.14 V, `.option seed=N`), the cells file of a signoff
+run (build/spe/probe-ss2) with cp replaced, and the kit's per-instance `mm_ok=0` on every MOS, rppd and
+cap_cmim instance outside the group named (as runs/spe-split.md did). Run folders build/spe/scr/runs/
+(not committed). 40 to 75 CPU-s a run.
+
+Check first: `signoff sim signoff/keelo.toml pfdcp --corner ss --samples 2 -j 2 --out build/spe/probe-ss2`
+(11:29 to about 11:37 UTC) read samples 1 and 2 as section 8 did (sample 2's -28.645 ps at VDD - 0.30 V, T =
+0; the nominal point's six values -4.519 to +7.113 ps), and the scratch driver with every instance's
+mismatch on read sample 1 at 8.11 / 8.32 ps (VDD/2, T = 0 / 5) and sample 2 at 8.88 / 5.06, the bench's own
+figures (section 8: 8.1 / 8.3 and 8.9 / 5.1).
+
+Split (11:51 to 12:09 UTC, split1; 12:54 to 13:03, split2), ss, seeds 1 to 4, spe in ps at VDD/2, T = 0 and
+T = 5 (per sample; sd is the 4-sample standard deviation, good to some +-40 %; turning instances off moves
+the other instances' draws, so the groups' samples are not the full run's and are compared as spreads):
+
+| mismatch only in | T = 0: samples 1..4 | sd | T = 5: samples 1..4 | sd |
+|---|---|---|---|---|
+| everything | 8.1, 8.9, 47.4, -8.3 | 23.6 | 8.3, 5.1, 40.0, 3.5 | 17.3 |
+| the steering switches' NMOS halves (and the replica's) | 25.0, -9.3, -42.4, -16.9 | 27.8 | 29.0, -16.8, -31.6, -13.8 | 26.1 |
+| the DN switches' NMOS halves (xdo*n, xdd*n; 0.15u a unit) | 24.0, 4.0, -23.0, 28.0 | 23.3 | 27.9, -3.2, -29.1, 11.4 | 24.2 |
+| the UP switches' NMOS halves (xuo*n, xud*n; 0.3u since attempt 1) | 3.7, 9.1, 8.9, 9.4 | 2.7 | 2.5, 9.6, 10.3, 12.9 | 4.5 |
+| the switches' PMOS halves | 2.4, 5.1, 1.6, 3.2 | 1.5 | 7.9, 4.3, 0.5, 2.5 | 3.2 |
+| the PFD (spice/pfd.spice and its cells) | 15.5, -6.9, 8.9, -5.9 | 11.1 | 15.3, -7.2, 8.4, -6.2 | 11.1 |
+| the PFD's input buffers only (XIR1..8, XIF1..8) | 19.5, -3.9, 7.5, -6.7 | 12.0 | 19.0, -4.4, 7.3, -7.1 | 12.0 |
+| the legs' NAND3 gates (sg13g2_nand3_1) | -2.7, 9.0, 3.0, 6.5 | 5.1 | -0.3, 7.2, 4.8, 5.9 | 3.3 |
+| the leg drivers (pass gates, inverters) | 6.3, 6.2, 1.1, 11.5 | 4.3 | 5.7, 6.5, 4.5, 10.1 | 2.4 |
+
+So on the pump of attempt 1 the spread at ss sits in **the DN switches' NMOS halves**, the one half attempt
+1 left at the kit's minimum width (0.15u, l 0.13u: delvto sigma 9.9 mV for 8 fingers, and the kit's w
+mismatch of 4 nm a instance, 2.7 %, shared by all m fingers), and then in **the PFD's input buffers** (about
+12 ps at ss against 2.7 ps at tt in runs/spe-split.md; their second stages XIR3 / XIF3 are 0.15u/0.13u NMOS).
+The UP side's NMOS halves, doubled by attempt 1, are down to some 3 ps. The PFD is not this helper's file
+(spice/pfd.spice): reported, not changed.
+
+Why the NMOS halves carry it (reading, not isolated by a run): at VDD/2, ss, 125 C the DN switch's NMOS half
+has its source at ND, some 0.13 V below VCTRL, and turns on only within about 0.1 V of the top of ADN's edge,
+where the edge is in its slow exponential tail; a threshold shift of 10 mV there moves the moment the leg's
+current leaves the dummy for VCTRL by several ps, and the charge a cycle moves by Icp times that. Hence the
+two ways tried below: a faster tail (attempt 2) and a wider half (attempt 3).
+
+## 11. Attempt 2 of the spread: the leg drivers three times as strong (rejected at the nominal point)
+
+Patch (scratch cp_d3.spice, mk.py `'x[toic][ud]\d[np]' 3`): every leg driver's device (pass gates xt*,
+final inverters xo*, complement inverters xi* and xc*, UP and DN, all five legs) three times as wide, e.g.
+for leg 8:
+
+    -xou8n AUP8 XU8T VSS VSS sg13_lv_nmos w=1.0u l=0.13u    +xou8n AUP8 XU8T VSS VSS sg13_lv_nmos w=3u l=0.13u
+    -xou8p AUP8 XU8T VDD VDD sg13_lv_pmos w=2.0u l=0.13u    +xou8p AUP8 XU8T VDD VDD sg13_lv_pmos w=6u l=0.13u
+    (xtu8n 0.375u -> 1.125u, xtu8p 0.75u -> 2.25u, xiu8n 0.75u -> 2.25u, xiu8p 1.5u -> 4.5u, xcu8n 1.0u -> 3u,
+    xcu8p 2.0u -> 6u; the DN side and legs 0 to 3 alike)
+
+The aim: the switch gates' edge tail some two to three times faster (the final inverter's resistance against
+the switch gates plus its own drain), so that a threshold shift moves the turn-on by fewer ps.
+
+- Mismatch only in the switches' NMOS halves, ss, seeds 1 to 4 (12:13 to 12:20 UTC, a2d3): 39.9, 19.9, -0.7,
+  13.6 ps at VDD/2, T = 0 (sd 16.9, against 27.8 on the pump of attempt 1 with the same draws); T = 5: 40.4,
+  7.0, -2.7, 8.7 (sd 18.7 against 26.1). Twice as strong (a2d2, seeds 1 to 3): 34.0, 5.1, -25.0 (sd 29.5): no
+  gain.
+- With no mismatch (12:39 to 12:42 UTC, nomd3; one ngspice run a corner, 165 to 176 CPU-s), the seven points
+  (0.30 V, VDD/2, VDD - 0.30 V at T = 0; the same at T = 15; VDD/2 at T = 5):
+  ss -9.35, +28.96, -25.35; -9.63, +24.56, -18.67; +23.86.
+  tt -14.03, +13.42, -12.24; -14.06, +10.10, -9.58; +10.10.
+  ff -21.48, -3.89, -15.58; -21.26, -5.58, -13.49; -5.48.
+  Row spe_nominal (+-8.5 ps) missed at every corner, by up to 20.5 ps at ss: faster gate edges move the
+  middle of the window up and its ends down (the halves' turn-on points against the crossing, which
+  the pass gates set for the old edges). Rejected there, before a 16-sample run; the scratch's sd over
+  four samples is all that it has under mismatch. Re-centring it would need the pass gates and the halves
+  sized again at every corner; not done (no time).
+
+## 12. Attempt 3 of the spread: the DN switches' NMOS halves twice as wide
+
+Patch (scratch cp_dn2.spice, mk.py `'x(do|dd)\d+n|xrsn_n' 2`): the DN switches' NMOS halves and the
+replica's copy 0.3u a unit (were 0.15u), so that both switches' NMOS halves are 0.3u and the DN switch is
+0.3u/0.6u a unit:
+
+    -xdo8n ND8 ADN8 VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u m=8   +xdo8n ND8 ADN8 VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u m=8
+    -xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.15u l=0.13u m=8   +xdd8n ND8 NADN8 VDUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8
+    (xdo0n, xdd0n ... xdo3n, xdd3n alike; xrsn_n RN VDD VREP VSS w=0.15u -> 0.3u m=8)
+
+With no mismatch (13:04 to 13:07 UTC, nomdn2; 128 to 137 CPU-s a corner), the seven points:
+ss +3.23, +6.91, -1.75; -0.74, +7.19, -0.52; +6.72.
+tt +4.86, +4.02, +7.02; -2.38, +2.42, +4.77; +2.71.
+ff +0.73, -3.66, +6.16; -7.31, -5.30, +3.00; -5.03.
+Row spe_nominal met at every corner (worst +7.19 at ss, -7.31 at ff; section 4's pump: +7.11, -6.99).
+
+16 samples at ss: `signoff sim signoff/keelo.toml pfdcp --corner ss --samples 16 -j 3 --out build/spe/a3-ss16`
+(13:09:38 to 13:27:07 UTC, with the patch in the worktree's spice/cp.spice for the run only; 2839.5 CPU-s
+over the samples, 166.8 to 197.7 a sample, mean 177.5; the nominal point 160.0 CPU-s and the same seven
+figures as the scratch to the digit; the 2-to-4-sample check at ss was this run's first samples, not a run
+of its own):
+
+| ss, 16 samples | vb (CI run K) | attempt 1 (section 8) | attempt 3 |
+|---|---|---|---|
+| spe, 96 values | -48.1 to +49.0 ps, 21 outside +-25 | -43.7 to +47.4, 21 outside | -35.5 to +49.8, 11 outside |
+| spe_mid mean / sigma | 16.37 / 15.19 | 11.39 / 15.78 | 11.75 / 12.65 |
+| spe_3sigma (mean +- 3 sigma) | -29.2 to +61.9 | -36.0 to +58.7 | -26.2 to +49.7 |
+| spur | -72.0 to -65.3 dBc | -67.5 to -62.1 | -86.6 to -71.3 (met) |
+
+Per sample (0.30 / VDD/2 / VDD - 0.30 V at T = 0, then T = 15; spe_mid): 1: 1.2 6.1 -19.5 -6.3 2.5 -9.9; 4.0.
+2: 4.9 22.5 -27.0 -5.8 10.7 -24.7; 11.4. 3: 7.1 49.8 14.0 0.8 24.6 17.4; 42.9. 4: 8.6 -1.0 -8.7 3.5 2.3 1.3;
+9.2. 5: 8.7 21.5 14.4 5.0 13.3 15.2; 14.3. 6: 25.6 27.5 11.5 10.9 29.0 11.2; 25.2. 7: -13.8 -27.6 -35.5 -14.5
+-12.5 -33.9; -15.0. 8: -2.6 1.5 0.9 -8.4 4.4 6.8; 2.8. 9: 19.9 13.2 -6.0 12.2 21.6 7.6; 14.1. 10: 11.1 -2.2
+-22.9 9.5 9.9 -5.8; 3.6. 11: 14.2 27.8 14.1 10.3 31.8 14.3; 25.0. 12: 23.5 28.1 -1.0 6.0 9.4 -2.0; 15.2. 13:
+6.4 12.7 7.1 6.8 21.6 2.5; 14.8. 14: -11.6 -9.6 -2.9 -6.4 1.9 9.3; 1.6. 15: 3.2 11.1 -2.7 11.0 15.1 -9.2; 8.5.
+16: -5.5 6.5 20.7 -7.8 16.6 9.6; 10.4.
+
+It improves both rows at ss (half as many values beyond +-25 ps; sigma 12.65 against 15.78, within the
+16-sample uncertainty of some +-18 %, so the sigma's fall is not certain; the 3-sigma interval 19 ps
+narrower) and meets neither. Samples 3, 6, 7 and 11 still carry it; sample 3 (+49.8 ps) is the worst in
+every run on this seed, and in the split (section 10) its PFD's input buffers and its switches' NMOS halves
+both pull it.
+
+**Not landed.** The brief lands an attempt only with every pump row checked on it: pfdcp's nominal points
+at tt, ss and ff are (above), but pumpstep at ss and tt (pump_lag, pump_drift), cpclamp and cprecover at ss
+were not run (no time after the 16-sample run), nor fault 2's patch against the changed lines, nor pfdcp
+with samples at tt and ff. spice/cp.spice stays as it was; the patch is the text above.
+
+CPU: the pfdcp samples of this run took 166.8 to 197.7 CPU-s (mean 177.5) against 218 to 287 for attempt 1's
+run (section 8) and run L's pfdcp bench of 166.7 CPU-minutes for 48 samples and 3 nominal runs (about 196
+CPU-s a run); the machine's load differed between these runs (the coordinator's two long loop runs ran
+beside this one), so no CPU change of the attempt is claimed from them. The scratch nominal sessions (the
+pump session alone, seven points) took 128 to 137 CPU-s against 165 to 176 for attempt 2's stronger drivers;
+the base pump's own seven-point session was not timed in scratch. The change adds four
+0.15u x 0.13u channel widths a unit to ND's node (about 0.1 fF a unit): no new device, no new node.
+
+## 13. Not done (h-spe)
+
+- Attempt 3's landing checks: pumpstep at ss and tt, cpclamp and cprecover at ss, fault 2's patch, pfdcp
+  with samples at tt and ff.
+- The issue's ways not tried: the switch gates driven beyond the rails (bootstrapped or level-shifted), and
+  a leg whose nodes the follower holds in both states. Attempt 2 (stronger drivers) would need its pass
+  gates and halves re-sized at every corner before any 16-sample run.
+- The PFD's input buffers carry some 12 ps of the spread at ss over four samples (section 10): their 0.15u
+  stages (XIR3, XIF3) are in spice/pfd.spice, not this helper's file.
+- A note on the kit's mismatch model (read from sg13g2_moslv_mod_mismatch.lib, not tested): it draws w and l
+  once an instance (sigma 4 nm and 2 nm) whatever m, so a switch written m = 8 of 0.15u carries 2.7 % of w
+  shared by all eight fingers, while the same fingers written as one instance w = 1.2u ng = 8 would draw
+  0.33 %. No attempt uses that; a reviewer may want to know which way the layout will be drawn.
