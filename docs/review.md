@@ -70,8 +70,8 @@ runs/).
 
 | T | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
-| 1 | model_match was met only against a settling run that shares the model's oscillator; the long run with every block on transistors disagreed | the long run at tt and ss on the vb pump (runs/loop-long.md sections 6 and 7); the oscillator's VCTRL port measured in its own deck, bench/blockfit.py osc_port (0.22 to 0.25 pF on VCTRL, 11 % of the frequency change 8 to 18 ns late, no slower part over 600 ns; runs/osc-port.md), put into the model (item osc_port: the port's charge beside C2, the frequency following a lagged VCTRL; in the linear loop too) and into the settling run's behavioural oscillator; model_compare takes C2 with the port, as the bandwidth and peaking rows; the oscillator's slope at the lock point measured by one port deck about the preset (bench/loop.py kvco_at: 259 MHz/V at tt against the parabola's 306) and the settling run's and the comparison's curve turned to it | the long runs with the model beside them (runs/loop-long.md section 7); the loop bench's model_match on the new comparison; the model bench's bandwidth and peaking with the port's law (runs/osc-port.md section 6) | partly fixed: the model against the long run 9.7 % at tt (from 23.7) and 22.4 % at ss (from 50.1), in scratch on the long runs' own starts; ss over 20 % after two recorded attempts (pending model_long_ss): the ss loop with every block on transistors holds a plateau after its overshoot that the model lacks; the settling run against the long run not yet within 5 % (pending settle_long_match); the model bench's own Kvco at the lock voltages still from points 0.15 V apart (pending osc_kvco_lock); the long runs not repeated on the pump of T-2 |
-| 2 | The pump's balance with no mismatch grew with the gates' delay (+12.1 ps at ss, VDD/2, on the nominal libraries; +21.1 on the mismatch libraries with no draw) | the asymmetry split: not the PFD, the NAND3 gates or the drivers (the UP and DN paths switch within 0.3 ps at ss), but the steering switches, which pass the leg current mostly through one half each at mid-window (UP through its PMOS, DN through its NMOS), 0.1 V of overdrive at ss; the weak halves twice as wide (UP switches' NMOS, DN switches' PMOS, and the replica's copies; spice/cp.spice; runs/pump-balance.md) | project rows spe_nominal and spe_mid_nominal (pfdcp with no mismatch, +-8.5 ps, tt, ss, ff) | fixed with no mismatch: -2.26 to +4.44 / -4.52 to +7.11 / -6.99 to +3.89 ps at tt / ss / ff (signoff sim, runs/pump-balance.md); the spread not moved: spe at ss over 16 samples -43.7 to +47.4 ps, spe_mid 11.39 +- 15.78 ps (attempt 1 of 3; attempts 2 and 3 not made): spe and spe_3sigma pending |
+| 1 | model_match was met only against a settling run that shares the model's oscillator; the long run with every block on transistors disagreed | the long run at tt and ss on the vb pump (runs/loop-long.md sections 6 and 7); the oscillator's VCTRL port measured in its own deck, bench/blockfit.py osc_port (0.22 to 0.25 pF on VCTRL, 11 % of the frequency change 8 to 18 ns late, no slower part over 600 ns; runs/osc-port.md), put into the model (item osc_port: the port's charge beside C2, the frequency following a lagged VCTRL; in the linear loop too) and into the settling run's behavioural oscillator; model_compare takes C2 with the port, as the bandwidth and peaking rows; the oscillator's slope at the lock point measured by one port deck about the preset (bench/loop.py kvco_at: 259 MHz/V at tt against the parabola's 306) and the settling run's and the comparison's curve turned to it | the long runs with the model beside them (runs/loop-long.md section 7); the loop bench's model_match on the new comparison; the model bench's bandwidth and peaking with the port's law (runs/osc-port.md section 6) | partly fixed: the model against the long run 9.7 % at tt (from 23.7) and 22.4 % at ss (from 50.1), in scratch on the long runs' own starts; ss over 20 % after two recorded attempts (pending model_long_ss): the ss loop with every block on transistors holds a plateau after its overshoot that the model lacks; the settling run against the long run not yet within 5 % (pending settle_long_match); the model bench's own Kvco at the lock voltages still from points 0.15 V apart (pending osc_kvco_lock). Then on the pump of T-2 (runs/loop-long.md section 8): the long runs at tt and ss repeated; at ss the settling run is within 4.7 % of the long run and the plateau is gone, but the model is 36.97 % off (its overshoot 23 ps against 36 to 38; third attempt, UP's lag behind VCTRL, 33.8 %, not landed: runs/pump-vctrl-lag.md) and at tt 20.21 % (pending model_long_ss, model_long_tt; settle_long_match at tt 12.3 %); the loop bench now takes the port at the preset from kvco_lock's deck (tt model_match 8.05 %, signoff sim 2026-12-24 12:49 UTC) |
+| 2 | The pump's balance with no mismatch grew with the gates' delay (+12.1 ps at ss, VDD/2, on the nominal libraries; +21.1 on the mismatch libraries with no draw) | the asymmetry split: not the PFD, the NAND3 gates or the drivers (the UP and DN paths switch within 0.3 ps at ss), but the steering switches, which pass the leg current mostly through one half each at mid-window (UP through its PMOS, DN through its NMOS), 0.1 V of overdrive at ss; the weak halves twice as wide (UP switches' NMOS, DN switches' PMOS, and the replica's copies; spice/cp.spice; runs/pump-balance.md) | project rows spe_nominal and spe_mid_nominal (pfdcp with no mismatch, +-8.5 ps, tt, ss, ff) | fixed with no mismatch: -2.26 to +4.44 / -4.52 to +7.11 / -6.99 to +3.89 ps at tt / ss / ff (signoff sim, runs/pump-balance.md); the spread not moved: spe at ss over 16 samples -43.7 to +47.4 ps, spe_mid 11.39 +- 15.78 ps (attempt 1 of 3); attempt 2 (leg drivers three times as wide) missed spe_nominal; attempt 3 (the DN switches' NMOS halves 0.3u) at ss over 16 samples -35.5 to +49.8 ps, spe_mid 11.75 +- 12.65 ps, not landed, its pump checks not run (runs/pump-balance.md sections 10 to 13): spe and spe_3sigma pending with three attempts; the split names the PFD's input buffers next (about 12 ps at ss, pending pfd_buffer_spread) |
 | 3 | The settling run took its step before it had settled from its own start | the start found: the PFD's operating point came out with its DN latch set, and the first DN pulse pulled VCTRL down 56 to 329 mV; now the PFD's latches start idle, C1 is held at the curve's lock voltage while an ideal phase loop finds the pump's zero-lead balance (150 ns), then the free loop; the step at 0.24 us; the transistor run's REF is laid at the 16 cycles before the step (runs/settle-start.md) | the loop bench prints settle_start_ps and settle_drift_ps and fails beyond 0.5 ps and 0.1 ps a cycle; project row settle_start | fixed: -0.043 ps and 0.000 ps a cycle at ss, -0.140 and -0.007 at tt, -0.089 and +0.004 at ff (scratch on run K's start), the whole loop bench at ss -0.043 ps; the model's own start still drifts 0.025 ps a cycle at tt (pending model_start_drift) |
 | 4 | The pump's memory was measured only without mismatch, and pfdcp could not see a late charge | pumpstep at ss, VDD - 0.30 V, T = 0 over 16 samples (lag 0.74 to 1.32 %, no late step); at T = 15 and at 0.30 V with two samples (1.920 to 1.923 %, 0.360 to 0.389 %); pump_lag read from the step's third cycle (runs/pump-memory.md); pfdcp's confirmation over four more cycles built and measured (every figure to the digit on run K's ss samples 1 and 9) but taken out of the bench for CI's budget (+110 CPU-minutes) | rows pump_lag (from the third cycle) and pump_drift; the 16-sample record | partly: no late step on the vb pump at the window's upper edge; pumpstep with 16 samples at the other edge points not run (pending pump_memory_samples); pfdcp does not confirm beyond its two answer cycles (pending pfdcp_confirm); a slow tail at VDD - 0.30 V, ss (0.8 % of a step over 16 cycles) and a sample that starts in the UP state and settles over 150 ns, their nodes not found (pending pump_slow_tail, pump_start_pulse) |
 
