@@ -131,7 +131,7 @@ def long(args):
         settle = traj(Path(ldir) / "settle_traj.csv")
         s_step = args.settle_step_us * 1e-6     # the settling run's step: bench/loop.py's S_STEP in the long run's commit
         for pts, t0, style, label in [(traj(Path(ldir) / "long_traj.csv"), ts, ".", "long run, every block on transistors"),
-                                      (settle, s_step, "x", "settling run (behavioural oscillator, no port)"),
+                                      (settle, s_step, "x", "settling run (behavioural oscillator with the port)"),
                                       (model, ts, "-", "model with the oscillator's port and local Kvco")]:
             xy = [p for p in balance_less(pts, t0) if -0.05 <= p[0] <= 0.8]
             ax.plot([p[0] for p in xy], [p[1] for p in xy], style, ms=2, lw=1, label=label)
