@@ -38,25 +38,25 @@ CPU-minutes. The loop bench now runs at the band and trim that the logic chose i
 on the corner's block figures (band 8, T = 5 at tt, where the old bench's own search chose band 7), so its
 figures moved against run I (commit 0e221b0, the same pump, SIGNOFF OPEN at 37 of 44).
 
-CI run L (issue 19, commit 463a084, 2026-12-24 07:41 to 08:54 UTC; runs/ci-cost.md) ended **SIGNOFF FAIL**: the spec check was OPEN at 40 of 48 items, but planted fault 2 crashed the model bench (fixed after the run, not yet confirmed by CI), and it took 520.7 CPU-minutes, over the budget of 520. Its loop figures: lock 4.40 / 14.66 / 0.31 ps, model_match 15.13 / **32.47** / 2.70 %, bandwidth at 8.0 GHz 3.30 / 3.82 / 3.62 MHz, peaking 1.24 / 1.01 / 1.39 dB. The table below is still run K's.
+CI run M (issue 19, a fresh clone of commit 1d87a24, 2026-12-24 13:33 to 14:45 UTC; runs/ci-cost.md) ended **SIGNOFF OPEN**: spec 40 of 48 items (every failing item on signoff/pending), faults 3 of 3 caught (planted fault 2 again after the fix of run L), in 71.3 minutes and 503.6 CPU-minutes (within 75 and 520; the specification's aim of 30 minutes is not met). Rows marked M are its figures; the rest are run K's (their circuits and benches did not change since). Run L (463a084) had ended SIGNOFF FAIL on fault 2 and 520.7 CPU-minutes.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 8.97 | 20.85 | 2.49 | met (run I, the old bench's band and trim: 5.66 / 20.85 / 2.68) | K |
-| loop_ratio | 31.99 to 32.01 | 31.9988 | 31.9993 | 31.9989 | met | K |
+| lock_tt / lock_ss / lock_ff (ps) | <= 25 | 5.95 | 15.47 | 0.38 | met (run K: 8.97 / 20.85 / 2.49 on the vb pump) | M |
+| loop_ratio | 31.99 to 32.01 | 32.0002 | 32.0005 | 31.9997 | met | M |
 | loop_sign | 1 | 1 | 1 | 1 | met | K |
-| model_match (%) | <= 20 | 10.16 | **41.92** | 10.78 | unmet at ss on the logic's trim (T = 5): the transistor loop's step dips twice at ss, the model once, and the deepest point's time differs (signoff/pending); run I on the old bench's T = 4: 5.72 / 11.32 / 5.75 | K |
-| power (mW) | <= 36 | 23.00 | (17.76) | (29.51) | met (the row holds at tt) | K |
-| spur (dBc; every one of 16 samples) | <= -45 | -72.6 to -66.9 | -72.0 to -65.3 | -73.1 to -69.4 | met | K (equal to I) |
-| spe (ps; six points, every sample) | -25 to 25 | -25.4 to +32.1 (6 of 96 beyond) | -48.1 to +49.0 (21 of 96) | -18.5 to +12.3 | unmet at tt and ss, pending: the steering switches' NMOS halves at mid-window (runs/spe-split.md) | K (equal to I) |
-| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -22.7 to +38.6 | -29.2 to +61.9 | -19.5 to +16.1 | unmet at tt and ss, pending | K (equal to I) |
+| model_match (%) | <= 20 | 8.05 | **33.21** | 2.65 | unmet at ss: the settling run (within 4.7 % of the ss long run, runs/loop-long.md section 8) overshoots higher than the model (signoff/pending) | M |
+| power (mW) | <= 36 | 23.01 | (17.76) | (29.52) | met (the row holds at tt) | M |
+| spur (dBc; every one of 16 samples) | <= -45 | -67.7 to -62.7 | -67.5 to -62.1 | -68.8 to -64.8 | met | M |
+| spe (ps; six points, every sample) | -25 to 25 | -31.4 to +26.5 (5 of 96 beyond) | -43.7 to +47.4 (21 of 96) | -23.5 to +14.8 | unmet at tt and ss, pending with three attempts (runs/pump-balance.md) | M |
+| spe_3sigma (ps; VDD/2, T = 5) | -25 to 25 | -26.7 to +36.8 | -36.0 to +58.7 | -22.6 to +14.5 | unmet at tt and ss, pending | M |
 | duty (%; every one of 16 samples) | 48 to 52 | 49.26 to 50.44 | 49.01 to 50.63 | 49.34 to 50.39 | met | K (the deck read at 42 ns: runs/duty-cost.md) |
 | duty_3sigma (%) | 48 to 52 | 49.15 to 50.93 | 48.80 to 51.33 | 49.25 to 50.82 | met | K |
 | clk_swing (mVppd; every sample) | >= 400 | 645.1 | 479.3 | 741.5 | met | K |
-| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.23 | 3.76 | 3.84 | met | K |
-| peaking (dB; largest of the three) | <= 1.5 | 1.20 | 1.00 | 1.35 | met (run I: 1.42 at ff, before the model's measured settling) | K |
+| bandwidth (MHz; worst of 7.8, 8.0, 8.2 GHz) | 2 to 5 | 3.83 | 3.82 | 3.91 | met | M |
+| peaking (dB; largest of the three) | <= 1.5 | 1.24 | 1.01 | 1.39 | met | M |
 | jitter (ps) | <= 1.5 | | | | pending: the noise sources and make budget are not built | |
-| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | K |
+| relock (us; stretch row) | <= 5 | 1.86 | 2.16 | 1.50 | met | M |
 | vco_low / vco_high (GHz) | <= 7.80 / >= 8.20 | 7.388 / 8.748 | 7.280 / 8.794 | 7.413 / 8.605 | met | K |
 | band_overlap (%) | >= 30 | 52.0 | 45.9 | 56.8 | met | K |
 | divider_count (words) | 0 | 0 | 0 | 0 | met (the divider after the S-8 fix) | K |

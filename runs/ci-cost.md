@@ -227,3 +227,35 @@ reported "CI passed in 4849 s" (80.8 minutes on the tracker's machine, whose loa
 exits 1 on SIGNOFF FAIL, so the sign-off ended OPEN or PASS there: planted fault 2 was caught again after the
 fix. Its CPU-minutes and figures were not kept (the tracker keeps CI output only for a failed run); the
 80.8 minutes are over the 75-minute aim, on a machine not measured here.
+
+## CI run M (issue 19; fresh clone of 1d87a24, 2026-12-24 13:33 to 14:45 UTC)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it; the
+machine ran nothing else but one helper's short Magic and netgen runs on the divider's layout (one process at a
+time): **real 71.3 minutes, 503.6 CPU-minutes** (user 500.6 + sys 2.9), exit 0, **SIGNOFF OPEN** (lock passed;
+spec 40 of 48 items, 3472 s, every failing item on signoff/pending; faults 3 of 3 caught, 757 s: planted fault 2
+caught again after the fix of run L). Within 75 minutes and 520 CPU-minutes, 16.4 CPU-minutes to spare.
+
+CPU-minutes by bench (.ci/cpu_monitor.py), against run L:
+
+| bench | run L | run M | what changed |
+|---|---|---|---|
+| pfdcp | 166.7 | 151.2 | nothing in the bench or the pump (the machine's own spread) |
+| loop | 130.8 | 116.3 | the port from kvco_lock's deck at the preset, the extract's port deck at VDD/2 left out (about 45 CPU-s a corner); the pre runs' later moves by the secant (4 runs at tt still, 3 at ss, 2 at ff); run_total_cpu_s 2416 / 2235 / 2393 against 2680 / 2582 / 2656 |
+| pumpstep | 64.5 | 69.8 | nothing |
+| fault pump_leg_open | 32.7 (crashed at the end) | 36.2 | caught now |
+| model | 30.8 | 32.0 | nothing |
+| div | 30.9 | 31.2 | |
+| fault bank_bits_swapped | 11.7 | 13.1 | |
+| cprecover | 12.3 | 12.4 | |
+| vco | 11.5 | 11.8 | |
+| duty | 9.7 | 9.8 | |
+| cml | 5.1 | 6.0 | |
+| pfd | 3.9 | 4.0 | |
+| cpclamp | 2.3 | 2.3 | |
+| sum | 512.8 | 496.1 | |
+
+Loop figures of run M: lock 5.95 / 15.47 / 0.38 ps, model_match 8.05 / **33.21** / 2.65 % (the port at the
+preset: 0.186 / 0.221 / 0.229 pF; kvco_lock 260.9 / 411.6 / 306.2 MHz/V), settle_start -0.014 to 0.169 ps,
+bandwidth 3.83 / 3.82 / 3.91 MHz and peaking 1.24 / 1.01 / 1.39 dB (the model bench, worst of its three
+frequencies).
