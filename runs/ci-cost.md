@@ -230,9 +230,9 @@ fix. Its CPU-minutes and figures were not kept (the tracker keeps CI output only
 
 ## CI run M (issue 19; fresh clone of 1d87a24, 2026-12-24 13:33 to 14:45 UTC)
 
-`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it; the
-machine ran nothing else but one helper's short Magic and netgen runs on the divider's layout (one process at a
-time): **real 71.3 minutes, 503.6 CPU-minutes** (user 500.6 + sys 2.9), exit 0, **SIGNOFF OPEN** (lock passed;
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it; beside
+it ran only one helper's work on the divider's layout (Magic and netgen, at most one short process at a time by
+its brief; its load was not measured): **real 71.3 minutes, 503.6 CPU-minutes** (user 500.6 + sys 2.9), exit 0, **SIGNOFF OPEN** (lock passed;
 spec 40 of 48 items, 3472 s, every failing item on signoff/pending; faults 3 of 3 caught, 757 s: planted fault 2
 caught again after the fix of run L). Within 75 minutes and 520 CPU-minutes, 16.4 CPU-minutes to spare.
 
