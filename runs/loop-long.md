@@ -345,3 +345,7 @@ balance is the mean of the 16 cycles before each trace's step.)
   a pump law with UP's lag behind VCTRL (the same record) took it only from 37.0 to 33.8 % (and tt from 20.2
   to 27.7 %), and was not landed. The running pump's charge on VCTRL (the switches pulsing, not idle as in the
   AC deck) is not measured by a block deck yet.
+
+Not run: bench/loop_long.py after commit e94ad6b (its pre runs now call the loop bench's preset_runs and
+presets, and the loop bench's port at the preset from kvco_lock in place of the extract's at VDD/2). The loop
+bench itself ran that code at tt, ss and ff in CI run M; the long bench's own start with it has not been run.
