@@ -80,3 +80,13 @@ npre + 2); the datasheet's "static phase error with no mismatch" row is the pump
 docs/model_step.png is redrawn with the long runs, their settling runs and the model; the README says what
 each long run showed; the model's nominal Icp against the samples' spread (about 1 dB of loop gain) is not
 looked into.
+
+## Review of the fourth landing (U-1 to U-6)
+
+Held on commit 74f84d5 (design review, "Review of the fourth landing"). U-1, U-3 and U-6 are the issue "CI
+within an hour on the slowest machine with nothing dropped, and the model locked where the loop locks"; U-2
+goes with the issue on the jitter row (its part A), U-4 and U-5 with the issue on the logic through the
+stock OpenROAD flow. Figures name their runs (README, runs/ci-cost.md).
+
+| U | Finding, in short | What was done | Test or run that covers it | Status now |
+|---|---|---|---|---|
