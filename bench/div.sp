@@ -25,8 +25,16 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * whole margin bench at 1/20 gave the same counts in all 22 files as at 1/50, OUT's edges within 0.8 ps,
 * for 0.58 of the CPU (the run record of the divider at -40 C). So 1/20 at every frequency; recheck
 * against 1/200 at 2.8 GHz when the divider's netlist changes.
-* The stop time, 14 P + 4 CLK periods, is not shortened: at ss, 2.8 GHz, wlf 2 the first OUT edge comes
-* up to 16 periods in, and P = 5 from s0 ends 3 periods after its 13th OUT edge.
+* The transient's stop time, 14 P + 4 CLK periods, stays as the bound: at ss, 2.8 GHz, wlf 2 the first OUT
+* edge comes up to 16 periods in, and P = 5 from s0 ends 3 periods after its 13th OUT edge. Within it, each
+* run is halted (stop when time > T, then resume) at each CLK period from 12 P + 1 periods on, and ends at
+* the first halt where OUT, up to half a CLK period before the halt, has risen through VDD/4, VDD/2 and
+* 3 VDD/4 13 times each (counted on the time points): by then the 13th rise, the last that the deck's
+* measures and keelo_meas div read, is in the files. A run that never gets there runs to the stop time as
+* before. Only the halts differ from an uninterrupted run (the step after a resume is chosen afresh: OUT's
+* edges moved by 0.05 ps at ss 2.3 GHz and 0.38 ps at ss, -40 C, 2.8 GHz, wlf 2, every count the same,
+* in the record "CI cost: the block benches"); each run's own 8 judged periods, power and files are read
+* as before. 7 to 9 % less CPU.
 .param pword=0 fin=2.3e9 wlf=1
 .param tedge=40p
 .param pw=15 b0=1 b1=1 b2=1 b3=1 st=0
@@ -73,7 +81,46 @@ while p <= plast
     alterparam b3 = $&pb3
     alterparam st = $&s
     reset
+    * Run until the 13th OUT rise is in (see the header): checks each CLK period from 12 P + 1 periods,
+    * the transient's own stop (14 P + 4 periods) as the bound.
+    delete all
+    let tend = (14*p + 4)*tck
+    let tk = (12*p + 1)*tck
+    stop when time > $&tk
     run
+    let more = 1
+    while more > 0
+      let nt = length(time)
+      let tl = time[nt-1]
+      if tl > tend - 0.01*tck
+        let more = 0
+      else
+        let inw = time lt (tl - 0.5*tck)
+        let a25 = inw * (v(out) gt 0.25*vdd_cs)
+        let a50 = inw * (v(out) gt 0.5*vdd_cs)
+        let a75 = inw * (v(out) gt 0.75*vdd_cs)
+        let d25 = a25[1,nt-1] - a25[0,nt-2]
+        let d50 = a50[1,nt-1] - a50[0,nt-2]
+        let d75 = a75[1,nt-1] - a75[0,nt-2]
+        let r25 = (mean(d25*d25) + mean(d25))*(nt-1)/2
+        let r50 = (mean(d50*d50) + mean(d50))*(nt-1)/2
+        let r75 = (mean(d75*d75) + mean(d75))*(nt-1)/2
+        if r25 > 12.5
+          if r50 > 12.5
+            if r75 > 12.5
+              let more = 0
+            end
+          end
+        end
+        if more > 0
+          delete all
+          let tk = tk + tck
+          stop when time > $&tk
+          resume
+        end
+      end
+    end
+    delete all
     if p < 10
       set pp = "0$&p"
     else
