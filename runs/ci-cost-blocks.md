@@ -149,12 +149,14 @@ settled" line, no "Transient op started" (CI run C's old bench: -169 to -231 % o
   about 10 ns, windows at 18 and 34 ns, about 18 % less) would need the 159 ns settled references again at
   every corner, since the ss remainder after the release is a dip the check does not bound: not done.
 - pfd: `.tran 2p 16.8n` gives a 2 ps step limit (ngspice's default, the smaller of tstep and a fiftieth
-  of the span). Tried at tt, one run each (build/pfd/, copies of the deck): 4 ps limit 64.3 s against 86.6 s
-  (0.74), every figure within 0.14 ps (bal_shift_ps -0.105, clk_up_ps +0.14, reset_dly_ps +0.13,
-  gain_err_ps -0.10 ps); 3 ps 80.1 s (0.93), within 0.06 ps; 10 ps 25.6 s (0.30) but gain_err_ps -1.19 ps,
-  reset_dly_ps +0.88 ps. Not taken: about 1 CPU-minute in CI for figures that move by a tenth of a ps on a
-  row (pfd_bal_shift, +-2 ps) with no accuracy record of its own; a 1 ps reference would settle it. (The
-  row itself is pending: 8.71 ps at tt in this run, as signoff/pending says.)
+  of the span). Tried (build/pfd/, copies of the deck with a step limit added; one run each, 21:07 to
+  21:11 for the 1 ps, ss 4 ps and ss 2 ps runs, the tt runs at 20:37 to 20:43 UTC): against a 1 ps
+  reference at tt, the bench's 2 ps is within 0.04 ps on every figure; 3 ps within 0.10 ps (80.1 s CPU
+  against 86.6 s for 2 ps, 0.93); 4 ps within 0.18 ps (clk_up_ps +0.18, reset_dly_ps +0.16, bal_shift_ps
+  -0.135, gain_err_ps -0.11; 64.3 s, 0.74); 10 ps within 1.2 ps (25.6 s). At ss, 4 ps against 2 ps: within
+  0.17 ps (gain_err_ps), bal_shift_ps -0.087 (43.5 s against 72.6 s, not side by side). Not taken: about
+  1 CPU-minute in CI for four times the step error on ps figures with a +-2 ps row (pfd_bal_shift, which
+  reads 8.74 ps at tt and 14.51 at ss here, pending as signoff/pending says).
 - cml: chain 1's last measure ends at 10 ns and the 3.30 GHz range chain's 8 periods of B from 4.5 ns end
   near 9.4 ns, against the 11 ns stop: about 7 % (0.4 CPU-minutes) at most, not pursued.
 - cpclamp: 2 CPU-minutes; not looked at.
