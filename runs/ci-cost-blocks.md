@@ -160,3 +160,10 @@ settled" line, no "Transient op started" (CI run C's old bench: -169 to -231 % o
 - cml: chain 1's last measure ends at 10 ns and the 3.30 GHz range chain's 8 periods of B from 4.5 ns end
   near 9.4 ns, against the 11 ns stop: about 7 % (0.4 CPU-minutes) at most, not pursued.
 - cpclamp: 2 CPU-minutes; not looked at.
+
+## make div
+
+`make div` gave signoff no temperature, so that at tt it ran the rows' -40 and 125 C points beside the
+corner's own, three ngspice processes at once (seen here, 21:06 UTC: 53.9 s CPU in 25.7 s for P = 5). It
+now gives `--at temp=$(TEMP)` (the corner's own temperature unless TEMP is given) and `-j 1`: one point,
+16.3 s CPU, PASS (P = 5, tt, both states count 5), with the halting deck.
