@@ -14,7 +14,7 @@ cprecover 12, duty 10, cml 6, pfd 4, cpclamp 2.
 
 | bench | change | CPU after / before (same corner, side by side) | figures |
 |---|---|---|---|
-| div | each run halted once OUT's 13th rise is in (commit 64f0b16) | 0.908 (ss 2.3 GHz, 125 C), 0.928 (ss 2.8 GHz, wlf 2, -40 C); time points 0.901 and 0.913 | every count and period the same; OUT edges within 0.05 and 0.38 ps; power within 0.08 % |
+| div | each run halted once OUT's 13th rise is in (commit 64f0b16) | 0.908 (ss 2.3 GHz, 125 C), 0.928 (ss 2.8 GHz, wlf 2, -40 C), 0.924 (ff 2.3 GHz, -40 C); time points 0.901, 0.913, 0.902 | every count and period the same; OUT edges within 0.05 and 0.38 ps; power within 0.08 % |
 | vco | band 0 waits 12 ns in place of 24 (commit 9595e4d) | 0.939, 0.993 and 0.922 in three pairs at ss (see below; transient 468 ns against 492) | fmax 0.11 MHz lower (band 0 at VDD - 0.30 V), every other band within 0.07 MHz; fault 1 still fails band_overlap by its figure |
 | cprecover, duty, cml, pfd, cpclamp | none taken | | |
 
@@ -51,6 +51,7 @@ Runs (from the worktree):
 |---|---|---|---|---|---|---|
 | p1ss: 2.3 GHz, wlf 1, 125 C | divider_count at ss | 19:59:13 / 20:06:23 | 430.4 s | 391.2 s | 0.908 | 101 574 / 91 494 (0.901) |
 | p2m: 2.8 GHz, wlf 2, -40 C | divider_margin at -40 C | 20:13:47 / 20:20:02 | 375.9 s | 348.7 s | 0.928 | 101 574 / 92 754 (0.913) |
+| p3ff (at ff): 2.3 GHz, wlf 1, -40 C | divider_count at ff | 21:12:38 / 21:19:15 | 397.0 s | 367.0 s | 0.924 | 101 574 / 91 634 (0.902) |
 
 (With every key given, signoff judges all three div rows on the one point; the rows named are the ones
 whose point it is. A first smoke pair, P = 5 alone at tt (`--at pword=5`): 22.9 s before, 18.9 s after.)
@@ -61,6 +62,7 @@ Figures, before / after, all 22 files each pair (keelo_meas div and the deck's o
 |---|---|---|---|---|---|---|
 | p1ss | 0 / 0 | all 0 / all 0 | equal to the digit | -0.0002..+0.0002 / same (largest change 2e-5) | 0.3302..0.4034 (0.3396) / 0.3302..0.4034 (0.3396); largest change 8e-6 mW | 0.005 ps / 0.049 ps |
 | p2m | 0 / 0 | all 0 / all 0 | within 0.00014 | -0.0012..+0.0012 / -0.0021..+0.0012 | 0.4327..0.5304 (0.4439) / 0.4329..0.5306 (0.4441); largest change 0.08 % | 0.38 ps / 0.30 ps |
+| p3ff | 0 / 0 | all 0 / all 0 | equal to the digit | 0..+0.0001 / same (largest change 2e-5) | 0.4215..0.5147 (0.4334) / same; largest change 1.4e-5 mW | 0.004 ps / 0.000 ps |
 
 Every verdict the same (met, 0 words). No run's log had "Transient op started" or an ngspice error; the
 halts print "simulation interrupted" notes, which signoff accepts (the cprecover bench already halts its
