@@ -44,10 +44,10 @@ resume the step is chosen afresh, so the later points differ by fractions of a s
 
 Runs (from the worktree):
 
-    signoff sim build/div/keelo_old.toml div -j 1 --corner ss --at fin=F --at wlf=W --at temp=T --out build/div/<pair>_old
-    signoff sim signoff/keelo.toml       div -j 1 --corner ss --at fin=F --at wlf=W --at temp=T --out build/div/<pair>_new
+    signoff sim build/div/keelo_old.toml div -j 1 --corner C --at fin=F --at wlf=W --at temp=T --out build/div/<pair>_old
+    signoff sim signoff/keelo.toml       div -j 1 --corner C --at fin=F --at wlf=W --at temp=T --out build/div/<pair>_new
 
-| pair (ss) | rows it judges | start / end (UTC) | CPU before | CPU after | after / before | time points (22 files) before / after |
+| pair | rows it judges | start / end (UTC) | CPU before | CPU after | after / before | time points (22 files) before / after |
 |---|---|---|---|---|---|---|
 | p1ss: 2.3 GHz, wlf 1, 125 C | divider_count at ss | 19:59:13 / 20:06:23 | 430.4 s | 391.2 s | 0.908 | 101 574 / 91 494 (0.901) |
 | p2m: 2.8 GHz, wlf 2, -40 C | divider_margin at -40 C | 20:13:47 / 20:20:02 | 375.9 s | 348.7 s | 0.928 | 101 574 / 92 754 (0.913) |
