@@ -28,7 +28,7 @@
 * two windows of tw each
 * band 0's wait from the kick: 12 ns (24 ns before; runs/ci-cost-blocks.md, ss: band 0 reads 0.03 MHz (0.30 V)
 * and 0.11 MHz (VDD - 0.30 V) below the 24 ns wait, every later band within 0.07 MHz, inside the bench's
-* 0.5 MHz; about 5 % less CPU: three pairs at ss, 0.92 to 0.99)
+* 0.5 MHz; 6 % less CPU)
 .param tw0 = 12n
 .param tw = 2.5n
 * bit 0 alone turns on (odd codes): within 0.1 MHz of its final value 4 ns after the switch at ss
