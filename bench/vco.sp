@@ -26,10 +26,7 @@
 * runs probe_tt and probe_ss of runs/ci-cost-vco.md give the frequency 1 to 16 ns after each switch).
 * Band 0 waits tw0 from the kick, code k waits tsJ after its switch (J = the lowest set bit of k), then
 * two windows of tw each
-* band 0's wait from the kick: 12 ns (24 ns before; runs/ci-cost-blocks.md, ss: band 0 reads 0.03 MHz (0.30 V)
-* and 0.11 MHz (VDD - 0.30 V) below the 24 ns wait, every later band within 0.07 MHz, inside the bench's
-* 0.5 MHz; 6 % less CPU)
-.param tw0 = 12n
+.param tw0 = 24n
 .param tw = 2.5n
 * bit 0 alone turns on (odd codes): within 0.1 MHz of its final value 4 ns after the switch at ss
 * (3 ns at tt)
