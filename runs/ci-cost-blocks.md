@@ -169,3 +169,11 @@ settled" line, no "Transient op started" (CI run C's old bench: -169 to -231 % o
 corner's own, three ngspice processes at once (seen here, 21:06 UTC: 53.9 s CPU in 25.7 s for P = 5). It
 now gives `--at temp=$(TEMP)` (the corner's own temperature unless TEMP is given) and `-j 1`: one point,
 16.3 s CPU, PASS (P = 5, tt, both states count 5), with the halting deck.
+
+## Not landed: the vco bench's 12 ns wait (lead's review, 2026-12-24)
+
+The vco change above (band 0 waits 12 ns in place of 24) was reverted on main before landing: the record's
+own reading is that band 0 at VDD - 0.30 V is still settling at 12 ns (fmax 0.11 MHz lower) in a way that the
+bench's two-window check does not see, so the bench would read a figure from an oscillator not shown settled
+(the project's rule: a run is judged only from a true operating point). It saved about 1 CPU-minute of CI.
+The div bench's halt and make div's one point are landed.
