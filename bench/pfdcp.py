@@ -18,10 +18,13 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             the loop bench), VCTRL from a source, each run started
             from the running state (the tank at its running common mode and the tail node at its running
             value by .ic, so that the couplings throw no charge onto the varactor taps and the tail gate;
-            runs/vco-settle.md) and a 0.4 pC current kick across the tank. Bands 7, 6 and 8 at VMID, one
+            runs/vco-settle.md) and a 0.4 pC current kick across the tank. Bands 7 and 8 at VMID, one
             short run each (OSC_BAND long, frequency over its last OSC_WIN); the band nearest 8.0 GHz at VMID
             of those that bracket it (frequency falls with the code; if 8.0 GHz is not bracketed, the walk
-            goes on one band at a time in further sessions).
+            goes on one band at a time in further sessions, band 6 first when band 7 is below 8.0 GHz).
+            Band 7 sits 14 to 18 MHz above 8.0 GHz at ss and more at tt and ff (runs/ci-cost-pump.md), so
+            7 and 8 bracket it and band 6, which the bench probed too up to issue 24, is run only when they
+            do not: with the frequency falling with the code it can only be further from 8.0 GHz.
   osc_kvco  that band at VMID - 0.15 V and VMID + 0.15 V, each run started from the running common mode
             and tail node that the band's own VMID run measured (in this sample), OSC_LONG long; each
             frequency is read in two windows half a run apart, and the run fails unless they agree within
@@ -80,9 +83,9 @@ reltol 1e-3 read the charge a cycle 0.04 to 0.05 fC (1.5 to 1.9 ps at T = 0) off
 offset; reltol 3e-4 read within 0.004 fC (0.13 ps) of 1e-4, with no outlier, at 0.63 of its cost. The
 ripple run measures a voltage and runs at reltol 1e-3.
 
-Cost: the pump session simulates 8 x N_CYC + RIPPLE_START + RIPPLE_CYC = 36 cycles from 9 operating points, and
+Cost: the pump session simulates 8 x N_CYC + RIPPLE_START + RIPPLE_CYC = 35 cycles from 9 operating points, and
 two more for each point that takes a second Newton step;
-the oscillator sessions 3 x OSC_BAND + 2 x OSC_LONG (35 ns). CPU seconds of each session and of the whole run
+the oscillator sessions 2 x OSC_BAND + 2 x OSC_LONG (30 ns; 35 ns when band 6 is probed). CPU seconds of each session and of the whole run
 are printed (run_*_cpu_s, run_total_cpu_s: the children's user + system time); runs/pfdcp-bench.md has the
 measured figures.
 
@@ -118,7 +121,9 @@ E_MAX = 120e-12              # largest |e0| and |s1| (beyond +-25 ps the row fai
 S_MAX = 120e-12
 MAX_STEPS = 3                # Newton steps from s1 at most (each after the first: two more cycles)
 RIPPLE_CYC = 2               # cycles for Vm, at the end of the ripple run (one a half for the agreement check)
-RIPPLE_START = 2             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point
+RIPPLE_START = 1             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point; 2 up
+                             # to issue 24: 1 moved Vm by at most 0.25 % (0.02 dB) at ss with the halves within
+                             # 0.3 % and the window's drift 0.5 mV (runs/ci-cost-pump.md); the checks stay
 RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
 SETTLE_PS = 0.5              # largest change from window r1 to r (the two cycles at s1), in ps of offset
 LIN_PS = 1.0                 # largest Newton step from s1 (the charge at the secant's zero), in ps
@@ -137,7 +142,8 @@ OSC_AGREE_HZ = 3e6           # the two windows' frequencies must agree within th
                              # between VMID -+ 0.15 V, 0.26 dB of spur
 OSC_MIN_PK = 0.30            # least differential peak (V)
 OSC_STEP = "2.5p"            # 50 points an 8 GHz cycle (tool notes: trap, 50 a cycle for frequency)
-BAND_START = (7, 6, 8)       # band 7 sits nearest 8.0 GHz at VMID at every corner (runs/vco-settle.md)
+BAND_START = (7, 8)          # band 7 sits nearest 8.0 GHz at VMID at every corner, above it (runs/vco-settle.md,
+                             # runs/ci-cost-pump.md): 7 and 8 bracket 8.0 GHz; the walk below goes on if not
 
 
 def osc_presets(vdd):
