@@ -22,9 +22,10 @@ Three ngspice sessions a run (design review, S-2: at most 4 CPU-minutes a sample
             short run each (OSC_BAND long, frequency over its last OSC_WIN); the band nearest 8.0 GHz at VMID
             of those that bracket it (frequency falls with the code; if 8.0 GHz is not bracketed, the walk
             goes on one band at a time in further sessions, band 6 first when band 7 is below 8.0 GHz).
-            Band 7 sits 14 to 18 MHz above 8.0 GHz at ss and more at tt and ff (runs/ci-cost-pump.md), so
-            7 and 8 bracket it and band 6, which the bench probed too up to issue 24, is run only when they
-            do not: with the frequency falling with the code it can only be further from 8.0 GHz.
+            Band 7 sits 14 to 18 MHz above 8.0 GHz at ss and about 46 MHz above at tt (the record "CI
+            cost: the pump's benches"), so 7 and 8 bracket it and band 6, which the bench probed too up
+            to issue 24, is run only when they do not: with the frequency falling with the code it can
+            only be further from 8.0 GHz.
   osc_kvco  that band at VMID - 0.15 V and VMID + 0.15 V, each run started from the running common mode
             and tail node that the band's own VMID run measured (in this sample), OSC_LONG long; each
             frequency is read in two windows half a run apart, and the run fails unless they agree within
@@ -122,8 +123,8 @@ S_MAX = 120e-12
 MAX_STEPS = 3                # Newton steps from s1 at most (each after the first: two more cycles)
 RIPPLE_CYC = 2               # cycles for Vm, at the end of the ripple run (one a half for the agreement check)
 RIPPLE_START = 1             # cycles before them: C2 through R1 (13 ns) relaxes from the operating point; 2 up
-                             # to issue 24: 1 moved Vm by at most 0.25 % (0.02 dB) at ss with the halves within
-                             # 0.3 % and the window's drift 0.5 mV (runs/ci-cost-pump.md); the checks stay
+                             # to issue 24: 1 moved Vm by at most 0.25 % (0.02 dB) at ss, the halves within
+                             # 0.3 %, the window's drift 0.5 mV (the record "CI cost: the pump's benches")
 RIPPLE_AGREE = 0.05          # Vm of the window's two halves within 5 % (0.4 dB of spur)
 SETTLE_PS = 0.5              # largest change from window r1 to r (the two cycles at s1), in ps of offset
 LIN_PS = 1.0                 # largest Newton step from s1 (the charge at the secant's zero), in ps
@@ -142,8 +143,9 @@ OSC_AGREE_HZ = 3e6           # the two windows' frequencies must agree within th
                              # between VMID -+ 0.15 V, 0.26 dB of spur
 OSC_MIN_PK = 0.30            # least differential peak (V)
 OSC_STEP = "2.5p"            # 50 points an 8 GHz cycle (tool notes: trap, 50 a cycle for frequency)
-BAND_START = (7, 8)          # band 7 sits nearest 8.0 GHz at VMID at every corner, above it (runs/vco-settle.md,
-                             # runs/ci-cost-pump.md): 7 and 8 bracket 8.0 GHz; the walk below goes on if not
+BAND_START = (7, 8)          # band 7 sits nearest 8.0 GHz at VMID at every corner, above it (runs/vco-settle.md;
+                             # the record "CI cost: the pump's benches"): 7 and 8 bracket 8.0 GHz, else the walk
+                             # below goes on
 
 
 def osc_presets(vdd):
