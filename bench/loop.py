@@ -43,7 +43,9 @@ the first landing, L-3).
              frequency there kept (kvco_lock_mhzv beside kvco_parabola_at_preset_mhzv). The same deck gives
              the oscillator's VCTRL port at the preset (kvco_lock_port_c_pf, kvco_lock_lag_share,
              kvco_lock_lag_ns) for the settling run and the model's comparison; model_cal's extract leaves
-             its own port deck at VDD/2 out (it served only these two).
+             its own port deck at VDD/2 out (it served only these two). model_kvco_err_pct: model_cal's
+             Kvco at 8.0 GHz against kvco_lock_mhzv, 100 (model - kvco_lock) / kvco_lock (design review of
+             the fourth landing, U-1: the model's gain where the loop locks; row model_kvco).
   settle     run 1 of the two-run form: bias, PFD, pump and filter on transistors, the oscillator and
              dividers behavioural and fitted at this corner, the oscillator with the real one's VCTRL port
              (kvco_lock's, at the preset: a capacitor on VCTRL and the frequency's lag). It starts settled (design review of the third
@@ -56,6 +58,8 @@ the first landing, L-3).
              beyond their limits. settle_lock_err_ps, settle_spe_ps: the run's last 16 cycles (the step's
              tail). settle_scatter_ps: of the 18 REF edges before the step, the 16 inner ones, the largest
              deviation of a cycle's REF - FB from the mean of its two neighbours (design review, S-7).
+             The run halts after the 16 cycles before the step (SETTLE_HALT) and gives the transistor runs
+             their start there; its step runs on beside them.
   pre_main   the pre run again with the pump's settled nodes added: the transistor run's own start.
   model      the loop model (model/, C++) against the settling run (DR-8): the pump, PFD, divider, R1, C1,
              C2 of model_cal's extract() (measured once), the oscillator's VCTRL port of kvco_lock (its
@@ -74,6 +78,7 @@ keelo_meas (C++, meas/) computes every figure from the waveforms. Each ngspice r
 on its own blockfit line); runs/ records them.
 """
 
+import builtins
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -81,6 +86,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -89,6 +95,13 @@ MEAS = ROOT / "meas" / "build" / "keelo_meas"
 sys.path.insert(0, str(ROOT / "bench"))
 import blockfit  # noqa: E402  (the model's block decks, as the model bench runs them)
 import oscdeck  # noqa: E402  (the oscillator deck, shared with the pfdcp bench)
+
+_PRINT_LOCK = threading.Lock()
+
+
+def print(*args, **kwargs):     # noqa: A001  (the settling run's thread and the main thread print figures: whole lines)
+    with _PRINT_LOCK:
+        builtins.print(*args, **kwargs)
 
 FREF = 250e6           # reference (specification)
 NDIV = 32              # N = 4P, P = 8
@@ -126,6 +139,13 @@ TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more
 SETTLE_OPTS = ".options chgtol=1e-16"
 SETTLE_COMB = (-250, -200, -150, -100, -50, 50, 100, 150, 200, 250)   # ps from each REF edge
 SETTLE_TMAX = "50p"
+# SETTLE_HALT (issue 24, CI's time): the transistor runs need only the settling run's NCYC cycles before its
+# step (the balance and the pump's settled nodes), a sixth of the run. The deck halts there (ngspice `stop when
+# time > t`, at REF's first PWL corner after the step time: a breakpoint the deck has anyway, so the halt adds
+# no time point and the waveform is the one of a run without it; scratch RC deck: identical to the last digit),
+# writes those figures (settle_pre.txt, settle_pre.dat) and resumes; pre_main and main run beside the step's
+# rest. At the end the whole run's pre-step figures must equal the halt's (settle_halt_pre_diff_ps), or the
+# bench fails.
 # The settling run's settled start (design review of the third landing, T-3; runs/settle-start.md). It used to
 # start at v(phex) = 0 with the PFD at its DC operating point, FB high and REF low: the DN latch set, a 1 to
 # 3 ns DN pulse threw VCTRL 56 mV (tt) to 300 mV (ff) in the first cycle, and REF - FB swung 25 to 137 ps and
@@ -177,6 +197,9 @@ def fail(msg):
     sys.exit(f"loop bench: {msg}")
 
 
+RUNNING = set()    # ngspice processes now running (the settling run's beside the transistor runs): ended if the bench fails
+
+
 def ngspice(name, body):
     """Run one deck in SIGNOFF_DIR; return its log text. Any ngspice error, and an operating point that
     fell back to the transient, fail the bench."""
@@ -187,7 +210,9 @@ def ngspice(name, body):
     # a buffered printed value (found in blockfit: runs/model-match.md section 8)
     with open(DIR / f"{name}.log", "w+") as out, open(DIR / f"{name}.err", "w+") as err:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=DIR, stdout=out, stderr=err, text=True)
+        RUNNING.add(proc)
         _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time, whatever the machine's load
+        RUNNING.discard(proc)
         returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
         log = out.read()
@@ -351,6 +376,7 @@ def model_cal():
     if not 0.30 <= vlock <= VDD - 0.30:
         fail(f"model: the model's lock voltage {vlock:.4f} V lies outside 0.30 V to VDD - 0.30 V")
     BLOCKS["params"] = params
+    BLOCKS["kvco_model"] = got["kvco_mhz_per_v"] * 1e6
     return band, trim, vlock, got["kvco_mhz_per_v"] * 1e6
 
 
@@ -690,6 +716,8 @@ def settle(band, trim, fit, vset, shift, fb_rise):
             comb.append(f"{t + o * 1e-12:.6e} {level}")
     k_fb = fb_rise * 3.14159265 * FREF / 1.0986
     t0 = S_STEP - NCYC / FREF      # the NCYC cycles before the step: the settled lock
+    # the halt (SETTLE_HALT): at REF's first corner after the step time, already a breakpoint of the deck
+    t_halt = f"{max(t for t in ref_edges if t <= S_STEP) + 0.5 / FREF - EDGE / 2:.6e}"
     vlock = settle_vlock(fit, shift, vset)
     port_lines, w = osc_port(vset)     # the oscillator's VCTRL port (T-1): its charge and its lag
     lines = controls(band, trim, 1e-12)
@@ -711,14 +739,54 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         SETTLE_OPTS,
         *settle_start_lines(vlock, trim),
         f".tran 10p {S_END:.4e} 0 {SETTLE_TMAX}",
-        ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "run",
+        ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
+        # the halt after the pre-step cycles (SETTLE_HALT): the transistor run's start, written for the main thread
+        f"stop when time > {t_halt}", "run",
+        "wrdata settle_pre.dat v(ref) v(fb) v(vctrl)",
+        f"meas tran h_vz avg v(xlpf.vz) from={t0:.4e} to={S_STEP:.4e}",
+        *(f"meas tran h_n{j} avg v(xcp.{n}) from={t0:.4e} to={S_STEP:.4e}" for j, n in enumerate(PUMP_SLOW)),
+        f"meas tran h_chk avg v(xcp.{PUMP_CHECK}) from={t0:.4e} to={S_STEP:.4e}",
+        f"print h_vz {' '.join(f'h_n{j}' for j in range(len(PUMP_SLOW)))} h_chk > settle_pre.txt",
+        "delete all", "resume",
         "wrdata settle.dat v(ref) v(fb) v(vctrl)",
         f"meas tran s_vz avg v(xlpf.vz) from={t0:.4e} to={S_STEP:.4e}",
         *(f"meas tran s_n{j} avg v(xcp.{n}) from={t0:.4e} to={S_STEP:.4e}" for j, n in enumerate(PUMP_SLOW)),
         f"meas tran s_chk avg v(xcp.{PUMP_CHECK}) from={t0:.4e} to={S_STEP:.4e}",
         ".endc",
     ]
-    log = ngspice("settle", "\n".join(lines))
+    for f in ("settle_pre.txt", "settle_pre.dat"):
+        (DIR / f).unlink(missing_ok=True)
+    side = ThreadPoolExecutor(1)
+    run = side.submit(ngspice, "settle", "\n".join(lines))
+    side.shutdown(wait=False)
+    # the halt: every figure of the NCYC cycles before the step, while the run goes on with the step
+    want = ["h_vz", "h_chk"] + [f"h_n{j}" for j in range(len(PUMP_SLOW))]
+    got = {}
+    while True:
+        done = run.done()          # read before the file: a run that ended has written all it will
+        txt = DIR / "settle_pre.txt"
+        got = values(txt.read_text(), r"h_\w+") if txt.exists() else {}
+        if all(k in got for k in want):
+            break
+        if done:
+            run.result()           # an ngspice failure fails the bench here
+            fail("settle: the run ended without its halt after the step's pre-step cycles (settle_pre.txt)")
+        time.sleep(1)
+    run_meas(["phase", str(DIR / "settle_pre.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
+              "--traj", str(DIR / "settle_pre_traj.csv")])
+    _, _, pre, _ = settle_start_figures(DIR / "settle_pre_traj.csv")
+    held = {"pre": pre, "vz": got["h_vz"], "chk": got["h_chk"],
+            "pump": {n: got[f"h_n{j}"] for j, n in enumerate(PUMP_SLOW)}}
+    settle_checks(held["chk"], held["vz"], vset)
+    return held["pre"], held["pump"], (run, held, vset, vlock)
+
+
+def settle_finish(pending):
+    """The settling run's figures once it has run to S_END (settle's docstring): those of the NCYC cycles
+    before the step again from the whole run, which must equal the halt's (the transistor run started from
+    them), the step's tail, settle_scatter_ps and the start's figures."""
+    run, held, vset, vlock = pending
+    log = run.result()
     got = values(log, r"s_\w+")
     if "s_vz" not in got or "s_chk" not in got or any(f"s_n{j}" not in got for j in range(len(PUMP_SLOW))):
         fail("settle: a measure failed (see settle.log)")
@@ -730,17 +798,29 @@ def settle(band, trim, fit, vset, shift, fb_rise):
         figures[name.strip()] = float(value)
         print(f"settle_{name.strip()} = {value.strip()}")
     print(f"settle_scatter_ps = {settle_scatter(DIR / 'settle_traj.csv'):.3f}")
-    held = settle_start_check(DIR / "settle_traj.csv", vset, vlock)
+    pre = settle_start_check(DIR / "settle_traj.csv", vset, vlock)
     print(f"settle_vz_v = {got['s_vz']:.5f}")
     print(f"settle_{PUMP_CHECK}_v = {got['s_chk']:.5f}")
+    settle_checks(got["s_chk"], got["s_vz"], vset)
+    # the transistor run's start (the halt's) against the whole run's own pre-step figures
+    moved = [abs(pre - held["pre"]) > 1e-15, abs(got["s_vz"] - held["vz"]) > 1e-6, abs(got["s_chk"] - held["chk"]) > 1e-6]
+    moved += [abs(got[f"s_n{j}"] - held["pump"][n]) > 1e-6 for j, n in enumerate(PUMP_SLOW)]
+    print(f"settle_halt_pre_diff_ps = {(pre - held['pre']) * 1e12:.4f}")
+    if any(moved):
+        fail(f"settle: the figures before the step at the halt (REF - FB {held['pre'] * 1e12:.4f} ps) differ from "
+             f"the whole run's ({pre * 1e12:.4f} ps): the transistor run's start is not the settling run's")
+
+
+def settle_checks(chk, vz, vset):
+    """The settled lock's own checks: the pump's PUMP_CHECK node against the whole PLL's operating point,
+    and C1 at the preset."""
     pre = list(PRE_CHECK.values())[-1]
     print(f"pre_{PUMP_CHECK}_v = {pre:.5f}")
-    if abs(got["s_chk"] - pre) > 0.005:
-        fail(f"settle: the pump's {PUMP_CHECK} settled at {got['s_chk']:.4f} V in lock against {pre:.4f} V at the "
+    if abs(chk - pre) > 0.005:
+        fail(f"settle: the pump's {PUMP_CHECK} settled at {chk:.4f} V in lock against {pre:.4f} V at the "
              f"whole PLL's operating point: it is a slow node to preset")
-    if abs(got["s_vz"] - vset) > 0.005:
-        fail(f"settle: C1 settled at {got['s_vz']:.4f} V, not at the preset {vset:.4f} V: the run is not in lock there")
-    return held, {n: got[f"s_n{j}"] for j, n in enumerate(PUMP_SLOW)}
+    if abs(vz - vset) > 0.005:
+        fail(f"settle: C1 settled at {vz:.4f} V, not at the preset {vset:.4f} V: the run is not in lock there")
 
 
 def settle_vlock(fit, shift, vset):
@@ -796,15 +876,9 @@ def settle_start_lines(vlock, trim):
     ]
 
 
-def settle_start_check(traj, vset, vlock):
-    """The settled start's figures from the settling run's trajectory (REF - FB at each REF edge):
-    settle_bal_ps, the balance: the mean of the hold's last S_BAL_CYC cycles, and settle_bal_drift_ps, its
-    drift a cycle there (the slope of a straight line through them); settle_pre_ps and settle_drift_ps, the
-    same over the NCYC cycles before the step (the free loop); settle_start_ps = settle_pre_ps -
-    settle_bal_ps. The balance is the pump's zero-lead balance that the run holds: REF - FB at which the
-    transistor PFD and pump put no net charge a cycle into VCTRL at the lock voltage, their slow nodes
-    settled in the switching. The bench fails when |settle_start_ps| exceeds S_START_MAX or either drift
-    S_DRIFT_MAX. Returns the pre-step mean (s): the balance that the loop holds."""
+def settle_start_figures(traj):
+    """settle_start_check's figures from a trajectory: the balance and its drift a cycle (the hold's last
+    S_BAL_CYC cycles), the mean and drift of the NCYC cycles before the step (s, s a cycle)."""
     rows = [line.split(",") for line in Path(traj).read_text().splitlines()[1:] if line.strip()]
     te = [(float(t), float(x) * 1e-12) for t, x in rows]
 
@@ -816,8 +890,19 @@ def settle_start_check(traj, vset, vlock):
         tm = sum(t for t, _ in w) / n
         slope = sum((t - tm) * (x - mean) for t, x in w) / sum((t - tm) ** 2 for t, _ in w)
         return mean, slope / FREF           # s, and s a cycle
-    bal, bal_drift = window(S_HOLD, S_BAL_CYC)
-    pre, drift = window(S_STEP, NCYC)
+    return (*window(S_HOLD, S_BAL_CYC), *window(S_STEP, NCYC))
+
+
+def settle_start_check(traj, vset, vlock):
+    """The settled start's figures from the settling run's trajectory (REF - FB at each REF edge):
+    settle_bal_ps, the balance: the mean of the hold's last S_BAL_CYC cycles, and settle_bal_drift_ps, its
+    drift a cycle there (the slope of a straight line through them); settle_pre_ps and settle_drift_ps, the
+    same over the NCYC cycles before the step (the free loop); settle_start_ps = settle_pre_ps -
+    settle_bal_ps. The balance is the pump's zero-lead balance that the run holds: REF - FB at which the
+    transistor PFD and pump put no net charge a cycle into VCTRL at the lock voltage, their slow nodes
+    settled in the switching. The bench fails when |settle_start_ps| exceeds S_START_MAX or either drift
+    S_DRIFT_MAX. Returns the pre-step mean (s): the balance that the loop holds."""
+    bal, bal_drift, pre, drift = settle_start_figures(traj)
     print(f"settle_vlock_v = {vlock:.6f}")
     print(f"settle_vlock_off_mv = {(vlock - vset) * 1e3:.3f}")
     print(f"settle_bal_ps = {bal * 1e12:.3f}")
@@ -948,16 +1033,18 @@ def main():
     # The behavioural curve of the settling run and of the model's comparison, turned about the preset to
     # the oscillator's own slope there (kvco_at; design review T-1)
     print(f"kvco_parabola_at_preset_mhzv = {(2 * fit[0] * vset + fit[1]) / 1e6:.2f}")
-    fit = turn_fit(fit, vset, kvco_at(band, vset, states))
+    kvco_lock = kvco_at(band, vset, states)
+    fit = turn_fit(fit, vset, kvco_lock)
+    # The model's oscillator gain at 8.0 GHz (model_cal's cold start) against the oscillator's own slope where
+    # the transistor loop locks (design review of the fourth landing, U-1; row model_kvco)
+    print(f"model_kvco_err_pct = {100 * (BLOCKS['kvco_model'] - kvco_lock) / kvco_lock:.3f}")
 
     # Run 1: settling with the behavioural oscillator and dividers fitted at this corner; in lock at vset
     # it gives the transistor PFD and pump's balance and the pump's settled state.
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
-    spe, pump_state = settle(band, trim, fit, vset, shift, fb_rise)
-    # the model's comparison with the settling run needs nothing of the transistor run: it runs beside it
-    # (CI's time); its failure fails the bench at the end
-    side = ThreadPoolExecutor(1)
-    compared = side.submit(model_compare, band, trim, fit, shift, vset)
+    # The settling run halts after the NCYC cycles before its step (SETTLE_HALT) and goes on with the step
+    # beside the transistor runs, which start from what the halt gives (CI's time)
+    spe, pump_state, pending = settle(band, trim, fit, vset, shift, fb_rise)
 
     # The transistor run's own start: the last pre run's presets with the pump's settled state added.
     ic = presets(states, vset, pump_state)
@@ -985,8 +1072,9 @@ def main():
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
                     "--tstep", f"{T_STEP:.6e}", "--lead", "--traj", str(DIR / "loop_traj.csv")])
     print(out.strip())
-    compared.result()
-    side.shutdown()
+    # the settling run's step and the model's comparison with it
+    settle_finish(pending)
+    model_compare(band, trim, fit, shift, vset)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)    # every ngspice run, the model and keelo_meas, reaped
     print(f"run_total_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     print("note: lock_err_ps, ratio and power_mw: the transistor run, 16 cycles in lock before the step; "
@@ -994,4 +1082,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        for _proc in list(RUNNING):     # a failure while the settling run goes on ends it
+            _proc.kill()
