@@ -142,10 +142,14 @@ SETTLE_TMAX = "50p"
 # SETTLE_HALT (issue 24, CI's time): the transistor runs need only the settling run's NCYC cycles before its
 # step (the balance and the pump's settled nodes), a sixth of the run. The deck halts there (ngspice `stop when
 # time > t`, at REF's first PWL corner after the step time: a breakpoint the deck has anyway, so the halt adds
-# no time point and the waveform is the one of a run without it; scratch RC deck: identical to the last digit),
-# writes those figures (settle_pre.txt, settle_pre.dat) and resumes; pre_main and main run beside the step's
-# rest. At the end the whole run's pre-step figures must equal the halt's (settle_halt_pre_diff_ps), or the
-# bench fails.
+# no time point), writes those figures (settle_pre.txt, settle_pre.dat) and resumes; pre_main and main run
+# beside the step's rest. Up to the halt the waveform is the unhalted run's to the last digit; after it the
+# time points differ from the tenth digit on (the resumed step), and REF - FB at each REF edge moved by at most
+# 0.005 ps over the 60 ns after the halt (scratch, the ss settling deck of 74f84d5 to 0.3 us, halted against
+# not halted; runs/ci-cost-loop.md), under the run's own cycle-to-cycle scatter. ngspice writes "doAnalyses:
+# Too many iterations without convergence" on stderr at the halt of this deck (not at that of a plain RC deck);
+# it is the halt's report, the run goes on. At the end the whole run's pre-step figures must equal the halt's
+# (settle_halt_pre_diff_ps), or the bench fails.
 # The settling run's settled start (design review of the third landing, T-3; runs/settle-start.md). It used to
 # start at v(phex) = 0 with the PFD at its DC operating point, FB high and REF low: the DN latch set, a 1 to
 # 3 ns DN pulse threw VCTRL 56 mV (tt) to 300 mV (ff) in the first cycle, and REF - FB swung 25 to 137 ps and
