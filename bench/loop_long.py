@@ -284,7 +284,9 @@ def main():
     print(f"kvco_parabola_at_preset_mhzv = {(2 * fit[0] * vset + fit[1]) / 1e6:.2f}")
     fit = loop.turn_fit(fit, vset, loop.kvco_at(band, vset, states))
     print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
-    spe, pump_state = loop.settle(band, trim, fit, vset, shift, fb_rise)
+    spe, pump_state, pending = loop.settle(band, trim, fit, vset, shift, fb_rise)
+    # the settling run to its end first (its figures as before; the loop bench's halt serves CI's time only)
+    loop.settle_finish(pending)
 
     # The model's block figures (and its comparison with the settling run) beside pre_main.
     side = ThreadPoolExecutor(1)
