@@ -324,7 +324,8 @@ class Corner:
             "xcoil outp outn 0 coil",
             "xdiva outp outn qp qn ibda vdd 0 cmldiv2",
             "* the tank's thermal noise: 4kT/Rp (Rp = 302 ohm differential, the coil's Q of 10 at 8 GHz), white",
-            f"inz outp outn dc 0 trnoise({na:.4e} {nt:.4e} 0 0)",
+            "* as Gaussian samples held NT each, drawn by trrandom from the run's seed (trnoise does not repeat)",
+            f"inz outp outn dc 0 trrandom(2 {nt:.4e} 0 {na:.4e} 0)",
             ".options method=trap",
             *([] if re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=", Path(self.header).read_text())
               else [f".options seed={NOISE_SEED}"]),
@@ -339,17 +340,19 @@ class Corner:
 
     # --- the oscillator's VCTRL port (design review T-1) ---------------------------------------------------
 
-    def osc_port(self, band, cm0, vt0, pg):
+    def osc_port(self, band, cm0, vt0, pg, centre=None, name=None):
         """The running oscillator's VCTRL port: bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points
         (the tank's real load), band `band` started from its VDD/2 point's running common mode and tail node
         (.ic, kick); VCTRL from a source at VDD/2 - PORT_DV / 2, stepped to VDD/2 + PORT_DV / 2 at PORT_T_STEP
         (100 ps edge), run to PORT_T_END; 2.5 ps steps. The frequency against time (16-cycle windows) and the
         charge through VCTRL's source (port_fit) give the port's capacitance, its conductance and the lag of
         the frequency behind VCTRL. A step symmetric about VDD/2: its frequency change over PORT_DV is the
-        curve's slope at VDD/2 to second order."""
-        name = f"osc_port_b{band:02d}"
+        curve's slope at VDD/2 to second order. centre: the step about this VCTRL in place of VDD/2 (the lock
+        decks, lock_points); name: the deck's name."""
+        name = name or f"osc_port_b{band:02d}"
         vdd = self.vdd
-        v0, v1 = vdd / 2 - PORT_DV / 2, vdd / 2 + PORT_DV / 2
+        vc = vdd / 2 if centre is None else centre
+        v0, v1 = vc - PORT_DV / 2, vc + PORT_DV / 2
         body = "\n".join([
             "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
             f"vctl vctrl 0 pwl(0 {v0:.6f} {PORT_T_STEP:.4e} {v0:.6f} {PORT_T_STEP + 100e-12:.4e} {v1:.6f})",
@@ -369,7 +372,7 @@ class Corner:
         self.run(name, body, ctl)
         data = read_columns(self.dir / f"{name}.dat")
         res = port_fit([r[0] for r in data], [r[1] for r in data], [r[2] for r in data], PORT_T_STEP, PORT_T_END, PORT_DV)
-        res["band"] = band
+        res["band"], res["centre"] = band, vc
         return res
 
     # --- pump ------------------------------------------------------------------------------------------
@@ -1237,6 +1240,12 @@ def extract(outdir, header, netlist, vdd, jobs=3, port=True):
     done = pool.run()
 
     osc = sorted((r for k, r in done.items() if k[0] == "osc"), key=lambda r: (r["band"], r["vctrl"]))
+    # the running state of each oscillator point (tank common mode, tail node) and the bias gate, for this run's
+    # lock decks (lock_points): a file of this run's own, read by nothing else
+    (Path(outdir) / "osc_states.txt").write_text(
+        "# band vctrl_V cm_V vt_V: the oscillator points' running state (bench/blockfit.py extract)\n"
+        f"pg {done['bias']['pg']:.9f}\n" +
+        "".join(f"state {r['band']} {r['vctrl']:.4f} {r['cm']:.6f} {r['vt']:.6f}\n" for r in osc))
     cl, pf, dv, ac = done["clamp"], done["pfd"], done["div"], done["ac"]
     corner = re.sub(r"\s+", " ", Path(header).read_text().splitlines()[0].lstrip("* ")) if Path(header).stat().st_size else ""
     lines = [
@@ -1294,6 +1303,54 @@ def extract(outdir, header, netlist, vdd, jobs=3, port=True):
     return path
 
 
+def lock_points(outdir, header, netlist, vdd, locks, port_tag, jobs=2):
+    """The oscillator at each target's lock point (design review U-1): locks is [(tag, band, vctrl)], the band
+    and lock voltage that keelo_model gives each target on extract()'s file. One deck a target, the osc_port
+    deck (the tank's load as the oscillator points, .ic from the band's VDD/2 point: osc_states.txt of this
+    run's extract) with VCTRL stepped by PORT_DV about the lock voltage, as the loop bench's kvco_lock deck:
+    port_fit's settled slope and the frequency at the lock voltage (the frequency before the step plus
+    kvco PORT_DV / 2). Appends to outdir/model_params.txt an osc_lock item a target (the model's curve takes
+    that frequency and slope there) and the osc_port item of target port_tag (the port where that target
+    locks, in place of VDD/2). Returns {tag: port_fit's figures}."""
+    c = Corner(outdir, header, netlist, float(vdd))
+    path = Path(outdir) / "model_params.txt"
+    states, pg = {}, None
+    for line in (Path(outdir) / "osc_states.txt").read_text().splitlines():
+        tok = line.split("#")[0].split()
+        if tok and tok[0] == "pg":
+            pg = float(tok[1])
+        elif tok and tok[0] == "state":
+            states[(int(tok[1]), round(float(tok[2]), 4))] = (float(tok[3]), float(tok[4]))
+    mid = round(c.vdd / 2, 4)
+    if pg is None or any((b, mid) not in states for _, b, _ in locks):
+        raise RuntimeError(f"blockfit: {Path(outdir) / 'osc_states.txt'} lacks the bias gate or a lock band's VDD/2 state")
+    pool = Pool(jobs)
+    for tag, band, v in locks:
+        cm, vt = states[(band, mid)]
+        pool.add(tag, lambda _, band=band, v=v, cm=cm, vt=vt, tag=tag:
+                 c.osc_port(band, cm, vt, pg, centre=v, name=f"osc_lock_{tag}"))
+    done = pool.run()
+    lines = ["# osc_lock <band> <vctrl_V> <f_Hz> <kvco_Hz_per_V>: the oscillator at each target's lock point (lock decks:",
+             "# the osc_port deck with VCTRL stepped by "
+             f"{PORT_DV * 1e3:.0f} mV about the lock voltage that keelo_model gave the target on the lines above; f at",
+             "# the lock voltage = the settled frequency before the step + kvco x half the step). The model's curve passes",
+             "# through f with that slope there (model/params.hpp, osc_lock)"]
+    for tag, band, v in locks:
+        r = done[tag]
+        f = r["f0"] + r["kvco"] * PORT_DV / 2
+        lines.append(f"osc_lock {band} {v:.5f} {f:.6e} {r['kvco']:.6e}   # {tag}: fit rms {r['rms'] / 1e6:.2f} MHz/V, "
+                     f"{r['k_early'] / 1e6:.1f} MHz/V over the first 2 ns; port {r['c'] * 1e15:.1f} fF, lag share "
+                     f"{r['lag_share']:.3f}, {r['lag_tau'] * 1e9:.2f} ns")
+    pt = dict(done[port_tag])
+    lines += [f"# osc_port: from the lock deck of {port_tag} (band {pt['band']}, "
+              f"{pt['centre']:.4f} V), the port where that target locks",
+              f"osc_port {pt['c']:.5e} {pt['lag_share']:.5f} {pt['lag_tau']:.4e}"]
+    with open(path, "a") as fh:
+        fh.write("\n".join(lines) + "\n")
+    print(f"blockfit: lock decks {sum(v for k, v in c.cpu.items()):.0f} s of CPU in {len(c.cpu)} ngspice runs", flush=True)
+    return done, c.cpu
+
+
 def read_params(path):
     """The parameter file as a dict: osc -> {(band, vctrl): (f, swing)}, pump -> {(T, vctrl): (iup, idn)},
     clamp -> {csel: level}, and every scalar item."""
@@ -1310,6 +1367,8 @@ def read_params(path):
             out["clamp"][int(tok[1])] = float(tok[2])
         elif tok[0] == "osc_settle_en" and len(tok) == 3:
             out[tok[0]] = (float(tok[1]), float(tok[2]))
+        elif tok[0] == "osc_lock" and len(tok) == 5:
+            out.setdefault("osc_lock", []).append((int(tok[1]), float(tok[2]), float(tok[3]), float(tok[4])))
         elif tok[0] == "osc_port" and len(tok) == 4:
             out[tok[0]] = (float(tok[1]), float(tok[2]), float(tok[3]))
         elif len(tok) == 2:
@@ -1356,11 +1415,12 @@ def figures(path):
     fig["r1_kohm"] = p["r1"] / 1e3
     fig["c1_pf"] = p["c1"] * 1e12
     fig["c2_pf"] = p["c2"] * 1e12
-    c, share, tau = p["osc_port"]
-    fig["osc_port_c_pf"] = c * 1e12
-    fig["osc_port_fast_share"] = 1 - share
-    fig["osc_port_lag_ns"] = tau * 1e9
-    fig["c_vctrl_pf"] = (p["c2"] + c) * 1e12
+    if "osc_port" in p:
+        c, share, tau = p["osc_port"]
+        fig["osc_port_c_pf"] = c * 1e12
+        fig["osc_port_fast_share"] = 1 - share
+        fig["osc_port_lag_ns"] = tau * 1e9
+        fig["c_vctrl_pf"] = (p["c2"] + c) * 1e12
     return fig
 
 

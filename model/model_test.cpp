@@ -357,6 +357,32 @@ int main() {
         CHECK(threw, "parameters: osc_port with two numbers is an error");
         CHECK(p.osc_port_c == 0 && p.osc_lag_frac == 0 && near(p.c_vctrl(), p.c2, 1e-15),
               "parameters: a file without osc_port reads as no port (c2 holds everything but C1)");
+        // A lock point (osc_lock): the curve passes through its frequency with its slope there, the band's far
+        // points and the other bands keep the law's values, and a lock point with no slope is an error.
+        {
+            std::ofstream out(dir + "/keelo_model_test_lock.txt");
+            std::ifstream in(dir + "/keelo_model_test_params.txt");
+            std::string line;
+            while (std::getline(in, line)) out << line << '\n';
+            out.precision(17);
+            out << "osc_lock 8 0.7 " << f_lc(8, 0.7) + 3e6 << " 2.5e8\n";
+        }
+        const Params q = Params::read(dir + "/keelo_model_test_lock.txt");
+        CHECK(near(q.f_osc(8, 0.7), f_lc(8, 0.7) + 3e6, 1e-7), "osc_lock: the curve passes through the lock point's frequency");
+        CHECK(near(q.kvco(8, 0.7), 2.5e8, 2e-3), "osc_lock: the slope at the lock point is the deck's (within 0.2 %)");
+        CHECK(near(q.f_osc(8, 0.3), p.f_osc(8, 0.3), 1e-12) && near(q.f_osc(8, 1.1), p.f_osc(8, 1.1), 1e-12) &&
+              near(q.f_osc(7, 0.7), p.f_osc(7, 0.7), 1e-12),
+              "osc_lock: beyond 0.15 V of the lock point and on other bands the law is unchanged");
+        {
+            std::ofstream out(dir + "/keelo_model_test_bad6.txt");
+            std::ifstream in(dir + "/keelo_model_test_params.txt");
+            std::string line;
+            while (std::getline(in, line)) out << line << '\n';
+            out << "osc_lock 8 0.7 8e9 0\n";
+        }
+        threw = false;
+        try { Params::read(dir + "/keelo_model_test_bad6.txt"); } catch (const std::runtime_error&) { threw = true; }
+        CHECK(threw, "parameters: osc_lock with no slope is an error");
         threw = false;
         try { Params::read(dir + "/keelo_model_test_none.txt"); } catch (const std::runtime_error&) { threw = true; }
         CHECK(threw, "parameters: a missing file is an error");

@@ -76,6 +76,11 @@ Params Params::read(const std::string& path, bool whole) {
             double swing;
             if (!(ls >> o.band >> o.v >> o.f >> swing) || o.band < 0 || o.band > 15 || o.f <= 0) throw bad();
             p.osc.push_back(o);
+        } else if (key == "osc_lock") {
+            OscLock o;
+            if (!(ls >> o.band >> o.v >> o.f >> o.kvco) || o.band < 0 || o.band > 15 || o.f <= 0 || !(o.kvco > 0))
+                throw bad();
+            p.osc_lock.push_back(o);
         } else if (key == "pump") {
             PumpPoint q;
             if (!(ls >> q.trim >> q.v >> q.iup >> q.idn) || q.trim < 0 || q.trim > 15) throw bad();
@@ -126,6 +131,16 @@ void Params::build(bool whole) {
         else ++it;
     }
     if (s_band_.empty()) throw std::runtime_error("model parameters: no band measured over VCTRL");
+    // each lock point in the file's order, on the curve as the earlier ones left it
+    for (const auto& o : osc_lock) {
+        if (!have[o.band]) throw std::runtime_error("model parameters: osc_lock on band " + std::to_string(o.band) +
+                                                    ", which has no point at VDD/2");
+        const double h = OSC_LOCK_H, span = OSC_LOCK_SPAN;
+        const double rm = 1.0 / ((o.f - o.kvco * h) * (o.f - o.kvco * h)) - a_band_[o.band] - s_at(o.band, o.v - h);
+        const double rp = 1.0 / ((o.f + o.kvco * h) * (o.f + o.kvco * h)) - a_band_[o.band] - s_at(o.band, o.v + h);
+        const double r0 = 1.0 / (o.f * o.f) - a_band_[o.band] - s_at(o.band, o.v);
+        s_lock_[o.band].push_back({{{o.v - span, 0.0}, {o.v - h, rm}, {o.v, r0}, {o.v + h, rp}, {o.v + span, 0.0}}});
+    }
 
     std::array<bool, 16> havep{};
     for (const auto& q : pump)
@@ -166,7 +181,14 @@ double interp_codes(const std::map<int, std::vector<std::pair<double, double>>>&
     return (1 - w) * interp(lo->second, v) + w * interp(hi->second, v);
 }
 
-double Params::s_at(int band, double v) const { return interp_codes(s_band_, band, v); }
+double Params::s_at(int band, double v) const {
+    double s = interp_codes(s_band_, band, v);
+    auto it = s_lock_.find(band);
+    if (it != s_lock_.end())
+        for (const auto& c : it->second)
+            if (v > c[0].first && v < c[4].first) s += interp({c.begin(), c.end()}, v);
+    return s;
+}
 
 double Params::f_osc(int band, double v) const {
     band = std::clamp(band, 0, 15);

@@ -14,6 +14,15 @@ struct OscPoint {
     double f;   // Hz, settled
 };
 
+// The oscillator measured at a lock point (blockfit's osc_lock deck: the running oscillator at the band and
+// VCTRL where a target locks, VCTRL stepped by 20 mV about it): its settled frequency and local slope.
+struct OscLock {
+    int band;
+    double v;      // VCTRL, V
+    double f;      // Hz, settled
+    double kvco;   // Hz/V, the settled change over the 20 mV step
+};
+
 struct PumpPoint {
     int trim;
     double v;     // VCTRL held, V
@@ -59,6 +68,11 @@ class Params {
     // Oscillator: the LC law 1/f^2 = 4 pi^2 L (C_band + C_var(V)), written 1/f^2 = A(band) + S(band, V)
     // with A(band) = 1/f(band, VMID)^2 measured for every band and S(., VMID) = 0; S is measured on a few
     // bands and interpolated in band between them (it is the varactor's share, nearly band-independent).
+    // A lock point (item osc_lock <band> <V> <f> <kvco>) corrects its band's S near it: the curve then passes
+    // through f at V and f -+ kvco h at V -+ h (h = OSC_LOCK_H, the deck's half step), and the correction falls linearly
+    // to nothing at V -+ OSC_LOCK_SPAN (the knots over VCTRL lie 0.15 V apart and miss the tuning curve's
+    // bend: the slope at a lock point is the deck's own, design review U-1).
+    static constexpr double OSC_LOCK_H = 10e-3, OSC_LOCK_SPAN = 0.15;
     double f_osc(int band, double v) const;     // Hz
     double kvco(int band, double v) const;      // Hz/V, df/dV
     // Pump: the current UP (or DN) alone drives, at trim code T and VCTRL v; measured at VMID for every
@@ -72,6 +86,7 @@ class Params {
     double f_scale = 1.0;
 
     std::vector<OscPoint> osc;
+    std::vector<OscLock> osc_lock;
     std::vector<PumpPoint> pump;
 
   private:
@@ -81,6 +96,8 @@ class Params {
     std::map<int, std::vector<std::pair<double, double>>> s_band_;   // band -> (V, S) sorted by V
     std::map<int, std::vector<std::pair<double, double>>> up_shape_, dn_shape_;  // trim -> (V, I/I(VMID))
     std::array<double, 16> iup_mid_{}, idn_mid_{};
+    // band -> the lock points' corrections of S, each (V - span, 0), (V - h, r-), (V, r0), (V + h, r+), (V + span, 0)
+    std::map<int, std::vector<std::array<std::pair<double, double>, 5>>> s_lock_;
     double s_at(int band, double v) const;
     double shape(const std::map<int, std::vector<std::pair<double, double>>>& m, int trim, double v) const;
 };
