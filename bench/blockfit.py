@@ -28,6 +28,10 @@ OUTDIR/model_params.txt (plain text, '#' comments, one item a line):
     osc_port <c_F> <share> <tau_s>              the running oscillator's VCTRL port (design review T-1): its
                                                 charge a volt c (beside c2 on VCTRL), and the frequency's lag
                                                 behind VCTRL, df = dV kvco (1 - share exp(-t / tau))
+    osc_lock <band> <vctrl_V> <f_Hz> <kvco_Hz/V>  (lock_points, run by the model bench after a first model run)
+                                                the oscillator at a target's lock point: its frequency and its
+                                                local slope (design review U-1); lock_points also writes the
+                                                osc_port item of 8.0 GHz's lock point
 
 The decks (each written to OUTDIR with its log):
   bias_op          the bias block, every output into its block's input diode, .op: the mirror gate PG.
@@ -53,7 +57,7 @@ The decks (each written to OUTDIR with its log):
                    10 ps steps.
   osc_settle       bias (PG held) + vco + coil + cmldiv2 A at VDD/2 from the operating point with EN = 0 (the
                    tail gate at VDD): EN rises at 1 ns, the oscillator starts from the tank's thermal noise (a
-                   white current of 4kT/Rp, no kick), band 8, then band 4 from 200 ns to 260 ns (2.5 ps
+                   white current of 4kT/Rp as trrandom's seeded samples, no kick), band 8, then band 4 from 200 ns to 260 ns (2.5 ps
                    steps); the start, the settle and the lost cycles (Corner.osc_settle, settle_fit).
   vctrl_ac         VCTRL with the real lpf and the pump (EN on, idle), driven by a source at VDD/2; beside
                    it a second lpf alone: AC at 1 kHz, 1 MHz and 10 to 100 MHz (three AC runs). The
@@ -107,7 +111,10 @@ PUMP_SUB = 8                # DC steps from one pump state to the next
 # density 4kT/Rp of its loss, Rp = (2 pi 8 GHz x 0.6 nH)^2 / 3.016 ohm = 302 ohm differential (the coil's Q
 # of 10; the devices' noise left out, so the start is if anything late), at 300 K: 7.4 pA/sqrt(Hz); as
 # samples every NT = 10 ps (white to 50 GHz), rms = density / sqrt(2 NT) = 1.65 uA. NT = 2.5 ps took 2.6
-# times the CPU and started the oscillator within 0.3 ns of it (tt; runs/model-settle.md).
+# times the CPU and started the oscillator within 0.3 ns of it (tt; runs/model-settle.md). The samples are
+# trrandom's (Gaussian, each held NT: the density 2 rms^2 NT sinc^2(f NT), 2 % less at 8 GHz than flat),
+# drawn from the run's seed, so that two runs of one deck start the oscillator alike; trnoise's did not
+# repeat (signoff/pending model_noise_repeat; runs/model-lock.md).
 TANK_NOISE = (1.65e-6, 10e-12)
 NOISE_SEED = 1              # ngspice's seed where the corner's header sets none
 # The oscillator's VCTRL port (osc_port, design review T-1): VCTRL from a source, VDD/2 - PORT_DV / 2 until
@@ -302,9 +309,10 @@ class Corner:
         with EN = 0 (the oscillator off and its tail gate at VDD, as in the logic's BIAS state); EN rises at
         t_en (100 ps edge), band band_on (the band search's first trial) until t_sw, then band_sw (8 -> 4: two
         bits switch, the search's largest step) until t_end. No kick: the oscillator starts from the tank's
-        thermal noise, a white current across the tank of 4kT/Rp (TANK_NOISE), with ngspice's seed fixed (the
-        corner's header sets .option seed=1; the deck sets it where the header does not). Two runs of the same
-        deck still differ in the noise's fifth digit, and the start by about 0.6 ns (runs/model-settle.md). A
+        thermal noise, a white current across the tank of 4kT/Rp (TANK_NOISE), trrandom's Gaussian samples from
+        ngspice's seed (the corner's header sets .option seed=1; the deck sets it where the header does not):
+        two runs of the same deck give the same figures (runs/model-lock.md). trnoise, used before, did not
+        repeat: its start moved by about 0.6 ns from run to run (runs/model-settle.md). A
         kick 0.5 ns after EN (the vco bench's start) rang down before the tail gate had come down from VDD,
         and the oscillator then grew from the simulator's residue: 56 ns, against 46 ns from the noise
         (tt; runs/model-settle.md). 2.5 ps steps (50 a cycle, the floor for a frequency)."""

@@ -108,6 +108,9 @@ def main():
             fail(f"at {tag}: with the lock deck's figures the model locked in band {res[tag]['band']:.0f} at "
                  f"{res[tag]['vctrl_lock_v']:.4f} V, not near the deck's band {fr['band']:.0f} at {fr['vctrl_lock_v']:.4f} V "
                  f"(more than {LOCK_MOVE * 1e3:.0f} mV): its slope there is not the deck's")
+        if abs(res[tag]["kvco_mhz_per_v"] * 1e6 / r["kvco"] - 1) > 0.01:
+            fail(f"at {tag}: the model's Kvco at its lock point, {res[tag]['kvco_mhz_per_v']:.1f} MHz/V, is not the lock "
+                 f"deck's {r['kvco'] / 1e6:.1f} MHz/V within 1 %")
     for tag, figs in res.items():
         for k in FIGS:
             name = k.replace("_mhz", f"_{tag}_mhz") if k.endswith("_mhz") and k != "kvco_mhz_per_v" else f"{k}_{tag}"

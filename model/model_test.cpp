@@ -366,10 +366,13 @@ int main() {
             while (std::getline(in, line)) out << line << '\n';
             out.precision(17);
             out << "osc_lock 8 0.7 " << f_lc(8, 0.7) + 3e6 << " 2.5e8\n";
+            out << "osc_lock 3 0.605 " << f_lc(3, 0.605) << " 3.1e8\n";   // the law's knot at 0.6 V inside its 10 mV
         }
         const Params q = Params::read(dir + "/keelo_model_test_lock.txt");
         CHECK(near(q.f_osc(8, 0.7), f_lc(8, 0.7) + 3e6, 1e-7), "osc_lock: the curve passes through the lock point's frequency");
         CHECK(near(q.kvco(8, 0.7), 2.5e8, 2e-3), "osc_lock: the slope at the lock point is the deck's (within 0.2 %)");
+        CHECK(near(q.kvco(3, 0.603), 3.1e8, 2e-3) && near(q.kvco(3, 0.598), 3.1e8, 2e-3),
+              "osc_lock: a knot of the law within 10 mV of the lock point leaves the slope the deck's on both sides");
         CHECK(near(q.f_osc(8, 0.3), p.f_osc(8, 0.3), 1e-12) && near(q.f_osc(8, 1.1), p.f_osc(8, 1.1), 1e-12) &&
               near(q.f_osc(7, 0.7), p.f_osc(7, 0.7), 1e-12),
               "osc_lock: beyond 0.15 V of the lock point and on other bands the law is unchanged");

@@ -135,11 +135,13 @@ void Params::build(bool whole) {
     for (const auto& o : osc_lock) {
         if (!have[o.band]) throw std::runtime_error("model parameters: osc_lock on band " + std::to_string(o.band) +
                                                     ", which has no point at VDD/2");
-        const double h = OSC_LOCK_H, span = OSC_LOCK_SPAN;
-        const double rm = 1.0 / ((o.f - o.kvco * h) * (o.f - o.kvco * h)) - a_band_[o.band] - s_at(o.band, o.v - h);
-        const double rp = 1.0 / ((o.f + o.kvco * h) * (o.f + o.kvco * h)) - a_band_[o.band] - s_at(o.band, o.v + h);
-        const double r0 = 1.0 / (o.f * o.f) - a_band_[o.band] - s_at(o.band, o.v);
-        s_lock_[o.band].push_back({{{o.v - span, 0.0}, {o.v - h, rm}, {o.v, r0}, {o.v + h, rp}, {o.v + span, 0.0}}});
+        const double h = OSC_LOCK_H;
+        auto s_of = [](double f) { return 1.0 / (f * f); };
+        LockFix c{o.v, s_of(o.f - o.kvco * h) - a_band_[o.band], s_of(o.f) - a_band_[o.band],
+                  s_of(o.f + o.kvco * h) - a_band_[o.band], 0, 0};
+        c.rm = c.sm - s_at(o.band, o.v - h);
+        c.rp = c.sp - s_at(o.band, o.v + h);
+        s_lock_[o.band].push_back(c);
     }
 
     std::array<bool, 16> havep{};
@@ -182,11 +184,19 @@ double interp_codes(const std::map<int, std::vector<std::pair<double, double>>>&
 }
 
 double Params::s_at(int band, double v) const {
+    const double h = OSC_LOCK_H, span = OSC_LOCK_SPAN;
     double s = interp_codes(s_band_, band, v);
     auto it = s_lock_.find(band);
-    if (it != s_lock_.end())
-        for (const auto& c : it->second)
-            if (v > c[0].first && v < c[4].first) s += interp({c.begin(), c.end()}, v);
+    if (it == s_lock_.end()) return s;
+    for (const auto& c : it->second)      // the latest lock point whose inner span holds v sets S alone
+        if (std::fabs(v - c.v) < h) {
+            const double w = (v - c.v) / h;
+            return w < 0 ? c.s0 + w * (c.s0 - c.sm) : c.s0 + w * (c.sp - c.s0);
+        }
+    for (const auto& c : it->second) {
+        const double d = v - c.v;
+        if (std::fabs(d) < span) s += (d < 0 ? c.rm : c.rp) * (span - std::fabs(d)) / (span - h);
+    }
     return s;
 }
 

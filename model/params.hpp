@@ -96,8 +96,11 @@ class Params {
     std::map<int, std::vector<std::pair<double, double>>> s_band_;   // band -> (V, S) sorted by V
     std::map<int, std::vector<std::pair<double, double>>> up_shape_, dn_shape_;  // trim -> (V, I/I(VMID))
     std::array<double, 16> iup_mid_{}, idn_mid_{};
-    // band -> the lock points' corrections of S, each (V - span, 0), (V - h, r-), (V, r0), (V + h, r+), (V + span, 0)
-    std::map<int, std::vector<std::array<std::pair<double, double>, 5>>> s_lock_;
+    // band -> its lock points: within h of V the curve is S through (V - h, s-), (V, s0), (V + h, s+) alone (the
+    // law's own knots there left out, so that the slope is the deck's); from h to span the law plus the
+    // residual at V -+ h falling linearly to nothing
+    struct LockFix { double v, sm, s0, sp, rm, rp; };
+    std::map<int, std::vector<LockFix>> s_lock_;
     double s_at(int band, double v) const;
     double shape(const std::map<int, std::vector<std::pair<double, double>>>& m, int trim, double v) const;
 };

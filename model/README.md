@@ -11,8 +11,8 @@ the logic around the same model.
 | Part | Equation | Source of the numbers |
 |---|---|---|
 | Loop filter (loop.hpp) | Q = C1 v1 + C2 vc grows as I t; d = vc - v1 relaxes as d_inf + (d0 - d_inf) exp(-t/tau), tau = R1 C1 C2/(C1 + C2), d_inf = I tau/C2 (the architecture's "Loop design" filter, solved for a constant current) | R1, C1 and C2 measured at the corner (C2: the filter and the pump on VCTRL; the oscillator's charge there is `osc_port`'s, added beside C2) |
-| Oscillator (params.hpp) | 1/f^2 = A(band) + S(band, VCTRL): the LC law, 1/f^2 = 4 pi^2 L (C_band + C_var(V)); A from every band at VDD/2, S measured on bands 0, 7 and 15 and interpolated in band; the phase grows as the integral of f(VCTRL), f taken linear about each step's start | settled oscillator points (bias, vco, coil and cmldiv2 A) |
-| Oscillator VCTRL port (loop.hpp; design review, T-1) | with `osc_port c a tau`: the port's charge c sits on VCTRL beside C2 (the filter sees C2 + c), and the frequency follows w = vc - a (vc - x), dx/dt = (vc - x)/tau (the varactors' gate network: the share 1 - a at once, a with tau); within a step vc = A + B t + D exp(-t/tau_f), so x and the phase stay closed form (linear loop: Kvco (1 - a + a / (1 + s tau))). A file without the item reads as no port | blockfit's osc_port deck: the running oscillator (bias, vco, coil, cmldiv2 A) on the band nearest 8.0 GHz, VCTRL from a source stepped 20 mV about VDD/2; c from the charge through the source, a and tau fitted to 16-cycle windows of its frequency after the step (runs/osc-port.md) |
+| Oscillator (params.hpp) | 1/f^2 = A(band) + S(band, VCTRL): the LC law, 1/f^2 = 4 pi^2 L (C_band + C_var(V)); A from every band at VDD/2, S measured on bands 0, 7 and 15 and interpolated in band; the phase grows as the integral of f(VCTRL), f taken linear about each step's start. With `osc_lock band V f kvco` (one a target) the band's S is corrected near V so that the curve passes through f at V and f -+ kvco h at V -+ h (h = 10 mV), the correction falling linearly to nothing at V -+ 0.15 V: the slope at a lock point is the oscillator's own there, not the secant of knots 0.15 V apart (design review U-1) | settled oscillator points (bias, vco, coil and cmldiv2 A); osc_lock: the model bench's lock decks (blockfit.lock_points: the osc_port deck with VCTRL stepped 20 mV about the lock voltage keelo_model gives each target) |
+| Oscillator VCTRL port (loop.hpp; design review, T-1) | with `osc_port c a tau`: the port's charge c sits on VCTRL beside C2 (the filter sees C2 + c), and the frequency follows w = vc - a (vc - x), dx/dt = (vc - x)/tau (the varactors' gate network: the share 1 - a at once, a with tau); within a step vc = A + B t + D exp(-t/tau_f), so x and the phase stay closed form (linear loop: Kvco (1 - a + a / (1 + s tau))). A file without the item reads as no port | blockfit's osc_port deck: the running oscillator (bias, vco, coil, cmldiv2 A) where 8.0 GHz locks (the model bench's lock deck of 8.0 GHz; an extract with its own port deck: the band nearest 8.0 GHz at VDD/2), VCTRL from a source stepped 20 mV about that voltage; c from the charge through the source, a and tau fitted to 16-cycle windows of its frequency after the step (runs/osc-port.md) |
 | Oscillator settle (loop.hpp; design review, S-5) | first order with a dead time: after an enable no cycle for `osc_start`, then f(band, VCTRL) + df exp(-t/tau) (`osc_settle_en tau df`); at a band switch the frequency is continuous and moves to the new band's with `osc_settle_sw` (0: at once). The logic's counts see only the cycles, and the law keeps the deck's: osc_start comes from the cycles the deck lost by the band switch | blockfit's osc_settle deck: the oscillator from EN = 0 (tail gate at VDD), started by the tank's thermal noise, band 8 for 200 ns, then band 4; tau and df fitted to 8-cycle windows of its frequency; the law's misfit (MHz and cycles) is written beside the items |
 | Pump (params.hpp, loop.hpp) | I = up Iup(T, VCTRL) - dn Idn(T, VCTRL), held over a step of at most 0.25 ns; the shape over VCTRL interpolated in T between the codes measured over VCTRL. With `pump_lag a tau` in the parameter file, VCTRL gets (1 - a) I at once and the rest through a first-order lag tau (linear loop: Icp (1 - a + a / (1 + s tau))) | UP alone and DN alone held on, VCTRL held, the real bias (rails included: second review, case 2); the lag from bench/pumpfit.py's lead step (runs/model-match.md) |
 | Clamp (loop.hpp) | the filter's own law under the clamp: the buffer drives VCTRL toward level + g (level - v1) with clamp_tau, and C1 follows VCTRL through R1 (dv1/dt = (vc - v1)/(R1 C1)); g = `clamp_couple`, the buffer's give under C1's remaining step. So VCTRL is near the level within a few clamp_tau, and C1 within a few R1 C1 (0.4 us at tt) | the three measured levels (second review, case 1); clamp_tau fitted to VCTRL after CSEL 01 -> 00 and g to VCTRL against C1's node over 0.3 to 1.5 us of the same run; the law's misfit against that run's VCTRL is written beside the items |
