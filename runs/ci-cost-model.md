@@ -141,3 +141,41 @@ time at a step count the circuit sets. What would cut it (lead's choice): (1) th
 out of the CI deck (a third less; they judge no row), or into a bench outside CI; (2) splitting the four
 runs over four ngspice processes (a command bench) cuts the wall time to that of the longest run (recover_lo,
 about 1.6 us of 4.6) but not the CPU.
+
+## Issue 24 (design review U-6) and U-1's lock decks: measured, no deck cut (branch h-mdl, 2026-12-24)
+
+Runs at ss, `/usr/bin/time -v signoff sim signoff/keelo.toml model --corner ss --out DIR`, back to back on this
+machine with the other helpers' runs beside them (load average 5 to 8 on 8 cores):
+- before: commit 74f84d5 (a copy of its tree, /tmp/mdl/base), base_ss, 19:58 to 20:05 UTC;
+- after: commit 4613293's decks (d9705ae's are the same decks), new_ss1 20:36 to 20:43 and new_ss2 20:43 to
+  20:51 UTC (two runs of one commit: the same figures, runs/model-lock.md section 1).
+
+| CPU-s (each ngspice run's own, wait4) | before (base_ss) | after (new_ss1) | after (new_ss2) |
+|---|---|---|---|
+| oscillator points (34 runs) | 458 | 385 | 461 |
+| osc_settle (trnoise before, trrandom after) | 168 | 146 | 177 |
+| pfd, pump, div, clamp, vctrl_ac | 43, 28, 23, 19, 6 | 36, 26, 18, 20, 7 | 47, 31, 25, 17, 7 |
+| osc_port at VDD/2 (before) / lock decks at 7.8, 8.0, 8.2 GHz (after) | 42 | 43 + 45 + 44 | 55 + 51 + 48 |
+| extract() alone (what loop.py's calibration runs) | 747 | 639 | 765 |
+| the bench, user + system (time -v) | 793.5 | 777.3 | 925.2 |
+| wall | 6:43 | 6:55 | 8:08 |
+
+The same decks took 20 % more CPU in new_ss2 than in new_ss1 (the machine's load): a cut smaller than that
+cannot be told from these runs. Where the CPU goes at ss: the 34 oscillator points 55 to 60 %, osc_settle
+about 21 %, the rest 15 %; in the model bench the lock decks now add 130 to 155 CPU-s at ss (tt 169, ff 188 in
+new_tt and new_ff) and the VDD/2 port deck (42) is gone: the model bench rises by about 100 to 150 CPU-s a
+corner, and fault pump_leg_open's rerun of it at three corners by as much again a corner. loop.py's extract
+(port=False) runs no lock deck: unchanged. trrandom in place of trnoise: no change that these runs can see
+(146 and 177 against 168 CPU-s).
+
+Not cut, with the reasons found (scratch, keelo_model offline on this branch's tt and ss files, no ngspice):
+- fewer oscillator points: leaving out band 7's points at VDD/2 -+ 0.15 V moves KCOUNT by 4 to 7 and trim by
+  1 to 2 at tt and ss (bandwidth up to +16 %); bands 0 and 15's at VDD/2 -+ 0.15 V move KCOUNT by 1 to 2 and
+  the 7.8 GHz trim at tt by 1 (bandwidth +7.5 %). The lock decks fix the slope at the lock point, but the
+  logic's calibration counts on the curve over the window.
+- the oscillator's step: at 4 ps (the loop bench's) the points would cost about a third less, but the
+  oscillator runs 27 MHz slow at 8 GHz there (16 MHz against 2.5 ps; runs/model-lock.md section 2).
+- the tank's other loads in the oscillator decks (U-1's first guess): -0.3 to -0.5 MHz, 1.6 to 5 times the
+  CPU a point; not added.
+- the lock decks shorter than the loop bench's kvco_lock deck (50 + 80 ns): not tried; the port's lag at tt is
+  15 ns (share 0.09), so 80 ns after the step is about five lags.
