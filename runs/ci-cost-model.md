@@ -170,7 +170,7 @@ corner, and fault pump_leg_open's rerun of it at three corners by as much again 
 
 Not cut, with the reasons found (scratch, keelo_model offline on this branch's tt and ss files, no ngspice):
 - fewer oscillator points: leaving out band 7's points at VDD/2 -+ 0.15 V moves KCOUNT by 4 to 7 and trim by
-  1 to 2 at tt and ss (bandwidth up to +16 %); bands 0 and 15's at VDD/2 -+ 0.15 V move KCOUNT by 1 to 2 and
+  0 to 2 at tt and ss (bandwidth up to +16 %); bands 0 and 15's at VDD/2 -+ 0.15 V move KCOUNT by 0 to 3 and
   the 7.8 GHz trim at tt by 1 (bandwidth +7.5 %). The lock decks fix the slope at the lock point, but the
   logic's calibration counts on the curve over the window.
 - the oscillator's step: at 4 ps (the loop bench's) the points would cost about a third less, but the
