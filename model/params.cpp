@@ -76,6 +76,11 @@ Params Params::read(const std::string& path, bool whole) {
             double swing;
             if (!(ls >> o.band >> o.v >> o.f >> swing) || o.band < 0 || o.band > 15 || o.f <= 0) throw bad();
             p.osc.push_back(o);
+        } else if (key == "osc_lock") {
+            OscLock o;
+            if (!(ls >> o.band >> o.v >> o.f >> o.kvco) || o.band < 0 || o.band > 15 || o.f <= 0 || !(o.kvco > 0))
+                throw bad();
+            p.osc_lock.push_back(o);
         } else if (key == "pump") {
             PumpPoint q;
             if (!(ls >> q.trim >> q.v >> q.iup >> q.idn) || q.trim < 0 || q.trim > 15) throw bad();
@@ -126,6 +131,18 @@ void Params::build(bool whole) {
         else ++it;
     }
     if (s_band_.empty()) throw std::runtime_error("model parameters: no band measured over VCTRL");
+    // each lock point in the file's order, on the curve as the earlier ones left it
+    for (const auto& o : osc_lock) {
+        if (!have[o.band]) throw std::runtime_error("model parameters: osc_lock on band " + std::to_string(o.band) +
+                                                    ", which has no point at VDD/2");
+        const double h = OSC_LOCK_H;
+        auto s_of = [](double f) { return 1.0 / (f * f); };
+        LockFix c{o.v, s_of(o.f - o.kvco * h) - a_band_[o.band], s_of(o.f) - a_band_[o.band],
+                  s_of(o.f + o.kvco * h) - a_band_[o.band], 0, 0};
+        c.rm = c.sm - s_at(o.band, o.v - h);
+        c.rp = c.sp - s_at(o.band, o.v + h);
+        s_lock_[o.band].push_back(c);
+    }
 
     std::array<bool, 16> havep{};
     for (const auto& q : pump)
@@ -166,7 +183,22 @@ double interp_codes(const std::map<int, std::vector<std::pair<double, double>>>&
     return (1 - w) * interp(lo->second, v) + w * interp(hi->second, v);
 }
 
-double Params::s_at(int band, double v) const { return interp_codes(s_band_, band, v); }
+double Params::s_at(int band, double v) const {
+    const double h = OSC_LOCK_H, span = OSC_LOCK_SPAN;
+    double s = interp_codes(s_band_, band, v);
+    auto it = s_lock_.find(band);
+    if (it == s_lock_.end()) return s;
+    for (const auto& c : it->second)      // the latest lock point whose inner span holds v sets S alone
+        if (std::fabs(v - c.v) < h) {
+            const double w = (v - c.v) / h;
+            return w < 0 ? c.s0 + w * (c.s0 - c.sm) : c.s0 + w * (c.sp - c.s0);
+        }
+    for (const auto& c : it->second) {
+        const double d = v - c.v;
+        if (std::fabs(d) < span) s += (d < 0 ? c.rm : c.rp) * (span - std::fabs(d)) / (span - h);
+    }
+    return s;
+}
 
 double Params::f_osc(int band, double v) const {
     band = std::clamp(band, 0, 15);
