@@ -40,7 +40,8 @@ The decks (each written to OUTDIR with its log):
                    before it), a 4 mA x 100 ps kick, 20 ns wait, two 6 ns windows (39 periods each). The
                    first point (band 7, VDD/2) starts from the corner's values of bench/vco.sp and waits
                    36 ns. Every later point takes the measured state of a neighbour: the next band at the
-                   same VCTRL, or the same band at the next VCTRL. The bias block's IBVCO and IBDA output
+                   same VCTRL, or the same band at the next VCTRL. Steps of OSC_STEP at most (4 ps, the
+                   whole-PLL runs' step, so that the model's oscillator is the loop's; see OSC_STEP). The bias block's IBVCO and IBDA output
                    mirrors are the cell's own devices, their gate PG held at bias_op's value (the core is
                    static while the oscillator runs; see bias_held).
   pump             cp on the real bias (its other outputs into their blocks' input diodes, as
@@ -65,7 +66,7 @@ The decks (each written to OUTDIR with its log):
                    on VCTRL is the running port's (osc_port).
   osc_port_b<BB>   bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points, on the band nearest
                    8.0 GHz at VDD/2, from that point's state; VCTRL from a source, VDD/2 - 10 mV stepped to
-                   VDD/2 + 10 mV at 50 ns, run to 130 ns (2.5 ps steps, about 51 CPU-s at tt): the frequency
+                   VDD/2 + 10 mV at 50 ns, run to 130 ns (steps of OSC_STEP at most): the frequency
                    against time (16-cycle windows, the start's drift fitted before the step and taken off)
                    and the charge through VCTRL's source (port_fit). A symmetric step: its frequency change
                    is the curve's slope at VDD/2 to second order. Scratch runs at tt (runs/osc-port.md): a
@@ -99,6 +100,13 @@ F_RANGE = (7.0e9, 9.5e9)    # an oscillator point outside this is no frequency o
 SWING_MIN = 0.300           # V, differential peak to peak
 DRIFT_MAX = 0.5e6           # Hz between the two windows
 KICK = "pulse(0 4m 0 10p 10p 100p 1)"       # 0.4 pC across the tank, near its running amplitude
+# The oscillator decks' largest step (osc_point, osc_port and the lock decks), the whole-PLL runs' own
+# (bench/loop.py takes its TSTEP_MAX from here): the trapezoidal rule runs an LC tank slow, at f_n with
+# tan(pi f_n h) / (pi h) = f, about f (2 pi f h)^2 / 12 low (26.9 MHz at 8 GHz and 4 ps, 10.5 MHz at 2.5 ps;
+# runs/model-lock.md, section 2). At the loop's step the model's oscillator is the loop's: at 2.5 ps the model
+# locked 8.0 GHz 50 mV below the transistor loop at tt (design review U-1). Both run 0.34 % under the
+# circuit's own frequency (h -> 0); the vco bench, which signs the range rows, keeps its 2.5 ps.
+OSC_STEP = 4e-12
 OPTRAN = "optran 1 1 1 1n 20n 0"            # the transient op fallback bounded; its use fails the run
 EDGE = 40e-12               # REF, FB and CLK edges (0 to 100 %)
 PFD_LEADS_PS = (0, 2, -2, 3, -3, 5, -5, 10, -10, 20, -20)
@@ -270,7 +278,7 @@ class Corner:
         ])
         ctl = "\n".join([
             OPTRAN,
-            f"tran 2.5p {t3:.4e} {t1:.4e} 2.5p",
+            f"tran {OSC_STEP:.4e} {t3:.4e} {t1:.4e} {OSC_STEP:.4e}",
             "let vd = v(outp) - v(outn)",
             "let vcm = (v(outp) + v(outn)) / 2",
             f"meas tran o_cm avg vcm from={t2:.4e}",
@@ -352,7 +360,7 @@ class Corner:
         """The running oscillator's VCTRL port: bias (PG held) + vco + coil + cmldiv2 A, as the oscillator points
         (the tank's real load), band `band` started from its VDD/2 point's running common mode and tail node
         (.ic, kick); VCTRL from a source at VDD/2 - PORT_DV / 2, stepped to VDD/2 + PORT_DV / 2 at PORT_T_STEP
-        (100 ps edge), run to PORT_T_END; 2.5 ps steps. The frequency against time (16-cycle windows) and the
+        (100 ps edge), run to PORT_T_END; steps of OSC_STEP at most. The frequency against time (16-cycle windows) and the
         charge through VCTRL's source (port_fit) give the port's capacitance, its conductance and the lag of
         the frequency behind VCTRL. A step symmetric about VDD/2: its frequency change over PORT_DV is the
         curve's slope at VDD/2 to second order. centre: the step about this VCTRL in place of VDD/2 (the lock
@@ -375,7 +383,7 @@ class Corner:
             ".options method=trap",
         ])
         ctl = "\n".join([OPTRAN, "set wr_singlescale", "set wr_vecnames",
-                         f"tran 2.5p {PORT_T_END:.4e} 0 2.5p", "let vd = v(outp) - v(outn)",
+                         f"tran {OSC_STEP:.4e} {PORT_T_END:.4e} 0 {OSC_STEP:.4e}", "let vd = v(outp) - v(outn)",
                          f"wrdata {name}.dat vd i(vctl)"])
         self.run(name, body, ctl)
         data = read_columns(self.dir / f"{name}.dat")

@@ -16,8 +16,13 @@ the first landing, L-3).
              bench/blockfit.py's extract() runs the block decks at this corner through SIGNOFF_HEADER and
              SIGNOFF_NETLIST (as the model bench does; nothing is shared with it or cached), and
              keelo_model's cold start at 8.0 GHz (REF 250 MHz, P = 8) runs the logic's band search and trim
-             on those figures: the band, trim and lock voltage it prints are the transistor runs'. cal_fail,
-             a model that does not lock, or a lock voltage outside 0.30 V to VDD - 0.30 V fails the bench.
+             on those figures; then the oscillator at that lock point (blockfit's lock deck, as the model
+             bench's: VCTRL stepped 20 mV about it) gives the model its frequency and slope there, and
+             keelo_model runs again: the band, trim and lock voltage it prints are the transistor runs'. The
+             oscillator decks run at the whole PLL's largest step (blockfit.OSC_STEP, TSTEP_MAX), so that
+             the model's oscillator is the loop's (design review U-1). cal_fail, a model that does not
+             lock, a lock that moves more than 10 mV or to another band on the lock deck's figures, a Kvco
+             not the lock deck's within 1 %, or a lock voltage outside 0.30 V to VDD - 0.30 V fails the bench.
   osc        the model's band at VMID, long enough for the oscillator's slow nodes to settle (L-4): its
              frequency from the last two windows (they must agree within 0.5 MHz), the tank's running
              common mode and swing, and the settled value of the oscillator's slow nodes (those on an rppd
@@ -125,11 +130,15 @@ PRE_RUNS = 5           # at most this many whole-PLL preset runs
 T_OSC = float(os.environ.get("KEELO_OSC_NS", "150")) * 1e-9   # oscillator settling run
 OSC_WIN = 10e-9        # its two last windows must agree within OSC_DRIFT
 OSC_DRIFT = 0.5e6
+LOCK_MOVE = 10e-3      # the model's lock may move this far on its lock deck's figures (as the model bench's)
 KICK = oscdeck.KICK    # 0.4 pC across the tank, near its running amplitude
 # When gmin and source stepping fail, ngspice falls back to a transient operating point; such a run is
 # void (toolnotes), so the fallback is bounded in simulated time and its use fails the bench.
 OPTRAN = "optran 1 1 1 1n 20n 0"
-TSTEP_MAX = "4p"       # transient step limit: 30 points an 8 GHz cycle or more
+# transient step limit: 30 points an 8 GHz cycle or more; every oscillator deck of this bench and of the
+# block figures (blockfit) runs at it too, so that the oscillator's frequency is the whole PLL's (the
+# trapezoidal rule runs the tank 27 MHz slow at 8 GHz at this step: blockfit.OSC_STEP)
+TSTEP_MAX = f"{blockfit.OSC_STEP * 1e12:g}p"
 # The settling run's numerics (design review, S-7; runs/model-match.md). At the default chgtol (1e-14 C,
 # more than the charge a cycle being measured) ngspice stepped 50 ps across REF's and FB's edges, and
 # REF - FB scattered by 4.5 ps cycle to cycle in lock. REF is now the main run's PWL, whose corners are
@@ -307,7 +316,7 @@ def osc_run(name, band, vctrl, ic, tstop):
     t0 = tstop - 2 * OSC_WIN
     lines = osc_lines(band, vctrl, ic) + [
         ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
-        f"tran 2p {tstop:.4e} {t0:.4e} 2.5p",
+        f"tran 2p {tstop:.4e} {t0:.4e} {TSTEP_MAX}",
         f"wrdata {name}.dat v(vcop)-v(vcon)",
         "let o_vd = v(vcop) - v(vcon)", "let o_vs = v(vcop) + v(vcon)",
         f"meas tran o_pk max o_vd from={tstop - OSC_WIN:.4e}",
@@ -339,12 +348,33 @@ def build_model():
         fail(f"cannot build the model: {build.stdout}{build.stderr}")
 
 
+def cold_start(params, tag):
+    """keelo_model's cold start at 8.0 GHz (REF 250 MHz, P = 8) on a parameter file; its printed figures.
+    cal_fail, a failed run or a missing figure fails the bench."""
+    cmd = [str(MODEL), "--params", str(params), "--ref", repr(FREF), "--p", str(P_WORD)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    (DIR / f"{tag}.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    got = values(r.stdout, r"\w+")
+    if got.get("cal_fail") == 1:
+        fail(f"model: the logic's calibration failed at 8.0 GHz on this corner's block figures (cal_fail = 1; "
+             f"see {tag}.log): no band and trim to run the transistor loop at")
+    if r.returncode != 0:
+        fail(f"model: keelo_model's cold start at 8.0 GHz failed (exit {r.returncode}): "
+             f"{r.stderr.strip() or (r.stdout.strip().splitlines() or [''])[-1]}")
+    need = ("band", "trim", "kcount", "vctrl_lock_v", "kvco_mhz_per_v", "icp_ua", "f_lock_ghz", "lock_time_us")
+    if any(k not in got for k in need):
+        fail(f"model: keelo_model printed no {[k for k in need if k not in got]} (see {tag}.log)")
+    return got
+
+
 def model_cal():
     """The model's calibration (architecture, "Model"): bench/blockfit.py's block decks at this corner (the
     model bench's extract(), run here: benches share no files), then keelo_model's cold start at 8.0 GHz
-    (REF 250 MHz, P = 8): the logic's band search and trim on the corner's figures, and lock. Returns the
-    band, trim, lock voltage and Kvco that it prints. A calibration that fails (cal_fail) or a model that
-    does not lock fails the bench."""
+    (REF 250 MHz, P = 8): the logic's band search and trim on the corner's figures, and lock; then the lock
+    deck at that band and voltage (blockfit.lock_points, the model bench's), whose frequency and slope the
+    model's curve takes there, and the cold start again. Returns the band, trim, lock voltage and Kvco that
+    this second run prints. A calibration that fails (cal_fail), a model that does not lock, or a lock that
+    the deck's figures move (as the model bench checks it) fails the bench."""
     build_model()
     t0 = time.time()
     try:
@@ -359,24 +389,33 @@ def model_cal():
     print(f"run_blocks_s = {time.time() - t0:.1f}")
     print(f"run_blocks_cpu_s = {float(cpu[1]):.1f}")
     print(f"run_blocks_runs = {cpu[2]}")
-    cmd = [str(MODEL), "--params", str(params), "--ref", repr(FREF), "--p", str(P_WORD)]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    (DIR / "model_cal.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
-    got = values(r.stdout, r"\w+")
-    if got.get("cal_fail") == 1:
-        fail("model: the logic's calibration failed at 8.0 GHz on this corner's block figures (cal_fail = 1; "
-             "see model_cal.log): no band and trim to run the transistor loop at")
-    if r.returncode != 0:
-        fail(f"model: keelo_model's cold start at 8.0 GHz failed (exit {r.returncode}): "
-             f"{r.stderr.strip() or (r.stdout.strip().splitlines() or [''])[-1]}")
+    first = cold_start(params, "model_cal_first")
+    band0, vlock0 = int(first["band"]), first["vctrl_lock_v"]
+    # the oscillator where the model locks 8.0 GHz (the model bench's lock deck): the model's curve passes
+    # through its frequency with its slope there (design review U-1), then the cold start again
+    t1 = time.time()
+    try:
+        lock, cpu = blockfit.lock_points(DIR / "model", HEADER, NETLIST, VDD, [("8g0", band0, vlock0)], "8g0", jobs=1)
+    except RuntimeError as e:
+        fail(f"model: {e}")
+    print(f"run_lock_deck_s = {time.time() - t1:.1f}")
+    print(f"run_lock_deck_cpu_s = {sum(cpu.values()):.1f}")
+    got = cold_start(params, "model_cal")
     need = ("band", "trim", "kcount", "vctrl_lock_v", "kvco_mhz_per_v", "icp_ua", "f_lock_ghz", "lock_time_us")
-    if any(k not in got for k in need):
-        fail(f"model: keelo_model printed no {[k for k in need if k not in got]} (see model_cal.log)")
     band, trim, vlock = int(got["band"]), int(got["trim"]), got["vctrl_lock_v"]
     if got["band"] != band or got["trim"] != trim or not 0 <= band <= 15 or not 0 <= trim <= 15:
         fail(f"model: band {got['band']} and trim {got['trim']} are not codes")
     for k in need:
         print(f"model_cal_{k} = {got[k]:.6g}")
+    print(f"model_cal_kvco_coarse_mhz_per_v = {first['kvco_mhz_per_v']:.6g}")   # the law's, before the lock deck
+    print(f"model_cal_lock_shift_mv = {(vlock - vlock0) * 1e3:.3f}")
+    k_deck = lock["8g0"]["kvco"]
+    if band != band0 or abs(vlock - vlock0) > LOCK_MOVE:
+        fail(f"model: with the lock deck's figures the model locked in band {band} at {vlock:.4f} V, not near the "
+             f"deck's band {band0} at {vlock0:.4f} V (more than {LOCK_MOVE * 1e3:.0f} mV): its slope there is not the deck's")
+    if abs(got["kvco_mhz_per_v"] * 1e6 / k_deck - 1) > 0.01:
+        fail(f"model: the model's Kvco at its lock point, {got['kvco_mhz_per_v']:.1f} MHz/V, is not the lock deck's "
+             f"{k_deck / 1e6:.1f} MHz/V within 1 %")
     if not 0.30 <= vlock <= VDD - 0.30:
         fail(f"model: the model's lock voltage {vlock:.4f} V lies outside 0.30 V to VDD - 0.30 V")
     BLOCKS["params"] = params
@@ -463,7 +502,7 @@ def kvco_at(band, v, states):
     v0, v1 = v - dv / 2, v + dv / 2
     lines = [f"vctl vctrl 0 pwl(0 {v0:.6f} {ts:.4e} {v0:.6f} {ts + 100e-12:.4e} {v1:.6f})" if ln.startswith("vctl ")
              else ln for ln in osc_lines(band, v0, preset(state_at(states, v0)))]
-    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 2.5p {te:.4e} 0 2.5p",
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran {TSTEP_MAX} {te:.4e} 0 {TSTEP_MAX}",
               "wrdata kvco_lock.dat v(vcop)-v(vcon) i(vctl)", ".endc"]
     ngspice("kvco_lock", "\n".join(lines))
     data = blockfit.read_columns(DIR / "kvco_lock.dat")
@@ -983,7 +1022,7 @@ def model_compare(band, trim, fit, shift, vset):
     replaced = 0
     for line in BLOCKS["params"].read_text().splitlines():
         key = (line.split("#")[0].split() or [""])[0]
-        if key == "osc":
+        if key in ("osc", "osc_lock", "osc_port"):     # the oscillator is the settling run's, its port kvco_at's
             lines.append("# replaced: " + line)
             replaced += 1
             continue
