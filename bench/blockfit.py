@@ -106,6 +106,8 @@ KICK = "pulse(0 4m 0 10p 10p 100p 1)"       # 0.4 pC across the tank, near its r
 # runs/model-lock.md, section 2). At the loop's step the model's oscillator is the loop's: at 2.5 ps the model
 # locked 8.0 GHz 50 mV below the transistor loop at tt (design review U-1). Both run 0.34 % under the
 # circuit's own frequency (h -> 0); the vco bench, which signs the range rows, keeps its 2.5 ps.
+# (The print step stays 2.5 ps: with 4 ps as the first argument too, band 0 at 0.1 V at ss stopped on
+# 'Timestep too small' at 0.04 ps; only the largest step sets the frequency, the two forms read the same.)
 OSC_STEP = 4e-12
 OPTRAN = "optran 1 1 1 1n 20n 0"            # the transient op fallback bounded; its use fails the run
 EDGE = 40e-12               # REF, FB and CLK edges (0 to 100 %)
@@ -278,7 +280,7 @@ class Corner:
         ])
         ctl = "\n".join([
             OPTRAN,
-            f"tran {OSC_STEP:.4e} {t3:.4e} {t1:.4e} {OSC_STEP:.4e}",
+            f"tran 2.5p {t3:.4e} {t1:.4e} {OSC_STEP:.4e}",
             "let vd = v(outp) - v(outn)",
             "let vcm = (v(outp) + v(outn)) / 2",
             f"meas tran o_cm avg vcm from={t2:.4e}",
@@ -383,7 +385,7 @@ class Corner:
             ".options method=trap",
         ])
         ctl = "\n".join([OPTRAN, "set wr_singlescale", "set wr_vecnames",
-                         f"tran {OSC_STEP:.4e} {PORT_T_END:.4e} 0 {OSC_STEP:.4e}", "let vd = v(outp) - v(outn)",
+                         f"tran 2.5p {PORT_T_END:.4e} 0 {OSC_STEP:.4e}", "let vd = v(outp) - v(outn)",
                          f"wrdata {name}.dat vd i(vctl)"])
         self.run(name, body, ctl)
         data = read_columns(self.dir / f"{name}.dat")

@@ -502,7 +502,7 @@ def kvco_at(band, v, states):
     v0, v1 = v - dv / 2, v + dv / 2
     lines = [f"vctl vctrl 0 pwl(0 {v0:.6f} {ts:.4e} {v0:.6f} {ts + 100e-12:.4e} {v1:.6f})" if ln.startswith("vctl ")
              else ln for ln in osc_lines(band, v0, preset(state_at(states, v0)))]
-    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran {TSTEP_MAX} {te:.4e} 0 {TSTEP_MAX}",
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 2.5p {te:.4e} 0 {TSTEP_MAX}",
               "wrdata kvco_lock.dat v(vcop)-v(vcon) i(vctl)", ".endc"]
     ngspice("kvco_lock", "\n".join(lines))
     data = blockfit.read_columns(DIR / "kvco_lock.dat")

@@ -20,7 +20,12 @@ namespace {
 
 double parse_si(const std::string& s) {
     size_t pos = 0;
-    double v = std::stod(s, &pos);
+    double v = 0;
+    try {
+        v = std::stod(s, &pos);
+    } catch (const std::exception&) {
+        throw std::runtime_error("cannot read the value '" + s + "' (a number with an optional unit: 250M, 50ps)");
+    }
     std::string u = s.substr(pos);
     if (!u.empty() && (u.back() == 's' || u.back() == 'z')) {   // 50ps, 250MHz
         if (u.size() >= 2 && u.substr(u.size() - 2) == "Hz") u.resize(u.size() - 2);
@@ -100,7 +105,12 @@ int main(int argc, char** argv) {
             };
             if (a == "--params") params_path = next();
             else if (a == "--ref") fref = parse_si(next());
-            else if (a == "--p") pword = std::stoi(next());
+            else if (a == "--p") {
+                std::string w = next();
+                size_t pos = 0;
+                try { pword = std::stoi(w, &pos); } catch (const std::exception&) { pos = 0; }
+                if (pos == 0 || pos != w.size()) throw std::runtime_error("cannot read the word '" + w + "' (--p 5..15)");
+            }
             else if (a == "--step") step = parse_si(next());
             else if (a == "--trace") trace = next();
             else if (a == "--locked") locked = next();

@@ -159,8 +159,10 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 *** Pump legs. Each leg: UP source = fixed part (VBPF, 3.2 uA a unit) + adjust part (VBPA, 0.8 uA a unit),
 * DN sink (4 uA a unit), and its own pair of steering gates to VCTRL and to the dummy VDUM, sized in
 * proportion to the leg (NMOS/PMOS halves 0.3u/0.3u a unit on UP, 0.15u/0.6u on DN: see below; 0.15u is the
-* kit's minimum width), so every leg and the replica have the same switch drop at any trim code. Minimum width, for the least channel charge on VCTRL (0.4u/0.8u a unit
-* gave -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u -1.9 fC, both with every leg's gates toggling). Trim legs are switched at their gates
+* kit's minimum width), so every leg and the replica have the same switch drop at any trim code. Narrow, for
+* little channel charge on VCTRL (0.4u/0.8u a unit gave -6.3 fC a cycle in lock at VCTRL = 0.3 V, 0.15u/0.3u
+* -1.9 fC, both with every leg's gates toggling, before the halves were sized per side; the charge a cycle in
+* lock was not measured again on these halves, while the ripple's Vm rose 1.5 to 1.9 times). Trim legs are switched at their gates
 * (static): on, the gates take VBPF, VBPA and the IBIAS
 * diode; off, they are pulled to the rails. Steering gates are transmission gates: either device conducts
 * at either end of the window; minimum length for the least channel charge.
@@ -177,8 +179,9 @@ xismid SMIDB SMID VDD VSS sg13g2_inv_1
 * mismatch: -7.0 to +7.1 ps over tt, ss and ff, against -9.5 to +12.4 ps before (row spe_nominal). At 2.5 and 3
 * times the window's ends moved out again at ss; the UP side's halves alone gave +9.1 ps mid-window and -12.9 ps
 * at VDD - 0.30 V. The leg drivers' pass gate (their crossing) moved the window's low end, not its middle.
-* Under mismatch the switches' NMOS halves set most of the spread of spe at mid-window (about 0.1 V of
-* overdrive there; runs/spe-split.md): spe and spe_3sigma are not met yet.
+* Under mismatch the DN switches' NMOS halves (left at 0.15u a unit) set most of the spread of spe at
+* mid-window (about 0.1 V of overdrive there), then the PFD's input buffers (runs/pump-balance.md, section 10):
+* spe and spe_3sigma are not met yet.
 * always-on 8-unit leg
 xpf8 PU8 VBPF VDD VDD sg13_lv_pmos w=3.2u l=4u ng=2 m=8 $ fixed part, 25.6 uA: 8 units are 128 um2 with the adjust part; W/L 0.8 (header)
 xpa8 PU8 VBPA VDD VDD sg13_lv_pmos w=0.8u l=4u ng=2 m=8 $ adjust part, 6.4 uA (20 %)

@@ -295,8 +295,10 @@ the run that showed them; runs/ holds the sweeps.
   it read spe from the two cycles after FB's last move and compared only those two, while an earlier pump
   had stepped its charge a cycle three to six cycles after a lead step (runs/cp-spe2.md, sample 4). Fix:
   each point runs on four more cycles at the answer's offset and fails when any reads more than 0.5 ps of
-  offset from the answer's cycle (runs/pump-memory.md, section 3). The four cycles double the pump
-  session's work (about 2.0 times on ss sample 1): the bench's cost is open again (signoff/pending).
+  offset from the answer's cycle (runs/pump-memory.md, section 3). The four cycles doubled the pump
+  session's work (about 2.0 times on ss sample 1), and the confirmation was taken out of the bench again
+  before CI for its cost: pfdcp still sees only its two answer cycles, so T-4 is not fixed (pending
+  pfdcp_confirm; noted by the design review of the fourth landing).
 - **pumpstep's lag window started at the step's fourth cycle** (`npre + 3`) while its text and the plan
   judge from the third: off by one. Fix: `npre + 2`; from run K's charges pump_lag at ss goes from 1.74 to
   1.93 % (VDD - 0.30 V, T = 15), at tt from 0.96 to 1.17 %: still met (runs/pump-memory.md, section 1).
@@ -666,3 +668,17 @@ VDD/2 and -25.3 ps at VDD - 0.30 V at ss (-21.5 ps at 0.30 V at ff): row spe_nom
 Cause: the halves' turn-on points against the legs' crossing, which the pass gates were sized for on the old
 edges, moved with the edges. Fix: not made; the attempt was dropped before a 16-sample run (runs/pump-balance.md
 section 11). Drive strength and the pass gates' crossing must be sized together.
+
+## The model locked 8.0 GHz 50 mV below the transistor loop at tt: the simulator's step, not the tank's loads (U-1)
+
+The design review of the fourth landing read the loop bench's pll_offset_mhz (the whole PLL 13 to 16 MHz
+below the oscillator's own deck) as loads on the tank that the model's deck leaves out, and found the model
+locking 8.0 GHz at 0.709 V at tt with 324 MHz/V where the transistor loop locks at 0.759 V with 261.
+Cause: the trapezoidal rule runs an LC tank slow by about f (2 pi f h)^2 / 12 at a step h: 26.9 MHz at 8 GHz
+and 4 ps (the whole-PLL runs' step limit), 10.5 MHz at 2.5 ps (the oscillator decks'). The loads that the
+deck leaves out (clkdrv and the link, cmldiv2 B, cml2cmos and the divider, VCTRL on the filter and pump)
+move it by 0.3 to 0.5 MHz; the step by 16 (scratch decks at tt, runs/model-lock.md section 2).
+Fix: every oscillator deck that the model and the loop bench take their oscillator from (bench/blockfit.py
+osc_point, osc_port and the lock decks; bench/loop.py's osc, cal_kvco and kvco_lock decks) runs at the whole
+PLL's step (blockfit.OSC_STEP, 4 ps), so that the model's oscillator is the loop's; both run 0.34 % under
+the circuit's own frequency at 8 GHz. The vco bench (range rows) keeps 2.5 ps, 0.13 % under it.
