@@ -875,12 +875,56 @@ def fit_exp_offset(pts, t0, lo=0.5e-9, hi=1e-6):
     return c0, c1, tau, math.sqrt(cost / len(pts))
 
 
+def drift_fit(pre, post, t0, ts, lo=2e-9, hi=1e-6):
+    """The start's drift in an oscillator deck with a step at ts: f_inf + A exp(-(t - t0) / tau_d), its tau_d
+    chosen to fit the whole run, the windows before the step (pre [(t, f)]) to the drift alone and those after
+    it (post) to the drift plus the step's own response (fit_exp_offset from ts), least squares over both.
+    Fitted on the 30 ns before the step alone, a drift that is still bending there can read as a line (tau_d
+    at its bound) and be carried on 80 ns past the step: at ff the loop bench's kvco_lock read 413 MHz/V
+    where the frequency itself rose 6.3 MHz for the 20 mV step, 315 MHz/V (docs/failures.md). Golden section
+    on log tau_d; f_inf and A in closed form for each. Returns f_inf, A, tau_d."""
+    def lin(taud):
+        w = [math.exp(-(t - t0) / taud) for t, _ in pre]
+        n, sw, sww = len(pre), sum(w), sum(x * x for x in w)
+        sy, swy = sum(y for _, y in pre), sum(x * y for x, (_, y) in zip(w, pre))
+        det = n * sww - sw * sw
+        if abs(det) < 1e-30:
+            return sy / n, 0.0, sum((y - sy / n) ** 2 for _, y in pre)
+        c1 = (n * swy - sw * sy) / det
+        c0 = (sy - c1 * sw) / n
+        return c0, c1, sum((y - c0 - c1 * x) ** 2 for x, (_, y) in zip(w, pre))
+
+    def cost(lt):
+        taud = math.exp(lt)
+        c0, c1, s = lin(taud)
+        rest = [(t, f - c0 - c1 * math.exp(-(t - t0) / taud)) for t, f in post]
+        rms = fit_exp_offset(rest, ts, 0.2e-9, 1e-6)[3]
+        return s + rms * rms * len(rest)
+    a_, b_ = math.log(lo), math.log(hi)
+    g = (math.sqrt(5) - 1) / 2
+    a, b = b_ - g * (b_ - a_), a_ + g * (b_ - a_)
+    fa, fb = cost(a), cost(b)
+    for _ in range(40):
+        if fa < fb:
+            b_, b, fb = b, a, fa
+            a = b_ - g * (b_ - a_)
+            fa = cost(a)
+        else:
+            a_, a, fa = a, b, fb
+            b = a_ + g * (b_ - a_)
+            fb = cost(b)
+    taud = math.exp((a_ + b_) / 2)
+    c0, c1, _ = lin(taud)
+    return c0, c1, taud
+
+
 def port_fit(tt, vv, ii, ts, t_end, dv, n=PORT_WIN):
     """osc_port's figures from its waveform (time, the tank's differential voltage, i(vctl)):
       f0:     the frequency before the step, from the fit below at ts;
       drift:  the frequency before the step (16-cycle windows from 20 ns to ts) fitted as f_inf + A
               exp(-t / tau_d): the slow nodes still settling from the start; that law, carried on past ts,
               is taken off the frequency after the step (drift_mhz: its change over the run after the step);
+              tau_d is the one that fits the whole run, before and after the step (drift_fit);
       kvco, lag_share, lag_tau: the frequency change after the step, df(t) = dv kvco (1 - a exp(-(t - ts) /
               tau)), least squares over every window that starts after ts (so the first takes the 100 ps
               edge); 1 - a is the share that follows VCTRL at once; misfit: its rms and its worst window;
@@ -916,7 +960,7 @@ def port_fit(tt, vv, ii, ts, t_end, dv, n=PORT_WIN):
     post = [w for w in wins if w[2] >= ts]
     if len(pre) < 8 or len(post) < 20:
         raise RuntimeError("blockfit: osc_port: too few windows before or after the step")
-    fi, fa, taud, _ = fit_exp_offset([(w[0], w[1]) for w in pre], 20e-9, 2e-9, 1e-6)
+    fi, fa, taud = drift_fit([(w[0], w[1]) for w in pre], [(w[0], w[1]) for w in post], 20e-9, ts)
 
     def drift(t):
         return fi + fa * math.exp(-(t - 20e-9) / taud)

@@ -682,3 +682,17 @@ Fix: every oscillator deck that the model and the loop bench take their oscillat
 osc_point, osc_port and the lock decks; bench/loop.py's osc, cal_kvco and kvco_lock decks) runs at the whole
 PLL's step (blockfit.OSC_STEP, 4 ps), so that the model's oscillator is the loop's; both run 0.34 % under
 the circuit's own frequency at 8 GHz. The vco bench (range rows) keeps 2.5 ps, 0.13 % under it.
+
+## The loop bench's Kvco at ff read 413 MHz/V from a start's drift carried on 80 ns (U-1, row model_kvco)
+
+The first loop run at ff after the oscillator decks took the loop's step (2026-12-24 23:01 UTC, commit
+25e4009, scratch clone) printed kvco_lock_mhzv = 413.10 against the model's lock deck's 321.10 at the same
+band and voltage (model_kvco_err_pct = -22.3). The two decks' frequencies, window by window, agree within
+0.5 MHz, and both rose 6.3 MHz for the 20 mV step, about 315 MHz/V.
+Cause: blockfit.port_fit took the deck's start drift off the frequency after the step, fitting that drift on
+the 30 ns before the step alone. Over 30 ns a drift that is still bending reads as a line: the fit took its
+time constant at the bound (1 us) and carried -1.42 MHz on past the step, which the step's own fit then read
+as a lag of 58.5 ns and 27 % of the gain. At tt the same fit took 69 and 125 ns and moved the slope by 3 %.
+Fix: the drift's time constant is the one that fits the whole run, before and after the step
+(blockfit.drift_fit): the same two files then read 325.0 and 328.5 MHz/V at ff and 362.7 and 357.6 at tt,
+and the fit's misfit after the step fell in every deck tried (2.81 to 1.08 MHz/V at ff).

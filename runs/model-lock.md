@@ -111,6 +111,54 @@ The model's Kvco at its 8.0 GHz lock point against the loop bench's kvco_lock (r
 At ss the two agree within 3 %; at tt they cannot while the loop's oscillator runs 16 MHz slower than the
 decks' (section 2): the loop's slope is taken 50 mV higher on a curve that bends there.
 
-## 4. Figures before and after, every corner
+## 4. Figures after the oscillator decks took the loop's step, every corner
 
-(filled in section 5)
+Section 2's finding was acted on after this branch merged (commits aa4aba0 and 25e4009 on main): every
+oscillator deck of the model and of the loop bench runs at the loop's 4 ps step (blockfit.OSC_STEP; printed
+at 2.5 ps), so the model's oscillator runs as slow as the whole PLL's, and the loop bench's model_cal takes
+the same lock deck at 8.0 GHz as the model bench. Then the first loop run at ff read kvco_lock 413.1 MHz/V
+against the model's 321.1 at the same point, from the start's drift carried on past the step
+(docs/failures.md): blockfit.drift_fit now takes the drift's time constant from the whole run. The figures
+below are of that tree (main's 25e4009 with bench/blockfit.py's drift_fit; committed with this record), each a
+`signoff sim signoff/keelo.toml BENCH --corner C` in a clone of its own under `/usr/bin/time -v`,
+2026-12-24 23:23 to 23:45 UTC, on the 8-core machine with up to five such runs at once (load 7 to 8).
+
+Model bench (band, trim, lock voltage and the lock deck's Kvco at each target; bandwidth, peaking and relock
+from keelo_model):
+
+| corner | target | band, trim | lock (V) | Kvco (MHz/V) | bw (MHz) | peaking (dB) | relock (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.8 | 10, 6 | 0.5996 | 353.8 | 3.814 | 1.135 | 1.764 |
+| tt | 8.0 | 7, 5 | 0.5207 | 357.5 | 3.507 | 1.189 | 1.771 |
+| tt | 8.2 | 5, 5 | 0.6210 | 369.4 | 3.703 | 1.151 | 1.596 |
+| ss | 7.8 | 9, 5 | 0.5152 | 399.8 | 3.705 | 0.961 | 2.178 |
+| ss | 8.0 | 7, 5 | 0.5693 | 407.3 | 3.810 | 0.946 | 2.156 |
+| ss | 8.2 | 5, 5 | 0.6153 | 381.4 | 3.589 | 0.976 | 2.134 |
+| ff | 7.8 | 10, 6 | 0.6989 | 301.4 | 3.506 | 1.386 | 1.386 |
+| ff | 8.0 | 7, 6 | 0.7053 | 328.6 | 3.840 | 1.311 | 1.539 |
+| ff | 8.2 | 4, 5 | 0.6625 | 339.4 | 3.639 | 1.352 | 1.326 |
+
+Against CI run M (the rows' worst of the three targets, tt / ss / ff): bandwidth 3.83 / 3.82 / 3.91 MHz now
+3.81 / 3.81 / 3.84 (the printed worst: the nearest to a limit), peaking 1.24 / 1.01 / 1.39 dB now 1.19 / 0.98
+/ 1.39, relock 1.86 / 2.16 / 1.50 us now 1.77 / 2.18 / 1.54. Every row is met with its margin; the loop was
+not redesigned.
+
+The model's Kvco at 8.0 GHz against the loop bench's kvco_lock at the preset where the transistor loop locks
+(project row model_kvco, within 3 %):
+
+| corner | model lock (V), Kvco | loop preset (V), kvco_lock | whole PLL off the deck (pll_offset) | model_kvco_err |
+|---|---|---|---|---|
+| tt | 0.5207, 357.5 | 0.5220, 362.7 | -2.42 MHz | -1.43 % |
+| ss | 0.5693, 407.3 | see CI run O (runs/ci-cost.md) | | |
+| ff | 0.7053, 328.6 | 0.7089, 326.0 | -0.43 MHz | +0.81 % |
+
+Before (commit 96cce3b, the same clone-and-run at tt beside the tt run above): the model locked 8.0 GHz in
+band 8 at 0.7089 V (324.4 MHz/V), the loop at 0.7595 V with kvco_lock 260.9, pll_offset -16.4 MHz:
+model_kvco_err +24.3 %.
+
+## 5. Two model bench runs of one tree at ss
+
+Two runs of the tree of section 4 at ss (clones /tmp/o25/mss3 and mss4, 23:35 to 23:44 UTC, side by side)
+printed the same 68 figures to their last digit; their model_params.txt files differ only in the header's
+paths, date and CPU times. Two runs of commit 25e4009 (before drift_fit; clones mss1 and mss2, 23:01 to
+23:09 UTC) did the same. The pending row model_noise_repeat is closed.
