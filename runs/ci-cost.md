@@ -259,3 +259,40 @@ Loop figures of run M: lock 5.95 / 15.47 / 0.38 ps, model_match 8.05 / **33.21**
 preset: 0.186 / 0.221 / 0.229 pF; kvco_lock 260.9 / 411.6 / 306.2 MHz/V), settle_start -0.014 to 0.169 ps,
 bandwidth 3.83 / 3.82 / 3.91 MHz and peaking 1.24 / 1.01 / 1.39 dB (the model bench, worst of its three
 frequencies).
+
+## Issue "CI within an hour on the slowest machine": each changed bench side by side at one corner
+
+The issue's measure is each changed bench's CPU before and after, run side by side on one machine. The
+levers of the pump, the loop's settling halt, the div bench and the block benches are in their own records
+(runs/ci-cost-pump.md, ci-cost-loop.md, ci-cost-div.md, ci-cost-blocks.md); this section holds the model and
+loop benches after the oscillator decks took the loop's 4 ps step (commits aa4aba0, 25e4009, a7f9427).
+Each run: `signoff sim signoff/keelo.toml BENCH --corner C` under `/usr/bin/time -v` in a fresh clone of its
+own (user + system of the whole tree of processes), on the 8-core machine with nothing else of the project
+running beside the runs named.
+
+| bench, corner | before (commit 96cce3b) | after | after / before | run |
+|---|---|---|---|---|
+| model, tt | 984.0 CPU-s, 8:42 wall | 819.1 CPU-s, 7:15 wall (aa4aba0) | 0.83 | 2026-12-24 about 21:56 to 22:10 UTC, two clones side by side; the machine was shut down later that session and these logs were lost: the figures are those noted at the time |
+| loop, tt | 3209.3 CPU-s, 34:02 wall | 2959.2 CPU-s, 31:46 wall (a7f9427's tree) | 0.92 | 2026-12-24 23:28 to 00:02 UTC, clones /tmp/o25/before and after side by side, with up to three other model and loop runs beside them (load 5 to 8) |
+
+Where the loop's CPU went (the bench's own run_*_cpu_s lines, before -> after, CPU-s): block decks 742 ->
+613 and the new lock deck 37; osc deck 83 -> 74; the two cal_kvco decks 168 -> 121; pre runs 4 -> 3 (227 ->
+187); kvco_lock 75 -> 53; pre-main 59 -> 60; settling run 1182 -> 1147; transistor run 658 -> 653. Total of
+the bench's ngspice runs 3205 -> 2955. The pre runs fell by one at tt because the model's lock voltage is now
+within 3.7 mV of the loop's (model_cal_lock_shift_mv); the first pre run still ends 11 mV off at tt (the whole
+PLL 2.4 MHz off the deck: pll_offset_mhz), so a second and third move it in.
+
+The loop's figures moved with its operating point, not its accuracy: the cold start now chooses band 7 at
+0.522 V at tt (362.7 MHz/V at the preset) where it chose band 8 at 0.759 V (260.9): lock_err 5.95 -> 3.97 ps,
+ratio 32.00016 -> 32.00037, power 23.006 -> 23.024 mW, settle_scatter 0 -> 0, settle_start -0.013 -> -0.009 ps,
+model_kvco 24.3 -> -1.43 %. model_match moved 8.06 -> 15.58 % (the row's limit is 20): the undershoot's depth
+agrees as before (model 14.11 against the settling run's 15.20 %; before 16.22 against 17.64), its time does
+not (0.248 against 0.215 us; before 0.324 against 0.323): with 39 % more oscillator gain the loop is faster
+and the model's time of the undershoot misses it by 15 %. That is the model's miss at ss of the issue on the
+jitter row (part A, the pump's own charge on VCTRL), now seen at tt too; not repaired here.
+
+The other corners of the after tree in the same session (ff 23:23 to 23:57 UTC; ss 23:35 to 00:06):
+model_kvco +0.81 % at ff and -0.10 % at ss; at ff lock_err 1.06 ps, model_match 3.06 %, power 29.52 mW,
+settle_start -0.015 ps; at ss lock_err 13.59 ps, model_match 30.48 % (pending, as in run M's 33.21),
+settle_start 0.150 ps, settle_scatter 0.002 ps; the model bench at tt / ss / ff 734.1 / 675.5 / 793.9 CPU-s (runs/model-lock.md
+section 4 has their figures).
