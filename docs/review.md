@@ -90,9 +90,9 @@ stock OpenROAD flow. Figures name their runs (README, runs/ci-cost.md).
 
 | U | Finding, in short | What was done | Test or run that covers it | Status now |
 |---|---|---|---|---|
-| 1 | The bandwidth and peaking rows used an oscillator gain that the locking loop does not have: the model locked 8.0 GHz at 0.709 V (324.4 MHz/V) at tt where the loop locks at 0.759 V (260.9) | The offset was found to be the simulator's, not the tank's loads: the trapezoidal rule runs an LC tank about f (2 pi f h)^2 / 12 slow, 26.9 MHz at 8 GHz and the loop's 4 ps step against 10.5 MHz at the decks' 2.5 ps; the loads the deck leaves out move it 0.3 to 0.5 MHz (runs/model-lock.md section 2; docs/failures.md). Every oscillator deck of the model and of the loop bench now runs at the loop's step (bench/blockfit.py OSC_STEP, bench/loop.py TSTEP_MAX). Each target's slope and frequency are measured at its own lock point (blockfit.lock_points, the loop bench's kvco_lock method) and the model's curve passes through them (model/params.cpp, with a unit test); the model bench fails when the model then moves more than 10 mV or its Kvco is not the deck's within 1 %; the loop bench's model_cal takes the same lock deck at 8.0 GHz | project row model_kvco (loop bench: model_cal's Kvco at 8.0 GHz within 3 % of kvco_lock, each corner); the model bench's lock-deck checks; two model bench runs at ss printing the same figures (runs/model-lock.md section 5); bandwidth and peaking at each of 7.8, 8.0 and 8.2 GHz | fixed where run: the model's Kvco at 8.0 GHz against the loop bench's kvco_lock at its preset: -1.43 / -0.10 / +0.81 % at tt / ss / ff (357.5 against 362.7, 407.3 against 407.7, 328.6 against 326.0 MHz/V; the whole PLL 2.4 / 0.05 / 0.43 MHz off the deck, against 16.4 at tt before); bandwidth and peaking met at every corner and each target: 3.51 to 3.81 MHz and 1.19 dB at tt, 3.59 to 3.81 MHz and 0.98 dB at ss, 3.51 to 3.84 MHz and 1.39 dB at ff (signoff sim of the model and loop benches, one clone each, 2026-12-24 23:23 to 00:10 UTC; runs/model-lock.md section 4); the drift fit of the oscillator decks was repaired on the way (docs/failures.md); CI run O gives every corner (runs/ci-cost.md) |
+| 1 | The bandwidth and peaking rows used an oscillator gain that the locking loop does not have: the model locked 8.0 GHz at 0.709 V (324.4 MHz/V) at tt where the loop locks at 0.759 V (260.9) | The offset was found to be the simulator's, not the tank's loads: the trapezoidal rule runs an LC tank about f (2 pi f h)^2 / 12 slow, 26.9 MHz at 8 GHz and the loop's 4 ps step against 10.5 MHz at the decks' 2.5 ps; the loads the deck leaves out move it 0.3 to 0.5 MHz (runs/model-lock.md section 2; docs/failures.md). Every oscillator deck of the model and of the loop bench now runs at the loop's step (bench/blockfit.py OSC_STEP, bench/loop.py TSTEP_MAX). Each target's slope and frequency are measured at its own lock point (blockfit.lock_points, the loop bench's kvco_lock method) and the model's curve passes through them (model/params.cpp, with a unit test); the model bench fails when the model then moves more than 10 mV or its Kvco is not the deck's within 1 %; the loop bench's model_cal takes the same lock deck at 8.0 GHz | project row model_kvco (loop bench: model_cal's Kvco at 8.0 GHz within 3 % of kvco_lock, each corner); the model bench's lock-deck checks; two model bench runs at ss printing the same figures (runs/model-lock.md section 5); bandwidth and peaking at each of 7.8, 8.0 and 8.2 GHz | fixed where run: the model's Kvco at 8.0 GHz against the loop bench's kvco_lock at its preset: -1.43 / -0.10 / +0.81 % at tt / ss / ff (357.5 against 362.7, 407.3 against 407.7, 328.6 against 326.0 MHz/V; the whole PLL 2.4 / 0.05 / 0.43 MHz off the deck, against 16.4 at tt before); bandwidth and peaking met at every corner and each target: 3.51 to 3.81 MHz and 1.19 dB at tt, 3.59 to 3.81 MHz and 0.98 dB at ss, 3.51 to 3.84 MHz and 1.39 dB at ff (signoff sim of the model and loop benches, one clone each, 2026-12-24 23:23 to 00:10 UTC; runs/model-lock.md section 4); the drift fit of the oscillator decks was repaired on the way (docs/failures.md); CI run O printed the same figures at every corner (runs/ci-cost.md) |
 | 2 | The spe bench does not reproduce the loop's own balance (5.7 to 8.9 ps apart with no mismatch) | not done here: the issue on the jitter row, part A | the project row (loop's settle_bal_ps against pfdcp's zero-charge lead, +-2 ps) is not built | open: signoff/pending spe_bench_balance |
-| 3 | The README's pump rows were not the committed pump's (run K's figures beside run M's) | docs/results.py writes the README's results table from one sign-off run's spec/values.csv, every row's least and greatest value at each corner, its status from signoff/pending; the README's table is now CI run O's alone | docs/results.py run on run O's values.csv; the README names the run | fixed with run O (README, "Results") |
+| 3 | The README's pump rows were not the committed pump's (run K's figures beside run M's) | docs/results.py writes the README's results table from one sign-off run's spec/values.csv, every row's least and greatest value at each corner, its status from signoff/pending or the run's own verdict (report.json); the README's table is now CI run O's alone | docs/results.py run on run O's values.csv; the README names the run | fixed with run O (README, "Results") |
 | 4 | The logic bench cannot fail the fail-safe constants where they bind (tt file only; no bias start-up) | not done here: the issue on the logic through the stock OpenROAD flow | | open: signoff/pending logic_corner_files |
 | 5 | Loss of the reference tested from two states only | not done here: the issue on the logic through the stock OpenROAD flow | | open: signoff/pending logic_ref_loss_states |
-| 6 | CI 20 minutes from its hard limit (run N: 99.7 minutes, 720 CPU-minutes) | levers measured bench by bench, each side by side at one corner with its figures (runs/ci-cost-pump.md, ci-cost-loop.md, ci-cost-blocks.md, ci-cost-model.md): pfdcp's band 6 only when bands 7 and 8 do not bracket 8.0 GHz and its ripple after one settling cycle (about 3.5 % of a sample, spe to the digit); the div bench halted at OUT's 13th rise (0.91 to 0.93 of its CPU, counts unchanged); the loop's settling run halted after its pre-step cycles with the transistor runs beside its step (the ss chain 40:58 to 32:12 wall, no CPU saved, every figure to the digit but the step's own within its numerical scatter); the oscillator decks at 4 ps (the model bench's and the loop's block decks cheaper); the model bench's start from trrandom (two ss runs identical). Not taken, with their measured reasons: pumpstep at reltol 1e-3 (lag moved 0.56 points), pfdcp's Newton steps (one step a point already), fewer oscillator points (trim moved), a 0.9 us settling window (not checkable at tt in time) | runs/ci-cost.md, CI run O against run M | partly: CI's CPU at 60 % of the landed commit's is not reached; CI run O's time and CPU in runs/ci-cost.md; signoff/pending ci_time |
+| 6 | CI 20 minutes from its hard limit (run N: 99.7 minutes, 720 CPU-minutes) | levers measured bench by bench, each side by side at one corner with its figures (runs/ci-cost-pump.md, ci-cost-loop.md, ci-cost-blocks.md, ci-cost-model.md): pfdcp's band 6 only when bands 7 and 8 do not bracket 8.0 GHz and its ripple after one settling cycle (about 3.5 % of a sample, spe to the digit); the div bench halted at OUT's 13th rise (0.91 to 0.93 of its CPU, counts unchanged); the loop's settling run halted after its pre-step cycles with the transistor runs beside its step (the ss chain 40:58 to 32:12 wall, no CPU saved, every figure to the digit but the step's own within its numerical scatter); the oscillator decks at 4 ps (the model bench's and the loop's block decks cheaper); the model bench's start from trrandom (two ss runs identical). Not taken, with their measured reasons: pumpstep at reltol 1e-3 (lag moved 0.56 points), pfdcp's Newton steps (one step a point already), fewer oscillator points (trim moved), a 0.9 us settling window (not checkable at tt in time) | runs/ci-cost.md, CI run O against run M and the landed commit's run | open: CI run O took 91.0 minutes and 653.1 CPU-minutes on this machine (over the 75-minute budget, under the 120-minute limit), about 0.98 of the landed commit's CPU by the unchanged benches' ratio: the levers were taken back by the lock decks of U-1; the 60 % target is not reached; signoff/pending ci_time |

@@ -296,3 +296,70 @@ model_kvco +0.81 % at ff and -0.10 % at ss; at ff lock_err 1.06 ps, model_match 
 settle_start -0.015 ps; at ss lock_err 13.59 ps, model_match 30.48 % (pending, as in run M's 33.21),
 settle_start 0.150 ps, settle_scatter 0.002 ps; the model bench at tt / ss / ff 734.1 / 675.5 / 793.9 CPU-s (runs/model-lock.md
 section 4 has their figures).
+
+## CI run O (issue "CI within an hour on the slowest machine"; fresh clone of 99beb10, 2026-12-25 00:05:56 to 01:36:54 UTC)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with the shared folder copied beside it; nothing
+else of the project ran on the machine: **real 91.0 minutes, 653.1 CPU-minutes** (user 649.6 + sys 3.5), exit
+0, **SIGNOFF OPEN** (lock passed; spec 41 of 49 items, 4584 s, every failing item on signoff/pending: model_match,
+spe, spe_3sigma, jitter, the three flow rows and pfd_bal_shift; faults 3 of 3 caught, 809 s:
+band_search_wrong_way by logic_bench, 151 checks; bank_bits_swapped by band_overlap, -230.6 to -169.2 %;
+pump_leg_open by bandwidth, 1.35 to 1.49 MHz). **Over the 75-minute budget** (under CI's 120-minute hard limit),
+and the specification's aim of 30 minutes is not met.
+
+CPU-minutes by bench (.ci/cpu_monitor.py), against run M and against the review's run of the landed commit
+(design review of the fourth landing, U-6: 99.7 minutes, 720 CPU-minutes):
+
+| bench | landed (U-6) | run M | run O | O / landed | changed since the landed commit |
+|---|---|---|---|---|---|
+| pfdcp | 237.8 | 151.2 | 216.9 | 0.91 | band 6 only when 7 and 8 do not bracket 8.0 GHz; ripple after one cycle |
+| loop | 179.2 | 116.3 | 157.9 | 0.88 | settling run halted after its pre-step cycles; oscillator decks at 4 ps; model_cal's lock deck; drift_fit |
+| pumpstep | 86.5 | 69.8 | 80.9 | 0.94 | nothing |
+| fault pump_leg_open | 45.1 | 36.2 | 36.7 | 0.81 | the model bench's decks at 4 ps |
+| model | 41.4 | 32.0 | 38.2 | 0.92 | trrandom start, lock decks (h-mdl), decks at 4 ps |
+| div | 40.1 | 31.2 | 38.2 | 0.95 | halted at OUT's 13th rise |
+| cprecover | | 12.4 | 16.8 | | nothing |
+| fault bank_bits_swapped | | 13.1 | 14.1 | | nothing |
+| vco | | 11.8 | 15.2 | | nothing |
+| duty | | 9.8 | 14.0 | | nothing |
+| cml | | 6.0 | 7.5 | | nothing |
+| pfd | | 4.0 | 4.6 | | nothing |
+| cpclamp | | 2.3 | 3.2 | | nothing |
+| the seven unchanged benches | 81.9 | 59.4 | 75.4 | 0.92 | |
+| sum | 711.9 | 496.1 | 644.3 | 0.91 | |
+
+Machines differ: the seven benches that did not change took 1.27 times their run M CPU here and 0.92 times
+the landed run's. By that ratio run O's machine is of the slower kind (run M's machine 1.27 times faster, the
+review's 1.09 times slower), and against the landed commit on one machine CI's CPU is about 644.3 / (711.9 x
+0.92) = 0.98 of it, and its wall about 91.0 / (99.7 x 0.92) = 0.99: the levers of this issue (each measured side
+by side at one corner: pfdcp 0.965, div 0.91 to 0.93, model 0.83, loop 0.92 at tt) are eaten by the model bench's
+lock decks and the loop's model_cal lock deck (U-1), and are within the machine's own spread from run to run
+(5 to 10 % a bench: run L against run M above). The issue's target, CI's CPU at 60 % of the landed commit's,
+is not reached; ci_time stays on signoff/pending with these figures.
+
+The spec check is CPU-bound: 8 jobs at once from 00:07 to 01:23, the loop's three corners from 00:07 to 00:49
+beside pfdcp's 51 runs (00:07 to 01:23), the other benches from 00:50 on, pumpstep last (01:07 to 01:22). So
+its wall is about its CPU over 8, and only a cut in CPU shortens it. The fault check (809 s) is not: the model
+bench's three corners with fault 2 and the vco bench's with fault 1 use about 4 of the 8 cores.
+
+Every figure of run O equals the side-by-side runs of the same tree (loop at tt, ss and ff; the model bench at
+tt, ss, ff: runs/model-lock.md section 4) to its last printed digit. The figures of the vco, duty, cml,
+cpclamp, pfd and div benches equal those of the README's earlier table (runs K and M) at its printed digits;
+cprecover's differ from that table's run K figures (pump_rail_up 78.6 against 78.8 % at tt, pump_recover_lo 1.40
+against 1.41 us), which were of the pump before issue 19: run M's own cprecover figures were not kept. Figures
+that moved against run M, with their tolerance:
+- loop (operating point moved, section above): lock 5.95 / 15.47 / 0.38 -> 3.97 / 13.59 / 1.06 ps (row <= 25),
+  model_match 8.05 / 33.21 / 2.65 -> 15.58 / 30.48 / 3.06 % (row <= 20; ss pending), settle_start -0.014 to
+  0.169 -> -0.015 to 0.150 ps (row +-0.5), power 23.01 -> 23.02 mW;
+- model: bandwidth 3.83 / 3.82 / 3.91 -> 3.81 / 3.81 / 3.84 MHz, peaking 1.24 / 1.01 / 1.39 -> 1.19 / 0.98 /
+  1.39 dB, relock 1.86 / 2.16 / 1.50 -> 1.77 / 2.18 / 1.54 us (the model's oscillator now the loop's, U-1);
+- pfdcp: spur, spe and spe_3sigma equal run M's (-62.11 dBc worst; spe -43.72 to +47.42 ps; spe_3sigma worst
+  58.73 ps), as the pump record's side-by-side runs showed;
+- pumpstep: pump_lag 1.91 % and pump_drift 0.0224 fC at ss (run M's README row read 1.74 % and 0.0093 from run K;
+  the review's U-3: the committed pump's figures are these).
+
+| run | time (min) | CPU-minutes | verdict |
+|---|---|---|---|
+| landed commit (U-6, the review's machine) | 99.7 | 720 | SIGNOFF OPEN, faults 3 of 3 |
+| M (1d87a24, a faster machine) | 71.3 | 503.6 | SIGNOFF OPEN, faults 3 of 3 |
+| O (99beb10, this machine) | 91.0 | 653.1 | SIGNOFF OPEN, faults 3 of 3 |
