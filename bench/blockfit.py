@@ -135,6 +135,12 @@ PORT_DV = 20e-3
 PORT_T_STEP = 50e-9
 PORT_T_END = 130e-9
 PORT_WIN = 16
+# The start's drift that port_fit takes off the frequency after the step, over the run after it, at most this
+# share of the step's own change (dv x kvco): more, and the figures rest on an extrapolation, not on a settled
+# deck. The drift fitted on the 30 ns before the step alone once took 1.42 MHz off at ff, 17 % of that fit's
+# 8.26 MHz (docs/failures.md); with drift_fit each of CI run O's 24 lock and port decks (the model bench with
+# and without fault 2 and the loop bench, tt, ss and ff) took at most 3.4 %.
+DRIFT_STEP_MAX = 0.10
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure)|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|^Undefined parameter|Unable to open input file|"
                       r"Transient op started|doAnalyses: iteration limit", re.M)
@@ -685,20 +691,7 @@ def fit_tau(tt, xx, span=1e-6):
     def cost(tau):
         return sum((x - math.exp(-t / tau)) ** 2 for t, x in zip(grid, xs))
 
-    lo, hi = 1e-9, span           # golden-section search on tau
-    g = (math.sqrt(5) - 1) / 2
-    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
-    fa, fb = cost(a), cost(b)
-    for _ in range(60):
-        if fa < fb:
-            hi, b, fb = b, a, fa
-            a = hi - g * (hi - lo)
-            fa = cost(a)
-        else:
-            lo, a, fa = a, b, fb
-            b = lo + g * (hi - lo)
-            fb = cost(b)
-    tau = (lo + hi) / 2
+    tau = golden_min(cost, 1e-9, span, 60)
     area = sum(xs) * 1e-9
     worst = max(abs(x - math.exp(-t / tau)) for t, x in zip(grid, xs))
     return tau, t63, area, worst
@@ -721,6 +714,24 @@ def window_freqs(cr, n=8):
     return [((cr[i] + cr[i + n]) / 2, n / (cr[i + n] - cr[i]), cr[i], cr[i + n]) for i in range(0, len(cr) - n, n)]
 
 
+def golden_min(cost, lo, hi, n):
+    """The minimum of cost on [lo, hi] by n steps of golden-section search (cost unimodal there): the
+    final bracket's middle."""
+    g = (math.sqrt(5) - 1) / 2
+    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
+    fa, fb = cost(a), cost(b)
+    for _ in range(n):
+        if fa < fb:
+            hi, b, fb = b, a, fa
+            a = hi - g * (hi - lo)
+            fa = cost(a)
+        else:
+            lo, a, fa = a, b, fb
+            b = lo + g * (hi - lo)
+            fb = cost(b)
+    return (lo + hi) / 2
+
+
 def fit_exp(pts, t0):
     """Least-squares fit of e(t) = A exp(-(t - t0) / tau) to pts [(t, e)]: tau by golden section on 0.5 ns to
     1 us (A in closed form for each tau); returns A, tau."""
@@ -729,20 +740,7 @@ def fit_exp(pts, t0):
         ww = sum(x * x for x in w)
         a = sum(x * e for x, (_, e) in zip(w, pts)) / ww if ww > 0 else 0.0
         return a, sum((e - a * x) ** 2 for x, (_, e) in zip(w, pts))
-    lo, hi = math.log(0.5e-9), math.log(1e-6)
-    g = (math.sqrt(5) - 1) / 2
-    a, b = hi - g * (hi - lo), lo + g * (hi - lo)
-    fa, fb = best_a(math.exp(a))[1], best_a(math.exp(b))[1]
-    for _ in range(60):
-        if fa < fb:
-            hi, b, fb = b, a, fa
-            a = hi - g * (hi - lo)
-            fa = best_a(math.exp(a))[1]
-        else:
-            lo, a, fa = a, b, fb
-            b = lo + g * (hi - lo)
-            fb = best_a(math.exp(b))[1]
-    tau = math.exp((lo + hi) / 2)
+    tau = math.exp(golden_min(lambda lt: best_a(math.exp(lt))[1], math.log(0.5e-9), math.log(1e-6), 60))
     return best_a(tau)[0], tau
 
 
@@ -844,34 +842,25 @@ def settle_fit(tt, vv, t_en, t_sw, t_end):
             "n": len(cr)}
 
 
+def exp_offset_solve(pts, t0, tau):
+    """y(t) = c0 + c1 exp(-(t - t0) / tau) least squares on pts [(t, y)] for a given tau: c0, c1 in closed
+    form, and the sum of squared misfits."""
+    w = [math.exp(-(t - t0) / tau) for t, _ in pts]
+    n, sw, sww = len(pts), sum(w), sum(x * x for x in w)
+    sy, swy = sum(y for _, y in pts), sum(x * y for x, (_, y) in zip(w, pts))
+    det = n * sww - sw * sw
+    if abs(det) < 1e-30:
+        return sy / n, 0.0, sum((y - sy / n) ** 2 for _, y in pts)
+    c1 = (n * swy - sw * sy) / det
+    c0 = (sy - c1 * sw) / n
+    return c0, c1, sum((y - c0 - c1 * x) ** 2 for x, (_, y) in zip(w, pts))
+
+
 def fit_exp_offset(pts, t0, lo=0.5e-9, hi=1e-6):
     """Least-squares fit of y(t) = c0 + c1 exp(-(t - t0) / tau) to pts [(t, y)]: tau by golden section on lo to
     hi (log scale), c0 and c1 in closed form for each tau; returns c0, c1, tau and the rms misfit."""
-    def solve(tau):
-        w = [math.exp(-(t - t0) / tau) for t, _ in pts]
-        n, sw, sww = len(pts), sum(w), sum(x * x for x in w)
-        sy, swy = sum(y for _, y in pts), sum(x * y for x, (_, y) in zip(w, pts))
-        det = n * sww - sw * sw
-        if abs(det) < 1e-30:
-            return sy / n, 0.0, sum((y - sy / n) ** 2 for _, y in pts)
-        c1 = (n * swy - sw * sy) / det
-        c0 = (sy - c1 * sw) / n
-        return c0, c1, sum((y - c0 - c1 * x) ** 2 for x, (_, y) in zip(w, pts))
-    a_, b_ = math.log(lo), math.log(hi)
-    g = (math.sqrt(5) - 1) / 2
-    a, b = b_ - g * (b_ - a_), a_ + g * (b_ - a_)
-    fa, fb = solve(math.exp(a))[2], solve(math.exp(b))[2]
-    for _ in range(60):
-        if fa < fb:
-            b_, b, fb = b, a, fa
-            a = b_ - g * (b_ - a_)
-            fa = solve(math.exp(a))[2]
-        else:
-            a_, a, fa = a, b, fb
-            b = a_ + g * (b_ - a_)
-            fb = solve(math.exp(b))[2]
-    tau = math.exp((a_ + b_) / 2)
-    c0, c1, cost = solve(tau)
+    tau = math.exp(golden_min(lambda lt: exp_offset_solve(pts, t0, math.exp(lt))[2], math.log(lo), math.log(hi), 60))
+    c0, c1, cost = exp_offset_solve(pts, t0, tau)
     return c0, c1, tau, math.sqrt(cost / len(pts))
 
 
@@ -883,38 +872,14 @@ def drift_fit(pre, post, t0, ts, lo=2e-9, hi=1e-6):
     at its bound) and be carried on 80 ns past the step: at ff the loop bench's kvco_lock read 413 MHz/V
     where the frequency itself rose 6.3 MHz for the 20 mV step, 315 MHz/V (docs/failures.md). Golden section
     on log tau_d; f_inf and A in closed form for each. Returns f_inf, A, tau_d."""
-    def lin(taud):
-        w = [math.exp(-(t - t0) / taud) for t, _ in pre]
-        n, sw, sww = len(pre), sum(w), sum(x * x for x in w)
-        sy, swy = sum(y for _, y in pre), sum(x * y for x, (_, y) in zip(w, pre))
-        det = n * sww - sw * sw
-        if abs(det) < 1e-30:
-            return sy / n, 0.0, sum((y - sy / n) ** 2 for _, y in pre)
-        c1 = (n * swy - sw * sy) / det
-        c0 = (sy - c1 * sw) / n
-        return c0, c1, sum((y - c0 - c1 * x) ** 2 for x, (_, y) in zip(w, pre))
-
     def cost(lt):
         taud = math.exp(lt)
-        c0, c1, s = lin(taud)
+        c0, c1, sq = exp_offset_solve(pre, t0, taud)
         rest = [(t, f - c0 - c1 * math.exp(-(t - t0) / taud)) for t, f in post]
         rms = fit_exp_offset(rest, ts, 0.2e-9, 1e-6)[3]
-        return s + rms * rms * len(rest)
-    a_, b_ = math.log(lo), math.log(hi)
-    g = (math.sqrt(5) - 1) / 2
-    a, b = b_ - g * (b_ - a_), a_ + g * (b_ - a_)
-    fa, fb = cost(a), cost(b)
-    for _ in range(40):
-        if fa < fb:
-            b_, b, fb = b, a, fa
-            a = b_ - g * (b_ - a_)
-            fa = cost(a)
-        else:
-            a_, a, fa = a, b, fb
-            b = a_ + g * (b_ - a_)
-            fb = cost(b)
-    taud = math.exp((a_ + b_) / 2)
-    c0, c1, _ = lin(taud)
+        return sq + rms * rms * len(rest)
+    taud = math.exp(golden_min(cost, math.log(lo), math.log(hi), 40))
+    c0, c1, _ = exp_offset_solve(pre, t0, taud)
     return c0, c1, taud
 
 
@@ -968,6 +933,10 @@ def port_fit(tt, vv, ii, ts, t_end, dv, n=PORT_WIN):
     pts = [(w[0], w[1] - drift(w[0])) for w in post]
     c0, c1, tau, rms = fit_exp_offset(pts, ts, 0.2e-9, 1e-6)
     kvco = c0 / dv
+    if abs(drift(t_end) - f0) > DRIFT_STEP_MAX * abs(c0):
+        raise RuntimeError(f"blockfit: osc_port: the start's drift took {(drift(t_end) - f0) / 1e6:+.3f} MHz off the "
+                           f"frequency after the step, over {DRIFT_STEP_MAX:.0%} of the step's own "
+                           f"{c0 / 1e6:.3f} MHz: the deck did not start settled")
     share = -c1 / c0
     worst = max(abs(y - c0 - c1 * math.exp(-(t - ts) / tau)) for t, y in pts)
     late = [y for t, y in pts if t >= t_end - 20e-9]

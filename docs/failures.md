@@ -695,4 +695,6 @@ time constant at the bound (1 us) and carried -1.42 MHz on past the step, which 
 as a lag of 58.5 ns and 27 % of the gain. At tt the same fit took 69 and 125 ns and moved the slope by 3 %.
 Fix: the drift's time constant is the one that fits the whole run, before and after the step
 (blockfit.drift_fit): the same two files then read 325.0 and 328.5 MHz/V at ff and 362.7 and 357.6 at tt,
-and the fit's misfit after the step fell in every deck tried (2.81 to 1.08 MHz/V at ff).
+and the fit's misfit after the step fell in every deck tried (2.81 to 1.08 MHz/V at ff). port_fit now also fails a
+deck whose drift taken off exceeds 10 % of the step's own change (blockfit.DRIFT_STEP_MAX): the old fit's
+1.42 MHz was 17 %; CI run O's 24 lock and port decks took at most 3.4 %.
