@@ -363,3 +363,17 @@ that moved against run M, with their tolerance:
 | landed commit (U-6, the review's machine) | 99.7 | 720 | SIGNOFF OPEN, faults 3 of 3 |
 | M (1d87a24, a faster machine) | 71.3 | 503.6 | SIGNOFF OPEN, faults 3 of 3 |
 | O (99beb10, this machine) | 91.0 | 653.1 | SIGNOFF OPEN, faults 3 of 3 |
+
+## CI run P (fresh clone of f08d705: run O's tree with blockfit's fits through one helper and port_fit's drift bound; 2026-12-25 01:41:48 to 03:04:24 UTC)
+
+The same command as run O, nothing else of the project on the machine: **real 82.6 minutes, 591.4 CPU-minutes**
+(user 588.2 + sys 3.2), exit 0, **SIGNOFF OPEN** (spec 41 of 49 items, 4160 s, the same failing items, all on
+signoff/pending; faults 3 of 3 caught, 727 s). Every figure equals run O's: the README's table generated from run
+P's values.csv and report.json is run O's line for line, and the loop bench printed the same figures at every
+corner but its CPU times. No deck met the new drift bound (blockfit.DRIFT_STEP_MAX).
+
+CPU-minutes by bench, run O -> run P: pfdcp 216.9 -> 198.5, loop 157.9 -> 147.3, pumpstep 80.9 -> 74.7, div 38.2 ->
+33.7, fault pump_leg_open 36.7 -> 32.8, model 38.2 -> 31.7, cprecover 16.8 -> 15.1, fault bank_bits_swapped 14.1 ->
+12.9, vco 15.2 -> 12.2, duty 14.0 -> 10.7, cml 7.5 -> 6.6, pfd 4.6 -> 3.9, cpclamp 3.2 -> 2.7; sum 644.3 -> 582.7. The
+same work (the fits' change costs no ngspice time) took 10 % less CPU and 8.4 minutes less: the machine's own
+spread between two runs an hour apart, larger than the levers of this issue. Still over the 75-minute budget.
