@@ -22,6 +22,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+# What a row's figure holds only under its bench's conditions, written after its status.
+QUALIFIER = {
+    "divider_margin": "from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts at 2.8 GHz",
+}
 
 
 def rows():
@@ -103,6 +107,8 @@ def table(values, label):
             status = "no figure in this run"
         else:
             status = f"UNMET, not on pending (signoff: {status})"
+        if name in QUALIFIER:
+            status += f" ({QUALIFIER[name]})"
         out.append(f"| {name} | {limit(r)} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(out) + "\n"
 

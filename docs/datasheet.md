@@ -26,7 +26,7 @@ sources, and the area report) is not built yet: this page is written by hand.
 | vco | time to settle within 0.5 MHz from a cold start, band 7 (ns) | 38 to 83 | 92 | 56 | scratch, 600 ns runs (runs/vco-settle.md) |
 | vco | drift over the last 100 ns of 600 (MHz) | 0.001 to 0.004 | 0.001 | 0.005 | scratch (runs/vco-settle.md) |
 | divider | wrong words, 5..15 at 2.3 GHz, two power-up states | 0 | 0 | 0 | signoff sim div (runs/div-bench.md) |
-| divider | wrong words at 2.8 GHz with every wire load doubled | | 0 | | signoff sim div --at fin=2.8G --at wlf=2 (runs/div-fmax-ss.md) |
+| divider | wrong words at 2.8 GHz with every wire load doubled, from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts at 2.8 GHz | | 0 | | signoff sim div --at fin=2.8G --at wlf=2 (runs/div-fmax-ss.md) |
 | divider | power at 2.3 GHz, P = 8 (mW) | 0.368 | 0.304 | 0.430 | signoff sim div (runs/div-fmax-ss.md) |
 | cmldiv2 A | input range with its full load (GHz) | 6.5 to 10.5 (points tried) | 6.5 to 10.0 | 6.0 to 10.5 (points tried) | scratch (runs/cml-corners.md) |
 | cmldiv2 B | divided input range on the real bias, driven by A (GHz) | 3.30 to 5.00 | 3.30 to 5.00 | 3.30 to 5.00 | signoff sim cml --samples 0, the list's ends (runs/cml-corners.md) |
@@ -107,5 +107,6 @@ fixed. Run I's model bench on the vb pump: bandwidth 3.23 / 3.76 / 3.84 MHz and 
 
 ## Not yet measured
 
-Jitter (the model's noise sources and make budget), reference spur and static phase error under
-mismatch (the pfdcp bench), the logic's flow, the divider's layout: all on signoff/pending.
+Jitter (the model's noise sources and make budget), the logic's flow, the divider's layout: all on
+signoff/pending. The static phase error under mismatch is measured (the pfdcp bench, 16 samples a corner)
+and fails at tt and ss (signoff/pending spe and spe_3sigma).
