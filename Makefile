@@ -4,6 +4,7 @@
 #   make loop-long CORNER=tt     the 200 ps step settled with every block on transistors in one run (hours; mk/loop-long.mk, runs/loop-long.md)
 #   make loop-long-partial       the long run's figures from what its waveform holds so far
 #   make div P=15 FIN=2.3G CORNER=ss   the divider's count for one word (mk/div.mk)
+#   make cml-start               cmldiv2 B's start from free-running at the corners and crossings (mk/cml-start.mk)
 #   make model REF=250M P=8 STEP=50ps   the event-driven loop model around the Verilated logic (mk/model.mk)
 #   make logic                   the logic's self-checking bench and its Icarus reset test (bench/logic.sh)
 #   make test                    the unit tests: the measurement code's and the loop model's
@@ -21,6 +22,7 @@ include mk/div.mk
 include mk/model.mk
 include mk/rtl.mk
 include mk/loop-long.mk
+include mk/cml-start.mk
 
 test: model-test
 
