@@ -1,6 +1,6 @@
 * cml bench: the top's CML path on its real bias, and cmldiv2 B's division range (Keelo)
 * One chain = bias -> cmldiv2 A -> clkdrv -> link load, and A -> cmldiv2 B -> cml2cmos -> divider's clock
-* input, wired as in spice/keelo_pll.spice (B with the top's instance settings rl=8.4u wref=1.2u, which
+* input, wired as in spice/keelo_pll.spice (B with the top's instance settings rl=10.5u wref=1.2u, which
 * this deck must follow). Each chain has its own `bias` block: IBDA, IBDB and IBDRV feed A, B and the
 * driver (design review, finding L-6: no ideal currents); IBCP and IBVCO feed
 * receiver-like diode-connected NMOS (2u/1u units, 10 uA each, as in the bias bench), as the pump's and
@@ -50,7 +50,7 @@ VIR ibdrv ibr 0
 XA CKP CKN A4P A4N iba VDDA 0 cmldiv2
 XD A4P A4N CK4P CK4N ibr VDDR 0 clkdrv
 XL CK4P CK4N link_load
-XB A4P A4N B2P B2N ibb VDDB 0 cmldiv2 rl=8.4u wref=1.2u
+XB A4P A4N B2P B2N ibb VDDB 0 cmldiv2 rl=10.5u wref=1.2u
 XC B2P B2N CK2 VDDC 0 cml2cmos
 IKA A4P 0 pwl(0 300u 200p 300u 210p 0)
 IKB B2P 0 pwl(0 300u 200p 300u 210p 0)

@@ -4,10 +4,11 @@
 * deck must follow them), B into cml2cmos into the divider at P = 8, FB loaded by 5 fF as at the PFD.
 * The tank is a stand-in: a sine of 0.4 V a side about 0.45 V behind 150 ohm a side, the LC tank's swing,
 * common mode and parallel resistance at 8 GHz (Q = 10, 0.6 nH), at ftank. It starts at TON = 10 ns and its
-* amplitude ramps from zero over TRAMP = 30 ns, three times slower than the real oscillator's start (its
-* envelope grows e-fold in 0.9 ns at ss), so that B passes slowly through the small clock swings where it
-* runs free; a start that B survives here it survives from the real tank's faster start too, which
-* bench/cmlstart_osc.sp checks on the real oscillator.
+* amplitude ramps from zero over TRAMP = 30 ns, slower than the real tank's (its swing rises from 10 to
+* 90 % in about 2.5 ns at ss with bcs passives), so that B passes slowly through the small clock swings
+* where it runs free. The real oscillator's own start is bench/cmlstart_osc.sp's: on B's earlier loads at
+* ss with bcs passives it left B free-running up to 8.2 GHz, where this start did up to 8.1 GHz
+* (runs/cml-start.md).
 * B's start is free-running, as the sequencer's BIAS state leaves it: A's and B's balanced operating point
 * is left by a 0.8 fC current pulse into each QP at 1 ns (thermal noise does it in silicon), so B runs at
 * its own frequency before the tank starts (b_free_ghz and b_free_mv, read 4 to 10 ns). No latching kick.
@@ -39,7 +40,7 @@ RSN sn vcon 150
 XA vcop vcon a4p a4n ibda vdd 0 cmldiv2
 XD a4p a4n ck4p ck4n ibdrv vdd 0 clkdrv
 XL ck4p ck4n link_load
-XB a4p a4n b2p b2n ibdb vdd 0 cmldiv2 rl=8.4u wref=1.2u
+XB a4p a4n b2p b2n ibdb vdd 0 cmldiv2 rl=10.5u wref=1.2u
 XC b2p b2n ck2 vdd 0 cml2cmos
 * P = 8 (P3..P0 = 1000), the loop's word
 XDV ck2 0 0 0 vdd fb vdd 0 divider

@@ -8,12 +8,13 @@
 * Start, as the sequencer's BIAS state leaves the part: the bias is on from the operating point with the
 * oscillator off (EN low), so B runs free at its own frequency (a 0.8 fC pulse into B's QP at 1 ns leaves
 * its balanced operating point, as noise does; no latching kick). EN rises at 20 ns with a 100 uA, 40 ps
-* pulse across the tank, which starts the swing.
-* Figures, read from 150 ns on, after the oscillator has settled (its frequency settles within 92 ns of
-* EN at every corner, the vco record):
-*   b_free_mv    B's differential swing before EN, 10 to 20 ns (free-running: about 0.1 Vppd)
-*   f_tank_ghz   the tank's frequency over 56 of its periods from 205 ns
-*   b_n          tank periods per period of B's output over 16 of its periods from 150 ns (4 when B divides)
+* pulse across the tank; the swing builds about 60 ns later, once the tail's gate has charged, and rises
+* from 10 to 90 % in about 2.5 ns (ss with bcs passives, runs/cml-start.md).
+* Figures, read from 150 ns on, about 70 ns after the swing has built:
+*   b_free_mv    B's differential swing before EN, 10 to 20 ns (a free-running B swings, a still one not)
+*   f_tank_ghz   the tank's frequency over 384 of its periods from 150 ns (about 48 ns, FB's window)
+*   b_n          tank periods per period of B's output over 16 of its periods from 150 ns (4 when B divides),
+*                against the tank's frequency over 64 of its periods from 150 ns (the same 8 ns)
 *   b_div        1 when b_n is within 0.1 % of 4, else 0
 *   fb_n         tank periods per FB period over 12 FB periods from 150 ns (32 when the chain divides by
 *                32); 0 when FB has no 13 rising edges there (its measures then fail; may_fail lists them)
@@ -41,7 +42,7 @@ IKT vcop vcon pulse(0 100u {ton} 10p 10p 40p 1)
 XA vcop vcon a4p a4n ibda vdd 0 cmldiv2
 XD a4p a4n ck4p ck4n ibdrv vdd 0 clkdrv
 XL ck4p ck4n link_load
-XB a4p a4n b2p b2n ibdb vdd 0 cmldiv2 rl=8.4u wref=1.2u
+XB a4p a4n b2p b2n ibdb vdd 0 cmldiv2 rl=10.5u wref=1.2u
 XC b2p b2n ck2 vdd 0 cml2cmos
 XDV ck2 0 0 0 vdd fb vdd 0 divider
 CFB fb 0 5f
@@ -58,14 +59,15 @@ let fbx = v(fb) - v(vh)
 meas tran b_free_mv_v pp bd from=10n to=20n
 let b_free_mv = b_free_mv_v * 1000
 print b_free_mv
-meas tran t_r1 when vd=0 rise=1 td=205n
-meas tran t_r57 when vd=0 rise=57 td=205n
-let f_tank = 56 / (t_r57 - t_r1)
+meas tran t_r1 when vd=0 rise=1 td=150n
+meas tran t_r65 when vd=0 rise=65 td=150n
+meas tran t_r385 when vd=0 rise=385 td=150n
+let f_tank = 384 / (t_r385 - t_r1)
 let f_tank_ghz = f_tank / 1e9
 print f_tank_ghz
 meas tran b_r1 when bd=0 rise=1 td=150n
 meas tran b_r17 when bd=0 rise=17 td=150n
-let b_n = f_tank * (b_r17 - b_r1) / 16
+let b_n = 64 / (t_r65 - t_r1) * (b_r17 - b_r1) / 16
 let b_div = 0
 if abs(b_n - 4) < 0.004
   let b_div = 1

@@ -9,7 +9,7 @@ Keelo div bench: divider count for each word P = 5..15 from two power-up states
 * Parameters: pword = 0 runs all words 5..15, pword = 5..15 one word; fin is the clock frequency; wlf
 * multiplies every wire load (cparasitic) inside the divider (1: the schematic's; 2: the speed-margin check
 * of the design review, finding L-5, run as --at fin=2.8G --at wlf=2 at ss, at -40 and 125 C since S-8:
-* from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts
+* from an ideal clock with 40 ps edges; through cml2cmos (103 / 71 ps edges at ss) the divider miscounts
 * at 2.8 GHz; the row divider_count_cold runs fin 2.3 GHz at ss and -40 C). signoff sim with --corner
 * alone runs every row's points at that corner, in parallel unless -j 1; give every key (--at fin=F --at
 * wlf=W --at temp=T) for one point.

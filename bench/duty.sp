@@ -1,7 +1,7 @@
 * duty bench: the 4 GHz forwarded clock's duty cycle and swing at the link load, one mismatch sample a run (Keelo)
 * The top's forwarded-clock path as spice/keelo_pll.spice wires it: cmldiv2 A driven by the tank, A loaded
 * by clkdrv (into the link load, bench/link_load.spice) and by cmldiv2 B with the top's instance settings
-* rl=8.4u wref=1.2u (this deck must follow them), B loaded by cml2cmos, whose output drives the divider's
+* rl=10.5u wref=1.2u (this deck must follow them), B loaded by cml2cmos, whose output drives the divider's
 * clock-input stand-in cdiv = 35 fF, as the cml bench's range chains do (that bench's row cml_cdiv holds
 * 35 fF at or above the real divider's clock input; B's own load is cml2cmos's AC-coupled first
 * inverters, so B, and A behind it, barely see cdiv). One `bias` block feeds A (IBDA), B (IBDB) and the
@@ -86,7 +86,7 @@ VIR ibr ibrd 0
 XA ckp ckn a4p a4n iba vdd 0 cmldiv2
 XD a4p a4n ck4p ck4n ibrd vdd 0 clkdrv
 XL ck4p ck4n link_load
-XB a4p a4n b2p b2n ibb vdd 0 cmldiv2 rl=8.4u wref=1.2u
+XB a4p a4n b2p b2n ibb vdd 0 cmldiv2 rl=10.5u wref=1.2u
 XC b2p b2n ck2 vdd 0 cml2cmos
 CDV ck2 0 {cdiv}
 * hold of clkdrv's mirror gate through the start-up kick (see "Settling"): 100 nF charged by the operating

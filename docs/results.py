@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 # What a row's figure holds only under its bench's conditions, written after its status.
 QUALIFIER = {
-    "divider_margin": "from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts at 2.8 GHz",
+    "divider_margin": "from an ideal clock with 40 ps edges; through cml2cmos (103 / 71 ps edges at ss) the divider miscounts at 2.8 GHz",
 }
 
 

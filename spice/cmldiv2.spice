@@ -3,23 +3,30 @@
 * Bias: 50 uA sourced into IBIAS flows into the diode MB. The clock transistors are the latches' current
 * sources (no separate tail: a tail would leave the 0.5 V-threshold devices no headroom at 1.14 V); their
 * gates sit at MB's gate voltage through rppd, so at a balanced clock each carries 12.5 x 50 uA and the
-* cell 2.5 mA (instance A; B, below, 1.0 mA). The clock swings them about that point and steers the
+* cell 2.5 mA (instance A; B, below, 0.83 mA). The clock swings them about that point and steers the
 * current between track and hold.
 * Loads: rppd, so the swing I x R follows VDD once IBIAS is VDD/2 over an rppd (DR-9).
 * Layout intent: each latch drawn common-centroid, master and slave mirrored about the cell's axis.
 .subckt cmldiv2 CKP CKN QP QN IBIAS VDD VSS rl=3.5u wref=0.4u
 * Two instance settings of the same cell (instance parameters, defaults = A):
 *   A, 8 GHz tank in, 4 GHz out:  rl=3.5u wref=0.4u   (488 ohm loads, 2.5 mA from 50 uA)
-*   B, 4 GHz in, 2 GHz out:       rl=8.4u wref=1.2u   (1.13 kohm loads, 0.83 mA from 50 uA)
+*   B, 4 GHz in, 2 GHz out:       rl=10.5u wref=1.2u  (1.39 kohm loads, 0.83 mA from 50 uA)
 * The cell is an injection-locked (dynamic) divider: the AC-coupled clock only part-steers the current,
 * so it divides in a band about twice its free-running frequency. A's band covers 6.5 to 10.0 GHz at ss
 * with its full load (runs/cml-corners.md); with A's settings B's 4 GHz lies below its band at ss.
-* B: a third of A's current with 2.3x the load keeps about A's swing and lowers the free-running
-* frequency. Its clock devices (A's size) run at 4.2 x 50 uA each, a lower overdrive than A's 12.5 x,
-* which likely lets A's small swing at ss (about 0.43 Vppd on the real bias) steer more of B's current.
-* On the real bias, driven by A, B divides 3.30 to 4.75 GHz at ss and 3.30 to 5.00 GHz at tt and ff
-* (cml bench; 3.30 and 5.00 are the list's ends). 5 x 50 uA with 943 ohm divided only 3.80 to 4.55 GHz
-* at ss, short of the band search's 3.63 GHz (runs/cml-corners.md).
+* B: a third of A's current with 2.85x the load. Its clock devices (A's size) run at 4.2 x 50 uA each, a
+* lower overdrive than A's 12.5 x, which likely lets A's small swing at ss (about 0.44 Vppd on the real
+* bias) steer more of B's current. B's loads set its latches' loop gain, and its capture from a
+* free-running start rests on that gain: with 1.12 kohm (rl=8.4u) B stayed free-running at ss with
+* best-case passives (the V/R bias gives more current into smaller loads there) for every tank below
+* 8.1 GHz (the tank's stand-in) or 8.2 GHz (the real oscillator); at 7.0 GHz there 8.8u captured and 8.6u
+* did not (runs/cml-start.md). rl=10.5u puts the loads 25 % above that edge.
+* B's input range, driven by A on the real bias (make cml-start, runs/cml-start.md): from a free-running
+* start, the tank's swing ramped from zero over 30 ns, B divides the tank's 7.2 to 9.0 GHz (B's input 3.6
+* to 4.5 GHz, the list's ends) at tt, ss and ff and at the crossings ss with best-case passives, ff with
+* worst-case passives, ss at -40 C and ff at 125 C and 1.14 V, and on the real oscillator at ss with
+* best-case passives in bands 8 to 12 at VMID and band 11 at VDD; from a start latched at the operating
+* point (cml bench) it holds 3.30 to 5.00 GHz at tt, ss and ff (the list's ends).
 * --- bias and clock coupling ---
 * mirror reference: 1/12.5 of one clock device at equal L, so 50 uA -> 625 uA per clock device at
 * balance (A); wref=1.2u gives 4.2 x 50 uA per clock device for B
@@ -44,7 +51,7 @@ XMD2 MN QN SMT VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XML1 MP MN SMH VSS sg13_lv_nmos w=11u l=0.13u ng=2
 XML2 MN MP SMH VSS sg13_lv_nmos w=11u l=0.13u ng=2
 * 488 ohm loads (A): about 0.35 V a side at 1.25 mA, the swing the next latch and the driver need;
-* B's 1.13 kohm (rl=8.4u) gives cml2cmos about 0.6 to 0.9 Vppd
+* B's 1.39 kohm (rl=10.5u): its latches' loop gain (above), and cml2cmos gets 0.68 to 1.32 Vppd
 XRM1 VDD MP VSS rppd w=2u l={rl}
 XRM2 VDD MN VSS rppd w=2u l={rl}
 * --- slave latch: tracks while CIN is high, output QP/QN; same sizes as the master (symmetry, duty) ---

@@ -78,7 +78,7 @@ signoff's verdict in that run's report.json).
 | cml_a_7g0 | >= 1 | 1 | 1 | 1 | met |
 | cml_drv_swing | >= 400 mV | 668.176 | 466.124 | 773.949 | met |
 | cml_cdiv | >= 0 fF | 8.12166 | 10.5297 | 6.67188 | met |
-| divider_margin | <= 0 words |  | 0 |  | met (from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts at 2.8 GHz) |
+| divider_margin | <= 0 words |  | 0 |  | met (from an ideal clock with 40 ps edges; through cml2cmos (103 / 71 ps edges at ss) the divider miscounts at 2.8 GHz) |
 | divider_count_cold | <= 0 words |  | 0 |  | met |
 | pump_lag | <= 2 % | 0.114714 to 1.20916 | 0.273768 to 1.91354 | 0.0178811 to 0.770809 | met |
 | pump_drift | <= 0.03 fC | 0.0004604 to 0.0086702 | 0.00184062 to 0.0223545 | 0.0007168 to 0.0053819 | met |
@@ -144,7 +144,9 @@ Python 3. `.ci/run` installs the Debian packages it needs (Verilator and Icarus 
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, as CI
 does (`.ci/run`). Other targets: `make div P=15 FIN=2.3G CORNER=ss` (the divider's count for one word),
-`make loop-behav` (the behavioural loop, the loop's stand-in), `make test` (unit tests alone).
+`make loop-behav` (the behavioural loop, the loop's stand-in), `make test` (unit tests alone), `make cml-start`
+(cmldiv2 B's start from free-running, FB counted, at the three corners and four crossings of supply,
+temperature and passives, outside CI: about 30 minutes on 8 cores; runs/cml-start.md).
 
 ## Tree
 

@@ -26,16 +26,19 @@ sources, and the area report) is not built yet: this page is written by hand.
 | vco | time to settle within 0.5 MHz from a cold start, band 7 (ns) | 38 to 83 | 92 | 56 | scratch, 600 ns runs (runs/vco-settle.md) |
 | vco | drift over the last 100 ns of 600 (MHz) | 0.001 to 0.004 | 0.001 | 0.005 | scratch (runs/vco-settle.md) |
 | divider | wrong words, 5..15 at 2.3 GHz, two power-up states | 0 | 0 | 0 | signoff sim div (runs/div-bench.md) |
-| divider | wrong words at 2.8 GHz with every wire load doubled, from an ideal clock with 40 ps edges; through cml2cmos (96 / 70 ps edges at ss) the divider miscounts at 2.8 GHz | | 0 | | signoff sim div --at fin=2.8G --at wlf=2 (runs/div-fmax-ss.md) |
+| divider | wrong words at 2.8 GHz with every wire load doubled, from an ideal clock with 40 ps edges; through cml2cmos (103 / 71 ps edges at ss) the divider miscounts at 2.8 GHz | | 0 | | signoff sim div --at fin=2.8G --at wlf=2 (runs/div-fmax-ss.md) |
 | divider | power at 2.3 GHz, P = 8 (mW) | 0.368 | 0.304 | 0.430 | signoff sim div (runs/div-fmax-ss.md) |
 | cmldiv2 A | input range with its full load (GHz) | 6.5 to 10.5 (points tried) | 6.5 to 10.0 | 6.0 to 10.5 (points tried) | scratch (runs/cml-corners.md) |
-| cmldiv2 B | divided input range on the real bias, driven by A (GHz) | 3.30 to 5.00 | 3.30 to 5.00 | 3.30 to 5.00 | signoff sim cml --samples 0, the list's ends (runs/cml-corners.md) |
-| clkdrv | swing into the link load, real bias (mVppd) | 668 | 466 | 774 | signoff sim cml --samples 0 |
+| cmldiv2 B | input range from a free-running start, the tank's swing ramped from zero over 30 ns, driven by A on the real bias, FB counted (GHz at B's input; the same at ss with bcs passives, ff with wcs passives, ss at -40 C and ff at 125 C, 1.14 V) | 3.6 to 4.5 | 3.6 to 4.5 | 3.6 to 4.5 | make cml-start, 2026-12-25, the list's ends (runs/cml-start.md section 3) |
+| cmldiv2 B | the same start on the real oscillator at ss with bcs passives: bands 8 to 12 at VMID and band 11 at VDD (tank GHz) | | 7.930 to 8.218 | | make cml-start (runs/cml-start.md section 3) |
+| cmldiv2 B | input range held from a start latched at the operating point, on the real bias, driven by A (GHz) | 3.30 to 5.00 | 3.30 to 5.00 | 3.30 to 5.00 | signoff sim cml --samples 0, 2026-12-25, the list's ends (runs/cml-start.md section 4) |
+| clkdrv | swing into the link load, real bias (mVppd) | 668 | 469 | 774 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
 | clkdrv | duty cycle, nominal (%) | 50.00 | 50.00 | 50.00 | signoff sim cml --samples 0 |
 | clkdrv | duty, 16 mismatch samples, mean -+ 3 sigma (%), the driver before its change for the real bias | 48.95 to 51.06 | 48.74 to 51.29 | 48.98 to 51.05 | signoff sim cml --samples 16 (runs/cml-mismatch.md) |
 | clkdrv | duty at the link load from the settled tank's swing, 16 samples: min to max; mean -+ 3 sigma (%) | 49.26 to 50.44; 49.16 to 50.92 | 49.01 to 50.63; 48.80 to 51.33 | 49.34 to 50.39; 49.25 to 50.82 | signoff sim duty --samples 16 (runs/duty-mismatch.md) |
 | clkdrv | swing at the link load, 16 samples, min to max (mVppd) | 645.7 to 673.1 | 480.1 to 515.0 | 741.8 to 770.3 | signoff sim duty --samples 16 |
-| cml2cmos | duty into the real divider (%) | 49.68 | 50.19 | 50.13 | signoff sim cml --samples 0 |
+| cml2cmos | duty into the real divider (%) | 49.91 | 50.18 | 50.33 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
+| cml2cmos | rise / fall into the divider, 10 to 90 % (ps) | 58.6 / 47.2 | 103.1 / 71.2 | 40.4 / 36.6 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
 | pfd | on-time, UP and DN (ps) | 476 | 661 | 347 | signoff sim pfd (runs/pfd-buffers.md) |
 | pfd | balance shift, 40/40 against 40/250 ps edges (ps) | 8.71 | 14.51 | 1.43 | signoff sim pfd (runs/pfd-buffers.md) |
 | pfd | UP/DN width difference, 3 sigma (ps), before the input buffers | 4.7 | 6.3 | 4.4 | scratch, 32 / 48 / 16 samples (runs/pfd-mismatch.md) |

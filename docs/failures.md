@@ -103,6 +103,15 @@ the run that showed them; runs/ holds the sweeps.
   that such a run fails.
 - **Open: B under mismatch.** In one of four ss samples B did not divide at 3.50 GHz (it still covered
   3.63 GHz); near its band edges B has more than one steady state, chosen by how it starts.
+- **B never started dividing at ss with best-case passives** when the oscillator started below 8.1 GHz
+  (the tank's stand-in) or 8.2 GHz (the real oscillator): from a free-running start it stayed at 2.3 to
+  2.5 GHz with about 0.2 Vppd, so no FB came and the loop could not lock; a part started with BAND_OVR on
+  band 11 never locked. Cause: with bcs rppd the V/R bias gives more current into smaller loads, and B's
+  latches' loop gain fell a few per cent short of what capture needs (8.6u failed and 8.8u captured at
+  7.0 GHz there); the cml bench kicked B latched, which measures its hold range, and no bench ran that
+  crossing. Fix: B's loads rl=8.4u -> 10.5u (1.12 -> 1.39 kohm, 25 % above the edge, the same current);
+  make cml-start shows the capture at 7.2 to 9.0 GHz at seven corners and on the real oscillator
+  (runs/cml-start.md).
 
 ## keelo_pll (top) and the loop bench
 

@@ -96,3 +96,9 @@ stock OpenROAD flow. Figures name their runs (README, runs/ci-cost.md).
 | 4 | The logic bench cannot fail the fail-safe constants where they bind (tt file only; no bias start-up) | not done here: the issue on the logic through the stock OpenROAD flow | | open: signoff/pending logic_corner_files |
 | 5 | Loss of the reference tested from two states only | not done here: the issue on the logic through the stock OpenROAD flow | | open: signoff/pending logic_ref_loss_states |
 | 6 | CI 20 minutes from its hard limit (run N: 99.7 minutes, 720 CPU-minutes) | levers measured bench by bench, each side by side at one corner with its figures (runs/ci-cost-pump.md, ci-cost-loop.md, ci-cost-blocks.md, ci-cost-model.md): pfdcp's band 6 only when bands 7 and 8 do not bracket 8.0 GHz and its ripple after one settling cycle (about 3.5 % of a sample, spe to the digit); the div bench halted at OUT's 13th rise (0.91 to 0.93 of its CPU, counts unchanged); the loop's settling run halted after its pre-step cycles with the transistor runs beside its step (the ss chain 40:58 to 32:12 wall, no CPU saved, every figure to the digit but the step's own within its numerical scatter); the oscillator decks at 4 ps (the model bench's and the loop's block decks cheaper); the model bench's start from trrandom (two ss runs identical). Not taken, with their measured reasons: pumpstep at reltol 1e-3 (lag moved 0.56 points), pfdcp's Newton steps (one step a point already), fewer oscillator points (trim moved), a 0.9 us settling window (not checkable at tt in time) | runs/ci-cost.md, CI run O against run M and the landed commit's run | open: CI run O took 91.0 minutes and 653.1 CPU-minutes on this machine (over the 75-minute budget, under the 120-minute limit), about 0.98 of the landed commit's CPU by the unchanged benches' ratio: the levers were taken back by the lock decks of U-1; the 60 % target is not reached; signoff/pending ci_time |
+
+## Found after the fourth landing
+
+| Finding | What was done | Test or run | Status now |
+|---|---|---|---|
+| cmldiv2 B stayed free-running at ss with bcs passives below 8.2 GHz: no FB | B's loads 1.12 -> 1.39 kohm (25 % above the capture edge) | make cml-start: seven corners, real oscillator (runs/cml-start.md) | fixed: SIGNOFF PASS, outside CI |
