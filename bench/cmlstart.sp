@@ -7,17 +7,18 @@
 * amplitude ramps from zero over TRAMP = 30 ns, slower than the real tank's (its swing rises from 10 to
 * 90 % in about 2.5 ns at ss with bcs passives), so that B passes slowly through the small clock swings
 * where it runs free. The real oscillator's own start is bench/cmlstart_osc.sp's: on B's earlier loads at
-* ss with bcs passives it left B free-running up to 8.2 GHz, where this start did up to 8.1 GHz
-* (runs/cml-start.md).
+* ss with bcs passives it left B free-running at 8.145 GHz and below, where this start did at 7.8 GHz and
+* below (runs/cml-start.md).
 * B's start is free-running, as the sequencer's BIAS state leaves it: A's and B's balanced operating point
 * is left by a 0.8 fC current pulse into each QP at 1 ns (thermal noise does it in silicon), so B runs at
 * its own frequency before the tank starts (b_free_ghz and b_free_mv, read 4 to 10 ns). No latching kick.
-* Figures, over the last windows, after the ramp has ended 20 ns before:
-*   b_n1, b_n2   tank periods per period of B's output over 64 to 80 and 84 to 100 ns (4 when B divides)
+* Figures, read from 64 ns on, 24 ns or more after the ramp has ended:
+*   b_n1, b_n2   tank periods per period of B's output over 8 of its periods from 64 ns and from 84 ns (4
+*                when B divides)
 *   b_div        1 when both are within 0.1 % of 4, else 0
 *   fb_n         tank periods per FB period over 6 FB periods from 64 ns (32 when the chain divides by 32);
 *                0 when FB has no 7 rising edges there (its measures then fail; may_fail lists them)
-*   b_mv         B's differential swing over the last window (mVppd)
+*   b_mv         B's differential swing over 84 to 100 ns (mVppd)
 * Integration: trap, 2.5 ps steps (50 a cycle at 8 GHz).
 .include link_load.spice
 .options method=trap

@@ -121,13 +121,33 @@ T_SWING = 4e-9         # whole-PLL runs: frequency and swing read from here to T
 W1 = (1.5e-9, 3.5e-9)  # and VCTRL's early jump off VZ read here
 DV_TOL = 0.5e-3        # VCTRL within this of VZ over [T_SWING, T_PRE]: no jump left (0.2 MHz at most)
 NCYC = 16              # cycles judged (locked limits: last 16 reference cycles)
-T_LOCK0 = T_PRE + 8 / FREF              # the 16-cycle window starts eight cycles after the pump comes on
-T_STEP = T_LOCK0 + NCYC / FREF + 0.5 / FREF   # then the step, between two REF edges
-T_END = T_STEP + 2.5 / FREF             # long enough for the first pump pulses after the step
+T_LOCK0 = T_PRE + 8 / FREF              # the 16-cycle window starts at the first REF edge from here, eight
+                                        # cycles after the pump comes on; the step follows (ref_schedule)
+T_AFTER = 2.5 / FREF                    # the run goes on this long after the step: the first pump pulses
 ADV = 200e-12          # REF advanced by this at the step
 F_TOL = 0.3e6          # the whole PLL's preset frequency error allowed before the transistor run
 PRE_RUNS = 5           # at most this many whole-PLL preset runs
 T_OSC = float(os.environ.get("KEELO_OSC_NS", "150")) * 1e-9   # oscillator settling run
+
+
+def ref_schedule(t_edge, after):
+    """REF's rising edges for a whole-PLL run started in lock, with REF's phase where the balance puts it:
+    t_edge is any of its edges. The NCYC judged cycles start at the first edge at or after T_LOCK0, and the
+    step (REF advanced by ADV) comes half a period after their closing edge, so that every advanced edge
+    lies after it at any phase of REF (a step time fixed in absolute time let an edge within ADV after it
+    move before it, into the judged window). Edges up to the step plus `after`. Returns (edges, t_step,
+    t_end)."""
+    t = t_edge
+    while t - 1 / FREF > 1e-9:         # the first edge, 1 to 5 ns into the run
+        t -= 1 / FREF
+    k0 = math.ceil((T_LOCK0 - t) * FREF - 1e-6)   # periods to the first edge at or after T_LOCK0
+    t_step = t + (k0 + NCYC + 0.5) / FREF
+    t_end = t_step + after
+    edges = []
+    while t < t_end:
+        edges.append(t - ADV if t > t_step else t)
+        t += 1 / FREF
+    return edges, t_step, t_end
 OSC_WIN = 10e-9        # its two last windows must agree within OSC_DRIFT
 OSC_DRIFT = 0.5e6
 LOCK_MOVE = 10e-3      # the model's lock may move this far on its lock deck's figures (as the model bench's)
@@ -1101,19 +1121,14 @@ def main():
     # Run 2: the whole loop on transistors, started in lock: the last pre run's start, REF laid at the
     # balance offset after the divider's edges, the pump on at T_PRE, 16 cycles judged from T_LOCK0,
     # then the step.
-    t = fb_edges[-1] + spe
-    while t - 1 / FREF > 1e-9:
-        t -= 1 / FREF
-    ref_edges = []
-    while t < T_END:
-        ref_edges.append(t - ADV if t > T_STEP else t)
-        t += 1 / FREF
+    ref_edges, t_step, t_end = ref_schedule(fb_edges[-1] + spe, T_AFTER)
+    print(f"main_t_step_ns = {t_step * 1e9:.4f}")
     lines = pll_deck(band, vset, trim, T_PRE, ref_edges, ic, dvc)
-    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END:.4e} 0 {TSTEP_MAX}",
+    lines += [".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TSTEP_MAX}",
               "wrdata loop.dat v(ref) v(fb) v(xpll.vcop)-v(xpll.vcon) v(xpll.up) v(xpll.dn) i(vdd)", ".endc"]
     ngspice("main", "\n".join(lines))
     out = run_meas(["loop", str(DIR / "loop.dat"), "--ncyc", str(NCYC), "--vdd", str(VDD),
-                    "--tstep", f"{T_STEP:.6e}", "--lead", "--traj", str(DIR / "loop_traj.csv")])
+                    "--tstep", f"{t_step:.6e}", "--lead", "--traj", str(DIR / "loop_traj.csv")])
     print(out.strip())
     # the settling run's step and the model's comparison with it
     settle_finish(pending)

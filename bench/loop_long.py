@@ -15,7 +15,7 @@ two-run form stands in for it in CI because this run takes hours a corner).
              pre_main.
   long       ONE transistor run from pre_main's start (loop.pll_deck): REF laid at the balance after the
              divider's edges, the pump on at T_PRE, the loop bench's 16 judged cycles from T_LOCK0, the
-             200 ps step on REF at T_STEP (REF advanced), then AFTER (0.8 us) to settle; the loop model
+             200 ps step on REF after them (REF advanced; loop.ref_schedule), then AFTER (0.8 us) to settle; the loop model
              settles within 5 % in about 0.55 us. Tolerances: chgtol 1e-17 (the default, 1e-14 C, is
              larger than the pump's charge a cycle in lock: runs/pfdcp-bench.md section 1; design review,
              finding S-7) under the loop bench's 4 ps step limit, with the default reltol. reltol 1e-4 as
@@ -314,17 +314,11 @@ def main():
             m = re.match(r"^(\w+)\s*=\s*(.*)$", line)
             print(f"settle_cmp_{m[1]} = {m[2]}" if m else line)
 
-    # The long run: pre_main's start, REF at the balance after the divider's edges, the step at T_STEP.
-    t_end = loop.T_STEP + AFTER
-    t = fb_edges[-1] + spe
-    while t - 1 / loop.FREF > 1e-9:
-        t -= 1 / loop.FREF
-    ref_edges = []
-    while t < t_end:
-        ref_edges.append(t - loop.ADV if t > loop.T_STEP else t)
-        t += 1 / loop.FREF
+    # The long run: pre_main's start, REF at the balance after the divider's edges, the step as the loop
+    # bench lays it (loop.ref_schedule).
+    ref_edges, t_step, t_end = loop.ref_schedule(fb_edges[-1] + spe, AFTER)
     state = {"band": band, "trim": trim, "vset": vset, "fref": loop.FREF, "p_word": loop.P_WORD,
-             "adv": loop.ADV, "t_step": loop.T_STEP, "t_end": t_end, "vdd": loop.VDD, "spe_balance": spe,
+             "adv": loop.ADV, "t_step": t_step, "t_end": t_end, "vdd": loop.VDD, "spe_balance": spe,
              "chgtol": CHGTOL, "started_utc": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime())}
     (loop.DIR / "long_state.json").write_text(json.dumps(state, indent=1) + "\n")
     lines = loop.pll_deck(band, vset, trim, loop.T_PRE, ref_edges, ic, dvc)

@@ -123,6 +123,14 @@ the run that showed them; runs/ holds the sweeps.
   4 ps a step cost about 8 to 13 s of simulation a nanosecond on one core (runs at tt, recorded in
   runs/loop-timing.md), so settling a 200 ps step (about 1 us) would take 2 to 4 hours a corner. Fix:
   the architecture's two-run form (DR-7), and the bench says so beside each figure.
+- **loop_ratio read 31.90 at ss with the loop locked** (CI run Q, commit bd22956: 32 tank cycles in every
+  reference cycle, REF - FB -13 ps). Cause: the step time was fixed at 108 ns while REF's phase follows
+  the balance after the divider's edges; an edge within 200 ps (the step) after 108 ns was advanced to
+  before it, and keelo_meas closed the judged window on that advanced edge (30.4 tank cycles in its last
+  cycle). B's new loads moved FB's phase at ss into that slice. Fix: loop.ref_schedule lays the step half
+  a period after the 16 judged cycles, which start at the first REF edge from T_LOCK0, at any phase of
+  REF; the long run takes the same schedule. Run Q's waveform read with its window closed before the
+  advanced edge: ratio 31.99986.
 - **Operating point lost after alterparam.** Two probe points run in one ngspice session with
   alterparam and reset: the second operating point failed (timestep too small at a pump node). Fix: one
   ngspice run a probe point, each from its own operating point.

@@ -76,7 +76,7 @@ power, and nothing changes at A's input, so the oscillator's and the driver's ro
 
 ## 3. The mended B (rl=10.5u), `make cml-start`: SIGNOFF PASS
 
-`make cml-start` (signoff run mk/cml-start.toml) on the tree of 0596d77 with rl=10.5u, 13:30 to 13:57 UTC:
+`make cml-start` (signoff run mk/cml-start.toml) on the working tree committed as bd22956 (rl=10.5u; its osc deck as of 0596d77, see below), 13:30 to 13:57 UTC:
 27.4 minutes, 178.7 CPU-minutes (user + system of the command). Rows b_start, fb_start (7 corners x 7
 tank frequencies), b_start_osc_mid and b_start_osc_vdd (ss_bcs): 4 of 4 passed, SIGNOFF PASS.
 
