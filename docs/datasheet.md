@@ -35,8 +35,8 @@ sources, and the area report) is not built yet: this page is written by hand.
 | clkdrv | swing into the link load, real bias (mVppd) | 668 | 469 | 774 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
 | clkdrv | duty cycle, nominal (%) | 50.00 | 50.00 | 50.00 | signoff sim cml --samples 0 |
 | clkdrv | duty, 16 mismatch samples, mean -+ 3 sigma (%), the driver before its change for the real bias | 48.95 to 51.06 | 48.74 to 51.29 | 48.98 to 51.05 | signoff sim cml --samples 16 (runs/cml-mismatch.md) |
-| clkdrv | duty at the link load from the settled tank's swing, 16 samples: min to max; mean -+ 3 sigma (%) | 49.26 to 50.44; 49.16 to 50.92 | 49.01 to 50.63; 48.80 to 51.33 | 49.34 to 50.39; 49.25 to 50.82 | signoff sim duty --samples 16 (runs/duty-mismatch.md) |
-| clkdrv | swing at the link load, 16 samples, min to max (mVppd) | 645.7 to 673.1 | 480.1 to 515.0 | 741.8 to 770.3 | signoff sim duty --samples 16 |
+| clkdrv | duty at the link load from the settled tank's swing, 16 samples: min to max; mean -+ 3 sigma (%) | 49.26 to 50.43; 49.15 to 50.92 | 49.00 to 50.63; 48.80 to 51.32 | 49.34 to 50.39; 49.25 to 50.81 | CI run R (duty bench; mean -+ 3 sigma with the sample sigma from its values) |
+| clkdrv | swing at the link load, 16 samples, min to max (mVppd) | 645.2 to 672.6 | 481.8 to 515.2 | 741.4 to 770.0 | CI run R (duty bench) |
 | cml2cmos | duty into the real divider (%) | 49.91 | 50.18 | 50.33 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
 | cml2cmos | rise / fall into the divider, 10 to 90 % (ps) | 58.6 / 47.2 | 103.1 / 71.2 | 40.4 / 36.6 | signoff sim cml --samples 0, 2026-12-25 (runs/cml-start.md section 4) |
 | pfd | on-time, UP and DN (ps) | 476 | 661 | 347 | signoff sim pfd (runs/pfd-buffers.md) |

@@ -377,3 +377,52 @@ CPU-minutes by bench, run O -> run P: pfdcp 216.9 -> 198.5, loop 157.9 -> 147.3,
 12.9, vco 15.2 -> 12.2, duty 14.0 -> 10.7, cml 7.5 -> 6.6, pfd 4.6 -> 3.9, cpclamp 3.2 -> 2.7; sum 644.3 -> 582.7. The
 same work (the fits' change costs no ngspice time) took 10 % less CPU and 8.4 minutes less: the machine's own
 spread between two runs an hour apart, larger than the levers of this issue. Still over the 75-minute budget.
+
+## CI runs Q and R (issue: cmldiv2 B's start; fresh clones of bd22956 and 9453608, 2026-12-25)
+
+The same command as run O, nothing else of the project on the machine during either run.
+
+- Run Q, commit bd22956 (cmldiv2 B's loads 1.12 -> 1.39 kohm), 14:21:05 to 15:41:21 UTC: **real 80.3 minutes,
+  582.1 CPU-minutes** (user 578.8 + sys 3.3), exit 1, **SIGNOFF FAIL**: spec 40 of 49 items (4119 s); the one
+  failing item not on signoff/pending was loop_ratio at ss, 31.89995, with the loop locked at 32 tank cycles
+  in every reference cycle: the loop bench's fixed step time let the advanced REF edge close the judged
+  window (docs/failures.md). Faults 3 of 3 caught (649 s).
+- Run R, commit 9453608 (the loop bench's step laid half a period after the judged cycles at any phase of
+  REF, loop.ref_schedule), 15:43:25 to 17:07:59 UTC: **real 84.6 minutes, 618.0 CPU-minutes** (user 614.4 +
+  sys 3.6), exit 0, **SIGNOFF OPEN**: spec 41 of 49 items (4356 s), every failing item on signoff/pending
+  (model_match at ss, spe, spe_3sigma, jitter, the three flow rows, pfd_bal_shift); faults 3 of 3 caught
+  (664 s): band_search_wrong_way by logic_bench, 151 checks; bank_bits_swapped by band_overlap, -230.6 to
+  -169.2 %; pump_leg_open by bandwidth, 1.35 to 1.49 MHz. loop_ratio 32.0004 / 31.9999 / 31.9988 at tt /
+  ss / ff. Over the 75-minute budget, under the 120-minute limit.
+
+CPU-minutes by bench (.ci/cpu_monitor.py):
+
+| bench | run P | run Q | run R | changed since run P |
+|---|---|---|---|---|
+| pfdcp | 198.5 | 197.6 | 214.1 | nothing (its oscillator deck has A alone) |
+| loop | 147.3 | 135.8 | 150.5 | B's loads (Q, R); the step's schedule, up to 4 ns more of the transistor run (R) |
+| pumpstep | 74.7 | 76.7 | 74.0 | nothing |
+| model | 31.7 | 35.4 | 35.4 | nothing |
+| div | 33.7 | 32.3 | 34.1 | nothing |
+| fault pump_leg_open | 32.8 | 28.9 | 29.5 | nothing |
+| cprecover | 15.1 | 14.5 | 17.9 | nothing |
+| vco | 12.2 | 14.1 | 13.8 | nothing |
+| duty | 10.7 | 12.7 | 13.2 | B's loads |
+| fault bank_bits_swapped | 12.9 | 11.5 | 11.3 | nothing |
+| cml | 6.6 | 7.3 | 8.2 | B's loads |
+| pfd | 3.9 | 4.3 | 4.1 | nothing |
+| cpclamp | 2.7 | 2.9 | 3.1 | nothing |
+| sum | 582.7 | 574.0 | 609.3 | |
+
+The benches whose work did not change (pfdcp, pumpstep, model, div, the two faults, cprecover, vco, pfd,
+cpclamp) took 418.2 CPU-minutes in run P, 418.2 in Q and 437.3 in R: the machine's own spread of 5 per
+cent between runs an hour apart. The loop's 150.5 in R against 135.8 in Q is within the same spread plus the
+transistor run's extra nanoseconds (its step at 109.7 / 110.1 / 109.6 ns at tt / ss / ff against 108 ns
+before). make cml-start (mk/cml-start.toml, 178.7 CPU-minutes, runs/cml-start.md) is outside CI and adds
+nothing here.
+
+| run | time (min) | CPU-minutes | verdict |
+|---|---|---|---|
+| P (f08d705) | 82.6 | 591.4 | SIGNOFF OPEN, faults 3 of 3 |
+| Q (bd22956) | 80.3 | 582.1 | SIGNOFF FAIL (loop_ratio at ss, a bench fault), faults 3 of 3 |
+| R (9453608) | 84.6 | 618.0 | SIGNOFF OPEN, faults 3 of 3 |

@@ -121,3 +121,13 @@ clk_swing 481.8 to 515.2 mV (CI run O on the committed B: 49.006 to 50.634, 48.7
 A CML pair into cml2cmos into the divider (wlf = 2, FB 5 fF), ss, 125 C, the div bench's state s0:
 0.7 Vppd behind 1.13 kohm (B's earlier loads) and 0.75 Vppd behind 1.39 kohm (B's loads now). Both miscount
 at P = 5 and P = 8 (OUT every 22 and 24 clock periods), as the issue on the divider's margin found.
+
+## 6. CI on the mended B
+
+CI run Q (fresh clone of bd22956) read every row as before but loop_ratio at ss, 31.89995: the loop was
+locked (32 tank cycles in every reference cycle) and the loop bench's fixed step time closed the judged
+window on the advanced REF edge, as B's new loads moved FB's phase (docs/failures.md). CI run R (fresh
+clone of 9453608, the step laid at any phase of REF): SIGNOFF OPEN, every item that held in runs O and P
+holds (loop_ratio 32.0004 / 31.9999 / 31.9988; power 23.00 mW at tt; duty 49.00 to 50.63 %, duty_3sigma
+worst 51.32 %, clk_swing at least 481.8 mV; vco_low, vco_high and band_overlap as before; cml rows met;
+divider_count, divider_margin and divider_count_cold 0). runs/ci-cost.md has both runs' times.
