@@ -20,7 +20,7 @@
 * free-running start rests on that gain: with 1.12 kohm (rl=8.4u) B stayed free-running at ss with
 * best-case passives (the V/R bias gives more current into smaller loads there) for every tank below
 * 8.1 GHz (the tank's stand-in) or 8.2 GHz (the real oscillator); at 7.0 GHz there 8.8u captured and 8.6u
-* did not (runs/cml-start.md). rl=10.5u puts the loads 25 % above that edge.
+* did not (runs/cml-start.md). rl=10.5u (1.39 kohm) puts the loads 19 to 21 % above that edge.
 * B's input range, driven by A on the real bias (make cml-start, runs/cml-start.md): from a free-running
 * start, the tank's swing ramped from zero over 30 ns, B divides the tank's 7.2 to 9.0 GHz (B's input 3.6
 * to 4.5 GHz, the list's ends) at tt, ss and ff and at the crossings ss with best-case passives, ff with

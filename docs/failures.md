@@ -109,7 +109,7 @@ the run that showed them; runs/ holds the sweeps.
   band 11 never locked. Cause: with bcs rppd the V/R bias gives more current into smaller loads, and B's
   latches' loop gain fell a few per cent short of what capture needs (8.6u failed and 8.8u captured at
   7.0 GHz there); the cml bench kicked B latched, which measures its hold range, and no bench ran that
-  crossing. Fix: B's loads rl=8.4u -> 10.5u (1.12 -> 1.39 kohm, 25 % above the edge, the same current);
+  crossing. Fix: B's loads rl=8.4u -> 10.5u (1.12 -> 1.39 kohm, 19 to 21 % above the edge, the same current);
   make cml-start shows the capture at 7.2 to 9.0 GHz at seven corners and on the real oscillator
   (runs/cml-start.md).
 

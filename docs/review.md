@@ -101,4 +101,4 @@ stock OpenROAD flow. Figures name their runs (README, runs/ci-cost.md).
 
 | Finding | What was done | Test or run | Status now |
 |---|---|---|---|
-| cmldiv2 B stayed free-running at ss with bcs passives below 8.2 GHz: no FB | B's loads 1.12 -> 1.39 kohm (25 % above the capture edge) | make cml-start: seven corners, real oscillator (runs/cml-start.md) | fixed: SIGNOFF PASS, outside CI |
+| cmldiv2 B stayed free-running at ss with bcs passives below 8.2 GHz: no FB | B's loads 1.12 -> 1.39 kohm (about 20 % above the capture edge) | make cml-start: seven corners, real oscillator (runs/cml-start.md) | fixed: SIGNOFF PASS, outside CI |

@@ -71,8 +71,9 @@ after EN, once the tail's gate has charged; the stand-in's 30 ns ramp is the slo
 At ss_cold and 9.0 GHz (above the oscillator's range) one variant (wl=16u) divided in B but gave no FB
 from the divider through cml2cmos at 2.25 GHz; the committed loads and rl=10.5u gave FB there.
 
-Chosen: rl=10.5u (1.39 kohm at tt, 25 % above the 1.12 kohm that missed; the same current, so the same
-power, and nothing changes at A's input, so the oscillator's and the driver's rows do not move).
+Chosen: rl=10.5u (1.39 kohm at tt: 24 % above the 1.12 kohm that missed, and 19 to 21 % above the edge,
+rl 8.6u to 8.8u, at 129 ohm a micrometre of length; the same current, so the same power, and nothing
+changes at A's input, so the oscillator's and the driver's rows do not move).
 
 ## 3. The mended B (rl=10.5u), `make cml-start`: SIGNOFF PASS
 
