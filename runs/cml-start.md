@@ -73,7 +73,8 @@ from the divider through cml2cmos at 2.25 GHz; the committed loads and rl=10.5u 
 
 Chosen: rl=10.5u (1.39 kohm at tt: 24 % above the 1.12 kohm that missed, and 19 to 21 % above the edge,
 rl 8.6u to 8.8u, at 129 ohm a micrometre of length; the same current, so the same power, and nothing
-changes at A's input, so the oscillator's and the driver's rows do not move).
+changes at A's input, so the oscillator's rows do not move; the driver's swing moved by 3 mV at most,
+section 4).
 
 ## 3. The mended B (rl=10.5u), `make cml-start`: SIGNOFF PASS
 
