@@ -128,26 +128,6 @@ ADV = 200e-12          # REF advanced by this at the step
 F_TOL = 0.3e6          # the whole PLL's preset frequency error allowed before the transistor run
 PRE_RUNS = 5           # at most this many whole-PLL preset runs
 T_OSC = float(os.environ.get("KEELO_OSC_NS", "150")) * 1e-9   # oscillator settling run
-
-
-def ref_schedule(t_edge, after):
-    """REF's rising edges for a whole-PLL run started in lock, with REF's phase where the balance puts it:
-    t_edge is any of its edges. The NCYC judged cycles start at the first edge at or after T_LOCK0, and the
-    step (REF advanced by ADV) comes half a period after their closing edge, so that every advanced edge
-    lies after it at any phase of REF (a step time fixed in absolute time let an edge within ADV after it
-    move before it, into the judged window). Edges up to the step plus `after`. Returns (edges, t_step,
-    t_end)."""
-    t = t_edge
-    while t - 1 / FREF > 1e-9:         # the first edge, 1 to 5 ns into the run
-        t -= 1 / FREF
-    k0 = math.ceil((T_LOCK0 - t) * FREF - 1e-6)   # periods to the first edge at or after T_LOCK0
-    t_step = t + (k0 + NCYC + 0.5) / FREF
-    t_end = t_step + after
-    edges = []
-    while t < t_end:
-        edges.append(t - ADV if t > t_step else t)
-        t += 1 / FREF
-    return edges, t_step, t_end
 OSC_WIN = 10e-9        # its two last windows must agree within OSC_DRIFT
 OSC_DRIFT = 0.5e6
 LOCK_MOVE = 10e-3      # the model's lock may move this far on its lock deck's figures (as the model bench's)
@@ -209,6 +189,26 @@ S_START_MAX = 0.5e-12  # the pre-step mean against the balance (row settle_start
 S_DRIFT_MAX = 0.1e-12  # the pre-step drift a cycle
 S_STEP = S_HOLD + (S_PRE_CYC + 0.5) / FREF   # settling run: step time, 1 ns after a REF edge (0.24 us)
 S_END = S_STEP + float(os.environ.get("KEELO_SETTLE_US", "1.2")) * 1e-6
+
+
+def ref_schedule(t_edge, after):
+    """REF's rising edges for a whole-PLL run started in lock, with REF's phase where the balance puts it:
+    t_edge is any of its edges. The NCYC judged cycles start at the first edge at or after T_LOCK0, and the
+    step (REF advanced by ADV) comes half a period after their closing edge, so that every advanced edge
+    lies after it at any phase of REF (a step time fixed in absolute time let an edge within ADV after it
+    move before it, into the judged window). Edges up to the step plus `after`. Returns (edges, t_step,
+    t_end)."""
+    t = t_edge
+    while t - 1 / FREF > 1e-9:         # the first edge, 1 to 5 ns into the run
+        t -= 1 / FREF
+    k0 = math.ceil((T_LOCK0 - t) * FREF - 1e-6)   # periods to the first edge at or after T_LOCK0
+    t_step = t + (k0 + NCYC + 0.5) / FREF
+    t_end = t_step + after
+    edges = []
+    while t < t_end:
+        edges.append(t - ADV if t > t_step else t)
+        t += 1 / FREF
+    return edges, t_step, t_end
 
 
 def env(name):

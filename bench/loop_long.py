@@ -15,8 +15,8 @@ two-run form stands in for it in CI because this run takes hours a corner).
              pre_main.
   long       ONE transistor run from pre_main's start (loop.pll_deck): REF laid at the balance after the
              divider's edges, the pump on at T_PRE, the loop bench's 16 judged cycles from T_LOCK0, the
-             200 ps step on REF after them (REF advanced; loop.ref_schedule), then AFTER (0.8 us) to settle; the loop model
-             settles within 5 % in about 0.55 us. Tolerances: chgtol 1e-17 (the default, 1e-14 C, is
+             200 ps step on REF after them (REF advanced; loop.ref_schedule), then AFTER (0.8 us) to
+             settle; the loop model settles within 5 % in about 0.55 us. Tolerances: chgtol 1e-17 (the default, 1e-14 C, is
              larger than the pump's charge a cycle in lock: runs/pfdcp-bench.md section 1; design review,
              finding S-7) under the loop bench's 4 ps step limit, with the default reltol. reltol 1e-4 as
              well tripled the whole deck's cost (runs/loop-long.md: 112 s of analysis for 8 ns against 37 s at
